@@ -1,0 +1,43 @@
+# iris-entropy: `make` installs what the project imports and builds every view;
+# `make test` runs the whole check.  See README.md.
+SHELL := /bin/bash
+PY_BASE ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+STAMP   := $(VENV)/.installed
+NPROC   ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv tools build test test-fast delay-model primitives-report clean
+
+all: build
+
+$(STAMP): requirements.txt pyproject.toml
+	$(PY_BASE) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -r requirements.txt
+	$(PY) -m pip install -q --no-deps -e .
+	touch $(STAMP)
+
+venv: $(STAMP)
+
+tools: venv
+	$(PY) -m iris_entropy.cli check-tools
+
+build: tools
+	$(PY) -m iris_entropy.cli build
+
+test: build
+	$(PY) -m pytest -n $(NPROC) --dist loadgroup -ra tests
+
+test-fast: venv
+	$(PY) -m pytest -n $(NPROC) -m "not slow" tests
+
+primitives-report: venv
+	$(PY) -m iris_entropy.cli report-primitives
+
+delay-model: venv
+	$(PY) -m iris_entropy.cli delay-model
+
+clean:
+	rm -rf build

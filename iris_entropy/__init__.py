@@ -1,0 +1,2 @@
+"""iris-entropy: an open SiGe CML / CMOS cell library for IHP SG13G2."""
+__version__ = "0.1.0"

@@ -1,0 +1,13 @@
+"""One exception family, so callers and the CLI can print one clear line."""
+
+
+class IrisError(Exception):
+    """Base for every error the project raises on purpose."""
+
+
+class KitError(IrisError):
+    """The process kit (or a file inside it) is missing or unreadable."""
+
+
+class ToolError(IrisError):
+    """An external tool (KLayout, ngspice, Magic ...) is missing or failed."""
