@@ -21,7 +21,7 @@ $(STAMP): requirements.txt pyproject.toml
 
 venv: $(STAMP)
 
-tools: venv
+tools: venv kpex
 	$(PY) -m iris_entropy.cli check-tools
 
 build: tools
@@ -41,3 +41,11 @@ delay-model: venv
 
 clean:
 	rm -rf build
+
+# klayout-pex does not install on Python 3.11: it gets a venv of its own on the
+# machine's pyenv Python 3.12.1 (see scripts/install_kpex.sh).
+KPEX_STAMP := .venv-kpex/.installed
+$(KPEX_STAMP): scripts/install_kpex.sh
+	bash scripts/install_kpex.sh .venv-kpex
+	touch $(KPEX_STAMP)
+kpex: $(KPEX_STAMP)
