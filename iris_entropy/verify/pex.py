@@ -1,0 +1,129 @@
+"""Parasitic extraction with klayout-pex (``kpex --pdk ihp-sg13g2 --2.5D``).
+
+kpex lives in its own venv (``.venv-kpex``, Python 3.12; made by
+``scripts/install_kpex.sh``).  It extracts npn13G2 devices correctly (device
+line ``npn13G2 le= we= Nx=``), which the kit's Magic tech does not, so every
+cell holding an HBT is extracted here.
+
+Mode: ``RC`` (resistor network plus coupling capacitances) for every cell
+without an HBT.  klayout-pex 0.6.12's IHP tech has no resistance model for the
+HBT emitter window (EmWind), and its RC mode then refuses to run ("The tech
+info can't model these layers ... emwind_drw (33/0)") rather than drop the
+emitter connection; cells with EmWind are therefore extracted in ``CC`` mode
+(capacitances only) and :class:`PexResult` says so in ``note``.
+"""
+from __future__ import annotations
+
+import os
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..build import REPO
+from ..errors import IrisError, ToolError
+from .drc import DEFAULT_TIMEOUT_S, check_gds_top, fresh_dir, log_tail, run_tool
+
+MODES = ("RC", "CC", "R")
+KPEX_THREADS = 2  # a primitive is tiny; more threads only fight the parallel tests
+
+
+@dataclass
+class PexResult:
+    """One extraction: the netlist, the mode used and why, element counts, wall time (s)."""
+
+    gds: Path
+    top: str
+    netlist: Path
+    mode: str
+    note: str
+    run_dir: Path
+    n_resistors: int
+    n_capacitors: int
+    seconds: float
+
+    def summary(self) -> str:
+        return (f"PEX {self.top}: {self.mode} {self.n_resistors} R, {self.n_capacitors} C "
+                f"({self.seconds:.1f} s) -> {self.netlist}" + (f"; {self.note}" if self.note else ""))
+
+
+def kpex_exe() -> Path:
+    """The kpex command: ``$KPEX_EXE`` or ``<repo>/.venv-kpex/bin/kpex``."""
+    exe = Path(os.environ.get("KPEX_EXE", REPO / ".venv-kpex" / "bin" / "kpex"))
+    if not exe.is_file():
+        raise ToolError(f"kpex not found at {exe}: run `make kpex` "
+                        f"(bash scripts/install_kpex.sh .venv-kpex)")
+    return exe
+
+
+def has_hbt(gds: Path, top: str) -> bool:
+    """True if cell ``top`` (with its children) draws the HBT emitter window (EmWind)."""
+    import klayout.db as kdb
+
+    from .. import tech
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    ln, dt = tech.layer("EmWind")
+    li = layout.find_layer(ln, dt)
+    if li is None:
+        return False
+    return not kdb.Region(layout.cell(top).begin_shapes_rec(li)).is_empty()
+
+
+def subckt_ports(netlist: Path, top: str) -> list[str]:
+    """Port names of ``.SUBCKT top`` in an extracted netlist, in order (``sub!`` included)."""
+    text = Path(netlist).read_text(errors="replace")
+    m = re.search(rf"(?im)^\.subckt\s+{re.escape(top)}\b([^\n]*)", text)
+    if m is None:
+        raise ToolError(f"extracted netlist {netlist} has no .SUBCKT {top}")
+    return m.group(1).split()
+
+
+def count_elements(netlist: Path, top: str) -> tuple[int, int]:
+    """(resistors, capacitors) inside ``.SUBCKT top`` of a SPICE netlist."""
+    text = netlist.read_text(errors="replace")
+    m = re.search(rf"(?ims)^\.subckt\s+{re.escape(top)}\b(.*?)^\.ends", text)
+    if m is None:
+        raise ToolError(f"extracted netlist {netlist} has no .SUBCKT {top}")
+    body = m.group(1)
+    n_r = len(re.findall(r"(?im)^R\S*\s", body))
+    n_c = len(re.findall(r"(?im)^C\S*\s", body))
+    return n_r, n_c
+
+
+def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None = None,
+            timeout_s: float = DEFAULT_TIMEOUT_S) -> PexResult:
+    """Extract cell ``top`` of ``gds``; ``mode`` None picks RC, or CC for a cell with an HBT."""
+    from ..build import build_dir
+
+    gds = check_gds_top(gds, top)
+    hbt = has_hbt(gds, top)
+    note = ""
+    if mode is None:
+        mode = "CC" if hbt else "RC"
+        if hbt:
+            note = ("capacitances only: klayout-pex 0.6.12 has no resistance model for the "
+                    "HBT emitter window (EmWind 33/0), so its RC mode refuses HBT cells")
+    if mode not in MODES:
+        raise IrisError(f"unknown PEX mode {mode!r}; known: {MODES}")
+    run_dir = fresh_dir(run_dir or build_dir("pex") / f"{gds.stem}_{top}")
+    netlist = run_dir / f"{top}_pex.spice"
+    argv = [str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", mode,
+            "--gds", str(gds), "--cell", top, "--out-dir", str(run_dir / "kpex"),
+            "--out-netlist", str(netlist), "--threads", str(KPEX_THREADS)]
+    t0 = time.monotonic()
+    rc = run_tool(argv, run_dir, "iris_pex.log", timeout_s,
+                  env_extra={"PDK_ROOT": str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")))})
+    seconds = time.monotonic() - t0
+    if rc != 0 or not netlist.is_file():
+        raise ToolError(f"kpex ({mode}) on {gds}:{top} failed (rc={rc}); log tail:\n"
+                        f"{log_tail(run_dir / 'iris_pex.log')}")
+    n_r, n_c = count_elements(netlist, top)
+    return PexResult(gds=gds, top=top, netlist=netlist, mode=mode, note=note, run_dir=run_dir,
+                     n_resistors=n_r, n_capacitors=n_c, seconds=seconds)
+
+
+def pex(gds: Path, top: str, run_dir: Path | None = None, mode: str | None = None) -> Path:
+    """Extracted SPICE netlist (parasitic R and C; C only for HBT cells, see module doc)."""
+    return pex_run(gds, top, run_dir=run_dir, mode=mode).netlist
