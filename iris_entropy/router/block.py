@@ -1,0 +1,262 @@
+"""A block from a cell's hand CDL: place rows, reach pins, route channels, draw, pin.
+
+The layout source of a cell (``cells/<name>/layout.py``) gives a :class:`BlockSpec`
+(rows of instance names, strap nets and their channels, mirror pairs,
+differential net pairs) and calls :func:`build_block`.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from .. import tech
+from ..devices.common import PRECISION_M, UNIT_M
+from ..errors import IrisError
+from ..netlist.cdl import flatten, read_cdl
+from .access import device_for, mirror_use
+from .channel import Channel, Trunk, check_nets, lane_offsets, pack_tracks, pick_channel
+from .place import Placed, PinSite, assign_columns, place_rows
+from .rules import PITCH_UM, ROW_UNIT_UM, dims, snap
+from .stack import build_stack
+
+STRAP_PIN_UM = 2 * PITCH_UM   # length of a strap's pin shape at the left edge
+IO_PIN_UM = PITCH_UM          # length of a signal pin shape at its edge
+
+
+@dataclass
+class BlockSpec:
+    """What a cell's layout source decides; the router does the rest.
+
+    ``rows``: bottom row first, instance names left to right (every CDL device once).
+    ``straps``: net -> channel index (0 = below row 0, len(rows) = above the top row).
+    ``mirror_pairs``: device pairs drawn mirror-symmetric (same device, same row).
+    ``diff_nets``: net pairs routed on neighbouring tracks of one channel, same layers.
+    """
+    name: str
+    cdl: Path
+    rows: list[list[str]]
+    straps: dict[str, int]
+    mirror_pairs: list[tuple[str, str]] = field(default_factory=list)
+    diff_nets: list[tuple[str, str]] = field(default_factory=list)
+
+
+@dataclass
+class BlockResult:
+    cell: gdstk.Cell
+    library: gdstk.Library
+    width_um: float
+    height_um: float
+    net_length_um: dict[str, dict[str, float]]   # net -> layer -> drawn centre-line length
+
+    @property
+    def area_um2(self) -> float:
+        return round(self.width_um * self.height_um, 4)
+
+    def write(self, path: Path) -> Path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(str(path))
+        return path
+
+
+class _Drawer:
+    def __init__(self, cell: gdstk.Cell):
+        self.cell = cell
+
+    def rect(self, layer: str, x0, y0, x1, y1):
+        ln, dt = tech.layer(layer)
+        xa, xb = sorted((snap(x0, 0.001), snap(x1, 0.001)))
+        ya, yb = sorted((snap(y0, 0.001), snap(y1, 0.001)))
+        self.cell.add(gdstk.rectangle((xa, ya), (xb, yb), layer=ln, datatype=dt))
+
+    def label(self, layer: str, text: str, x, y):
+        ln, dt = tech.layer(layer)
+        self.cell.add(gdstk.Label(text, (snap(x, 0.001), snap(y, 0.001)), layer=ln, texttype=dt))
+
+
+def _pin_pos(site: PinSite, row_h: list[float]) -> float:
+    """Pin height in row units: row r spans (r, r+1) between channels r and r+1."""
+    return site.dev.row + 0.5 + site.via2_y_local_um / max(row_h[site.dev.row], 1e-6)
+
+
+def build_block(spec: BlockSpec) -> BlockResult:
+    d = dims()
+    sub = flatten(read_cdl(spec.cdl), spec.name)
+    insts = {i.name: i for i in sub.instances}
+    listed = [n for row in spec.rows for n in row]
+    for n in listed:
+        if n not in insts:
+            raise IrisError(f"{spec.name}: row entry {n!r} is not a device of {spec.cdl}")
+    dup = sorted({n for n in listed if listed.count(n) > 1})
+    missing = sorted(set(insts) - set(listed))
+    if dup or missing:
+        raise IrisError(f"{spec.name}: rows must hold every device once (twice: {dup}, missing: {missing})")
+
+    # ---- devices and placement
+    right_of_pair = {b for _, b in spec.mirror_pairs}
+    rows = [[mirror_use(device_for(insts[n])) if n in right_of_pair else device_for(insts[n])
+             for n in row] for row in spec.rows]
+    placed, width = place_rows(rows)
+    sites = assign_columns(placed, spec.mirror_pairs)
+    for s in sites:
+        build_stack(s)
+
+    # row bands (row-local y extents of devices and pin stacks)
+    n_rows = len(rows)
+    band = [[math.inf, -math.inf] for _ in range(n_rows)]
+    for p in placed:
+        _, by0, _, by1 = p.use.bbox()
+        band[p.row][0] = min(band[p.row][0], by0 + p.y_local_um)
+        band[p.row][1] = max(band[p.row][1], by1 + p.y_local_um)
+    for s in sites:
+        for _, _, y0, _, y1 in s.shapes_local:
+            band[s.dev.row][0] = min(band[s.dev.row][0], y0)
+            band[s.dev.row][1] = max(band[s.dev.row][1], y1)
+    row_h = [b[1] - b[0] for b in band]
+
+    # ---- nets to channels
+    net_sites: dict[str, list[PinSite]] = {}
+    for s in sites:
+        net_sites.setdefault(s.net, []).append(s)
+    n_ch = n_rows + 1
+    check_nets(net_sites, spec.straps, n_ch)
+    block_pins = list(sub.pins)
+    for pin in block_pins:
+        if pin not in net_sites:
+            raise IrisError(f"{spec.name}: block pin {pin} reaches no device pin")
+    for net, ss in net_sites.items():
+        if len(ss) < 2 and net not in spec.straps and net not in block_pins:
+            raise IrisError(f"{spec.name}: net {net} has a single pin ({ss[0].label}) and is no block pin")
+    channels = [Channel(k) for k in range(n_ch)]
+    for net, k in spec.straps.items():
+        channels[k].straps.append(net)
+    net_channel: dict[str, int] = dict(spec.straps)
+    diff_of = {a: b for a, b in spec.diff_nets} | {b: a for a, b in spec.diff_nets}
+    for net, ss in sorted(net_sites.items()):
+        if net in net_channel:
+            continue
+        pos = [_pin_pos(s, row_h) for s in ss]
+        if net in diff_of and diff_of[net] in net_sites:
+            pos += [_pin_pos(s, row_h) for s in net_sites[diff_of[net]]]
+        net_channel[net] = pick_channel(pos, n_ch)
+    for a, b in spec.diff_nets:
+        if net_channel.get(a) != net_channel.get(b):
+            raise IrisError(f"{spec.name}: differential nets {a}/{b} landed in different channels")
+
+    # ---- trunks
+    for net, ss in net_sites.items():
+        if net in spec.straps:
+            continue
+        cols = sorted(s.col_um for s in ss)
+        x0, x1 = cols[0] - d.half_end_um, cols[-1] + d.half_end_um
+        edge = ""
+        if net in block_pins:
+            edge = "L" if (cols[0] + cols[-1]) / 2 <= width / 2 else "R"
+            x0, x1 = (0.0, x1) if edge == "L" else (x0, width)
+        if x1 - x0 < d.min_len_um:
+            x1 = x0 + d.min_len_um
+        channels[net_channel[net]].trunks.append(Trunk(net, snap(x0), snap(x1), cols, edge))
+    for ch in channels:
+        pack_tracks(ch, spec.diff_nets)
+
+    # ---- stack rows and channels bottom-up
+    track_abs: dict[tuple[int, int], float] = {}
+    strap_abs: dict[str, tuple[float, float]] = {}
+    row_offset = [0.0] * n_rows
+    y = 0.0
+    ch_heights = []
+    for k, ch in enumerate(channels):
+        ty, sy, h = lane_offsets(ch, bottom=(k == 0))
+        for i, v in ty.items():
+            track_abs[(k, i)] = y + v
+        for net, (a, b) in sy.items():
+            strap_abs[net] = (y + a, y + b)
+        ch_heights.append(h)
+        y += h
+        if k < n_rows:
+            row_offset[k] = y - band[k][0]
+            y += row_h[k]
+    height = math.ceil(y / ROW_UNIT_UM - 1e-9) * ROW_UNIT_UM
+    width = math.ceil(width / PITCH_UM - 1e-9) * PITCH_UM
+
+    # ---- draw
+    lib = gdstk.Library(unit=UNIT_M, precision=PRECISION_M)
+    top = gdstk.Cell(spec.name)
+    lib.add(top)
+    known: dict[str, gdstk.Cell] = {}
+    for p in placed:
+        c = known.setdefault(p.use.cell.name, p.use.cell)
+        if c is p.use.cell:
+            lib.add(c)
+        origin = (snap(p.x_um, 0.001), snap(p.y_local_um + row_offset[p.row], 0.001))
+        if p.use.mirrored:  # reflect about y = 0, then turn by 180 deg: x -> -x
+            top.add(gdstk.Reference(c, origin, rotation=math.pi, x_reflection=True))
+        else:
+            top.add(gdstk.Reference(c, origin))
+    dr = _Drawer(top)
+    lengths: dict[str, dict[str, float]] = {}
+
+    def add_len(net, layer, v):
+        lengths.setdefault(net, {}).setdefault(layer, 0.0)
+        lengths[net][layer] = round(lengths[net][layer] + v, 4)
+
+    for s in sites:
+        off = row_offset[s.dev.row]
+        for ly, x0, y0, x1, y1 in s.shapes_local:
+            dr.rect(ly, x0, y0 + off, x1, y1 + off)
+    # trunks
+    trunk_y: dict[str, float] = {}
+    for ch in channels:
+        for t in ch.trunks:
+            ty = track_abs[(ch.index, t.track)]
+            trunk_y[t.net] = ty
+            dr.rect("Metal2", t.x0_um, ty - d.wire_um / 2, t.x1_um, ty + d.wire_um / 2)
+            add_len(t.net, "Metal2", t.x1_um - t.x0_um)
+            for x in t.cols:
+                dr.rect("Via2", x - d.via_um / 2, ty - d.via_um / 2, x + d.via_um / 2, ty + d.via_um / 2)
+            if t.edge:
+                px0 = 0.0 if t.edge == "L" else width - IO_PIN_UM
+                dr.rect("Metal2.pin", px0, ty - d.wire_um / 2, px0 + IO_PIN_UM, ty + d.wire_um / 2)
+                dr.label("Metal2.text", t.net, px0 + IO_PIN_UM / 2, ty)
+                if t.edge == "R" and t.x1_um < width:
+                    raise IrisError(f"{t.net}: trunk does not reach the right edge")
+    # straps
+    for net, (a, b) in strap_abs.items():
+        dr.rect("Metal3", 0.0, a, width, b)
+        dr.rect("Metal3.pin", 0.0, a, STRAP_PIN_UM, b)
+        dr.label("Metal3.text", net, STRAP_PIN_UM / 2, (a + b) / 2)
+    # verticals, with Metal2 bridges under straps of other nets
+    hv = d.via_um / 2
+    for s in sites:
+        x = s.col_um
+        y_pin = s.via2_y_local_um + row_offset[s.dev.row]
+        if s.net in strap_abs:
+            a, b = strap_abs[s.net]
+            y_end = (a + b) / 2
+        else:
+            y_end = trunk_y[s.net]
+        lo, hi = sorted((y_pin, y_end))
+        seg_lo = lo - d.half_end_um
+        crossings = sorted((sa, sb) for n, (sa, sb) in strap_abs.items()
+                           if n != s.net and lo < sa and sb < hi)
+        for sa, sb in crossings:
+            v_lo = sa - d.wide_space_um - d.half_end_um
+            v_hi = sb + d.wide_space_um + d.half_end_um
+            dr.rect("Metal3", x - d.wire_um / 2, seg_lo, x + d.wire_um / 2, v_lo + d.half_end_um)
+            add_len(s.net, "Metal3", v_lo - seg_lo - d.half_end_um)
+            for vy in (v_lo, v_hi):
+                dr.rect("Via2", x - hv, vy - hv, x + hv, vy + hv)
+            dr.rect("Metal2", x - d.wire_um / 2, v_lo - d.half_end_um, x + d.wire_um / 2, v_hi + d.half_end_um)
+            add_len(s.net, "Metal2", v_hi - v_lo)
+            seg_lo = v_hi - d.half_end_um
+        seg_hi = hi + d.half_end_um
+        if seg_hi - seg_lo < d.min_len_um:
+            seg_hi = seg_lo + d.min_len_um
+        dr.rect("Metal3", x - d.wire_um / 2, seg_lo, x + d.wire_um / 2, seg_hi)
+        add_len(s.net, "Metal3", seg_hi - seg_lo - 2 * d.half_end_um)
+    # outline
+    dr.rect("prBoundary.boundary", 0.0, 0.0, width, height)
+    return BlockResult(top, lib, round(width, 4), round(height, 4), lengths)
