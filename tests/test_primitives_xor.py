@@ -41,8 +41,10 @@ def test_grid_covers_every_device_with_at_least_six_points():
 
 
 @pytest.mark.parametrize("point", POINTS, ids=[p["name"] for p in POINTS])
-def test_primitive_equals_kit_pcell(point, reference_gds, ours_gds):
+def test_primitive_equals_kit_pcell(point, reference_gds, ours_gds, ci_row):
     result = xor.xor_cells(reference_gds, point["name"], ours_gds, point["name"])
+    ci_row(f"primitive {point['name']}", "XOR vs kit PCell", result.equal and bool(result.area_um2),
+           "equal" if result.equal else result.summary())
     assert result.area_um2, "no layers compared"
     assert result.equal, f"{point['name']} {point['params']}: {result.summary()}"
 
@@ -56,12 +58,13 @@ def _shifted_copy(cell: gdstk.Cell, dx_um: float, name: str) -> gdstk.Cell:
     return out
 
 
-def test_xor_catches_a_5nm_shift(reference_gds, test_build_dir):
+def test_xor_catches_a_5nm_shift(reference_gds, test_build_dir, ci_damage):
     point = next(p for p in POINTS if p["device"] == "npn13G2" and p["params"]["nx"] == 2)
     damaged = _shifted_copy(grid.build_point(point), 0.005, point["name"])
     path = test_build_dir / "damaged.gds"
     common.write_gds([damaged], path)
     result = xor.xor_cells(reference_gds, point["name"], path, point["name"])
+    ci_damage("primitive npn13G2 shifted by 5 nm", "XOR vs kit PCell", not result.equal)
     assert not result.equal
     # every drawn layer moved, so every layer must show a difference
     assert set(result.differing_layers()) == set(result.area_um2)

@@ -12,9 +12,10 @@ from iris_entropy.verify.drc import drc
 
 @pytest.mark.slow
 @pytest.mark.parametrize("name", sorted(points.POINTS))
-def test_point_is_drc_clean(name, test_build_dir):
+def test_point_is_drc_clean(name, test_build_dir, ci_row):
     point = points.build_point(name, test_build_dir)
     result = drc(point.gds, point.top, run_dir=test_build_dir / "drc")
+    ci_row(f"primitive {name}", "kit DRC", result.passed, f"{sum(result.counts.values())} items")
     assert result.lyrdbs, "DRC left no report"
     assert result.passed, result.summary()
 
@@ -34,11 +35,13 @@ def _metal1_space_cut(src, top, out, space_um):
 
 
 @pytest.mark.slow
-def test_metal1_space_below_m1b_fails(test_build_dir):
+def test_metal1_space_below_m1b_fails(test_build_dir, ci_damage):
     point = points.build_point("RPPD_L2", test_build_dir)
     space_um = tech.rule("M1_b") - tech.grid_um()  # one grid step below the rule
     damaged = _metal1_space_cut(point.gds, point.top, test_build_dir / "damaged.gds", space_um)
     result = drc(damaged, point.top, run_dir=test_build_dir / "drc")
+    ci_damage("primitive: Metal1 space one grid below M1.b", "kit DRC (M1.b)",
+              result.counts.get("M1.b", 0) >= 1, f"M1.b items: {result.counts.get('M1.b', 0)}")
     assert not result.passed
     assert result.counts.get("M1.b", 0) >= 1, result.summary()
 

@@ -18,21 +18,23 @@ from iris_entropy.verify.magic import magic_lvs
 
 @pytest.mark.slow
 @pytest.mark.parametrize("name", sorted(points.POINTS))
-def test_point_matches_hand_cdl(name, test_build_dir):
+def test_point_matches_hand_cdl(name, test_build_dir, ci_row):
     point = points.build_point(name, test_build_dir)
     result = lvs(point.gds, point.cdl, point.top, run_dir=test_build_dir / "lvs")
+    ci_row(f"primitive {name}", "kit LVS", result.matched, "match" if result.matched else "mismatch")
     assert result.matched, result.summary()
     assert result.extracted is not None and result.extracted.is_file()
 
 
 @pytest.mark.slow
-def test_npn_cdl_with_wrong_nx_fails(test_build_dir):
+def test_npn_cdl_with_wrong_nx_fails(test_build_dir, ci_damage):
     point = points.build_point("NPN_NX2", test_build_dir)
     text = point.cdl.read_text()
     assert "Nx=2" in text
     bad = test_build_dir / "NPN_NX2_nx1.cdl"
     bad.write_text(text.replace("Nx=2", "Nx=1"))
     result = lvs(point.gds, bad, point.top, run_dir=test_build_dir / "lvs")
+    ci_damage("primitive: CDL with wrong Nx", "kit LVS", not result.matched)
     assert not result.matched, result.summary()
     assert any("device" in p for p in result.problems), result.summary()
 
@@ -54,7 +56,7 @@ def _without_contacts_under(src, top, out, box_um):
 
 
 @pytest.mark.slow
-def test_removing_the_only_contact_of_a_node_fails(test_build_dir):
+def test_removing_the_only_contact_of_a_node_fails(test_build_dir, ci_damage):
     point = points.build_point("RPPD_L2", test_build_dir)
     from iris_entropy.devices import make_device, ports
 
@@ -63,6 +65,7 @@ def test_removing_the_only_contact_of_a_node_fails(test_build_dir):
     removed = _without_contacts_under(point.gds, point.top, damaged, plus)
     assert removed == 1, "the rppd PLUS terminal should have exactly one contact bar"
     result = lvs(damaged, point.cdl, point.top, run_dir=test_build_dir / "lvs")
+    ci_damage("primitive: only contact of rppd PLUS removed", "kit LVS", not result.matched)
     assert not result.matched, result.summary()
 
 
