@@ -1,0 +1,26 @@
+// irb_tmon_1: over-temperature ring monitor (no logic arcs; DC/frequency cell).
+// EN=1: FOUT toggles at f_ring/2 (f_ring of a 7-stage ring; frequency falls as the
+// temperature rises, see the datasheet table: a user counts FOUT against a reference
+// clock and compares with the stated frequency at the trip temperature).
+// EN=0: the ring stops and FOUT holds its last value.
+// The model's half-period is the parameter HALF_PERIOD_NS (typical, 27 degC).
+`timescale 1ns/10ps
+`celldefine
+module irb_tmon_1 (FOUT, EN);
+	output FOUT;
+	input EN;
+	parameter real HALF_PERIOD_NS = 0.43;  // ngspice, hand CDL, tt 1.2 V 27 degC: FOUT 1.156 GHz
+
+	// Function
+	reg fout_r;
+	initial fout_r = 1'b0;
+	always begin
+		wait (EN === 1'b1);
+		#(HALF_PERIOD_NS) if (EN === 1'b1) fout_r = ~fout_r;
+	end
+	buf (FOUT, fout_r);
+
+	specify
+	endspecify
+endmodule
+`endcelldefine

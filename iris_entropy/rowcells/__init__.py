@@ -1,0 +1,1 @@
+"""CMOS row cells: row rules measured from the kit, placer/router, LEF, Liberty."""

@@ -1,0 +1,56 @@
+"""Analog checks of the two cells without logic arcs.
+
+* irb_glitch_1: RST pulse at nominal VDD, then one VDD excursion of ``delta_v``
+  (negative = dip, positive = spike) lasting ``width_ns`` (100 ps edges); FLAG is
+  read 5 ns after VDD is back.
+* irb_tmon_1: EN=1, FOUT frequency from its rising crossings (after settling).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from .. import sim
+from .func_check import MOS_SECTION, SUPPLY_V
+from .netlist import Subckt, to_ngspice
+
+
+def glitch_flag(sub: Subckt, delta_v: float, width_ns: float, corner="tt", temp_c=27.0, name="glitch") -> float:
+    """FLAG voltage (V) after one supply excursion; also checks FLAG was low before it."""
+    v0 = SUPPLY_V[corner]
+    t_rst1, t_ev = 2e-9, 6e-9
+    e = 100e-12
+    w = width_ns * 1e-9
+    v1 = v0 + delta_v
+    deck = [to_ngspice(sub),
+            f"VDD VDD 0 PWL(0 {v0} {t_ev:.4e} {v0} {t_ev + e:.4e} {v1} {t_ev + e + w:.4e} {v1} {t_ev + 2 * e + w:.4e} {v0})",
+            "VSS VSS 0 0",
+            f"VRST RST 0 PWL(0 {v0} {t_rst1:.4e} {v0} {t_rst1 + e:.4e} 0)",
+            "CFLAG FLAG 0 5f",
+            f"XDUT {' '.join(sub.pins)} {sub.name}",
+            f".tran 10p {t_ev + 2 * e + w + 5e-9:.4e}"]
+    res = sim.run("\n".join(deck) + "\n", corner={"mos": MOS_SECTION[corner]}, temp_c=temp_c, name=name)
+    vec = res.vectors()
+    t, flag = vec["time"], vec[next(k for k in vec if k.lower() == "v(flag)")]
+    before = float(np.interp(t_ev - 0.5e-9, t, flag))
+    if before > 0.2 * v0:
+        raise AssertionError(f"FLAG was already {before:.2f} V before the supply event")
+    return float(flag[-1])
+
+
+def tmon_frequency_hz(sub: Subckt, corner="tt", temp_c=27.0, name="tmon", en=1) -> float:
+    """FOUT frequency with EN=en (0.0 if FOUT does not toggle)."""
+    v0 = SUPPLY_V[corner]
+    t_end = 12e-9
+    deck = [to_ngspice(sub), f"VDD VDD 0 {v0}", "VSS VSS 0 0",
+            f"VEN EN 0 PWL(0 0 0.5n 0 0.55n {en * v0})", "CFOUT FOUT 0 5f",
+            f"XDUT {' '.join(sub.pins)} {sub.name}", f".tran 2p {t_end:.4e}"]
+    res = sim.run("\n".join(deck) + "\n", corner={"mos": MOS_SECTION[corner]}, temp_c=temp_c, name=name)
+    vec = res.vectors()
+    t, y = vec["time"], vec[next(k for k in vec if k.lower() == "v(fout)")]
+    keep = t > 3e-9
+    t, y = t[keep], y[keep] - v0 / 2
+    up = np.where((y[:-1] < 0) & (y[1:] >= 0))[0]
+    if len(up) < 3:
+        return 0.0
+    tc = t[up] - y[up] * (t[up + 1] - t[up]) / (y[up + 1] - y[up])
+    return float(1.0 / np.mean(np.diff(tc)))

@@ -1,0 +1,90 @@
+"""Row cells: kit DRC on every cell and on the abutment array, kit LVS and
+Magic+Netgen LVS against the hand CDL, LEF regenerated bit-for-bit, and no cell
+XOR-equal to a kit cell on Activ, GatPoly and Metal1."""
+from pathlib import Path
+
+import gdstk
+import klayout.db as kdb
+import pytest
+
+from iris_entropy import tech
+from iris_entropy.rowcells import lef_writer, row_layout
+from iris_entropy.rowcells.abutment import build_array
+from iris_entropy.rowcells.build_cells import ROW_CELLS, cell_layout
+from iris_entropy.rowcells.netlist import cell_dir
+from iris_entropy.rowcells.row_rules import STDCELL, measure
+from iris_entropy.verify.drc import drc
+from iris_entropy.verify.lvs import lvs
+from iris_entropy.verify.magic import magic_lvs
+
+
+def test_every_cell_drc_clean(test_build_dir):
+    """All seven cells in one GDS, each alone in its own row band."""
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("irb_row_gallery")
+    for i, name in enumerate(ROW_CELLS):
+        rc = cell_layout(name)
+        lib.add(rc.cell)
+        top.add(gdstk.Reference(rc.cell, (0, i * 3 * measure().height_um)))
+    lib.add(top)
+    gds = test_build_dir / "gallery.gds"
+    lib.write_gds(str(gds))
+    res = drc(gds, "irb_row_gallery", run_dir=test_build_dir / "drc")
+    assert res.passed, res.summary()
+
+
+def test_abutment_array_drc_clean(test_build_dir):
+    res = drc(build_array(), "irb_row_abut", run_dir=test_build_dir / "drc")
+    assert res.passed, res.summary()
+
+
+@pytest.mark.parametrize("cell", ROW_CELLS)
+def test_lvs_kit_and_magic(cell, test_build_dir):
+    gds = test_build_dir / f"{cell}.gds"
+    row_layout.write_gds(cell_layout(cell).cell, gds)
+    cdl = cell_dir(cell) / f"{cell}.cdl"
+    res = lvs(gds, cdl, cell, run_dir=test_build_dir / "lvs")
+    assert res.matched, res.summary()
+    mres = magic_lvs(gds, cdl, cell, run_dir=test_build_dir / "magic")
+    assert mres.matched, mres
+
+
+@pytest.mark.parametrize("cell", ROW_CELLS)
+def test_lef_regenerates_bit_for_bit(cell):
+    committed = (cell_dir(cell) / f"{cell}.lef").read_text()
+    assert lef_writer.lef_file_text(cell_layout(cell)) == committed
+
+
+def test_lvs_catches_a_cut_inner_node(test_build_dir):
+    """A layout whose Metal2 is dropped no longer matches its CDL."""
+    rc = cell_layout("irb_puf_sw_1")
+    m2 = tech.layer("Metal2")
+    rc.cell.filter([m2], remove=True)
+    gds = test_build_dir / "cut.gds"
+    row_layout.write_gds(rc.cell, gds)
+    res = lvs(gds, cell_dir("irb_puf_sw_1") / "irb_puf_sw_1.cdl", "irb_puf_sw_1", run_dir=test_build_dir / "lvs")
+    assert not res.matched
+
+
+def _region(layout, cell, lname):
+    l, d = tech.layer(lname)
+    idx = layout.find_layer(l, d)
+    if idx is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(idx)).merged()
+
+
+def test_no_cell_xor_equal_to_a_kit_cell(test_build_dir):
+    kit = kdb.Layout()
+    kit.read(str(tech.kit_file(*STDCELL, "gds", "sg13g2_stdcell.gds")))
+    layers = ("Activ", "GatPoly", "Metal1")
+    kit_regions = [(c.name, [_region(kit, c, ln) for ln in layers]) for c in kit.each_cell()]
+    for name in ROW_CELLS:
+        gds = test_build_dir / f"{name}.gds"
+        row_layout.write_gds(cell_layout(name).cell, gds)
+        ours = kdb.Layout()
+        ours.read(str(gds))
+        regs = [_region(ours, ours.cell(name), ln) for ln in layers]
+        for kname, kregs in kit_regions:
+            equal = all((a ^ b).is_empty() for a, b in zip(regs, kregs))
+            assert not equal, f"{name} is XOR-equal to kit cell {kname}"
