@@ -111,3 +111,23 @@ def test_block_outline_on_grid(test_build_dir):
         assert abs(k - round(k)) < 1e-6, (value, unit)
     (x0, y0), (x1, y1) = r.cell.bounding_box()
     assert x0 >= -1e-9 and y0 >= -1e-9 and x1 <= r.width_um + 1e-9 and y1 <= r.height_um + 1e-9
+
+
+def test_subckt_from_another_cell_file_is_resolved_and_combined(test_build_dir):
+    """div2_ka-style hierarchy: a callee defined in another folder's CDL, found by name."""
+    from iris_entropy.netlist import resolve, write_combined
+    lib = test_build_dir / "lib"
+    (lib / "inner").mkdir(parents=True, exist_ok=True)
+    (lib / "outer").mkdir(parents=True, exist_ok=True)
+    inner = lib / "inner" / "inner.cdl"
+    inner.write_text(".SUBCKT inner A B\nQ1 A B VSS VSS npn13G2 le=0.9u we=0.07u Nx=1\n.ENDS inner\n")
+    outer = _write(lib / "outer", ".SUBCKT outer X Y\nXI1 X mid inner\nXI2 mid Y inner\n.ENDS\n", "outer.cdl")
+    subs, order = resolve(outer, "outer", [lib])
+    assert order == ["inner", "outer"]
+    assert [i.name for i in flatten(subs, "outer").instances] == ["XI1/Q1", "XI2/Q1"]
+    combined = write_combined(outer, "outer", [lib], test_build_dir / "combined.cdl")
+    text = combined.read_text()
+    assert text.index(".SUBCKT inner") < text.index(".SUBCKT outer")
+    assert set(read_cdl(combined)) == {"inner", "outer"}
+    with pytest.raises(CdlError, match="subcircuit nowhere is defined neither"):
+        resolve(_write(lib / "outer", ".SUBCKT o2 X\nX1 X nowhere\n.ENDS\n", "o2.cdl"), "o2", [lib])

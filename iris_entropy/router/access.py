@@ -60,22 +60,35 @@ def _si_um(text: str, what: str) -> float:
         raise IrisError(f"{what}: cannot read {text!r} as a length") from exc
 
 
-def _substrate_net_ok(inst: Instance, net: str) -> None:
-    if not net.lower().endswith("!"):
+TIE_KIND = "T"        # pseudo device letter of a plain substrate tie (no CDL line)
+
+
+def _substrate_net_ok(inst: Instance, net: str, body_nets: frozenset) -> None:
+    if not net.lower().endswith("!") and net not in body_nets:
         raise IrisError(f"{inst.where}: {inst.name} body/substrate terminal is {net!r}; the router "
-                        f"draws no substrate wiring, so it must be the global substrate (e.g. sub!)")
+                        f"ties the substrate only to the global substrate (e.g. sub!) or to the "
+                        f"block's substrate net(s) {sorted(body_nets)} through plain P+ ties")
 
 
-def device_for(inst: Instance) -> DeviceUse:
-    """Our primitive for one CDL device line, with the nets of its pins."""
+def device_for(inst: Instance, body_nets: frozenset = frozenset()) -> DeviceUse:
+    """Our primitive for one CDL device line, with the nets of its pins.
+
+    ``body_nets``: non-global nets the substrate may be on (the block draws plain
+    ties to them); a pseudo instance of kind ``T`` is one such tie, net ``nets[0]``.
+    """
     model = inst.model.lower()
     p = inst.params
+    if inst.kind == TIE_KIND:
+        from .ties import plain_ptap
+        cell = plain_ptap()
+        pp = ports(cell)
+        return DeviceUse(inst, cell, [PinAccess("TIE", inst.nets[0], "Metal1", pp["TIE"][1], +1)])
     if inst.kind == "Q" and model == "npn13g2":
         nx = int(float(p.get("nx", "1")))
         cell = make_device("npn13G2", nx=nx)
         c, b, e = inst.nets[:3]
         if len(inst.nets) > 3:
-            _substrate_net_ok(inst, inst.nets[3])
+            _substrate_net_ok(inst, inst.nets[3], body_nets)
         pp = ports(cell)
         return DeviceUse(inst, cell, [PinAccess("C", c, "Metal1", pp["C"][1], +1),
                                       PinAccess("E", e, "Metal2", pp["E"][1], 0),
@@ -87,7 +100,7 @@ def device_for(inst: Instance) -> DeviceUse:
         ps = _si_um(p["ps"], f"{inst.where} {inst.name} ps") if "ps" in p else 0.18
         cell = make_device("rppd", w_um=round(w, 4), l_um=round(l, 4), b=b, ps_um=round(ps, 4))
         if len(inst.nets) > 2:
-            _substrate_net_ok(inst, inst.nets[2])
+            _substrate_net_ok(inst, inst.nets[2], body_nets)
         pp = ports(cell)
         plus, minus = pp["PLUS"][1], pp["MINUS"][1]
         up_minus = +1 if minus[1] > plus[1] else -1
@@ -101,8 +114,21 @@ def device_for(inst: Instance) -> DeviceUse:
             side = 0.78
         side = round(side, 3)
         cell = make_device("ptap1", w_um=side, l_um=side)
-        _substrate_net_ok(inst, inst.nets[1])
+        _substrate_net_ok(inst, inst.nets[1], body_nets)
         pp = ports(cell)
         return DeviceUse(inst, cell, [PinAccess("TIE", inst.nets[0], "Metal1", pp["TIE"][1], +1)])
+    if inst.kind == "M" and model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        from .mos import routable_mos
+        w = _si_um(p.get("w", "0.15u"), f"{inst.where} {inst.name} w")
+        l = _si_um(p.get("l", "0.13u"), f"{inst.where} {inst.name} l")
+        ng = int(float(p.get("ng", "1")))
+        if int(float(p.get("m", "1"))) != 1:
+            raise IrisError(f"{inst.where}: {inst.name} m={p['m']}: the router draws m=1 only (use ng)")
+        cell, _, _, pins = routable_mos(model, round(w, 4), round(l, 4), ng)
+        dn, gn, sn, bn = inst.nets[:4]
+        return DeviceUse(inst, cell, [PinAccess("D", dn, "Metal1", pins["D"], +1),
+                                      PinAccess("S", sn, "Metal1", pins["S"], -1),
+                                      PinAccess("G", gn, "Metal1", pins["G"], -1),
+                                      PinAccess("B", bn, "Metal1", pins["B"], -1)])
     raise IrisError(f"{inst.where}: {inst.name} ({inst.kind} {inst.model}) is not a device the "
-                    f"channel router can place (npn13G2, rppd, ptap1)")
+                    f"channel router can place (npn13G2, rppd, ptap1, sg13_lv_nmos/pmos)")

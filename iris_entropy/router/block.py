@@ -15,15 +15,17 @@ import gdstk
 from .. import tech
 from ..devices.common import PRECISION_M, UNIT_M
 from ..errors import IrisError
-from ..netlist.cdl import flatten, read_cdl
-from .access import device_for, mirror_use
+from ..netlist.cdl import Instance, Subckt, flatten
+from ..netlist.library import resolve
+from .access import TIE_KIND, device_for, mirror_use
 from .channel import Channel, Trunk, check_nets, lane_offsets, pack_tracks, pick_channel
-from .place import Placed, PinSite, assign_columns, place_rows
+from .place import NoColumnError, Placed, PinSite, assign_columns, place_rows
 from .rules import PITCH_UM, ROW_UNIT_UM, dims, snap
 from .stack import build_stack
 
 STRAP_PIN_UM = 2 * PITCH_UM   # length of a strap's pin shape at the left edge
 IO_PIN_UM = PITCH_UM          # length of a signal pin shape at its edge
+COLUMN_SLACKS = (1.4, 1.7, 2.0, 2.5, 3.0)   # block columns per pin, tried in turn
 
 
 @dataclass
@@ -34,6 +36,9 @@ class BlockSpec:
     ``straps``: net -> channel index (0 = below row 0, len(rows) = above the top row).
     ``mirror_pairs``: device pairs drawn mirror-symmetric (same device, same row).
     ``diff_nets``: net pairs routed on neighbouring tracks of one channel, same layers.
+    ``ties``: plain substrate ties (no CDL line) by name -> net; they may sit in rows
+    like devices, and the substrate terminals of the CDL may then be on those nets.
+    ``search_dirs``: folders whose ``*/*.cdl`` define subcircuits the CDL calls.
     """
     name: str
     cdl: Path
@@ -41,6 +46,8 @@ class BlockSpec:
     straps: dict[str, int]
     mirror_pairs: list[tuple[str, str]] = field(default_factory=list)
     diff_nets: list[tuple[str, str]] = field(default_factory=list)
+    ties: dict[str, str] = field(default_factory=dict)
+    search_dirs: list[Path] = field(default_factory=list)
 
 
 @dataclass
@@ -50,6 +57,7 @@ class BlockResult:
     width_um: float
     height_um: float
     net_length_um: dict[str, dict[str, float]]   # net -> layer -> drawn centre-line length
+    trunk_point_um: dict[str, tuple[float, float]] = field(default_factory=dict)  # a point on each Metal2 trunk
 
     @property
     def area_um2(self) -> float:
@@ -82,10 +90,23 @@ def _pin_pos(site: PinSite, row_h: list[float]) -> float:
     return site.dev.row + 0.5 + site.via2_y_local_um / max(row_h[site.dev.row], 1e-6)
 
 
+def flat_netlist(cdl: Path, name: str, search_dirs=()) -> Subckt:
+    """Subcircuit ``name`` of ``cdl``, flattened; callees found across ``search_dirs``."""
+    subs, _ = resolve(Path(cdl), name, [Path(d) for d in search_dirs])
+    return flatten(subs, name)
+
+
 def build_block(spec: BlockSpec) -> BlockResult:
     d = dims()
-    sub = flatten(read_cdl(spec.cdl), spec.name)
+    sub = flat_netlist(spec.cdl, spec.name, spec.search_dirs)
     insts = {i.name: i for i in sub.instances}
+    for tie, net in spec.ties.items():
+        if tie in insts:
+            raise IrisError(f"{spec.name}: tie name {tie!r} is also a device of {spec.cdl}")
+        if net not in sub.nets():
+            raise IrisError(f"{spec.name}: tie {tie} is on net {net!r}, not a net of {spec.cdl}")
+        insts[tie] = Instance(tie, TIE_KIND, [net], "plain_ptap", where=f"{spec.name} tie {tie}")
+    body_nets = frozenset(spec.ties.values())
     listed = [n for row in spec.rows for n in row]
     for n in listed:
         if n not in insts:
@@ -97,10 +118,16 @@ def build_block(spec: BlockSpec) -> BlockResult:
 
     # ---- devices and placement
     right_of_pair = {b for _, b in spec.mirror_pairs}
-    rows = [[mirror_use(device_for(insts[n])) if n in right_of_pair else device_for(insts[n])
-             for n in row] for row in spec.rows]
-    placed, width = place_rows(rows)
-    sites = assign_columns(placed, spec.mirror_pairs)
+    rows = [[mirror_use(device_for(insts[n], body_nets)) if n in right_of_pair
+             else device_for(insts[n], body_nets) for n in row] for row in spec.rows]
+    for slack in COLUMN_SLACKS:   # widen the block until every pin finds its column
+        placed, width = place_rows(rows, slack)
+        try:
+            sites = assign_columns(placed, spec.mirror_pairs)
+            break
+        except NoColumnError:
+            if slack == COLUMN_SLACKS[-1]:
+                raise
     for s in sites:
         build_stack(s)
 
@@ -191,6 +218,10 @@ def build_block(spec: BlockSpec) -> BlockResult:
         c = known.setdefault(p.use.cell.name, p.use.cell)
         if c is p.use.cell:
             lib.add(c)
+            for dep in c.dependencies(True):
+                if dep.name not in known:
+                    known[dep.name] = dep
+                    lib.add(dep)
         origin = (snap(p.x_um, 0.001), snap(p.y_local_um + row_offset[p.row], 0.001))
         if p.use.mirrored:  # reflect about y = 0, then turn by 180 deg: x -> -x
             top.add(gdstk.Reference(c, origin, rotation=math.pi, x_reflection=True))
@@ -209,10 +240,12 @@ def build_block(spec: BlockSpec) -> BlockResult:
             dr.rect(ly, x0, y0 + off, x1, y1 + off)
     # trunks
     trunk_y: dict[str, float] = {}
+    trunk_pt: dict[str, tuple[float, float]] = {}
     for ch in channels:
         for t in ch.trunks:
             ty = track_abs[(ch.index, t.track)]
             trunk_y[t.net] = ty
+            trunk_pt[t.net] = (snap((t.x0_um + t.x1_um) / 2, 0.005), ty)
             dr.rect("Metal2", t.x0_um, ty - d.wire_um / 2, t.x1_um, ty + d.wire_um / 2)
             add_len(t.net, "Metal2", t.x1_um - t.x0_um)
             for x in t.cols:
@@ -259,4 +292,4 @@ def build_block(spec: BlockSpec) -> BlockResult:
         add_len(s.net, "Metal3", seg_hi - seg_lo - 2 * d.half_end_um)
     # outline
     dr.rect("prBoundary.boundary", 0.0, 0.0, width, height)
-    return BlockResult(top, lib, round(width, 4), round(height, 4), lengths)
+    return BlockResult(top, lib, round(width, 4), round(height, 4), lengths, trunk_pt)

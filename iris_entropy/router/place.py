@@ -16,7 +16,12 @@ from .access import DeviceUse, PinAccess
 from .rules import PITCH_UM, dims, snap
 
 SLOT_GAP_UM = 0.96      # free space between device bounding boxes in a row (>= TRANS spacings)
+COLUMN_SLACK = 1.4     # block columns per device pin, at least
 SLOT_MARGIN_UM = 0.12   # strips stay this far inside their slot (two strips: 0.24 >= M1/M2 space)
+
+
+class NoColumnError(IrisError):
+    """A pin found no free column (the block is too narrow for its pins)."""
 
 
 @dataclass
@@ -55,17 +60,37 @@ def col_grid(k: int) -> float:
     return round(PITCH_UM * (k + 0.5), 4)
 
 
-def place_rows(rows: list[list[DeviceUse]]) -> tuple[list[Placed], float]:
+def _slot_pitches(n_pins: int) -> int:
+    """Fewest routing pitches in a device's slot: every pin needs its own column, and a
+    4-pin MOS (stacked bars) needs spare columns for pins of other rows at the same x."""
+    return 3 * n_pins if n_pins >= 4 else max(n_pins + 2, 2 * n_pins)
+
+
+def place_rows(rows: list[list[DeviceUse]], column_slack: float = None) -> tuple[list[Placed], float]:
     """Slots and x positions; returns placed devices and the block width (um)."""
     widths, slots_per_row = [], []
     for row in rows:
         slots = []
         for use in row:
             bx0, _, bx1, _ = use.bbox()
-            need = max(bx1 - bx0 + SLOT_GAP_UM, (len(use.pins) + 1) * PITCH_UM)
+            need = max(bx1 - bx0 + SLOT_GAP_UM, _slot_pitches(len(use.pins)) * PITCH_UM)
             slots.append(math.ceil(need / PITCH_UM - 1e-9) * PITCH_UM)
         slots_per_row.append(slots)
         widths.append(sum(slots))
+    # every pin owns a column of the whole block: keep the block COLUMN_SLACK times wider
+    # than its pin count, spreading the slots of narrower rows (one pitch at a time)
+    n_pins = sum(len(use.pins) for row in rows for use in row)
+    target = math.ceil((column_slack or COLUMN_SLACK) * n_pins) * PITCH_UM
+    for slots in (slots_per_row if target > max(widths) else []):
+        n, k = len(slots), 0
+        # symmetric: slot i and its mirror n-1-i grow together (the middle one alone)
+        while n and sum(slots) + (PITCH_UM if (k % ((n + 1) // 2)) == n - 1 - (k % ((n + 1) // 2))
+                                  else 2 * PITCH_UM) <= target + 1e-9:
+            i = k % ((n + 1) // 2)
+            for j in {i, n - 1 - i}:
+                slots[j] = round(slots[j] + PITCH_UM, 4)
+            k += 1
+    widths = [sum(s) for s in slots_per_row]
     width = max(widths)
     placed = []
     for r, (row, slots) in enumerate(zip(rows, slots_per_row)):
@@ -152,5 +177,5 @@ def assign_columns(placed: list[Placed], mirror_pairs: list[tuple[str, str]]) ->
                 break
         else:
             names = "/".join(s.label for s in group)
-            raise IrisError(f"no free column for pin {names} (net {group[0].net}): widen its slot")
+            raise NoColumnError(f"no free column for pin {names} (net {group[0].net}): widen its slot")
     return [s for p in placed for s in sites_by_dev[p.name]]

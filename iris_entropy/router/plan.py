@@ -1,7 +1,7 @@
 """Automatic row plan for an HBT block from its CDL (rows, mirror pairs, differential nets).
 
 * an npn's *level* counts collector-emitter hops from ground: level 0 has its
-  emitter on a ground net, level k+1 has its emitter on a collector of level k;
+  emitter on a ground net or on a net no npn collector drives, level k+1 has its emitter on a collector of level k;
   row k holds level k, the substrate ties sit in row 0, the rppd loads on top;
 * devices of one row sharing an emitter net (or, for resistors, a terminal net)
   and equal parameters, two at a time, are mirror pairs (then, among the
@@ -15,8 +15,10 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..errors import IrisError
-from ..netlist.cdl import Instance, flatten, read_cdl
-from .block import BlockSpec
+from ..netlist.cdl import Instance
+from .block import BlockSpec, flat_netlist
+
+TIE_EVERY = 4     # devices between two plain substrate ties in an npn row (LU.b: 20 um reach)
 
 
 def _is_npn(i: Instance) -> bool:
@@ -51,9 +53,41 @@ def _row(pairs: list[tuple[str, str]], singles: list[str]) -> list[str]:
     return left + singles + right
 
 
-def auto_spec(name: str, cdl: Path, ground: list[str], supply: list[str], bias: list[str]) -> BlockSpec:
-    """A :class:`BlockSpec` for cell ``name`` of ``cdl``; strap nets given by role."""
-    sub = flatten(read_cdl(cdl), name)
+def body_nets(insts: list[Instance]) -> set[str]:
+    """Non-global nets on substrate terminals (npn13G2 4th, rppd 3rd net)."""
+    out = set()
+    for i in insts:
+        n = None
+        if i.kind == "Q" and len(i.nets) > 3:
+            n = i.nets[3]
+        elif i.kind == "R" and i.model.lower() == "rppd" and len(i.nets) > 2:
+            n = i.nets[2]
+        if n is not None and not n.endswith("!"):
+            out.add(n)
+    return out
+
+
+def _with_ties(row: list[str], prefix: str) -> tuple[list[str], list[str]]:
+    """The row with a plain tie at both ends and between groups of TIE_EVERY devices."""
+    out, ties = [], []
+    groups = [row[i:i + TIE_EVERY] for i in range(0, len(row), TIE_EVERY)] or [[]]
+    for g in groups:
+        ties.append(f"{prefix}{len(ties)}")
+        out += [ties[-1]] + g
+    ties.append(f"{prefix}{len(ties)}")
+    out.append(ties[-1])
+    return out, ties
+
+
+def auto_spec(name: str, cdl: Path, ground: list[str], supply: list[str], bias: list[str],
+              search_dirs=()) -> BlockSpec:
+    """A :class:`BlockSpec` for cell ``name`` of ``cdl``; strap nets given by role.
+
+    Substrate terminals on a non-global net (the kit stdcell convention: bodies on
+    VSS, no ptap1 line) get plain P+ ties on that net, which must be a ground net,
+    in every npn row.
+    """
+    sub = flat_netlist(cdl, name, search_dirs)
     nets = set(sub.nets())
     for role, names in (("ground", ground), ("supply", supply), ("bias", bias)):
         for n in names:
@@ -62,7 +96,11 @@ def auto_spec(name: str, cdl: Path, ground: list[str], supply: list[str], bias: 
     npns = [i for i in sub.instances if _is_npn(i)]
     taps = [i for i in sub.instances if _is_tap(i)]
     others = [i for i in sub.instances if not _is_npn(i) and not _is_tap(i)]
-    level: dict[str, int] = {q.name: 0 for q in npns if q.nets[2] in ground}
+    # level 0: emitter on ground or on a net no npn collector drives (a tail's
+    # degeneration resistor, an emitter follower's load)
+    collectors = {q.nets[0] for q in npns}
+    level: dict[str, int] = {q.name: 0 for q in npns
+                             if q.nets[2] in ground or q.nets[2] not in collectors}
     changed = True
     while changed:
         changed = False
@@ -86,14 +124,31 @@ def auto_spec(name: str, cdl: Path, ground: list[str], supply: list[str], bias: 
             singles = [t.name for t in taps] + singles
         mirror += pairs
         rows.append(_row(pairs, singles))
-    if others:
-        pairs, singles = _pairs(others, lambda r: tuple(sorted(set(r.nets[:2]) & set(supply))))
+    res = [i for i in others if i.kind != "M"]
+    if res:
+        pairs, singles = _pairs(res, lambda r: tuple(sorted(set(r.nets[:2]) & set(supply))))
         mirror += [p for p in pairs]
         rows.append(_row(pairs, singles))
+    for mos_model in ("sg13_lv_nmos", "sg13_lv_pmos"):   # MOS rows on top, nmos first
+        mos = [i for i in others if i.kind == "M" and i.model.lower() == mos_model]
+        if mos:
+            pairs, singles = _pairs(mos, lambda m: m.nets[2])   # common source
+            mirror += pairs
+            rows.append(_row(pairs, singles))
     if not rows:
         raise IrisError(f"{name}: no devices in {cdl}")
     if not npns and taps:
         rows[0] = [t.name for t in taps] + rows[0]
+    bodies = body_nets(sub.instances)
+    ties: dict[str, str] = {}
+    if bodies:
+        if len(bodies) > 1 or not bodies <= set(ground):
+            raise IrisError(f"{name}: substrate terminals are on {sorted(bodies)}; plain ties need "
+                            f"them all on one ground net (ground nets: {ground})")
+        tie_net = next(iter(bodies))
+        for k in range(max(n_levels, 1)):
+            rows[k], names = _with_ties(rows[k], f"TIE{k}_")
+            ties.update(dict.fromkeys(names, tie_net))
     insts = {i.name: i for i in sub.instances}
     straps_set = set(ground) | set(supply) | set(bias)
     diff: list[tuple[str, str]] = []
@@ -111,7 +166,8 @@ def auto_spec(name: str, cdl: Path, ground: list[str], supply: list[str], bias: 
                 diff.append((pa, pb))
     straps = {n: 0 for n in ground} | {n: 0 for n in bias} | {n: len(rows) for n in supply}
     return BlockSpec(name=name, cdl=Path(cdl), rows=rows, straps=straps,
-                     mirror_pairs=mirror, diff_nets=diff)
+                     mirror_pairs=mirror, diff_nets=diff, ties=ties,
+                     search_dirs=[Path(d) for d in search_dirs])
 
 
 GROUND_NAMES = ("VEE", "VSS", "GND", "VGND", "AVSS")
@@ -119,12 +175,12 @@ SUPPLY_NAMES = ("VCC", "VDD", "VPWR", "AVDD")
 BIAS_PREFIXES = ("VB", "VBIAS", "IB", "BIAS", "VREF", "VCS")
 
 
-def strap_roles(name: str, cdl: Path) -> tuple[list[str], list[str], list[str]]:
+def strap_roles(name: str, cdl: Path, search_dirs=()) -> tuple[list[str], list[str], list[str]]:
     """(ground, supply, bias) block pins of cell ``name``, recognised by their names.
 
     Clear error naming the pins when no ground or no supply pin is found.
     """
-    sub = flatten(read_cdl(cdl), name)
+    sub = flat_netlist(cdl, name, search_dirs)
     up = {p.upper(): p for p in sub.pins}
     ground = [p for u, p in up.items() if u in GROUND_NAMES]
     supply = [p for u, p in up.items() if u in SUPPLY_NAMES]

@@ -1,29 +1,61 @@
 """Liberty characterisation of the row cells by ngspice on the Magic-extracted netlists.
 
-Corners (``CORNERS``): tt 1.2 V at -40/27/125 degC, ss 1.08 V/125 degC, ff 1.32 V/-40 degC.
-Thresholds: delay at 50 % of VDD, transition 20..80 % (as the kit's Liberty).
-Units: ns, pF, V, uA; energies (internal_power) in pJ, leakage in pW.
+Command: ``python -m iris_entropy.rowcells.liberty [--corner NAME ...]`` (or
+``make liberty``) writes ``lib/iris_entropy_<corner>.lib`` for every corner of
+``CORNERS``:
 
-Per combinational arc: NLDM cell_rise/fall and rise/fall_transition over
-input transition x output load, and internal power from the VDD charge.
-Per flip-flop: CLK->Q tables, setup and hold (bisection on the D edge until the
-wrong value is captured), minimum CLK pulse width (bisection).  Input pin
-capacitance from the charge the input source delivers on a rising edge.
-Leakage: VDD current averaged over every static input state.
+=========================  =======  =====  =======
+file suffix                process  VDD    temp
+=========================  =======  =====  =======
+typ_1p20V_m40C             tt       1.20   -40 C
+typ_1p20V_27C              tt       1.20    27 C
+typ_1p20V_125C             tt       1.20   125 C
+slow_1p08V_125C            ss       1.08   125 C
+fast_1p32V_m40C            ff       1.32   -40 C
+=========================  =======  =====  =======
+
+Thresholds as the kit's Liberty: delay at 50 % VDD, transition 20..80 %.
+Units: ns, pF, V, uA; internal energy pJ; leakage pW.
+
+Each measurement is ONE ngspice run holding many copies of the cell (one per
+table point / sweep point), each copy with its own VDD source and input sources:
+
+* combinational arcs: 3x3 input transition x output load NLDM delay/transition
+  and rise/fall internal energy (VDD charge minus the energy left in the load);
+* flops: CLK->Q 3x3 tables and energy; setup/hold (rise and fall of D) from a
+  coarse + fine sweep of the D edge (the constraint is the smallest offset from
+  which every larger offset captures correctly); min pulse width high/low likewise;
+* irb_shield_1: P->SOUT tables, CLK->ERR (rising_edge), RST->ERR (clear), setup/hold
+  of SIN and of P;
+* every cell: input pin capacitance (charge of a 0->VDD ramp / VDD) and leakage
+  (VDD current averaged over every static input state; irb_tmon_1 with EN=0 only).
+* irb_glitch_1 and irb_tmon_1 carry no timing arcs: the glitch flag is set by a
+  supply event, and the ring monitor is stated by its frequency test
+  (``tests/test_row_analog.py``, ``rowcells.analog``).
 """
 from __future__ import annotations
 
+import argparse
 import itertools
-from dataclasses import dataclass, field
+import re
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from .. import sim
+from ..build import REPO
+from ..errors import IrisError
 from .func_check import MOS_SECTION
-from .netlist import Subckt, to_ngspice
+from .netlist import Subckt, cell_cdl, cell_dir, extracted_cached, to_ngspice
+from .row_layout import pin_directions
 
 SLEWS_NS = (0.02, 0.15, 0.6)          # input transition 20..80 %
 LOADS_PF = (0.001, 0.01, 0.04)
+TSTEP = "5p"
+LIB_DIR = REPO / "lib"
+CELLS = ("irb_puf_sw_1", "irb_vn_1", "irb_samp_dff_1", "irb_samp_dff_2",
+         "irb_glitch_1", "irb_tmon_1", "irb_shield_1")
 
 
 @dataclass(frozen=True)
@@ -35,12 +67,24 @@ class Corner:
 
 
 CORNERS = (
-    Corner("tt_1p20V_m40C", "tt", 1.2, -40.0),
-    Corner("tt_1p20V_27C", "tt", 1.2, 27.0),
-    Corner("tt_1p20V_125C", "tt", 1.2, 125.0),
-    Corner("ss_1p08V_125C", "ss", 1.08, 125.0),
-    Corner("ff_1p32V_m40C", "ff", 1.32, -40.0),
+    Corner("typ_1p20V_m40C", "tt", 1.2, -40.0),
+    Corner("typ_1p20V_27C", "tt", 1.2, 27.0),
+    Corner("typ_1p20V_125C", "tt", 1.2, 125.0),
+    Corner("slow_1p08V_125C", "ss", 1.08, 125.0),
+    Corner("fast_1p32V_m40C", "ff", 1.32, -40.0),
 )
+
+
+def corner_by_name(name: str) -> Corner:
+    for c in CORNERS:
+        if c.name == name:
+            return c
+    raise IrisError(f"unknown Liberty corner {name!r}; known: {', '.join(c.name for c in CORNERS)}")
+
+
+def lib_path(corner: Corner | str) -> Path:
+    name = corner if isinstance(corner, str) else corner.name
+    return LIB_DIR / f"iris_entropy_{name}.lib"
 
 
 @dataclass(frozen=True)
@@ -51,7 +95,6 @@ class Arc:
     side: tuple = ()    # ((pin, 0/1), ...) other inputs held static
 
 
-# the arcs characterised per cell (side inputs chosen so the input toggles the output)
 COMB_ARCS = {
     "irb_puf_sw_1": [Arc("Y0", "A0", "negative_unate", (("A1", 0), ("S", 0))),
                      Arc("Y0", "A1", "negative_unate", (("A0", 0), ("S", 1))),
@@ -63,12 +106,80 @@ COMB_ARCS = {
                  Arc("V", "B", "non_unate", (("A", 0),)),
                  Arc("Q", "A", "positive_unate", (("B", 0),)),
                  Arc("Q", "B", "negative_unate", (("A", 1),))],
+    "irb_shield_1": [Arc("SOUT", "P", "positive_unate", (("CLK", 0), ("RST", 1), ("SIN", 0)))],
 }
-FLOPS = {"irb_samp_dff_1": ("CLK", "D", "Q"), "irb_samp_dff_2": ("CLK", "D", "Q")}
+FUNCTIONS = {
+    "irb_puf_sw_1": {"Y0": "(!A0&!S)|(!A1&S)", "Y1": "(!A1&!S)|(!A0&S)"},
+    "irb_vn_1": {"V": "(A^B)", "Q": "(A&!B)"},
+    "irb_samp_dff_1": {"Q": "IQ"},
+    "irb_samp_dff_2": {"Q": "IQ"},
+    "irb_shield_1": {"SOUT": "P"},
+}
+# clocked cells: clock, observed output, data pins with the other data pin's static
+# value, and the reset pin (held 1 until after the capture edge) if any
+FLOPS = {
+    "irb_samp_dff_1": dict(clk="CLK", q="Q", data=("D",), rst=None, static={}),
+    "irb_samp_dff_2": dict(clk="CLK", q="Q", data=("D",), rst=None, static={}),
+    "irb_shield_1": dict(clk="CLK", q="ERR", data=("SIN", "P"), rst="RST", static={"SIN": 0, "P": 0}),
+}
 
 
+# ------------------------------------------------------------------ deck helpers
 def _ramp_full_s(slew_ns):
     return slew_ns * 1e-9 / 0.6  # 0..100 % ramp whose 20..80 % part lasts slew_ns
+
+
+def pwl(v0: int, edges, vdd: float) -> str:
+    """PWL text: start at v0 (0/1), then each (t50_s, slew_ns) edge toggles the level."""
+    pts = [f"0 {v0 * vdd:g}"]
+    level = v0
+    for t50, slew in sorted(edges):
+        r = _ramp_full_s(slew)
+        new = 1 - level
+        pts.append(f"{t50 - r / 2:.6e} {level * vdd:g} {t50 + r / 2:.6e} {new * vdd:g}")
+        level = new
+    return f"PWL({' '.join(pts)})"
+
+
+def multi_deck(sub: Subckt, instances: list, vdd: float, t_end_s: float, tstep: str = TSTEP) -> str:
+    """One deck, one copy of the cell per instance.  An instance is a dict with
+    ``drive`` {input pin: 0/1 or PWL text} and ``load`` (pF on every output).
+    Copy k's nodes are <pin>_k; its supply is VDD_k (source VDD_k)."""
+    dirs = pin_directions(cell_cdl(sub.name))
+    lines = [to_ngspice(sub), "VSS VSS 0 0"]
+    for k, inst in enumerate(instances):
+        lines.append(f"VDD_{k} VDD_{k} 0 {vdd}")
+        conn = []
+        for p in sub.pins:
+            if p == "VSS":
+                conn.append("VSS")
+            elif p == "VDD":
+                conn.append(f"VDD_{k}")
+            else:
+                conn.append(f"{p}_{k}")
+                if dirs[p] == "INPUT":
+                    d = inst["drive"].get(p, 0)
+                    val = d if isinstance(d, str) else f"{d * vdd:g}"
+                    lines.append(f"V{p}_{k} {p}_{k} 0 {val}")
+                elif dirs[p] == "OUTPUT":
+                    lines.append(f"C{p}_{k} {p}_{k} 0 {inst.get('load', 0.001)}p")
+        lines.append(f"X{k} {' '.join(conn)} {sub.name}")
+    lines.append(f".tran {tstep} {t_end_s:.4e}")
+    return "\n".join(lines) + "\n"
+
+
+def _vec(vec, node):
+    key = next((k for k in vec if k.lower() == f"v({node.lower()})"), None)
+    if key is None:
+        raise IrisError(f"no vector for node {node}")
+    return vec[key]
+
+
+def _cur(vec, src):
+    key = next((k for k in vec if k.lower() in (f"i({src.lower()})", f"{src.lower()}#branch")), None)
+    if key is None:
+        raise IrisError(f"no current vector for source {src}")
+    return vec[key]
 
 
 def _crossings(t, y, level):
@@ -77,113 +188,27 @@ def _crossings(t, y, level):
     return [t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]) for i in idx]
 
 
-def _first_after(t, y, level, t0):
+def _first_after(t, y, level, t0, what=""):
     cs = [c for c in _crossings(t, y, level) if c > t0]
     if not cs:
-        raise AssertionError(f"no crossing of {level:.3f} V after {t0 * 1e9:.3f} ns")
+        raise IrisError(f"{what}: no crossing of {level:.3f} V after {t0 * 1e9:.3f} ns")
     return cs[0]
 
 
-def _vec(vec, node):
-    key = next((k for k in vec if k.lower() == f"v({node.lower()})"), None)
-    if key is None:
-        raise KeyError(f"no vector for node {node}: {sorted(vec)[:8]}")
-    return vec[key]
+def _edge(t, y, vdd, t0, what):
+    """(t50, 20..80 transition, rises?) of the first output edge after t0."""
+    t50 = _first_after(t, y, vdd / 2, t0, what)
+    rises = float(np.interp(t50 + 20e-12, t, y)) > vdd / 2
+    lo = _first_after(t, y, 0.2 * vdd, t0, what)
+    hi = _first_after(t, y, 0.8 * vdd, t0, what)
+    return t50, abs(hi - lo), rises
 
 
-def _cur(vec, src):
-    key = next(k for k in vec if k.lower() == f"i({src.lower()})")
-    return vec[key]
-
-
-# ------------------------------------------------------------------ combinational
-T_RISE_S, T_FALL_S, T_END_S = 1e-9, 6e-9, 11e-9
-
-
-def comb_deck(sub: Subckt, arc: Arc, slew_ns: float, vdd: float) -> str:
-    r = _ramp_full_s(slew_ns)
-    lines = [to_ngspice(sub), f"VDD VDD 0 {vdd}", "VSS VSS 0 0"]
-    lines.append(f"VIN {arc.inp} 0 PWL(0 0 {T_RISE_S:.4e} 0 {T_RISE_S + r:.4e} {vdd} "
-                 f"{T_FALL_S:.4e} {vdd} {T_FALL_S + r:.4e} 0)")
-    for pin, val in arc.side:
-        lines.append(f"V{pin} {pin} 0 {val * vdd}")
-    outs = [p for p in sub.pins if p not in ("VDD", "VSS") and p != arc.inp and p not in dict(arc.side)]
-    for k, load in enumerate(LOADS_PF):
-        # one DUT per load, its own VDD source so the supply charge is per load
-        lines.append(f"VDD{k} VDD{k} 0 {vdd}")
-        conn = []
-        for p in sub.pins:
-            if p == "VDD":
-                conn.append(f"VDD{k}")
-            elif p in outs:
-                conn.append(f"{p}_{k}")
-            else:
-                conn.append(p)
-        lines.append(f"X{k} {' '.join(conn)} {sub.name}")
-        for p in outs:
-            lines.append(f"C{p}_{k} {p}_{k} 0 {load}p")
-    lines.append(f".tran 2p {T_END_S:.4e}")
-    return "\n".join(lines) + "\n"
-
-
-def comb_measure(vec, arc: Arc, slew_ns: float, vdd: float):
-    """Per load: (delay after the input rise, out transition, delay after fall, transition,
-    energy pJ of the rise event, of the fall event), plus the input pin cap (pF)."""
+def _energy_pj(vec, k, t0, t1, vdd):
     t = vec["time"]
-    r = _ramp_full_s(slew_ns)
-    rows = []
-    for k, load in enumerate(LOADS_PF):
-        y = _vec(vec, f"{arc.out}_{k}")
-        res = {}
-        for t_in, label in ((T_RISE_S, "in_rise"), (T_FALL_S, "in_fall")):
-            t50_in = t_in + r / 2
-            t50 = _first_after(t, y, vdd / 2, t_in)
-            lo = _first_after(t, y, 0.2 * vdd, t_in)
-            hi = _first_after(t, y, 0.8 * vdd, t_in)
-            out_rises = y[np.searchsorted(t, t50 + 1e-9 if t50 + 1e-9 < t[-1] else t[-1]) - 1] > vdd / 2
-            tr = abs(hi - lo)
-            i = _cur(vec, f"VDD{k}")
-            w = (t > t_in) & (t < t_in + 4.5e-9)
-            q = -np.trapezoid(i[w], t[w])           # charge delivered by VDD (C)
-            e = q * vdd * 1e12                      # pJ
-            if out_rises:
-                e -= load * 1e-12 * vdd * vdd * 1e12  # remove the energy stored in the load
-            res[label] = (t50 - t50_in, tr, bool(out_rises), e)
-        rows.append(res)
-    iin = _cur(vec, "VIN")
-    w = (t > T_RISE_S) & (t < T_RISE_S + r + 1e-9)
-    qin = -np.trapezoid(iin[w], t[w])
-    cin_pf = qin / vdd / 3 * 1e12                  # three DUTs share the input
-    return rows, cin_pf
-
-
-# ------------------------------------------------------------------ flip-flops
-def flop_deck(sub: Subckt, pins, vdd, d_rise_s, d_fall_s, clk_edges_s, clk_slew_ns=0.05, load_pf=0.005,
-              clk_high_s=1.0e-9, t_end_s=None):
-    clk, d, q = pins
-    r = _ramp_full_s(clk_slew_ns)
-    pts = ["0 0"]
-    for te in clk_edges_s:
-        pts.append(f"{te - r / 2:.5e} 0 {te + r / 2:.5e} {vdd} {te + clk_high_s - r / 2:.5e} {vdd} "
-                   f"{te + clk_high_s + r / 2:.5e} 0")
-    rd = _ramp_full_s(0.05)
-    dpts = f"0 0 {d_rise_s - rd / 2:.5e} 0 {d_rise_s + rd / 2:.5e} {vdd} {d_fall_s - rd / 2:.5e} {vdd} {d_fall_s + rd / 2:.5e} 0"
-    end = t_end_s or (clk_edges_s[-1] + 2.5e-9)
-    lines = [to_ngspice(sub), f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
-             f"VCLK {clk} 0 PWL({' '.join(pts)})", f"VD {d} 0 PWL({dpts})",
-             f"CQ {q} 0 {load_pf}p", f"X0 {' '.join(sub.pins)} {sub.name}", f".tran 2p {end:.4e}"]
-    return "\n".join(lines) + "\n"
-
-
-@dataclass
-class Characterised:
-    cell: str
-    corner: Corner
-    area_um2: float
-    pin_cap_pf: dict = field(default_factory=dict)
-    leakage_pw: float = 0.0
-    comb: dict = field(default_factory=dict)    # (out, inp) -> dict of tables
-    flop: dict = field(default_factory=dict)
+    i = _cur(vec, f"VDD_{k}")
+    w = (t >= t0) & (t <= t1)
+    return -np.trapezoid(i[w], t[w]) * vdd * 1e12
 
 
 def _run(jobs):
@@ -191,148 +216,510 @@ def _run(jobs):
                          for d, c, n in jobs])
 
 
-def characterise_comb(cell: str, sub: Subckt, corner: Corner, tag: str) -> dict:
-    jobs, keys = [], []
-    for arc in COMB_ARCS[cell]:
-        for s_i, slew in enumerate(SLEWS_NS):
-            jobs.append((comb_deck(sub, arc, slew, corner.vdd_v), corner,
-                         f"lib_{tag}_{cell}_{corner.name}_{arc.out}_{arc.inp}_{s_i}"))
-            keys.append((arc, s_i))
-    results = _run(jobs)
-    tables = {}
-    caps = {}
-    for (arc, s_i), res in zip(keys, results):
-        rows, cin = comb_measure(res.vectors(), arc, SLEWS_NS[s_i], corner.vdd_v)
-        caps.setdefault(arc.inp, []).append(cin)
-        tb = tables.setdefault((arc.out, arc.inp), {"arc": arc, "cell_rise": np.zeros((3, 3)),
-                                                    "cell_fall": np.zeros((3, 3)), "rise_transition": np.zeros((3, 3)),
-                                                    "fall_transition": np.zeros((3, 3)), "rise_power": np.zeros((3, 3)),
-                                                    "fall_power": np.zeros((3, 3))})
-        for l_i, row in enumerate(rows):
-            for label in ("in_rise", "in_fall"):
-                delay, tr, out_rises, e = row[label]
-                kind = "rise" if out_rises else "fall"
-                tb[f"cell_{kind}"][s_i, l_i] = delay * 1e9
-                tb[f"{kind}_transition"][s_i, l_i] = tr * 1e9
-                tb[f"{kind}_power"][s_i, l_i] = e
-    return {"tables": tables, "caps": {p: float(np.mean(v)) for p, v in caps.items()}}
+def _grid():
+    return [(s_i, l_i) for s_i in range(len(SLEWS_NS)) for l_i in range(len(LOADS_PF))]
 
 
-def leakage_pw(sub: Subckt, corner: Corner, tag: str) -> float:
-    ins = [p for p in sub.pins if p not in ("VDD", "VSS")]
-    from .netlist import cell_cdl
-    from .row_layout import pin_directions
-    dirs = pin_directions(cell_cdl(sub.name))   # directions from the hand CDL's *.PININFO
-    inputs = [p for p in ins if dirs[p] == "INPUT"]
-    states = list(itertools.product((0, 1), repeat=len(inputs)))
-    step = 3e-9
-    lines = [to_ngspice(sub), f"VDD VDD 0 {corner.vdd_v}", "VSS VSS 0 0"]
-    for k, pin in enumerate(inputs):
-        pts = []
-        for i, st in enumerate(states):
-            v = st[k] * corner.vdd_v
-            pts.append(f"{i * step + (1e-12 if i else 0):.5e} {v} {(i + 1) * step - 1e-12:.5e} {v}")
-        lines.append(f"V{pin} {pin} 0 PWL({' '.join(pts)})")
-    lines += [f"X0 {' '.join(sub.pins)} {sub.name}", f".tran 10p {len(states) * step:.4e}"]
-    res = sim.run("\n".join(lines) + "\n", corner={"mos": MOS_SECTION[corner.process]}, temp_c=corner.temp_c,
-                  name=f"lib_{tag}_{sub.name}_{corner.name}_leak")
-    vec = res.vectors()
-    t, i = vec["time"], _cur(vec, "VDD")
-    vals = [abs(float(np.interp((k + 0.97) * step, t, i))) for k in range(len(states))]
-    return float(np.mean(vals)) * corner.vdd_v * 1e12
+def _zeros():
+    return np.zeros((len(SLEWS_NS), len(LOADS_PF)))
 
 
-def characterise_flop(cell: str, sub: Subckt, corner: Corner, tag: str) -> dict:
-    clk, d, q = FLOPS[cell]
-    vdd = corner.vdd_v
-    # CLK->Q tables: D settled long before; capture 1 then 0
-    edges = (2e-9, 6e-9)
-    jobs, keys = [], []
-    for s_i, slew in enumerate(SLEWS_NS):
-        for l_i, load in enumerate(LOADS_PF):
-            jobs.append((flop_deck(sub, FLOPS[cell], vdd, 0.5e-9, 4.5e-9, edges, slew, load, 2e-9, 10e-9),
-                         corner, f"lib_{tag}_{cell}_{corner.name}_ckq_{s_i}_{l_i}"))
-            keys.append((s_i, l_i))
-    out = {k: np.zeros((3, 3)) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    for (s_i, l_i), res in zip(keys, _run(jobs)):
+# ------------------------------------------------------------------ combinational
+T1, T2, T_COMB_END = 0.5e-9, 3.5e-9, 6.5e-9
+
+
+def comb_job(sub, arc: Arc, corner: Corner, tag: str, points=None):
+    points = points or _grid()
+    insts = []
+    for s_i, l_i in points:
+        drive = dict(arc.side)
+        drive[arc.inp] = pwl(0, [(T1, SLEWS_NS[s_i]), (T2, SLEWS_NS[s_i])], corner.vdd_v)
+        insts.append({"drive": drive, "load": LOADS_PF[l_i]})
+    deck = multi_deck(sub, insts, corner.vdd_v, T_COMB_END)
+    return (deck, corner, f"lib_{tag}_{sub.name}_{corner.name}_{arc.out}_{arc.inp}"), points
+
+
+def comb_tables(vec, arc: Arc, points, vdd, cell=""):
+    t = vec["time"]
+    tb = {k: _zeros() for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                "rise_power", "fall_power")}
+    for k, (s_i, l_i) in enumerate(points):
+        y = _vec(vec, f"{arc.out}_{k}")
+        for t_in in (T1, T2):
+            t50, tr, rises = _edge(t, y, vdd, t_in - _ramp_full_s(SLEWS_NS[s_i]) / 2,
+                                   f"{cell} {arc.inp}->{arc.out}")
+            kind = "rise" if rises else "fall"
+            e = _energy_pj(vec, k, t_in - 0.6e-9, t_in + 2.4e-9, vdd)
+            if rises:
+                e -= LOADS_PF[l_i] * vdd * vdd
+            tb[f"cell_{kind}"][s_i, l_i] = (t50 - t_in) * 1e9
+            tb[f"{kind}_transition"][s_i, l_i] = tr * 1e9
+            tb[f"{kind}_power"][s_i, l_i] = e
+    return tb
+
+
+# ------------------------------------------------------------------ clocked outputs
+TE1, TE2, T_CKQ_END = 1.0e-9, 3.5e-9, 6.0e-9
+
+
+def ckq_job(cell, sub, corner: Corner, tag: str, points=None):
+    """CLK->Q (and for the shield CLK->ERR rise, RST->ERR fall), per (slew, load)."""
+    points = points or _grid()
+    f = FLOPS[cell]
+    v = corner.vdd_v
+    insts = []
+    for s_i, l_i in points:
+        s = SLEWS_NS[s_i]
+        if f["rst"] is None:
+            drive = {f["clk"]: pwl(0, [(TE1, s), (TE1 + 1.0e-9, s), (TE2, s), (TE2 + 1.0e-9, s)], v),
+                     f["data"][0]: pwl(0, [(0.3e-9, 0.05), (2.5e-9, 0.05)], v)}
+        else:
+            # mis=1 captured at TE1 sets ERR; RST rising at TE2 clears it
+            drive = dict(f["static"])
+            drive[f["data"][0]] = 1
+            drive[f["clk"]] = pwl(0, [(TE1, s), (TE1 + 1.0e-9, s)], v)
+            drive[f["rst"]] = pwl(1, [(0.4e-9, 0.05), (TE2, s)], v)
+        insts.append({"drive": drive, "load": LOADS_PF[l_i]})
+    deck = multi_deck(sub, insts, v, T_CKQ_END)
+    return (deck, corner, f"lib_{tag}_{cell}_{corner.name}_ckq"), points
+
+
+def ckq_tables(vec, cell, points, vdd):
+    f = FLOPS[cell]
+    t = vec["time"]
+    tb = {k: _zeros() for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                "rise_power", "fall_power")}
+    for k, (s_i, l_i) in enumerate(points):
+        y = _vec(vec, f"{f['q']}_{k}")
+        for te, want in ((TE1, "rise"), (TE2, "fall")):
+            t50, tr, rises = _edge(t, y, vdd, te - _ramp_full_s(SLEWS_NS[s_i]) / 2, f"{cell} clocked output")
+            if ("rise" if rises else "fall") != want:
+                raise IrisError(f"{cell}: output {want} expected after {te * 1e9:.1f} ns")
+            e = _energy_pj(vec, k, te - 0.6e-9, te + 0.9e-9, vdd)
+            if rises:
+                e -= LOADS_PF[l_i] * vdd * vdd
+            tb[f"cell_{want}"][s_i, l_i] = (t50 - te) * 1e9
+            tb[f"{want}_transition"][s_i, l_i] = tr * 1e9
+            tb[f"{want}_power"][s_i, l_i] = e
+    return tb
+
+
+# ------------------------------------------------------------------ constraints
+TC1, TC2 = 1.0e-9, 3.0e-9    # clock edges of the constraint decks (high 0.8 ns, 50 ps)
+COARSE = tuple(np.round(np.arange(-0.30, 0.60 + 1e-9, 0.06), 4))
+KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+
+
+def _constraint_inst(cell, kind, data, x_ns, vdd):
+    """One copy: the data pin's edge at TC2 -/+ x_ns; returns (drive, want)."""
+    f = FLOPS[cell]
+    clk = pwl(0, [(TC1, 0.05), (TC1 + 0.8e-9, 0.05), (TC2, 0.05), (TC2 + 0.8e-9, 0.05)], vdd)
+    td = TC2 - x_ns * 1e-9 if kind.startswith("setup") else TC2 + x_ns * 1e-9
+    rising = kind.endswith("rise")
+    drive = dict(f["static"])
+    drive[f["clk"]] = clk
+    drive[data] = pwl(0, [(0.2e-9, 0.05)] * (not rising) + [(td, 0.05)], vdd)
+    if f["rst"]:
+        drive[f["rst"]] = pwl(1, [(TC2 + 0.4e-9, 0.05)], vdd)
+    want = int(rising) if kind.startswith("setup") else int(not rising)
+    return drive, want
+
+
+def _pass_from(xs, ok):
+    """Smallest x from which every larger x in the sweep passes (None if the largest fails)."""
+    best = None
+    for x, good in sorted(zip(xs, ok), reverse=True):
+        if not good:
+            break
+        best = x
+    return best
+
+
+def constraint_sweep(cell, sub, corner: Corner, tag: str, specs):
+    """specs: list of (kind, data, offsets_ns).  One ngspice run per spec, in parallel.
+    Returns the pass/fail list per spec."""
+    jobs = []
+    for kind, data, xs in specs:
+        insts, wants = [], []
+        for x in xs:
+            drive, want = _constraint_inst(cell, kind, data, x, corner.vdd_v)
+            insts.append({"drive": drive, "load": 0.005})
+            wants.append(want)
+        jobs.append((multi_deck(sub, insts, corner.vdd_v, TC2 + 2.0e-9), corner,
+                     f"lib_{tag}_{cell}_{corner.name}_{kind}_{data}_{len(xs)}_{xs[0]:+.3f}"))
+    out = []
+    q = FLOPS[cell]["q"]
+    for (kind, data, xs), res in zip(specs, _run(jobs)):
         vec = res.vectors()
-        t, y = vec["time"], _vec(vec, q)
-        for te, kind in ((edges[0], "rise"), (edges[1], "fall")):
-            t50 = _first_after(t, y, vdd / 2, te - 0.3e-9)
-            lo = _first_after(t, y, 0.2 * vdd, te - 0.3e-9)
-            hi = _first_after(t, y, 0.8 * vdd, te - 0.3e-9)
-            out[f"cell_{kind}"][s_i, l_i] = (t50 - te) * 1e9
-            out[f"{kind}_transition"][s_i, l_i] = abs(hi - lo) * 1e9
-    out["setup_rise"], out["setup_fall"], out["hold_rise"], out["hold_fall"] = (
-        _constraint(cell, sub, corner, tag, kind) for kind in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"))
-    out["min_pulse_width_high"] = _min_pulse(cell, sub, corner, tag)
+        t = vec["time"]
+        ok = []
+        for k, x in enumerate(xs):
+            _, want = _constraint_inst(cell, kind, data, x, corner.vdd_v)
+            v = float(np.interp(TC2 + 1.5e-9, t, _vec(vec, f"{q}_{k}")))
+            ok.append((v > corner.vdd_v / 2) == bool(want))
+        out.append(ok)
     return out
 
 
-def _captures(vec, q, vdd, t_check, want):
-    t, y = vec["time"], _vec(vec, q)
-    v = float(np.interp(t_check, t, y))
-    return (v > 0.5 * vdd) == bool(want)
+def constraints(cell, sub, corner: Corner, tag: str) -> dict:
+    """{(kind, data pin): ns} by a coarse sweep then a fine sweep across the edge."""
+    f = FLOPS[cell]
+    keys = [(kind, d) for d in f["data"] for kind in KINDS]
+    coarse = constraint_sweep(cell, sub, corner, tag, [(k, d, COARSE) for k, d in keys])
+    specs, result = [], {}
+    step = COARSE[1] - COARSE[0]
+    for (kind, d), ok in zip(keys, coarse):
+        x = _pass_from(COARSE, ok)
+        if x is None:
+            raise IrisError(f"{cell} {corner.name}: {kind} of {d} fails at every offset up to {COARSE[-1]} ns")
+        if x == COARSE[0]:
+            result[(kind, d)] = float(x)      # passes over the whole sweep: the sweep's lower end
+            continue
+        fine = tuple(np.round(np.linspace(x - step, x, 13), 4))
+        specs.append((kind, d, fine))
+    for (kind, d, xs), ok in zip(specs, constraint_sweep(cell, sub, corner, tag, specs) if specs else []):
+        x = _pass_from(xs, ok)
+        result[(kind, d)] = float(x if x is not None else xs[-1])
+    return result
 
 
-def _bisect(fn_ok, lo, hi, steps=7):
-    """fn_ok(x) is True at hi and False at lo; returns the smallest passing x (to the step)."""
-    if not fn_ok(hi) or fn_ok(lo):
-        raise AssertionError(f"bisection bracket [{lo}, {hi}] does not straddle the pass/fail edge")
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        if fn_ok(mid):
-            hi = mid
+MPW_COARSE = tuple(np.round(np.linspace(0.02, 0.62, 16), 4))
+
+
+def _mpw_inst(cell, high, w_ns, vdd):
+    f = FLOPS[cell]
+    w = w_ns * 1e-9
+    rises = (1e-9, 3e-9, 5e-9)
+    edges = []
+    for tr in rises:
+        edges += [(tr, 0.02), (tr + w, 0.02)] if high else [(tr - w, 0.02), (tr, 0.02)]
+    drive = {f["clk"]: pwl(0 if high else 1, edges, vdd), f["data"][0]: pwl(0, [(2e-9, 0.05), (4e-9, 0.05)], vdd)}
+    return drive
+
+
+def min_pulse(cell, sub, corner: Corner, tag: str) -> dict:
+    """Minimum CLK high and low widths (ns): 3 pulses capture 0, 1, 0; Q checked after each."""
+    def sweep(widths, label):
+        jobs = []
+        for high in (True, False):
+            insts = [{"drive": _mpw_inst(cell, high, w, corner.vdd_v), "load": 0.005} for w in widths]
+            jobs.append((multi_deck(sub, insts, corner.vdd_v, 7e-9), corner,
+                         f"lib_{tag}_{cell}_{corner.name}_mpw_{'hl'[not high]}_{label}"))
+        out = []
+        for res in _run(jobs):
+            vec = res.vectors()
+            t = vec["time"]
+            ok = []
+            for k in range(len(widths)):
+                y = _vec(vec, f"{FLOPS[cell]['q']}_{k}")
+                v1 = float(np.interp(4.9e-9, t, y)) > corner.vdd_v / 2
+                v2 = float(np.interp(6.9e-9, t, y)) > corner.vdd_v / 2
+                ok.append(v1 and not v2)
+            out.append(ok)
+        return out
+
+    coarse = sweep(MPW_COARSE, "c")
+    res = {}
+    step = MPW_COARSE[1] - MPW_COARSE[0]
+    xs_h = _pass_from(MPW_COARSE, coarse[0])
+    xs_l = _pass_from(MPW_COARSE, coarse[1])
+    for label, x in (("high", xs_h), ("low", xs_l)):
+        if x is None:
+            raise IrisError(f"{cell} {corner.name}: CLK {label} pulse of {MPW_COARSE[-1]} ns still fails")
+    lo = min(xs_h, xs_l)
+    fine = tuple(np.round(np.linspace(max(lo - step, 0.005), max(xs_h, xs_l), 13), 4))
+    fine_ok = sweep(fine, "f")
+    for label, x, ok in (("high", xs_h, fine_ok[0]), ("low", xs_l, fine_ok[1])):
+        y = _pass_from(fine, ok)
+        res[label] = float(min(x, y) if y is not None else x)
+    return res
+
+
+# ------------------------------------------------------------------ pin cap, leakage
+def _inputs(cell):
+    dirs = pin_directions(cell_cdl(cell))
+    return [p for p in cell_cdl(cell).pins if dirs[p] == "INPUT"]
+
+
+def pincap_job(cell, sub, corner: Corner, tag: str):
+    ins = _inputs(cell)
+    insts = []
+    for p in ins:
+        drive = {q: 0 for q in ins}
+        if cell == "irb_shield_1":
+            drive["RST"] = 1 if p != "RST" else drive["RST"]
+        drive[p] = pwl(0, [(0.5e-9, 0.1)], corner.vdd_v)
+        insts.append({"drive": drive, "load": 0.001})
+    return (multi_deck(sub, insts, corner.vdd_v, 2.0e-9), corner, f"lib_{tag}_{cell}_{corner.name}_pincap"), ins
+
+
+def pincaps(vec, ins, vdd):
+    t = vec["time"]
+    out = {}
+    for k, p in enumerate(ins):
+        i = _cur(vec, f"V{p}_{k}")
+        w = (t > 0.3e-9) & (t < 1.5e-9)
+        out[p] = float(-np.trapezoid(i[w], t[w]) / vdd * 1e12)
+    return out
+
+
+def leak_job(cell, sub, corner: Corner, tag: str):
+    ins = _inputs(cell)
+    states = list(itertools.product((0, 1), repeat=len(ins)))
+    if cell == "irb_tmon_1":
+        states = [s for s in states if s[ins.index("EN")] == 0]   # EN=1 is the running ring
+    insts = [{"drive": dict(zip(ins, st)), "load": 0.001} for st in states]
+    return (multi_deck(sub, insts, corner.vdd_v, 3e-9, tstep="20p"), corner,
+            f"lib_{tag}_{cell}_{corner.name}_leak"), len(states)
+
+
+def leakage_pw(vec, n, vdd):
+    t = vec["time"]
+    vals = [abs(float(np.interp(0.98 * t[-1], t, _cur(vec, f"VDD_{k}")))) for k in range(n)]
+    return float(np.mean(vals)) * vdd * 1e12
+
+
+# ------------------------------------------------------------------ one corner
+def area_um2(cell) -> float:
+    lef = (cell_dir(cell) / f"{cell}.lef").read_text()
+    m = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", lef)
+    if not m:
+        raise IrisError(f"{cell}.lef has no SIZE")
+    return round(float(m.group(1)) * float(m.group(2)), 4)
+
+
+def characterise(corner: Corner, cells=CELLS, tag="lib") -> dict:
+    """All measurements of one corner: {cell: {...}}."""
+    subs = {c: extracted_cached(c) for c in cells}
+    jobs, handlers = [], []
+    data = {c: {"area": area_um2(c), "comb": {}, "ckq": None, "cons": None, "mpw": None} for c in cells}
+    for c in cells:
+        sub = subs[c]
+        for arc in COMB_ARCS.get(c, []):
+            job, pts = comb_job(sub, arc, corner, tag)
+            jobs.append(job)
+            handlers.append(lambda v, c=c, arc=arc, pts=pts: data[c]["comb"].__setitem__(
+                arc, comb_tables(v, arc, pts, corner.vdd_v, c)))
+        if c in FLOPS:
+            job, pts = ckq_job(c, sub, corner, tag)
+            jobs.append(job)
+            handlers.append(lambda v, c=c, pts=pts: data[c].__setitem__("ckq", ckq_tables(v, c, pts, corner.vdd_v)))
+        job, ins = pincap_job(c, sub, corner, tag)
+        jobs.append(job)
+        handlers.append(lambda v, c=c, ins=ins: data[c].__setitem__("cap", pincaps(v, ins, corner.vdd_v)))
+        job, n = leak_job(c, sub, corner, tag)
+        jobs.append(job)
+        handlers.append(lambda v, c=c, n=n: data[c].__setitem__("leak", leakage_pw(v, n, corner.vdd_v)))
+    for h, res in zip(handlers, _run(jobs)):
+        h(res.vectors())
+    for c in cells:
+        if c in FLOPS:
+            data[c]["cons"] = constraints(c, subs[c], corner, tag)
+            if FLOPS[c]["rst"] is None:
+                data[c]["mpw"] = min_pulse(c, subs[c], corner, tag)
+    return data
+
+
+# ------------------------------------------------------------------ Liberty text
+def _idx(vals):
+    return '"' + ", ".join(f"{v:g}" for v in vals) + '"'
+
+
+def _table(name, tmpl, arr, ind="        "):
+    rows = ", \\\n".join(f'{ind}  "' + ", ".join(f"{x:.5f}" for x in row) + '"' for row in arr)
+    return (f"{ind}{name} ({tmpl}) {{\n{ind}  index_1 ({_idx(SLEWS_NS)});\n{ind}  index_2 ({_idx(LOADS_PF)});\n"
+            f"{ind}  values ( \\\n{rows});\n{ind}}}\n")
+
+
+def _timing(related, sense, ttype, tb):
+    s = "      timing () {\n"
+    s += f'        related_pin : "{related}";\n'
+    if sense:
+        s += f"        timing_sense : {sense};\n"
+    if ttype:
+        s += f"        timing_type : {ttype};\n"
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        if k in tb and np.any(tb[k]):
+            s += _table(k, "delay_3x3", tb[k])
+    return s + "      }\n"
+
+
+def _power(related, tb):
+    s = f'      internal_power () {{\n        related_pin : "{related}";\n'
+    for k in ("rise_power", "fall_power"):
+        if k in tb and np.any(tb[k]):
+            s += _table(k, "power_3x3", tb[k])
+    return s + "      }\n"
+
+
+def _constraint_group(related, ttype, rise, fall):
+    return (f'      timing () {{\n        related_pin : "{related}";\n        timing_type : {ttype};\n'
+            f"        rise_constraint (scalar) {{ values (\"{rise:.4f}\"); }}\n"
+            f"        fall_constraint (scalar) {{ values (\"{fall:.4f}\"); }}\n      }}\n")
+
+
+def cell_text(cell: str, d: dict) -> str:
+    dirs = pin_directions(cell_cdl(cell))
+    pins = [p for p in cell_cdl(cell).pins if p not in ("VDD", "VSS")]
+    s = f"  cell ({cell}) {{\n    area : {d['area']:g};\n    cell_leakage_power : {d['leak']:.4f};\n"
+    s += ('    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : "VDD";\n    }\n'
+          '    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : "VSS";\n    }\n')
+    f = FLOPS.get(cell)
+    if f and f["rst"] is None:
+        s += f'    ff (IQ, IQN) {{\n      next_state : "{f["data"][0]}";\n      clocked_on : "{f["clk"]}";\n    }}\n'
+    for p in pins:
+        s += f"    pin ({p}) {{\n      direction : {dirs[p].lower()};\n"
+        s += '      related_power_pin : "VDD";\n      related_ground_pin : "VSS";\n'
+        if dirs[p] == "INPUT":
+            s += f"      capacitance : {d['cap'][p]:.5f};\n"
+            if f and p == f["clk"]:
+                s += "      clock : true;\n"
+                if d.get("mpw"):
+                    s += f"      min_pulse_width_high : {d['mpw']['high']:.4f};\n"
+                    s += f"      min_pulse_width_low : {d['mpw']['low']:.4f};\n"
+            if f and p in f["data"]:
+                c = d["cons"]
+                s += _constraint_group(f["clk"], "setup_rising", c[("setup_rise", p)], c[("setup_fall", p)])
+                s += _constraint_group(f["clk"], "hold_rising", c[("hold_rise", p)], c[("hold_fall", p)])
         else:
-            lo = mid
-    return hi
+            s += f"      max_capacitance : {max(LOADS_PF):g};\n"
+            fn = FUNCTIONS.get(cell, {}).get(p)
+            if fn:
+                s += f'      function : "{fn}";\n'
+            for arc, tb in d["comb"].items():
+                if arc.out == p:
+                    s += _timing(arc.inp, arc.sense, None, tb) + _power(arc.inp, tb)
+            if f and p == f["q"]:
+                tb = d["ckq"]
+                if f["rst"] is None:
+                    s += _timing(f["clk"], "non_unate", "rising_edge", tb) + _power(f["clk"], tb)
+                else:
+                    rise = {k: v for k, v in tb.items() if k.startswith(("cell_rise", "rise_"))}
+                    fall = {k: v for k, v in tb.items() if k.startswith(("cell_fall", "fall_"))}
+                    s += _timing(f["clk"], "positive_unate", "rising_edge", rise) + _power(f["clk"], rise)
+                    s += _timing(f["rst"], "negative_unate", "clear", fall) + _power(f["rst"], fall)
+        s += "    }\n"
+    return s + "  }\n"
 
 
-def _constraint(cell, sub, corner, tag, kind):
-    """Setup: the latest D edge before CLK that is still captured (ns, positive = before).
-    Hold: the earliest D edge after CLK that no longer disturbs the captured value."""
-    clk, d, q = FLOPS[cell]
-    vdd = corner.vdd_v
-    te = 3e-9
-    counter = [0]
+def library_text(corner: Corner, data: dict) -> str:
+    head = f"""/* iris_entropy row cells, corner {corner.name}: MOS {corner.process}, VDD {corner.vdd_v:.2f} V, {corner.temp_c:g} degC.
+   Generated by `python -m iris_entropy.rowcells.liberty` from ngspice runs on the
+   Magic-extracted netlists (all parasitic C).  Do not edit. */
+library (iris_entropy_{corner.name}) {{
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  nom_process : 1;
+  nom_temperature : {corner.temp_c:g};
+  nom_voltage : {corner.vdd_v:g};
+  voltage_map (VDD, {corner.vdd_v:g});
+  voltage_map (VSS, 0);
+  operating_conditions ({corner.name}) {{
+    process : 1;
+    temperature : {corner.temp_c:g};
+    voltage : {corner.vdd_v:g};
+  }}
+  default_operating_conditions : {corner.name};
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  default_max_transition : {max(SLEWS_NS):g};
+  lu_table_template (delay_3x3) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ({_idx(SLEWS_NS)});
+    index_2 ({_idx(LOADS_PF)});
+  }}
+  power_lut_template (power_3x3) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ({_idx(SLEWS_NS)});
+    index_2 ({_idx(LOADS_PF)});
+  }}
+"""
+    return head + "".join(cell_text(c, data[c]) for c in data) + "}\n"
 
-    def sim_one(offset_ns):
-        counter[0] += 1
-        td = te + offset_ns * 1e-9
-        if kind == "setup_rise":      # D rises at td (before CLK): Q must be 1
-            deck = flop_deck(sub, FLOPS[cell], vdd, td, 20e-9, (1e-9, te), t_end_s=te + 2e-9, clk_high_s=0.8e-9)
-            want = 1
-        elif kind == "setup_fall":    # D high, falls at td: Q must be 0
-            deck = flop_deck(sub, FLOPS[cell], vdd, 0.2e-9, td, (1.2e-9, te), t_end_s=te + 2e-9, clk_high_s=0.8e-9)
-            want = 0
-        elif kind == "hold_rise":     # D low at the edge, rises at td after it: Q must stay 0
-            deck = flop_deck(sub, FLOPS[cell], vdd, td, 20e-9, (1e-9, te), t_end_s=te + 2e-9, clk_high_s=0.8e-9)
-            want = 0
-        else:                         # hold_fall: D high at the edge, falls at td: Q must stay 1
-            deck = flop_deck(sub, FLOPS[cell], vdd, 0.2e-9, td, (1.2e-9, te), t_end_s=te + 2e-9, clk_high_s=0.8e-9)
-            want = 1
-        res = sim.run(deck, corner={"mos": MOS_SECTION[corner.process]}, temp_c=corner.temp_c,
-                      name=f"lib_{tag}_{cell}_{corner.name}_{kind}")
-        return _captures(res.vectors(), q, vdd, te + 1.5e-9, want)
 
-    if kind.startswith("setup"):
-        # offset (ns) of D before CLK: passes for large offsets
-        x = _bisect(lambda s: sim_one(-s), -0.5, 1.0)
-        return x
-    x = _bisect(lambda h: sim_one(h), -0.5, 1.0)
-    return x
+# ------------------------------------------------------------------ reading back
+def _block(text: str, start: int) -> str:
+    i = text.index("{", start)
+    depth = 0
+    for j in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            return text[i:j + 1]
+    raise IrisError("unbalanced braces in Liberty text")
 
 
-def _min_pulse(cell, sub, corner, tag):
-    clk, d, q = FLOPS[cell]
-    vdd = corner.vdd_v
+def read_table(lib_text: str, cell: str, out: str, related: str, table: str) -> np.ndarray:
+    """A 3x3 table (cell_rise etc.) of arc related->out of ``cell`` from Liberty text."""
+    m = re.search(rf"cell \({re.escape(cell)}\)", lib_text)
+    if not m:
+        raise IrisError(f"cell {cell} not in the Liberty")
+    cblock = _block(lib_text, m.start())
+    m = re.search(rf"pin \({re.escape(out)}\)", cblock)
+    if not m:
+        raise IrisError(f"{cell}: pin {out} not in the Liberty")
+    pblock = _block(cblock, m.start())
+    for tm in re.finditer(r"timing \(\)", pblock):
+        tblock = _block(pblock, tm.start())
+        if f'related_pin : "{related}"' in tblock:
+            mm = re.search(rf"{table} \(\w+\) \{{.*?values \((.*?)\);", tblock, re.S)
+            if mm:
+                nums = [float(x) for x in re.findall(r"[-+0-9.eE]+", mm.group(1).replace("\\", ""))]
+                return np.array(nums).reshape(len(SLEWS_NS), len(LOADS_PF))
+    raise IrisError(f"{cell}: no {table} table for {related}->{out}")
 
-    def ok(width_ns):
-        # D=1 at the first pulse, D=0 at the second: both must be captured
-        deck = flop_deck(sub, FLOPS[cell], vdd, 0.2e-9, 2.0e-9, (1.0e-9, 3.0e-9), clk_slew_ns=0.02,
-                         clk_high_s=width_ns * 1e-9, t_end_s=5e-9)
-        res = sim.run(deck, corner={"mos": MOS_SECTION[corner.process]}, temp_c=corner.temp_c,
-                      name=f"lib_{tag}_{cell}_{corner.name}_mpw")
-        vec = res.vectors()
-        return _captures(vec, q, vdd, 2.9e-9, 1) and _captures(vec, q, vdd, 4.9e-9, 0)
-    return _bisect(ok, 0.0, 0.9)
+
+def resim_point(cell: str, corner: Corner, s_i=1, l_i=1, tag="chk") -> dict:
+    """Re-simulate one table point (single copy) of the cell's first arc:
+    returns {'related','out', table name: value}."""
+    sub = extracted_cached(cell)
+    if cell in COMB_ARCS:
+        arc = COMB_ARCS[cell][0]
+        job, pts = comb_job(sub, arc, corner, tag, points=[(s_i, l_i)])
+        tb = comb_tables(_run([job])[0].vectors(), arc, pts, corner.vdd_v, cell)
+        related, out = arc.inp, arc.out
+    elif cell in FLOPS:
+        job, pts = ckq_job(cell, sub, corner, tag, points=[(s_i, l_i)])
+        tb = ckq_tables(_run([job])[0].vectors(), cell, pts, corner.vdd_v)
+        related, out = FLOPS[cell]["clk"], FLOPS[cell]["q"]
+    else:
+        raise IrisError(f"{cell} has no timing arc to re-simulate")
+    return {"related": related, "out": out,
+            **{k: float(v[s_i, l_i]) for k, v in tb.items() if k.startswith("cell_")}}
+
+
+def write_corner(corner: Corner, cells=CELLS) -> Path:
+    data = characterise(corner, cells)
+    LIB_DIR.mkdir(exist_ok=True)
+    path = lib_path(corner)
+    path.write_text(library_text(corner, data))
+    return path
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", action="append", help="corner name (default: all)")
+    args = ap.parse_args(argv)
+    corners = [corner_by_name(n) for n in args.corner] if args.corner else list(CORNERS)
+    import time
+    for c in corners:
+        t0 = time.time()
+        p = write_corner(c)
+        print(f"{p.relative_to(REPO)}  ({time.time() - t0:.0f} s)")
+
+
+if __name__ == "__main__":
+    main()

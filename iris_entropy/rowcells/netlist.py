@@ -144,3 +144,41 @@ def extracted(cell: str, gds, run_dir) -> Subckt:
     from ..verify.magic import magic_extract
     path = magic_extract(Path(gds), cell, Path(run_dir), parasitic_c=True)
     return read_subckt(path, cell)
+
+
+def _source_hash(cell: str) -> str:
+    """Hash of everything the cell's layout and extraction depend on."""
+    import hashlib
+    from ..build import REPO
+    h = hashlib.sha1()
+    files = [cell_dir(cell) / "layout.py", cell_dir(cell) / f"{cell}.cdl"]
+    files += sorted((REPO / "iris_entropy" / "rowcells").glob("row_*.py"))
+    files += [REPO / "iris_entropy" / "rowcells" / "netlist.py", REPO / "iris_entropy" / "verify" / "magic.py",
+              REPO / "iris_entropy" / "tech.py"]
+    for f in files:
+        if f.is_file():
+            h.update(f.name.encode())
+            h.update(f.read_bytes())
+    return h.hexdigest()[:12]
+
+
+def extracted_cached(cell: str) -> Subckt:
+    """Magic-extracted netlist (all parasitic C) of the cell's drawn layout, built once
+    per source state: build/rowcells/ext/<cell>/<hash of layout+CDL+fabric sources>/.
+    The GDS written alongside is the one extracted."""
+    from ..build import build_dir
+    from . import row_layout
+    from .build_cells import cell_layout
+    key = _source_hash(cell)
+    run_dir = build_dir("rowcells", "ext", cell, key)
+    out = run_dir / f"{cell}.spice"
+    if not out.is_file():
+        import os
+        import tempfile
+        gds = run_dir / f"{cell}.gds"
+        row_layout.write_gds(cell_layout(cell).cell, gds)
+        tmp = Path(tempfile.mkdtemp(dir=run_dir, prefix="x"))
+        from ..verify.magic import magic_extract
+        path = magic_extract(gds, cell, tmp, parasitic_c=True)
+        os.replace(path, out)   # atomic: parallel workers never read a half-written file
+    return read_subckt(out, cell)

@@ -1,0 +1,23 @@
+// irb_cml2cmos: CML (VCC domain) to 1.2 V CMOS: OUT = 1 while IN_P > IN_N.
+// Supplies are not ports of the model.
+`timescale 1ns/10ps
+`celldefine
+module irb_cml2cmos (IN_P, IN_N, OUT);
+	input IN_P, IN_N;
+	output OUT;
+
+	// Function
+	// differential CML input -> logic value (x when the two sides are equal or unknown)
+	function diff;
+		input p, n;
+		diff = (p === 1'b1 && n === 1'b0) ? 1'b1 : (p === 1'b0 && n === 1'b1) ? 1'b0 : 1'bx;
+	endfunction
+	buf (OUT, diff(IN_P, IN_N));
+
+	// Timing: paths only; delays are 0 until characterised (SDF back-annotation expected)
+	specify
+		(IN_P => OUT) = (0.0, 0.0);
+		(IN_N => OUT) = (0.0, 0.0);
+	endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,27 @@
+// irb_cml_buf: one-level CML buffer, OUT = IN (differential).  VBIAS: tail bias
+// input from irb_bias (no logic function).  Supplies are not ports of the model.
+`timescale 1ns/10ps
+`celldefine
+module irb_cml_buf (IN_P, IN_N, OUT_P, OUT_N, VBIAS);
+	input IN_P, IN_N, VBIAS;
+	output OUT_P, OUT_N;
+
+	// Function
+	// differential CML input -> logic value (x when the two sides are equal or unknown)
+	function diff;
+		input p, n;
+		diff = (p === 1'b1 && n === 1'b0) ? 1'b1 : (p === 1'b0 && n === 1'b1) ? 1'b0 : 1'bx;
+	endfunction
+	wire d = diff(IN_P, IN_N);
+	buf (OUT_P, d);
+	not (OUT_N, d);
+
+	// Timing: paths only; delays are 0 until characterised (SDF back-annotation expected)
+	specify
+		(IN_P => OUT_P) = (0.0, 0.0);
+		(IN_N => OUT_P) = (0.0, 0.0);
+		(IN_P => OUT_N) = (0.0, 0.0);
+		(IN_N => OUT_N) = (0.0, 0.0);
+	endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,33 @@
+// irb_cml_div2_ka: master-slave CML divide-by-2: OUT toggles once per rising CLK
+// (CLK_P - CLK_N going positive).  The silicon powers up in either state; the model
+// starts at 0.  VBIAS: tail bias input.  Supplies are not ports of the model.
+`timescale 1ns/10ps
+`celldefine
+module irb_cml_div2_ka (CLK_P, CLK_N, OUT_P, OUT_N, VBIAS);
+	input CLK_P, CLK_N, VBIAS;
+	output OUT_P, OUT_N;
+
+	// Function
+	// differential CML input -> logic value (x when the two sides are equal or unknown)
+	function diff;
+		input p, n;
+		diff = (p === 1'b1 && n === 1'b0) ? 1'b1 : (p === 1'b0 && n === 1'b1) ? 1'b0 : 1'bx;
+	endfunction
+	reg q, clk_r;
+	initial begin q = 1'b0; clk_r = 1'bx; end
+	always @(CLK_P or CLK_N) begin
+		if (clk_r !== 1'b1 && diff(CLK_P, CLK_N) === 1'b1) q = ~q;   // from low or unknown
+		clk_r = diff(CLK_P, CLK_N);
+	end
+	buf (OUT_P, q);
+	not (OUT_N, q);
+
+	// Timing: paths only; delays are 0 until characterised (SDF back-annotation expected)
+	specify
+		(CLK_P => OUT_P) = (0.0, 0.0);
+		(CLK_N => OUT_P) = (0.0, 0.0);
+		(CLK_P => OUT_N) = (0.0, 0.0);
+		(CLK_N => OUT_N) = (0.0, 0.0);
+	endspecify
+endmodule
+`endcelldefine

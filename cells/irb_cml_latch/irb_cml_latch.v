@@ -1,0 +1,35 @@
+// irb_cml_latch: series-gated CML D-latch (differential D, CLK, Q).  VBIAS: tail
+// bias input (no logic function).  Supplies are not ports of the model.
+`timescale 1ns/10ps
+`celldefine
+module irb_cml_latch (D_P, D_N, CLK_P, CLK_N, Q_P, Q_N, VBIAS);
+	input D_P, D_N, CLK_P, CLK_N, VBIAS;
+	output Q_P, Q_N;
+
+	// Function: transparent while CLK_P > CLK_N, holds while CLK_P < CLK_N
+	// differential CML input -> logic value (x when the two sides are equal or unknown)
+	function diff;
+		input p, n;
+		diff = (p === 1'b1 && n === 1'b0) ? 1'b1 : (p === 1'b0 && n === 1'b1) ? 1'b0 : 1'bx;
+	endfunction
+	reg q;
+	initial q = 1'bx;
+	always @(D_P or D_N or CLK_P or CLK_N)
+		if (diff(CLK_P, CLK_N) === 1'b1) q = diff(D_P, D_N);
+		else if (diff(CLK_P, CLK_N) === 1'bx && q !== diff(D_P, D_N)) q = 1'bx;
+	buf (Q_P, q);
+	not (Q_N, q);
+
+	// Timing: paths only; delays are 0 until characterised (SDF back-annotation expected)
+	specify
+		(D_P => Q_P) = (0.0, 0.0);
+		(D_N => Q_P) = (0.0, 0.0);
+		(D_P => Q_N) = (0.0, 0.0);
+		(D_N => Q_N) = (0.0, 0.0);
+		(CLK_P => Q_P) = (0.0, 0.0);
+		(CLK_N => Q_P) = (0.0, 0.0);
+		(CLK_P => Q_N) = (0.0, 0.0);
+		(CLK_N => Q_N) = (0.0, 0.0);
+	endspecify
+endmodule
+`endcelldefine

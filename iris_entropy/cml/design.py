@@ -1,0 +1,94 @@
+"""Design targets of the HBT CML cells, and checks of user input.
+
+Supply: VCC = 2.6 V +-5 %.  Why this value (see reports/hbt_core.md, VCE table):
+a latch stacks the load swing (0.3 V), the upper pair, the lower (clock) pair
+whose base sits one emitter-follower Vbe below VCC, and a degenerated tail
+mirror (about 0.2 V across its rppd).  At -40 degC the two Vbe drops are about
+0.95 V each, so at VCC - 5 % the tail keeps ~0.4 V of VCE; at +5 % and 125 degC
+no device exceeds ~1.2 V, below the kit's BVCEO (1.4 V min).  The largest VCE is
+on the switched-off clock transistor (emitter pulled one Vbe below the other
+side) and does not grow with VCC.
+"""
+from __future__ import annotations
+
+import math
+
+from ..errors import IrisError
+
+VCC_V = 2.6          # HBT CML supply, volts
+VCC_TOL = 0.05       # +-5 %
+VDD_V = 1.2          # CMOS rail that irb_cml2cmos drives, volts
+VCE_BAR_V = 1.4      # our bar: BVCEO min of the kit's process spec
+
+CORNERS = ("hbt_typ", "hbt_bcs", "hbt_wcs")
+TEMPS_C = (-40.0, 27.0, 125.0)
+TEMP_RANGE_C = (-40.0, 125.0)   # the npn13G2 model card's stated range
+
+# Tail current targets, as fractions of the peak-fT collector current of the
+# switching devices (npn13G2 Nx=1): the delay-model table says ~40 % gives most
+# of the speed; above 60 % delay gains vanish and Kirk effect looms.
+TAIL_PEAK_FT_MAX = 0.60
+TAIL_PEAK_FT_MIN = 0.35   # stated minimum
+I_TAIL_TARGET_A = 0.85e-3  # design centre at hbt_typ, 27 degC (irb_bias R1/R2 chosen for it)
+VCE_SWITCH_V = 0.8         # collector-emitter voltage of a conducting switch transistor,
+                           # at which the peak-fT current is looked up
+
+SWING_NOM_V = 0.30         # single-ended swing at typ 27 degC (353 ohm x 0.85 mA)
+SWING_MIN_V = 0.22         # stated: every CML output reaches at least this, everywhere
+SWING_MAX_V = 0.40         # and no more (upper-pair saturation)
+
+# Keep-alive: the trickle resistors run from each upper-pair emitter node to
+# the tail node, across roughly one lower-pair VCE.  V_KA_V is that voltage
+# (mean of the conducting and cut-off clock transistor, typ 27 degC); the
+# latch bench reports the cut actually obtained.
+KA_CUT_DEFAULT_PCT = 20.0
+KA_CUT_RANGE_PCT = (0.0, 30.0)
+V_KA_V = 1.0
+
+
+class CmlInputError(IrisError, ValueError):
+    """Bad user input: keep-alive cut, corner, temperature or cell name."""
+
+
+def check_cut_pct(cut_pct) -> float:
+    """The keep-alive cut in percent, or one clear error."""
+    try:
+        cut = float(cut_pct)
+    except (TypeError, ValueError):
+        raise CmlInputError(f"keep-alive cut {cut_pct!r} is not a number (percent, 0-30)") from None
+    lo, hi = KA_CUT_RANGE_PCT
+    if not math.isfinite(cut) or not (lo <= cut <= hi):
+        raise CmlInputError(f"keep-alive cut {cut_pct!r} % is outside {lo:g}-{hi:g} %")
+    return cut
+
+
+def check_corner(corner: str) -> str:
+    """An HBT corner name ('hbt_typ', 'hbt_bcs', 'hbt_wcs'), or one clear error."""
+    if corner not in CORNERS:
+        raise CmlInputError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    return corner
+
+
+def check_temp_c(temp_c) -> float:
+    """A temperature inside the HBT model range, or one clear error."""
+    try:
+        t = float(temp_c)
+    except (TypeError, ValueError):
+        raise CmlInputError(f"temperature {temp_c!r} is not a number (degC)") from None
+    lo, hi = TEMP_RANGE_C
+    if not math.isfinite(t) or not (lo <= t <= hi):
+        raise CmlInputError(f"temperature {temp_c!r} degC is outside the npn13G2 model range {lo:g}..{hi:g} degC")
+    return t
+
+
+def check_vcc_v(vcc_v) -> float:
+    v = float(vcc_v)
+    lo, hi = VCC_V * (1 - VCC_TOL), VCC_V * (1 + VCC_TOL)
+    if not (lo - 1e-9 <= v <= hi + 1e-9):
+        raise CmlInputError(f"supply {vcc_v!r} V is outside VCC {VCC_V:g} V +-{VCC_TOL:.0%}")
+    return v
+
+
+def supplies_v() -> tuple[float, float, float]:
+    """VCC at -tol, nominal, +tol."""
+    return (round(VCC_V * (1 - VCC_TOL), 4), VCC_V, round(VCC_V * (1 + VCC_TOL), 4))

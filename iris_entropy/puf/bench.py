@@ -1,0 +1,170 @@
+"""Arbiter-PUF Monte Carlo bench: one ngspice run per simulated die.
+
+Circuit (one die): a CMOS step drives both inputs of a chain of ``n_stages``
+irb_puf_sw_1 switch stages (challenge bit i on stage i's S); the chain's two
+outputs Y0/Y1 race into irb_cml_arb (A = Y0, B = Y1) through an IDEAL
+behavioural CMOS->CML translator (bench only: no CMOS->CML cell exists yet; the
+translator is noiseless and mismatch-free, so it adds no fingerprint).
+irb_bias makes VBIAS.  Response bit = 1 when Q_P > Q_N after B has risen, i.e.
+the Y0 edge won.  One transient holds every challenge as a sequence of races.
+
+Mismatch: kit sections hbt/mos/res *_mismatch; ``.options seed=<seed>`` fixes
+every per-instance draw, so the same seed at another temperature or supply is
+the same die.  Netlists are parameters (``NetlistSet``) so the extracted cells
+can replace the schematic CDL.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import sim
+from ..build import REPO, build_dir
+from ..cml import netlist as cml_netlist
+from ..errors import IrisError
+
+MISMATCH_CORNER = sim.Corner("hbt_typ_mismatch", "mos_tt_mismatch", "res_typ_mismatch")
+VCC_V = 2.6          # CML supply, +-5 % (irb_bias datasheet note)
+VDD_V = 1.2          # CMOS row supply, +-10 % assumed (kit lv devices)
+CML_SWING_V = 0.3    # CML low = VCC - 0.3 V
+RACE_PERIOD_S = 2.5e-9  # one race: low 0.3 ns, edge, high 1.4 ns (chain latency ~0.75 ns), fall, new challenge
+T_SETTLE_S = 1.0e-9    # supplies ramp up from 0 (no op: see deck()), then the races start
+T_RISE_S = 0.3e-9
+T_HIGH_S = 1.4e-9
+T_SAMPLE_S = 1.6e-9    # arbiter output read here (B high, latch holding)
+T_CHANGE_S = 2.0e-9    # challenge bits change here (chain input low)
+EDGE_S = 30e-12       # rise/fall of the chain's input step
+
+
+class PufInputError(IrisError):
+    """Bad challenge set, stage count or netlist path."""
+
+
+@dataclass
+class NetlistSet:
+    """ngspice netlists (files) holding irb_cml_arb (+ irb_cml_latch), irb_bias, irb_puf_sw_1.
+
+    Default: the schematic CDL converted by iris_entropy.cml.netlist.  For the
+    extracted cells pass files from the PEX flow with the same subcircuit names.
+    """
+
+    files: list[Path] = field(default_factory=list)
+
+    @classmethod
+    def schematic(cls) -> "NetlistSet":
+        arb = cml_netlist.spice_netlist("irb_cml_arb")
+        bias = cml_netlist.spice_netlist("irb_bias")
+        sw_cdl = REPO / "cells" / "irb_puf_sw_1" / "irb_puf_sw_1.cdl"
+        if not sw_cdl.exists():
+            raise PufInputError(f"irb_puf_sw_1 CDL not found at {sw_cdl}")
+        sw = build_dir("puf", "netlists") / "irb_puf_sw_1.spice"
+        text = cml_netlist.cdl_to_spice(sw_cdl.read_text())
+        if not sw.exists() or sw.read_text() != text:
+            sw.write_text(text)
+        return cls([arb, bias, sw])
+
+    @classmethod
+    def symmetric_switch(cls) -> "NetlistSet":
+        """Schematic arbiter and bias with the bench-only symmetric switch (spice/puf/)."""
+        base = cls.schematic()
+        return cls(base.files[:2] + [REPO / "spice" / "puf" / "irb_puf_sw_sym.spice"])
+
+    def include_lines(self) -> str:
+        out = []
+        for f in self.files:
+            p = Path(f)
+            if not p.exists():
+                raise PufInputError(f"netlist file not found: {p}")
+            out.append(f".include {p.resolve()}")
+        return "\n".join(out) + "\n"
+
+
+def challenges(n_challenges: int, n_stages: int, seed: int) -> np.ndarray:
+    """Fixed random challenge set, shape (n_challenges, n_stages), 0/1."""
+    if n_challenges < 1 or n_stages < 2 or n_stages % 2:
+        raise PufInputError(f"need >= 1 challenge and an even stage count >= 2 (each stage inverts), "
+                            f"got {n_challenges} challenges, {n_stages} stages")
+    return np.random.default_rng(seed).integers(0, 2, size=(n_challenges, n_stages)).astype(np.uint8)
+
+
+def _pwl(times_s, values_v) -> str:
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times_s, values_v))
+
+
+def deck(chal: np.ndarray, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V, vdd_v: float = VDD_V) -> str:
+    """Deck body for one die answering every challenge row of ``chal``."""
+    chal = np.asarray(chal)
+    if chal.ndim != 2 or not np.all((chal == 0) | (chal == 1)):
+        raise PufInputError(f"challenge set must be a 2-D 0/1 array, got shape {chal.shape}")
+    n_ch, n_st = chal.shape
+    T = RACE_PERIOD_S
+    L = [f".options seed={int(die_seed)}", nets.include_lines().rstrip()]
+    # The op does not converge reliably with the CMOS chain and the CML arbiter
+    # together under mismatch (gmin and source stepping fail, some seeds even
+    # with a .nodeset).  So no op: the supplies ramp from 0 in 0.3 ns (tran uic)
+    # and everything settles before the first race.
+    L.append(f"VCC vcc 0 PWL(0 0 0.3n {vcc_v:g})")
+    L.append(f"VDD vdd 0 PWL(0 0 0.3n {vdd_v:g})")
+    L.append("XB vbias vcc 0 irb_bias")
+    L.append(f"VIN in 0 PULSE(0 {vdd_v:g} {T_SETTLE_S + T_RISE_S:g} {EDGE_S:g} {EDGE_S:g} {T_HIGH_S - EDGE_S:g} {T:g})")
+    for i in range(n_st):
+        ts, vs = [0.0, 0.3e-9], [0.0, chal[0, i] * vdd_v]
+        for k in range(1, n_ch):
+            t0 = T_SETTLE_S + (k - 1) * T + T_CHANGE_S
+            ts += [t0, t0 + 50e-12]
+            vs += [chal[k - 1, i] * vdd_v, chal[k, i] * vdd_v]
+        L.append(f"VS{i} s{i} 0 PWL({_pwl(ts, vs)})")
+        a0, a1 = ("in", "in") if i == 0 else (f"y0_{i - 1}", f"y1_{i - 1}")
+        L.append(f"XSW{i} {a0} {a1} s{i} y0_{i} y1_{i} vdd 0 irb_puf_sw_1")
+    y0, y1 = f"y0_{n_st - 1}", f"y1_{n_st - 1}"
+    # ideal translator: full CML swing centred on VCC - swing/2, steep tanh around VDD/2
+    for tag, y in (("a", y0), ("b", y1)):
+        # gentle tanh: a steeper one gives ~5 ps CML edges and VBIC timestep failures
+        x = f"tanh((v({y})-{vdd_v / 2:g})/0.15)"
+        L.append(f"B{tag}p {tag}_p 0 V=v(vcc)-{CML_SWING_V / 2:g}+{CML_SWING_V / 2:g}*{x}")
+        L.append(f"B{tag}n {tag}_n 0 V=v(vcc)-{CML_SWING_V / 2:g}-{CML_SWING_V / 2:g}*{x}")
+    L.append("XARB a_p a_n b_p b_n q_p q_n vbias vcc 0 irb_cml_arb")
+    for k in range(n_ch):
+        t0 = T_SETTLE_S + k * T
+        t_rise = t0 + T_RISE_S
+        L.append(f".meas tran qp{k} find v(q_p) at={t0 + T_SAMPLE_S:.6g}")
+        L.append(f".meas tran qn{k} find v(q_n) at={t0 + T_SAMPLE_S:.6g}")
+        L.append(f".meas tran ta{k} when v({y0})={vdd_v / 2:g} rise=1 td={t_rise - 0.1e-9:.6g}")
+        L.append(f".meas tran tb{k} when v({y1})={vdd_v / 2:g} rise=1 td={t_rise - 0.1e-9:.6g}")
+    L.append(f".tran 10p {T_SETTLE_S + n_ch * T:.6g} uic")
+    return "\n".join(L) + "\n"
+
+
+@dataclass
+class DieResult:
+    seed: int
+    bits: np.ndarray        # response per challenge (1: Y0 edge won)
+    skew_s: np.ndarray      # t(Y1) - t(Y0) at the chain output, per challenge
+    q_diff_v: np.ndarray    # arbiter output difference, per challenge
+
+
+def parse(res: sim.Result, n_ch: int, seed: int) -> DieResult:
+    q = np.array([res[f"qp{k}"] - res[f"qn{k}"] for k in range(n_ch)])
+    skew = np.array([res[f"tb{k}"] - res[f"ta{k}"] for k in range(n_ch)])
+    if np.any(np.abs(q) < 0.05):
+        bad = int(np.argmin(np.abs(q)))
+        raise sim.SimError(f"deck {res.deck}: arbiter output undecided (|Q_P-Q_N| = {abs(q[bad]) * 1e3:.1f} mV) "
+                           f"in race {bad}")
+    return DieResult(seed, (q > 0).astype(np.uint8), skew, q)
+
+
+def run_dies(chal: np.ndarray, seeds, nets: NetlistSet | None = None, temp_c: float = 27.0,
+             vcc_v: float = VCC_V, vdd_v: float = VDD_V, tag: str = "nom", workers: int | None = None,
+             progress=None) -> list[DieResult]:
+    """Simulate every die (one seed each) at one condition; results in seed order."""
+    nets = nets or NetlistSet.schematic()
+    seeds = [int(s) for s in seeds]
+    jobs = [sim.Job(deck(chal, s, nets, vcc_v, vdd_v), corner=MISMATCH_CORNER, temp_c=temp_c,
+                    name=f"puf/{tag}/die{s}", raw=False) for s in seeds]
+    if progress:
+        progress(f"{tag}: {len(jobs)} dies x {len(chal)} challenges at {temp_c:g} degC, "
+                 f"VCC {vcc_v:g} V, VDD {vdd_v:g} V")
+    results = sim.run_many(jobs, workers=workers)
+    return [parse(r, len(chal), s) for r, s in zip(results, seeds)]
