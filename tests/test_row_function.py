@@ -2,27 +2,29 @@
 its Verilog model, at tt 1.2 V and ss 1.08 V; damaged copies must be caught."""
 import pytest
 
-from iris_entropy.rowcells import func_check, netlist, row_layout, vectors
-from iris_entropy.rowcells.build_cells import cell_layout
+from iris_entropy.rowcells import func_check, netlist, vectors
 
 LOGIC_CELLS = sorted(vectors.VECTORS)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
-def test_cdl_matches_verilog(cell, corner):
-    bad = func_check.compare(cell, netlist.cell_cdl(cell), vectors.VECTORS[cell](), corner, tag="cdl")
+def test_cdl_matches_verilog(cell, corner, ci_row):
+    vs = vectors.VECTORS[cell]()
+    bad = func_check.compare(cell, netlist.cell_cdl(cell), vs, corner, tag="cdl")
+    ci_row(cell, f"function CDL {corner}", not bad, f"{len(vs.vectors)} vectors, {len(bad)} mismatches")
     assert not bad, "\n".join(bad)
 
 
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
-def test_extracted_layout_matches_verilog(cell, test_build_dir):
-    gds = test_build_dir / f"{cell}.gds"
-    row_layout.write_gds(cell_layout(cell).cell, gds)
-    sub = netlist.extracted(cell, gds, test_build_dir / "magic")
+def test_extracted_layout_matches_verilog(cell, ci_row):
+    # Magic extraction (all parasitic C) built once per layout-source hash, shared with Liberty
+    sub = netlist.extracted_cached(cell)
     assert sub.caps, "extraction carried no parasitic capacitance"
     for corner in ("tt", "ss"):
-        bad = func_check.compare(cell, sub, vectors.VECTORS[cell](), corner, tag="ext")
+        vs = vectors.VECTORS[cell]()
+        bad = func_check.compare(cell, sub, vs, corner, tag="ext")
+        ci_row(cell, f"function extracted {corner}", not bad, f"{len(sub.caps)} parasitic C, {len(bad)} mismatches")
         assert not bad, "\n".join(bad)
 
 
@@ -56,7 +58,8 @@ def _cut_inner(text):
 
 
 @pytest.mark.parametrize("damage", [_tie_select, _swap_inputs, _cut_inner], ids=["select_tied", "inputs_swapped", "inner_cut"])
-def test_damaged_puf_switch_is_caught(damage):
+def test_damaged_puf_switch_is_caught(damage, ci_damage):
     sub = _damaged("irb_puf_sw_1", damage)
     bad = func_check.compare("irb_puf_sw_1", sub, vectors.puf_sw(), "tt", tag=f"dmg_{damage.__name__}")
+    ci_damage(f"irb_puf_sw_1 {damage.__name__.strip('_')}", "function vs Verilog", bool(bad), f"{len(bad)} mismatching samples")
     assert bad, f"damage {damage.__name__} not caught by the vector set"

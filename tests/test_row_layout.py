@@ -18,7 +18,7 @@ from iris_entropy.verify.lvs import lvs
 from iris_entropy.verify.magic import magic_lvs
 
 
-def test_every_cell_drc_clean(test_build_dir):
+def test_every_cell_drc_clean(test_build_dir, ci_row):
     """All seven cells in one GDS, each alone in its own row band."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = gdstk.Cell("irb_row_gallery")
@@ -30,32 +30,39 @@ def test_every_cell_drc_clean(test_build_dir):
     gds = test_build_dir / "gallery.gds"
     lib.write_gds(str(gds))
     res = drc(gds, "irb_row_gallery", run_dir=test_build_dir / "drc")
+    for name in ROW_CELLS:
+        ci_row(name, "kit DRC (gallery)", res.passed, f"{res.total} violations in the gallery")
     assert res.passed, res.summary()
 
 
-def test_abutment_array_drc_clean(test_build_dir):
+def test_abutment_array_drc_clean(test_build_dir, ci_row):
     res = drc(build_array(), "irb_row_abut", run_dir=test_build_dir / "drc")
+    ci_row("row array", "kit DRC abutment", res.passed, f"{res.total} violations")
     assert res.passed, res.summary()
 
 
 @pytest.mark.parametrize("cell", ROW_CELLS)
-def test_lvs_kit_and_magic(cell, test_build_dir):
+def test_lvs_kit_and_magic(cell, test_build_dir, ci_row):
     gds = test_build_dir / f"{cell}.gds"
     row_layout.write_gds(cell_layout(cell).cell, gds)
     cdl = cell_dir(cell) / f"{cell}.cdl"
     res = lvs(gds, cdl, cell, run_dir=test_build_dir / "lvs")
+    ci_row(cell, "kit LVS", res.matched, "match" if res.matched else "mismatch")
     assert res.matched, res.summary()
     mres = magic_lvs(gds, cdl, cell, run_dir=test_build_dir / "magic")
+    ci_row(cell, "Magic+Netgen LVS", mres.matched, "match" if mres.matched else "mismatch")
     assert mres.matched, mres
 
 
 @pytest.mark.parametrize("cell", ROW_CELLS)
-def test_lef_regenerates_bit_for_bit(cell):
+def test_lef_regenerates_bit_for_bit(cell, ci_row):
     committed = (cell_dir(cell) / f"{cell}.lef").read_text()
-    assert lef_writer.lef_file_text(cell_layout(cell)) == committed
+    same = lef_writer.lef_file_text(cell_layout(cell)) == committed
+    ci_row(cell, "LEF regenerated", same, "bit-for-bit" if same else "differs")
+    assert same
 
 
-def test_lvs_catches_a_cut_inner_node(test_build_dir):
+def test_lvs_catches_a_cut_inner_node(test_build_dir, ci_damage):
     """A layout whose Metal2 is dropped no longer matches its CDL."""
     rc = cell_layout("irb_puf_sw_1")
     m2 = tech.layer("Metal2")
@@ -63,6 +70,7 @@ def test_lvs_catches_a_cut_inner_node(test_build_dir):
     gds = test_build_dir / "cut.gds"
     row_layout.write_gds(rc.cell, gds)
     res = lvs(gds, cell_dir("irb_puf_sw_1") / "irb_puf_sw_1.cdl", "irb_puf_sw_1", run_dir=test_build_dir / "lvs")
+    ci_damage("irb_puf_sw_1 Metal2 removed", "kit LVS", not res.matched, "mismatch" if not res.matched else "matched")
     assert not res.matched
 
 

@@ -5,7 +5,7 @@ from iris_entropy import tech
 from iris_entropy.rowcells.row_rules import measure
 
 
-def test_row_rules_match_kit_lef_and_are_consistent():
+def test_row_rules_match_kit_lef_and_are_consistent(ci_row):
     rr = measure()
     lef = tech.kit_file("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef").read_text()
     inv = re.search(r"MACRO sg13g2_inv_1\b.*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.S)
@@ -18,3 +18,5 @@ def test_row_rules_match_kit_lef_and_are_consistent():
     assert rr.tie_psd_y_um[0] < rr.tie_activ_y_um[0] < 0 < rr.tie_activ_y_um[1] < rr.tie_psd_y_um[1]
     assert rr.nwell_y_um[1] > rr.height_um - rr.tie_activ_y_um[0]
     assert rr.tie_cont_pitch_um == rr.site_um
+    # reached only when every assert above held
+    ci_row("row fabric", "row rules measured from kit", True, f"height {rr.height_um}, site {rr.site_um}")

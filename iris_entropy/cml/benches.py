@@ -136,7 +136,13 @@ def deck(spec: Spec) -> str:
     if spec.bench != "cml2cmos":
         prints.append("let vbias_op = v(vbias)")
         prints.append("print vbias_op")
+    if spec.bench == "latch":
+        # clock-pair currents: the keep-alive cut actually obtained
+        for name in ("qc1", "qc2"):
+            prints.append(f"let {name}_op = @q.xdut.x{name}.qnpn13g2[ic]")
+            prints.append(f"print {name}_op")
     params = {
+        "BIAS_INST": "XBIAS VBIAS VCC 0 irb_bias",
         "TBLIB": BENCH_DIR / "tb_lib.spice",
         "BIAS": bias,
         "NETLIST": net,
@@ -222,9 +228,10 @@ class Run:
         return self.t >= t_from
 
     def swing_v(self, node: str, t_from: float) -> float:
-        """Single-ended swing (max - min) of ``node`` after ``t_from``."""
+        """Single-ended swing of ``node`` after ``t_from``: the 95th minus the 5th
+        percentile, i.e. the settled high and low levels without edge overshoot."""
         y = self.v(node)[self.window(t_from)]
-        return float(np.max(y) - np.min(y))
+        return float(np.percentile(y, 95) - np.percentile(y, 5))
 
     def delays_s(self, in_p: str, in_n: str, out_p: str, out_n: str, t_from: float, invert: bool = False,
                  max_delay_s: float | None = None) -> list[float]:
@@ -284,11 +291,17 @@ def measure_latch(run: Run) -> dict:
         dq = run.diff("q_p", "q_n")[i]
         dd = run.diff("d_p", "d_n")[i]
         ok &= bool(np.sign(dq) == np.sign(dd)) and abs(dq) > design.SWING_MIN_V
+    m = run.result.measures
+    i_tail = run.tail_currents_ma()
+    cut = float("nan")
+    if "qc1_op" in m and i_tail:
+        cut = 1.0 - (m["qc1_op"] + m["qc2_op"]) * 1e3 / i_tail[0]
     return {
         "swing_v": min(run.swing_v("q_p", t0), run.swing_v("q_n", t0)),
         "clk_q_ps": float(np.mean(d)) * 1e12 if d else float("nan"),
         "follows_d": ok,
-        "i_tail_ma": run.tail_currents_ma(),
+        "i_tail_ma": i_tail,
+        "cut_measured": cut,
     }
 
 
@@ -448,9 +461,11 @@ def std_spec(cell: str, corner: str, temp_c: float, vcc_v: float = design.VCC_V,
     }[netlist.check_cell(cell)]
     target = "irb_cml_buf" if cell == "irb_bias" else cell
     if bench in ("buf",):
-        p = {"PERIOD": f"{BUF_PERIOD_S * 1e12:g}p", "TSTEP": "0.5p", "TSTOP": f"{5 * BUF_PERIOD_S * 1e12:g}p"}
+        p = {"PERIOD": f"{BUF_PERIOD_S * 1e12:g}p", "TRISE": "5p", "TSTEP": "0.5p",
+             "TSTOP": f"{5 * BUF_PERIOD_S * 1e12:g}p"}
     elif bench == "latch":
-        p = {"PERIOD": f"{LATCH_PERIOD_S * 1e12:g}p", "TSTEP": "0.25p", "TSTOP": f"{5 * LATCH_PERIOD_S * 1e12:g}p"}
+        p = {"PERIOD": f"{LATCH_PERIOD_S * 1e12:g}p", "TRISE": "5p", "TSTEP": "0.25p",
+             "TSTOP": f"{5 * LATCH_PERIOD_S * 1e12:g}p"}
     elif bench == "div2":
         p = {"PERIOD": f"{DIV_PERIOD_S * 1e12:g}p", "TRISE": "5p", "TSTEP": "0.25p",
              "TSTOP": f"{24 * DIV_PERIOD_S * 1e12:g}p", "N_CHECK": 12}
@@ -470,3 +485,46 @@ def parse_period(p) -> float:
     if s.endswith("p"):
         return float(s[:-1]) * 1e-12
     return float(s)
+
+
+# ------------------------------------------------------------------ pass/fail
+C2C_RAIL_FRACTION = 0.05      # OUT within 5 % of VDD of each rail
+C2C_DUTY_RANGE = (0.40, 0.60)  # stated duty-cycle window at C2C_PERIOD_S
+RO_OFF_PTP_V = 0.02           # ring stopped: differential varies less than this
+
+
+def swing_ok(v: float) -> bool:
+    return design.SWING_MIN_V <= v <= design.SWING_MAX_V
+
+
+def failures(run: Run, m: dict | None = None) -> list[str]:
+    """What the standard bench run of a cell got wrong (empty list: all good)."""
+    b = run.spec.bench
+    where = f"{run.spec.variant or run.spec.cell} {run.spec.corner} {run.spec.temp_c:g}C {run.spec.vcc_v:g}V"
+    out = []
+    if b == "arb":
+        raise BenchError("arb runs are checked with arb_resolved (they need the skew list)")
+    m = m or MEASURES[b](run)
+    if b in ("buf", "latch", "div2", "ro5") and not swing_ok(m["swing_v"]):
+        out.append(f"{where}: swing {m['swing_v']:.3f} V outside {design.SWING_MIN_V}-{design.SWING_MAX_V} V")
+    if b == "latch" and not m["follows_d"]:
+        out.append(f"{where}: Q does not take D at the clock edge")
+    if b == "div2" and not m["divides"]:
+        out.append(f"{where}: does not divide by 2 ({m['out_edges']} output edges for {m['clock_edges']} clock edges)")
+    if b == "ro5":
+        if not m["f_ghz"] > 0:
+            out.append(f"{where}: ring does not oscillate with EN high")
+        if not m["amp_off_v"] < RO_OFF_PTP_V:
+            out.append(f"{where}: ring still moves {m['amp_off_v']:.3f} V after EN falls")
+    if b == "cml2cmos":
+        if m["out_max_v"] < (1 - C2C_RAIL_FRACTION) * VDD_V or m["out_min_v"] > C2C_RAIL_FRACTION * VDD_V:
+            out.append(f"{where}: OUT spans {m['out_min_v']:.3f}-{m['out_max_v']:.3f} V, not the 0-{VDD_V:g} V rails")
+        lo, hi = C2C_DUTY_RANGE
+        if not lo <= m["duty"] <= hi:
+            out.append(f"{where}: duty cycle {m['duty']:.3f} outside {lo:g}-{hi:g}")
+    return out
+
+
+def vce_failures(run: Run) -> list[str]:
+    return [f"{run.spec.name}: {dev} VCE {v:.3f} V >= {design.VCE_BAR_V} V"
+            for dev, v in run.vce() if not v < design.VCE_BAR_V]

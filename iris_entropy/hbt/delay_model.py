@@ -17,7 +17,7 @@ and written out in full (the forms agree with the paper's symbols):
 Junction capacitances whose voltage moves by a large amount are replaced by
 their large-signal equivalent K * C_j0 (Hodges-Jackson coefficient K over the
 voltage range of the swing).  Capacitances holding diffusion charge (C_pi)
-are taken at the operating point.  The delay is t_pd = ln 2 * sum(tau): the
+are taken at the operating point (option ``be_charge``).  The delay is t_pd = ln 2 * sum(tau): the
 50 % point of a single dominant pole's step response.
 
 Linearisation point: the crossing of the differential signals, where each
@@ -173,7 +173,7 @@ class DelayBreakdown:
 def latch_delay(i_tail_a: float, nx: int, r_load_ohm: float, swing_v: float, temp_c: float,
                 corner="hbt_typ", c_res_f: float = 0.0, include_load: bool = True,
                 v_ls_v: float = V_LS_V, vcc_v: float = VCC_V, r_src_ohm: float | None = None,
-                be_charge: str = "large_signal") -> DelayBreakdown:
+                be_charge: str = "small_signal") -> DelayBreakdown:
     """Model CLK->Q delay of the conventional series-gated latch.
 
     i_tail_a: tail current (A); nx: npn13G2 Nx; r_load_ohm: load resistance (ohm)
@@ -181,10 +181,11 @@ def latch_delay(i_tail_a: float, nx: int, r_load_ohm: float, swing_v: float, tem
     c_res_f: the load resistor's parasitic capacitance at the output (F);
     r_src_ohm: resistance driving the data inputs (default r_load_ohm: a CML driver).
     include_load=False drops (2i) (used to show the model needs it).
-    be_charge: "large_signal" (default) -- B-E capacitances of switching devices
-    are the charge that turns the device on over the swing, divided by the
-    swing (the K idea applied to the diffusion charge too); "small_signal" --
-    the paper's choice, C_pi at the balance operating point.
+    be_charge: "small_signal" (default, the paper's choice) -- C_pi of the
+    switching devices at the balance operating point; "large_signal" -- the
+    charge that turns the device on over the swing, divided by the swing (the
+    K idea applied to the diffusion charge too).  reports/delay_model.md
+    compares both against simulation.
     """
     if i_tail_a <= 0 or r_load_ohm <= 0 or swing_v <= 0:
         raise DelayModelError(f"latch_delay: non-positive input i_tail_a={i_tail_a}, r_load_ohm={r_load_ohm}, swing_v={swing_v}")

@@ -15,6 +15,8 @@ can replace the schematic CDL.
 """
 from __future__ import annotations
 
+import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -139,10 +141,18 @@ def deck(chal: np.ndarray, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V
 
 @dataclass
 class DieResult:
+    """One simulated die.  A die the simulator could not finish (or whose arbiter
+    did not decide) is kept as a FAILED die: ``error`` says why, bits are None."""
+
     seed: int
-    bits: np.ndarray        # response per challenge (1: Y0 edge won)
-    skew_s: np.ndarray      # t(Y1) - t(Y0) at the chain output, per challenge
-    q_diff_v: np.ndarray    # arbiter output difference, per challenge
+    bits: np.ndarray | None        # response per challenge (1: Y0 edge won)
+    skew_s: np.ndarray | None      # t(Y1) - t(Y0) at the chain output, per challenge
+    q_diff_v: np.ndarray | None    # arbiter output difference, per challenge
+    error: str | None = None
+
+    @property
+    def ok(self) -> bool:
+        return self.error is None
 
 
 def parse(res: sim.Result, n_ch: int, seed: int) -> DieResult:
@@ -155,10 +165,20 @@ def parse(res: sim.Result, n_ch: int, seed: int) -> DieResult:
     return DieResult(seed, (q > 0).astype(np.uint8), skew, q)
 
 
+def _short(msg: str) -> str:
+    """The simulator's complaint without the long deck path."""
+    return re.sub(r"deck \S+/deck\.cir ", "", msg)[:300]
+
+
 def run_dies(chal: np.ndarray, seeds, nets: NetlistSet | None = None, temp_c: float = 27.0,
              vcc_v: float = VCC_V, vdd_v: float = VDD_V, tag: str = "nom", workers: int | None = None,
              progress=None) -> list[DieResult]:
-    """Simulate every die (one seed each) at one condition; results in seed order."""
+    """Simulate every die (one seed each) at one condition; results in seed order.
+
+    A die whose run fails (ngspice error such as 'Timestep too small', or an
+    undecided arbiter) comes back with ``error`` set -- it is counted and
+    reported by the caller, and does not stop the other dies.
+    """
     nets = nets or NetlistSet.schematic()
     seeds = [int(s) for s in seeds]
     jobs = [sim.Job(deck(chal, s, nets, vcc_v, vdd_v), corner=MISMATCH_CORNER, temp_c=temp_c,
@@ -166,5 +186,18 @@ def run_dies(chal: np.ndarray, seeds, nets: NetlistSet | None = None, temp_c: fl
     if progress:
         progress(f"{tag}: {len(jobs)} dies x {len(chal)} challenges at {temp_c:g} degC, "
                  f"VCC {vcc_v:g} V, VDD {vdd_v:g} V")
-    results = sim.run_many(jobs, workers=workers)
-    return [parse(r, len(chal), s) for r, s in zip(results, seeds)]
+
+    def one(job: sim.Job, seed: int) -> DieResult:
+        try:
+            res = sim.run(job.deck, corner=job.corner, temp_c=job.temp_c, name=job.name, raw=False)
+            return parse(res, len(chal), seed)
+        except sim.SimError as exc:
+            return DieResult(seed, None, None, None, error=_short(str(exc)))
+
+    with ThreadPoolExecutor(max_workers=workers or 4) as pool:
+        out = list(pool.map(one, jobs, seeds))
+    if progress:
+        bad = [d for d in out if not d.ok]
+        if bad:
+            progress(f"{tag}: {len(bad)} of {len(out)} dies FAILED (first: seed {bad[0].seed}: {bad[0].error[:160]})")
+    return out

@@ -49,14 +49,32 @@ def simulate(n_dies, n_ch, n_st, workers):
         nets = mk()
         for tag, (t, kc, kd) in CONDITIONS.items():
             t0 = time.time()
+            # failed dies come back marked (error set), counted and listed in the report
             dies = bench.run_dies(chal, seeds, nets, temp_c=t, vcc_v=bench.VCC_V * kc, vdd_v=bench.VDD_V * kd,
                                   tag=f"{var}-{tag}", workers=workers, progress=log)
             data[(var, tag)] = dies
-            log(f"{var}-{tag}: done in {time.time() - t0:.0f} s")
-    np.savez(build_dir("puf") / "responses.npz", challenges=chal,
-             **{f"{v}_{t}_bits": np.array([d.bits for d in ds]) for (v, t), ds in data.items()},
-             **{f"{v}_{t}_skew_s": np.array([d.skew_s for d in ds]) for (v, t), ds in data.items()})
+            log(f"{var}-{tag}: {sum(d.ok for d in dies)}/{len(dies)} dies done in {time.time() - t0:.0f} s")
+    nan = np.full(n_ch, np.nan)
+    np.savez(build_dir("puf") / "responses.npz", challenges=chal, seeds=np.array(seeds),
+             **{f"{v}_{t}_bits": np.array([d.bits if d.ok else nan for d in ds]) for (v, t), ds in data.items()},
+             **{f"{v}_{t}_skew_s": np.array([d.skew_s if d.ok else nan for d in ds]) for (v, t), ds in data.items()})
     return chal, data
+
+
+def matrices(data, var, tags):
+    """Response matrices of the dies that simulated at EVERY condition in ``tags`` (same die order)."""
+    tags = [t for t in tags]
+    if any((var, t) not in data for t in tags):
+        return None, []
+    n = len(data[(var, tags[0])])
+    keep = [i for i in range(n) if all(data[(var, t)][i].ok for t in tags)]
+    if len(keep) < 2:
+        return None, keep
+    return {t: np.array([data[(var, t)][i].bits for i in keep]) for t in tags}, keep
+
+
+def failed(data, var, tag):
+    return [d for d in data.get((var, tag), []) if not d.ok]
 
 
 def offset_estimate(dies) -> dict:
@@ -64,6 +82,10 @@ def offset_estimate(dies) -> dict:
 
     skew = t(Y1) - t(Y0); Y0 (A) first -> skew > 0 -> bit 1 for an offset-free arbiter.
     """
+    dies = [d for d in dies if d.ok]
+    if not dies:
+        return {"n": 0, "wrong": 0, "max_wrong_skew_s": float("nan"), "min_abs_skew_s": float("nan"),
+                "skew": np.zeros(0), "wrong_mask": np.zeros(0, bool)}
     skew = np.concatenate([d.skew_s for d in dies])
     bits = np.concatenate([d.bits for d in dies])
     wrong = (bits == 1) != (skew > 0)
@@ -90,10 +112,12 @@ def plots(data, hd_by_var):
     plt.close(fig)
     fig, axes = plt.subplots(1, len(VARIANTS), figsize=(8, 4))
     for ax, var in zip(np.atleast_1d(axes), VARIANTS):
-        cold = np.array([x.bits for x in data[(var, "cold")]])
-        hot = np.array([x.bits for x in data[(var, "hot")]])
-        ax.imshow(cold != hot, aspect="auto", cmap="Greys", interpolation="nearest")
-        ax.set_title(f"{var}: flips -40 vs 125 degC")
+        b, keep = matrices(data, var, ["cold", "hot"])
+        if b is None:
+            ax.set_title(f"{var}: < 2 dies simulated at both -40 and 125 degC")
+            continue
+        ax.imshow(b["cold"] != b["hot"], aspect="auto", cmap="Greys", interpolation="nearest")
+        ax.set_title(f"{var}: flips -40 vs 125 degC ({len(keep)} dies)", fontsize=8)
         ax.set_xlabel("challenge")
         ax.set_ylabel("die")
     fig.tight_layout()
@@ -151,9 +175,12 @@ def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
           "| variant | uniqueness % (ideal 50) | std % | min..max % | bit-aliasing mean % (min..max) | "
           "uniformity mean % (std) |", "|---|---|---|---|---|---|"]
     for var, (desc, _) in VARIANTS.items():
-        r = np.array([d.bits for d in data[(var, "nom")]])
-        s = metrics.summary(r)
-        L.append(f"| {var}: {desc} | {s['uniqueness'] * 100:.1f} | {s['uniqueness_std'] * 100:.1f} | "
+        b, keep = matrices(data, var, ["nom"])
+        if b is None:
+            L.append(f"| {var}: {desc} | fewer than 2 dies simulated | - | - | - | - |")
+            continue
+        s = metrics.summary(b["nom"])
+        L.append(f"| {var}: {desc} ({len(keep)} dies) | {s['uniqueness'] * 100:.1f} | {s['uniqueness_std'] * 100:.1f} | "
                  f"{s['hd_min'] * 100:.0f}..{s['hd_max'] * 100:.0f} | {s['aliasing_mean'] * 100:.1f} "
                  f"({s['aliasing_min'] * 100:.0f}..{s['aliasing_max'] * 100:.0f}) | "
                  f"{s['uniformity_mean'] * 100:.1f} ({s['uniformity_std'] * 100:.1f}) |")
@@ -178,18 +205,44 @@ def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
           "worst-case reliability vs 27 degC nominal over all 4 conditions % (min over dies) | mean % |",
           "|---|---|---|---|---|---|---|"]
     for var in VARIANTS:
-        b = {t: np.array([d.bits for d in data[(var, t)]]) for t in CONDITIONS}
-        f = metrics.flips(b["cold"], b["hot"])
-        rel = metrics.reliability(b["nom"], [b[t] for t in CONDITIONS if t != "nom"])
-        L.append(f"| {var} | {f.sum()} / {b['nom'].size} | {f.sum() / b['nom'].size * 100:.2f} | "
-                 f"{int((f > 0).sum())} | {f.max()} | {rel.min() * 100:.2f} | {rel.mean() * 100:.2f} |")
-    L += ["", "Per-die flips -40 vs 125 degC (die index: count, only dies with flips):", ""]
+        b, keep = matrices(data, var, ["cold", "hot"])
+        if b is not None:
+            f = metrics.flips(b["cold"], b["hot"])
+            fl = (f"{f.sum()} / {b['cold'].size} ({len(keep)} dies) | {f.sum() / b['cold'].size * 100:.2f} | "
+                  f"{int((f > 0).sum())} | {f.max()}")
+        else:
+            fl = "fewer than 2 dies simulated at both | - | - | -"
+        ball, keep_all = matrices(data, var, list(CONDITIONS))
+        if ball is not None:
+            rel = metrics.reliability(ball["nom"], [ball[t] for t in CONDITIONS if t != "nom"])
+            rl = f"{rel.min() * 100:.2f} ({len(keep_all)} dies simulated at all 5) | {rel.mean() * 100:.2f}"
+        else:
+            rl = "fewer than 2 dies simulated at all 5 | -"
+        L.append(f"| {var} | {fl} | {rl} |")
+    L += ["", "Per-die flips -40 vs 125 degC (die seed: count, only dies with flips):", ""]
     for var in VARIANTS:
-        f = metrics.flips(np.array([d.bits for d in data[(var, 'cold')]]), np.array([d.bits for d in data[(var, 'hot')]]))
-        items = ", ".join(f"{i}: {c}" for i, c in enumerate(f) if c) or "none"
+        b, keep = matrices(data, var, ["cold", "hot"])
+        if b is None:
+            L.append(f"* {var}: not enough dies simulated")
+            continue
+        f = metrics.flips(b["cold"], b["hot"])
+        seeds = [data[(var, "cold")][i].seed for i in keep]
+        items = ", ".join(f"{sd}: {c}" for sd, c in zip(seeds, f) if c) or "none"
         L.append(f"* {var}: {items}")
     L += ["", "Anchor: a 65 nm ring-oscillator PUF reports 97.28 % worst-case reliability from -40 to 120 degC.", "",
           "![flips map](puf/flips_map.png)", "",
+          "### Dies that did not simulate", "",
+          "A failed die is counted here and left out of the metrics that need it (each table says how many "
+          "dies it uses); it is never replaced or re-drawn.", "",
+          "| variant | condition | failed dies / simulated | seeds | first error |", "|---|---|---|---|---|"]
+    for var in VARIANTS:
+        for tag in CONDITIONS:
+            bad = failed(data, var, tag)
+            n = len(data.get((var, tag), []))
+            seeds = " ".join(str(d.seed) for d in bad[:20]) + (" ..." if len(bad) > 20 else "")
+            err = bad[0].error.replace("|", "/")[:200] if bad else ""
+            L.append(f"| {var} | {tag} | {len(bad)} / {n} | {seeds} | {err} |")
+    L += ["",
           "## Reading", "",
           "* **cell**: irb_puf_sw_1's path 1 has two more inverters than path 0 (documented in its Verilog). "
           "Every stage therefore delays whichever edge sits on Y1 by a fixed ~two inverter delays, the skew "
@@ -213,7 +266,11 @@ def main(argv=None) -> int:
     log("HBT mismatch probe (sigma dVBE vs Nx)")
     mm = mismatch.measure((1, 2, 4, 8), 400, MISMATCH_SEED, name="puf/mismatch-report")
     chal, data = simulate(a.dies, a.challenges, a.stages, a.workers)
-    hd = {v: metrics.pairwise_hd(np.array([d.bits for d in data[(v, 'nom')]])) for v in VARIANTS}
+    hd = {}
+    for v in VARIANTS:
+        m, _ = matrices(data, v, ["nom"])
+        if m is not None:
+            hd[v] = metrics.pairwise_hd(m["nom"])
     plots(data, hd)
     text = render(chal, data, mm, a.dies, a.challenges, a.stages, time.time() - t0)
     (OUT / "puf.md").write_text(text)

@@ -43,7 +43,7 @@ def tmon_frequency_hz(sub: Subckt, corner="tt", temp_c=27.0, name="tmon", en=1) 
     t_end = 12e-9
     deck = [to_ngspice(sub), f"VDD VDD 0 {v0}", "VSS VSS 0 0",
             f"VEN EN 0 PWL(0 0 0.5n 0 0.55n {en * v0})", "CFOUT FOUT 0 5f",
-            f"XDUT {' '.join(sub.pins)} {sub.name}", f".tran 2p {t_end:.4e}"]
+            f"XDUT {' '.join(sub.pins)} {sub.name}", f".tran 5p {t_end:.4e}"]
     res = sim.run("\n".join(deck) + "\n", corner={"mos": MOS_SECTION[corner]}, temp_c=temp_c, name=name)
     vec = res.vectors()
     t, y = vec["time"], vec[next(k for k in vec if k.lower() == "v(fout)")]

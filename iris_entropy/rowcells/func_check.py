@@ -79,7 +79,8 @@ def spice_deck(sub: Subckt, vs: VectorSet, vdd_v: float) -> str:
         out.append(f"C{pin} {pin} 0 {LOAD_FF}f")
     order = [p if p in vs.inputs + vs.outputs else p for p in sub.pins]
     out.append(f"XDUT {' '.join(order)} {sub.name}")
-    out.append(f".tran 5p {len(vs.vectors) * step_s:.6e}")
+    # 20 ps print/max step: outputs are sampled as logic levels at the end of 1 ns steps
+    out.append(f".tran 20p {len(vs.vectors) * step_s:.6e}")
     return "\n".join(out) + "\n"
 
 

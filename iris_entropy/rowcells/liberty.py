@@ -259,7 +259,8 @@ def comb_tables(vec, arc: Arc, points, vdd, cell=""):
 
 
 # ------------------------------------------------------------------ clocked outputs
-TE1, TE2, T_CKQ_END = 1.0e-9, 3.5e-9, 6.0e-9
+TE1, TE2, T_CKQ_END = 1.4e-9, 3.9e-9, 6.4e-9
+T_INIT = (0.25e-9, 0.55e-9)   # a first fast CLK pulse captures a defined 0 (the DC start state is arbitrary)
 
 
 def ckq_job(cell, sub, corner: Corner, tag: str, points=None):
@@ -271,14 +272,15 @@ def ckq_job(cell, sub, corner: Corner, tag: str, points=None):
     for s_i, l_i in points:
         s = SLEWS_NS[s_i]
         if f["rst"] is None:
-            drive = {f["clk"]: pwl(0, [(TE1, s), (TE1 + 1.0e-9, s), (TE2, s), (TE2 + 1.0e-9, s)], v),
-                     f["data"][0]: pwl(0, [(0.3e-9, 0.05), (2.5e-9, 0.05)], v)}
+            drive = {f["clk"]: pwl(0, [(T_INIT[0], 0.05), (T_INIT[1], 0.05), (TE1, s), (TE1 + 1.0e-9, s),
+                                       (TE2, s), (TE2 + 1.0e-9, s)], v),
+                     f["data"][0]: pwl(0, [(0.65e-9, 0.05), (3.1e-9, 0.05)], v)}
         else:
             # mis=1 captured at TE1 sets ERR; RST rising at TE2 clears it
             drive = dict(f["static"])
-            drive[f["data"][0]] = 1
-            drive[f["clk"]] = pwl(0, [(TE1, s), (TE1 + 1.0e-9, s)], v)
-            drive[f["rst"]] = pwl(1, [(0.4e-9, 0.05), (TE2, s)], v)
+            drive[f["data"][0]] = pwl(0, [(0.62e-9, 0.05)], v)
+            drive[f["clk"]] = pwl(0, [(T_INIT[0], 0.05), (T_INIT[1], 0.05), (TE1, s), (TE1 + 1.0e-9, s)], v)
+            drive[f["rst"]] = pwl(1, [(0.7e-9, 0.05), (TE2, s)], v)
         insts.append({"drive": drive, "load": LOADS_PF[l_i]})
     deck = multi_deck(sub, insts, v, T_CKQ_END)
     return (deck, corner, f"lib_{tag}_{cell}_{corner.name}_ckq"), points
@@ -308,6 +310,7 @@ def ckq_tables(vec, cell, points, vdd):
 TC1, TC2 = 1.0e-9, 3.0e-9    # clock edges of the constraint decks (high 0.8 ns, 50 ps)
 COARSE = tuple(np.round(np.arange(-0.30, 0.60 + 1e-9, 0.06), 4))
 KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+FINE_N = 9   # fine sweep points across one coarse step (7.5 ps resolution)
 
 
 def _constraint_inst(cell, kind, data, x_ns, vdd):
@@ -335,52 +338,53 @@ def _pass_from(xs, ok):
     return best
 
 
-def constraint_sweep(cell, sub, corner: Corner, tag: str, specs):
-    """specs: list of (kind, data, offsets_ns).  One ngspice run per spec, in parallel.
-    Returns the pass/fail list per spec."""
+def constraint_jobs(cell, sub, corner: Corner, tag: str, specs):
+    """specs: list of (kind, data, offsets_ns) -> (jobs, parse); parse(vectors list) gives
+    the pass/fail list per spec.  One ngspice run per spec."""
     jobs = []
     for kind, data, xs in specs:
-        insts, wants = [], []
-        for x in xs:
-            drive, want = _constraint_inst(cell, kind, data, x, corner.vdd_v)
-            insts.append({"drive": drive, "load": 0.005})
-            wants.append(want)
+        insts = [{"drive": _constraint_inst(cell, kind, data, x, corner.vdd_v)[0], "load": 0.005} for x in xs]
         jobs.append((multi_deck(sub, insts, corner.vdd_v, TC2 + 2.0e-9), corner,
                      f"lib_{tag}_{cell}_{corner.name}_{kind}_{data}_{len(xs)}_{xs[0]:+.3f}"))
-    out = []
     q = FLOPS[cell]["q"]
-    for (kind, data, xs), res in zip(specs, _run(jobs)):
-        vec = res.vectors()
-        t = vec["time"]
-        ok = []
-        for k, x in enumerate(xs):
-            _, want = _constraint_inst(cell, kind, data, x, corner.vdd_v)
-            v = float(np.interp(TC2 + 1.5e-9, t, _vec(vec, f"{q}_{k}")))
-            ok.append((v > corner.vdd_v / 2) == bool(want))
-        out.append(ok)
-    return out
+
+    def parse(vecs):
+        out = []
+        for (kind, data, xs), vec in zip(specs, vecs):
+            t = vec["time"]
+            ok = []
+            for k, x in enumerate(xs):
+                _, want = _constraint_inst(cell, kind, data, x, corner.vdd_v)
+                v = float(np.interp(TC2 + 1.5e-9, t, _vec(vec, f"{q}_{k}")))
+                ok.append((v > corner.vdd_v / 2) == bool(want))
+            out.append(ok)
+        return out
+    return jobs, parse
 
 
-def constraints(cell, sub, corner: Corner, tag: str) -> dict:
-    """{(kind, data pin): ns} by a coarse sweep then a fine sweep across the edge."""
-    f = FLOPS[cell]
-    keys = [(kind, d) for d in f["data"] for kind in KINDS]
-    coarse = constraint_sweep(cell, sub, corner, tag, [(k, d, COARSE) for k, d in keys])
-    specs, result = [], {}
+def constraint_keys(cell):
+    return [(kind, d) for d in FLOPS[cell]["data"] for kind in KINDS]
+
+
+def constraint_fine_specs(cell, corner, coarse, result):
+    """From the coarse pass/fail lists: fine specs; fills ``result`` for edges already final."""
+    specs = []
     step = COARSE[1] - COARSE[0]
-    for (kind, d), ok in zip(keys, coarse):
+    for (kind, d), ok in zip(constraint_keys(cell), coarse):
         x = _pass_from(COARSE, ok)
         if x is None:
             raise IrisError(f"{cell} {corner.name}: {kind} of {d} fails at every offset up to {COARSE[-1]} ns")
         if x == COARSE[0]:
             result[(kind, d)] = float(x)      # passes over the whole sweep: the sweep's lower end
             continue
-        fine = tuple(np.round(np.linspace(x - step, x, 13), 4))
-        specs.append((kind, d, fine))
-    for (kind, d, xs), ok in zip(specs, constraint_sweep(cell, sub, corner, tag, specs) if specs else []):
+        specs.append((kind, d, tuple(np.round(np.linspace(x - step, x, FINE_N), 4))))
+    return specs
+
+
+def constraint_fine_result(specs, fine, result):
+    for (kind, d, xs), ok in zip(specs, fine):
         x = _pass_from(xs, ok)
         result[(kind, d)] = float(x if x is not None else xs[-1])
-    return result
 
 
 MPW_COARSE = tuple(np.round(np.linspace(0.02, 0.62, 16), 4))
@@ -397,17 +401,17 @@ def _mpw_inst(cell, high, w_ns, vdd):
     return drive
 
 
-def min_pulse(cell, sub, corner: Corner, tag: str) -> dict:
-    """Minimum CLK high and low widths (ns): 3 pulses capture 0, 1, 0; Q checked after each."""
-    def sweep(widths, label):
-        jobs = []
-        for high in (True, False):
-            insts = [{"drive": _mpw_inst(cell, high, w, corner.vdd_v), "load": 0.005} for w in widths]
-            jobs.append((multi_deck(sub, insts, corner.vdd_v, 7e-9), corner,
-                         f"lib_{tag}_{cell}_{corner.name}_mpw_{'hl'[not high]}_{label}"))
+def mpw_jobs(cell, sub, corner: Corner, tag: str, widths, label):
+    """Minimum CLK high/low width sweeps: 3 pulses capture 0, 1, 0; Q checked after the last two."""
+    jobs = []
+    for high in (True, False):
+        insts = [{"drive": _mpw_inst(cell, high, w, corner.vdd_v), "load": 0.005} for w in widths]
+        jobs.append((multi_deck(sub, insts, corner.vdd_v, 7e-9), corner,
+                     f"lib_{tag}_{cell}_{corner.name}_mpw_{'hl'[not high]}_{label}"))
+
+    def parse(vecs):
         out = []
-        for res in _run(jobs):
-            vec = res.vectors()
+        for vec in vecs:
             t = vec["time"]
             ok = []
             for k in range(len(widths)):
@@ -417,19 +421,21 @@ def min_pulse(cell, sub, corner: Corner, tag: str) -> dict:
                 ok.append(v1 and not v2)
             out.append(ok)
         return out
+    return jobs, parse
 
-    coarse = sweep(MPW_COARSE, "c")
-    res = {}
-    step = MPW_COARSE[1] - MPW_COARSE[0]
-    xs_h = _pass_from(MPW_COARSE, coarse[0])
-    xs_l = _pass_from(MPW_COARSE, coarse[1])
-    for label, x in (("high", xs_h), ("low", xs_l)):
+
+def mpw_fine_widths(cell, corner, coarse):
+    xs = [_pass_from(MPW_COARSE, ok) for ok in coarse]
+    for label, x in zip(("high", "low"), xs):
         if x is None:
             raise IrisError(f"{cell} {corner.name}: CLK {label} pulse of {MPW_COARSE[-1]} ns still fails")
-    lo = min(xs_h, xs_l)
-    fine = tuple(np.round(np.linspace(max(lo - step, 0.005), max(xs_h, xs_l), 13), 4))
-    fine_ok = sweep(fine, "f")
-    for label, x, ok in (("high", xs_h, fine_ok[0]), ("low", xs_l, fine_ok[1])):
+    step = MPW_COARSE[1] - MPW_COARSE[0]
+    return xs, tuple(np.round(np.linspace(max(min(xs) - step, 0.005), max(xs), 2 * FINE_N - 1), 4))
+
+
+def mpw_result(xs, fine, fine_ok):
+    res = {}
+    for label, x, ok in zip(("high", "low"), xs, fine_ok):
         y = _pass_from(fine, ok)
         res[label] = float(min(x, y) if y is not None else x)
     return res
@@ -510,14 +516,49 @@ def characterise(corner: Corner, cells=CELLS, tag="lib") -> dict:
         job, n = leak_job(c, sub, corner, tag)
         jobs.append(job)
         handlers.append(lambda v, c=c, n=n: data[c].__setitem__("leak", leakage_pw(v, n, corner.vdd_v)))
-    for h, res in zip(handlers, _run(jobs)):
-        h(res.vectors())
+    # phase 1: tables, caps, leakage and the coarse constraint / pulse sweeps, all in parallel
     for c in cells:
         if c in FLOPS:
-            data[c]["cons"] = constraints(c, subs[c], corner, tag)
+            data[c]["cons"] = {}
+            cj, cparse = constraint_jobs(c, subs[c], corner, tag, [(k, d, COARSE) for k, d in constraint_keys(c)])
+            jobs += cj
+            handlers.append(("multi", len(cj), lambda vs, c=c, p=cparse: data[c].__setitem__("coarse", p(vs))))
             if FLOPS[c]["rst"] is None:
-                data[c]["mpw"] = min_pulse(c, subs[c], corner, tag)
+                mj, mparse = mpw_jobs(c, subs[c], corner, tag, MPW_COARSE, "c")
+                jobs += mj
+                handlers.append(("multi", len(mj), lambda vs, c=c, p=mparse: data[c].__setitem__("mcoarse", p(vs))))
+    _dispatch(handlers, _run(jobs))
+    # phase 2: fine sweeps
+    jobs, handlers = [], []
+    for c in cells:
+        if c not in FLOPS:
+            continue
+        specs = constraint_fine_specs(c, corner, data[c].pop("coarse"), data[c]["cons"])
+        if specs:
+            cj, cparse = constraint_jobs(c, subs[c], corner, tag, specs)
+            jobs += cj
+            handlers.append(("multi", len(cj), lambda vs, c=c, p=cparse, sp=specs:
+                             constraint_fine_result(sp, p(vs), data[c]["cons"])))
+        if "mcoarse" in data[c]:
+            xs, widths = mpw_fine_widths(c, corner, data[c].pop("mcoarse"))
+            mj, mparse = mpw_jobs(c, subs[c], corner, tag, widths, "f")
+            jobs += mj
+            handlers.append(("multi", len(mj), lambda vs, c=c, p=mparse, xs=xs, w=widths:
+                             data[c].__setitem__("mpw", mpw_result(xs, w, p(vs)))))
+    _dispatch(handlers, _run(jobs) if jobs else [])
     return data
+
+
+def _dispatch(handlers, results):
+    i = 0
+    for h in handlers:
+        if isinstance(h, tuple):
+            _, n, fn = h
+            fn([r.vectors() for r in results[i:i + n]])
+            i += n
+        else:
+            h(results[i].vectors())
+            i += 1
 
 
 # ------------------------------------------------------------------ Liberty text

@@ -97,3 +97,44 @@ def simulate_raw_bits(period_s: float, sigma_period_s: float, t_sample_s: float,
     inc = step + math.sqrt(q) * rng.standard_normal(n_bits)
     phase = np.mod(np.cumsum(inc) + rng.random(), 1.0)
     return (phase < duty).astype(np.uint8)
+
+
+def vn_min_entropy_lower_bound(q: float, duty: float = 0.5) -> float:
+    """Lower bound on min-entropy per von Neumann OUTPUT bit.
+
+    Each raw bit has P(1 | past) within ``duty +- eps`` (eps from
+    :func:`max_conditional_bias`).  The corrector emits 1 for the pair 10 and 0
+    for 01; the worst case is p1 = duty + eps, p2 = duty - eps (or the mirror),
+    giving P(1 | emitted) = p1 (1 - p2) / (p1 (1 - p2) + (1 - p1) p2).
+    """
+    eps = max_conditional_bias(q, duty)
+    worst = 0.5
+    for s in (1.0, -1.0):
+        p1 = min(1.0, max(0.0, duty + s * eps))
+        p2 = min(1.0, max(0.0, duty - s * eps))
+        a, b = p1 * (1 - p2), (1 - p1) * p2
+        if a + b <= 0:
+            return 0.0
+        worst = max(worst, a / (a + b), b / (a + b))
+    return -math.log2(worst)
+
+
+def q_for_vn_min_entropy(target_bits: float, duty: float = 0.5) -> float:
+    """Smallest Q whose von Neumann output bound reaches ``target_bits`` (bisection)."""
+    if not 0.0 < target_bits < 1.0:
+        raise ModelInputError(f"target {target_bits!r} bits must be in (0, 1)")
+    lo, hi = 1e-6, 10.0
+    for _ in range(100):
+        mid = math.sqrt(lo * hi)
+        if vn_min_entropy_lower_bound(mid, duty) >= target_bits:
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def t_sample_for_q(q: float, period_s: float, sigma_period_s: float) -> float:
+    """Sampling period giving phase-diffusion Q: t = Q T^3 / sigma^2."""
+    t = _check_pos(period_s, "period_s")
+    s = _check_pos(sigma_period_s, "sigma_period_s")
+    return _check_pos(q, "q") * t ** 3 / s ** 2

@@ -7,7 +7,8 @@
 .include @NETLIST@
 .param vcc=@VCC@ sw=0.3
 VCC VCC 0 {vcc}
-XBIAS VBIAS VCC 0 irb_bias
+* bias: irb_bias, or (bias-fraction sweep) a bench mirror reference
+@BIAS_INST@
 * A_P = VCC - a(t), A_N = VCC - (sw - a(t)); same for B
 VAP VCC AP PWL(@A_PWL@)
 VAN VCC AN PWL(@A_PWL_N@)

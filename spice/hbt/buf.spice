@@ -6,9 +6,10 @@
 .include @TBLIB@
 .include @BIAS@
 .include @NETLIST@
-.param vcc=@VCC@ sw=0.3 per=@PERIOD@ tr=5p
+.param vcc=@VCC@ sw=0.3 per=@PERIOD@ tr=@TRISE@
 VCC VCC 0 {vcc}
-XBIAS VBIAS VCC 0 irb_bias
+* bias: irb_bias, or (bias-fraction sweep) a bench mirror reference
+@BIAS_INST@
 * stimulus: ideal square wave at CML levels, shaped by a CML driver
 VSP VCC SP PULSE({sw} 0 {per/4} {tr} {tr} {per/2-tr} {per})
 VSN VCC SN PULSE(0 {sw} {per/4} {tr} {tr} {per/2-tr} {per})

@@ -6,7 +6,8 @@
 .include @NETLIST@
 .param vcc=@VCC@ sw=0.3 per=@PERIOD@ tr=@TRISE@
 VCC VCC 0 {vcc}
-XBIAS VBIAS VCC 0 irb_bias
+* bias: irb_bias, or (bias-fraction sweep) a bench mirror reference
+@BIAS_INST@
 VCP VCC CP PULSE({sw} 0 {per/2} {tr} {tr} {per/2-tr} {per})
 VCN VCC CN PULSE(0 {sw} {per/2} {tr} {tr} {per/2-tr} {per})
 XDRVC CP CN CLK_P CLK_N VCC 0 tb_drv

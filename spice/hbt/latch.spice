@@ -5,9 +5,10 @@
 .include @TBLIB@
 .include @BIAS@
 .include @NETLIST@
-.param vcc=@VCC@ sw=0.3 per=@PERIOD@ tr=5p
+.param vcc=@VCC@ sw=0.3 per=@PERIOD@ tr=@TRISE@
 VCC VCC 0 {vcc}
-XBIAS VBIAS VCC 0 irb_bias
+* bias: irb_bias, or (bias-fraction sweep) a bench mirror reference
+@BIAS_INST@
 * clock: rises at per/2 + k*per
 VCP VCC CP PULSE({sw} 0 {per/2} {tr} {tr} {per/2-tr} {per})
 VCN VCC CN PULSE(0 {sw} {per/2} {tr} {tr} {per/2-tr} {per})

@@ -7,7 +7,8 @@
 .include @NETLIST@
 .param vcc=@VCC@ sw=0.3 ton=@T_ON@ toff=@T_OFF@
 VCC VCC 0 {vcc}
-XBIAS VBIAS VCC 0 irb_bias
+* bias: irb_bias, or (bias-fraction sweep) a bench mirror reference
+@BIAS_INST@
 * source between VCC and the node: 0.3 V = low
 VENP VCC ENP PWL(0 {sw} {ton} {sw} {ton+5p} 0 {toff} 0 {toff+5p} {sw})
 VENN VCC ENN PWL(0 0 {ton} 0 {ton+5p} {sw} {toff} {sw} {toff+5p} 0)

@@ -1,0 +1,252 @@
+"""Datasheets: ``python -m iris_entropy.rowcells.datasheet`` writes cells/<cell>/datasheet.md
+and cells/<cell>/datasheet.png for every row cell.
+
+The comparison with the nearest kit cell is measured in ONE ngspice run per cell
+(tt, 1.2 V, 27 degC, 10 fF load, 50 ps input edges) holding three copies side by
+side, each on its own VDD source: the kit cell from the kit's own spice netlist
+(libs.ref/sg13g2_stdcell/spice, pre-layout: no wiring capacitance), our hand CDL
+(also pre-layout, the like-for-like comparison) and our Magic-extracted netlist
+(with all parasitic C).  Delay at 50 %; energy = VDD charge x VDD over one full
+input cycle (load energy included); leakage = VDD current in the final static state.
+Areas from the LEF SIZE lines.  Pins and function from the CDL/Verilog/Liberty.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .. import sim, tech
+from ..build import build_dir
+from ..errors import IrisError
+from . import analog
+from .build_cells import ROW_CELLS
+from .liberty import area_um2
+from .netlist import Subckt, cell_cdl, cell_dir, extracted_cached, to_ngspice
+from .row_layout import pin_directions
+
+VDD = 1.2
+LOAD_PF = 0.01
+KIT_SPICE = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+KIT_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+
+FUNCTION = {
+    "irb_puf_sw_1": "PUF delay-line switch: S=0: Y0=!A0, Y1=!A1; S=1: Y0=!A1, Y1=!A0 (crossed). "
+                    "Path 1 carries two extra inverters.",
+    "irb_vn_1": "von Neumann pair: V = A xor B (the pair is valid), Q = A and not B (the output bit).",
+    "irb_samp_dff_1": "rising-edge D flip-flop (TG master/slave), no reset: Q takes D at CLK rise.",
+    "irb_samp_dff_2": "as irb_samp_dff_1 with a double output inverter (2x drive).",
+    "irb_shield_1": "shield continuity checker: SOUT = P; at CLK rise mis <= SIN xor P; a sampled "
+                    "mismatch sets the sticky ERR; RST=1 clears it (dominates).",
+    "irb_glitch_1": "supply-glitch sensor: RST=1 clears FLAG; afterwards a VDD spike beyond the stated "
+                    "threshold sets FLAG until the next RST (dip detection: not working yet, see report).",
+    "irb_tmon_1": "ring temperature monitor: EN=1 runs a 7-stage ring; FOUT = f_ring/2, "
+                  "falling with temperature. EN=0 stops it.",
+}
+
+# nearest kit cell and how to drive the compared arc
+PAIRS = {
+    "irb_vn_1": dict(kit="sg13g2_xor2_1", kind="comb", inp=("A", "A"), out=("V", "X"),
+                     ours={"B": 0}, kitp={"B": 0}),
+    "irb_puf_sw_1": dict(kit="sg13g2_mux2_1", kind="comb", inp=("A0", "A0"), out=("Y0", "X"),
+                         ours={"A1": 0, "S": 0}, kitp={"A1": 0, "S": 0}),
+    "irb_samp_dff_1": dict(kit="sg13g2_dfrbpq_1", kind="flop", clk=("CLK", "CLK"), d=("D", "D"), out=("Q", "Q"),
+                           ours={}, kitp={"RESET_B": 1}),
+    "irb_samp_dff_2": dict(kit="sg13g2_dfrbpq_2", kind="flop", clk=("CLK", "CLK"), d=("D", "D"), out=("Q", "Q"),
+                           ours={}, kitp={"RESET_B": 1}),
+    "irb_shield_1": dict(kit="sg13g2_dfrbpq_1", kind="flop", clk=("CLK", "CLK"), d=("SIN", "D"), out=("ERR", "Q"),
+                         ours={"P": 0, "RST": "rst"}, kitp={"RESET_B": 1}),
+}
+NO_KIT = {"irb_glitch_1": "no kit cell senses the supply", "irb_tmon_1": "no kit ring oscillator/monitor"}
+
+T_END = 6e-9
+
+
+def _pwl(edges, v0=0):
+    pts, lvl = [f"0 {v0 * VDD}"], v0
+    for t in edges:
+        pts.append(f"{t - 25e-12:.5e} {lvl * VDD} {t + 25e-12:.5e} {(1 - lvl) * VDD}")
+        lvl = 1 - lvl
+    return f"PWL({' '.join(pts)})"
+
+
+def _kit_pins(name):
+    text = tech.kit_file(*KIT_SPICE).read_text()
+    m = re.search(rf"^\.subckt {name} (.*)$", text, re.M | re.I)
+    if not m:
+        raise IrisError(f"kit cell {name} not in the kit spice netlist")
+    return m.group(1).split()
+
+
+def _kit_area(name):
+    lef = tech.kit_file(*KIT_LEF).read_text()
+    m = re.search(rf"MACRO {name}\b.*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.S)
+    return round(float(m.group(1)) * float(m.group(2)), 4)
+
+
+def _instance(tag, subname, pins, inputs_pins, out_pin, drive):
+    """Lines for one copy: nodes <pin>_<tag>, supply VDD_<tag>."""
+    lines = [f"VDD_{tag} VDD_{tag} 0 {VDD}"]
+    conn = []
+    for p in pins:
+        if p == "VSS":
+            conn.append("0")
+        elif p == "VDD":
+            conn.append(f"VDD_{tag}")
+        else:
+            conn.append(f"{p}_{tag}")
+            if p in inputs_pins:
+                d = drive.get(p, 0)
+                lines.append(f"V{p}_{tag} {p}_{tag} 0 {d if isinstance(d, str) else d * VDD}")
+            elif p == out_pin:
+                lines.append(f"C{p}_{tag} {p}_{tag} 0 {LOAD_PF}p")
+    lines.append(f"X{tag} {' '.join(conn)} {subname}")
+    return lines
+
+
+def compare(cell: str) -> dict:
+    pr = PAIRS[cell]
+    kit = pr["kit"]
+    kpins = _kit_pins(kit)
+    cdl = cell_cdl(cell)
+    ext = extracted_cached(cell)
+    ext_named = Subckt(cell + "_ext", ext.pins, ext.devices, ext.text, ext.caps)
+    dirs = pin_directions(cdl)
+    our_inputs = [p for p in cdl.pins if dirs[p] == "INPUT"]
+    kit_inputs = [p for p in kpins if p not in ("VDD", "VSS", "X", "Q", "Q_N", "Y")]
+    if pr["kind"] == "comb":
+        stim = _pwl([1e-9, 3.5e-9])
+        t_events = (1e-9, 3.5e-9)
+        od = dict(pr["ours"], **{pr["inp"][0]: stim})
+        kd = dict(pr["kitp"], **{pr["inp"][1]: stim})
+        in_node = f"{pr['inp'][0]}_cdl"
+    else:
+        # edge at 0.5 ns captures D=0 (defined start), 1.5 ns captures 1, 3.5 ns captures 0
+        clk = _pwl([0.5e-9, 1.0e-9, 1.5e-9, 2.5e-9, 3.5e-9, 4.5e-9])
+        dat = _pwl([0.8e-9, 2.7e-9])
+        t_events = (1.5e-9, 3.5e-9)
+        od = dict(pr["ours"], **{pr["clk"][0]: clk, pr["d"][0]: dat})
+        if od.get("RST") == "rst":     # the sticky ERR is cleared by RST, not by a clock edge
+            od["RST"] = _pwl([1.0e-9, 3.5e-9], v0=1)
+        kd = dict(pr["kitp"], **{pr["clk"][1]: clk, pr["d"][1]: dat})
+        in_node = f"{pr['clk'][0]}_cdl"
+    lines = [f".include {tech.kit_file(*KIT_SPICE)}", to_ngspice(cdl), to_ngspice(ext_named)]
+    lines += _instance("kit", kit, kpins, kit_inputs, pr["out"][1], kd)
+    lines += _instance("cdl", cell, cdl.pins, our_inputs, pr["out"][0], od)
+    lines += _instance("ext", cell + "_ext", ext.pins, our_inputs, pr["out"][0], od)
+    # leakage: DC operating point of the same three copies at the final (static) input levels
+    static_lines = [ln if not (ln.startswith("V") and "PWL(" in ln) else
+                    ln.split("PWL(")[0] + ln.rsplit(" ", 1)[-1].rstrip(")") for ln in lines]
+    leak_res = sim.run("\n".join(static_lines + ["VDUMMY dummy 0 0", "RDUMMY dummy 0 1k", ".dc VDUMMY 0 0.1 0.1"]) + "\n",
+                       corner={"mos": "mos_tt"}, temp_c=27.0, name=f"datasheet_{cell}_leak")
+    lvec = leak_res.vectors()
+    lines.append(f".tran 5p {T_END:.3e}")
+    res = sim.run("\n".join(lines) + "\n", corner={"mos": "mos_tt"}, temp_c=27.0, name=f"datasheet_{cell}")
+    vec = res.vectors()
+    t = vec["time"]
+
+    def v(node):
+        return vec[next(k for k in vec if k.lower() == f"v({node.lower()})")]
+
+    def i(src):
+        return vec[next(k for k in vec if k.lower() in (f"i({src.lower()})", f"{src.lower()}#branch"))]
+
+    rows, waves = {}, {"time": t, "in": v(in_node)}
+    for tag, out in (("kit", pr["out"][1]), ("cdl", pr["out"][0]), ("ext", pr["out"][0])):
+        y = v(f"{out}_{tag}")
+        waves[tag] = y
+        delays = []
+        for te, rising in zip(t_events, (True, False)) if pr["kind"] == "flop" else zip(t_events, (None, None)):
+            s = np.sign(y - VDD / 2)
+            idx = [k for k in np.where(s[:-1] * s[1:] < 0)[0] if t[k] > te - 0.1e-9
+                   and (rising is None or (y[k + 1] > y[k]) == rising)]
+            if idx:
+                k = idx[0]
+                delays.append((t[k] + (VDD / 2 - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k]) - te) * 1e12)
+        cur = i(f"VDD_{tag}")
+        w = t > 0.5e-9
+        energy = -np.trapezoid(cur[w], t[w]) * VDD * 1e15
+        lcur = lvec[next(k for k in lvec if k.lower() in (f'i(vdd_{tag})', f'vdd_{tag}#branch'))]
+        leak = abs(float(lcur[0])) * VDD * 1e12
+        rows[tag] = dict(delay_ps=delays, energy_fj=energy, leak_pw=leak)
+    rows["kit"]["area"] = _kit_area(kit)
+    rows["cdl"]["area"] = rows["ext"]["area"] = area_um2(cell)
+    return dict(kit=kit, rows=rows, waves=waves, pair=pr)
+
+
+def _plot(cell, waves, labels, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 2.6), dpi=100)
+    t = waves["time"] * 1e9
+    for key, lab in labels:
+        ax.plot(t, waves[key], label=lab, lw=1)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("V")
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title(f"{cell}, tt 1.2 V 27 C", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def _pins_table(cell):
+    cdl = cell_cdl(cell)
+    dirs = pin_directions(cdl)
+    return "\n".join(f"| {p} | {dirs[p].lower()} |" for p in cdl.pins)
+
+
+def write(cell: str) -> Path:
+    d = cell_dir(cell)
+    head = [f"# {cell}", "", "Generated by `python -m iris_entropy.rowcells.datasheet` (do not edit).", "",
+            f"**Function.** {FUNCTION[cell]}", "", "| pin | direction |", "|---|---|", _pins_table(cell), ""]
+    if cell in PAIRS:
+        r = compare(cell)
+        rows = r["rows"]
+        pr = r["pair"]
+        arc = (f"{pr['inp'][0]}->{pr['out'][0]} vs {pr['inp'][1]}->{pr['out'][1]}" if pr["kind"] == "comb"
+               else f"CLK->{pr['out'][0]} vs CLK->{pr['out'][1]}")
+        head += [f"**Nearest kit cell: `{r['kit']}`.** Same ngspice run (tt, 1.2 V, 27 C, {LOAD_PF * 1000:g} fF "
+                 f"load, 50 ps edges), arc {arc}; the kit netlist and our CDL are pre-layout, "
+                 "the extracted one carries Magic's parasitic C.", "",
+                 "| | area um2 | delay rise/fall ps | energy per cycle fJ | leakage pW |", "|---|---|---|---|---|"]
+        names = {"kit": f"{r['kit']} (kit spice)", "cdl": f"{cell} (CDL)", "ext": f"{cell} (extracted)"}
+        for tag in ("kit", "cdl", "ext"):
+            x = rows[tag]
+            head.append(f"| {names[tag]} | {x['area']:.2f} | {' / '.join(f'{v:.0f}' for v in x['delay_ps'])} | "
+                        f"{x['energy_fj']:.1f} | {x['leak_pw']:.0f} |")
+        if cell == "irb_shield_1":
+            head.append("\n(irb_shield_1: the second ERR edge is the RST clear, not a clock edge.)")
+        _plot(cell, r["waves"], [("in", "input"), ("kit", r["kit"]), ("cdl", "ours CDL"), ("ext", "ours extracted")],
+              d / "datasheet.png")
+    else:
+        head += [f"**Nearest kit cell: none** ({NO_KIT[cell]}).", ""]
+        sub = cell_cdl(cell)
+        if cell == "irb_tmon_1":
+            fr = {tc: analog.tmon_frequency_hz(sub, temp_c=tc, name=f"datasheet_tmon_{tc:g}") for tc in (-40.0, 27.0, 125.0)}
+            head += ["| temp C | FOUT GHz (CDL, tt 1.2 V) |", "|---|---|"]
+            head += [f"| {tc:g} | {f / 1e9:.3f} |" for tc, f in fr.items()]
+        else:
+            big = analog.glitch_flag(sub, +0.5, 3.0, name="datasheet_glitch_spike")
+            small = analog.glitch_flag(sub, +0.1, 3.0, name="datasheet_glitch_small")
+            dip = analog.glitch_flag(sub, -0.5, 3.0, name="datasheet_glitch_dip")
+            head += ["| VDD event (3 ns, CDL, tt) | FLAG after |", "|---|---|",
+                     f"| +0.5 V spike | {big:.2f} V |", f"| +0.1 V spike | {small:.2f} V |",
+                     f"| -0.5 V dip | {dip:.2f} V (dip not detected: redesign pending) |"]
+        head += ["", f"Area {area_um2(cell):.2f} um2."]
+    if (d / "datasheet.png").is_file():
+        head += ["", "![waveforms](datasheet.png)"]
+    path = d / "datasheet.md"
+    path.write_text("\n".join(head) + "\n")
+    return path
+
+
+def main():
+    for c in ROW_CELLS:
+        print(write(c))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,168 @@
+"""The ORFS block flow/iris_block: every row cell placed and routed with kit cells.
+
+``python -m iris_entropy.rowcells.flow_block`` (or ``make flow-block``):
+
+1. writes the row cells' GDS into build/rowcells/<cell>/ (ADDITIONAL_GDS of the block);
+2. runs ORFS (``make -f $FLOW_HOME/Makefile``) with WORK_HOME=build/flow/iris_block;
+3. kit DRC (``run_drc.py --no_density``) on the merged 6_final.gds;
+4. CDL of the routed block by OpenROAD ``write_cdl -include_fillers`` with our
+   cells' CDL + the kit stdcell CDL as masters; kit LVS (deep) against it;
+5. OpenSTA on 6_final.v with the kit Liberty and ours at the typ corner.
+Everything is written under build/flow/iris_block/.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import tech
+from ..build import REPO, build_dir
+from ..errors import IrisError, ToolError
+from .build_cells import ROW_CELLS, write_views
+
+DESIGN = "iris_block"
+CONFIG = REPO / "flow" / DESIGN / "config.mk"
+TYP_LIB = "iris_entropy_typ_1p20V_27C.lib"
+
+
+def work_home() -> Path:
+    return build_dir("flow", DESIGN)
+
+
+def results_dir() -> Path:
+    return work_home() / "results" / "ihp-sg13g2" / DESIGN / "base"
+
+
+def _flow_home() -> Path:
+    fh = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    if not (Path(fh) / "Makefile").is_file():
+        raise ToolError(f"ORFS Makefile not found under FLOW_HOME={fh}")
+    return Path(fh)
+
+
+def run_orfs(num_cores: int | None = None, timeout_s: float = 1800) -> Path:
+    """Run the whole ORFS flow; returns the merged final GDS."""
+    for c in ROW_CELLS:
+        write_views(c, write_lef=False)
+    for corner in ("typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C"):
+        if not (REPO / "lib" / f"iris_entropy_{corner}.lib").is_file():
+            raise IrisError(f"lib/iris_entropy_{corner}.lib missing: run `python -m iris_entropy.rowcells.liberty`")
+    wh = work_home()
+    shutil.rmtree(wh, ignore_errors=True)
+    wh.mkdir(parents=True)
+    env = dict(os.environ)
+    env.update(WORK_HOME=str(wh), NUM_CORES=str(num_cores or os.cpu_count() or 1),
+               FLOW_HOME=str(_flow_home()))
+    argv = ["make", "-f", str(_flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}"]
+    with open(wh / "iris_flow.log", "w") as log:
+        proc = subprocess.run(argv, cwd=_flow_home(), env=env, stdout=log, stderr=subprocess.STDOUT,
+                              timeout=timeout_s)
+    gds = results_dir() / "6_final.gds"
+    if proc.returncode != 0 or not gds.is_file():
+        tail = (wh / "iris_flow.log").read_text(errors="replace")[-2500:]
+        raise ToolError(f"ORFS flow of {DESIGN} failed (rc={proc.returncode}); log tail:\n{tail}")
+    return gds
+
+
+def write_block_cdl(out: Path | None = None) -> Path:
+    """OpenROAD write_cdl of the routed block (fillers included)."""
+    odb = results_dir() / "6_final.odb"
+    if not odb.is_file():
+        raise IrisError(f"{odb} missing: run the block flow first")
+    out = out or results_dir() / f"{DESIGN}.cdl"
+    masters = [str(REPO / "cells" / c / f"{c}.cdl") for c in ROW_CELLS]
+    masters.append(str(tech.kit_file("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")))
+    tcl = out.with_suffix(".tcl")
+    tcl.write_text(f"read_db {odb}\nwrite_cdl -masters {{{' '.join(masters)}}} -include_fillers {out}\nexit\n")
+    proc = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=600)
+    if proc.returncode != 0 or not out.is_file():
+        raise ToolError(f"openroad write_cdl failed: {proc.stdout[-1500:]}{proc.stderr[-1500:]}")
+    return out
+
+
+@dataclass
+class StaReport:
+    text: str
+    wns_ns: float
+    tns_ns: float
+    violators: str
+
+    @property
+    def passed(self) -> bool:
+        return self.wns_ns >= 0 and not self.violators.strip()
+
+
+def run_sta(lib_name: str = TYP_LIB) -> StaReport:
+    """OpenSTA on the routed netlist with the kit typ Liberty and our Liberty."""
+    res = results_dir()
+    kit_lib = tech.kit_file("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+    tcl = res / "iris_sta.tcl"
+    spef = res / "6_final.spef"
+    tcl.write_text("\n".join([
+        f"read_liberty {kit_lib}",
+        f"read_liberty {REPO / 'lib' / lib_name}",
+        f"read_verilog {res / '6_final.v'}",
+        f"link_design {DESIGN}",
+        f"read_sdc {res / '6_final.sdc'}",
+        *([f"read_spef {spef}"] if spef.is_file() else []),
+        "report_checks -path_delay min_max -format full_clock_expanded -fields {slew cap input_pins} -digits 3",
+        "puts IRIS_OURS_BEGIN",
+        "report_checks -through [get_pins u_vn/V] -digits 3",
+        "report_checks -through [get_pins u_shld/ERR] -digits 3",
+        "puts IRIS_OURS_END",
+        "puts \"IRIS_WNS [sta::format_time [sta::worst_slack_cmd max] 4]\"",
+        "puts \"IRIS_TNS [sta::format_time [sta::total_negative_slack_cmd max] 4]\"",
+        "puts \"IRIS_WNS_MIN [sta::format_time [sta::worst_slack_cmd min] 4]\"",
+        "puts IRIS_VIOLATORS_BEGIN",
+        "report_check_types -max_slew -max_capacitance -max_fanout -violators",
+        "puts IRIS_VIOLATORS_END",
+        "exit", ""]))
+    proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=600)
+    text = proc.stdout + proc.stderr
+    (res / "iris_sta.log").write_text(text)
+    m1, m2, m3 = (re.search(rf"{k} (\S+)", text) for k in ("IRIS_WNS", "IRIS_TNS", "IRIS_WNS_MIN"))
+    if proc.returncode != 0 or not (m1 and m2 and m3) or "Error" in text:
+        raise ToolError(f"OpenSTA on {DESIGN} failed: {text[-2000:]}")
+    viol = text.split("IRIS_VIOLATORS_BEGIN", 1)[1].split("IRIS_VIOLATORS_END", 1)[0]
+    return StaReport(text, min(float(m1.group(1)), float(m3.group(1))), float(m2.group(1)), viol)
+
+
+def instance_counts() -> dict:
+    v = (results_dir() / "6_final.v").read_text()
+    counts = {}
+    for m in re.finditer(r"^\s*(\w+)\s+\\?[\w.\[\]$\\]+\s*\(", v, re.M):
+        counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+    return counts
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="ORFS block with every row cell: flow, DRC, LVS, STA")
+    ap.add_argument("--skip-flow", action="store_true", help="reuse build/flow/iris_block results")
+    ap.add_argument("--cores", type=int, default=None)
+    args = ap.parse_args(argv)
+    from ..verify.drc import drc
+    from ..verify.lvs import lvs
+    t0 = time.time()
+    gds = results_dir() / "6_final.gds" if args.skip_flow else run_orfs(args.cores)
+    print(f"flow: {gds.relative_to(REPO)} ({time.time() - t0:.0f} s)")
+    counts = instance_counts()
+    print("row cells placed:", {c: counts.get(c, 0) for c in ROW_CELLS})
+    t = time.time()
+    d = drc(gds, DESIGN, run_dir=work_home() / "drc")
+    print(f"kit DRC: {d.total} violations ({time.time() - t:.0f} s) {d.summary() if not d.passed else ''}")
+    t = time.time()
+    cdl = write_block_cdl()
+    lres = lvs(gds, cdl, DESIGN, run_dir=work_home() / "lvs")
+    print(f"kit LVS: {'match' if lres.matched else 'MISMATCH'} ({time.time() - t:.0f} s)")
+    sta = run_sta()
+    print(f"OpenSTA typ: WNS {sta.wns_ns} ns, TNS {sta.tns_ns} ns, violators: {sta.violators.strip() or 'none'}")
+
+
+if __name__ == "__main__":
+    main()

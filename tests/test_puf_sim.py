@@ -1,0 +1,56 @@
+"""PUF Monte Carlo harness on a tiny scale: seeds reproduce dies, the kit's HBT
+mismatch does not shrink with Nx, and the committed switch's path asymmetry."""
+import numpy as np
+import pytest
+
+from iris_entropy.puf import bench, mismatch
+
+pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("puf_sim")]
+
+
+def test_hbt_mismatch_does_not_scale_with_nx():
+    s1, s4 = mismatch.measure((1, 4), 150, seed=3, name="tests/puf_mismatch")
+    # Pelgrom would halve sigma from Nx=1 to Nx=4; the kit's fixed 10 % area sigma does not
+    assert 3e-3 < s1.sigma_dvbe_v < 7e-3
+    assert s4.sigma_dvbe_v > 0.8 * s1.sigma_dvbe_v
+    with pytest.raises(mismatch.MismatchInputError, match="Nx"):
+        mismatch.pair_deck((12,), 10, 1)
+
+
+def test_same_seed_same_die_and_switch_asymmetry():
+    chal = bench.challenges(2, 2, 11)
+    nets = bench.NetlistSet.schematic()
+    a, b, c = (
+        *bench.run_dies(chal, [5, 6], nets, tag="test-a", workers=2),
+        bench.run_dies(chal, [5], nets, tag="test-b", workers=1)[0])
+    # a: seed 5, b: seed 6, c: seed 5 again.  A die the simulator cannot finish is a
+    # FAILURE of this check (the arbiter must simulate at 27 degC), not a skip.
+    bad = [f"seed {d.seed}: {d.error}" for d in (a, b, c) if not d.ok]
+    assert not bad, "dies did not simulate: " + "; ".join(bad)
+    assert np.array_equal(a.skew_s, c.skew_s) and np.array_equal(a.bits, c.bits)
+    assert not np.allclose(a.skew_s, b.skew_s, rtol=0, atol=1e-14)
+    # irb_puf_sw_1 path 1 has two extra inverters: every race is skewed by tens of ps
+    assert np.all(np.abs(a.skew_s) > 20e-12), a.skew_s
+    # the arbiter follows the skew that large
+    assert np.array_equal(a.bits, (a.skew_s > 0).astype(np.uint8))
+
+
+def test_bad_challenges_named():
+    with pytest.raises(bench.PufInputError, match="even stage count"):
+        bench.challenges(4, 3, 1)
+    with pytest.raises(bench.PufInputError, match="not found"):
+        bench.NetlistSet(["/nonexistent/arb.spice"]).include_lines()
+
+
+def test_failed_die_is_recorded_not_fatal(tmp_path):
+    """A die whose run fails comes back marked failed (with the simulator's reason);
+    the other dies of the batch are still simulated."""
+    good = bench.NetlistSet.schematic()
+    broken = tmp_path / "broken_sw.spice"
+    broken.write_text(".SUBCKT irb_puf_sw_1 A0 A1 S Y0 Y1 VDD VSS\nR1 A0 Y0 notanumber\n.ENDS\n")
+    nets = bench.NetlistSet(good.files[:2] + [broken])
+    chal = bench.challenges(1, 2, 11)
+    out = bench.run_dies(chal, [7, 8], nets, tag="test-broken", workers=2)
+    assert [d.seed for d in out] == [7, 8]
+    assert all(not d.ok and d.bits is None for d in out)
+    assert all(d.error for d in out), [d.error for d in out]
