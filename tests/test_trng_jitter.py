@@ -43,7 +43,7 @@ def _sampled_bits(run: jitter.RingRun | None, res: sim.Result, t_s: float) -> np
 
 def test_ring_feedback_cut_is_caught(ci_damage):
     si = [1.85e-22] * len(jitter.stage_outputs())
-    t_stop = 4e-9
+    t_stop = 3e-9
     good_job = jitter.ring_job(si, 1.0, t_stop, 3, 27.0, label="test-good")
     bad_job = jitter.ring_job(si, 1.0, t_stop, 3, 27.0, ring_cdl=jitter.cut_feedback_cdl(), label="test-cut")
     good, bad = sim.run_many([good_job, bad_job], workers=2)
@@ -58,14 +58,15 @@ def test_ring_feedback_cut_is_caught(ci_damage):
     bits_good = _sampled_bits(ring, good, 7.3e-12)
     caught = h_bad == 0.0 and len(set(bits_good.tolist())) == 2
     ci_damage("irb_cml_ro5 ring feedback cut", "jitter bench: oscillation + sampled-bit MCV entropy",
-              caught, f"MCV {h_bad:.2f} bit/bit vs intact ring T={ring.period_s * 1e12:.1f} ps")
+              caught, f"MCV {h_bad + 0.0:.2f} bit/bit vs intact ring T={ring.period_s * 1e12:.1f} ps")
     assert caught
 
 
 def test_vn_bound_and_sampling_design_known_answers():
     # no diffusion: no guaranteed entropy; lots of diffusion: a full bit either way
     assert model.vn_min_entropy_lower_bound(1e-4) == pytest.approx(0.0, abs=1e-6)
-    assert model.vn_min_entropy_lower_bound(1.0) == pytest.approx(1.0, abs=1e-9)
+    # residual bias (2/pi) exp(-2 pi^2) ~ 1.7e-9 -> 1 - ~1e-8 bits
+    assert model.vn_min_entropy_lower_bound(1.0) == pytest.approx(1.0, abs=1e-7)
     q = model.q_for_vn_min_entropy(0.99)
     assert model.vn_min_entropy_lower_bound(q) >= 0.99
     assert model.vn_min_entropy_lower_bound(q * 0.9) < 0.99

@@ -6,14 +6,14 @@ MACRO irb_cml2cmos
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN irb_cml2cmos 0 0 ;
-  SIZE 32.64 BY 45.36 ;
+  SIZE 34.56 BY 45.36 ;
   SYMMETRY X Y ;
   PIN IN_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 24.095 2.78 32.64 2.98 ;
+        RECT 19.775 2.78 34.56 2.98 ;
     END
   END IN_N
   PIN IN_P
@@ -21,7 +21,7 @@ MACRO irb_cml2cmos
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.78 8.545 2.98 ;
+        RECT 0 2.78 14.785 2.98 ;
     END
   END IN_P
   PIN OUT
@@ -29,7 +29,7 @@ MACRO irb_cml2cmos
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 21.215 31.08 32.64 31.28 ;
+        RECT 13.535 31.59 34.56 31.79 ;
     END
   END OUT
   PIN VCC
@@ -37,7 +37,7 @@ MACRO irb_cml2cmos
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 38.81 32.64 39.77 ;
+        RECT 0 41.32 34.56 42.28 ;
     END
   END VCC
   PIN VDD
@@ -45,7 +45,7 @@ MACRO irb_cml2cmos
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 40.73 32.64 41.69 ;
+        RECT 0 43.24 34.56 44.2 ;
     END
   END VDD
   PIN VSS
@@ -53,253 +53,281 @@ MACRO irb_cml2cmos
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.96 32.64 1.92 ;
+        RECT 0 0.96 34.56 1.92 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 1.535 33.31 4.21 33.61 ;
-        RECT 2.015 33.84 3.905 34.14 ;
-        RECT 2.12 6.615 3.64 7.215 ;
-        RECT 2.975 26.18 4.21 26.48 ;
-        RECT 3.32 25.21 4.84 25.81 ;
-        RECT 3.32 25.21 5.665 25.81 ;
-        RECT 3.455 26.71 3.905 27.01 ;
-        RECT 3.745 26.71 3.905 27.01 ;
-        RECT 3.745 26.71 3.905 27.24 ;
-        RECT 3.745 27.24 3.905 28.24 ;
-        RECT 3.745 33.84 3.905 34.14 ;
-        RECT 3.745 33.84 3.905 34.37 ;
-        RECT 3.745 34.37 3.905 36.37 ;
-        RECT 3.83 32.13 4.33 32.73 ;
-        RECT 3.83 32.13 6.625 32.73 ;
-        RECT 3.85 12.38 4.31 12.68 ;
-        RECT 3.85 22.51 4.31 22.81 ;
-        RECT 3.85 22.51 4.705 22.81 ;
-        RECT 3.95 26.18 4.21 26.48 ;
-        RECT 3.95 33.31 4.21 33.61 ;
-        RECT 4.255 27.24 4.415 28.24 ;
-        RECT 4.255 28.24 4.415 28.77 ;
-        RECT 4.255 28.47 4.415 28.77 ;
-        RECT 4.255 28.47 5.185 28.77 ;
-        RECT 4.255 34.37 4.415 36.37 ;
-        RECT 4.255 36.37 4.415 36.9 ;
-        RECT 4.255 36.6 4.415 36.9 ;
-        RECT 4.255 36.6 6.145 36.9 ;
-        RECT 8.255 5.43 12.015 5.67 ;
-        RECT 9.215 7.7 11.965 7.94 ;
-        RECT 9.695 32.13 12.49 32.73 ;
-        RECT 10.065 5.43 12.015 5.67 ;
-        RECT 10.115 7.7 11.965 7.94 ;
-        RECT 10.175 33.84 12.83 34.14 ;
-        RECT 10.655 24.71 13 25.31 ;
-        RECT 10.69 5.905 11.39 7.46 ;
-        RECT 11.135 26.21 12.065 26.51 ;
-        RECT 11.48 24.71 13 25.31 ;
-        RECT 11.615 20.54 12.47 20.84 ;
-        RECT 11.65 33.84 11.81 34.37 ;
-        RECT 11.65 33.84 12.83 34.14 ;
-        RECT 11.65 34.37 11.81 36.37 ;
-        RECT 11.855 33.31 12.625 33.61 ;
-        RECT 11.855 33.31 14.305 33.61 ;
-        RECT 11.905 26.21 12.065 26.51 ;
-        RECT 11.905 26.21 12.065 26.74 ;
-        RECT 11.905 26.74 12.065 28.74 ;
-        RECT 11.99 32.13 12.49 32.73 ;
-        RECT 12.01 14.35 12.47 14.65 ;
-        RECT 12.01 20.54 12.47 20.84 ;
-        RECT 12.11 25.68 12.37 25.98 ;
-        RECT 12.11 25.68 13.345 25.98 ;
-        RECT 12.16 34.37 12.32 36.37 ;
-        RECT 12.16 36.37 12.32 36.9 ;
-        RECT 12.16 36.6 12.32 36.9 ;
-        RECT 12.16 36.6 13.825 36.9 ;
-        RECT 12.415 26.74 12.575 28.74 ;
-        RECT 12.415 28.74 12.575 29.27 ;
-        RECT 12.415 28.97 12.575 29.27 ;
-        RECT 12.415 28.97 12.865 29.27 ;
-        RECT 12.67 33.84 12.83 34.37 ;
-        RECT 12.67 34.37 12.83 36.37 ;
-        RECT 18.335 33.31 20.53 33.61 ;
-        RECT 18.815 33.84 20.225 34.14 ;
-        RECT 19.295 26.18 20.53 26.48 ;
-        RECT 19.64 25.21 21.16 25.81 ;
-        RECT 19.64 25.21 21.985 25.81 ;
-        RECT 19.775 26.71 20.225 27.01 ;
-        RECT 20.065 26.71 20.225 27.01 ;
-        RECT 20.065 26.71 20.225 27.24 ;
-        RECT 20.065 27.24 20.225 28.24 ;
-        RECT 20.065 33.84 20.225 34.14 ;
-        RECT 20.065 33.84 20.225 34.37 ;
-        RECT 20.065 34.37 20.225 36.37 ;
-        RECT 20.15 32.13 20.65 32.73 ;
-        RECT 20.15 32.13 22.945 32.73 ;
-        RECT 20.17 14.35 20.63 14.65 ;
-        RECT 20.17 20.54 20.63 20.84 ;
-        RECT 20.17 20.54 21.025 20.84 ;
-        RECT 20.27 26.18 20.53 26.48 ;
-        RECT 20.27 33.31 20.53 33.61 ;
-        RECT 20.575 27.24 20.735 28.24 ;
-        RECT 20.575 28.24 20.735 28.77 ;
-        RECT 20.575 28.47 20.735 28.77 ;
-        RECT 20.575 28.47 21.505 28.77 ;
-        RECT 20.575 34.37 20.735 36.37 ;
-        RECT 20.575 36.37 20.735 36.9 ;
-        RECT 20.575 36.6 20.735 36.9 ;
-        RECT 20.575 36.6 22.465 36.9 ;
-        RECT 20.625 5.43 22.575 5.67 ;
-        RECT 20.625 5.43 24.385 5.67 ;
-        RECT 20.675 7.7 22.525 7.94 ;
-        RECT 20.675 7.7 23.425 7.94 ;
-        RECT 21.25 5.905 21.95 7.46 ;
-        RECT 26.015 32.13 28.81 32.73 ;
-        RECT 26.495 36.6 28.385 36.9 ;
-        RECT 26.975 25.21 29.32 25.81 ;
-        RECT 27.455 28.47 28.385 28.77 ;
-        RECT 27.8 25.21 29.32 25.81 ;
-        RECT 27.935 22.51 28.79 22.81 ;
-        RECT 28.225 27.24 28.385 28.24 ;
-        RECT 28.225 28.24 28.385 28.77 ;
-        RECT 28.225 28.47 28.385 28.77 ;
-        RECT 28.225 34.37 28.385 36.37 ;
-        RECT 28.225 36.37 28.385 36.9 ;
-        RECT 28.225 36.6 28.385 36.9 ;
-        RECT 28.31 32.13 28.81 32.73 ;
-        RECT 28.33 12.38 28.79 12.68 ;
-        RECT 28.33 22.51 28.79 22.81 ;
-        RECT 28.43 26.18 28.69 26.48 ;
-        RECT 28.43 26.18 29.665 26.48 ;
-        RECT 28.43 33.31 28.69 33.61 ;
-        RECT 28.43 33.31 31.105 33.61 ;
-        RECT 28.735 26.71 28.895 27.01 ;
-        RECT 28.735 26.71 28.895 27.24 ;
-        RECT 28.735 26.71 29.185 27.01 ;
-        RECT 28.735 27.24 28.895 28.24 ;
-        RECT 28.735 33.84 28.895 34.14 ;
-        RECT 28.735 33.84 28.895 34.37 ;
-        RECT 28.735 33.84 30.625 34.14 ;
-        RECT 28.735 34.37 28.895 36.37 ;
-        RECT 29 6.615 30.52 7.215 ;
+        RECT 2.015 34.83 4.145 35.13 ;
+        RECT 2.36 6.615 3.88 7.215 ;
+        RECT 2.495 24.19 3.73 24.49 ;
+        RECT 2.84 23.22 4.36 23.82 ;
+        RECT 2.84 23.22 4.705 23.82 ;
+        RECT 3.265 24.72 3.425 25.02 ;
+        RECT 3.265 24.72 3.425 25.25 ;
+        RECT 3.265 24.72 3.745 25.02 ;
+        RECT 3.265 25.25 3.425 29.25 ;
+        RECT 3.47 24.19 3.73 24.49 ;
+        RECT 3.775 25.25 3.935 29.25 ;
+        RECT 3.775 29.25 3.935 29.78 ;
+        RECT 3.775 29.48 3.935 29.78 ;
+        RECT 3.775 29.48 4.225 29.78 ;
+        RECT 3.985 34.83 4.145 35.13 ;
+        RECT 3.985 34.83 4.145 35.36 ;
+        RECT 3.985 35.36 4.145 39.36 ;
+        RECT 4.07 33.12 4.57 33.72 ;
+        RECT 4.07 33.12 7.105 33.72 ;
+        RECT 4.09 12.38 4.55 12.68 ;
+        RECT 4.09 12.38 5.185 12.68 ;
+        RECT 4.09 20.54 4.55 20.84 ;
+        RECT 4.09 20.54 5.665 20.84 ;
+        RECT 4.19 34.3 4.45 34.6 ;
+        RECT 4.19 34.3 6.625 34.6 ;
+        RECT 4.495 35.36 4.655 39.36 ;
+        RECT 4.495 39.36 4.655 39.89 ;
+        RECT 4.495 39.59 4.655 39.89 ;
+        RECT 4.495 39.59 6.145 39.89 ;
+        RECT 9.215 7.7 12.685 7.94 ;
+        RECT 9.695 25.19 10.69 25.49 ;
+        RECT 9.8 24.22 11.32 24.82 ;
+        RECT 9.8 24.22 11.425 24.82 ;
+        RECT 10.175 25.72 10.465 26.02 ;
+        RECT 10.19 25.72 10.35 26.02 ;
+        RECT 10.19 25.72 10.35 26.25 ;
+        RECT 10.19 26.25 10.35 28.25 ;
+        RECT 10.43 25.19 10.69 25.49 ;
+        RECT 10.655 28.48 10.945 28.78 ;
+        RECT 10.77 26.25 10.93 28.25 ;
+        RECT 10.77 28.25 10.93 28.78 ;
+        RECT 10.77 28.48 10.93 28.78 ;
+        RECT 10.785 5.43 12.735 5.67 ;
+        RECT 10.785 5.43 14.785 5.67 ;
+        RECT 10.835 7.7 12.685 7.94 ;
+        RECT 11.41 5.905 12.11 7.46 ;
+        RECT 11.615 34.3 13.09 34.6 ;
+        RECT 12.095 34.83 12.785 35.13 ;
+        RECT 12.575 20.54 13.19 20.84 ;
+        RECT 12.625 34.83 12.785 35.13 ;
+        RECT 12.625 34.83 12.785 35.36 ;
+        RECT 12.625 35.36 12.785 39.36 ;
+        RECT 12.71 33.12 13.21 33.72 ;
+        RECT 12.71 33.12 14.305 33.72 ;
+        RECT 12.73 12.38 13.19 12.68 ;
+        RECT 12.73 12.38 13.345 12.68 ;
+        RECT 12.73 20.54 13.19 20.84 ;
+        RECT 12.83 34.3 13.09 34.6 ;
+        RECT 13.135 35.36 13.295 39.36 ;
+        RECT 13.135 39.36 13.295 39.89 ;
+        RECT 13.135 39.59 13.295 39.89 ;
+        RECT 13.135 39.59 13.825 39.89 ;
+        RECT 16.415 24.72 18.04 25.32 ;
+        RECT 16.52 24.72 18.04 25.32 ;
+        RECT 16.895 26.22 17.185 26.52 ;
+        RECT 16.945 26.22 17.105 26.52 ;
+        RECT 16.945 26.22 17.105 26.75 ;
+        RECT 16.945 26.75 17.105 27.75 ;
+        RECT 17.15 25.69 17.41 25.99 ;
+        RECT 17.15 25.69 18.145 25.99 ;
+        RECT 17.375 27.98 17.665 28.28 ;
+        RECT 17.455 26.75 17.615 27.75 ;
+        RECT 17.455 27.75 17.615 28.28 ;
+        RECT 17.455 27.98 17.615 28.28 ;
+        RECT 19.775 5.43 23.775 5.67 ;
+        RECT 20.255 34.12 21.85 34.72 ;
+        RECT 20.735 35.83 21.425 36.13 ;
+        RECT 21.215 12.38 21.83 12.68 ;
+        RECT 21.265 35.83 21.425 36.13 ;
+        RECT 21.265 35.83 21.425 36.36 ;
+        RECT 21.265 36.36 21.425 38.36 ;
+        RECT 21.35 34.12 21.85 34.72 ;
+        RECT 21.37 12.38 21.83 12.68 ;
+        RECT 21.37 20.54 21.83 20.84 ;
+        RECT 21.37 20.54 21.985 20.84 ;
+        RECT 21.47 35.3 21.73 35.6 ;
+        RECT 21.47 35.3 22.945 35.6 ;
+        RECT 21.775 36.36 21.935 38.36 ;
+        RECT 21.775 38.36 21.935 38.89 ;
+        RECT 21.775 38.59 21.935 38.89 ;
+        RECT 21.775 38.59 22.465 38.89 ;
+        RECT 21.825 5.43 23.775 5.67 ;
+        RECT 21.875 7.7 23.725 7.94 ;
+        RECT 21.875 7.7 25.345 7.94 ;
+        RECT 22.45 5.905 23.15 7.46 ;
+        RECT 23.135 25.19 24.13 25.49 ;
+        RECT 23.24 24.22 24.76 24.82 ;
+        RECT 23.24 24.22 24.865 24.82 ;
+        RECT 23.615 25.72 23.905 26.02 ;
+        RECT 23.665 25.72 23.825 26.02 ;
+        RECT 23.665 25.72 23.825 26.25 ;
+        RECT 23.665 26.25 23.825 28.25 ;
+        RECT 23.87 25.19 24.13 25.49 ;
+        RECT 24.095 28.48 24.385 28.78 ;
+        RECT 24.175 26.25 24.335 28.25 ;
+        RECT 24.175 28.25 24.335 28.78 ;
+        RECT 24.175 28.48 24.335 28.78 ;
+        RECT 27.455 33.12 30.49 33.72 ;
+        RECT 27.935 34.3 30.37 34.6 ;
+        RECT 28.415 39.59 30.065 39.89 ;
+        RECT 28.895 20.54 30.47 20.84 ;
+        RECT 29.375 12.38 30.47 12.68 ;
+        RECT 29.855 23.22 31.72 23.82 ;
+        RECT 29.905 35.36 30.065 39.36 ;
+        RECT 29.905 39.36 30.065 39.89 ;
+        RECT 29.905 39.59 30.065 39.89 ;
+        RECT 29.99 33.12 30.49 33.72 ;
+        RECT 30.01 12.38 30.47 12.68 ;
+        RECT 30.01 20.54 30.47 20.84 ;
+        RECT 30.11 34.3 30.37 34.6 ;
+        RECT 30.2 23.22 31.72 23.82 ;
+        RECT 30.335 29.48 30.785 29.78 ;
+        RECT 30.415 34.83 30.575 35.13 ;
+        RECT 30.415 34.83 30.575 35.36 ;
+        RECT 30.415 34.83 32.545 35.13 ;
+        RECT 30.415 35.36 30.575 39.36 ;
+        RECT 30.625 25.25 30.785 29.25 ;
+        RECT 30.625 29.25 30.785 29.78 ;
+        RECT 30.625 29.48 30.785 29.78 ;
+        RECT 30.68 6.615 32.2 7.215 ;
+        RECT 30.815 24.72 31.295 25.02 ;
+        RECT 30.83 24.19 31.09 24.49 ;
+        RECT 30.83 24.19 32.065 24.49 ;
+        RECT 31.135 24.72 31.295 25.02 ;
+        RECT 31.135 24.72 31.295 25.25 ;
+        RECT 31.135 25.25 31.295 29.25 ;
       LAYER Metal2 ;
-        RECT 1.535 23.66 12.385 23.86 ;
-        RECT 1.58 32.84 1.78 33.56 ;
-        RECT 2.015 37.75 30.625 37.95 ;
-        RECT 2.06 33.37 2.26 34.09 ;
-        RECT 2.54 6.965 2.74 7.685 ;
-        RECT 3.02 25.71 3.22 26.43 ;
-        RECT 3.455 30.12 29.185 30.32 ;
-        RECT 3.5 26.24 3.7 26.96 ;
-        RECT 3.935 10.85 23.905 11.05 ;
-        RECT 3.98 11.91 4.18 12.63 ;
-        RECT 4.46 22.56 4.66 23.28 ;
-        RECT 4.895 30.6 14.305 30.8 ;
-        RECT 4.94 28.52 5.14 29.24 ;
-        RECT 5.42 24.74 5.62 25.46 ;
-        RECT 5.9 36.65 6.1 37.37 ;
-        RECT 6.38 31.66 6.58 32.38 ;
-        RECT 6.38 38.28 6.58 40.3 ;
-        RECT 8.3 4.96 8.5 5.68 ;
-        RECT 8.735 5.905 11.785 7.46 ;
-        RECT 8.735 11.33 28.705 11.53 ;
+        RECT 2.06 34.36 2.26 35.08 ;
+        RECT 2.06 40.79 2.26 42.81 ;
+        RECT 2.495 21.69 13.345 21.89 ;
+        RECT 2.54 23.72 2.74 24.44 ;
+        RECT 3.02 6.965 3.22 7.685 ;
+        RECT 3.455 22.17 31.105 22.37 ;
+        RECT 3.5 24.25 3.7 24.97 ;
+        RECT 3.935 30.63 28.225 30.83 ;
+        RECT 3.98 29.53 4.18 30.25 ;
+        RECT 4.46 22.75 4.66 23.47 ;
+        RECT 4.895 10.85 25.825 11.05 ;
+        RECT 4.94 11.91 5.14 12.63 ;
+        RECT 5.42 20.59 5.62 21.31 ;
+        RECT 5.9 39.64 6.1 40.36 ;
+        RECT 6.38 33.83 6.58 34.55 ;
+        RECT 6.86 32.65 7.06 33.37 ;
+        RECT 6.86 40.79 7.06 42.81 ;
+        RECT 8.735 5.905 12.505 7.46 ;
+        RECT 8.735 11.33 29.665 11.53 ;
         RECT 9.26 7.69 9.46 8.41 ;
-        RECT 9.74 31.66 9.94 32.38 ;
-        RECT 9.74 38.28 9.94 40.3 ;
-        RECT 10.115 5.905 11.965 7.46 ;
-        RECT 10.22 33.37 10.42 34.09 ;
-        RECT 10.22 38.28 10.42 40.3 ;
-        RECT 10.7 24.24 10.9 24.96 ;
-        RECT 11.18 25.74 11.38 26.46 ;
-        RECT 11.66 20.59 11.86 21.31 ;
-        RECT 12.14 13.88 12.34 14.6 ;
-        RECT 12.62 29.02 12.82 29.74 ;
-        RECT 13.1 25.21 13.3 25.93 ;
-        RECT 13.58 36.65 13.78 37.37 ;
-        RECT 14.06 32.84 14.26 33.56 ;
-        RECT 18.335 30.6 27.745 30.8 ;
-        RECT 18.38 32.84 18.58 33.56 ;
-        RECT 18.86 33.37 19.06 34.09 ;
-        RECT 18.86 38.28 19.06 40.3 ;
-        RECT 19.34 25.71 19.54 26.43 ;
-        RECT 19.82 26.24 20.02 26.96 ;
-        RECT 20.255 23.66 31.105 23.86 ;
-        RECT 20.3 13.88 20.5 14.6 ;
-        RECT 20.675 5.905 22.525 7.46 ;
-        RECT 20.78 20.59 20.98 21.31 ;
-        RECT 20.855 5.905 23.905 7.46 ;
-        RECT 21.26 28.52 21.46 29.24 ;
-        RECT 21.74 24.74 21.94 25.46 ;
-        RECT 22.22 36.65 22.42 37.37 ;
-        RECT 22.7 31.66 22.9 32.38 ;
-        RECT 22.7 38.28 22.9 40.3 ;
-        RECT 23.18 7.69 23.38 8.41 ;
-        RECT 24.14 4.96 24.34 5.68 ;
-        RECT 26.06 31.66 26.26 32.38 ;
-        RECT 26.06 38.28 26.26 40.3 ;
-        RECT 26.54 36.65 26.74 37.37 ;
-        RECT 27.02 24.74 27.22 25.46 ;
-        RECT 27.5 28.52 27.7 29.24 ;
-        RECT 27.98 22.56 28.18 23.28 ;
-        RECT 28.46 11.91 28.66 12.63 ;
-        RECT 28.94 26.24 29.14 26.96 ;
-        RECT 29.42 25.71 29.62 26.43 ;
-        RECT 29.9 6.965 30.1 7.685 ;
-        RECT 30.38 33.37 30.58 34.09 ;
-        RECT 30.86 32.84 31.06 33.56 ;
+        RECT 9.74 24.72 9.94 25.44 ;
+        RECT 9.74 40.79 9.94 42.81 ;
+        RECT 10.22 25.25 10.42 25.97 ;
+        RECT 10.7 28.53 10.9 29.25 ;
+        RECT 10.835 5.905 12.685 7.46 ;
+        RECT 11.18 23.75 11.38 24.47 ;
+        RECT 11.615 31.11 23.425 31.31 ;
+        RECT 11.66 33.83 11.86 34.55 ;
+        RECT 12.14 34.36 12.34 35.08 ;
+        RECT 12.14 40.79 12.34 42.81 ;
+        RECT 12.62 20.59 12.82 21.31 ;
+        RECT 13.1 11.91 13.3 12.63 ;
+        RECT 13.58 39.64 13.78 40.36 ;
+        RECT 14.06 32.65 14.26 33.37 ;
+        RECT 14.06 40.79 14.26 42.81 ;
+        RECT 14.54 4.96 14.74 5.68 ;
+        RECT 16.46 24.25 16.66 24.97 ;
+        RECT 16.94 25.75 17.14 26.47 ;
+        RECT 17.42 28.03 17.62 28.75 ;
+        RECT 17.855 32.07 30.625 32.27 ;
+        RECT 17.9 25.22 18.1 25.94 ;
+        RECT 19.82 4.96 20.02 5.68 ;
+        RECT 20.3 33.65 20.5 34.37 ;
+        RECT 20.3 40.79 20.5 42.81 ;
+        RECT 20.78 35.36 20.98 36.08 ;
+        RECT 20.78 40.79 20.98 42.81 ;
+        RECT 21.215 21.69 32.065 21.89 ;
+        RECT 21.26 11.91 21.46 12.63 ;
+        RECT 21.74 20.59 21.94 21.31 ;
+        RECT 21.875 5.905 23.725 7.46 ;
+        RECT 22.055 5.905 25.825 7.46 ;
+        RECT 22.22 38.64 22.42 39.36 ;
+        RECT 22.7 34.83 22.9 35.55 ;
+        RECT 23.18 24.72 23.38 25.44 ;
+        RECT 23.66 25.25 23.86 25.97 ;
+        RECT 24.14 28.53 24.34 29.25 ;
+        RECT 24.62 23.75 24.82 24.47 ;
+        RECT 25.1 7.69 25.3 8.41 ;
+        RECT 27.5 32.65 27.7 33.37 ;
+        RECT 27.5 40.79 27.7 42.81 ;
+        RECT 27.98 33.83 28.18 34.55 ;
+        RECT 28.46 39.64 28.66 40.36 ;
+        RECT 28.94 20.59 29.14 21.31 ;
+        RECT 29.42 11.91 29.62 12.63 ;
+        RECT 29.9 22.75 30.1 23.47 ;
+        RECT 30.38 29.53 30.58 30.25 ;
+        RECT 30.86 24.25 31.06 24.97 ;
+        RECT 31.34 6.965 31.54 7.685 ;
+        RECT 31.82 23.72 32.02 24.44 ;
+        RECT 32.3 34.36 32.5 35.08 ;
+        RECT 32.3 40.79 32.5 42.81 ;
       LAYER Metal3 ;
-        RECT 1.58 23.615 1.78 33.13 ;
-        RECT 2.06 33.37 2.26 37.995 ;
-        RECT 2.54 1.295 2.74 7.685 ;
-        RECT 3.02 23.615 3.22 26 ;
-        RECT 3.5 26.24 3.7 30.365 ;
-        RECT 3.98 10.805 4.18 12.2 ;
-        RECT 4.46 22.99 4.66 23.905 ;
-        RECT 4.94 28.95 5.14 30.845 ;
-        RECT 5.42 1.295 5.62 25.03 ;
-        RECT 5.9 30.555 6.1 37.37 ;
-        RECT 6.38 31.66 6.58 38.57 ;
-        RECT 6.38 40.01 6.58 41.355 ;
-        RECT 8.3 2.735 8.5 5.25 ;
+        RECT 2.06 34.36 2.26 41.08 ;
+        RECT 2.06 42.52 2.26 43.865 ;
+        RECT 2.54 21.645 2.74 24.01 ;
+        RECT 3.02 1.295 3.22 7.685 ;
+        RECT 3.5 22.125 3.7 24.54 ;
+        RECT 3.98 29.96 4.18 30.875 ;
+        RECT 4.46 1.295 4.66 23.04 ;
+        RECT 4.94 10.805 5.14 12.2 ;
+        RECT 5.42 21.02 5.62 21.935 ;
+        RECT 5.9 30.585 6.1 40.36 ;
+        RECT 6.38 30.585 6.58 34.12 ;
+        RECT 6.86 32.65 7.06 41.08 ;
+        RECT 6.86 42.52 7.06 43.865 ;
         RECT 8.78 6.54 8.98 11.575 ;
-        RECT 9.26 8.12 9.46 39.435 ;
-        RECT 9.74 31.66 9.94 38.57 ;
-        RECT 9.74 40.01 9.94 41.355 ;
-        RECT 10.22 33.37 10.42 38.57 ;
-        RECT 10.22 40.01 10.42 41.355 ;
-        RECT 10.7 1.295 10.9 24.53 ;
-        RECT 11.18 1.295 11.38 26.03 ;
-        RECT 11.66 1.295 11.86 21.31 ;
-        RECT 12.14 13.88 12.34 23.905 ;
-        RECT 12.62 29.45 12.82 30.365 ;
-        RECT 13.1 25.21 13.3 30.845 ;
-        RECT 13.58 37.08 13.78 37.995 ;
-        RECT 14.06 30.555 14.26 33.13 ;
-        RECT 18.38 30.555 18.58 33.13 ;
-        RECT 18.86 33.37 19.06 38.57 ;
-        RECT 18.86 40.01 19.06 41.355 ;
-        RECT 19.34 25.71 19.54 30.845 ;
-        RECT 19.82 1.295 20.02 26.53 ;
-        RECT 20.3 13.88 20.5 23.905 ;
-        RECT 20.78 1.295 20.98 21.31 ;
-        RECT 21.26 28.95 21.46 31.325 ;
-        RECT 21.74 1.295 21.94 25.03 ;
-        RECT 22.22 31.035 22.42 37.37 ;
-        RECT 22.7 31.66 22.9 38.57 ;
-        RECT 22.7 40.01 22.9 41.355 ;
-        RECT 23.18 8.12 23.38 39.435 ;
-        RECT 23.66 6.54 23.86 11.095 ;
-        RECT 24.14 2.735 24.34 5.25 ;
-        RECT 26.06 31.66 26.26 38.57 ;
-        RECT 26.06 40.01 26.26 41.355 ;
-        RECT 26.54 30.555 26.74 37.37 ;
-        RECT 27.02 1.295 27.22 25.03 ;
-        RECT 27.5 28.95 27.7 30.845 ;
-        RECT 27.98 22.99 28.18 23.905 ;
-        RECT 28.46 11.285 28.66 12.2 ;
-        RECT 28.94 26.24 29.14 30.365 ;
-        RECT 29.42 23.615 29.62 26 ;
-        RECT 29.9 1.295 30.1 7.685 ;
-        RECT 30.38 33.37 30.58 37.995 ;
-        RECT 30.86 23.615 31.06 33.13 ;
+        RECT 9.26 8.12 9.46 41.945 ;
+        RECT 9.74 24.72 9.94 41.08 ;
+        RECT 9.74 42.52 9.94 43.865 ;
+        RECT 10.22 1.295 10.42 25.54 ;
+        RECT 10.7 22.125 10.9 29.25 ;
+        RECT 11.18 1.295 11.38 24.04 ;
+        RECT 11.66 31.065 11.86 34.12 ;
+        RECT 12.14 34.36 12.34 41.08 ;
+        RECT 12.14 42.52 12.34 43.865 ;
+        RECT 12.62 1.295 12.82 21.31 ;
+        RECT 13.1 11.91 13.3 21.935 ;
+        RECT 13.58 31.545 13.78 40.36 ;
+        RECT 14.06 32.65 14.26 41.08 ;
+        RECT 14.06 42.52 14.26 43.865 ;
+        RECT 14.54 2.735 14.74 5.25 ;
+        RECT 16.46 1.295 16.66 24.54 ;
+        RECT 16.94 1.295 17.14 26.04 ;
+        RECT 17.42 28.46 17.62 31.355 ;
+        RECT 17.9 25.22 18.1 32.315 ;
+        RECT 19.82 2.735 20.02 5.25 ;
+        RECT 20.3 33.65 20.5 41.08 ;
+        RECT 20.3 42.52 20.5 43.865 ;
+        RECT 20.78 35.36 20.98 41.08 ;
+        RECT 20.78 42.52 20.98 43.865 ;
+        RECT 21.26 11.91 21.46 21.935 ;
+        RECT 21.74 1.295 21.94 21.31 ;
+        RECT 22.22 31.065 22.42 39.36 ;
+        RECT 22.7 32.025 22.9 35.12 ;
+        RECT 23.18 24.72 23.38 31.355 ;
+        RECT 23.66 1.295 23.86 25.54 ;
+        RECT 24.14 28.96 24.34 31.835 ;
+        RECT 24.62 1.295 24.82 24.04 ;
+        RECT 25.1 8.12 25.3 41.945 ;
+        RECT 25.58 6.54 25.78 11.095 ;
+        RECT 27.5 32.65 27.7 41.08 ;
+        RECT 27.5 42.52 27.7 43.865 ;
+        RECT 27.98 30.585 28.18 34.12 ;
+        RECT 28.46 32.025 28.66 40.36 ;
+        RECT 28.94 21.02 29.14 21.935 ;
+        RECT 29.42 11.285 29.62 12.2 ;
+        RECT 29.9 1.295 30.1 23.04 ;
+        RECT 30.38 29.96 30.58 32.315 ;
+        RECT 30.86 22.125 31.06 24.54 ;
+        RECT 31.34 1.295 31.54 7.685 ;
+        RECT 31.82 21.645 32.02 24.01 ;
+        RECT 32.3 34.36 32.5 41.08 ;
+        RECT 32.3 42.52 32.5 43.865 ;
   END
 END irb_cml2cmos
 

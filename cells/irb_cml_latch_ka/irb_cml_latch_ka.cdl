@@ -18,9 +18,9 @@ QH2 Q_P Q_N EH VSS npn13G2 we=0.07u le=0.9u Nx=1
 * lower level: clock pair steers the tail to sample or hold
 QC1 ES CKL_P T VSS npn13G2 we=0.07u le=0.9u Nx=1
 QC2 EH CKL_N T VSS npn13G2 we=0.07u le=0.9u Nx=1
-* keep-alive trickle, 11.76 kohm each
-RKS ES T VSS rppd w=0.5u l=22.89u b=0
-RKH EH T VSS rppd w=0.5u l=22.89u b=0
+* keep-alive trickle, 9.88 kohm each
+RKS ES T VSS rppd w=0.5u l=19.185u b=0
+RKH EH T VSS rppd w=0.5u l=19.185u b=0
 * tail mirror fed by irb_bias
 QT T VBIAS ET VSS npn13G2 we=0.07u le=0.9u Nx=1
 RT ET VSS VSS rppd w=2u l=1.55u b=0

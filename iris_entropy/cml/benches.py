@@ -92,7 +92,7 @@ class Spec:
         return "hbt/" + "_".join(p for p in parts if p)
 
 
-_NOT_IN_NAME = {"A_PWL", "A_PWL_N", "B_PWL", "B_PWL_N", "SKEWS"}
+_NOT_IN_NAME = {"A_PWL", "A_PWL_N", "B_PWL", "B_PWL_N", "SKEWS", "BIAS_INST"}
 
 
 def _fmt(v) -> str:
@@ -157,7 +157,7 @@ def deck(spec: Spec) -> str:
 
 def job(spec: Spec, soa_is_error: bool = True) -> sim.Job:
     return sim.Job(deck=deck(spec), corner=spec.corner, temp_c=spec.temp_c, name=spec.name,
-                   soa_is_error=soa_is_error, timeout_s=600)
+                   soa_is_error=soa_is_error, timeout_s=3000)
 
 
 def run_specs(specs: list[Spec], workers: int | None = None, soa_is_error: bool = True) -> list["Run"]:
@@ -338,7 +338,7 @@ def measure_ro5(run: Run) -> dict:
     on = (t > ton + 0.5 * (toff - ton)) & (t < toff)
     tr = crossings(t[on], dv[on], rising=True)
     f = (len(tr) - 1) / (tr[-1] - tr[0]) if len(tr) >= 3 else 0.0
-    off = t > toff + 0.5e-9
+    off = t > toff + RO_T_AFTER_S / 2
     amp_off = float(np.ptp(dv[off])) if np.any(off) else float("nan")
     pre = t < ton
     amp_pre = float(np.ptp(dv[pre])) if np.any(pre) else float("nan")
@@ -383,21 +383,21 @@ def measure_cml2cmos(run: Run) -> dict:
 
 
 # ------------------------------------------------------------------ arbiter races
-ARB_RACE_S = 300e-12      # one race: arm, edges, decide, re-arm
+ARB_RACE_S = 200e-12      # one race: arm, edges, decide, re-arm
 ARB_T_FIRST_S = 200e-12   # first edge of the first race
-ARB_DECIDE_S = 120e-12    # Q read this long after the later edge
+ARB_DECIDE_S = 60e-12     # Q read this long after the later edge
 ARB_TR_S = 5e-12
 
 
 def arb_pwl(skews_s: list[float]) -> dict[str, str]:
     """PWL strings for A and B: race k starts at T_FIRST + k*RACE; B rises ``skew``
-    after A (negative: before).  Both fall again 200 ps into the race."""
+    after A (negative: before).  Both fall again 100 ps into the race."""
     sw = 0.3
     pts_a, pts_b = [(0.0, 0.0)], [(0.0, 0.0)]
     for k, s in enumerate(skews_s):
         t0 = ARB_T_FIRST_S + k * ARB_RACE_S
         ta, tb = (t0, t0 + s) if s >= 0 else (t0 - s, t0)
-        tfall = t0 + 200e-12
+        tfall = t0 + 100e-12
         for pts, tr in ((pts_a, ta), (pts_b, tb)):
             pts += [(tr, 0.0), (tr + ARB_TR_S, sw), (tfall, sw), (tfall + ARB_TR_S, 0.0)]
 
@@ -411,7 +411,7 @@ def arb_pwl(skews_s: list[float]) -> dict[str, str]:
 
 def arb_params(skews_s: list[float]) -> dict:
     p = arb_pwl(skews_s)
-    p["TSTEP"] = "0.25p"
+    p["TSTEP"] = "0.5p"
     p["TSTOP"] = f"{(ARB_T_FIRST_S + len(skews_s) * ARB_RACE_S) * 1e12:.1f}p"
     p["SKEWS"] = ",".join(f"{s * 1e12:.3f}" for s in skews_s)
     return p
@@ -446,11 +446,12 @@ MEASURES = {
 
 
 # ------------------------------------------------------------------ standard runs
-BUF_PERIOD_S = 200e-12
-LATCH_PERIOD_S = 200e-12
+BUF_PERIOD_S = 100e-12
+LATCH_PERIOD_S = 100e-12
 DIV_PERIOD_S = 40e-12          # the functional check clock: 25 GHz
-C2C_PERIOD_S = 400e-12         # 2.5 GHz into irb_cml2cmos
-RO_T_ON_S, RO_T_OFF_S = 100e-12, 1100e-12
+C2C_PERIOD_S = 1000e-12        # 1 GHz into irb_cml2cmos
+RO_T_ON_S, RO_T_OFF_S = 50e-12, 650e-12
+RO_T_AFTER_S = 600e-12        # simulated after EN falls
 
 
 def std_spec(cell: str, corner: str, temp_c: float, vcc_v: float = design.VCC_V, **kw) -> Spec:
@@ -464,18 +465,18 @@ def std_spec(cell: str, corner: str, temp_c: float, vcc_v: float = design.VCC_V,
         p = {"PERIOD": f"{BUF_PERIOD_S * 1e12:g}p", "TRISE": "5p", "TSTEP": "0.5p",
              "TSTOP": f"{5 * BUF_PERIOD_S * 1e12:g}p"}
     elif bench == "latch":
-        p = {"PERIOD": f"{LATCH_PERIOD_S * 1e12:g}p", "TRISE": "5p", "TSTEP": "0.25p",
+        p = {"PERIOD": f"{LATCH_PERIOD_S * 1e12:g}p", "TRISE": "5p", "TSTEP": "0.5p",
              "TSTOP": f"{5 * LATCH_PERIOD_S * 1e12:g}p"}
     elif bench == "div2":
-        p = {"PERIOD": f"{DIV_PERIOD_S * 1e12:g}p", "TRISE": "5p", "TSTEP": "0.25p",
+        p = {"PERIOD": f"{DIV_PERIOD_S * 1e12:g}p", "TRISE": "5p", "TSTEP": "0.5p",
              "TSTOP": f"{24 * DIV_PERIOD_S * 1e12:g}p", "N_CHECK": 12}
     elif bench == "ro5":
         p = {"T_ON": f"{RO_T_ON_S * 1e12:g}p", "T_OFF": f"{RO_T_OFF_S * 1e12:g}p", "TSTEP": "0.5p",
-             "TSTOP": f"{(RO_T_OFF_S + 1e-9) * 1e12:g}p"}
+             "TSTOP": f"{(RO_T_OFF_S + RO_T_AFTER_S) * 1e12:g}p"}
     elif bench == "arb":
         p = arb_params(kw.pop("skews_s"))
     else:
-        p = {"PERIOD": f"{C2C_PERIOD_S * 1e12:g}p", "TSTEP": "0.5p", "TSTOP": f"{5 * C2C_PERIOD_S * 1e12:g}p"}
+        p = {"PERIOD": f"{C2C_PERIOD_S * 1e12:g}p", "TSTEP": "1p", "TSTOP": f"{4 * C2C_PERIOD_S * 1e12:g}p"}
     p.update(kw.pop("params", {}))
     return Spec(bench=bench, cell=target, corner=corner, temp_c=temp_c, vcc_v=vcc_v, params=p, **kw)
 
@@ -528,3 +529,8 @@ def failures(run: Run, m: dict | None = None) -> list[str]:
 def vce_failures(run: Run) -> list[str]:
     return [f"{run.spec.name}: {dev} VCE {v:.3f} V >= {design.VCE_BAR_V} V"
             for dev, v in run.vce() if not v < design.VCE_BAR_V]
+
+
+def ka_speedup_ok(ref_clk_q_ps: float, ka_clk_q_ps: float) -> bool:
+    """The keep-alive latch's CLK->Q beats the reference by the stated fraction."""
+    return ka_clk_q_ps <= (1.0 - design.KA_SPEEDUP_MIN) * ref_clk_q_ps

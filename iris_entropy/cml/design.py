@@ -40,13 +40,17 @@ SWING_NOM_V = 0.30         # single-ended swing at typ 27 degC (353 ohm x 0.85 m
 SWING_MIN_V = 0.22         # stated: every CML output reaches at least this, everywhere
 SWING_MAX_V = 0.40         # and no more (upper-pair saturation)
 
+ARB_SKEW_MIN_PS = 2.0      # stated: irb_cml_arb resolves both orders of edges this far apart
+
 # Keep-alive: the trickle resistors run from each upper-pair emitter node to
 # the tail node, across roughly one lower-pair VCE.  V_KA_V is that voltage
-# (mean of the conducting and cut-off clock transistor, typ 27 degC); the
+# (mean over the corners of the measured cut at V_KA_V = 1.0 V gave 0.84 V); the
 # latch bench reports the cut actually obtained.
 KA_CUT_DEFAULT_PCT = 20.0
+KA_SPEEDUP_MIN = 0.03      # stated: the 20 % keep-alive latch is at least 3 % faster
+                           # (CLK->Q) than irb_cml_latch at every corner/temperature
 KA_CUT_RANGE_PCT = (0.0, 30.0)
-V_KA_V = 1.0
+V_KA_V = 0.84
 
 
 class CmlInputError(IrisError, ValueError):

@@ -28,8 +28,9 @@ COMMAND = "python -m iris_entropy.cml.report"
 STD_CELLS = ("irb_cml_buf", "irb_cml_latch", "irb_cml_latch_ka", "irb_cml_div2_ka",
              "irb_cml_ro5", "irb_cml_arb", "irb_cml2cmos")
 
-# toggle-rate search grid: input clock / square-wave frequencies
-TOGGLE_F_GHZ = tuple(round(float(f), 1) for f in np.geomspace(20.0, 160.0, 25))
+# toggle-rate search: input clock / square-wave frequency, bisection in log f
+TOGGLE_ENTITIES = ("irb_cml_buf", "irb_cml_latch", "irb_cml_div2_ka")
+TOGGLE_LO_GHZ, TOGGLE_HI_GHZ, TOGGLE_STEPS = 20.0, 200.0, 6   # resolution (10)^(1/64): ~4 %
 # arbiter skew sweep (ps, B edge minus A edge: positive = A first)
 ARB_SWEEP_PS = tuple(round(float(s), 2) for s in np.arange(-6.0, 6.01, 0.5))
 # keep-alive sweep: tail current as a fraction of the peak-fT current (typ, 27 degC)
@@ -68,21 +69,17 @@ def standard_specs(vccs=None) -> list[B.Spec]:
     return specs
 
 
-def toggle_specs() -> list[tuple[str, B.Spec]]:
-    """(entity, spec) for the toggle-rate grid at nominal supply."""
-    out = []
-    for corner, temp in corners_temps():
-        for f in TOGGLE_F_GHZ:
-            per_ps = 1e3 / f
-            tr = f"{min(5.0, per_ps / 4):.3g}p"
-            common = {"PERIOD": f"{per_ps:.4g}p", "TRISE": tr, "TSTEP": f"{min(0.25, per_ps / 40):.3g}p"}
-            out.append(("irb_cml_buf", B.Spec("buf", "irb_cml_buf", corner, temp, params={
-                **common, "TSTOP": f"{12 * per_ps:.4g}p"}, variant="tog_buf")))
-            for ent, cell, dut in (("irb_cml_latch", "irb_cml_latch", "tb_div2_latch"),
-                                   ("irb_cml_div2_ka", "irb_cml_div2_ka", None)):
-                out.append((ent, B.Spec("div2", cell, corner, temp, params={
-                    **common, "TSTOP": f"{40 * per_ps:.4g}p", "N_CHECK": 16}, dut=dut, variant=f"tog_{cell}")))
-    return out
+def toggle_spec(ent: str, corner: str, temp: float, f_ghz: float) -> B.Spec:
+    """One toggle-rate trial at input frequency f_ghz (nominal supply)."""
+    per_ps = 1e3 / f_ghz
+    common = {"PERIOD": f"{per_ps:.4g}p", "TRISE": f"{min(5.0, per_ps / 4):.3g}p",
+              "TSTEP": f"{min(0.5, per_ps / 40):.3g}p"}
+    if ent == "irb_cml_buf":
+        return B.Spec("buf", "irb_cml_buf", corner, temp, params={**common, "TSTOP": f"{12 * per_ps:.4g}p"},
+                      variant="tog_buf")
+    dut = "tb_div2_latch" if ent == "irb_cml_latch" else None
+    return B.Spec("div2", ent, corner, temp, params={**common, "TSTOP": f"{28 * per_ps:.4g}p", "N_CHECK": 12},
+                  dut=dut, variant=f"tog_{ent}")
 
 
 def toggle_pass(ent: str, run: B.Run) -> bool:
@@ -93,14 +90,27 @@ def toggle_pass(ent: str, run: B.Run) -> bool:
     return B.measure_div2(run)["divides"]
 
 
-def max_toggle_ghz(passes: dict[float, bool]) -> float:
-    """Highest grid frequency that passes with every lower one passing too."""
-    best = float("nan")
-    for f in sorted(passes):
-        if not passes[f]:
-            break
-        best = f
-    return best
+def toggle_search(workers=None) -> dict:
+    """Highest passing input frequency per (entity, corner, temperature): a check
+    at TOGGLE_LO_GHZ, then bisection in log-frequency up to TOGGLE_HI_GHZ."""
+    keys = [(e, c, t) for e in TOGGLE_ENTITIES for c, t in corners_temps()]
+    lo = {k: TOGGLE_LO_GHZ for k in keys}
+    hi = {k: TOGGLE_HI_GHZ for k in keys}
+    runs = B.run_specs([toggle_spec(*k, TOGGLE_LO_GHZ) for k in keys], workers=workers)
+    alive = [k for k, r in zip(keys, runs) if toggle_pass(k[0], r)]
+    result = {k: float("nan") for k in keys}
+    for i in range(TOGGLE_STEPS):
+        mids = {k: math.sqrt(lo[k] * hi[k]) for k in alive}
+        log(f"toggle bisection step {i + 1}/{TOGGLE_STEPS}: {len(alive)} searches")
+        runs = B.run_specs([toggle_spec(*k, round(mids[k], 2)) for k in alive], workers=workers)
+        for k, r in zip(alive, runs):
+            if toggle_pass(k[0], r):
+                lo[k] = mids[k]
+            else:
+                hi[k] = mids[k]
+    for k in alive:
+        result[k] = lo[k]
+    return result
 
 
 def ka_specs() -> list[tuple[str, float, B.Spec]]:
@@ -186,14 +196,9 @@ def main(argv=None) -> int:
     log(f"standard benches done ({len(fail)} check failures)")
 
     # 2) toggle rates
-    tspecs = toggle_specs()
-    log(f"toggle-rate grid: {len(tspecs)} runs ({len(TOGGLE_F_GHZ)} frequencies {TOGGLE_F_GHZ[0]}-{TOGGLE_F_GHZ[-1]} GHz)")
-    truns = B.run_specs([s for _, s in tspecs], workers=args.workers)
-    passes: dict = {}
-    for (ent, s), r in zip(tspecs, truns):
-        f = round(1e3 / float(s.params["PERIOD"][:-1]), 1)
-        passes.setdefault((ent, s.corner, s.temp_c), {})[f] = toggle_pass(ent, r)
-    toggle = {k: max_toggle_ghz(v) for k, v in passes.items()}
+    log(f"toggle rates: bisection {TOGGLE_LO_GHZ:g}-{TOGGLE_HI_GHZ:g} GHz, {TOGGLE_STEPS} steps")
+    toggle = toggle_search(args.workers)
+    n_toggle = len(toggle) * (TOGGLE_STEPS + 1)
     log("toggle rates done")
 
     # 3) keep-alive: cut sweep over corners, and bias-fraction sweep at typ 27 degC
@@ -210,7 +215,7 @@ def main(argv=None) -> int:
     log("keep-alive done")
 
     write_all(std, vce_rows, toggle, cut_meas, ka_meas, fail, peak_ft_current_ma, time.time() - t_start,
-              len(specs) + len(tspecs) + len(cspecs) + len(kspecs))
+              len(specs) + n_toggle + len(cspecs) + len(kspecs))
     log(f"wrote {REPORT_MD.relative_to(REPO)} and {REPORT_DIR.relative_to(REPO)}/ in {time.time() - t_start:.0f} s")
     return 0
 
@@ -330,7 +335,7 @@ def write_all(std, vce_rows, toggle, cut_meas, ka_meas, fail, peak_ft_current_ma
     md.append(md_table(["quantity"] + ct_hdr, cell_rows))
     write_csv(REPORT_DIR / "cells.csv", ["quantity"] + [f"{c}_{t:g}" for c, t in ct], cell_rows)
     md.append(f"\n¹ Highest input clock of a master-slave divide-by-2 that still divides with the stated swing "
-              f"(grid {TOGGLE_F_GHZ[0]:g}–{TOGGLE_F_GHZ[-1]:g} GHz, ~9 % steps); for irb_cml_latch the divider is two "
+              f"(bisection {TOGGLE_LO_GHZ:g}–{TOGGLE_HI_GHZ:g} GHz to ~4 %); for irb_cml_latch the divider is two "
               "reference latches wired as in irb_cml_div2_ka (`spice/hbt/tb_div2_latch.spice`); the buffer's figure "
               "is the highest square-wave frequency at which its output still reaches the stated swing.  \n"
               f"² Smallest |skew| such that every race at that skew or more, on the {ARB_SWEEP_PS[1] - ARB_SWEEP_PS[0]:g} ps "

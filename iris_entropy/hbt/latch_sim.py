@@ -19,6 +19,8 @@ from __future__ import annotations
 
 import functools
 import math
+import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
 from .. import sim
@@ -32,8 +34,33 @@ VCE_LIMIT_V = 1.4     # each device, whole transient
 SWING_V = 0.3         # design single-ended swing (V), differential 0.6 V
 T_EDGE_S = 2e-12      # clock edge 0-100 %
 T_D_EDGE_S = 20e-12   # data edge (data settles long before the clock)
-T_HOLD_S, T_DATA_S, T_CLK_S, T_STOP_S = 1.0e-9, 2.0e-9, 3.0e-9, 4.0e-9
-T_MAX_S = 0.2e-12     # largest time step: resolution of the delay
+# Time windows: fixed phases for every point.  Self-heating is on, and the
+# device temperatures drift during the phases (the kit card's Rth*Cth is several ns
+# at Nx=1); fixed phases give every point the same thermal history (devices
+# start at the DC temperatures of the transparent state).  0.5 ns settles the
+# slowest point (5 % bias, about 8 output time constants) to under 0.1 %.  The largest step scales with a
+# rough output time constant R_design * C_WINDOW_F (only the step, never a result).
+PHASE_S = 0.5e-9
+C_WINDOW_F = 30e-15
+STEP_DIV, STEP_MIN_S, STEP_MAX_S = 100.0, 0.2e-12, 2e-12
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Transient windows (s): clock falls at hold, D rises at data, clock rises at clk."""
+
+    hold: float
+    data: float
+    clk: float
+    stop: float
+    step: float
+
+
+def timing(r_design_ohm: float) -> Timing:
+    step = min(STEP_MAX_S, max(STEP_MIN_S, r_design_ohm * C_WINDOW_F / STEP_DIV))
+    return Timing(PHASE_S, 2 * PHASE_S, 3 * PHASE_S, 4 * PHASE_S, step)
+
+
 W_MIN_UM = 0.5
 
 
@@ -81,42 +108,61 @@ def rppd_width_um(i_a: float) -> float:
     return round(max(W_MIN_UM, i_a / ik_a_per_um), 2)
 
 
-_RPPD_DECK = """
-V1 a 0 dc 1 ac 1
-XR1 a 0 0 rppd w={w}u l={l1}u b=0
-V2 c 0 dc 1 ac 1
-XR2 c 0 0 rppd w={w}u l={l2}u b=0
-V3 e 0 dc 0 ac 1
-XR3 e f 0 rppd w={w}u l={l3}u b=0
-Vf f 0 dc 0
-.control
-op
-let r1 = -1/i(V1)
-let r2 = -1/i(V2)
-print r1 r2
-ac lin 1 1e9 1e9
-* rppd parasitic: current into the driven end minus the current out of the far (AC-grounded) end
-let cp = imag(-i(V3) - i(Vf)) / (2*pi*1e9)
-let cp = real(cp)
-print cp
-.endc
-"""
+def _rppd_deck(geoms: list[tuple[float, float]]) -> str:
+    """One deck measuring many rppd (w_um, l_um): DC resistance and the
+    capacitance seen at the driven end with the far end AC-grounded."""
+    lines, echo_r, echo_c = [], [], []
+    for i, (w, l_um) in enumerate(geoms):
+        lines += [f"Va{i} a{i} 0 dc 1 ac 1", f"XR{i} a{i} f{i} 0 rppd w={w:g}u l={l_um:g}u b=0",
+                  f"Vf{i} f{i} 0 dc 0"]
+        echo_r.append(f"let r{i} = 1/i(Vf{i})")
+        # parasitic: current into the driven end minus the current out of the far end
+        echo_c.append(f"let c{i} = real(imag(-i(Va{i}) - i(Vf{i})) / (2*pi*1e9))")
+    body = "\n".join(lines)
+    ctl = ["op"] + echo_r + [f'echo "RPPD_R {i} $&r{i}"' for i in range(len(geoms))]
+    ctl += ["ac lin 1 1e9 1e9"] + echo_c + [f'echo "RPPD_C {i} $&c{i}"' for i in range(len(geoms))]
+    return body + "\n.control\n" + "\n".join(ctl) + "\n.endc\n"
+
+
+_RPPD_CACHE: dict[tuple, tuple[float, float]] = {}
+
+
+def rppd_measure(geoms, temp_c: float, corner) -> dict[tuple[float, float], tuple[float, float]]:
+    """{(w_um, l_um): (resistance ohm, parasitic F)} at temp_c and corner; one ngspice run, cached."""
+    corner = sim.corner_of(corner)
+    temp_c = float(temp_c)
+    todo = sorted({g for g in geoms if (g, temp_c, corner.hbt) not in _RPPD_CACHE})
+    if todo:
+        # folder unique per process and geometry set (parallel test workers)
+        tag = f"{os.getpid()}_{abs(hash(tuple(todo))) % 10**10}"
+        res = sim.run(_rppd_deck(todo), corner=corner, temp_c=temp_c,
+                      name=f"rppd/t{temp_c:g}_{corner.hbt}_{tag}")
+        vals: dict[int, list] = {}
+        for line in res.stdout.splitlines():
+            tok = line.strip().strip('"').split()
+            if tok and tok[0] in ("RPPD_R", "RPPD_C"):
+                vals.setdefault(int(tok[1]), [None, None])[tok[0] == "RPPD_C"] = float(tok[2])
+        for i, g in enumerate(todo):
+            r, c = vals.get(i, [None, None])
+            if r is None or c is None or not (r > 0 and c > 0):
+                raise LatchSimError(f"deck {res.deck}: no resistance/capacitance for rppd w,l={g}")
+            _RPPD_CACHE[(g, temp_c, corner.hbt)] = (r, c)
+    return {g: _RPPD_CACHE[(g, temp_c, corner.hbt)] for g in geoms}
 
 
 @functools.lru_cache(maxsize=None)
-def rppd_calibration(w_um: float, temp_c: float, corner: str, l3_um: float = 1.0) -> tuple[float, float, float]:
-    """(ohm at l=0 (heads), ohm per um of length, parasitic F at length l3_um) of a rppd."""
+def rppd_line(w_um: float) -> tuple[float, float]:
+    """(ohm at l=0, ohm per um) of a rppd of width w_um at 27 degC, typical (design time)."""
     l1, l2 = 2.0, 20.0
-    res = sim.run(_RPPD_DECK.format(w=w_um, l1=l1, l2=l2, l3=l3_um), corner=corner, temp_c=temp_c,
-                  name=f"rppd/w{w_um:g}_l{l3_um:.4g}_t{temp_c:g}_{corner}")
-    r1, r2 = res["r1"], res["r2"]
+    m = rppd_measure([(w_um, l1), (w_um, l2)], 27.0, "hbt_typ")
+    r1, r2 = m[(w_um, l1)][0], m[(w_um, l2)][0]
     slope = (r2 - r1) / (l2 - l1)
-    return r1 - slope * l1, slope, res["cp"]
+    return r1 - slope * l1, slope
 
 
 def rppd_length_um(r_ohm: float, w_um: float) -> float:
     """Length (um) that gives r_ohm at 27 degC, typical (design time)."""
-    head, slope, _ = rppd_calibration(w_um, 27.0, "hbt_typ")
+    head, slope = rppd_line(w_um)
     l_um = (r_ohm - head) / slope
     l_min = pcell_param("rppd_minL") * 1e6
     if l_um < l_min:
@@ -124,11 +170,28 @@ def rppd_length_um(r_ohm: float, w_um: float) -> float:
     return round(l_um, 3)
 
 
+def rppd_geometry(p: "LatchPoint") -> tuple[float, float]:
+    w_um = rppd_width_um(p.i_total_a)
+    return w_um, rppd_length_um(p.r_design_ohm, w_um)
+
+
+def prepare_rppd(points) -> None:
+    """Size and measure every point's load resistor: one run for the design
+    lines (all widths), one per (temperature, corner) for the geometries."""
+    widths = sorted({rppd_width_um(p.i_total_a) for p in points})
+    geoms = [(w, l) for w in widths for l in (2.0, 20.0)]
+    rppd_measure(geoms, 27.0, "hbt_typ")
+    groups: dict[tuple, set] = {}
+    for p in points:
+        groups.setdefault((float(p.temp_c), sim.corner_of(p.corner).hbt), set()).add(rppd_geometry(p))
+    jobs = list(groups.items())
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        list(pool.map(lambda kv: rppd_measure(sorted(kv[1]), kv[0][0], kv[0][1]), jobs))
+
+
 def rppd_at(w_um: float, l_um: float, temp_c: float, corner) -> tuple[float, float]:
     """(resistance ohm, parasitic capacitance F at the driven end) of a rppd at temp/corner."""
-    corner = sim.corner_of(corner)
-    head, slope, cp = rppd_calibration(w_um, float(temp_c), corner.hbt, l_um)
-    return head + slope * l_um, cp
+    return rppd_measure([(w_um, l_um)], temp_c, corner)[(w_um, l_um)]
 
 
 # DUT and fanout devices: (collector, emitter) node names in the bench
@@ -158,14 +221,16 @@ def deck(p: LatchPoint) -> tuple[str, float, float]:
     v_hi = p.vcc_v
     v_lo = p.vcc_v - p.swing_v
     clk_mid = p.vcc_v - V_LS_V - p.swing_v / 2
+    tm = timing(p.r_design_ohm)
     subs = dict(
         NX=p.nx, RL_W=f"{w_um:g}u", RL_L=f"{l_um:g}u",
         I_LOWER_A=f"{p.i_total_a * (1 - p.k_keep):.6g}", I_KEEP_A=f"{p.i_total_a * p.k_keep / 2:.6g}",
         VCC_V=f"{p.vcc_v:g}", V_CLK_HI=f"{clk_mid + p.swing_v / 2:.6g}", V_CLK_LO=f"{clk_mid - p.swing_v / 2:.6g}",
         V_D_HI=f"{v_hi:.6g}", V_D_LO=f"{v_lo:.6g}", R_SRC_OHM=f"{r_nom:.6g}",
-        T_HOLD=f"{T_HOLD_S:g}", T_DATA=f"{T_DATA_S:g}", T_CLK=f"{T_CLK_S:g}", T_STOP=f"{T_STOP_S:g}",
-        T_EDGE=f"{T_EDGE_S:g}", T_D_EDGE=f"{T_D_EDGE_S:g}", T_STEP=f"{T_MAX_S:g}", T_MAX=f"{T_MAX_S:g}",
-        T_MEAS=f"{T_CLK_S - 0.1e-9:g}", T_SWING=f"{T_CLK_S - 0.05e-9:g}", VCE_MEAS=_vce_meas(),
+        T_HOLD=f"{tm.hold:.6g}", T_DATA=f"{tm.data:.6g}", T_CLK=f"{tm.clk:.6g}", T_STOP=f"{tm.stop:.6g}",
+        T_EDGE=f"{T_EDGE_S:g}", T_D_EDGE=f"{T_D_EDGE_S:g}", T_STEP=f"{tm.step:.4g}", T_MAX=f"{tm.step:.4g}",
+        T_MEAS=f"{tm.clk - 0.5 * (tm.clk - tm.data):.6g}", T_SWING=f"{tm.clk - 0.05 * (tm.clk - tm.data):.6g}",
+        T_ON=f"{tm.stop - 0.02 * (tm.stop - tm.clk):.6g}", VCE_MEAS=_vce_meas(),
     )
     return bench.fill("latch_bench.spice", **subs), w_um, l_um
 
@@ -186,21 +251,17 @@ def result_of(p: LatchPoint, res: sim.Result) -> LatchResult:
         worst = max((k for k in res.measures if k.startswith("vce_")), key=res.measures.get)
         raise LatchSimError(f"deck {res.deck}: {worst} reaches {vce:.3f} V >= {VCE_LIMIT_V} V")
     tpd = res["tpd"]
-    if not (0 < tpd < T_STOP_S - T_CLK_S):
+    tm = timing(p.r_design_ohm)
+    if not (0 < tpd < tm.stop - tm.clk):
         raise LatchSimError(f"deck {res.deck}: implausible delay {tpd:g} s")
-    w_um = rppd_width_um(p.i_total_a)
-    l_um = rppd_length_um(p.r_design_ohm, w_um)
-    r_ohm, c_f = rppd_at(w_um, l_um, p.temp_c, p.corner)
+    r_ohm, c_f = rppd_at(*rppd_geometry(p), p.temp_c, p.corner)
     return LatchResult(p, tpd, res["swing_hold"], res["swing_on"], vce, r_ohm, c_f)
 
 
 def simulate(points: list[LatchPoint], workers: int | None = None, tag: str = "latch") -> list[LatchResult]:
     """Simulate latch points in parallel."""
-    # calibrate the resistors first (serially, cached) so parallel runs do not race on it
-    for p in points:
-        w = rppd_width_um(p.i_total_a)
-        l_um = rppd_length_um(p.r_design_ohm, w)
-        rppd_at(w, l_um, p.temp_c, p.corner)
+    # size and measure the load resistors first (few batched runs, cached)
+    prepare_rppd(points)
     results = sim.run_many([job(p, tag) for p in points], workers=workers)
     return [result_of(p, r) for p, r in zip(points, results)]
 

@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from ..build import REPO  # noqa: E402
-from ..hbt import delay_model, ft, smallsignal, study  # noqa: E402
+from ..hbt import ft, latch_sim, smallsignal, study  # noqa: E402
 
 REPORT = REPO / "reports" / "delay_model.md"
 OUT = REPO / "reports" / "delay_model"
@@ -226,14 +226,19 @@ def write_markdown(peaks, check, hpi_table, conv, ktab, timings, workers) -> Non
     a("![h21](delay_model/hybrid_pi_check.png)\n")
 
     a("## 3. Latch delay: model against simulation\n")
+    ls = latch_sim
     a("Bench `spice/delay/latch_bench.spice` (`iris_entropy.hbt.latch_sim`): conventional series-gated "
-      "CML D-latch, six npn13G2 Nx = 1, rppd loads sized for 300 mV single-ended swing at 27 °C "
-      "(width from the kit's current-density figure, length from a calibration simulation), ideal tail "
-      "source, VCC = 2.5 V, clock 0.9 V below the data levels with a 2 ps edge, data behind R_load, fanout "
-      "one identical latch held transparent. CLK→Q at the crossing of the differential signals. "
-      "Every device's VCE is checked < 1.4 V over the whole transient, and any kit SOA warning fails "
+      f"CML D-latch, six npn13G2 Nx = {study.NX}, rppd loads sized for {ls.SWING_V * 1e3:g} mV single-ended "
+      "swing at 27 °C (width from the kit's current-density figure, length from a calibration simulation), "
+      f"ideal tail source, VCC = {ls.VCC_V:g} V, clock {ls.V_LS_V:g} V below the data levels with a "
+      f"{ls.T_EDGE_S * 1e12:g} ps edge, data behind R_load, fanout one identical latch held transparent. "
+      "CLK→Q at the crossing of the differential signals. "
+      f"Every device's VCE is checked < {ls.VCE_LIMIT_V:g} V over the whole transient, and any kit SOA warning fails "
       f"the run (largest VCE seen: {max(r.vce_max_v for r in conv):.3f} V). Bias normalised to the peak-fT "
-      f"current of Nx = 1 at VCE = {study.VCE_NORM_V:g} V at the same temperature and corner.\n")
+      f"current of Nx = 1 at VCE = {study.VCE_NORM_V:g} V at the same temperature and corner. "
+      "Self-heating makes the result depend slightly on the thermal history before the clock edge: "
+      f"every point uses the same fixed phases ({latch_sim.PHASE_S * 1e9:g} ns each, devices starting at "
+      "the temperatures of the transparent state).\n")
     a("Model (`iris_entropy.hbt.delay_model.latch_delay`): t_pd = ln 2 · (τπl + τbcxl + τbcil + τcsl + "
       "τload), the paper's (1a)–(1d) for the clock pair and (2i) R_load·C_load, junction capacitances "
       "scaled by the Hodges–Jackson K over the swing, small-signal values at balance (I_tail/2 per "
@@ -289,8 +294,12 @@ def write_markdown(peaks, check, hpi_table, conv, ktab, timings, workers) -> Non
     best_i = max(low, key=lambda r: r["speedup_equal_i"])
     best_s = max(low, key=lambda r: r["speedup_equal_swing"])
     any_s = any(r["speedup_equal_swing"] > 0 for r in low)
-    v3 = ("holds at equal current" + ("; at equal swing as well" if all(r["speedup_equal_swing"] > 0 for r in low)
-                                      else ("; at equal swing only in part" if any_s else "; not at equal swing")))
+    all_i = all(r["speedup_equal_i"] > 0 for r in low)
+    any_i = any(r["speedup_equal_i"] > 0 for r in low)
+    v3 = ("holds at equal current" if all_i else ("holds at equal current only for some k" if any_i
+                                                  else "does not hold at equal current"))
+    v3 += ("; at equal swing as well" if all(r["speedup_equal_swing"] > 0 for r in low)
+           else ("; at equal swing only for some k / bias" if any_s else "; not at equal swing"))
     a(f"| 3 | keep-alive speeds the latch at 10–30 % bias (paper: about 11 %) | best at 10–30 %: "
       f"{_pct(best_i['speedup_equal_i'])} at equal current (k = {best_i['k'] * 100:g} %, "
       f"{best_i['fraction'] * 100:g} %), {_pct(best_s['speedup_equal_swing'])} at equal held swing "

@@ -210,8 +210,9 @@ def write(cell: str) -> Path:
                else f"CLK->{pr['out'][0]} vs CLK->{pr['out'][1]}")
         head += [f"**Nearest kit cell: `{r['kit']}`.** Same ngspice run (tt, 1.2 V, 27 C, {LOAD_PF * 1000:g} fF "
                  f"load, 50 ps edges), arc {arc}; the kit netlist and our CDL are pre-layout, "
-                 "the extracted one carries Magic's parasitic C.", "",
-                 "| | area um2 | delay rise/fall ps | energy per cycle fJ | leakage pW |", "|---|---|---|---|---|"]
+                 "the extracted one carries Magic's parasitic C. Events: comb. cells input rise then "
+                 "input fall; flops the CLK edge capturing 1 then the one capturing 0.", "",
+                 "| | area um2 | delay after 1st / 2nd event ps | energy per cycle fJ | leakage pW |", "|---|---|---|---|---|"]
         names = {"kit": f"{r['kit']} (kit spice)", "cdl": f"{cell} (CDL)", "ext": f"{cell} (extracted)"}
         for tag in ("kit", "cdl", "ext"):
             x = rows[tag]

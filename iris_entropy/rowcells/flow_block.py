@@ -83,6 +83,11 @@ def write_block_cdl(out: Path | None = None) -> Path:
     proc = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=600)
     if proc.returncode != 0 or not out.is_file():
         raise ToolError(f"openroad write_cdl failed: {proc.stdout[-1500:]}{proc.stderr[-1500:]}")
+    # write_cdl writes the top subcircuit only: the LVS netlist also needs the masters
+    text = out.read_text()
+    for m in masters:
+        text += f"\n* ---- master cells from {m}\n" + Path(m).read_text()
+    out.write_text(text)
     return out
 
 

@@ -53,6 +53,9 @@ from .row_layout import pin_directions
 SLEWS_NS = (0.02, 0.15, 0.6)          # input transition 20..80 %
 LOADS_PF = (0.001, 0.01, 0.04)
 TSTEP = "5p"
+# one multi-copy deck takes ~35 s on an idle core; the sim default 900 s limit was hit at
+# machine load ~140 with five corners in parallel
+JOB_TIMEOUT_S = 3600.0
 LIB_DIR = REPO / "lib"
 CELLS = ("irb_puf_sw_1", "irb_vn_1", "irb_samp_dff_1", "irb_samp_dff_2",
          "irb_glitch_1", "irb_tmon_1", "irb_shield_1")
@@ -212,8 +215,8 @@ def _energy_pj(vec, k, t0, t1, vdd):
 
 
 def _run(jobs):
-    return sim.run_many([sim.Job(deck=d, corner={"mos": MOS_SECTION[c.process]}, temp_c=c.temp_c, name=n)
-                         for d, c, n in jobs])
+    return sim.run_many([sim.Job(deck=d, corner={"mos": MOS_SECTION[c.process]}, temp_c=c.temp_c, name=n,
+                                 timeout_s=JOB_TIMEOUT_S) for d, c, n in jobs])
 
 
 def _grid():

@@ -48,5 +48,5 @@ X2 q qb fclk fclkb fq fqb vcc cml_latch
 .meas tran tq when v(q)=v(qb) rise=1 td=@T_MEAS@
 .meas tran tpd param='tq-tclk'
 .meas tran swing_hold find par('v(qb)-v(q)') at=@T_SWING@
-.meas tran swing_on find par('v(q)-v(qb)') at=@T_STOP@
+.meas tran swing_on find par('v(q)-v(qb)') at=@T_ON@
 @VCE_MEAS@

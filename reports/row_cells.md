@@ -12,9 +12,9 @@ fabric whose rules are measured from the shipped cells by script.
 | (3) layout (gdstk, `cells/<cell>/layout.py` -> `rowcells/row_layout.py`) | all 7: kit DRC 0, kit LVS match, Magic+Netgen match |
 | (4) LEF (`rowcells/lef_writer.py`, committed in `cells/<cell>/`) | done, regenerated bit-for-bit in the suite |
 | (5) abutment array DRC | done: each cell x2 between inv_1, nand2_1, dfrbpq_1, fill_1; normal row, flipped row on it, normal row on that: kit DRC 0 |
-| (6) Liberty | **not done**: characteriser written (`rowcells/liberty.py`), comb. NLDM tables run once for irb_vn_1 at tt/27 °C; no `lib/*.lib` written yet |
-| (7) ORFS block `flow/iris_block/` | **not started** |
-| (8) datasheets | **not written** |
+| (6) Liberty | generator `python -m iris_entropy.rowcells.liberty [--corner NAME]` (see below); run for all 5 corners — see 'Liberty' for what is committed |
+| (7) ORFS block `flow/iris_block/` | config/Verilog/SDC + runner `python -m iris_entropy.rowcells.flow_block` + `tests/test_flow_block.py`; see 'Block' |
+| (8) datasheets | `python -m iris_entropy.rowcells.datasheet` -> `cells/<cell>/datasheet.md/.png` |
 
 Row rules measured from the kit (`python -m iris_entropy.rowcells.row_rules`):
 height 3.78, CoreSite 0.48, Metal1 rails 0.44 centred on both edges, tie Activ
@@ -56,6 +56,78 @@ split gates, a transmission gate costs two columns. Compaction is future work.
 * irb_vn_1 (Magic-extracted with all parasitic C, tt 27 °C, CLoad 1 fF / slew 20 ps):
   A->V rise 113 ps, fall 108 ps; pin cap A 8.1 fF, B 15.6 fF.
 * Resolution time constant of irb_samp_dff: **not measured yet** (needed for the datasheet).
+
+## Session 2 (H5 continued): lean tests, Liberty, block, datasheets
+
+### Test cost (task 1)
+`taskset -c 0 .venv/bin/python -m pytest -p no:xdist tests/test_row_*.py`:
+42 passed, 1 xfailed in **172 s** before the changes (load ~40 on the 8-core box) and
+**188 s** after them at load ~50 (noise dominates; the 2031 s figure was not reproduced
+single-core).  The single-core cost is far inside the 12-min share; what costs is kit DRC
+(gallery 13-65 s, abutment 23-30 s, depending on load) and the kit LVS of each cell.
+Changes (no check weakened): function decks print/max step 5 ps -> 20 ps (outputs are
+logic levels sampled at the end of 1 ns steps with 50 ps edges); tmon ring 2 ps -> 5 ps;
+the Magic extraction is built once per source state
+(`netlist.extracted_cached`: build/rowcells/ext/<cell>/<sha1 of layout.py, CDL, fabric,
+magic wrapper>/) and shared by the function tests, Liberty and datasheets.  Every row test
+now records `ci_row` / `ci_damage` entries.
+
+### Liberty (task 2)
+`iris_entropy/rowcells/liberty.py`, one ngspice run holding many cell copies (own VDD
+source each) per measurement, all runs of a corner in parallel (`sim.run_many`):
+corners `typ_1p20V_m40C`, `typ_1p20V_27C`, `typ_1p20V_125C` (tt 1.2 V), `slow_1p08V_125C`
+(ss 1.08 V), `fast_1p32V_m40C` (ff 1.32 V) -> `lib/iris_entropy_<corner>.lib`.
+Extracted netlists (Magic, all parasitic C).  3x3 slew (0.02/0.15/0.6 ns) x load
+(1/10/40 fF) NLDM delay + transition + internal energy for the comb arcs (puf_sw 6 arcs,
+vn 4, shield P->SOUT); CLK->Q tables and energy for both samp_dff (a first fast CLK pulse
+captures a defined 0: the DC start state is arbitrary); shield CLK->ERR (rising_edge) and
+RST->ERR (clear); setup/hold rise/fall (coarse 60 ps sweep then 9-point fine sweep,
+7.5 ps resolution; the value is the smallest offset from which every larger offset
+captures correctly) for D (samp_dff) and SIN, P (shield); min pulse width high/low
+(samp_dff); input pin capacitance; leakage averaged over all static input states
+(tmon: EN=0 only).  irb_glitch_1 and irb_tmon_1: pins, capacitance, leakage, no arcs.
+Tests `tests/test_liberty.py`: OpenSTA reads all 5 corners; per arc cell one table point
+(middle slew/load, typ 27 C) re-simulated with a single copy must be within 10 %; a copy of
+the Liberty with that vn_1 cell_rise halved must be caught (> 10 % off).
+A first characterisation at typ 27 C (4 cells, before the refactor) gave for irb_samp_dff_1:
+setup rise/fall -0.030/0.025 ns, hold rise/fall 0.035/-0.020 ns, min pulse high/low
+0.157/0.150 ns, CLK->Q 0.229..0.564 ns, CLK 4.4 fF, D 15.6 fF, leakage 496 pW.
+
+### Block (task 3)
+`flow/iris_block/`: `iris_block.v` (every row cell once: tmon FOUT sampled by samp_dff_1,
+vn pair into an 8-bit shift register, puf_sw from a counter, shield driven by an LFSR bit,
+glitch flag resynchronised by samp_dff_2; kit flops/gates synthesised around them),
+`constraint.sdc` (10 ns clock; FOUT and FLAG false paths: asynchronous by design),
+`config.mk` (ADDITIONAL_LEFS, ADDITIONAL_TYP/SLOW/FAST_LIBS = our typ 27 C / slow / fast
+Liberty, ADDITIONAL_GDS from build/rowcells, DONT_USE_CELLS = our cells, FILL_CELLS =
+sg13g2_fill_1/2 only, core 89.76 x 90 um in a 130 um die — the platform PDN ring needs
+~17 um core-to-die, a 5 um margin failed with PDN-0351).
+Runner `iris_entropy/rowcells/flow_block.py` (WORK_HOME=build/flow/iris_block; kit DRC
+--no_density on 6_final.gds; `write_cdl -include_fillers` with our CDL + kit stdcell CDL;
+kit LVS deep; OpenSTA typ with report_checks through u_vn/V and u_shld/ERR).
+
+**Status at hand-over (honest):**
+* **No `lib/*.lib` is committed yet.** The five corners were run in parallel at machine
+  load ~140; after 63 min every corner died on the sim's 900 s per-deck limit (an MPW /
+  CLK->Q deck).  The same MPW deck alone takes 34 s single-core, so it is load, not
+  convergence.  `JOB_TIMEOUT_S = 3600` is now set; run the corners one after another:
+  `for c in typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C typ_1p20V_m40C typ_1p20V_125C;
+  do .venv/bin/python -m iris_entropy.rowcells.liberty --corner $c; done`.
+  `tests/test_liberty.py` and `tests/test_flow_block.py` fail until those files exist.
+* Block trial (`build/flow_trial/`, a pins-only Liberty in build/ used only to check the
+  flow/DRC/LVS, never committed): ORFS to 6_final.gds in 30m52s wall at load ~140, about
+  2m40s CPU; all 7 row cells placed; **kit DRC (--no_density, --mp=2) 0 violations (78 s)**;
+  **kit LVS (deep) match** for iris_block and every master (7 row cells + 13 kit cells)
+  once the write_cdl output is followed by the master CDL text (write_cdl writes only the
+  top subcircuit; fixed in `flow_block.write_block_cdl`).  The STA step (needs the real
+  Liberty) is not run yet.
+* Datasheets: all 7 written (`python -m iris_entropy.rowcells.datasheet`).  Kit cell and our
+  CDL are pre-layout, our extracted has parasitic C; leakage from a DC op.  E.g. samp_dff_1
+  vs dfrbpq_1: area 76.2 vs 49.0 um2, CLK->Q 182/178 ps (CDL), 274/256 ps (extracted) vs
+  179/171 ps, leakage 521 vs 534 pW.  The committed .md were written before the header
+  was renamed to "delay after 1st / 2nd event"; rerun the command to refresh.
+* Glitch dip detection (task 5): not started; still the strict xfail.
+* No `make liberty` target: the Makefile is not mine; the command is the Python module.
 
 ## Tests (tests/test_row_*.py)
 * test_row_rules (1), test_row_function (12 CDL tt/ss + 6 extracted tt+ss + 3 damaged
