@@ -357,17 +357,25 @@ class Job:
     raw: bool = True
 
 
+def cores() -> int:
+    """CPUs this process may run on (its affinity mask, so `taskset -c 0,1` gives 2)."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def run_many(jobs: Iterable[Job | Mapping], workers: int | None = None) -> list[Result]:
     """Run jobs concurrently (each one ngspice process); results in job order.
 
-    ``workers`` defaults to ``os.cpu_count()``.  The first failure is raised
+    ``workers`` defaults to :func:`cores`.  The first failure is raised
     (after the others finish) so one bad deck is named, not lost.
     """
     jobs = [j if isinstance(j, Job) else Job(**j) for j in jobs]
     names = [j.name for j in jobs if j.name]
     if len(names) != len(set(names)):
         raise SimError("run_many: job names must be unique (each run gets its own folder)")
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
 
     def one(job: Job) -> Result:
         return run(job.deck, corner=job.corner, temp_c=job.temp_c, name=job.name,

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import sim
-from ..build import REPO
+from ..build import BUILD, REPO
 from ..errors import IrisError
 from . import bench
 
@@ -34,7 +34,8 @@ N_POINTS = 60
 
 REPORT_DIR = REPO / "reports" / "delay_model"
 PEAK_CSV = REPORT_DIR / "peak_ft.csv"
-CURVES_CSV = REPORT_DIR / "ft_vs_ic.csv"
+# the full curves (thousands of rows) stay in build/; only the peak table is committed
+CURVES_CSV = BUILD / "delay_model" / "ft_vs_ic.csv"
 PEAK_COLUMNS = ("nx", "temp_c", "corner", "vce_v", "ic_peak_ma", "ft_peak_ghz")
 
 
@@ -105,6 +106,7 @@ def run_sweeps(workers: int | None = None, progress=print, **kw) -> list[FtCurve
 
 def write_tables(curves: list[FtCurve], peak_csv: Path = PEAK_CSV, curves_csv: Path = CURVES_CSV) -> list[dict]:
     peak_csv.parent.mkdir(parents=True, exist_ok=True)
+    curves_csv.parent.mkdir(parents=True, exist_ok=True)
     rows = []
     for c in curves:
         ic_pk, ft_pk = c.peak()

@@ -42,6 +42,7 @@ class Row:
     model_ps: float | None = None          # conventional latches only
     model_large_signal_ps: float | None = None
     model_no_load_ps: float | None = None
+    model_c_load_ff: float | None = None
 
     @property
     def err(self) -> float | None:
@@ -69,7 +70,9 @@ def _row(r: latch_sim.LatchResult, with_model: bool) -> Row:
     if with_model:
         kw = dict(i_tail_a=p.i_total_a, nx=p.nx, r_load_ohm=r.r_load_ohm, swing_v=p.swing_v,
                   temp_c=p.temp_c, corner=p.corner, c_res_f=r.c_rppd_f)
-        row.model_ps = delay_model.latch_delay(**kw).tpd_s * 1e12
+        main = delay_model.latch_delay(**kw)
+        row.model_ps = main.tpd_s * 1e12
+        row.model_c_load_ff = main.c_load.total_f * 1e15
         row.model_large_signal_ps = delay_model.latch_delay(**kw, be_charge="large_signal").tpd_s * 1e12
         row.model_no_load_ps = delay_model.latch_delay(**kw, include_load=False).tpd_s * 1e12
     return row

@@ -6,7 +6,6 @@ typed in.  Progress goes to stdout.
 from __future__ import annotations
 
 import csv
-import os
 import time
 from pathlib import Path
 
@@ -17,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from ..build import REPO  # noqa: E402
+from .. import sim  # noqa: E402
 from ..hbt import ft, latch_sim, smallsignal, study  # noqa: E402
 
 REPORT = REPO / "reports" / "delay_model.md"
@@ -139,7 +139,7 @@ def _pct(x: float) -> str:
 
 
 def main(workers: int | None = None) -> None:
-    workers = workers or os.cpu_count() or 1
+    workers = workers or sim.cores()
     OUT.mkdir(parents=True, exist_ok=True)
     t_start = time.monotonic()
     timings = {}
@@ -166,10 +166,12 @@ def main(workers: int | None = None) -> None:
     timings["latch simulations + model"] = time.monotonic() - t0
     _write_csv(OUT / "latch_delay.csv",
                ["temp_c", "corner", "fraction_of_peak_ft_current", "i_tail_ma", "r_load_ohm", "sim_ps", "model_ps",
-                "model_err", "model_large_signal_cpi_ps", "model_without_load_term_ps", "swing_hold_mv", "vce_max_v"],
+                "model_err", "model_large_signal_cpi_ps", "model_without_load_term_ps", "model_c_load_ff",
+                "swing_hold_mv", "vce_max_v"],
                [[f"{r.temp_c:g}", r.corner, f"{r.fraction:.4g}", f"{r.i_total_ma:.4g}", f"{r.r_load_ohm:.5g}",
                  f"{r.sim_ps:.4g}", f"{r.model_ps:.4g}", f"{r.err:+.4f}", f"{r.model_large_signal_ps:.4g}",
-                 f"{r.model_no_load_ps:.4g}", f"{r.swing_hold_mv:.4g}", f"{r.vce_max_v:.4g}"] for r in conv])
+                 f"{r.model_no_load_ps:.4g}", f"{r.model_c_load_ff:.4g}", f"{r.swing_hold_mv:.4g}",
+                 f"{r.vce_max_v:.4g}"] for r in conv])
     plot_delay(conv, OUT / "delay_vs_bias.png")
     ktab = study.keep_table(conv, keep)
     _write_csv(OUT / "keep_alive.csv",
@@ -197,7 +199,8 @@ def write_markdown(peaks, check, hpi_table, conv, ktab, timings, workers) -> Non
       "**Self-heating is on** in every simulation (kit default `selft=1`): devices run at ambient "
       "plus their own temperature rise.\n")
     a("## 1. fT versus collector current\n")
-    a("Bench `spice/delay/ft_bench.spice`: emitter current forced (log sweep 10 µA·Nx … 6 mA·Nx, "
+    a("Bench `spice/delay/ft_bench.spice`: emitter current forced (log sweep "
+      f"{ft.IE_MIN_PER_NX_A * 1e6:g} µA·Nx … {ft.IE_MAX_PER_NX_A * 1e3:g} mA·Nx, "
       f"{ft.N_POINTS} points), collector held at VCE above the emitter, "
       f"fT = f·|h21| at f = {smallsignal.bench.FT_PROBE_HZ / 1e9:g} GHz. Peak by a parabola in log IC "
       "through the three highest points. One ngspice run per (Nx, VCE, T, corner), the bias points in a "
@@ -305,6 +308,13 @@ def write_markdown(peaks, check, hpi_table, conv, ktab, timings, workers) -> Non
       f"{best_i['fraction'] * 100:g} %), {_pct(best_s['speedup_equal_swing'])} at equal held swing "
       f"(k = {best_s['k'] * 100:g} %, {best_s['fraction'] * 100:g} %) | {v3} |")
     a("")
+    typ27 = sorted((r for r in conv if r.temp_c == 27.0 and r.corner == "hbt_typ"), key=lambda r: r.fraction)
+    a(f"Why 1 and 2 differ here: the swing is held constant, so R_load = swing / I, and the model's C_load "
+      f"grows only from {typ27[0].model_c_load_ff:.3g} fF to {typ27[-1].model_c_load_ff:.3g} fF over "
+      f"{typ27[0].fraction * 100:g}–{typ27[-1].fraction * 100:g} % (27 °C; column `model_c_load_ff` of "
+      "`latch_delay.csv`): the load term keeps falling almost as 1/I up to the peak-fT current. A flat "
+      "delay above 60 % needs capacitances that grow in proportion to the current (diffusion charge) to "
+      "dominate the output node, which they do not in this latch with Nx = 1.\n")
     a("### Keep-alive\n")
     a("Lower-pair tail cut to (1 − k)·I, each upper pair fed a constant k·I/2 (same total current). "
       "The trickle through the off data/latch transistor lowers the held swing; the equal-swing columns "

@@ -18,6 +18,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import sim
 from ..build import REPO, build_dir
 
 REPORT = REPO / "reports" / "primitives.md"
@@ -102,7 +103,7 @@ def main() -> None:
 
     root = build_dir("report_primitives")
     names = sorted(points.POINTS)
-    workers = max(1, min(len(names) + 1, os.cpu_count() or 1))
+    workers = max(1, min(len(names) + 1, sim.cores()))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {n: pool.submit(_verify_point, n, root) for n in names}
         xor_future = pool.submit(_xor_rows)

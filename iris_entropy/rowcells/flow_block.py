@@ -21,7 +21,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import tech
+from .. import sim, tech
 from ..build import REPO, build_dir
 from ..errors import IrisError, ToolError
 from .build_cells import ROW_CELLS, write_views
@@ -57,7 +57,7 @@ def run_orfs(num_cores: int | None = None, timeout_s: float = 1800) -> Path:
     shutil.rmtree(wh, ignore_errors=True)
     wh.mkdir(parents=True)
     env = dict(os.environ)
-    env.update(WORK_HOME=str(wh), NUM_CORES=str(num_cores or os.cpu_count() or 1),
+    env.update(WORK_HOME=str(wh), NUM_CORES=str(num_cores or sim.cores()),
                FLOW_HOME=str(_flow_home()))
     argv = ["make", "-f", str(_flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}"]
     with open(wh / "iris_flow.log", "w") as log:
