@@ -8,6 +8,7 @@ the kit database unit (0.001 um).
 """
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -96,3 +97,31 @@ def xor_cells(ref_gds: Path, ref_cell: str, our_gds: Path, our_cell: str) -> Xor
     result.only_in_ref_labels = sorted(ref_labels - our_labels)
     result.only_in_ours_labels = sorted(our_labels - ref_labels)
     return result
+
+
+# Layers on which a copied standard cell would show: diffusion, gate and first metal.
+KIT_COPY_LAYERS = ("Activ", "GatPoly", "Metal1")
+KIT_STDCELL_GDS = ("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+
+
+def _merged(layout: kdb.Layout, cell: kdb.Cell, layer_name: str) -> kdb.Region:
+    ln, dt = tech.layer(layer_name)
+    li = layout.find_layer(ln, dt)
+    return kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li)).merged()
+
+
+@functools.lru_cache(maxsize=4)
+def _kit_regions(kit_gds: Path, layers: tuple[str, ...]) -> tuple[tuple[str, tuple[kdb.Region, ...]], ...]:
+    kit = _load(kit_gds)
+    return tuple((kc.name, tuple(_merged(kit, kc, ln) for ln in layers)) for kc in kit.each_cell())
+
+
+def kit_twins(our_gds: Path, our_cell: str, kit_gds: Path | None = None,
+              layers: tuple[str, ...] = KIT_COPY_LAYERS) -> list[str]:
+    """Names of the kit standard cells whose merged ``layers`` all XOR to nothing
+    against ``our_cell`` (both at their own origin).  Empty means: not a copy."""
+    kit_gds = Path(kit_gds) if kit_gds else tech.kit_file(*KIT_STDCELL_GDS)
+    ours_layout = _load(Path(our_gds))
+    ours = [_merged(ours_layout, _cell(ours_layout, our_cell, our_gds), ln) for ln in layers]
+    return [name for name, regs in _kit_regions(kit_gds, tuple(layers))
+            if all((a ^ b).is_empty() for a, b in zip(ours, regs))]
