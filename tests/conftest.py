@@ -46,11 +46,43 @@ def ci_damage(record_property):
     return add
 
 
-_SESSION = {"t0": None, "reports": []}
+_SESSION = {"t0": None, "reports": [], "todo": {}, "done": {}}
+
+
+def _stage(nodeid: str) -> str:
+    return nodeid.split("::", 1)[0]
+
+
+def pytest_xdist_node_collection_finished(node, ids):
+    # the controller learns the test ids here (every worker collects the same set)
+    if not _SESSION["todo"]:
+        for i in ids:
+            _SESSION["todo"][_stage(i)] = _SESSION["todo"].get(_stage(i), 0) + 1
+
+
+def pytest_collection_finish(session):
+    if not hasattr(session.config, "workerinput") and not _SESSION["todo"]:
+        for item in session.items:
+            _SESSION["todo"][_stage(item.nodeid)] = _SESSION["todo"].get(_stage(item.nodeid), 0) + 1
+
+
+def _progress(report, config) -> None:
+    """One line when the last test of a stage (test module) has finished."""
+    if report.when != "teardown":
+        return
+    stage = _stage(report.nodeid)
+    _SESSION["done"][stage] = _SESSION["done"].get(stage, 0) + 1
+    if _SESSION["done"][stage] == _SESSION["todo"].get(stage):
+        tr = config.pluginmanager.get_plugin("terminalreporter")
+        if tr is not None:
+            fails = sum(1 for r in _SESSION["reports"] if _stage(r["nodeid"]) == stage and r["outcome"] == "failed")
+            tr.write_line(f"\n[stage done {time.time() - _SESSION['t0']:7.1f} s] {stage}: "
+                          f"{_SESSION['todo'][stage]} tests, {fails} failed")
 
 
 def pytest_sessionstart(session):
     _SESSION["t0"] = time.time()
+    _SESSION["config"] = session.config
 
 
 def pytest_runtest_logreport(report):
@@ -64,6 +96,8 @@ def pytest_runtest_logreport(report):
                 "props": [(k, v) for k, v in report.user_properties],
             }
         )
+        if "config" in _SESSION and not hasattr(_SESSION["config"], "workerinput"):
+            _progress(report, _SESSION["config"])
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
