@@ -8,7 +8,7 @@ STAMP   := $(VENV)/.installed
 NPROC   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tools build test test-fast delay-model primitives-report clean
+.PHONY: all venv tools build test test-fast delay-model primitives-report liberty clean
 
 all: build
 
@@ -38,6 +38,10 @@ primitives-report: venv
 
 delay-model: venv
 	$(PY) -m iris_entropy.cli delay-model
+
+# Row-cell Liberty, five corners, from ngspice on the extracted netlists (lib/).
+liberty: venv
+	$(PY) -m iris_entropy.rowcells.liberty
 
 clean:
 	rm -rf build

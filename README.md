@@ -50,5 +50,6 @@ the system KLayout's version).
 | `make` | venvs + build every cell and view into `build/` |
 | `make test` | the whole check |
 | `make primitives-report` | regenerate `reports/primitives.md` |
+| `make liberty` | regenerate the row-cell Liberty `lib/iris_entropy_<corner>.lib` (5 corners, ngspice on the extracted netlists) |
 | `make delay-model` | regenerate `reports/delay_model.md` (npn13G2 fT sweep, delay model vs simulated latch) |
 | `python -m iris_entropy.verify drc FILE.gds TOP` | run the kit DRC on one file |
