@@ -1,6 +1,8 @@
 // irb_puf_sw_1: asymmetric straight/cross switch stage of an arbiter PUF.
 // S=0 straight: Y0 = !A0, Y1 = !A1.  S=1 cross: Y0 = !A1, Y1 = !A0.
-// The two paths are not interchangeable: path 1 (to Y1) has two more inverter stages.
+// Straight and cross are distinct routes (not interchangeable), but both outputs go
+// through the same stages (transmission-gate mux + one inverter, mirrored layout), so
+// the nominal delays are equal and only mismatch decides an arbiter race.
 `timescale 1ns/10ps
 `celldefine
 module irb_puf_sw_1 (Y0, Y1, A0, A1, S);

@@ -33,7 +33,8 @@ KIT_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
 
 FUNCTION = {
     "irb_puf_sw_1": "PUF delay-line switch: S=0: Y0=!A0, Y1=!A1; S=1: Y0=!A1, Y1=!A0 (crossed). "
-                    "Path 1 carries two extra inverters.",
+                    "Both paths are a transmission-gate mux + one inverter, laid out as mirror images, so "
+                    "straight and crossed edges have nominally equal delay (only mismatch decides a race).",
     "irb_vn_1": "von Neumann pair: V = A xor B (the pair is valid), Q = A and not B (the output bit).",
     "irb_samp_dff_1": "rising-edge D flip-flop (TG master/slave), no reset: Q takes D at CLK rise.",
     "irb_samp_dff_2": "as irb_samp_dff_1 with a double output inverter (2x drive).",

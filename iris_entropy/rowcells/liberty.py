@@ -2,7 +2,8 @@
 
 Command: ``python -m iris_entropy.rowcells.liberty [--corner NAME ...]`` (or
 ``make liberty``) writes ``lib/iris_entropy_<corner>.lib`` for every corner of
-``CORNERS``:
+``CORNERS``; ``--cell NAME ...`` re-characterises only those cells and replaces their
+groups in the existing files (the other cells' entries stay as they are):
 
 =========================  =======  =====  =======
 file suffix                process  VDD    temp
@@ -745,23 +746,45 @@ def resim_point(cell: str, corner: Corner, s_i=1, l_i=1, tag="chk") -> dict:
             **{k: float(v[s_i, l_i]) for k, v in tb.items() if k.startswith("cell_")}}
 
 
+def replace_cells(lib_text: str, corner: Corner, data: dict) -> str:
+    """``lib_text`` with the cell groups of ``data``'s cells re-written (every other
+    cell and the header kept as they are); each cell must already be in the text."""
+    for cell, d in data.items():
+        m = re.search(rf"^  cell \({re.escape(cell)}\) ", lib_text, re.M)
+        if not m:
+            raise IrisError(f"{lib_path(corner).name}: cell {cell} not there to replace; regenerate the whole corner")
+        end = m.start() + lib_text[m.start():].index("{") + len(_block(lib_text, m.start()))
+        lib_text = lib_text[:m.start()] + cell_text(cell, d).rstrip("\n") + lib_text[end:]
+    return lib_text
+
+
 def write_corner(corner: Corner, cells=CELLS) -> Path:
+    """Characterise ``cells`` at ``corner``: the whole library file for all cells, or
+    for a subset their cell groups replaced in the existing file."""
     data = characterise(corner, cells)
     LIB_DIR.mkdir(exist_ok=True)
     path = lib_path(corner)
-    path.write_text(library_text(corner, data))
+    if tuple(cells) == CELLS:
+        path.write_text(library_text(corner, data))
+    else:
+        if not path.is_file():
+            raise IrisError(f"{path} missing: generate all cells of the corner first")
+        path.write_text(replace_cells(path.read_text(), corner, data))
     return path
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", action="append", help="corner name (default: all)")
+    ap.add_argument("--cell", action="append", choices=CELLS,
+                    help="re-characterise only this cell (repeatable) and replace its entry in the existing files")
     args = ap.parse_args(argv)
     corners = [corner_by_name(n) for n in args.corner] if args.corner else list(CORNERS)
+    cells = tuple(c for c in CELLS if c in args.cell) if args.cell else CELLS
     import time
     for c in corners:
         t0 = time.time()
-        p = write_corner(c)
+        p = write_corner(c, cells)
         print(f"{p.relative_to(REPO)}  ({time.time() - t0:.0f} s)")
 
 

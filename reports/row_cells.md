@@ -34,7 +34,7 @@ MOS are drawn by the fabric itself (to be switched once `devices/` has sg13_lv_*
 ### Cells (width x 3.78 um; nearest kit cell width for comparison)
 | cell | MOS | width um | kit neighbour (width) | function |
 |---|---|---|---|---|
-| irb_puf_sw_1 | 18 | 13.44 | mux2_1 (4.80) | S=0: Y0=!A0, Y1=!A1; S=1: Y0=!A1, Y1=!A0; path 1 has 2 extra inverters |
+| irb_puf_sw_1 | 16 | 11.52 | mux2_1 (4.80) | S=0: Y0=!A0, Y1=!A1; S=1: Y0=!A1, Y1=!A0; both paths TG mux + 1 inverter, mirrored layout |
 | irb_vn_1 | 16 | 11.52 | xor2_1 (3.84) | V=A^B, Q=A&!B (combinational) |
 | irb_samp_dff_1 | 22 | 20.16 | dfrbpq_1 (12.96) | rising-edge D flop, TG master/slave |
 | irb_samp_dff_2 | 24 | 21.12 | dfrbpq_2 | same, double output inverter |
@@ -151,3 +151,63 @@ kit LVS deep; OpenSTA typ with report_checks through u_vn/V and u_shld/ERR).
 3. ORFS block `flow/iris_block/`, its DRC/LVS.
 4. Datasheets (kit-cell comparison in the same ngspice run), samp_dff tau.
 5. Area compaction (split gates, shared TG columns).
+
+## Session 3 (issue 6 helper): Liberty committed, symmetric PUF switch
+
+### Liberty generated (all 5 corners)
+`taskset -c 4-7 .venv/bin/python -m iris_entropy.rowcells.liberty` (4 cores, machine load
+~25-33 from other sessions): 52.9 min wall for the five corners one after another —
+typ_1p20V_m40C 854 s, typ_1p20V_27C 755 s, typ_1p20V_125C 621 s, slow_1p08V_125C 448 s,
+fast_1p32V_m40C 494 s.  New: `--cell NAME` re-characterises only that cell and replaces
+its group in the existing files (every other cell's text is left byte-identical); the
+redesigned irb_puf_sw_1 took 18-125 s per corner that way (load-dependent).  tests/test_liberty.py: OpenSTA
+reads all 5 corners; the re-simulated middle point of one arc per cell (single copy,
+typ 27 C) agrees with the committed tables (worst < 0.05 %: same decks, one copy instead of
+nine); the halved vn_1 cell_rise is caught (50 % off).
+
+### irb_puf_sw_1 redesigned: both paths the same stages (task: 0 % PUF uniqueness)
+Before, path 1 (to Y1) was TG mux + 3 inverters and path 0 TG mux + 1 inverter, so every
+stage skewed the race by ~50 ps and the challenge, not mismatch, decided it.  Now both paths
+are a TG mux + one inverter (same devices); the select inverter is split in two parallel
+halves, one at each end, and the cell is placed and routed by hand
+(`cells/irb_puf_sw_1/layout.py`) as a mirror image about its centre column (A0<->A1,
+m0<->m1, Y0<->Y1), input tracks of equal length with one full-length static neighbour each.
+Straight and cross stay distinct routes (S=0: Y0=!A0, Y1=!A1; S=1: Y0=!A1, Y1=!A0).
+16 MOS, 11.52 um wide (was 18 MOS, 13.44 um).  Kit DRC 0, kit LVS and Magic/Netgen match,
+function tests tt/ss pass, LEF regenerated, datasheet regenerated, Liberty regenerated for
+all 5 corners (`--cell irb_puf_sw_1`).  Pin access: the block router runs Metal2
+vertically, so each signal pin keeps Metal1 under a Metal2 grid point with none of our
+Metal2 between it and the cell edge (a first hand layout with Metal2 tracks over every
+pin failed ORFS with DRT-0073 "No access point for u_puf/A0"; see layout.py).
+
+Nominal top (to Y0) minus bottom (to Y1) delay of the middle stage of a three-stage chain
+(`python -m iris_entropy.rowcells.puf_skew`, Magic-extracted netlist, tt 1.2 V, 27 C;
+S=0 top=A0->Y0 / bottom=A1->Y1, S=1 top=A1->Y0 / bottom=A0->Y1):
+
+| S | step | before ps | after ps |
+|---|---|---|---|
+| 0 straight | fall | -53.00 | +0.28 |
+| 0 straight | rise | -53.14 | +0.21 |
+| 1 cross | fall | -45.85 | -0.13 |
+| 1 cross | rise | -51.36 | -0.08 |
+
+Hand CDL: 0.00 ps in all four (exactly symmetric).  The stage delay is ~108-123 ps, so the
+residual is < 0.3 %.  `tests/test_row_puf_sw.py` checks |top - bottom| <= 1 ps on the
+extracted and on the CDL netlist, and that a copy with two extra inverters on path 1 is
+caught (52.7 ps).  reports/puf.md and the comment in tests/test_puf_sim.py (not mine, not
+regenerated here) still describe the old cell.
+
+### irb_glitch_1 dip detection: not fixed (explored, findings)
+Waveforms (hand CDL, tt 27 C): after RST falls the hold node R drops from 1.20 to 0.93 V
+within 0.5 ns — RSTB (MPR's gate, supplied from R) is charged from R, and MPR turns off
+before it can refill R — so a dip must exceed ~0.3 V + |Vtp| before MPD conducts: even a
+-0.8 V, 3 ns dip leaves X at 0.22 V and FLAG at 0.  Tried in scratch netlists (build/, not
+committed): RSTB supplied from a separate hold node P (R then stays at 1.21 V but RSTB sits
+at 0.85 V, so MPR follows spikes and the spike test breaks); a separate spike reference RS
+sampled through a VDD-domain, 3-inverter-delayed switch that also supplies RSTB (R 1.26 V,
+RS 1.21 V), 8 hold capacitors on R, 1-2 set NMOS, a 3-PMOS latch pull-up stack: a -0.5 V
+3 ns dip then charges X to 0.58-0.74 V but the latch still does not flip, and the +0.5 V
+spike no longer sets FLAG.  Open issues for a redesign: X is a floating node charged by
+R-VDD sharing (its level is bounded by (R - VDD_dip - |Vtp|) * C_R / C_X), R above VDD
+(bootstrap) leaks into X through MPD, and the latch needs a set device that trips at
+X ~ 0.5 V.  The strict xfail stays.
