@@ -8,7 +8,7 @@ STAMP   := $(VENV)/.installed
 NPROC   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tools build test test-fast delay-model primitives-report liberty clean
+.PHONY: all venv tools build test test-fast delay-model primitives-report liberty flow-block clean
 
 all: build
 
@@ -42,6 +42,10 @@ delay-model: venv
 # Row-cell Liberty, five corners, from ngspice on the extracted netlists (lib/).
 liberty: venv
 	$(PY) -m iris_entropy.rowcells.liberty
+
+# The routed ORFS block (flow/iris_block) with its DRC, LVS and STA, by hand.
+flow-block: venv
+	$(PY) -m iris_entropy.rowcells.flow_block
 
 clean:
 	rm -rf build
