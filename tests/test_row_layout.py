@@ -1,10 +1,9 @@
 """Row cells: kit DRC on every cell and on the abutment array, kit LVS and
-Magic+Netgen LVS against the hand CDL, LEF regenerated bit-for-bit, and no cell
-XOR-equal to a kit cell on Activ, GatPoly and Metal1."""
+Magic+Netgen LVS against the hand CDL, LEF regenerated bit-for-bit (the kit-copy
+XOR is tests/test_not_a_kit_copy.py, for every cell)."""
 from pathlib import Path
 
 import gdstk
-import klayout.db as kdb
 import pytest
 
 from iris_entropy import tech
@@ -12,7 +11,7 @@ from iris_entropy.rowcells import lef_writer, row_layout
 from iris_entropy.rowcells.abutment import build_array
 from iris_entropy.rowcells.build_cells import ROW_CELLS, cell_layout
 from iris_entropy.rowcells.netlist import cell_dir
-from iris_entropy.rowcells.row_rules import STDCELL, measure
+from iris_entropy.rowcells.row_rules import measure
 from iris_entropy.verify.drc import drc
 from iris_entropy.verify.lvs import lvs
 from iris_entropy.verify.magic import magic_lvs
@@ -72,27 +71,3 @@ def test_lvs_catches_a_cut_inner_node(test_build_dir, ci_damage):
     res = lvs(gds, cell_dir("irb_puf_sw_1") / "irb_puf_sw_1.cdl", "irb_puf_sw_1", run_dir=test_build_dir / "lvs")
     ci_damage("irb_puf_sw_1 Metal2 removed", "kit LVS", not res.matched, "mismatch" if not res.matched else "matched")
     assert not res.matched
-
-
-def _region(layout, cell, lname):
-    l, d = tech.layer(lname)
-    idx = layout.find_layer(l, d)
-    if idx is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(idx)).merged()
-
-
-def test_no_cell_xor_equal_to_a_kit_cell(test_build_dir):
-    kit = kdb.Layout()
-    kit.read(str(tech.kit_file(*STDCELL, "gds", "sg13g2_stdcell.gds")))
-    layers = ("Activ", "GatPoly", "Metal1")
-    kit_regions = [(c.name, [_region(kit, c, ln) for ln in layers]) for c in kit.each_cell()]
-    for name in ROW_CELLS:
-        gds = test_build_dir / f"{name}.gds"
-        row_layout.write_gds(cell_layout(name).cell, gds)
-        ours = kdb.Layout()
-        ours.read(str(gds))
-        regs = [_region(ours, ours.cell(name), ln) for ln in layers]
-        for kname, kregs in kit_regions:
-            equal = all((a ^ b).is_empty() for a, b in zip(regs, kregs))
-            assert not equal, f"{name} is XOR-equal to kit cell {kname}"
