@@ -124,7 +124,11 @@ def _check_section(lib: Path, section: str) -> None:
 
 
 def spiceinit_text() -> str:
-    lines = ["* written by iris_entropy.sim: kit OSDI models by absolute path"]
+    lines = ["* written by iris_entropy.sim: kit OSDI models by absolute path",
+             # ngspice ignores OMP_NUM_THREADS and loads its devices on 2 OpenMP threads by
+             # default; with parallel runs on a busy machine a latch run took 50-80 s that
+             # way and 0.6 s on one thread.  Parallelism comes from run_many, one thread each.
+             "set num_threads=1"]
     for name in OSDI_FILES:
         lines.append(f"osdi '{kit_file('libs.tech', 'ngspice', 'osdi', name)}'")
     return "\n".join(lines) + "\n"
