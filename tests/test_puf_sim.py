@@ -1,5 +1,5 @@
-"""PUF Monte Carlo harness on a tiny scale: seeds reproduce dies, the kit's HBT
-mismatch does not shrink with Nx, and the committed switch's path asymmetry."""
+"""PUF Monte Carlo harness on a tiny scale: seeds reproduce dies, every die
+simulates at 27 and 125 degC, and the kit's HBT mismatch does not shrink with Nx."""
 import numpy as np
 import pytest
 
@@ -17,26 +17,26 @@ def test_hbt_mismatch_does_not_scale_with_nx():
         mismatch.pair_deck((12,), 10, 1)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "known defect, issue #8: irb_cml_arb with kit HBT mismatch stops with ngspice "
-    "'Timestep too small' at its clock follower xarb.xl.xqf2 (die seed 6, 27 degC). "
-    "strict: this test starts failing the suite the day the arbiter simulates."))
-def test_same_seed_same_die_and_switch_asymmetry():
+def test_same_seed_same_die_and_every_die_simulates_cold_and_hot():
+    """Regression for the former 'Timestep too small' at the arbiter's clock follower
+    (xarb.xl.xqf2, every die at 125 degC): the bench's 2 ps step (bench.TMAX_S) must let
+    every die finish at 27 and 125 degC.  A die the simulator cannot finish is a
+    FAILURE of this check, not a skip."""
     chal = bench.challenges(2, 2, 11)
     nets = bench.NetlistSet.schematic()
-    a, b, c = (
-        *bench.run_dies(chal, [5, 6], nets, tag="test-a", workers=2),
-        bench.run_dies(chal, [5], nets, tag="test-b", workers=1)[0])
-    # a: seed 5, b: seed 6, c: seed 5 again.  A die the simulator cannot finish is a
-    # FAILURE of this check (the arbiter must simulate at 27 degC), not a skip.
-    bad = [f"seed {d.seed}: {d.error}" for d in (a, b, c) if not d.ok]
+    a, b = bench.run_dies(chal, [5, 6], nets, tag="test-a", workers=2)
+    c, = bench.run_dies(chal, [5], nets, tag="test-b", workers=1)
+    hot = bench.run_dies(chal, [5, 6], nets, temp_c=125.0, tag="test-hot", workers=2)
+    # a: seed 5, b: seed 6, c: seed 5 again (27 degC); hot: seeds 5 and 6 at 125 degC
+    bad = [f"seed {d.seed}: {d.error}" for d in (a, b, c, *hot) if not d.ok]
     assert not bad, "dies did not simulate: " + "; ".join(bad)
     assert np.array_equal(a.skew_s, c.skew_s) and np.array_equal(a.bits, c.bits)
     assert not np.allclose(a.skew_s, b.skew_s, rtol=0, atol=1e-14)
-    # irb_puf_sw_1 path 1 has two extra inverters: every race is skewed by tens of ps
-    assert np.all(np.abs(a.skew_s) > 20e-12), a.skew_s
-    # the arbiter follows the skew that large
-    assert np.array_equal(a.bits, (a.skew_s > 0).astype(np.uint8))
+    # the same die hot is a different operating point, not a copy of the cold run
+    assert not np.allclose(a.q_diff_v, hot[0].q_diff_v, rtol=0, atol=1e-6)
+    # every race was decided (parse() refuses |Q_P - Q_N| < 50 mV) at full CML swing
+    for d in (a, b, c, *hot):
+        assert np.all(np.abs(d.q_diff_v) > 0.2), (d.seed, d.q_diff_v)
 
 
 def test_bad_challenges_named():

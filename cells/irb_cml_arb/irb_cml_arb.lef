@@ -6,14 +6,14 @@ MACRO irb_cml_arb
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN irb_cml_arb 0 0 ;
-  SIZE 36.48 BY 49.14 ;
+  SIZE 62.4 BY 56.7 ;
   SYMMETRY X Y ;
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 30.335 22.28 36.48 22.48 ;
+        RECT 48.575 23.24 62.4 23.44 ;
     END
   END A_N
   PIN A_P
@@ -21,7 +21,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 22.28 6.145 22.48 ;
+        RECT 0 23.24 13.825 23.44 ;
     END
   END A_P
   PIN B_N
@@ -29,7 +29,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 4.7 11.425 4.9 ;
+        RECT 52.415 4.7 62.4 4.9 ;
     END
   END B_N
   PIN B_P
@@ -37,7 +37,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 25.055 4.7 36.48 4.9 ;
+        RECT 0 4.7 9.505 4.9 ;
     END
   END B_P
   PIN Q_N
@@ -45,7 +45,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 30.35 24.865 30.55 ;
+        RECT 0 31.31 39.745 31.51 ;
     END
   END Q_N
   PIN Q_P
@@ -53,7 +53,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.615 30.83 36.48 31.03 ;
+        RECT 22.655 31.79 62.4 31.99 ;
     END
   END Q_P
   PIN VBIAS
@@ -61,7 +61,7 @@ MACRO irb_cml_arb
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 2.88 36.48 3.84 ;
+        RECT 0 2.88 62.4 3.84 ;
     END
   END VBIAS
   PIN VCC
@@ -69,7 +69,7 @@ MACRO irb_cml_arb
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 46.495 36.48 47.455 ;
+        RECT 0 54.315 62.4 55.275 ;
     END
   END VCC
   PIN VSS
@@ -77,188 +77,269 @@ MACRO irb_cml_arb
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.96 36.48 1.92 ;
+        RECT 0 0.96 62.4 1.92 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.68 26.115 2.2 26.715 ;
-        RECT 4.52 8.535 6.04 9.135 ;
-        RECT 5.745 24.93 7.695 25.17 ;
-        RECT 5.795 27.2 7.645 27.44 ;
-        RECT 6.37 25.405 7.07 26.96 ;
-        RECT 8.36 17.085 9.88 17.685 ;
-        RECT 9.585 7.35 11.535 7.59 ;
-        RECT 9.635 9.62 11.485 9.86 ;
-        RECT 10.21 7.825 10.91 9.38 ;
-        RECT 11.615 24.93 15.375 25.17 ;
-        RECT 12.095 27.2 15.325 27.44 ;
-        RECT 12.575 39.15 13.68 39.45 ;
-        RECT 12.72 37.49 13.68 37.79 ;
-        RECT 12.72 39.15 13.68 39.45 ;
-        RECT 13.425 15.9 15.375 16.14 ;
-        RECT 13.425 15.9 16.705 16.14 ;
-        RECT 13.425 24.93 15.375 25.17 ;
-        RECT 13.475 18.17 15.325 18.41 ;
-        RECT 13.475 27.2 15.325 27.44 ;
-        RECT 14.05 16.375 14.75 17.93 ;
-        RECT 14.05 25.405 14.75 26.96 ;
-        RECT 14.975 31.88 15.59 32.18 ;
-        RECT 15.13 31.88 15.59 32.18 ;
-        RECT 15.13 44.765 15.59 45.065 ;
-        RECT 15.13 44.765 15.745 45.065 ;
-        RECT 15.935 7.35 19.215 7.59 ;
-        RECT 17.02 37.265 18.98 37.565 ;
-        RECT 17.02 39.375 18.98 39.675 ;
-        RECT 17.265 7.35 19.215 7.59 ;
-        RECT 17.315 9.62 19.165 9.86 ;
-        RECT 17.89 7.825 18.59 9.38 ;
-        RECT 19.775 15.9 23.055 16.14 ;
-        RECT 20.255 44.765 20.87 45.065 ;
-        RECT 20.41 31.88 20.87 32.18 ;
-        RECT 20.41 31.88 21.025 32.18 ;
-        RECT 20.41 44.765 20.87 45.065 ;
-        RECT 21.105 15.9 23.055 16.14 ;
-        RECT 21.105 24.93 23.055 25.17 ;
-        RECT 21.105 24.93 24.865 25.17 ;
-        RECT 21.155 18.17 23.005 18.41 ;
-        RECT 21.155 27.2 23.005 27.44 ;
-        RECT 21.155 27.2 24.385 27.44 ;
-        RECT 21.73 16.375 22.43 17.93 ;
-        RECT 21.73 25.405 22.43 26.96 ;
-        RECT 22.32 37.49 23.28 37.79 ;
-        RECT 22.32 39.15 23.28 39.45 ;
-        RECT 22.32 39.15 23.425 39.45 ;
-        RECT 24.945 7.35 26.895 7.59 ;
-        RECT 24.995 9.62 26.845 9.86 ;
-        RECT 25.57 7.825 26.27 9.38 ;
-        RECT 26.6 17.085 28.12 17.685 ;
-        RECT 28.785 24.93 30.735 25.17 ;
-        RECT 28.835 27.2 30.685 27.44 ;
-        RECT 29.41 25.405 30.11 26.96 ;
-        RECT 30.44 8.535 31.96 9.135 ;
-        RECT 34.28 26.115 35.8 26.715 ;
+        RECT 1.16 8.535 2.68 9.135 ;
+        RECT 2.4 41.885 3.36 42.185 ;
+        RECT 2.4 43.545 3.36 43.845 ;
+        RECT 2.84 27.075 4.36 27.675 ;
+        RECT 5.96 18.045 7.48 18.645 ;
+        RECT 7.185 7.35 9.135 7.59 ;
+        RECT 7.185 7.35 9.505 7.59 ;
+        RECT 7.235 9.62 9.085 9.86 ;
+        RECT 7.81 7.825 8.51 9.38 ;
+        RECT 8.16 41.885 9.12 42.185 ;
+        RECT 8.16 43.545 9.12 43.845 ;
+        RECT 12.225 25.89 14.175 26.13 ;
+        RECT 12.275 28.16 14.125 28.4 ;
+        RECT 12.85 26.365 13.55 27.92 ;
+        RECT 13.9 41.66 15.86 41.96 ;
+        RECT 13.9 43.77 15.86 44.07 ;
+        RECT 15.825 7.35 17.775 7.59 ;
+        RECT 15.875 9.62 17.725 9.86 ;
+        RECT 16.45 7.825 17.15 9.38 ;
+        RECT 19.775 16.86 23.295 17.1 ;
+        RECT 20.255 52.585 21.11 52.885 ;
+        RECT 20.65 32.84 21.11 33.14 ;
+        RECT 20.65 52.585 21.11 52.885 ;
+        RECT 21.345 16.86 23.295 17.1 ;
+        RECT 21.395 19.13 23.245 19.37 ;
+        RECT 21.97 17.335 22.67 18.89 ;
+        RECT 22.655 25.89 26.175 26.13 ;
+        RECT 23.615 28.16 26.125 28.4 ;
+        RECT 24.095 7.35 26.175 7.59 ;
+        RECT 24.225 7.35 26.175 7.59 ;
+        RECT 24.225 25.89 26.175 26.13 ;
+        RECT 24.275 9.62 26.125 9.86 ;
+        RECT 24.275 28.16 26.125 28.4 ;
+        RECT 24.85 7.825 25.55 9.38 ;
+        RECT 24.85 26.365 25.55 27.92 ;
+        RECT 25.535 49.16 26.15 49.46 ;
+        RECT 25.69 36.275 26.15 36.575 ;
+        RECT 25.69 36.275 26.305 36.575 ;
+        RECT 25.69 49.16 26.15 49.46 ;
+        RECT 30.335 44.805 31.44 45.105 ;
+        RECT 30.48 40.625 31.44 40.925 ;
+        RECT 30.48 44.805 31.44 45.105 ;
+        RECT 32.385 7.35 34.335 7.59 ;
+        RECT 32.435 9.62 34.285 9.86 ;
+        RECT 33.01 7.825 33.71 9.38 ;
+        RECT 35.615 36.275 36.23 36.575 ;
+        RECT 35.77 36.275 36.23 36.575 ;
+        RECT 35.77 49.16 36.23 49.46 ;
+        RECT 35.77 49.16 36.385 49.46 ;
+        RECT 36.225 25.89 38.175 26.13 ;
+        RECT 36.225 25.89 39.745 26.13 ;
+        RECT 36.275 28.16 38.125 28.4 ;
+        RECT 36.275 28.16 38.785 28.4 ;
+        RECT 36.85 26.365 37.55 27.92 ;
+        RECT 38.36 8.535 39.88 9.135 ;
+        RECT 39.105 16.86 41.055 17.1 ;
+        RECT 39.105 16.86 42.625 17.1 ;
+        RECT 39.155 19.13 41.005 19.37 ;
+        RECT 39.73 17.335 40.43 18.89 ;
+        RECT 40.81 32.84 41.27 33.14 ;
+        RECT 40.81 52.585 41.27 52.885 ;
+        RECT 40.81 52.585 41.665 52.885 ;
+        RECT 44.145 7.35 46.095 7.59 ;
+        RECT 44.195 9.62 46.045 9.86 ;
+        RECT 44.77 7.825 45.47 9.38 ;
+        RECT 46.06 41.66 48.02 41.96 ;
+        RECT 46.06 43.77 48.02 44.07 ;
+        RECT 48.225 25.89 50.175 26.13 ;
+        RECT 48.275 28.16 50.125 28.4 ;
+        RECT 48.85 26.365 49.55 27.92 ;
+        RECT 52.415 7.35 54.735 7.59 ;
+        RECT 52.785 7.35 54.735 7.59 ;
+        RECT 52.8 41.885 53.76 42.185 ;
+        RECT 52.8 43.545 53.76 43.845 ;
+        RECT 52.835 9.62 54.685 9.86 ;
+        RECT 53.41 7.825 54.11 9.38 ;
+        RECT 54.92 18.045 56.44 18.645 ;
+        RECT 58.04 27.075 59.56 27.675 ;
+        RECT 58.56 41.885 59.52 42.185 ;
+        RECT 58.56 43.545 59.52 43.845 ;
+        RECT 59.24 8.535 60.76 9.135 ;
       LAYER Metal2 ;
-        RECT 1.1 2.35 1.3 4.37 ;
-        RECT 1.1 26.465 1.3 27.185 ;
-        RECT 5.42 2.35 5.62 4.37 ;
-        RECT 5.42 8.885 5.62 9.605 ;
-        RECT 5.795 25.405 7.645 26.96 ;
-        RECT 5.9 24.46 6.1 25.18 ;
-        RECT 5.975 25.405 7.465 26.96 ;
-        RECT 6.38 27.19 6.58 27.91 ;
-        RECT 6.815 21.32 29.665 21.52 ;
-        RECT 8.78 2.35 8.98 4.37 ;
-        RECT 8.78 17.435 8.98 18.155 ;
-        RECT 9.635 7.825 11.485 9.38 ;
-        RECT 9.815 7.825 11.305 9.38 ;
-        RECT 10.22 9.61 10.42 10.33 ;
-        RECT 10.655 12.77 16.705 12.97 ;
-        RECT 11.18 6.88 11.38 7.6 ;
-        RECT 11.66 24.46 11.86 25.18 ;
-        RECT 12.14 27.19 12.34 27.91 ;
-        RECT 12.62 39.2 12.82 39.92 ;
-        RECT 13.1 37.02 13.3 37.74 ;
-        RECT 13.475 16.375 15.325 17.93 ;
-        RECT 13.475 25.405 15.325 26.96 ;
-        RECT 13.655 16.375 15.145 17.93 ;
-        RECT 13.655 25.405 17.185 26.96 ;
-        RECT 14.06 18.16 14.26 18.88 ;
-        RECT 14.495 13.25 21.985 13.45 ;
-        RECT 15.02 31.41 15.22 32.13 ;
-        RECT 15.5 2.35 15.7 4.37 ;
-        RECT 15.5 44.815 15.7 45.535 ;
-        RECT 15.98 6.88 16.18 7.6 ;
-        RECT 16.46 15.43 16.66 16.15 ;
-        RECT 16.895 21.8 22.465 22 ;
-        RECT 17.315 7.825 19.165 9.38 ;
-        RECT 17.42 2.35 17.62 4.37 ;
-        RECT 17.42 39.425 17.62 40.145 ;
-        RECT 17.495 7.825 19.105 9.38 ;
-        RECT 17.855 12.77 19.105 12.97 ;
-        RECT 17.9 36.795 18.1 37.515 ;
-        RECT 18.38 9.61 18.58 10.33 ;
-        RECT 19.295 25.405 22.825 26.96 ;
-        RECT 19.775 12.77 25.825 12.97 ;
-        RECT 19.82 15.43 20.02 16.15 ;
-        RECT 20.3 2.35 20.5 4.37 ;
-        RECT 20.3 44.815 20.5 45.535 ;
-        RECT 20.78 31.41 20.98 32.13 ;
-        RECT 21.155 16.375 23.005 17.93 ;
-        RECT 21.155 25.405 23.005 26.96 ;
-        RECT 21.335 16.375 22.825 17.93 ;
-        RECT 22.22 18.16 22.42 18.88 ;
-        RECT 22.7 37.02 22.9 37.74 ;
-        RECT 23.18 39.2 23.38 39.92 ;
-        RECT 24.14 27.19 24.34 27.91 ;
-        RECT 24.62 24.46 24.82 25.18 ;
-        RECT 24.995 7.825 26.845 9.38 ;
-        RECT 25.1 6.88 25.3 7.6 ;
-        RECT 25.175 7.825 26.665 9.38 ;
-        RECT 26.06 9.61 26.26 10.33 ;
-        RECT 27.02 2.35 27.22 4.37 ;
-        RECT 27.02 17.435 27.22 18.155 ;
-        RECT 28.835 25.405 30.685 26.96 ;
-        RECT 29.015 25.405 30.505 26.96 ;
-        RECT 29.9 27.19 30.1 27.91 ;
-        RECT 30.38 24.46 30.58 25.18 ;
-        RECT 30.86 2.35 31.06 4.37 ;
-        RECT 30.86 8.885 31.06 9.605 ;
-        RECT 34.7 2.35 34.9 4.37 ;
-        RECT 34.7 26.465 34.9 27.185 ;
+        RECT 1.58 2.35 1.78 4.37 ;
+        RECT 1.58 8.885 1.78 9.605 ;
+        RECT 2.54 41.415 2.74 42.135 ;
+        RECT 2.975 12.77 17.665 12.97 ;
+        RECT 3.02 43.595 3.22 44.315 ;
+        RECT 3.5 2.35 3.7 4.37 ;
+        RECT 3.5 27.425 3.7 28.145 ;
+        RECT 6.38 2.35 6.58 4.37 ;
+        RECT 6.38 18.395 6.58 19.115 ;
+        RECT 7.235 7.825 9.085 9.38 ;
+        RECT 7.295 7.825 8.905 9.38 ;
+        RECT 7.295 13.73 54.625 13.93 ;
+        RECT 7.82 9.61 8.02 10.33 ;
+        RECT 8.3 41.415 8.5 42.135 ;
+        RECT 8.78 43.595 8.98 44.315 ;
+        RECT 9.26 6.88 9.46 7.6 ;
+        RECT 12.275 26.365 14.125 27.92 ;
+        RECT 12.455 26.365 13.945 27.92 ;
+        RECT 12.575 22.28 49.825 22.48 ;
+        RECT 13.1 28.15 13.3 28.87 ;
+        RECT 13.58 25.42 13.78 26.14 ;
+        RECT 14.54 2.35 14.74 4.37 ;
+        RECT 14.54 43.82 14.74 44.54 ;
+        RECT 14.975 14.21 24.865 14.41 ;
+        RECT 15.02 41.19 15.22 41.91 ;
+        RECT 15.875 7.825 17.725 9.38 ;
+        RECT 16.055 7.825 17.545 9.38 ;
+        RECT 16.415 13.25 26.305 13.45 ;
+        RECT 16.94 9.61 17.14 10.33 ;
+        RECT 17.42 6.88 17.62 7.6 ;
+        RECT 19.82 16.39 20.02 17.11 ;
+        RECT 20.255 23.24 41.665 23.44 ;
+        RECT 20.3 52.635 20.5 53.355 ;
+        RECT 20.735 22.76 40.225 22.96 ;
+        RECT 20.78 32.37 20.98 33.09 ;
+        RECT 21.395 17.335 23.245 18.89 ;
+        RECT 21.575 17.335 23.065 18.89 ;
+        RECT 22.22 19.12 22.42 19.84 ;
+        RECT 22.7 25.42 22.9 26.14 ;
+        RECT 23.66 28.15 23.86 28.87 ;
+        RECT 24.14 6.88 24.34 7.6 ;
+        RECT 24.275 7.825 26.125 9.38 ;
+        RECT 24.275 26.365 26.125 27.92 ;
+        RECT 24.455 7.825 25.945 9.38 ;
+        RECT 24.455 26.365 27.265 27.92 ;
+        RECT 25.055 12.77 30.625 12.97 ;
+        RECT 25.1 9.61 25.3 10.33 ;
+        RECT 25.58 2.35 25.78 4.37 ;
+        RECT 25.58 49.21 25.78 49.93 ;
+        RECT 26.06 35.805 26.26 36.525 ;
+        RECT 30.38 44.855 30.58 45.575 ;
+        RECT 30.86 40.155 31.06 40.875 ;
+        RECT 32.435 7.825 34.285 9.38 ;
+        RECT 32.615 7.825 34.105 9.38 ;
+        RECT 32.735 14.21 46.945 14.41 ;
+        RECT 33.26 9.61 33.46 10.33 ;
+        RECT 33.74 6.88 33.94 7.6 ;
+        RECT 35.135 26.365 37.945 27.92 ;
+        RECT 35.615 13.25 45.505 13.45 ;
+        RECT 35.66 35.805 35.86 36.525 ;
+        RECT 36.14 2.35 36.34 4.37 ;
+        RECT 36.14 49.21 36.34 49.93 ;
+        RECT 36.275 26.365 38.125 27.92 ;
+        RECT 38.54 28.15 38.74 28.87 ;
+        RECT 39.02 2.35 39.22 4.37 ;
+        RECT 39.02 8.885 39.22 9.605 ;
+        RECT 39.155 17.335 41.005 18.89 ;
+        RECT 39.335 17.335 40.825 18.89 ;
+        RECT 39.5 25.42 39.7 26.14 ;
+        RECT 39.98 19.12 40.18 19.84 ;
+        RECT 40.94 32.37 41.14 33.09 ;
+        RECT 41.42 52.635 41.62 53.355 ;
+        RECT 42.38 16.39 42.58 17.11 ;
+        RECT 44.195 7.825 46.045 9.38 ;
+        RECT 44.255 12.77 58.945 12.97 ;
+        RECT 44.3 6.88 44.5 7.6 ;
+        RECT 44.375 7.825 45.865 9.38 ;
+        RECT 44.78 9.61 44.98 10.33 ;
+        RECT 46.7 41.19 46.9 41.91 ;
+        RECT 47.18 2.35 47.38 4.37 ;
+        RECT 47.18 43.82 47.38 44.54 ;
+        RECT 48.275 26.365 50.125 27.92 ;
+        RECT 48.455 26.365 49.945 27.92 ;
+        RECT 48.62 25.42 48.82 26.14 ;
+        RECT 49.1 28.15 49.3 28.87 ;
+        RECT 52.46 6.88 52.66 7.6 ;
+        RECT 52.835 7.825 54.685 9.38 ;
+        RECT 52.94 43.595 53.14 44.315 ;
+        RECT 53.015 7.825 54.625 9.38 ;
+        RECT 53.42 41.415 53.62 42.135 ;
+        RECT 53.9 9.61 54.1 10.33 ;
+        RECT 55.34 2.35 55.54 4.37 ;
+        RECT 55.34 18.395 55.54 19.115 ;
+        RECT 58.22 2.35 58.42 4.37 ;
+        RECT 58.22 27.425 58.42 28.145 ;
+        RECT 58.7 43.595 58.9 44.315 ;
+        RECT 59.18 41.415 59.38 42.135 ;
+        RECT 59.66 2.35 59.86 4.37 ;
+        RECT 59.66 8.885 59.86 9.605 ;
       LAYER Metal3 ;
-        RECT 1.1 1.295 1.3 2.64 ;
-        RECT 1.1 4.08 1.3 27.185 ;
-        RECT 5.42 1.295 5.62 2.64 ;
-        RECT 5.42 4.08 5.62 9.605 ;
-        RECT 5.9 22.235 6.1 24.75 ;
-        RECT 6.38 27.62 6.58 30.595 ;
-        RECT 6.86 21.275 7.06 26.33 ;
-        RECT 8.78 1.295 8.98 2.64 ;
-        RECT 8.78 4.08 8.98 18.155 ;
-        RECT 10.22 10.04 10.42 47.12 ;
-        RECT 10.7 8.46 10.9 13.015 ;
-        RECT 11.18 4.655 11.38 7.17 ;
-        RECT 11.66 24.46 11.86 31.075 ;
-        RECT 12.14 27.62 12.34 30.595 ;
-        RECT 12.62 30.305 12.82 39.92 ;
-        RECT 13.1 37.02 13.3 47.12 ;
-        RECT 14.06 18.59 14.26 21.565 ;
-        RECT 14.54 13.205 14.74 17.3 ;
-        RECT 15.02 12.725 15.22 31.7 ;
-        RECT 15.5 1.295 15.7 2.64 ;
-        RECT 15.5 4.08 15.7 45.535 ;
-        RECT 15.98 3.215 16.18 7.17 ;
-        RECT 16.46 12.725 16.66 15.72 ;
-        RECT 16.94 21.755 17.14 26.33 ;
-        RECT 17.42 1.295 17.62 2.64 ;
-        RECT 17.42 4.08 17.62 40.145 ;
-        RECT 17.9 12.725 18.1 37.085 ;
-        RECT 18.38 10.04 18.58 13.495 ;
-        RECT 18.86 8.46 19.06 13.015 ;
-        RECT 19.34 21.755 19.54 26.33 ;
-        RECT 19.82 12.725 20.02 15.72 ;
-        RECT 20.3 1.295 20.5 2.64 ;
-        RECT 20.3 4.08 20.5 45.535 ;
-        RECT 20.78 12.725 20.98 31.7 ;
-        RECT 21.74 13.205 21.94 17.3 ;
-        RECT 22.22 18.59 22.42 22.045 ;
-        RECT 22.7 37.02 22.9 47.12 ;
-        RECT 23.18 30.785 23.38 39.92 ;
-        RECT 24.14 27.62 24.34 31.075 ;
-        RECT 24.62 24.46 24.82 30.595 ;
-        RECT 25.1 4.655 25.3 7.17 ;
-        RECT 25.58 8.46 25.78 13.015 ;
-        RECT 26.06 10.04 26.26 47.12 ;
-        RECT 27.02 1.295 27.22 2.64 ;
-        RECT 27.02 4.08 27.22 18.155 ;
-        RECT 29.42 21.275 29.62 26.33 ;
-        RECT 29.9 27.62 30.1 31.075 ;
-        RECT 30.38 22.235 30.58 24.75 ;
-        RECT 30.86 1.295 31.06 2.64 ;
-        RECT 30.86 4.08 31.06 9.605 ;
-        RECT 34.7 1.295 34.9 2.64 ;
-        RECT 34.7 4.08 34.9 27.185 ;
+        RECT 1.58 1.295 1.78 2.64 ;
+        RECT 1.58 4.08 1.78 9.605 ;
+        RECT 2.54 41.415 2.74 54.94 ;
+        RECT 3.02 12.725 3.22 44.315 ;
+        RECT 3.5 1.295 3.7 2.64 ;
+        RECT 3.5 4.08 3.7 28.145 ;
+        RECT 6.38 1.295 6.58 2.64 ;
+        RECT 6.38 4.08 6.58 19.115 ;
+        RECT 7.34 8.46 7.54 13.975 ;
+        RECT 7.82 10.04 8.02 13.015 ;
+        RECT 8.3 41.415 8.5 54.94 ;
+        RECT 8.78 31.265 8.98 44.315 ;
+        RECT 9.26 4.655 9.46 7.17 ;
+        RECT 12.62 22.235 12.82 27.29 ;
+        RECT 13.1 28.58 13.3 31.555 ;
+        RECT 13.58 23.195 13.78 25.71 ;
+        RECT 14.54 1.295 14.74 2.64 ;
+        RECT 14.54 4.08 14.74 44.54 ;
+        RECT 15.02 14.165 15.22 41.48 ;
+        RECT 16.46 8.46 16.66 13.495 ;
+        RECT 16.94 10.04 17.14 54.94 ;
+        RECT 17.42 6.88 17.62 13.015 ;
+        RECT 19.82 13.205 20.02 16.68 ;
+        RECT 20.3 23.195 20.5 53.355 ;
+        RECT 20.78 22.715 20.98 32.66 ;
+        RECT 21.74 17.97 21.94 23.485 ;
+        RECT 22.22 19.55 22.42 22.525 ;
+        RECT 22.7 25.42 22.9 32.035 ;
+        RECT 23.66 28.58 23.86 31.555 ;
+        RECT 24.14 3.215 24.34 7.17 ;
+        RECT 24.62 8.46 24.82 14.455 ;
+        RECT 25.1 10.04 25.3 13.015 ;
+        RECT 25.58 1.295 25.78 2.64 ;
+        RECT 25.58 4.08 25.78 49.93 ;
+        RECT 26.06 13.205 26.26 36.095 ;
+        RECT 27.02 22.715 27.22 27.29 ;
+        RECT 30.38 12.725 30.58 45.575 ;
+        RECT 30.86 13.685 31.06 40.445 ;
+        RECT 32.78 8.46 32.98 14.455 ;
+        RECT 33.26 10.04 33.46 23.485 ;
+        RECT 33.74 3.215 33.94 7.17 ;
+        RECT 35.18 22.715 35.38 27.29 ;
+        RECT 35.66 13.205 35.86 36.095 ;
+        RECT 36.14 1.295 36.34 2.64 ;
+        RECT 36.14 4.08 36.34 49.93 ;
+        RECT 38.54 28.58 38.74 32.035 ;
+        RECT 39.02 1.295 39.22 2.64 ;
+        RECT 39.02 4.08 39.22 9.605 ;
+        RECT 39.5 25.42 39.7 31.555 ;
+        RECT 39.98 19.55 40.18 23.005 ;
+        RECT 40.46 17.97 40.66 23.485 ;
+        RECT 40.94 22.235 41.14 32.66 ;
+        RECT 41.42 23.195 41.62 53.355 ;
+        RECT 42.38 13.205 42.58 16.68 ;
+        RECT 44.3 6.88 44.5 13.015 ;
+        RECT 44.78 10.04 44.98 54.94 ;
+        RECT 45.26 8.46 45.46 13.495 ;
+        RECT 46.7 14.165 46.9 41.48 ;
+        RECT 47.18 1.295 47.38 2.64 ;
+        RECT 47.18 4.08 47.38 44.54 ;
+        RECT 48.62 23.195 48.82 25.71 ;
+        RECT 49.1 28.58 49.3 32.035 ;
+        RECT 49.58 22.235 49.78 27.29 ;
+        RECT 52.46 4.655 52.66 7.17 ;
+        RECT 52.94 31.745 53.14 44.315 ;
+        RECT 53.42 41.415 53.62 54.94 ;
+        RECT 53.9 10.04 54.1 13.015 ;
+        RECT 54.38 8.46 54.58 13.975 ;
+        RECT 55.34 1.295 55.54 2.64 ;
+        RECT 55.34 4.08 55.54 19.115 ;
+        RECT 58.22 1.295 58.42 2.64 ;
+        RECT 58.22 4.08 58.42 28.145 ;
+        RECT 58.7 12.725 58.9 44.315 ;
+        RECT 59.18 41.415 59.38 54.94 ;
+        RECT 59.66 1.295 59.86 2.64 ;
+        RECT 59.66 4.08 59.86 9.605 ;
   END
 END irb_cml_arb
 

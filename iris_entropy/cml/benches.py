@@ -156,8 +156,10 @@ def deck(spec: Spec) -> str:
 
 
 def job(spec: Spec, soa_is_error: bool = True) -> sim.Job:
+    # a damaged copy may well break the SOA too; it must still reach the check it is meant for
+    soa = soa_is_error and not spec.variant.startswith("mut_")
     return sim.Job(deck=deck(spec), corner=spec.corner, temp_c=spec.temp_c, name=spec.name,
-                   soa_is_error=soa_is_error, timeout_s=3000)
+                   soa_is_error=soa, timeout_s=3000)
 
 
 def run_specs(specs: list[Spec], workers: int | None = None, soa_is_error: bool = True) -> list["Run"]:
@@ -270,7 +272,9 @@ def measure_buf(run: Run) -> dict:
 
 
 def measure_latch(run: Run) -> dict:
-    """CLK->Q: each Q crossing after a rising clock crossing."""
+    """CLK->Q: the Q crossing after each rising clock crossing.  D toggles once
+    per period, so Q must toggle after every rising clock edge (and only then),
+    and agree with D at the end of the period."""
     per = parse_period(run.spec.params["PERIOD"])
     t0 = settle_s(per)
     t = run.t
@@ -281,16 +285,20 @@ def measure_latch(run: Run) -> dict:
     for tc in tck:
         later = tq[(tq > tc) & (tq < tc + per / 2)]
         d.append(float(later[0] - tc) if len(later) else float("nan"))
-    # Q must follow D: after each clock edge, sign(Q) == sign(D)
-    ok = True
+    ok = bool(d) and all(np.isfinite(d))
+    # no Q crossing away from a clock edge
+    for x in tq[tq >= t0]:
+        ok &= bool(np.any((tck < x) & (tck > x - per / 2)))
+    # Q must agree with D, at full swing, before the next edge
+    smin = design.swing_min_v(run.spec.cell)
     for tc in tck:
-        ts = tc + per / 2 - 1e-12
+        ts = tc + per - 2e-12
         i = np.searchsorted(t, ts)
         if i >= len(t):
             break
         dq = run.diff("q_p", "q_n")[i]
-        dd = run.diff("d_p", "d_n")[i]
-        ok &= bool(np.sign(dq) == np.sign(dd)) and abs(dq) > design.SWING_MIN_V
+        dd = run.diff("d_p", "d_n")[np.searchsorted(t, tc)]
+        ok &= bool(np.sign(dq) == np.sign(dd)) and abs(dq) >= smin
     m = run.result.measures
     i_tail = run.tail_currents_ma()
     cut = float("nan")
@@ -298,7 +306,7 @@ def measure_latch(run: Run) -> dict:
         cut = 1.0 - (m["qc1_op"] + m["qc2_op"]) * 1e3 / i_tail[0]
     return {
         "swing_v": min(run.swing_v("q_p", t0), run.swing_v("q_n", t0)),
-        "clk_q_ps": float(np.mean(d)) * 1e12 if d else float("nan"),
+        "clk_q_ps": float(np.mean(d)) * 1e12 if ok else float("nan"),
         "follows_d": ok,
         "i_tail_ma": i_tail,
         "cut_measured": cut,
@@ -324,7 +332,8 @@ def measure_div2(run: Run) -> dict:
     return {
         "clock_edges": n_ck,
         "out_edges": n_out,
-        "divides": bool(n_ck >= n_cycles - 1 and abs(n_out - n_ck) <= 1 and regular and sw >= design.SWING_MIN_V),
+        "divides": bool(n_ck >= n_cycles - 1 and abs(n_out - n_ck) <= 1 and regular
+                        and sw >= design.swing_min_v(run.spec.cell)),
         "swing_v": sw,
         "i_tail_ma": run.tail_currents_ma(),
     }
@@ -433,7 +442,7 @@ def measure_arb(run: Run, skews_s: list[float]) -> dict:
 def arb_resolved(q_v: float, skew_s: float) -> bool:
     """A first (skew > 0) must give Q_P - Q_N >= the stated swing; B first the opposite."""
     want = 1.0 if skew_s > 0 else -1.0
-    return q_v * want >= design.SWING_MIN_V
+    return q_v * want >= design.swing_min_v("irb_cml_arb")
 
 
 MEASURES = {
@@ -494,8 +503,8 @@ C2C_DUTY_RANGE = (0.40, 0.60)  # stated duty-cycle window at C2C_PERIOD_S
 RO_OFF_PTP_V = 0.02           # ring stopped: differential varies less than this
 
 
-def swing_ok(v: float) -> bool:
-    return design.SWING_MIN_V <= v <= design.SWING_MAX_V
+def swing_ok(v: float, cell: str) -> bool:
+    return design.swing_min_v(cell) <= v <= design.SWING_MAX_V
 
 
 def failures(run: Run, m: dict | None = None) -> list[str]:
@@ -506,8 +515,9 @@ def failures(run: Run, m: dict | None = None) -> list[str]:
     if b == "arb":
         raise BenchError("arb runs are checked with arb_resolved (they need the skew list)")
     m = m or MEASURES[b](run)
-    if b in ("buf", "latch", "div2", "ro5") and not swing_ok(m["swing_v"]):
-        out.append(f"{where}: swing {m['swing_v']:.3f} V outside {design.SWING_MIN_V}-{design.SWING_MAX_V} V")
+    if b in ("buf", "latch", "div2", "ro5") and not swing_ok(m["swing_v"], run.spec.cell):
+        out.append(f"{where}: swing {m['swing_v']:.3f} V outside "
+                   f"{design.swing_min_v(run.spec.cell):.3f}-{design.SWING_MAX_V} V")
     if b == "latch" and not m["follows_d"]:
         out.append(f"{where}: Q does not take D at the clock edge")
     if b == "div2" and not m["divides"]:

@@ -38,6 +38,7 @@ VCE_SWITCH_V = 1.0
 
 SWING_NOM_V = 0.30         # single-ended swing at typ 27 degC (353 ohm x 0.85 mA)
 SWING_MIN_V = 0.22         # stated: every CML output reaches at least this, everywhere
+                           # (keep-alive cells: see swing_min_v)
 SWING_MAX_V = 0.40         # and no more (upper-pair saturation)
 
 ARB_SKEW_MIN_PS = 2.0      # stated: irb_cml_arb resolves both orders of edges this far apart
@@ -99,3 +100,16 @@ def check_vcc_v(vcc_v) -> float:
 def supplies_v() -> tuple[float, float, float]:
     """VCC at -tol, nominal, +tol."""
     return (round(VCC_V * (1 - VCC_TOL), 4), VCC_V, round(VCC_V * (1 + VCC_TOL), 4))
+
+
+# Cells whose outputs come from a keep-alive latch: in hold, the trickle in the
+# sample pair follows D and takes back cut x swing (reference 000, sec. 5: the
+# keep-alive "trades noise margin for circuit speed").
+KA_CELLS = ("irb_cml_latch_ka", "irb_cml_div2_ka", "irb_cml_arb")
+
+
+def swing_min_v(cell: str, cut_pct: float = KA_CUT_DEFAULT_PCT) -> float:
+    """Stated minimum single-ended swing (V) of a cell's CML output."""
+    if cell in KA_CELLS:
+        return SWING_MIN_V * (1.0 - check_cut_pct(cut_pct) / 100.0)
+    return SWING_MIN_V

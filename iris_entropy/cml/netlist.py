@@ -1,7 +1,8 @@
 """CDL of the HBT CML cells: reading, the keep-alive template, CDL -> ngspice.
 
 Each ``cells/<name>/<name>.cdl`` holds only that cell's subcircuit; children
-(irb_cml_arb uses irb_cml_latch, irb_cml_div2_ka uses irb_cml_latch_ka) are
+(irb_cml_arb and irb_cml_ro5 use irb_cml_buf and irb_cml_latch_ka,
+irb_cml_div2_ka uses irb_cml_latch_ka) are
 resolved here.  ``irb_cml_latch_ka.cdl`` is written by :func:`write_latch_ka`
 from a template with the keep-alive cut; the committed file is the 20 % default.
 """
@@ -25,9 +26,9 @@ CELLS = (
     "irb_cml2cmos",
 )
 CHILDREN = {
-    "irb_cml_arb": ("irb_cml_latch",),
+    "irb_cml_arb": ("irb_cml_buf", "irb_cml_latch_ka"),
     "irb_cml_div2_ka": ("irb_cml_latch_ka",),
-    "irb_cml_ro5": ("irb_cml_latch", "irb_cml_buf"),
+    "irb_cml_ro5": ("irb_cml_latch_ka", "irb_cml_buf"),
 }
 CELLS_DIR = REPO / "cells"
 

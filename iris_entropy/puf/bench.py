@@ -38,6 +38,14 @@ T_HIGH_S = 1.4e-9
 T_SAMPLE_S = 1.6e-9    # arbiter output read here (B high, latch holding)
 T_CHANGE_S = 2.0e-9    # challenge bits change here (chain input low)
 EDGE_S = 30e-12       # rise/fall of the chain's input step
+# Largest transient step.  The arbiter's internal CML edges take ~5 ps; with the
+# old 10 ps step the trapezoidal integration rang at the step rate (+-3 mV
+# alternating every point on the latch's tail/emitter nodes) and at 125 degC the
+# B edge drove the clock follower's self-heating node to NaN ("Timestep too
+# small" at xarb.xl.xqf2, every die, also without mismatch).  At 2 ps the
+# ringing is gone, every die converges, and the waveforms agree with a 1 ps run
+# within 9 mV (same Q_P-Q_N to 0.5 mV): see reports/puf.md.
+TMAX_S = 2e-12
 
 
 class PufInputError(IrisError):
@@ -135,7 +143,11 @@ def deck(chal: np.ndarray, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V
         L.append(f".meas tran qn{k} find v(q_n) at={t0 + T_SAMPLE_S:.6g}")
         L.append(f".meas tran ta{k} when v({y0})={vdd_v / 2:g} rise=1 td={t_rise - 0.1e-9:.6g}")
         L.append(f".meas tran tb{k} when v({y1})={vdd_v / 2:g} rise=1 td={t_rise - 0.1e-9:.6g}")
-    L.append(f".tran 10p {T_SETTLE_S + n_ch * T:.6g} uic")
+    L.append(f".tran {TMAX_S:.6g} {T_SETTLE_S + n_ch * T:.6g} 0 {TMAX_S:.6g} uic")
+    # ngspice loads the OSDI devices in several OpenMP threads by default; on a shared
+    # machine their spin-waits cost 20-60x in run time, one thread gives the same numbers.
+    # (The block runs no analysis, so ngspice -b runs the .tran above once, after it.)
+    L.append(".control\nset num_threads=1\n.endc")
     return "\n".join(L) + "\n"
 
 

@@ -11,6 +11,7 @@ import time
 
 import numpy as np
 
+from .. import sim
 from ..build import REPO, build_dir
 from . import bench, metrics, mismatch
 
@@ -31,7 +32,7 @@ CONDITIONS = {  # tag: (temp degC, VCC scale, VDD scale)
     "vhigh": (27.0, 1 + VCC_TOL, 1 + VDD_TOL),
 }
 VARIANTS = {
-    "cell": ("irb_puf_sw_1 as committed (asymmetric paths)", bench.NetlistSet.schematic),
+    "cell": ("irb_puf_sw_1 as in cells/ (its CDL)", bench.NetlistSet.schematic),
     "sym": ("bench-only symmetric switch (spice/puf/irb_puf_sw_sym.spice)", bench.NetlistSet.symmetric_switch),
 }
 OUT = REPO / "reports"
@@ -140,10 +141,8 @@ def reading(data) -> list:
     """Interpretation lines, each tied to the measured uniqueness of its variant."""
     out = []
     for var, text in (
-            ("cell", "irb_puf_sw_1's path 1 has two more inverters than path 0 (documented in its Verilog), so "
-                     "every stage delays whichever edge sits on Y1 by a fixed ~two inverter delays; the skew is "
-                     "then a deterministic function of the challenge, tens of ps wide, and kit mismatch (ps) "
-                     "cannot decide the race"),
+            ("cell", "irb_puf_sw_1 as in its CDL (both paths a transmission-gate mux and one inverter, "
+                     "nominally equal), so only mismatch decides a race"),
             ("sym", "with equal paths only mismatch separates the two edges")):
         if var not in VARIANTS:
             continue
@@ -176,9 +175,13 @@ def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
          "and the arbiter only.",
          "* Netlists: schematic CDL (`bench.NetlistSet.schematic()`); the extracted netlists drop in through "
          "`NetlistSet([...files...])` once PEX gives them with the same subcircuit names.",
-         "* Two switch variants: **cell** = irb_puf_sw_1 as committed; **sym** = a bench-only symmetric "
-         "switch (both paths mux + 1 inverter, `spice/puf/irb_puf_sw_sym.spice`) to show what the same "
-         "mismatch gives without the built-in path asymmetry.", "",
+         "* Switch variants: **cell** = irb_puf_sw_1 from its CDL in cells/; **sym** = a bench-only symmetric "
+         "switch (both paths mux + 1 inverter, one select inverter, `spice/puf/irb_puf_sw_sym.spice`).", "",
+         f"* Transient: maximum step {bench.TMAX_S * 1e12:g} ps (`bench.TMAX_S`).  At the former 10 ps step "
+         "the trapezoidal integration rang at the step rate on the latch's internal nodes and the arbiter's "
+         "clock follower (xarb.xl.xqf2) stopped with 'Timestep too small' (self-heating node NaN) at 125 degC "
+         "on every die and at 27 degC on some; at 2 ps every die runs, and a 1 ps re-run of 8 dies x 8 "
+         "challenges gave the same bits and skews within 0.1 ps.", "",
          "## HBT mismatch probe", "",
          f"Diode-connected npn13G2 pairs, {mm[0].n_pairs} pairs per Nx, {mismatch.I_PER_NX_A * 1e3:g} mA per "
          f"Nx, 27 degC, seed {MISMATCH_SEED} (`iris_entropy.puf.mismatch.measure`).", "",
@@ -222,11 +225,12 @@ def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
                  f"{off['wrong']} | {off['max_wrong_skew_s'] * 1e12:.2f} |")
     L += ["", "![chain skew](puf/skew_histogram.png)", "",
           "## Temperature and supply", "",
-          f"Same dies at -40 and 125 degC and at VCC/VDD -{VCC_TOL * 100:g}/-{VDD_TOL * 100:g} % and "
-          f"+{VCC_TOL * 100:g}/+{VDD_TOL * 100:g} % (27 degC).  Goal: at most 2 % of bits flip between "
-          "-40 and 125 degC.", "",
+          "Same dies at every condition run: " + "; ".join(
+              f"{k} ({t:g} degC, VCC x{kc:g}, VDD x{kd:g})" for k, (t, kc, kd) in CONDITIONS.items())
+          + ".  Goal: at most 2 % of bits flip between -40 and 125 degC.", "",
           "| variant | flips -40 vs 125 degC (total / bits) | % | dies with any flip | max flips in one die | "
-          "worst-case reliability vs 27 degC nominal over all 4 conditions % (min over dies) | mean % |",
+          f"worst-case reliability vs 27 degC nominal over the {len(CONDITIONS) - 1} other conditions % "
+          "(min over dies) | mean % |",
           "|---|---|---|---|---|---|---|"]
     for var in VARIANTS:
         b, keep = matrices(data, var, ["cold", "hot"])
@@ -239,9 +243,9 @@ def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
         ball, keep_all = matrices(data, var, list(CONDITIONS))
         if ball is not None:
             rel = metrics.reliability(ball["nom"], [ball[t] for t in CONDITIONS if t != "nom"])
-            rl = f"{rel.min() * 100:.2f} ({len(keep_all)} dies simulated at all 5) | {rel.mean() * 100:.2f}"
+            rl = f"{rel.min() * 100:.2f} ({len(keep_all)} dies simulated at all {len(CONDITIONS)}) | {rel.mean() * 100:.2f}"
         else:
-            rl = "fewer than 2 dies simulated at all 5 | -"
+            rl = f"fewer than 2 dies simulated at all {len(CONDITIONS)} | -"
         L.append(f"| {var} | {fl} | {rl} |")
     L += ["", "Per-die flips -40 vs 125 degC (die seed: count, only dies with flips):", ""]
     for var in VARIANTS:
@@ -271,7 +275,7 @@ def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
           *reading(data),
           "* Limits: schematic netlists (no wiring C or R), an ideal translator, "
           f"{n_ch} challenges per die (the report command takes `--challenges` for more), "
-          "transient accuracy of ngspice's default tolerances at a 10 ps print step."]
+          f"transient accuracy of ngspice's default tolerances at a {bench.TMAX_S * 1e12:g} ps maximum step."]
     return "\n".join(L) + "\n"
 
 
@@ -280,7 +284,7 @@ def main(argv=None) -> int:
     ap.add_argument("--dies", type=int, default=N_DIES)
     ap.add_argument("--challenges", type=int, default=N_CHALLENGES)
     ap.add_argument("--stages", type=int, default=N_STAGES)
-    ap.add_argument("--workers", type=int, default=4)
+    ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: CPUs allowed)")
     ap.add_argument("--variants", default=",".join(VARIANTS),
                     help="comma list of switch variants to simulate (default: all)")
     ap.add_argument("--conditions", default=",".join(CONDITIONS),
@@ -304,7 +308,7 @@ def main(argv=None) -> int:
     t0 = time.time()
     log("HBT mismatch probe (sigma dVBE vs Nx)")
     mm = mismatch.measure((1, 2, 4, 8), 400, MISMATCH_SEED, name="puf/mismatch-report")
-    chal, data = simulate(a.dies, a.challenges, a.stages, a.workers)
+    chal, data = simulate(a.dies, a.challenges, a.stages, a.workers or sim.cores())
     hd = {}
     for v in VARIANTS:
         m, _ = matrices(data, v, ["nom"])

@@ -10,6 +10,8 @@ PUF arbiter: decides which of two rising edges came first.
 | VBIAS | in | from irb_bias |
 | VCC, VSS | supply | 2.6 V, ground |
 
-An irb_cml_latch with D = A and the clock inverted: while B is low the latch follows A;
-B's rising edge closes it. Q holds while B stays high; taking A and B low re-arms it.
+B passes one irb_cml_buf, then clocks an irb_cml_latch_ka (keep-alive, 20 % cut) with
+D = A and the clock inverted: while B is low the latch follows A; B's (buffered) rising
+edge closes it. The buffer's delay offsets the latch's set-up time, so the decision
+threshold sits near zero skew. Q holds while B stays high; taking A and B low re-arms it.
 Smallest skew resolved in both orders at every corner: `reports/hbt_core.md`.

@@ -1,7 +1,7 @@
 # irb_cml_ro5
 
 Five-stage differential CML ring oscillator, the jitter source, with enable.
-Stage 1 is an irb_cml_latch clocked by EN, stages 2–5 are irb_cml_buf; the loop closes
+Stage 1 is an irb_cml_latch_ka clocked by EN, stages 2–5 are irb_cml_buf; the loop closes
 through one crossed pair.
 
 | pin | dir | meaning |
