@@ -12,7 +12,7 @@ import pytest
 
 from iris_entropy.blocks import liberty as L
 
-pytestmark = pytest.mark.slow
+pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("hbt_block_liberty")]  # one fresh characterisation, shared
 TOL = 0.02
 ARC_PINS = {"irb_cml_buf": ("IN_P", "OUT_P"), "irb_cml_latch": ("CLK_P", "Q_P"),
             "irb_cml_latch_ka": ("CLK_P", "Q_P"), "irb_cml_div2_ka": ("CLK_P", "OUT_P"),

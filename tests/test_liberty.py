@@ -8,6 +8,8 @@ import pytest
 
 from iris_entropy.rowcells import liberty as L
 
+# the re-simulations are cached per worker and share run folders: keep them on one worker
+pytestmark = pytest.mark.xdist_group("row_liberty")
 TOL = 0.10
 ARC_CELLS = ("irb_puf_sw_1", "irb_vn_1", "irb_samp_dff_1", "irb_samp_dff_2", "irb_shield_1")
 CHECK_CORNER = L.corner_by_name("typ_1p20V_27C")
