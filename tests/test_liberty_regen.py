@@ -1,15 +1,29 @@
-"""The committed row-cell Liberty equals a fresh characterisation, bit for bit, at
-every corner (`make liberty` from the extracted netlists; ngspice is deterministic).
-One test per corner so the corners spread over the workers."""
+"""The committed Liberty equals a fresh characterisation, bit for bit, at every
+corner: the row cells (`make liberty`, lib/) and the HBT blocks
+(`python -m iris_entropy.blocks.liberty`, lib/hbt/), both from the extracted
+netlists; ngspice is deterministic.  One test per corner so they spread over
+the workers."""
 import pytest
 
+from iris_entropy.blocks import liberty as HL
 from iris_entropy.rowcells import liberty as L
 
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", L.CORNERS, ids=lambda c: c.name)
-def test_liberty_regenerates_bit_for_bit(corner, ci_row):
+def test_row_liberty_regenerates_bit_for_bit(corner, ci_row):
     fresh = L.library_text(corner, L.characterise(corner, L.CELLS, tag=f"regen_{corner.name}"))
     same = fresh == L.lib_path(corner).read_text()
     ci_row("Liberty", f"{corner.name} regenerated", same, "bit-for-bit" if same else "differs")
     assert same, f"{L.lib_path(corner)} differs from a fresh characterisation: run make liberty"
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner,temp_c", HL.CORNERS, ids=lambda v: str(v))
+def test_hbt_block_liberty_regenerates_bit_for_bit(corner, temp_c, ci_row):
+    fresh = HL.render(HL.characterise(corner, temp_c, label=f"regen_{corner}_{temp_c:g}"), corner, temp_c)
+    path = HL.lib_path(corner, temp_c)
+    same = fresh == path.read_text()
+    ci_row("HBT block Liberty", f"{HL.corner_name(corner, temp_c)} regenerated", same,
+           "bit-for-bit" if same else "differs")
+    assert same, f"{path} differs from a fresh characterisation: run {HL.COMMAND}"
