@@ -369,11 +369,13 @@ def cores() -> int:
         return os.cpu_count() or 1
 
 
-def run_many(jobs: Iterable[Job | Mapping], workers: int | None = None) -> list[Result]:
+def run_many(jobs: Iterable[Job | Mapping], workers: int | None = None,
+             keep_errors: bool = False) -> list[Result]:
     """Run jobs concurrently (each one ngspice process); results in job order.
 
     ``workers`` defaults to :func:`cores`.  The first failure is raised
-    (after the others finish) so one bad deck is named, not lost.
+    (after the others finish) so one bad deck is named, not lost; with
+    ``keep_errors`` the error is returned in the failed job's place instead.
     """
     jobs = [j if isinstance(j, Job) else Job(**j) for j in jobs]
     names = [j.name for j in jobs if j.name]
@@ -394,7 +396,7 @@ def run_many(jobs: Iterable[Job | Mapping], workers: int | None = None) -> list[
                 results.append(f.result())
             except IrisError as exc:
                 first_error = first_error or exc
-                results.append(None)
-    if first_error is not None:
+                results.append(exc)
+    if first_error is not None and not keep_errors:
         raise first_error
     return results

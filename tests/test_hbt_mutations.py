@@ -43,17 +43,21 @@ def test_open_keep_alive_is_caught_by_the_delay_table(runs, corner, temp, ci_dam
     assert not B.ka_speedup_ok(ref, bad)
 
 
+def _caught(runs, cell, mutation, symptom, corner, temp) -> bool:
+    """The real cell passes its bench; the damaged copy fails it with ``symptom``."""
+    assert B.failures(runs[(cell, corner, temp)]) == []
+    return any(symptom in f for f in B.failures(runs[(f"mut_{mutation}", corner, temp)]))
+
+
 @pytest.mark.parametrize("corner, temp", CONDITIONS)
 def test_swapped_d_and_clk_is_caught(runs, corner, temp, ci_damage):
-    assert B.failures(runs[("irb_cml_latch", corner, temp)]) == []
-    caught = any("does not take D" in f for f in B.failures(runs[("mut_swap_d_clk", corner, temp)]))
+    caught = _caught(runs, "irb_cml_latch", "swap_d_clk", "does not take D", corner, temp)
     ci_damage(f"irb_cml_latch D and CLK exchanged ({corner} {temp:g}C)", "latch takes D at the clock edge", caught)
     assert caught
 
 
 @pytest.mark.parametrize("corner, temp", CONDITIONS)
 def test_cut_ring_feedback_is_caught(runs, corner, temp, ci_damage):
-    assert B.failures(runs[("irb_cml_ro5", corner, temp)]) == []
-    caught = any("does not oscillate" in f for f in B.failures(runs[("mut_cut_ring_feedback", corner, temp)]))
+    caught = _caught(runs, "irb_cml_ro5", "cut_ring_feedback", "does not oscillate", corner, temp)
     ci_damage(f"irb_cml_ro5 feedback cut ({corner} {temp:g}C)", "ring oscillates with EN high", caught)
     assert caught

@@ -194,7 +194,7 @@ def ext_deck(spec: B.Spec, dut: Extracted, bias: Extracted) -> str:
                                "xdut.xm.xpex" if spec.dut == "tb_div2_latch" else "xdut.xpex"),
     }
     params.update(spec.params)
-    # DC iteration limit 500 (ngspice default itl1=100): with the benches' `set num_threads=1`
+    # DC iteration limit 500 (ngspice default itl1=100): with ngspice on one thread (sim's .spiceinit)
     # the extracted div2_ka at hbt_wcs 125 degC runs out of DC iterations after gmin and
     # source stepping fail (the schematic OP there also needs the fallbacks).  A solver
     # iteration budget only: the convergence tolerances and every check are unchanged.
@@ -207,41 +207,7 @@ def ext_job(spec: B.Spec, dut: Extracted, bias: Extracted, label: str = "ext") -
                    soa_is_error=not label.startswith("mut"), timeout_s=3000)
 
 
-def run_pinned(jobs: list[sim.Job], workers: int | None = None, keep_errors: bool = False) -> list:
-    """Like :func:`sim.run_many`, but each worker thread pins itself to ONE core of
-    this process's affinity mask before it starts ngspice (a child inherits the
-    forking thread's mask).  Measured here: an ngspice 45 latch transient allowed
-    two cores takes 50-80 s (two busy threads fighting over the cores), pinned to
-    one core 0.6 s.  Results in job order; the first failure is raised, or with
-    ``keep_errors`` returned in the failed job's place (report sweeps)."""
-    import queue
-    from concurrent.futures import ThreadPoolExecutor
-
-    mask = sorted(os.sched_getaffinity(0))
-    n = min(workers or len(mask), len(mask))
-    free: "queue.Queue[int]" = queue.Queue()
-    for c in mask[:n]:
-        free.put(c)
-
-    def init():
-        os.sched_setaffinity(0, {free.get()})   # 0: the calling thread
-
-    def one(job: sim.Job) -> sim.Result:
-        return sim.run(job.deck, corner=job.corner, temp_c=job.temp_c, name=job.name,
-                       soa_is_error=job.soa_is_error, timeout_s=job.timeout_s, raw=job.raw)
-
-    with ThreadPoolExecutor(max_workers=n, initializer=init) as pool:
-        futures = [pool.submit(one, j) for j in jobs]
-        out, err = [], None
-        for f in futures:
-            try:
-                out.append(f.result())
-            except sim.IrisError as exc:
-                err = err or exc
-                out.append(exc)
-    if err is not None and not keep_errors:
-        raise err
-    return out
+    return sim.run_many(jobs, workers, keep_errors=keep_errors)
 
 
 def run_ext(items: list[tuple[B.Spec, Extracted]], bias: Extracted | None = None, label: str = "ext",
@@ -249,7 +215,7 @@ def run_ext(items: list[tuple[B.Spec, Extracted]], bias: Extracted | None = None
     """Simulate (spec, extracted DUT) pairs in parallel; results wrap as cml ``Run`` objects."""
     bias = bias or extracted("irb_bias")
     jobs = [ext_job(s, d, bias, label) for s, d in items]
-    res = run_pinned(jobs, workers)
+    res = sim.run_many(jobs, workers)
     return [B.Run(s, r) for (s, _), r in zip(items, res)]
 
 
@@ -382,7 +348,7 @@ def run_both(specs: list[B.Spec], dut_of) -> tuple[list[B.Run], list[B.Run]]:
     for s in specs:
         j = ext_job(s, dut_of(s), bias, label="rep")
         ejobs.append(dataclasses.replace(j, soa_is_error=False))
-    res = run_pinned(jobs + ejobs, keep_errors=True)
+    res = sim.run_many(jobs + ejobs, keep_errors=True)
     n = len(specs)
     return ([B.Run(s, r) for s, r in zip(specs, res[:n])], [B.Run(s, r) for s, r in zip(specs, res[n:])])
 
@@ -431,10 +397,10 @@ def toggle_search(keys, bias_inst=None) -> dict:
             fs = {k: (R.TOGGLE_LO_GHZ if i is None else round(math.sqrt(lo[k] * hi[k]), 2)) for k in alive}
             specs = [spec(k, fs[k]) for k in alive]
             if kind == "sch":
-                runs = [B.Run(s, r) for s, r in zip(specs, run_pinned([sch_job(s) for s in specs], keep_errors=True))]
+                runs = [B.Run(s, r) for s, r in zip(specs, sim.run_many([sch_job(s) for s in specs], keep_errors=True))]
             else:
                 bias = extracted("irb_bias")
-                runs = [B.Run(s, r) for s, r in zip(specs, run_pinned(
+                runs = [B.Run(s, r) for s, r in zip(specs, sim.run_many(
                     [dataclasses.replace(ext_job(s, _dut_for(s), bias, label="rep"), soa_is_error=False) for s in specs],
                     keep_errors=True))]
             nxt = []

@@ -173,7 +173,7 @@ def characterise(corner: str, temp_c: float, label: str = "write") -> dict:
         deck, ins[c] = static_deck(c)
         jobs.append(sim.Job(deck=deck, corner=corner, temp_c=temp_c, name=f"hbt_lib_{label}/{c}_{corner_name(corner, temp_c)}",
                             raw=False))
-    res = E.run_pinned(jobs)
+    res = sim.run_many(jobs)
     out = {}
     for c, r in zip(cells, res):
         m = r.measures

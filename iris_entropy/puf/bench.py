@@ -144,10 +144,6 @@ def deck(chal: np.ndarray, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V
         L.append(f".meas tran ta{k} when v({y0})={vdd_v / 2:g} rise=1 td={t_rise - 0.1e-9:.6g}")
         L.append(f".meas tran tb{k} when v({y1})={vdd_v / 2:g} rise=1 td={t_rise - 0.1e-9:.6g}")
     L.append(f".tran {TMAX_S:.6g} {T_SETTLE_S + n_ch * T:.6g} 0 {TMAX_S:.6g} uic")
-    # ngspice loads the OSDI devices in several OpenMP threads by default; on a shared
-    # machine their spin-waits cost 20-60x in run time, one thread gives the same numbers.
-    # (The block runs no analysis, so ngspice -b runs the .tran above once, after it.)
-    L.append(".control\nset num_threads=1\n.endc")
     return "\n".join(L) + "\n"
 
 

@@ -12,11 +12,7 @@ VSN VCC SN PULSE(0 {sw} {per/4} {tr} {tr} {per/2-tr} {per})
 XDRV SP SN IN_P IN_N VCC 0 tb_drv
 XDUT IN_P IN_N OUT VCC VDD 0 @DUT@
 CLOAD OUT 0 5f
-* ngspice 45 loads the OSDI devices (rppd: r3_cmc) in OpenMP threads, several by
-* default; on a shared machine their spin-waits cost 20-60x in run time.  One
-* thread gives bit-identical waveforms (compared on the latch bench).
 .control
-set num_threads=1
 set filetype=binary
 op
 @OP_PRINTS@

@@ -13,11 +13,7 @@ VCN VCC CN PULSE(0 {sw} {per/2} {tr} {tr} {per/2-tr} {per})
 XDRVC CP CN CLK_P CLK_N VCC 0 tb_drv
 XDUT CLK_P CLK_N OUT_P OUT_N VBIAS VCC 0 @DUT@
 XLOAD OUT_P OUT_N LD_P LD_N VCC 0 tb_drv
-* ngspice 45 loads the OSDI devices (rppd: r3_cmc) in OpenMP threads, several by
-* default; on a shared machine their spin-waits cost 20-60x in run time.  One
-* thread gives bit-identical waveforms (compared on the latch bench).
 .control
-set num_threads=1
 set filetype=binary
 op
 @OP_PRINTS@

@@ -20,11 +20,7 @@ XDRVD DP DN D_P D_N VCC 0 tb_drv
 XDUT D_P D_N CLK_P CLK_N Q_P Q_N VBIAS VCC 0 @DUT@
 * fan-out of one
 XLOAD Q_P Q_N LD_P LD_N VCC 0 tb_drv
-* ngspice 45 loads the OSDI devices (rppd: r3_cmc) in OpenMP threads, several by
-* default; on a shared machine their spin-waits cost 20-60x in run time.  One
-* thread gives bit-identical waveforms (compared on the latch bench).
 .control
-set num_threads=1
 set filetype=binary
 op
 @OP_PRINTS@

@@ -16,11 +16,7 @@ XDRVE ENP ENN EN_P EN_N VCC 0 tb_drv
 IKICK OUT_P 0 PULSE(0 20u {ton+20p} 1p 1p 5p 1)
 XDUT EN_P EN_N OUT_P OUT_N VBIAS VCC 0 @DUT@
 XLOAD OUT_P OUT_N LD_P LD_N VCC 0 tb_drv
-* ngspice 45 loads the OSDI devices (rppd: r3_cmc) in OpenMP threads, several by
-* default; on a shared machine their spin-waits cost 20-60x in run time.  One
-* thread gives bit-identical waveforms (compared on the latch bench).
 .control
-set num_threads=1
 set filetype=binary
 op
 @OP_PRINTS@
