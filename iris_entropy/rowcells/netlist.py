@@ -154,6 +154,7 @@ def _source_hash(cell: str) -> str:
     files = [cell_dir(cell) / "layout.py", cell_dir(cell) / f"{cell}.cdl"]
     files += sorted((REPO / "iris_entropy" / "rowcells").glob("row_*.py"))
     files += [REPO / "iris_entropy" / "rowcells" / "netlist.py", REPO / "iris_entropy" / "verify" / "magic.py",
+              REPO / "iris_entropy" / "verify" / "canonical.py",
               REPO / "iris_entropy" / "tech.py"]
     for f in files:
         if f.is_file():

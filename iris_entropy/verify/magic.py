@@ -26,6 +26,7 @@ from pathlib import Path
 
 from .. import tech
 from ..errors import IrisError, ToolError
+from .canonical import canonicalise_file
 from .drc import check_gds_top, fresh_dir, log_tail
 from .lvs import _logical_lines, check_cdl
 
@@ -62,6 +63,8 @@ def magic_extract(gds: Path, top: str, run_dir: Path, parasitic_c: bool = True) 
     ``ext2spice lvs`` always; ``parasitic_c`` adds ``ext2spice cthresh 0`` (every
     coupling capacitance).  Netgen LVS wants devices only, so it passes False.
     Labels become ports (``port makeall``) so the top subcircuit has pins.
+    The netlist is rewritten in canonical form (:mod:`.canonical`): Magic's
+    capacitor order changes from run to run, the canonical file does not.
     """
     gds = check_gds_top(gds, top)
     run_dir = Path(run_dir).resolve()  # magic runs inside run_dir
@@ -87,7 +90,7 @@ def magic_extract(gds: Path, top: str, run_dir: Path, parasitic_c: bool = True) 
     if not out.is_file():
         raise ToolError(f"Magic wrote no netlist for {gds}:{top}; log tail:\n"
                         f"{log_tail(run_dir / 'magic.log')}")
-    return out
+    return canonicalise_file(out, "Magic ext2spice")
 
 
 def netgen_schematic(cdl: Path, top: str, out: Path) -> Path:

@@ -22,6 +22,7 @@ from pathlib import Path
 
 from ..build import REPO
 from ..errors import IrisError, ToolError
+from .canonical import canonicalise_file
 from .drc import DEFAULT_TIMEOUT_S, check_gds_top, fresh_dir, log_tail, run_tool
 
 MODES = ("RC", "CC", "R")
@@ -119,6 +120,8 @@ def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None =
     if rc != 0 or not netlist.is_file():
         raise ToolError(f"kpex ({mode}) on {gds}:{top} failed (rc={rc}); log tail:\n"
                         f"{log_tail(run_dir / 'iris_pex.log')}")
+    # kpex's port order, device numbering and date change between runs: canonical form
+    canonicalise_file(netlist, f"klayout-pex {mode}", sort_ports=True)
     n_r, n_c = count_elements(netlist, top)
     return PexResult(gds=gds, top=top, netlist=netlist, mode=mode, note=note, run_dir=run_dir,
                      n_resistors=n_r, n_capacitors=n_c, seconds=seconds)

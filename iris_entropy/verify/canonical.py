@@ -1,0 +1,145 @@
+"""Extracted SPICE netlists in one canonical form, so that the same layout always
+gives the same file, byte for byte.
+
+Why: Magic's ``ext2spice`` writes the parasitic capacitors in hash-table order,
+which changes from run to run (the same GDS extracted four times gave four
+different files, equal once sorted, with the ``C0..`` names renumbered).  The
+element order sets ngspice's matrix order, so the simulated figures (and the
+Liberty tables made from them) moved in their last digits between runs.
+
+klayout-pex 0.6.12 is not stable either: its header carries the run's date, and
+on a larger block (irb_cml_ro5) the order of the ``.SUBCKT`` ports and the
+device numbering (``X$14`` ...) changed between runs of the same GDS.
+
+Canonical form:
+  * every comment line is dropped (kpex writes the date); one fixed comment line
+    naming the tool comes first;
+  * continuation lines (``+ ...``) are joined to their line;
+  * with ``sort_ports`` the ``.subckt`` ports are sorted by name (callers then
+    connect by name, never by position);
+  * capacitors ``Cname a b value`` (exactly four fields): the node pair is
+    ordered, capacitors between the same pair are merged (values summed exactly,
+    in decimal), exact zeros are dropped, the rest are sorted by node pair and
+    named ``C0, C1, ...``; values are written in femtofarads (``0.02285f``);
+  * every other element keeps its text, and the elements are sorted by their
+    fields after the name (then by name); with ``renumber_devices`` they are
+    renamed ``<letter>0, <letter>1, ...`` in that order (Magic's names are only its
+    output order); otherwise their names are kept (they must then be unique);
+  * lines outside ``.subckt`` blocks (``.end`` ...) keep their place.
+"""
+from __future__ import annotations
+
+import re
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+from ..errors import IrisError
+
+_SCALE_TO_F = {"a": Decimal("1e-3"), "f": Decimal(1), "p": Decimal("1e3"), "n": Decimal("1e6"),
+               "u": Decimal("1e9"), "m": Decimal("1e12"), "": Decimal("1e15")}
+_CAP_VALUE = re.compile(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)[fF]?")
+
+
+def cap_femtofarad(value: str, where: str = "") -> Decimal:
+    """'0.02285f' -> Decimal('0.02285'); '1.5e-15' -> Decimal('1.5'); exact (decimal)."""
+    m = _CAP_VALUE.fullmatch(value.strip())
+    if not m:
+        raise IrisError(f"cannot read capacitance {value!r}{' in ' + where if where else ''}")
+    try:
+        return Decimal(m.group(1)) * _SCALE_TO_F[m.group(2).lower()]
+    except InvalidOperation as exc:
+        raise IrisError(f"cannot read capacitance {value!r}{' in ' + where if where else ''}") from exc
+
+
+def _format_ff(v: Decimal) -> str:
+    text = format(v.normalize(), "f")
+    return f"{text}f"
+
+
+def _joined(text: str) -> list[str]:
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] = lines[-1].rstrip() + " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def _canonical_block(body: list[str], renumber_devices: bool, where: str) -> list[str]:
+    elements = []
+    caps: dict[tuple[str, str], Decimal] = {}
+    for line in body:
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0][0] in "Cc" and len(tok) == 4:
+            a, b = sorted(tok[1:3])
+            caps[(a, b)] = caps.get((a, b), Decimal(0)) + cap_femtofarad(tok[3], where)
+        else:
+            elements.append(tok)
+    elements.sort(key=lambda t: (t[1:], t[0]))
+    out: list[str] = []
+    if renumber_devices:
+        count: dict[str, int] = {}
+        for t in elements:
+            letter = t[0][0].upper()
+            n = count.get(letter, 0)
+            count[letter] = n + 1
+            out.append(" ".join([f"{letter}{n}"] + t[1:]))
+    else:
+        names = [t[0] for t in elements]
+        dup = sorted({n for n in names if names.count(n) > 1})
+        if dup:
+            raise IrisError(f"{where}: element name(s) used twice: {dup[:5]}")
+        out += [" ".join(t) for t in elements]
+    i = 0
+    for (a, b), v in sorted(caps.items()):
+        if v == 0:
+            continue
+        out.append(f"C{i} {a} {b} {_format_ff(v)}")
+        i += 1
+    return out
+
+
+def canonical_spice(text: str, tool: str, renumber_devices: bool = True, sort_ports: bool = False,
+                    where: str = "netlist") -> str:
+    """The canonical form (see module doc) of a SPICE netlist text written by ``tool``."""
+    out: list[str] = [f"* {tool} extraction, canonical form (iris_entropy.verify.canonical)"]
+    body: list[str] | None = None
+    for line in _joined(text):
+        tok = line.split()
+        word = tok[0].lower() if tok else ""
+        if not tok or tok[0].startswith("*"):
+            continue
+        if word == ".subckt":
+            if body is not None:
+                raise IrisError(f"{where}: .subckt inside .subckt {out[-1]!r}")
+            if len(tok) < 2:
+                raise IrisError(f"{where}: .subckt without a name")
+            ports = [t for t in tok[2:] if "=" not in t]
+            params = [t for t in tok[2:] if "=" in t]
+            out.append(" ".join(tok[:2] + (sorted(ports) if sort_ports else ports) + params))
+            body = []
+        elif word == ".ends":
+            if body is None:
+                raise IrisError(f"{where}: .ends without .subckt")
+            out += _canonical_block(body, renumber_devices, where)
+            out.append(line)
+            body = None
+        elif body is not None:
+            body.append(line)
+        else:
+            out.append(line)
+    if body is not None:
+        raise IrisError(f"{where}: .subckt without .ends")
+    return "\n".join(out) + "\n"
+
+
+def canonicalise_file(path: Path, tool: str, renumber_devices: bool = True,
+                      sort_ports: bool = False) -> Path:
+    """Rewrite ``path`` in canonical form (in place); returns ``path``."""
+    path = Path(path)
+    path.write_text(canonical_spice(path.read_text(errors="replace"), tool, renumber_devices,
+                                    sort_ports, str(path)))
+    return path
