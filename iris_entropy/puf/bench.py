@@ -103,6 +103,17 @@ def _pwl(times_s, values_v) -> str:
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times_s, values_v))
 
 
+def _translator(y0: str, y1: str, vdd_v: float) -> list[str]:
+    """Ideal CMOS->CML translator: full CML swing centred on VCC - swing/2, tanh around VDD/2."""
+    out = []
+    for tag, y in (("a", y0), ("b", y1)):
+        # gentle tanh: a steeper one gives ~5 ps CML edges and VBIC timestep failures
+        x = f"tanh((v({y})-{vdd_v / 2:g})/0.15)"
+        out.append(f"B{tag}p {tag}_p 0 V=v(vcc)-{CML_SWING_V / 2:g}+{CML_SWING_V / 2:g}*{x}")
+        out.append(f"B{tag}n {tag}_n 0 V=v(vcc)-{CML_SWING_V / 2:g}-{CML_SWING_V / 2:g}*{x}")
+    return out
+
+
 def deck(chal: np.ndarray, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V, vdd_v: float = VDD_V) -> str:
     """Deck body for one die answering every challenge row of ``chal``."""
     chal = np.asarray(chal)
@@ -129,12 +140,7 @@ def deck(chal: np.ndarray, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V
         a0, a1 = ("in", "in") if i == 0 else (f"y0_{i - 1}", f"y1_{i - 1}")
         L.append(f"XSW{i} {a0} {a1} s{i} y0_{i} y1_{i} vdd 0 irb_puf_sw_1")
     y0, y1 = f"y0_{n_st - 1}", f"y1_{n_st - 1}"
-    # ideal translator: full CML swing centred on VCC - swing/2, steep tanh around VDD/2
-    for tag, y in (("a", y0), ("b", y1)):
-        # gentle tanh: a steeper one gives ~5 ps CML edges and VBIC timestep failures
-        x = f"tanh((v({y})-{vdd_v / 2:g})/0.15)"
-        L.append(f"B{tag}p {tag}_p 0 V=v(vcc)-{CML_SWING_V / 2:g}+{CML_SWING_V / 2:g}*{x}")
-        L.append(f"B{tag}n {tag}_n 0 V=v(vcc)-{CML_SWING_V / 2:g}-{CML_SWING_V / 2:g}*{x}")
+    L += _translator(y0, y1, vdd_v)
     L.append("XARB a_p a_n b_p b_n q_p q_n vbias vcc 0 irb_cml_arb")
     for k in range(n_ch):
         t0 = T_SETTLE_S + k * T
@@ -209,3 +215,115 @@ def run_dies(chal: np.ndarray, seeds, nets: NetlistSet | None = None, temp_c: fl
         if bad:
             progress(f"{tag}: {len(bad)} of {len(out)} dies FAILED (first: seed {bad[0].seed}: {bad[0].error[:160]})")
     return out
+
+
+# ------------------------------------------------------------------ arbiter alone
+ARB_PERIOD_S = 1.2e-9   # one arbiter-only race: both low, edges at 0.3 ns (+ skew), sample 0.8 ns, fall 0.9 ns
+CHAIN_EDGE_S = 60e-12   # 0-100 % ramp of the ideal CMOS edges (about the chain's output edge)
+
+
+def arb_deck(skews_s, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V, vdd_v: float = VDD_V,
+             edge_s: float = CHAIN_EDGE_S) -> str:
+    """The arbiter alone (same translator, same bias) racing two ideal CMOS edges with known skews.
+
+    Race k: Y1 rises ``skews_s[k]`` after Y0 (skew = t(Y1) - t(Y0), as in :func:`deck`).  Response
+    bit 1 = the arbiter says Y0 (A) won.  The skew where the answer changes is the arbiter's own
+    decision threshold (offset) for this die.  NB: a different deck draws different mismatch for
+    the same seed, so die ``seed`` here is NOT the die of the same seed in :func:`deck`.
+    """
+    sk = np.asarray(skews_s, float)
+    if sk.ndim != 1 or sk.size < 1 or np.any(np.abs(sk) > 0.2e-9):
+        raise PufInputError(f"skews must be a 1-D list within +-200 ps, got {skews_s!r}")
+    T = ARB_PERIOD_S
+    L = [f".options seed={int(die_seed)}", nets.include_lines().rstrip(),
+         f"VCC vcc 0 PWL(0 0 0.3n {vcc_v:g})", f"VDD vdd 0 PWL(0 0 0.3n {vdd_v:g})", "XB vbias vcc 0 irb_bias"]
+    for name, delays in (("y0", np.zeros_like(sk)), ("y1", sk)):
+        ts, vs = [0.0], [0.0]
+        for k, d in enumerate(delays):
+            t0 = T_SETTLE_S + k * T + 0.3e-9 + d
+            tf = T_SETTLE_S + k * T + 0.9e-9
+            ts += [t0, t0 + edge_s, tf, tf + edge_s]
+            vs += [0.0, vdd_v, vdd_v, 0.0]
+        L.append(f"V{name} {name} 0 PWL({_pwl(ts, vs)})")
+    L += _translator("y0", "y1", vdd_v)
+    L.append("XARB a_p a_n b_p b_n q_p q_n vbias vcc 0 irb_cml_arb")
+    for k in range(sk.size):
+        t = T_SETTLE_S + k * T + 0.8e-9
+        L.append(f".meas tran qp{k} find v(q_p) at={t:.6g}")
+        L.append(f".meas tran qn{k} find v(q_n) at={t:.6g}")
+    L.append(f".tran {TMAX_S:.6g} {T_SETTLE_S + sk.size * T:.6g} 0 {TMAX_S:.6g} uic")
+    return "\n".join(L) + "\n"
+
+
+def arb_bits(skews_s, seeds, nets: NetlistSet | None = None, temp_c: float = 27.0, vcc_v: float = VCC_V,
+             vdd_v: float = VDD_V, tag: str = "arb", workers: int | None = None, corner=MISMATCH_CORNER):
+    """Arbiter-alone answers: (n_seeds, n_skews) bits (NaN rows for a failed die) and the errors.
+
+    ``corner="typ"`` (no mismatch sections) gives the nominal arbiter, the same for every seed."""
+    nets = nets or NetlistSet.schematic()
+    sk = np.asarray(skews_s, float)
+    jobs = [sim.Job(arb_deck(sk, s, nets, vcc_v, vdd_v), corner=corner, temp_c=temp_c,
+                    name=f"puf/{tag}/die{s}", raw=False) for s in seeds]
+    res = sim.run_many(jobs, workers=workers, keep_errors=True)
+    bits = np.full((len(jobs), sk.size), np.nan)
+    errs = []
+    for i, r in enumerate(res):
+        if isinstance(r, Exception):
+            errs.append((int(seeds[i]), _short(str(r))))
+            continue
+        q = np.array([r[f"qp{k}"] - r[f"qn{k}"] for k in range(sk.size)])
+        if np.any(np.abs(q) < 0.05):
+            errs.append((int(seeds[i]), f"arbiter undecided (min |Q_P-Q_N| {np.min(np.abs(q)) * 1e3:.1f} mV)"))
+            continue
+        bits[i] = q > 0
+    return bits, errs
+
+
+def arb_thresholds(seeds, nets: NetlistSet | None = None, temp_c: float = 27.0, vcc_v: float = VCC_V,
+                   vdd_v: float = VDD_V, tag: str = "arbth", workers: int | None = None, corner=MISMATCH_CORNER,
+                   span_s: float = 24e-12, points: int = 9, rounds: int = 4):
+    """Decision threshold of the arbiter alone per seed (s): the skew t(Y1)-t(Y0) above which it says Y0 won.
+
+    Search: ``points`` skews across the bracket per run; the next bracket is the step around the
+    0->1 change widened by one step each side (span 24 ps, 9 points, 4 rounds: final step 0.16 ps).
+    Below ~0.1 ps the answer at a given skew is not reproducible (it depends on where the race sits
+    in the transient, i.e. on the time steps), so the threshold is read as the count estimate
+    ``first skew + step * (number of 0 answers) - step / 2`` of the last round.  NaN for a die that
+    failed or whose 0->1 change left the bracket (then ``errs`` says which).
+    """
+    nets = nets or NetlistSet.schematic()
+    seeds = [int(s) for s in seeds]
+    lo = np.full(len(seeds), -span_s / 2)
+    hi = np.full(len(seeds), span_s / 2)
+    th = np.full(len(seeds), np.nan)
+    errs: dict[int, str] = {}
+    for r in range(rounds):
+        idx = [i for i in range(len(seeds)) if seeds[i] not in errs]
+        if not idx:
+            break
+        grids = {i: np.linspace(lo[i], hi[i], points) for i in idx}
+        jobs = [sim.Job(arb_deck(grids[i], seeds[i], nets, vcc_v, vdd_v), corner=corner, temp_c=temp_c,
+                        name=f"puf/{tag}/die{seeds[i]}-r{r}", raw=False) for i in idx]
+        res = sim.run_many(jobs, workers=workers, keep_errors=True)
+        for i, rr in zip(idx, res):
+            if isinstance(rr, Exception):
+                errs[seeds[i]] = _short(str(rr))
+                continue
+            g = grids[i]
+            q = np.array([rr[f"qp{k}"] - rr[f"qn{k}"] for k in range(points)])
+            b = q > 0
+            if np.any(np.abs(q) < 0.05):
+                errs[seeds[i]] = f"arbiter undecided (min |Q_P-Q_N| {np.min(np.abs(q)) * 1e3:.1f} mV)"
+                continue
+            if b[0] or not b[-1]:
+                errs[seeds[i]] = (f"0->1 change outside skews {g[0] * 1e12:.2f}..{g[-1] * 1e12:.2f} ps (round {r}): "
+                                  + "".join(str(int(x)) for x in b))
+                continue
+            step = g[1] - g[0]
+            th[i] = g[0] + step * int((~b).sum()) - step / 2
+            k = int(np.argmax(b))
+            lo[i], hi[i] = g[k - 1] - step, g[k] + step
+    for i, s in enumerate(seeds):
+        if s in errs:
+            th[i] = np.nan
+    return th, errs
