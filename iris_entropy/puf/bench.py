@@ -81,6 +81,37 @@ class NetlistSet:
         base = cls.schematic()
         return cls(base.files[:2] + [REPO / "spice" / "puf" / "irb_puf_sw_sym.spice"])
 
+    @classmethod
+    def balanced_arbiter(cls) -> "NetlistSet":
+        """Schematic cells with the bench-only balanced arbiter (spice/puf/irb_cml_arb_bal.spice):
+        the schematic irb_cml_arb subcircuit is replaced, its children (buffer, latch) are kept."""
+        base = cls.schematic()
+        text = Path(base.files[0]).read_text()
+        m = re.search(r"^\.SUBCKT irb_cml_arb .*?^\.ENDS[^\n]*\n", text, re.M | re.S | re.I)
+        if not m:
+            raise PufInputError(f"no .SUBCKT irb_cml_arb in {base.files[0]}")
+        bal = (REPO / "spice" / "puf" / "irb_cml_arb_bal.spice").read_text()
+        out = build_dir("puf", "netlists") / "irb_cml_arb_bal.spice"
+        new = text[:m.start()] + bal + text[m.end():]
+        if not out.exists() or out.read_text() != new:
+            out.write_text(new)
+        return cls([out] + base.files[1:])
+
+    @classmethod
+    def extracted(cls) -> "NetlistSet":
+        """irb_cml_arb and irb_bias from the kpex extraction of their layouts (C-only, see
+        iris_entropy.blocks.extracted); the switch chain stays schematic (its cell has no
+        extraction in this flow with the same subcircuit name)."""
+        from ..blocks.extracted import extracted
+        files = []
+        for cell in ("irb_cml_arb", "irb_bias"):
+            # a private copy: the shared build/hbt_extracted file may be rewritten by another run
+            src = extracted(cell).path
+            dst = build_dir("puf", "netlists") / src.name
+            dst.write_text(src.read_text())
+            files.append(dst)
+        return cls(files + [cls.schematic().files[2]])
+
     def include_lines(self) -> str:
         out = []
         for f in self.files:
