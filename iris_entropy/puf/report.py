@@ -8,6 +8,7 @@ from __future__ import annotations
 import argparse
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -32,11 +33,26 @@ CONDITIONS = {  # tag: (temp degC, VCC scale, VDD scale)
     "vhigh": (27.0, 1 + VCC_TOL, 1 + VDD_TOL),
 }
 VARIANTS = {
-    "cell": ("irb_puf_sw_1 as in cells/ (its CDL)", bench.NetlistSet.schematic),
+    "cell": ("irb_puf_sw_1 and irb_cml_arb as in cells/ (schematic CDL)", bench.NetlistSet.schematic),
+    "ext": ("irb_puf_sw_1 schematic, irb_cml_arb + irb_bias kpex-extracted (C-only)", bench.NetlistSet.extracted),
     "sym": ("bench-only symmetric switch (spice/puf/irb_puf_sw_sym.spice)", bench.NetlistSet.symmetric_switch),
 }
+# arbiter alone (iris_entropy.puf.bench.arb_thresholds): which arbiter netlist
+ARBITERS = {
+    "cell": ("irb_cml_arb schematic: B through irb_cml_buf clocks the latch, A straight to D",
+             bench.NetlistSet.schematic),
+    "bal": ("bench-only balanced input stage: A also through an irb_cml_buf (spice/puf/irb_cml_arb_bal.spice)",
+            bench.NetlistSet.balanced_arbiter),
+    "ext": ("irb_cml_arb kpex-extracted (C-only)", bench.NetlistSet.extracted),
+}
+ARB_SEED0 = 2000       # arbiter-alone mismatch draw j uses .options seed = ARB_SEED0 + j
+N_ARB_DRAWS = 8
+ARB_TEMPS = ("cold", "nom", "hot")
+VAR_CONDITIONS: dict = {}  # variant -> conditions it is simulated at (default: every condition)
+VARIANTS_ALL = tuple(VARIANTS)
 OUT = REPO / "reports"
 RUN_NOTE: list = []  # filled by main() when a reduced set is run
+NETS_USED: dict = {}  # variant / arbiter -> NetlistSet actually simulated
 
 
 def log(msg: str) -> None:
@@ -49,7 +65,10 @@ def simulate(n_dies, n_ch, n_st, workers):
     data = {}
     for var, (_, mk) in VARIANTS.items():
         nets = mk()
+        NETS_USED[var] = nets
         for tag, (t, kc, kd) in CONDITIONS.items():
+            if tag not in VAR_CONDITIONS.get(var, CONDITIONS):
+                continue
             t0 = time.time()
             # failed dies come back marked (error set), counted and listed in the report
             dies = bench.run_dies(chal, seeds, nets, temp_c=t, vcc_v=bench.VCC_V * kc, vdd_v=bench.VDD_V * kd,
@@ -61,6 +80,236 @@ def simulate(n_dies, n_ch, n_st, workers):
              **{f"{v}_{t}_bits": np.array([d.bits if d.ok else nan for d in ds]) for (v, t), ds in data.items()},
              **{f"{v}_{t}_skew_s": np.array([d.skew_s if d.ok else nan for d in ds]) for (v, t), ds in data.items()})
     return chal, data
+
+
+def simulate_arbiters(n_draws, workers):
+    """Arbiter alone: nominal threshold (no mismatch) at every condition, and the thresholds of
+    ``n_draws`` mismatch draws at -40 / 27 / 125 degC, for every arbiter netlist in ARBITERS."""
+    seeds = [ARB_SEED0 + j for j in range(n_draws)]
+    nominal, mc, errs = {}, {}, {}
+    for arb, (_, mk) in ARBITERS.items():
+        nets = mk()
+        NETS_USED["arb-" + arb] = nets
+        t0 = time.time()
+        for tag, (t, kc, kd) in CONDITIONS.items():
+            th, e = bench.arb_thresholds([1], nets, temp_c=t, vcc_v=bench.VCC_V * kc, vdd_v=bench.VDD_V * kd,
+                                         corner="typ", tag=f"arbth/{arb}-{tag}-nominal", workers=workers)
+            nominal[(arb, tag)] = float(th[0])
+            if e:
+                errs[(arb, tag, "nominal")] = e
+        log(f"arbiter {arb}: nominal thresholds " + ", ".join(
+            f"{tag} {nominal[(arb, tag)] * 1e12:.2f} ps" for tag in CONDITIONS))
+        for tag in ARB_TEMPS:
+            if tag not in CONDITIONS:
+                continue
+            t, kc, kd = CONDITIONS[tag]
+            th, e = bench.arb_thresholds(seeds, nets, temp_c=t, vcc_v=bench.VCC_V * kc, vdd_v=bench.VDD_V * kd,
+                                         tag=f"arbth/{arb}-{tag}", workers=workers)
+            mc[(arb, tag)] = th
+            if e:
+                errs[(arb, tag, "mc")] = e
+            log(f"arbiter {arb} {tag}: {n_draws} mismatch draws, threshold mean {np.nanmean(th) * 1e12:.2f} ps, "
+                f"std {np.nanstd(th, ddof=1) * 1e12:.2f} ps, {len(e)} failed")
+        log(f"arbiter {arb}: done in {time.time() - t0:.0f} s")
+    np.savez(build_dir("puf") / "arbiter_thresholds.npz", seeds=np.array(seeds),
+             **{f"nominal_{a}_{t}": np.array(v) for (a, t), v in nominal.items()},
+             **{f"mc_{a}_{t}": v for (a, t), v in mc.items()})
+    return {"seeds": seeds, "nominal": nominal, "mc": mc, "errs": errs}
+
+
+def conds_of(data, var):
+    return [t for t in CONDITIONS if (var, t) in data]
+
+
+def race_arrays(data, var, tags):
+    """(skews, bits) per tag, dies x challenges, only dies that simulated at every tag."""
+    if any((var, t) not in data for t in tags):
+        return None
+    n = len(data[(var, tags[0])])
+    keep = [i for i in range(n) if all(data[(var, t)][i].ok for t in tags)]
+    if not keep:
+        return None
+    return ({t: np.array([data[(var, t)][i].skew_s for i in keep]) for t in tags},
+            {t: np.array([data[(var, t)][i].bits for i in keep]) for t in tags}, keep)
+
+
+def bias_rows(data, arb):
+    """Per variant and condition: share of ones measured, of races the chain alone gives to Y0
+    (skew > 0), and of races above the nominal arbiter threshold; bits that follow each rule."""
+    rows = []
+    for var, arb_of in (("cell", "cell"), ("ext", "ext")):
+        for tag in conds_of(data, var):
+            r = race_arrays(data, var, [tag])
+            th = arb["nominal"].get((arb_of, tag), np.nan)
+            if r is None:
+                continue
+            S, B, keep = r[0][tag], r[1][tag], r[2]
+            rows.append((var, tag, S.size, B.mean(), (S > 0).mean(), th, (S > th).mean(),
+                         (B == (S > 0)).mean(), (B == (S > th)).mean(), S.mean(), S.std()))
+    return rows
+
+
+def flip_rows(data, arb):
+    """Flips -40 vs 125 degC split by cause, with the nominal arbiter thresholds th_c, th_h:
+    'chain' = the race flips with the threshold held at th_c ([S_c > th_c] != [S_h > th_c]);
+    'arbiter' = it flips with the skew held at S_c ([S_c > th_c] != [S_c > th_h])."""
+    rows = []
+    for var, arb_of in (("cell", "cell"), ("ext", "ext")):
+        r = race_arrays(data, var, ["cold", "hot"])
+        if r is None:
+            continue
+        S, B = r[0], r[1]
+        tc, th = arb["nominal"].get((arb_of, "cold"), np.nan), arb["nominal"].get((arb_of, "hot"), np.nan)
+        flip = B["cold"] != B["hot"]
+        chain = (S["cold"] > tc) != (S["hot"] > tc)
+        arbd = (S["cold"] > tc) != (S["cold"] > th)
+        ds = S["hot"] - S["cold"]
+        rows.append((var, flip.size, int(flip.sum()), int((flip & chain).sum()), int((flip & arbd).sum()),
+                     int((flip & ~chain & ~arbd).sum()), tc, th, ds.std(), np.abs(ds).max(),
+                     int(chain.sum()), int(arbd.sum())))
+    return rows
+
+
+def composite(data, arb):
+    """Each arbiter of ARBITERS on the chain skews of the end-to-end 'cell' run: bit = [S_T > th_T,j],
+    die i paired with mismatch draw j = i mod draws.  Valid because the translator does not load
+    the chain (ideal behavioural source), so the chain skew does not depend on the arbiter.
+    Checked against the end-to-end bits where both exist."""
+    r = race_arrays(data, "cell", [t for t in ARB_TEMPS if ("cell", t) in data])
+    out = []
+    if r is None:
+        return out
+    S, Bcell, keep = r
+    for a in ARBITERS:
+        pred = {}
+        for t in S:
+            th = arb["mc"].get((a, t))
+            if th is None or np.all(np.isnan(th)):
+                continue
+            thd = np.array([th[i % len(th)] for i in range(len(keep))])
+            ok = ~np.isnan(thd)
+            pred[t] = (S[t] > thd[:, None]), ok
+        if "nom" not in pred:
+            continue
+        P, ok = pred["nom"]
+        Pn = P[ok].astype(np.uint8)
+        summ = metrics.summary(Pn) if Pn.shape[0] >= 2 else None
+        fl = None
+        if "cold" in pred and "hot" in pred:
+            okb = pred["cold"][1] & pred["hot"][1]
+            fl = (pred["cold"][0][okb] != pred["hot"][0][okb]).mean()
+        # agreement with an end-to-end run of the same arbiter (same chain dies)
+        e2e = {"cell": "cell", "ext": "ext"}.get(a)
+        agree = []
+        if e2e:
+            for t in pred:
+                rr = race_arrays(data, e2e, [t])
+                if rr is None:
+                    continue
+                idx = {d: k for k, d in enumerate(rr[2])}
+                rows = [(k, idx[d]) for k, d in enumerate(keep) if d in idx and pred[t][1][k]]
+                if rows:
+                    agree.append((t, np.mean([pred[t][0][k] == rr[1][t][m] for k, m in rows])))
+        out.append((a, summ, fl, agree, int(ok.sum())))
+    return out
+
+
+def provenance() -> list:
+    """Which extraction was simulated: file hash, last commit of the cell's layout, dirty or not."""
+    import hashlib
+    import subprocess
+    out = []
+    for key, nets in NETS_USED.items():
+        if key not in ("ext", "arb-ext"):
+            continue
+        for f in nets.files[:2]:
+            h = hashlib.sha256(Path(f).read_bytes()).hexdigest()[:12]
+            out.append(f"`{Path(f).name}` sha256 {h}")
+        break
+    if not out:
+        return out
+    git = ["git", "-C", str(REPO)]
+    c = subprocess.run(git + ["log", "-1", "--format=%h %ci", "--", "cells/irb_cml_arb", "cells/irb_bias"],
+                       capture_output=True, text=True).stdout.strip()
+    d = subprocess.run(git + ["status", "--porcelain", "--", "cells/irb_cml_arb", "cells/irb_bias"],
+                       capture_output=True, text=True).stdout.strip()
+    lay = subprocess.run(git + ["hash-object", "cells/irb_cml_arb/layout.py"], capture_output=True,
+                         text=True).stdout.strip()[:12]
+    out.append(f"layout of cells/irb_cml_arb, cells/irb_bias at commit {c or '?'} "
+               f"(cells/irb_cml_arb/layout.py blob {lay or '?'})"
+               + (f", working tree MODIFIED ({d.replace(chr(10), '; ')})" if d else ", working tree clean"))
+    return out
+
+
+def _ps(x) -> str:
+    return "-" if x is None or not np.isfinite(x) else f"{x * 1e12:.2f}"
+
+
+def analysis_lines(data, arb) -> list:
+    L = ["## Why the bits lean to 1 and why they flip", "",
+         "**Arbiter alone** (`bench.arb_thresholds`): the arbiter with the same ideal translator races two ideal "
+         f"CMOS edges ({bench.CHAIN_EDGE_S * 1e12:g} ps ramps) at known skews; the threshold is the skew "
+         "t(Y1)-t(Y0) above which it answers 1 (Y0 won), found by a 4-round search to 0.16 ps.  An offset-free "
+         "arbiter has threshold 0.  'nominal' = kit typ sections without mismatch; 'mismatch' = "
+         f"{len(arb['seeds'])} draws (seeds {arb['seeds'][0]}..{arb['seeds'][-1]}) of the mismatch sections "
+         "(these draws are arbiter-only decks, not the chain dies).", "",
+         "| arbiter | " + " | ".join(f"nominal {t} ps" for t in CONDITIONS)
+         + " | drift -40 -> 125 degC ps | " + " | ".join(f"mismatch {t} mean (std) ps" for t in ARB_TEMPS if t in CONDITIONS)
+         + " | std of per-draw drift ps |",
+         "|---|" + "---|" * (len(CONDITIONS) + 1 + sum(t in CONDITIONS for t in ARB_TEMPS) + 1)]
+    for a, (desc, _) in ARBITERS.items():
+        nom = [arb["nominal"].get((a, t)) for t in CONDITIONS]
+        dr = (arb["nominal"].get((a, "hot"), np.nan) - arb["nominal"].get((a, "cold"), np.nan)
+              if "hot" in CONDITIONS and "cold" in CONDITIONS else np.nan)
+        mcs = []
+        for t in ARB_TEMPS:
+            if t not in CONDITIONS:
+                continue
+            th = arb["mc"].get((a, t), np.array([np.nan]))
+            ok = np.sum(~np.isnan(th))
+            mcs.append(f"{np.nanmean(th) * 1e12:.2f} ({np.nanstd(th, ddof=1) * 1e12:.2f}), {ok} ok" if ok > 1 else "-")
+        if (a, "hot") in arb["mc"] and (a, "cold") in arb["mc"]:
+            d = arb["mc"][(a, "hot")] - arb["mc"][(a, "cold")]
+            sd = f"{np.nanstd(d, ddof=1) * 1e12:.2f}" if np.sum(~np.isnan(d)) > 1 else "-"
+        else:
+            sd = "-"
+        L.append(f"| {a}: {desc} | " + " | ".join(_ps(x) for x in nom) + f" | {_ps(dr)} | " + " | ".join(mcs)
+                 + f" | {sd} |")
+    bad = [(k, v) for k, v in arb["errs"].items()]
+    if bad:
+        L += ["", "Arbiter-alone searches that did not give a threshold: " + "; ".join(
+            f"{k[0]} {k[1]} {k[2]}: " + ", ".join(f"seed {sd}: {e[:120]}" for sd, e in v.items()) for k, v in bad)]
+    L += ["", "**Bias** (27 degC and every simulated condition; 'rule' = the bit a race would give under it):", "",
+          "| variant | condition | races | ones measured % | chain alone: skew > 0 % | nominal threshold ps | "
+          "skew > threshold % | bits = [skew > 0] % | bits = [skew > threshold] % | mean skew ps | std skew ps |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (var, tag, n, ones, pos, th, above, a0, ath, mu, sd) in bias_rows(data, arb):
+        L.append(f"| {var} | {tag} | {n} | {ones * 100:.1f} | {pos * 100:.1f} | {_ps(th)} | {above * 100:.1f} | "
+                 f"{a0 * 100:.1f} | {ath * 100:.1f} | {mu * 1e12:.2f} | {sd * 1e12:.2f} |")
+    L += ["", "**Flips -40 vs 125 degC by cause** (nominal thresholds th_c at -40, th_h at 125 degC): "
+          "'chain' = the race flips with the threshold held at th_c, i.e. the chain's skew crossed it; "
+          "'arbiter' = it flips with the skew held at its -40 degC value, i.e. the threshold moved across it "
+          "(a flip can be both, or neither when the die's own arbiter mismatch decides).", "",
+          "| variant | races | flips | chain | arbiter | neither | th_c ps | th_h ps | std of skew change ps | "
+          "largest skew change ps | races the chain alone would flip | races the threshold move alone would flip |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (var, n, f, ch, ar, ne, tc, th, sd, mx, nch, nar) in flip_rows(data, arb):
+        L.append(f"| {var} | {n} | {f} | {ch} | {ar} | {ne} | {_ps(tc)} | {_ps(th)} | {sd * 1e12:.2f} | "
+                 f"{mx * 1e12:.2f} | {nch} | {nar} |")
+    comp = composite(data, arb)
+    if comp:
+        L += ["", "**Each arbiter on the same chain** (model, not an end-to-end run): the chain skews of the "
+              "end-to-end 'cell' dies at each temperature, answered by bit = [skew > threshold of arbiter "
+              "mismatch draw j], die i paired with draw j = i mod draws.  The translator is an ideal source "
+              "that does not load the chain, so the chain's skew does not depend on the arbiter; the agreement "
+              "column checks the model against the end-to-end bits of the same arbiter.", "",
+              "| arbiter | dies | uniformity (ones) % at 27 degC | uniqueness % | flips -40 vs 125 degC % | "
+              "agreement with end-to-end bits % |", "|---|---|---|---|---|---|"]
+        for a, summ, fl, agree, nok in comp:
+            ag = ", ".join(f"{t} {x * 100:.1f}" for t, x in agree) or "no end-to-end run"
+            L.append(f"| {a} | {nok} | {summ['uniformity_mean'] * 100:.1f} | {summ['uniqueness'] * 100:.1f} | "
+                     f"{'-' if fl is None else f'{fl * 100:.2f}'} | {ag} |" if summ else f"| {a} | {nok} | - | - | - | {ag} |")
+    return L
 
 
 def matrices(data, var, tags):
@@ -112,8 +361,9 @@ def plots(data, hd_by_var):
     fig.tight_layout()
     fig.savefig(d / "hd_histogram.png", dpi=120)
     plt.close(fig)
-    fig, axes = plt.subplots(1, len(VARIANTS), figsize=(8, 4))
-    for ax, var in zip(np.atleast_1d(axes), VARIANTS):
+    shown = [v for v in VARIANTS if (v, "nom") in data]
+    fig, axes = plt.subplots(1, len(shown), figsize=(8, 4))
+    for ax, var in zip(np.atleast_1d(axes), shown):
         b, keep = matrices(data, var, ["cold", "hot"])
         if b is None:
             ax.set_title(f"{var}: < 2 dies simulated at both -40 and 125 degC")
@@ -126,7 +376,7 @@ def plots(data, hd_by_var):
     fig.savefig(d / "flips_map.png", dpi=120)
     plt.close(fig)
     fig, ax = plt.subplots(figsize=(6, 3.5))
-    for var in VARIANTS:
+    for var in shown:
         off = offset_estimate(data.get((var, "nom"), []))
         ax.hist(off["skew"] * 1e12, bins=60, alpha=0.6, label=var)
     ax.set_xlabel("chain output skew t(Y1) - t(Y0) at 27 degC (ps)")
@@ -157,7 +407,7 @@ def reading(data) -> list:
     return out
 
 
-def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
+def render(chal, data, arb, mm, n_dies, n_ch, n_st, wall_s) -> str:
     L = ["# Arbiter PUF: fingerprint, measured in simulation", "",
          "Regenerated by `python -m iris_entropy.puf.report` "
          f"(this run: {wall_s / 60:.1f} min on the build machine).  Every number below comes from that command.", "",
@@ -173,10 +423,11 @@ def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
          "* Between the chain and the arbiter sits an ideal behavioural CMOS->CML translator (bench only; "
          "there is no CMOS->CML cell yet).  It has no mismatch, so the fingerprint comes from the switch chain "
          "and the arbiter only.",
-         "* Netlists: schematic CDL (`bench.NetlistSet.schematic()`); the extracted netlists drop in through "
-         "`NetlistSet([...files...])` once PEX gives them with the same subcircuit names.",
-         "* Switch variants: **cell** = irb_puf_sw_1 from its CDL in cells/; **sym** = a bench-only symmetric "
-         "switch (both paths mux + 1 inverter, one select inverter, `spice/puf/irb_puf_sw_sym.spice`).", "",
+         "* Variants simulated end to end (same dies = same seeds): "
+         + "; ".join(f"**{v}** = {d} at {', '.join(conds_of(data, v))}" for v, (d, _) in VARIANTS.items()
+                     if conds_of(data, v)) + ".",
+         "* Extracted netlists (`bench.NetlistSet.extracted()`, kpex C-only, no wire R): "
+         + ("; ".join(provenance()) or "not simulated in this run") + ".", "",
          f"* Transient: maximum step {bench.TMAX_S * 1e12:g} ps (`bench.TMAX_S`).  At the former 10 ps step "
          "the trapezoidal integration rang at the step rate on the latch's internal nodes and the arbiter's "
          "clock follower (xarb.xl.xqf2) stopped with 'Timestep too small' (self-heating node NaN) at 125 degC "
@@ -219,20 +470,20 @@ def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
           "arbiter's own offset (plus the translator's finite edge, which is identical on both sides).", "",
           "| variant | races | mean skew ps | std skew ps | answers against skew sign | largest such abs(skew) ps |",
           "|---|---|---|---|---|---|"]
-    for var in VARIANTS:
+    for var in [v for v in VARIANTS if (v, "nom") in data]:
         off = offset_estimate(data.get((var, "nom"), []))
         L.append(f"| {var} | {off['n']} | {off['skew'].mean() * 1e12:.1f} | {off['skew'].std() * 1e12:.2f} | "
                  f"{off['wrong']} | {off['max_wrong_skew_s'] * 1e12:.2f} |")
-    L += ["", "![chain skew](puf/skew_histogram.png)", "",
+    L += ["", "![chain skew](puf/skew_histogram.png)", "", *analysis_lines(data, arb), "",
           "## Temperature and supply", "",
           "Same dies at every condition run: " + "; ".join(
               f"{k} ({t:g} degC, VCC x{kc:g}, VDD x{kd:g})" for k, (t, kc, kd) in CONDITIONS.items())
           + ".  Goal: at most 2 % of bits flip between -40 and 125 degC.", "",
           "| variant | flips -40 vs 125 degC (total / bits) | % | dies with any flip | max flips in one die | "
-          f"worst-case reliability vs 27 degC nominal over the {len(CONDITIONS) - 1} other conditions % "
+          "worst-case reliability vs 27 degC nominal over the variant's other conditions % "
           "(min over dies) | mean % |",
           "|---|---|---|---|---|---|---|"]
-    for var in VARIANTS:
+    for var in [v for v in VARIANTS if (v, "nom") in data]:
         b, keep = matrices(data, var, ["cold", "hot"])
         if b is not None:
             f = metrics.flips(b["cold"], b["hot"])
@@ -240,15 +491,17 @@ def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
                   f"{int((f > 0).sum())} | {f.max()}")
         else:
             fl = "fewer than 2 dies simulated at both | - | - | -"
-        ball, keep_all = matrices(data, var, list(CONDITIONS))
-        if ball is not None:
-            rel = metrics.reliability(ball["nom"], [ball[t] for t in CONDITIONS if t != "nom"])
-            rl = f"{rel.min() * 100:.2f} ({len(keep_all)} dies simulated at all {len(CONDITIONS)}) | {rel.mean() * 100:.2f}"
+        cv = conds_of(data, var)
+        ball, keep_all = matrices(data, var, cv)
+        if ball is not None and len(cv) > 1:
+            rel = metrics.reliability(ball["nom"], [ball[t] for t in cv if t != "nom"])
+            rl = (f"{rel.min() * 100:.2f} ({len(keep_all)} dies simulated at all of {', '.join(cv)}) | "
+                  f"{rel.mean() * 100:.2f}")
         else:
-            rl = f"fewer than 2 dies simulated at all {len(CONDITIONS)} | -"
+            rl = f"fewer than 2 dies simulated at all of {', '.join(cv)} | -"
         L.append(f"| {var} | {fl} | {rl} |")
     L += ["", "Per-die flips -40 vs 125 degC (die seed: count, only dies with flips):", ""]
-    for var in VARIANTS:
+    for var in [v for v in VARIANTS if (v, "nom") in data]:
         b, keep = matrices(data, var, ["cold", "hot"])
         if b is None:
             L.append(f"* {var}: not enough dies simulated")
@@ -264,7 +517,7 @@ def render(chal, data, mm, n_dies, n_ch, n_st, wall_s) -> str:
           "dies it uses); it is never replaced or re-drawn.", "",
           "| variant | condition | failed dies / simulated | seeds | first error |", "|---|---|---|---|---|"]
     for var in VARIANTS:
-        for tag in CONDITIONS:
+        for tag in conds_of(data, var):
             bad = failed(data, var, tag)
             n = len(data.get((var, tag), []))
             seeds = " ".join(str(d.seed) for d in bad[:20]) + (" ..." if len(bad) > 20 else "")
@@ -289,25 +542,39 @@ def main(argv=None) -> int:
                     help="comma list of switch variants to simulate (default: all)")
     ap.add_argument("--conditions", default=",".join(CONDITIONS),
                     help="comma list of conditions (nom is always included)")
+    ap.add_argument("--arb-draws", type=int, default=N_ARB_DRAWS, help="arbiter-alone mismatch draws")
+    ap.add_argument("--conditions-of", action="append", default=[], metavar="VARIANT=c1,c2",
+                    help="simulate VARIANT only at these conditions (nom always included)")
     a = ap.parse_args(argv)
+    for item in a.conditions_of:
+        v, _, cs = item.partition("=")
+        bad = [c for c in cs.split(",") if c not in CONDITIONS] + ([v] if v not in VARIANTS else [])
+        if bad or not cs:
+            ap.error(f"--conditions-of {item!r}: unknown {bad or 'empty list'}")
+        VAR_CONDITIONS[v] = set(cs.split(",")) | {"nom"}
     for opt, known in (("variants", VARIANTS), ("conditions", CONDITIONS)):
         bad = [x for x in getattr(a, opt).split(",") if x not in known]
         if bad:
             ap.error(f"--{opt}: unknown {bad}; known: {', '.join(known)}")
-    full = (a.dies, a.challenges, len(a.variants.split(",")), len(set(a.conditions.split(",")) | {"nom"})) == \
-        (N_DIES, N_CHALLENGES, len(VARIANTS), len(CONDITIONS))
+    full = (a.dies, a.challenges, len(a.variants.split(",")), len(set(a.conditions.split(",")) | {"nom"}),
+            a.arb_draws, bool(a.conditions_of)) == \
+        (N_DIES, N_CHALLENGES, len(VARIANTS), len(CONDITIONS), N_ARB_DRAWS, False)
     for k in [k for k in VARIANTS if k not in a.variants.split(",")]:
         del VARIANTS[k]
     for k in [k for k in CONDITIONS if k != "nom" and k not in a.conditions.split(",")]:
         del CONDITIONS[k]
     RUN_NOTE[:] = [] if full else [
-        f"**Reduced run** (machine load): {a.dies} dies, {a.challenges} challenges, variants "
-        f"{', '.join(VARIANTS)}, conditions {', '.join(CONDITIONS)}; the full set is "
+        f"**Reduced run** (one core): {a.dies} dies, {a.challenges} challenges, variants "
+        f"{', '.join(VARIANTS)}, conditions {', '.join(CONDITIONS)}"
+        + "".join(f" ({v} only at {', '.join(c for c in CONDITIONS if c in cs)})" for v, cs in VAR_CONDITIONS.items())
+        + f", {a.arb_draws} arbiter mismatch draws.  Command: `python -m iris_entropy.puf.report "
+        + " ".join(argv if argv is not None else sys.argv[1:]) + "`.  The full set is "
         f"`python -m iris_entropy.puf.report` with its defaults ({N_DIES} dies, {N_CHALLENGES} challenges, "
-        f"both variants, 5 conditions).", ""]
+        f"variants {', '.join(VARIANTS_ALL)}, 5 conditions, {N_ARB_DRAWS} arbiter draws).", ""]
     t0 = time.time()
     log("HBT mismatch probe (sigma dVBE vs Nx)")
     mm = mismatch.measure((1, 2, 4, 8), 400, MISMATCH_SEED, name="puf/mismatch-report")
+    arb = simulate_arbiters(a.arb_draws, a.workers or sim.cores())
     chal, data = simulate(a.dies, a.challenges, a.stages, a.workers or sim.cores())
     hd = {}
     for v in VARIANTS:
@@ -315,7 +582,7 @@ def main(argv=None) -> int:
         if m is not None:
             hd[v] = metrics.pairwise_hd(m["nom"])
     plots(data, hd)
-    text = render(chal, data, mm, a.dies, a.challenges, a.stages, time.time() - t0)
+    text = render(chal, data, arb, mm, a.dies, a.challenges, a.stages, time.time() - t0)
     (OUT / "puf.md").write_text(text)
     log(f"wrote {OUT / 'puf.md'} in {time.time() - t0:.0f} s")
     return 0
