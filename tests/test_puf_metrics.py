@@ -24,3 +24,19 @@ def test_flips_and_reliability():
     assert metrics.reliability(r, [o])[1] == pytest.approx(0.97)
     with pytest.raises(metrics.MetricInputError, match="shape"):
         metrics.flips(r, o[:, :50])
+
+
+def test_flip_causes_on_known_races():
+    """report.flip_rows: a race whose skew crosses the threshold is a 'chain' flip, a race the
+    threshold move crosses is an 'arbiter' flip (thresholds -1 ps cold, -3 ps hot)."""
+    from iris_entropy.puf import bench, report
+    ps = 1e-12
+    cold_s = np.array([[5, -2, 2, -8]]) * ps     # race 0 stays, 1 threshold-crossed, 2 chain-crossed, 3 stays
+    hot_s = np.array([[5, -2, -4, -8]]) * ps
+    bit = lambda s, th: (s > th).astype(np.uint8)  # noqa: E731
+    data = {("cell", "cold"): [bench.DieResult(1, bit(cold_s[0], -1 * ps), cold_s[0], None)] * 2,
+            ("cell", "hot"): [bench.DieResult(1, bit(hot_s[0], -3 * ps), hot_s[0], None)] * 2}
+    arb = {"nominal": {("cell", "cold"): -1 * ps, ("cell", "hot"): -3 * ps}}
+    (row,) = report.flip_rows(data, arb)
+    var, n, flips, chain, arbiter, neither = row[:6]
+    assert (var, n, flips, chain, arbiter, neither) == ("cell", 8, 4, 2, 2, 0)

@@ -58,3 +58,22 @@ def test_failed_die_is_recorded_not_fatal(tmp_path):
     assert [d.seed for d in out] == [7, 8]
     assert all(not d.ok and d.bits is None for d in out)
     assert all(d.error for d in out), [d.error for d in out]
+
+
+def test_arbiter_threshold_search_brackets_the_answer():
+    """The arbiter alone (nominal, 27 degC): the searched threshold splits its answers --
+    0.5 ps below it the arbiter says Y1 won, 0.5 ps above it Y0 won."""
+    th, errs = bench.arb_thresholds([1], corner="typ", tag="tests/arbth", workers=1)
+    assert not errs and np.isfinite(th[0]) and abs(th[0]) < 12e-12
+    bits, errs = bench.arb_bits([th[0] - 0.5e-12, th[0] + 0.5e-12], [1], corner="typ", tag="tests/arbbits",
+                                workers=1)
+    assert not errs and list(bits[0]) == [0, 1]
+    with pytest.raises(bench.PufInputError, match="skews"):
+        bench.arb_deck([1e-9], 1, bench.NetlistSet.schematic())
+
+
+def test_balanced_arbiter_netlist_replaces_only_the_arbiter():
+    text = bench.NetlistSet.balanced_arbiter().files[0].read_text()
+    assert text.upper().count(".SUBCKT IRB_CML_ARB ") == 1
+    assert "XA A_P A_N AD_P AD_N VBIAS VCC VSS irb_cml_buf" in text
+    assert ".SUBCKT irb_cml_latch_ka" in text and ".SUBCKT irb_cml_buf" in text
