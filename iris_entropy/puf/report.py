@@ -6,6 +6,7 @@ report's figures), ``--workers N``.  Seeds are fixed and written into the report
 from __future__ import annotations
 
 import argparse
+import pickle
 import sys
 import time
 from pathlib import Path
@@ -52,6 +53,7 @@ VAR_CONDITIONS: dict = {}  # variant -> conditions it is simulated at (default: 
 VARIANTS_ALL = tuple(VARIANTS)
 OUT = REPO / "reports"
 RUN_NOTE: list = []  # filled by main() when a reduced set is run
+N_STAGES_RUN = [N_STAGES]
 NETS_USED: dict = {}  # variant / arbiter -> NetlistSet actually simulated
 
 
@@ -387,23 +389,57 @@ def plots(data, hd_by_var):
     plt.close(fig)
 
 
-def reading(data) -> list:
-    """Interpretation lines, each tied to the measured uniqueness of its variant."""
+def reading(data, arb) -> list:
+    """Interpretation lines; every figure is computed from this run's data."""
     out = []
-    for var, text in (
-            ("cell", "irb_puf_sw_1 as in its CDL (both paths a transmission-gate mux and one inverter, "
-                     "nominally equal), so only mismatch decides a race"),
-            ("sym", "with equal paths only mismatch separates the two edges")):
-        if var not in VARIANTS:
-            continue
+    for var in [v for v in VARIANTS if (v, "nom") in data]:
         m, keep = matrices(data, var, ["nom"])
         if m is None:
-            out.append(f"* **{var}**: {text}; not enough dies simulated to measure it.")
+            out.append(f"* **{var}**: not enough dies simulated to measure it.")
             continue
-        u = metrics.summary(m["nom"])["uniqueness"]
-        out.append(f"* **{var}**: {text}.  Measured uniqueness {u * 100:.1f} % over {len(keep)} dies"
-                   + (" -- the dies answer alike: as committed the switch cannot make an arbiter PUF."
-                      if var == "cell" and u < 0.05 else "."))
+        u = metrics.summary(m["nom"])
+        out.append(f"* **{var}**: uniqueness {u['uniqueness'] * 100:.1f} %, uniformity {u['uniformity_mean'] * 100:.1f} % "
+                   f"over {len(keep)} dies.")
+    rows = {(r[0], r[1]): r for r in bias_rows(data, arb)}
+    for var in ("cell", "ext"):
+        r = rows.get((var, "nom"))
+        if r is None:
+            continue
+        _, _, n, ones, pos, th, above, a0, ath, mu, sd = r
+        out.append(f"* **Bias ({var})**: the chain alone gives Y0 the lead in {pos * 100:.1f} % of the races (mean "
+                   f"skew {mu * 1e12:.2f} ps, std {sd * 1e12:.2f} ps), but {ones * 100:.1f} % of the bits are 1.  The "
+                   f"arbiter's systematic threshold ({th * 1e12:.2f} ps nominal: Y0 wins even when it arrives up to "
+                   f"{-th * 1e12:.2f} ps late) explains it: [skew > threshold] reproduces {ath * 100:.1f} % of the bits, "
+                   f"[skew > 0] only {a0 * 100:.1f} %.  The lean is the arbiter's, not the chain's.")
+    for (var, n, f, ch, ar, ne, tc, th, sd, mx, nch, nar) in flip_rows(data, arb):
+        r = race_arrays(data, var, ["cold"])
+        dens = np.mean(np.abs(r[0]["cold"] - tc) < 1e-12) / 2e-12 if r else np.nan  # races per ps near th_c
+        need = 0.02 / dens if dens > 0 else np.nan
+        out.append(f"* **Flips ({var})**: {f} of {n} races ({f / n * 100:.2f} %); {ar} of them are explained by the "
+                   f"arbiter's threshold moving from {tc * 1e12:.2f} to {th * 1e12:.2f} ps, {ch} by the chain's own skew "
+                   f"change (std {sd * 1e12:.2f} ps), {ne} by neither rule.  Near the -40 degC threshold lie "
+                   f"{dens * 1e-12 * 100:.1f} % of the races per ps of skew (counted within +-1 ps), so a 2 % flip "
+                   f"goal allows only about {need * 1e12:.2f} ps of combined threshold drift plus skew change at this "
+                   f"chain length ({N_STAGES_RUN[0]} stages; the skew spread grows as sqrt(stages)).")
+    comp = {c[0]: c for c in composite(data, arb)}
+    if "cell" in comp and "bal" in comp and comp["cell"][2] is not None and comp["bal"][2] is not None:
+        c, b = comp["cell"], comp["bal"]
+        out.append(f"* **Design change tried: balanced arbiter input stage** (A through the same irb_cml_buf as B). "
+                   f"Nominal drift -40 -> 125 degC {_ps(arb['nominal'].get(('bal', 'hot'), np.nan) - arb['nominal'].get(('bal', 'cold'), np.nan))} ps "
+                   f"against {_ps(arb['nominal'].get(('cell', 'hot'), np.nan) - arb['nominal'].get(('cell', 'cold'), np.nan))} ps; "
+                   f"on the same chain dies (model) flips {b[2] * 100:.2f} % against {c[2] * 100:.2f} %, "
+                   f"uniformity {b[1]['uniformity_mean'] * 100:.1f} % against {c[1]['uniformity_mean'] * 100:.1f} %.  "
+                   "It removes the buffer's drift but leaves the latch's data-vs-clock aperture "
+                   f"({_ps(arb['nominal'].get(('bal', 'nom'), np.nan))} ps at 27 degC, drifting too), so it is a "
+                   "partial fix, not a cell change: it is kept bench-only.")
+    mc = [np.nanstd(arb["mc"][k], ddof=1) for k in arb["mc"] if k[0] == "cell"]
+    r = race_arrays(data, "cell", ["nom"])
+    if mc and r:
+        out.append(f"* **Sizing and the kit's HBT mismatch**: the arbiter's own random offset is {np.nanmean(mc) * 1e12:.2f} ps "
+                   f"(std over draws) against a chain skew spread of {r[0]['nom'].std() * 1e12:.2f} ps, so the "
+                   "fingerprint comes from the switch chain; since the kit's HBT sigma does not shrink with Nx, "
+                   "a bigger arbiter Nx would neither help nor hurt in simulation.  What limits the PUF is the "
+                   "systematic threshold and its temperature drift, which sizing for matching does not touch.")
     return out
 
 
@@ -525,8 +561,8 @@ def render(chal, data, arb, mm, n_dies, n_ch, n_st, wall_s) -> str:
             L.append(f"| {var} | {tag} | {len(bad)} / {n} | {seeds} | {err} |")
     L += ["",
           "## Reading", "",
-          *reading(data),
-          "* Limits: schematic netlists (no wiring C or R), an ideal translator, "
+          *reading(data, arb),
+          "* Limits: schematic switch chain; the extracted arbiter is C-only (no wiring R); an ideal translator; "
           f"{n_ch} challenges per die (the report command takes `--challenges` for more), "
           f"transient accuracy of ngspice's default tolerances at a {bench.TMAX_S * 1e12:g} ps maximum step."]
     return "\n".join(L) + "\n"
@@ -545,7 +581,14 @@ def main(argv=None) -> int:
     ap.add_argument("--arb-draws", type=int, default=N_ARB_DRAWS, help="arbiter-alone mismatch draws")
     ap.add_argument("--conditions-of", action="append", default=[], metavar="VARIANT=c1,c2",
                     help="simulate VARIANT only at these conditions (nom always included)")
+    ap.add_argument("--render-from", default=None, metavar="PKL",
+                    help="write the report from the simulations a previous run saved (build/puf/last_run.pkl)")
     a = ap.parse_args(argv)
+    argv_run = [x for x in (argv if argv is not None else sys.argv[1:])]
+    if a.render_from:
+        k = argv_run.index("--render-from") if "--render-from" in argv_run else None
+        argv_run = argv_run[:k] + argv_run[k + 2:] if k is not None else [x for x in argv_run
+                                                                           if not x.startswith("--render-from")]
     for item in a.conditions_of:
         v, _, cs = item.partition("=")
         bad = [c for c in cs.split(",") if c not in CONDITIONS] + ([v] if v not in VARIANTS else [])
@@ -568,20 +611,35 @@ def main(argv=None) -> int:
         f"{', '.join(VARIANTS)}, conditions {', '.join(CONDITIONS)}"
         + "".join(f" ({v} only at {', '.join(c for c in CONDITIONS if c in cs)})" for v, cs in VAR_CONDITIONS.items())
         + f", {a.arb_draws} arbiter mismatch draws.  Command: `python -m iris_entropy.puf.report "
-        + " ".join(argv if argv is not None else sys.argv[1:]) + "`.  The full set is "
+        + " ".join(argv_run) + "`.  The full set is "
         f"`python -m iris_entropy.puf.report` with its defaults ({N_DIES} dies, {N_CHALLENGES} challenges, "
         f"variants {', '.join(VARIANTS_ALL)}, 5 conditions, {N_ARB_DRAWS} arbiter draws).", ""]
     t0 = time.time()
-    log("HBT mismatch probe (sigma dVBE vs Nx)")
-    mm = mismatch.measure((1, 2, 4, 8), 400, MISMATCH_SEED, name="puf/mismatch-report")
-    arb = simulate_arbiters(a.arb_draws, a.workers or sim.cores())
-    chal, data = simulate(a.dies, a.challenges, a.stages, a.workers or sim.cores())
+    saved = build_dir("puf") / "last_run.pkl"
+    if a.render_from:
+        # re-render the simulations a previous run of this command saved (same arguments)
+        with open(a.render_from, "rb") as fh:
+            st = pickle.load(fh)
+        if st["argv"] != argv_run:
+            ap.error(f"--render-from {a.render_from}: saved by a run with arguments {st['argv']}, not {argv_run}")
+        chal, data, arb, mm, t0 = st["chal"], st["data"], st["arb"], st["mm"], time.time() - st["wall_s"]
+        NETS_USED.update(st["nets"])
+    else:
+        log("HBT mismatch probe (sigma dVBE vs Nx)")
+        mm = mismatch.measure((1, 2, 4, 8), 400, MISMATCH_SEED, name="puf/mismatch-report")
+        arb = simulate_arbiters(a.arb_draws, a.workers or sim.cores())
+        chal, data = simulate(a.dies, a.challenges, a.stages, a.workers or sim.cores())
+        with open(saved, "wb") as fh:
+            pickle.dump({"argv": argv_run, "chal": chal, "data": data, "arb": arb, "mm": mm,
+                         "wall_s": time.time() - t0, "nets": dict(NETS_USED)}, fh)
+        log(f"simulations saved in {saved} (re-render: --render-from {saved} with the same arguments)")
     hd = {}
     for v in VARIANTS:
         m, _ = matrices(data, v, ["nom"])
         if m is not None:
             hd[v] = metrics.pairwise_hd(m["nom"])
     plots(data, hd)
+    N_STAGES_RUN[0] = a.stages
     text = render(chal, data, arb, mm, a.dies, a.challenges, a.stages, time.time() - t0)
     (OUT / "puf.md").write_text(text)
     log(f"wrote {OUT / 'puf.md'} in {time.time() - t0:.0f} s")
