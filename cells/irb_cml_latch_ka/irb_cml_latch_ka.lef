@@ -6,14 +6,14 @@ MACRO irb_cml_latch_ka
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN irb_cml_latch_ka 0 0 ;
-  SIZE 38.4 BY 56.7 ;
+  SIZE 36.48 BY 52.92 ;
   SYMMETRY X Y ;
   PIN CLK_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.935 4.7 38.4 4.9 ;
+        RECT 24.575 4.7 36.48 4.9 ;
     END
   END CLK_N
   PIN CLK_P
@@ -21,7 +21,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 4.7 10.465 4.9 ;
+        RECT 0 4.7 11.905 4.9 ;
     END
   END CLK_P
   PIN D_N
@@ -29,7 +29,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 31.775 21.8 38.4 22 ;
+        RECT 32.255 36.155 36.48 36.355 ;
     END
   END D_N
   PIN D_P
@@ -37,7 +37,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 21.8 6.625 22 ;
+        RECT 0 36.155 4.225 36.355 ;
     END
   END D_P
   PIN Q_N
@@ -45,7 +45,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 29.87 23.905 30.07 ;
+        RECT 0 44.225 24.385 44.425 ;
     END
   END Q_N
   PIN Q_P
@@ -53,7 +53,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 14.495 30.35 38.4 30.55 ;
+        RECT 12.095 44.705 36.48 44.905 ;
     END
   END Q_P
   PIN VBIAS
@@ -61,7 +61,7 @@ MACRO irb_cml_latch_ka
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 2.88 38.4 3.84 ;
+        RECT 0 2.88 36.48 3.84 ;
     END
   END VBIAS
   PIN VCC
@@ -69,7 +69,7 @@ MACRO irb_cml_latch_ka
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 52.875 38.4 53.835 ;
+        RECT 0 49.595 36.48 50.555 ;
     END
   END VCC
   PIN VSS
@@ -77,198 +77,208 @@ MACRO irb_cml_latch_ka
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.96 38.4 1.92 ;
+        RECT 0 0.96 36.48 1.92 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.92 25.635 2.44 26.235 ;
-        RECT 1.64 8.535 3.16 9.135 ;
-        RECT 2.4 40.445 3.36 40.745 ;
-        RECT 2.4 42.105 3.36 42.405 ;
-        RECT 2.84 16.605 4.36 17.205 ;
-        RECT 6.335 24.45 8.415 24.69 ;
-        RECT 6.465 24.45 8.415 24.69 ;
-        RECT 6.515 26.72 8.365 26.96 ;
-        RECT 7.09 24.925 7.79 26.48 ;
-        RECT 7.775 51.145 8.63 51.445 ;
-        RECT 8.17 31.4 8.63 31.7 ;
-        RECT 8.17 51.145 8.63 51.445 ;
-        RECT 8.625 7.35 10.575 7.59 ;
-        RECT 8.675 9.62 10.525 9.86 ;
-        RECT 9.25 7.825 9.95 9.38 ;
-        RECT 11.615 15.42 14.175 15.66 ;
-        RECT 12.225 15.42 14.175 15.66 ;
-        RECT 12.275 17.69 14.125 17.93 ;
-        RECT 12.85 15.895 13.55 17.45 ;
-        RECT 13.055 34.835 13.67 35.135 ;
-        RECT 13.21 34.835 13.67 35.135 ;
-        RECT 13.21 47.72 13.67 48.02 ;
-        RECT 13.21 47.72 13.825 48.02 ;
-        RECT 14.385 24.45 16.335 24.69 ;
-        RECT 14.435 26.72 16.285 26.96 ;
-        RECT 15.01 24.925 15.71 26.48 ;
-        RECT 17.855 7.35 20.175 7.59 ;
-        RECT 17.98 40.22 19.94 40.52 ;
-        RECT 17.98 42.33 19.94 42.63 ;
-        RECT 18.225 7.35 20.175 7.59 ;
-        RECT 18.275 9.62 20.125 9.86 ;
-        RECT 18.85 7.825 19.55 9.38 ;
-        RECT 22.065 24.45 24.015 24.69 ;
-        RECT 22.115 26.72 23.965 26.96 ;
-        RECT 22.69 24.925 23.39 26.48 ;
-        RECT 24.095 47.72 24.71 48.02 ;
-        RECT 24.225 15.42 26.175 15.66 ;
-        RECT 24.225 15.42 26.785 15.66 ;
-        RECT 24.25 34.835 24.71 35.135 ;
-        RECT 24.25 34.835 24.865 35.135 ;
-        RECT 24.25 47.72 24.71 48.02 ;
-        RECT 24.275 17.69 26.125 17.93 ;
-        RECT 24.85 15.895 25.55 17.45 ;
-        RECT 27.825 7.35 29.775 7.59 ;
-        RECT 27.875 9.62 29.725 9.86 ;
-        RECT 28.45 7.825 29.15 9.38 ;
-        RECT 29.29 31.4 29.75 31.7 ;
-        RECT 29.29 51.145 29.75 51.445 ;
-        RECT 29.29 51.145 30.145 51.445 ;
-        RECT 29.985 24.45 31.935 24.69 ;
-        RECT 29.985 24.45 32.065 24.69 ;
-        RECT 30.035 26.72 31.885 26.96 ;
-        RECT 30.61 24.925 31.31 26.48 ;
-        RECT 34.04 16.605 35.56 17.205 ;
-        RECT 34.56 40.445 35.52 40.745 ;
-        RECT 34.56 42.105 35.52 42.405 ;
-        RECT 35.24 8.535 36.76 9.135 ;
-        RECT 35.96 25.635 37.48 26.235 ;
+        RECT 0.68 39.99 2.2 40.59 ;
+        RECT 3.935 38.805 7.695 39.045 ;
+        RECT 4.04 24.02 5.56 24.62 ;
+        RECT 4.52 8.535 6.04 9.135 ;
+        RECT 5.745 38.805 7.695 39.045 ;
+        RECT 5.795 41.075 7.645 41.315 ;
+        RECT 6.37 39.28 7.07 40.835 ;
+        RECT 6.815 17.73 7.43 18.03 ;
+        RECT 6.97 17.73 7.43 18.03 ;
+        RECT 6.97 30.615 7.43 30.915 ;
+        RECT 6.97 30.615 7.585 30.915 ;
+        RECT 8.735 14.3 9.35 14.6 ;
+        RECT 8.89 14.3 9.35 14.6 ;
+        RECT 8.89 34.045 9.35 34.345 ;
+        RECT 8.89 34.045 9.505 34.345 ;
+        RECT 9.585 7.35 11.535 7.59 ;
+        RECT 9.585 7.35 11.905 7.59 ;
+        RECT 9.635 9.62 11.485 9.86 ;
+        RECT 10.21 7.825 10.91 9.38 ;
+        RECT 12.095 38.805 15.375 39.045 ;
+        RECT 12.575 22.835 14.895 23.075 ;
+        RECT 12.945 22.835 14.895 23.075 ;
+        RECT 12.995 25.105 14.845 25.345 ;
+        RECT 13.425 38.805 15.375 39.045 ;
+        RECT 13.475 41.075 15.325 41.315 ;
+        RECT 13.475 41.075 16.225 41.315 ;
+        RECT 13.57 23.31 14.27 24.865 ;
+        RECT 14.05 39.28 14.75 40.835 ;
+        RECT 14.495 47.64 15.6 47.94 ;
+        RECT 14.64 45.98 15.6 46.28 ;
+        RECT 14.64 47.64 15.6 47.94 ;
+        RECT 16.895 7.35 19.215 7.59 ;
+        RECT 17.02 45.755 18.98 46.055 ;
+        RECT 17.02 47.865 18.98 48.165 ;
+        RECT 17.265 7.35 19.215 7.59 ;
+        RECT 17.315 9.62 19.165 9.86 ;
+        RECT 17.89 7.825 18.59 9.38 ;
+        RECT 20.255 41.075 23.005 41.315 ;
+        RECT 20.4 45.98 21.36 46.28 ;
+        RECT 20.4 47.64 21.36 47.94 ;
+        RECT 20.4 47.64 21.505 47.94 ;
+        RECT 20.625 22.835 22.575 23.075 ;
+        RECT 20.625 22.835 22.945 23.075 ;
+        RECT 20.675 25.105 22.525 25.345 ;
+        RECT 21.105 38.805 23.055 39.045 ;
+        RECT 21.105 38.805 24.385 39.045 ;
+        RECT 21.155 41.075 23.005 41.315 ;
+        RECT 21.25 23.31 21.95 24.865 ;
+        RECT 21.73 39.28 22.43 40.835 ;
+        RECT 24.575 7.35 26.895 7.59 ;
+        RECT 24.945 7.35 26.895 7.59 ;
+        RECT 24.995 9.62 26.845 9.86 ;
+        RECT 25.57 7.825 26.27 9.38 ;
+        RECT 26.015 34.045 26.63 34.345 ;
+        RECT 26.17 14.3 26.63 14.6 ;
+        RECT 26.17 14.3 26.785 14.6 ;
+        RECT 26.17 34.045 26.63 34.345 ;
+        RECT 27.935 30.615 28.55 30.915 ;
+        RECT 28.09 17.73 28.55 18.03 ;
+        RECT 28.09 17.73 28.705 18.03 ;
+        RECT 28.09 30.615 28.55 30.915 ;
+        RECT 28.785 38.805 30.735 39.045 ;
+        RECT 28.785 38.805 32.545 39.045 ;
+        RECT 28.835 41.075 30.685 41.315 ;
+        RECT 29.41 39.28 30.11 40.835 ;
+        RECT 29.96 24.02 31.48 24.62 ;
+        RECT 30.44 8.535 31.96 9.135 ;
+        RECT 34.28 39.99 35.8 40.59 ;
       LAYER Metal2 ;
-        RECT 1.58 2.35 1.78 4.37 ;
-        RECT 1.58 25.985 1.78 26.705 ;
-        RECT 2.06 2.35 2.26 4.37 ;
-        RECT 2.06 8.885 2.26 9.605 ;
-        RECT 2.54 39.975 2.74 40.695 ;
-        RECT 3.02 42.155 3.22 42.875 ;
-        RECT 3.5 2.35 3.7 4.37 ;
-        RECT 3.5 16.955 3.7 17.675 ;
-        RECT 6.38 23.98 6.58 24.7 ;
-        RECT 6.515 24.925 8.365 26.48 ;
-        RECT 6.695 24.925 8.185 26.48 ;
-        RECT 6.815 20.84 31.585 21.04 ;
-        RECT 7.34 26.71 7.54 27.43 ;
-        RECT 7.775 21.8 30.145 22 ;
-        RECT 7.82 51.195 8.02 51.915 ;
-        RECT 8.255 21.32 25.825 21.52 ;
-        RECT 8.3 30.93 8.5 31.65 ;
-        RECT 8.675 7.825 10.525 9.38 ;
-        RECT 8.855 7.825 10.345 9.38 ;
-        RECT 9.26 9.61 9.46 10.33 ;
-        RECT 9.695 12.77 13.345 12.97 ;
-        RECT 10.22 6.88 10.42 7.6 ;
-        RECT 11.66 14.95 11.86 15.67 ;
-        RECT 12.095 15.895 13.945 17.45 ;
-        RECT 12.275 15.895 14.125 17.45 ;
-        RECT 12.62 17.68 12.82 18.4 ;
-        RECT 13.1 34.365 13.3 35.085 ;
-        RECT 13.58 2.35 13.78 4.37 ;
-        RECT 13.58 47.77 13.78 48.49 ;
-        RECT 14.435 24.925 16.285 26.48 ;
-        RECT 14.54 23.98 14.74 24.7 ;
-        RECT 14.615 24.925 16.105 26.48 ;
-        RECT 15.02 26.71 15.22 27.43 ;
-        RECT 17.9 6.88 18.1 7.6 ;
-        RECT 18.275 7.825 20.125 9.38 ;
-        RECT 18.38 2.35 18.58 4.37 ;
-        RECT 18.38 42.38 18.58 43.1 ;
-        RECT 18.455 7.825 20.065 9.38 ;
-        RECT 18.815 12.77 20.065 12.97 ;
-        RECT 18.86 39.75 19.06 40.47 ;
-        RECT 19.34 9.61 19.54 10.33 ;
-        RECT 22.115 24.925 23.965 26.48 ;
-        RECT 22.295 24.925 23.785 26.48 ;
-        RECT 23.18 26.71 23.38 27.43 ;
-        RECT 23.66 23.98 23.86 24.7 ;
-        RECT 24.14 2.35 24.34 4.37 ;
-        RECT 24.14 47.77 24.34 48.49 ;
-        RECT 24.275 15.895 26.125 17.45 ;
-        RECT 24.455 15.895 26.305 17.45 ;
-        RECT 24.575 12.77 28.705 12.97 ;
-        RECT 24.62 34.365 24.82 35.085 ;
-        RECT 25.58 17.68 25.78 18.4 ;
-        RECT 26.54 14.95 26.74 15.67 ;
-        RECT 27.875 7.825 29.725 9.38 ;
-        RECT 27.98 6.88 28.18 7.6 ;
-        RECT 28.055 7.825 29.545 9.38 ;
-        RECT 28.94 9.61 29.14 10.33 ;
-        RECT 29.42 30.93 29.62 31.65 ;
-        RECT 29.9 51.195 30.1 51.915 ;
-        RECT 30.035 24.925 31.885 26.48 ;
-        RECT 30.215 24.925 31.705 26.48 ;
-        RECT 30.86 26.71 31.06 27.43 ;
-        RECT 31.82 23.98 32.02 24.7 ;
-        RECT 34.22 2.35 34.42 4.37 ;
-        RECT 34.22 16.955 34.42 17.675 ;
-        RECT 34.7 42.155 34.9 42.875 ;
-        RECT 35.18 39.975 35.38 40.695 ;
-        RECT 35.66 2.35 35.86 4.37 ;
-        RECT 35.66 8.885 35.86 9.605 ;
-        RECT 36.62 2.35 36.82 4.37 ;
-        RECT 36.62 25.985 36.82 26.705 ;
+        RECT 1.1 2.35 1.3 4.37 ;
+        RECT 1.1 40.34 1.3 41.06 ;
+        RECT 3.98 38.335 4.18 39.055 ;
+        RECT 4.46 2.35 4.66 4.37 ;
+        RECT 4.46 24.37 4.66 25.09 ;
+        RECT 4.895 35.195 31.585 35.395 ;
+        RECT 4.895 39.28 7.465 40.835 ;
+        RECT 5.42 2.35 5.62 4.37 ;
+        RECT 5.42 8.885 5.62 9.605 ;
+        RECT 5.795 39.28 7.645 40.835 ;
+        RECT 6.38 41.065 6.58 41.785 ;
+        RECT 6.815 12.77 12.865 12.97 ;
+        RECT 6.86 17.26 7.06 17.98 ;
+        RECT 7.34 2.35 7.54 4.37 ;
+        RECT 7.34 30.665 7.54 31.385 ;
+        RECT 8.735 13.25 26.785 13.45 ;
+        RECT 8.78 13.83 8.98 14.55 ;
+        RECT 9.26 34.095 9.46 34.815 ;
+        RECT 9.635 7.825 11.485 9.38 ;
+        RECT 9.815 7.825 11.425 9.38 ;
+        RECT 10.7 9.61 10.9 10.33 ;
+        RECT 11.66 6.88 11.86 7.6 ;
+        RECT 12.14 38.335 12.34 39.055 ;
+        RECT 12.62 22.365 12.82 23.085 ;
+        RECT 12.995 23.31 14.845 24.865 ;
+        RECT 13.055 23.31 14.665 24.865 ;
+        RECT 13.475 39.28 15.325 40.835 ;
+        RECT 13.58 25.095 13.78 25.815 ;
+        RECT 13.655 39.28 16.705 40.835 ;
+        RECT 14.54 47.69 14.74 48.41 ;
+        RECT 15.02 45.51 15.22 46.23 ;
+        RECT 15.98 41.065 16.18 41.785 ;
+        RECT 16.415 35.675 26.305 35.875 ;
+        RECT 16.94 6.88 17.14 7.6 ;
+        RECT 17.315 7.825 19.165 9.38 ;
+        RECT 17.42 2.35 17.62 4.37 ;
+        RECT 17.42 47.915 17.62 48.635 ;
+        RECT 17.495 7.825 19.105 9.38 ;
+        RECT 17.855 12.77 19.105 12.97 ;
+        RECT 17.9 45.285 18.1 46.005 ;
+        RECT 18.38 9.61 18.58 10.33 ;
+        RECT 19.775 39.28 22.825 40.835 ;
+        RECT 20.3 41.065 20.5 41.785 ;
+        RECT 20.675 23.31 22.525 24.865 ;
+        RECT 20.78 45.51 20.98 46.23 ;
+        RECT 20.855 23.31 22.465 24.865 ;
+        RECT 21.155 39.28 23.005 40.835 ;
+        RECT 21.26 47.69 21.46 48.41 ;
+        RECT 21.74 25.095 21.94 25.815 ;
+        RECT 22.655 12.77 28.705 12.97 ;
+        RECT 22.7 22.365 22.9 23.085 ;
+        RECT 24.14 38.335 24.34 39.055 ;
+        RECT 24.62 6.88 24.82 7.6 ;
+        RECT 24.995 7.825 26.845 9.38 ;
+        RECT 25.055 7.825 26.665 9.38 ;
+        RECT 25.58 9.61 25.78 10.33 ;
+        RECT 26.06 34.095 26.26 34.815 ;
+        RECT 26.54 13.83 26.74 14.55 ;
+        RECT 27.98 2.35 28.18 4.37 ;
+        RECT 27.98 30.665 28.18 31.385 ;
+        RECT 28.46 17.26 28.66 17.98 ;
+        RECT 28.835 39.28 30.685 40.835 ;
+        RECT 29.015 39.28 31.585 40.835 ;
+        RECT 29.9 41.065 30.1 41.785 ;
+        RECT 30.38 2.35 30.58 4.37 ;
+        RECT 30.38 24.37 30.58 25.09 ;
+        RECT 30.86 2.35 31.06 4.37 ;
+        RECT 30.86 8.885 31.06 9.605 ;
+        RECT 32.3 38.335 32.5 39.055 ;
+        RECT 34.7 2.35 34.9 4.37 ;
+        RECT 34.7 40.34 34.9 41.06 ;
       LAYER Metal3 ;
-        RECT 1.58 1.295 1.78 2.64 ;
-        RECT 1.58 4.08 1.78 26.705 ;
-        RECT 2.06 1.295 2.26 2.64 ;
-        RECT 2.06 4.08 2.26 9.605 ;
-        RECT 2.54 39.975 2.74 53.5 ;
-        RECT 3.02 29.825 3.22 42.875 ;
-        RECT 3.5 1.295 3.7 2.64 ;
-        RECT 3.5 4.08 3.7 17.675 ;
-        RECT 6.38 21.755 6.58 24.27 ;
-        RECT 6.86 20.795 7.06 25.85 ;
-        RECT 7.34 27.14 7.54 30.115 ;
-        RECT 7.82 21.755 8.02 51.915 ;
-        RECT 8.3 21.275 8.5 31.22 ;
-        RECT 9.26 10.04 9.46 53.5 ;
-        RECT 9.74 8.46 9.94 13.015 ;
-        RECT 10.22 4.655 10.42 7.17 ;
-        RECT 11.66 12.725 11.86 15.24 ;
-        RECT 12.14 16.53 12.34 22.045 ;
-        RECT 12.62 18.11 12.82 21.085 ;
-        RECT 13.1 12.725 13.3 34.655 ;
-        RECT 13.58 1.295 13.78 2.64 ;
-        RECT 13.58 4.08 13.78 48.49 ;
-        RECT 14.54 23.98 14.74 30.595 ;
-        RECT 15.02 27.14 15.22 30.115 ;
-        RECT 15.5 21.275 15.7 25.85 ;
-        RECT 17.9 3.215 18.1 7.17 ;
-        RECT 18.38 1.295 18.58 2.64 ;
-        RECT 18.38 4.08 18.58 43.1 ;
-        RECT 18.86 12.725 19.06 40.04 ;
-        RECT 19.34 10.04 19.54 22.045 ;
-        RECT 19.82 8.46 20.02 13.015 ;
-        RECT 22.7 21.275 22.9 25.85 ;
-        RECT 23.18 27.14 23.38 30.595 ;
-        RECT 23.66 23.98 23.86 30.115 ;
-        RECT 24.14 1.295 24.34 2.64 ;
-        RECT 24.14 4.08 24.34 48.49 ;
-        RECT 24.62 12.725 24.82 34.655 ;
-        RECT 25.58 18.11 25.78 21.565 ;
-        RECT 26.06 16.53 26.26 22.045 ;
-        RECT 26.54 12.725 26.74 15.24 ;
-        RECT 27.98 4.655 28.18 7.17 ;
-        RECT 28.46 8.46 28.66 13.015 ;
-        RECT 28.94 10.04 29.14 53.5 ;
-        RECT 29.42 20.795 29.62 31.22 ;
-        RECT 29.9 21.755 30.1 51.915 ;
-        RECT 30.86 27.14 31.06 30.595 ;
-        RECT 31.34 20.795 31.54 25.85 ;
-        RECT 31.82 21.755 32.02 24.27 ;
-        RECT 34.22 1.295 34.42 2.64 ;
-        RECT 34.22 4.08 34.42 17.675 ;
-        RECT 34.7 30.305 34.9 42.875 ;
-        RECT 35.18 39.975 35.38 53.5 ;
-        RECT 35.66 1.295 35.86 2.64 ;
-        RECT 35.66 4.08 35.86 9.605 ;
-        RECT 36.62 1.295 36.82 2.64 ;
-        RECT 36.62 4.08 36.82 26.705 ;
+        RECT 1.1 1.295 1.3 2.64 ;
+        RECT 1.1 4.08 1.3 41.06 ;
+        RECT 3.98 36.11 4.18 38.625 ;
+        RECT 4.46 1.295 4.66 2.64 ;
+        RECT 4.46 4.08 4.66 25.09 ;
+        RECT 4.94 35.15 5.14 40.205 ;
+        RECT 5.42 1.295 5.62 2.64 ;
+        RECT 5.42 4.08 5.62 9.605 ;
+        RECT 6.38 41.495 6.58 44.47 ;
+        RECT 6.86 12.725 7.06 17.55 ;
+        RECT 7.34 1.295 7.54 2.64 ;
+        RECT 7.34 4.08 7.54 31.385 ;
+        RECT 8.78 13.205 8.98 14.12 ;
+        RECT 9.26 34.525 9.46 35.44 ;
+        RECT 10.7 10.04 10.9 50.22 ;
+        RECT 11.18 8.46 11.38 13.015 ;
+        RECT 11.66 4.655 11.86 7.17 ;
+        RECT 12.14 38.335 12.34 44.95 ;
+        RECT 12.62 12.725 12.82 22.655 ;
+        RECT 13.1 13.205 13.3 24.235 ;
+        RECT 13.58 25.525 13.78 35.44 ;
+        RECT 14.54 44.18 14.74 48.41 ;
+        RECT 15.02 45.51 15.22 50.22 ;
+        RECT 15.98 41.495 16.18 44.47 ;
+        RECT 16.46 35.63 16.66 40.205 ;
+        RECT 16.94 3.215 17.14 7.17 ;
+        RECT 17.42 1.295 17.62 2.64 ;
+        RECT 17.42 4.08 17.62 48.635 ;
+        RECT 17.9 12.725 18.1 45.575 ;
+        RECT 18.38 10.04 18.58 13.495 ;
+        RECT 18.86 8.46 19.06 13.015 ;
+        RECT 19.82 35.63 20.02 40.205 ;
+        RECT 20.3 41.495 20.5 44.95 ;
+        RECT 20.78 45.51 20.98 50.22 ;
+        RECT 21.26 44.66 21.46 48.41 ;
+        RECT 21.74 25.525 21.94 35.92 ;
+        RECT 22.22 13.205 22.42 24.235 ;
+        RECT 22.7 12.725 22.9 22.655 ;
+        RECT 24.14 38.335 24.34 44.47 ;
+        RECT 24.62 4.655 24.82 7.17 ;
+        RECT 25.1 8.46 25.3 13.015 ;
+        RECT 25.58 10.04 25.78 50.22 ;
+        RECT 26.06 34.525 26.26 35.92 ;
+        RECT 26.54 13.205 26.74 14.12 ;
+        RECT 27.98 1.295 28.18 2.64 ;
+        RECT 27.98 4.08 28.18 31.385 ;
+        RECT 28.46 12.725 28.66 17.55 ;
+        RECT 29.9 41.495 30.1 44.95 ;
+        RECT 30.38 1.295 30.58 2.64 ;
+        RECT 30.38 4.08 30.58 25.09 ;
+        RECT 30.86 1.295 31.06 2.64 ;
+        RECT 30.86 4.08 31.06 9.605 ;
+        RECT 31.34 35.15 31.54 40.205 ;
+        RECT 32.3 36.11 32.5 38.625 ;
+        RECT 34.7 1.295 34.9 2.64 ;
+        RECT 34.7 4.08 34.9 41.06 ;
   END
 END irb_cml_latch_ka
 

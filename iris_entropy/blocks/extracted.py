@@ -292,14 +292,14 @@ def _ka_variant(cut: float) -> Extracted:
     from ..router.cellgen import CELLS_DIR as cells_dir
     from ..router.plan import auto_spec, strap_roles
     from ..verify.lvs import lvs
-    from .cells import BuiltBlock
+    from .cells import BuiltBlock, layout_module
 
     name = "irb_cml_latch_ka"
     out = build_dir("hbt_extracted", f"{name}_cut{cut:g}")
     cdl = out / f"{name}.cdl"
     cdl.write_text(latch_ka_cdl(cut))
     g, s, b = strap_roles(name, cdl, [cells_dir])
-    spec = auto_spec(name, cdl, g, s, b, [cells_dir])
+    spec = layout_module(name).edit(auto_spec(name, cdl, g, s, b, [cells_dir]))  # the cell's own placement
     res = build_block(spec)
     gds = res.write(out / f"{name}.gds")
     v = lvs(gds, cdl, name, run_dir=out / "lvs")

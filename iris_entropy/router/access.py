@@ -34,22 +34,36 @@ class PinAccess:
 
 @dataclass
 class DeviceUse:
-    """A device of the CDL as drawn: ``mirrored`` = reflected about its own y axis."""
+    """A device of the CDL as drawn: ``mirrored`` = reflected about its own y axis,
+    ``flipped`` = reflected about its own x axis (upside down)."""
     inst: Instance
     cell: gdstk.Cell
     pins: list[PinAccess]
     mirrored: bool = False
+    flipped: bool = False
 
     def bbox(self) -> tuple[float, float, float, float]:
         (x0, y0), (x1, y1) = self.cell.bounding_box()
-        return (-x1, y0, -x0, y1) if self.mirrored else (x0, y0, x1, y1)
+        if self.mirrored:
+            x0, x1 = -x1, -x0
+        if self.flipped:
+            y0, y1 = -y1, -y0
+        return (x0, y0, x1, y1)
 
 
 def mirror_use(use: DeviceUse) -> DeviceUse:
     """The same device reflected about x = 0 (pins follow), for the right half of a pair."""
     pins = [PinAccess(p.pin, p.net, p.layer, (-p.box[2], p.box[1], -p.box[0], p.box[3]), p.outward)
             for p in use.pins]
-    return DeviceUse(use.inst, use.cell, pins, not use.mirrored)
+    return DeviceUse(use.inst, use.cell, pins, not use.mirrored, use.flipped)
+
+
+def flip_use(use: DeviceUse) -> DeviceUse:
+    """The same device reflected about y = 0 (pins and their outward sides follow): a
+    two-ended device then meets the channel above with the end it met below before."""
+    pins = [PinAccess(p.pin, p.net, p.layer, (p.box[0], -p.box[3], p.box[2], -p.box[1]), -p.outward)
+            for p in use.pins]
+    return DeviceUse(use.inst, use.cell, pins, use.mirrored, not use.flipped)
 
 
 def _si_um(text: str, what: str) -> float:

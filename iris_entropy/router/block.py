@@ -17,7 +17,7 @@ from ..devices.common import PRECISION_M, UNIT_M
 from ..errors import IrisError
 from ..netlist.cdl import Instance, Subckt, flatten
 from ..netlist.library import resolve
-from .access import TIE_KIND, device_for, mirror_use
+from .access import TIE_KIND, device_for, flip_use, mirror_use
 from .channel import Channel, Trunk, check_nets, lane_offsets, pack_tracks, pick_channel
 from .place import NoColumnError, Placed, PinSite, assign_columns, place_rows
 from .rules import PITCH_UM, ROW_UNIT_UM, dims, snap
@@ -36,6 +36,8 @@ class BlockSpec:
     ``straps``: net -> channel index (0 = below row 0, len(rows) = above the top row).
     ``mirror_pairs``: device pairs drawn mirror-symmetric (same device, same row).
     ``diff_nets``: net pairs routed on neighbouring tracks of one channel, same layers.
+    ``flipped``: devices drawn upside down (reflected about their x axis), e.g. a long
+    resistor whose two ends should face the channels of the nets they carry.
     ``ties``: plain substrate ties (no CDL line) by name -> net; they may sit in rows
     like devices, and the substrate terminals of the CDL may then be on those nets.
     ``search_dirs``: folders whose ``*/*.cdl`` define subcircuits the CDL calls.
@@ -46,6 +48,7 @@ class BlockSpec:
     straps: dict[str, int]
     mirror_pairs: list[tuple[str, str]] = field(default_factory=list)
     diff_nets: list[tuple[str, str]] = field(default_factory=list)
+    flipped: list[str] = field(default_factory=list)
     ties: dict[str, str] = field(default_factory=dict)
     search_dirs: list[Path] = field(default_factory=list)
 
@@ -118,8 +121,16 @@ def build_block(spec: BlockSpec) -> BlockResult:
 
     # ---- devices and placement
     right_of_pair = {b for _, b in spec.mirror_pairs}
-    rows = [[mirror_use(device_for(insts[n], body_nets)) if n in right_of_pair
-             else device_for(insts[n], body_nets) for n in row] for row in spec.rows]
+    for n in spec.flipped:
+        if n not in insts:
+            raise IrisError(f"{spec.name}: flipped device {n!r} is not a device of {spec.cdl}")
+
+    def use_of(n: str):
+        use = device_for(insts[n], body_nets)
+        use = flip_use(use) if n in spec.flipped else use
+        return mirror_use(use) if n in right_of_pair else use
+
+    rows = [[use_of(n) for n in row] for row in spec.rows]
     for slack in COLUMN_SLACKS:   # widen the block until every pin finds its column
         placed, width = place_rows(rows, slack)
         try:
@@ -223,8 +234,13 @@ def build_block(spec: BlockSpec) -> BlockResult:
                     known[dep.name] = dep
                     lib.add(dep)
         origin = (snap(p.x_um, 0.001), snap(p.y_local_um + row_offset[p.row], 0.001))
-        if p.use.mirrored:  # reflect about y = 0, then turn by 180 deg: x -> -x
+        # gdstk: x_reflection reflects about the x axis (y -> -y) before the rotation
+        if p.use.mirrored and p.use.flipped:   # x -> -x, y -> -y
+            top.add(gdstk.Reference(c, origin, rotation=math.pi))
+        elif p.use.mirrored:  # reflect about y = 0, then turn by 180 deg: x -> -x
             top.add(gdstk.Reference(c, origin, rotation=math.pi, x_reflection=True))
+        elif p.use.flipped:   # y -> -y
+            top.add(gdstk.Reference(c, origin, x_reflection=True))
         else:
             top.add(gdstk.Reference(c, origin))
     dr = _Drawer(top)

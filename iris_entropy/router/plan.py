@@ -190,3 +190,21 @@ def strap_roles(name: str, cdl: Path, search_dirs=()) -> tuple[list[str], list[s
                         f"(ground one of {GROUND_NAMES}, supply one of {SUPPLY_NAMES}); "
                         f"name them in the cell's layout.py")
     return ground, supply, bias
+
+
+def set_row(spec: BlockSpec, k: int, names: list[str]) -> BlockSpec:
+    """A cell's own placement decision: row ``k`` becomes ``names`` (left to right), and
+    those devices leave whatever row the automatic plan had put them in.  Every name
+    must be a row entry of ``spec`` (a device or a tie) or a tie the caller added to
+    ``spec.ties``; rows left empty go."""
+    listed = {n for row in spec.rows for n in row} | set(spec.ties)
+    unknown = [n for n in names if n not in listed]
+    if unknown:
+        raise IrisError(f"{spec.name}: set_row({k}): {unknown} are not row entries of the plan")
+    if not 0 <= k < len(spec.rows):
+        raise IrisError(f"{spec.name}: set_row({k}): the plan has rows 0..{len(spec.rows) - 1}")
+    moved = set(names)
+    spec.rows = [list(names) if i == k else [n for n in row if n not in moved]
+                 for i, row in enumerate(spec.rows)]
+    spec.rows = [row for row in spec.rows if row]
+    return spec
