@@ -29,7 +29,27 @@ def test_glitch_spike_sets_flag_and_quiet_supply_does_not(ci_row):
     assert small < 0.2 * v
 
 
-@pytest.mark.xfail(strict=True, reason="dip detection does not work yet (see reports/row_cells.md)")
-def test_glitch_dip_sets_flag():
+def test_glitch_small_dip_does_not_set_flag():
     sub = netlist.cell_cdl("irb_glitch_1")
-    assert analog.glitch_flag(sub, -0.5, 3.0, name="row_glitch_dip") > 0.8 * analog.SUPPLY_V["tt"]
+    assert analog.glitch_flag(sub, -0.1, 3.0, name="row_glitch_small_dip") < 0.2 * analog.SUPPLY_V["tt"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.xfail(strict=True, reason="dip detection does not work yet (see reports/row_cells.md)")
+def test_glitch_dip_sets_flag(corner):
+    sub = netlist.cell_cdl("irb_glitch_1")
+    assert analog.glitch_flag(sub, -0.5, 3.0, corner=corner, name=f"row_glitch_dip_{corner}") > 0.8 * analog.SUPPLY_V[corner]
+
+
+@pytest.mark.xfail(strict=True, reason="at ss (1.08 V) a +0.5 V 3 ns spike leaves FLAG at 0 (see reports/row_cells.md)")
+def test_glitch_spike_sets_flag_at_ss():
+    sub = netlist.cell_cdl("irb_glitch_1")
+    assert analog.glitch_flag(sub, +0.5, 3.0, corner="ss", name="row_glitch_spike_ss") > 0.8 * analog.SUPPLY_V["ss"]
+
+
+@pytest.mark.xfail(strict=True, reason="at ff 125 C a quiet supply sets FLAG within 30 ns of RST falling: "
+                                       "leakage charges the floating sense node X (see reports/row_cells.md)")
+def test_glitch_quiet_supply_keeps_flag_low_at_ff_hot():
+    sub = netlist.cell_cdl("irb_glitch_1")
+    # "excursion" of 0 V lasting 30 ns: FLAG is read 35 ns after it starts (6 ns after RST falls + 30 ns + 5 ns)
+    assert analog.glitch_flag(sub, 0.0, 30.0, corner="ff", temp_c=125.0, name="row_glitch_quiet_ff125") < 0.2 * analog.SUPPLY_V["ff"]
