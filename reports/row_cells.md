@@ -211,3 +211,28 @@ spike no longer sets FLAG.  Open issues for a redesign: X is a floating node cha
 R-VDD sharing (its level is bounded by (R - VDD_dip - |Vtp|) * C_R / C_X), R above VDD
 (bootstrap) leaks into X through MPD, and the latch needs a set device that trips at
 X ~ 0.5 V.  The strict xfail stays.
+
+Second attempt (session 2, issue 6; still not fixed).  More defects of the committed cell,
+each a strict xfail in `tests/test_row_analog.py` (command: `pytest tests/test_row_analog.py`):
+a +0.5 V 3 ns spike at ss 1.08 V leaves FLAG at 0 (`test_glitch_spike_sets_flag_at_ss`); the
+-0.5 V dip fails at tt and ss (`test_glitch_dip_sets_flag[tt|ss]`); and at ff 125 C a QUIET
+supply sets FLAG within 30 ns of RST falling (`test_glitch_quiet_supply_keeps_flag_low_at_ff_hot`):
+R sits below VDD after the sample (droop), MPS then runs in subthreshold and charges the
+floating X.  A -0.1 V dip does not set FLAG (`test_glitch_small_dip_does_not_set_flag`, passes).
+Redesigns tried in scratch netlists (generator `build/glitch_b/gen8.py`, not committed):
+* separate references: RD for dips (switch gated by RSTB, RSTB precharged from VDD through a
+  PMOS diode and topped up from RD after a delayed RST), RS for spikes (switch gated by a
+  VDD-domain RSTB, so it stays off in a spike; kicked down after RST by a falling node);
+  X read by NMOS only (MNI) into a latch with a 3-PMOS keeper.  This removes the droop and
+  the spike failure at ss, but with RD = VDD a -0.5 V dip still charges X only to ~0.4 V at tt.
+* RD kicked above VDD by a capacitor from a delayed rising node: offset about +0.2 V makes
+  +-0.5 V set FLAG and +-0.1 V not at tt and ss (27, -40 and 125 C) -- but any offset of R
+  above (or below) VDD is a permanent subthreshold current into X: with offsets of +0.05 V
+  and more a quiet supply sets FLAG within 300 ns at ff 27 C, ff 125 C and tt 125 C.
+Conclusion: a detector whose threshold is one |Vtp| (with a fixed, VDD-proportional offset)
+cannot cover the corners -- the needed dip sensitivity at ss -40 C (threshold <= 0.5 V) and
+the quiet-supply margin at ff 125 C (no subthreshold leak into X) are ~0.3 V of Vt apart.
+The next design needs an offset that tracks Vt (auto-zero: sample the sense device's own
+threshold during RST, then shift it by a capacitor ratio) and a leak path on X (a keeper
+that sinks the sense devices' off current but not their on current, e.g. a weak NMOS
+diode), or a clocked comparator.  Views (layout, LEF, datasheet) are unchanged.
