@@ -53,6 +53,7 @@ NT_S = 2e-12           # trnoise sample interval (flat to ~98 % at 28 GHz; 1/(2 
 TSTEP_S = 1e-12
 T_START_S = 0.5e-9     # ring settles; crossings before this are ignored
 RING = "irb_cml_ro5"
+STAGE_CELLS = ("irb_cml_latch", "irb_cml_latch_ka", "irb_cml_buf")   # kinds of ring stage
 
 
 class JitterError(IrisError):
@@ -74,6 +75,23 @@ def _write(name: str, text: str) -> Path:
 def cell_spice(cell: str) -> Path:
     """ngspice netlist (with children) of an HBT cell, under build/trng/netlists."""
     return _write(cell, cml_netlist.cdl_to_spice(cml_netlist.hierarchy_cdl(cell)))
+
+
+SOURCES = ("sch", "ext")   # schematic CDL, or the kpex (C-only) extraction of iris_entropy.blocks.extracted
+
+
+def check_source(source: str) -> str:
+    if source not in SOURCES:
+        raise JitterError(f"netlist source must be one of {SOURCES} (schematic / extracted), not {source!r}")
+    return source
+
+
+def hbt_spice(cell: str, source: str = "sch") -> Path:
+    """File defining subcircuit ``cell`` (pins of the hand CDL): schematic, or the extracted wrapper."""
+    if check_source(source) == "sch":
+        return cell_spice(cell)
+    from ..blocks.extracted import extracted
+    return extracted(cell).path
 
 
 def row_cell_spice(cell: str) -> Path:
@@ -100,7 +118,7 @@ def stage_outputs(ring_cdl: str | None = None) -> list[tuple[str, str, str]]:
     """
     ring_cdl = ring_cdl or cml_netlist.cell_cdl(RING)
     pins = {}
-    for child in ("irb_cml_latch", "irb_cml_buf"):
+    for child in STAGE_CELLS:
         pins.update(_subckt_pins(cml_netlist.cell_cdl(child)))
     stages = []
     for line in ring_cdl.splitlines():
@@ -124,7 +142,7 @@ def stage_kinds(ring_cdl: str | None = None) -> list[str]:
     out = []
     for line in ring_cdl.splitlines():
         toks = line.split()
-        if toks and toks[0].upper().startswith("X") and toks[-1].lower() in ("irb_cml_latch", "irb_cml_buf"):
+        if toks and toks[0].upper().startswith("X") and toks[-1].lower() in STAGE_CELLS:
             out.append(toks[-1].lower())
     return out
 
@@ -163,10 +181,28 @@ def cut_feedback_cdl(ring_cdl: str | None = None) -> str:
     return "\n".join(out) + "\n"
 
 
-def ring_netlist(extra: list[str], name: str, ring_cdl: str | None = None) -> Path:
-    ring_cdl = ring_cdl or cml_netlist.cell_cdl(RING)
-    children = "\n".join(cml_netlist.cell_cdl(c) for c in cml_netlist.CHILDREN[RING])
-    text = cml_netlist.cdl_to_spice(children + "\n" + _with_extra(ring_cdl, extra, name))
+def ring_netlist(extra: list[str], name: str, ring_cdl: str | None = None, source: str = "sch") -> Path:
+    """The ring as subcircuit ``name`` (pins of irb_cml_ro5) with ``extra`` element lines inside.
+
+    ``source`` 'sch': the CDL (or the damaged ``ring_cdl``) with its children; 'ext': a wrapper
+    around the extracted ``irb_cml_ro5__pex`` -- its stage nets (S1_P ...) are labelled ports of
+    the extraction, so the extra lines see the same net names."""
+    if check_source(source) == "sch":
+        ring_cdl = ring_cdl or cml_netlist.cell_cdl(RING)
+        children = "\n".join(cml_netlist.cell_cdl(c) for c in cml_netlist.CHILDREN[RING])
+        text = cml_netlist.cdl_to_spice(children + "\n" + _with_extra(ring_cdl, extra, name))
+        return _write(name, text)
+    if ring_cdl is not None:
+        raise JitterError("a damaged ring CDL applies to the schematic source only")
+    from ..blocks.extracted import extracted
+    x = extracted(RING)
+    nets = {n for _, p, q in stage_outputs() for n in (p, q)}
+    missing = sorted(n for n in nets if n not in x.ports and n not in x.pins)
+    if missing:
+        raise JitterError(f"extracted {RING}: stage nets {missing} are not ports of {x.path}")
+    pex = x.path.read_text().split(f".subckt {RING} ")[0]   # the __pex subcircuit only
+    text = (pex + f"\n.subckt {name} {' '.join(x.pins)}\nXPEX {' '.join(x.ports)} {RING}__pex\n"
+            + "\n".join(extra) + f"\n.ends {name}\n")
     return _write(name, text)
 
 
@@ -186,20 +222,19 @@ class StageNoise:
         return math.sqrt(self.si)
 
 
-def noise_deck(cell: str) -> str:
-    if cell not in ("irb_cml_buf", "irb_cml_latch"):
-        raise JitterError(f"stage noise: cell must be irb_cml_buf or irb_cml_latch, not {cell!r}")
-    dut = cell_spice(cell)
-    load = cell_spice("irb_cml_buf")
-    bias = cell_spice("irb_bias")
+def noise_deck(cell: str, source: str = "sch") -> str:
+    if cell not in STAGE_CELLS:
+        raise JitterError(f"stage noise: cell must be one of {', '.join(STAGE_CELLS)}, not {cell!r}")
+    dut = hbt_spice(cell, source)
+    load = hbt_spice("irb_cml_buf", source)
+    bias = hbt_spice("irb_bias", source)
     if cell == "irb_cml_buf":
         x = "XD in_p in_n out_p out_n vbias vcc 0 irb_cml_buf"
     else:  # transparent: CLK_P at VCC, CLK_N one swing below
-        x = "XD in_p in_n vcc ckn out_p out_n vbias vcc 0 irb_cml_latch\nVCKN vcc ckn 0.3"
+        x = f"XD in_p in_n vcc ckn out_p out_n vbias vcc 0 {cell}\nVCKN vcc ckn 0.3"
     f0, f1 = 1e5, 2e11
-    return f""".include {dut}
-.include {load}
-.include {bias}
+    incs = "\n".join(f".include {p}" for p in dict.fromkeys((dut, load, bias)))
+    return f"""{incs}
 VCC vcc 0 {VCC_V}
 XB vbias vcc 0 irb_bias
 * balanced input at the CML mid level: the stage sits at its switching point
@@ -223,8 +258,8 @@ quit
 """
 
 
-def noise_job(cell: str, temp_c: float) -> sim.Job:
-    return sim.Job(noise_deck(cell), temp_c=temp_c, name=f"trng/noise-{cell}-{temp_c:g}C")
+def noise_job(cell: str, temp_c: float, source: str = "sch") -> sim.Job:
+    return sim.Job(noise_deck(cell, source), temp_c=temp_c, name=f"trng/noise-{source}-{cell}-{temp_c:g}C")
 
 
 def parse_noise(res: sim.Result, cell: str) -> StageNoise:
@@ -246,8 +281,8 @@ def parse_noise(res: sim.Result, cell: str) -> StageNoise:
     return StageNoise(cell, res.temp_c, f, sv, z, float(np.median(si_f)), var_v)
 
 
-def stage_noise(cell: str, temp_c: float = 27.0) -> StageNoise:
-    job = noise_job(cell, temp_c)
+def stage_noise(cell: str, temp_c: float = 27.0, source: str = "sch") -> StageNoise:
+    job = noise_job(cell, temp_c, source)
     return parse_noise(sim.run(job.deck, temp_c=job.temp_c, name=job.name), cell)
 
 
@@ -309,8 +344,8 @@ def crossings(t: np.ndarray, y: np.ndarray) -> np.ndarray:
     return t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
 
 
-def _ring_top(netlist: Path, sub: str, extra_top: str = "") -> str:
-    bias = cell_spice("irb_bias")
+def _ring_top(netlist: Path, sub: str, extra_top: str = "", source: str = "sch") -> str:
+    bias = hbt_spice("irb_bias", source)
     return f""".include {bias}
 .include {netlist}
 VCC vcc 0 {VCC_V}
@@ -324,19 +359,20 @@ IK out_p 0 PULSE(0 20u 20p 1p 1p 5p 1)
 """
 
 
-def waveform_deck(t_stop_s: float = 2e-9) -> str:
+def waveform_deck(t_stop_s: float = 2e-9, source: str = "sch") -> str:
     """Noiseless ring, every stage output saved (for the slope-based estimate)."""
-    net = ring_netlist([], "irb_cml_ro5_wave")
+    net = ring_netlist([], f"irb_cml_ro5_wave_{source}", source=source)
     saves = []
     for inst, p, n in stage_outputs():
         for node in (p, n):
             saves.append(f"v({node.lower()})" if node.upper().startswith("OUT_") else f"v(xr.{node.lower()})")
-    top = _ring_top(net, "irb_cml_ro5_wave").replace(".save v(out_p) v(out_n)", ".save " + " ".join(saves))
+    top = _ring_top(net, f"irb_cml_ro5_wave_{source}", source=source).replace(".save v(out_p) v(out_n)", ".save " + " ".join(saves))
     return top + f".tran {TSTEP_S / 2:g} {t_stop_s:g}\n"
 
 
-def waveform_job(temp_c: float) -> sim.Job:
-    return sim.Job(waveform_deck(), temp_c=temp_c, name=f"trng/wave-{temp_c:g}C", timeout_s=3000)
+def waveform_job(temp_c: float, source: str = "sch", t_stop_s: float = 2e-9) -> sim.Job:
+    return sim.Job(waveform_deck(t_stop_s, source), temp_c=temp_c, name=f"trng/wave-{source}-{temp_c:g}C",
+                   timeout_s=6000)
 
 
 @dataclass
@@ -377,7 +413,7 @@ def slope_sigma_period(sl: Slopes, var_v_by_stage: list[float]) -> float:
 
 
 def ring_deck(si_by_stage: list[float], scale: float, t_stop_s: float, seed: int,
-              ring_cdl: str | None = None, tag: str = "") -> str:
+              ring_cdl: str | None = None, tag: str = "", source: str = "sch") -> str:
     """Ring transient with one trnoise differential current source per stage output."""
     stages = stage_outputs(ring_cdl)
     if len(si_by_stage) != len(stages):
@@ -388,8 +424,8 @@ def ring_deck(si_by_stage: list[float], scale: float, t_stop_s: float, seed: int
         if na > 0:
             extra.append(f"INZ{k} {p} {n} dc 0 trnoise({na:.6g} {NT_S:g} 0 0)")
     name = f"irb_cml_ro5_nz{tag}"
-    net = ring_netlist(extra, name, ring_cdl)
-    return f".options seed={int(seed)}\n" + _ring_top(net, name) + f".tran {TSTEP_S:g} {t_stop_s:g}\n"
+    net = ring_netlist(extra, name, ring_cdl, source)
+    return f".options seed={int(seed)}\n" + _ring_top(net, name, source=source) + f".tran {TSTEP_S:g} {t_stop_s:g}\n"
 
 
 @dataclass
@@ -428,10 +464,10 @@ def parse_ring(res: sim.Result, scale: float, seed: int, min_periods: int = 20) 
     return RingRun(scale, seed, res.temp_c, e)
 
 
-def ring_job(si_by_stage, scale, t_stop_s, seed, temp_c, ring_cdl=None, label="") -> sim.Job:
-    tag = f"{label}s{scale:g}-{seed}-{temp_c:g}C".replace(".", "p").replace("-", "m")
-    return sim.Job(ring_deck(si_by_stage, scale, t_stop_s, seed, ring_cdl, tag), temp_c=temp_c,
-                   name=f"trng/ring-{label}{scale:g}-seed{seed}-{temp_c:g}C", timeout_s=3000)
+def ring_job(si_by_stage, scale, t_stop_s, seed, temp_c, ring_cdl=None, label="", source="sch") -> sim.Job:
+    tag = f"{label}{source}s{scale:g}-{seed}-{temp_c:g}C".replace(".", "p").replace("-", "m")
+    return sim.Job(ring_deck(si_by_stage, scale, t_stop_s, seed, ring_cdl, tag, source), temp_c=temp_c,
+                   name=f"trng/ring-{label}{source}-{scale:g}-seed{seed}-{temp_c:g}C", timeout_s=6000)
 
 
 # ---------------------------------------------------------------- ISF
@@ -452,7 +488,7 @@ def isf_plan(period_s: float, stages: list[int], charges: list[float]) -> list[t
     return plan
 
 
-def isf_deck(plan, t_stop_s: float, tag: str = "isf") -> str:
+def isf_deck(plan, t_stop_s: float, tag: str = "isf", source: str = "sch") -> str:
     stages = stage_outputs()
     extra = []
     for s in sorted({p[1] for p in plan}):
@@ -464,21 +500,27 @@ def isf_deck(plan, t_stop_s: float, tag: str = "isf") -> str:
             pw.append(f"{t:.6e} 0 {t + 0.1e-12:.6e} {a:.6g} {t + ISF_KICK_S:.6e} {a:.6g} {t + ISF_KICK_S + 0.1e-12:.6e} 0")
         _, p, n = stages[s]
         extra.append(f"IKICK{s} {p} {n} PWL({' '.join(pw)})")
-    name = f"irb_cml_ro5_{tag}"
-    net = ring_netlist(extra, name)
-    return _ring_top(net, name) + f".tran {TSTEP_S:g} {t_stop_s:g}\n"
+    name = f"irb_cml_ro5_{tag}{source}"
+    net = ring_netlist(extra, name, source=source)
+    return _ring_top(net, name, source=source) + f".tran {TSTEP_S:g} {t_stop_s:g}\n"
 
 
-def isf_job(period_s: float, temp_c: float) -> tuple[sim.Job, list]:
+def _latch_stage(kinds: list[str]) -> int | None:
+    """Index of the (first) latch stage of the ring, None if every stage is a buffer."""
+    return next((i for i, k in enumerate(kinds) if k != "irb_cml_buf"), None)
+
+
+def isf_job(period_s: float, temp_c: float, source: str = "sch") -> tuple[sim.Job, list]:
     kinds = stage_kinds()
-    lat = kinds.index("irb_cml_latch") if "irb_cml_latch" in kinds else 0
+    lat = _latch_stage(kinds) or 0
     buf = [i for i, k in enumerate(kinds) if k == "irb_cml_buf"]
     b = buf[len(buf) // 2] if buf else 2
     # +q and -q on each stage kind (linearity), and zero-charge kicks: the extraction's own noise
     plan = isf_plan(period_s, [lat, lat, b, b, b], [ISF_Q_C, -ISF_Q_C, ISF_Q_C, -ISF_Q_C, 0.0])
     t_stop = plan[-1][0] + (ISF_SPACING + 2) * period_s
     tag = f"isf{temp_c:g}".replace("-", "m").replace(".", "p")
-    return sim.Job(isf_deck(plan, t_stop, tag), temp_c=temp_c, name=f"trng/isf-{temp_c:g}C", timeout_s=3000), plan
+    return sim.Job(isf_deck(plan, t_stop, tag, source), temp_c=temp_c, name=f"trng/isf-{source}-{temp_c:g}C",
+                   timeout_s=6000), plan
 
 
 @dataclass
@@ -548,11 +590,11 @@ def parse_isf(res: sim.Result, plan, temp_c: float) -> Isf:
 def isf_sigma_period(isf: Isf, si_by_stage: list[float]) -> float:
     """sigma of the period from the ISF (white noise, stages by kind), seconds."""
     kinds = isf.kinds
-    lat = kinds.index("irb_cml_latch") if "irb_cml_latch" in kinds else None
+    lat = _latch_stage(kinds)
     bufs = sorted({s for s in isf.stage if s != lat})
     var_phi = 0.0
     for i, si in enumerate(si_by_stage):
-        ref = lat if (kinds[i] == "irb_cml_latch" and lat is not None) else bufs[0]
+        ref = lat if (kinds[i] != "irb_cml_buf" and lat is not None) else bufs[0]
         var_phi += si / 2.0 * isf.period_s * isf.h2_mean(ref)
     w0 = 2 * math.pi / isf.period_s
     return math.sqrt(var_phi) / w0
@@ -562,13 +604,15 @@ def isf_sigma_period(isf: Isf, si_by_stage: list[float]) -> float:
 VDD_V = 1.2
 
 
-def chain_deck(t_stop_s: float = 6e-9, f_clk_hz: float = 1e9, ring_cdl: str | None = None) -> str:
-    """irb_cml_ro5 -> irb_cml2cmos -> irb_samp_dff_1 (noiseless), clocked at ``f_clk_hz``."""
-    name = "irb_cml_ro5_chain"
-    net = ring_netlist([], name, ring_cdl)
+def chain_deck(t_stop_s: float = 6e-9, f_clk_hz: float = 1e9, ring_cdl: str | None = None,
+               source: str = "sch") -> str:
+    """irb_cml_ro5 -> irb_cml2cmos -> irb_samp_dff_1 (noiseless), clocked at ``f_clk_hz``: the chain
+    as first drawn, with the ring driving irb_cml2cmos directly (see :func:`sampler_deck`)."""
+    name = f"irb_cml_ro5_chain_{source}"
+    net = ring_netlist([], name, ring_cdl, source)
     per = 1.0 / f_clk_hz
-    return (_ring_top(net, name).replace(".save v(out_p) v(out_n)\n", "")
-            + f""".include {cell_spice('irb_cml2cmos')}
+    return (_ring_top(net, name, source=source).replace(".save v(out_p) v(out_n)\n", "")
+            + f""".include {hbt_spice('irb_cml2cmos', source)}
 .include {row_cell_spice('irb_samp_dff_1')}
 VDD vdd 0 {VDD_V}
 XC out_p out_n cm vcc vdd 0 irb_cml2cmos
@@ -596,3 +640,145 @@ def chain_check(res: sim.Result, f_clk_hz: float = 1e9) -> dict:
             "cm_min_v": float(cm.min()), "cm_max_v": float(cm.max()),
             "cm_full_swing": bool(cm.min() < 0.1 * VDD_V and cm.max() > 0.9 * VDD_V),
             "bits": q.astype(np.uint8)}
+
+
+# ---------------------------------------------------------------- sampled chain (CML-domain sampler)
+SAMPLER_LATCH = "irb_cml_latch"
+READ_AFTER = 0.45        # read the CMOS outputs this fraction of a sampling period after the clock edge
+EDGE_GUARD = 0.05        # samples within this fraction of a ring period of a ring edge are not scored
+
+
+def sampler_deck(n_samples: int = 12, f_clk_hz: float = 1e9, source: str = "ext",
+                 ring_cdl: str | None = None, ring_source: str | None = None, tag: str = "") -> str:
+    """The entropy source as a user builds it from the library, noiseless:
+
+    irb_cml_ro5 -> two irb_cml_latch as a CML master-slave flip-flop clocked by the CML sampling
+    clock (master transparent while CK_P > CK_N, so it captures the ring phase at the falling
+    clock edge; slave transparent while CK is low) -> irb_cml2cmos (now at the sampling rate)
+    -> irb_samp_dff_1 (CMOS clock rising half a sampling period after the master closed)
+    -> a second irb_samp_dff_1 holding the previous bit -> irb_vn_1 on (previous, newest).
+
+    The HBT cells (ring, latches, cml2cmos, irb_bias) come from ``source``; ``ring_cdl`` (a damaged
+    copy, schematic) replaces the ring.  The row cells are their schematic CDL.  The sampler has
+    its own irb_bias.  Clocks are ideal sources (20 ps edges): the CML clock swings VCC-0.3..VCC.
+    """
+    check_source(source)
+    ring_source = ring_source or ("sch" if ring_cdl is not None else source)
+    if n_samples < 4 or not (1e6 <= f_clk_hz <= 5e9):
+        raise JitterError(f"sampler: need >= 4 samples and 1 MHz..5 GHz clock, got {n_samples}, {f_clk_hz:g} Hz")
+    name = f"irb_cml_ro5_smp{tag}{ring_source}"
+    net = ring_netlist([], name, ring_cdl, ring_source)
+    per = 1.0 / f_clk_hz
+    t0 = T_START_S                       # first CK_P rising edge
+    t_stop = t0 + (n_samples + 1.5) * per
+    lo, hi = VCC_V - SWING_V, VCC_V
+    incs = [hbt_spice(c, source) for c in ("irb_bias", SAMPLER_LATCH, "irb_cml2cmos")]
+    if ring_source != source:
+        incs.append(hbt_spice("irb_bias", ring_source))
+    incs += [row_cell_spice("irb_samp_dff_1"), row_cell_spice("irb_vn_1")]
+    top = _ring_top(net, name, source=ring_source).replace(".save v(out_p) v(out_n)\n", "")
+    if ring_source != source:   # _ring_top included the ring's own bias file; avoid a double definition
+        top = top.replace(f".include {hbt_spice('irb_bias', ring_source)}\n", "")
+    half = per / 2 - 20e-12
+    return (top + "\n".join(f".include {p}" for p in dict.fromkeys(incs)) + f"""
+VDD vdd 0 {VDD_V}
+XB2 vbias2 vcc 0 irb_bias
+* CML sampling clock
+VCKP ckp 0 PULSE({lo:g} {hi:g} {t0:g} 20p 20p {half:g} {per:g})
+VCKN ckn 0 PULSE({hi:g} {lo:g} {t0:g} 20p 20p {half:g} {per:g})
+XM out_p out_n ckp ckn m_p m_n vbias2 vcc 0 {SAMPLER_LATCH}
+XSL m_p m_n ckn ckp s_p s_n vbias2 vcc 0 {SAMPLER_LATCH}
+XC s_p s_n cm vcc vdd 0 irb_cml2cmos
+* CMOS clock: rises with CK_P, half a period after the master latch closed
+VCK ck 0 PULSE(0 {VDD_V} {t0 + per - 10e-12:g} 20p 20p {half:g} {per:g})
+XD1 ck cm b1 vdd 0 irb_samp_dff_1
+XD0 ck b1 b0 vdd 0 irb_samp_dff_1
+XV b0 b1 vq vv vdd 0 irb_vn_1
+CB1 b1 0 2f
+CB0 b0 0 2f
+CQ vq 0 2f
+CV vv 0 2f
+.save v(out_p) v(out_n) v(m_p) v(m_n) v(s_p) v(s_n) v(cm) v(b1) v(b0) v(vq) v(vv) v(ck)
+.tran {TSTEP_S:g} {t_stop:g}
+""")
+
+
+def sampler_job(temp_c: float = 27.0, n_samples: int = 12, f_clk_hz: float = 1e9, source: str = "ext",
+                ring_cdl: str | None = None, label: str = "") -> sim.Job:
+    tag = f"{label}{source}{n_samples}_{f_clk_hz / 1e6:g}_{temp_c:g}".replace(".", "p").replace("-", "m")
+    return sim.Job(sampler_deck(n_samples, f_clk_hz, source, ring_cdl, tag=tag), temp_c=temp_c,
+                   name=f"trng/sampler-{label}{source}-{n_samples}x{f_clk_hz / 1e6:g}MHz-{temp_c:g}C",
+                   timeout_s=6000)
+
+
+def _rail_split(y: np.ndarray) -> tuple[float, float]:
+    """Low and high levels a CMOS node settles to: 2nd and 98th percentile."""
+    return float(np.percentile(y, 2)), float(np.percentile(y, 98))
+
+
+def sampler_check(res: sim.Result, n_samples: int, f_clk_hz: float = 1e9) -> dict:
+    """Score a :func:`sampler_deck` run.
+
+    * ring: frequency from OUT crossings (0 if it does not oscillate);
+    * rails: irb_cml2cmos OUT and the flip-flop outputs reach < 10 % / > 90 % VDD;
+    * bits: irb_samp_dff_1 Q READ_AFTER periods after each CMOS clock edge (its CLK->Q plus
+      irb_vn_1's delay is ~0.3 ns on the schematic row cells);
+    * phase: bit k must equal sign(OUT_P - OUT_N) at the master's closing edge (half a period
+      before the CMOS edge) plus one aperture delay, the same for every sample.  The delay is
+      searched over one ring period; samples whose ring phase lies within EDGE_GUARD of a ring
+      edge at that delay are not scored (an aperture, not a decision, sets them);
+    * von Neumann: after every second edge irb_vn_1 V = A xor B and Q = A and not B for the pair
+      (A = previous bit, B = newest).
+    """
+    v = res.vectors()
+    t = v["time"]
+    per = 1.0 / f_clk_hz
+    d = v["v(out_p)"] - v["v(out_n)"]
+    m = t > T_START_S
+    e = crossings(t[m], d[m])
+    ring_f = (len(e) - 1) / (e[-1] - e[0]) if len(e) > 2 else 0.0
+    edges = T_START_S + per * np.arange(1, n_samples + 1)
+    edges = edges[edges + READ_AFTER * per < t[-1]]
+    bits = (np.interp(edges + READ_AFTER * per, t, v["v(b1)"]) > VDD_V / 2).astype(np.uint8)
+    steady = t > T_START_S + per
+    rails = {}
+    for node in ("cm", "b1", "vq", "vv"):
+        lo, hi = _rail_split(v[f"v({node})"][steady])
+        rails[node] = (lo, hi, bool(lo < 0.1 * VDD_V and hi > 0.9 * VDD_V))
+    out = {"ring_f_hz": ring_f, "bits": bits, "rails": rails, "n_samples": len(bits),
+           "cm_full_swing": rails["cm"][2]}
+    t_close = edges - per / 2
+    if ring_f > 0:
+        T = 1.0 / ring_f
+        best = None
+        for delta in np.arange(-T / 2, T / 2, 0.25e-12):
+            ts = t_close + delta
+            pred = (np.interp(ts, t, d) > 0).astype(np.uint8)
+            # distance to the nearest ring edge (any direction), as a fraction of the period
+            all_e = crossings(t, d)
+            fall = crossings(t, -d)
+            near = np.min(np.abs(np.concatenate([all_e, fall])[None, :] - ts[:, None]), axis=1) / T
+            scored = near > EDGE_GUARD
+            agree = int(np.sum((pred == bits) & scored))
+            key = (agree - int(np.sum((pred != bits) & scored)), -abs(delta))
+            if best is None or key > best[0]:
+                best = (key, delta, pred, scored)
+        _, delta, pred, scored = best
+        out.update(aperture_s=float(delta), predicted=pred, scored=int(scored.sum()),
+                   mismatches=int(np.sum((pred != bits) & scored)),
+                   ring_phase=((t_close + delta - e[0]) / T) % 1.0)
+    else:
+        out.update(aperture_s=float("nan"), predicted=None, scored=0, mismatches=len(bits), ring_phase=None)
+    # von Neumann pairs: (bits[k-1], bits[k]) for k = 1, 3, 5 ...
+    vn = []
+    for k in range(1, len(bits), 2):
+        a, b = int(bits[k - 1]), int(bits[k])
+        tq = edges[k] + READ_AFTER * per
+        q = int(np.interp(tq, t, v["v(vq)"]) > VDD_V / 2)
+        vv = int(np.interp(tq, t, v["v(vv)"]) > VDD_V / 2)
+        vn.append((a, b, vv, q, vv == (a ^ b) and q == (a & (1 - b))))
+    out["vn"] = vn
+    out["vn_ok"] = all(x[-1] for x in vn)
+    out["follows_phase"] = bool(out["mismatches"] == 0 and out["scored"] >= max(4, len(bits) // 2)
+                                and 0 < bits.sum() < len(bits))
+    return out
