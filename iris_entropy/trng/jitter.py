@@ -459,8 +459,8 @@ def parse_ring(res: sim.Result, scale: float, seed: int, min_periods: int = 20) 
     e = crossings(t, d)
     e = e[e > T_START_S]
     if e.size < min_periods + 1:
-        raise JitterError(f"deck {res.deck}: ring not oscillating ({e.size} rising crossings after "
-                          f"{T_START_S * 1e9:g} ns, differential swing {np.ptp(d[t > T_START_S]) * 1e3:.1f} mV)")
+        raise JitterError(f"deck {res.deck}: ring not oscillating or transient too short ({e.size} rising "
+                          f"crossings after {T_START_S * 1e9:g} ns, {min_periods + 1} needed, differential swing {np.ptp(d[t > T_START_S]) * 1e3:.1f} mV)")
     return RingRun(scale, seed, res.temp_c, e)
 
 

@@ -306,6 +306,15 @@ def agreement_lines(m, rows) -> list:
     return L
 
 
+def load_lines(m) -> list:
+    sm, t = m.get("sampler") or {}, 27.0
+    if t not in sm or t not in m.get("wave", {}):
+        return []
+    return [f"* The jitter was derived on the bare extracted ring ({1e-9 / m['wave'][t].period_s:.2f} GHz at 27 degC); "
+            f"in the chain the sampler's master latch loads OUT and the ring runs at "
+            f"{sm[t]['ring_f_hz'] / 1e9:.2f} GHz.  sigma_T/T of the loaded ring is not simulated."]
+
+
 def sch_lines(m, rows) -> list:
     s = m.get("sch")
     if not s:
@@ -462,6 +471,7 @@ def render(m, ts, rows, bits, wall_s, t_ring_s) -> str:
           *chain_lines(m), "",
           "## Limits and what remains", "",
           "* Extraction is C-only (no wire or contact resistance): the real ring is somewhat slower still.",
+          *load_lines(m),
           "* The row cells (irb_samp_dff_1, irb_vn_1) are simulated from their schematic CDL in the chain run.",
           "* The sampling clock is ideal; the library has no CMOS-to-CML clock cell, so the CML sampling "
           "clock must come from the user's design.",
@@ -485,7 +495,7 @@ def main(argv=None) -> int:
         ap.error("--workers must be >= 1 and --periods-ns > 2")
     t0 = time.time()
     temps = (27.0,) if a.quick else TEMPS_C
-    t_ring = (2e-9 if a.quick else a.periods_ns * 1e-9)
+    t_ring = (4e-9 if a.quick else a.periods_ns * 1e-9)
     t_ring_sch = (2e-9 if a.quick else SCH_RING_NS * 1e-9)
     cache = build_dir("trng") / ("measure-quick.pkl" if a.quick else "measure.pkl")
     if a.reuse and not cache.exists():

@@ -114,6 +114,7 @@ irb_cml2cmos cannot follow the ring at its own frequency: its output does not re
 ## Limits and what remains
 
 * Extraction is C-only (no wire or contact resistance): the real ring is somewhat slower still.
+* The jitter was derived on the bare extracted ring (11.28 GHz at 27 degC); in the chain the sampler's master latch loads OUT and the ring runs at 10.86 GHz.  sigma_T/T of the loaded ring is not simulated.
 * The row cells (irb_samp_dff_1, irb_vn_1) are simulated from their schematic CDL in the chain run.
 * The sampling clock is ideal; the library has no CMOS-to-CML clock cell, so the CML sampling clock must come from the user's design.
 * Noise at the switching point stands for the cyclostationary noise (both methods share it).
