@@ -540,7 +540,7 @@ def main(argv=None) -> int:
     bits = bit_streams(ts, rows)
     log("plots ...")
     plots(m, ts, rows, build_dir("trng", "quick-plots") if a.quick else OUT / "trng")
-    text = render(m, ts, rows, bits, time.time() - t0, t_ring)
+    text = render(m, ts, rows, bits, time.time() - t0, m["t_ring_s"])
     dest = build_dir("trng") / "trng-quick.md" if a.quick else OUT / "trng.md"
     dest.write_text(text)
     log(f"wrote {dest} in {time.time() - t0:.0f} s")
