@@ -21,10 +21,14 @@ Canonical form:
     ordered, capacitors between the same pair are merged (values summed exactly,
     in decimal), exact zeros are dropped, the rest are sorted by node pair and
     named ``C0, C1, ...``; values are written in femtofarads (``0.02285f``);
-  * every other element keeps its text, and the elements are sorted by their
-    fields after the name (then by name); with ``renumber_devices`` they are
-    renamed ``<letter>0, <letter>1, ...`` in that order (Magic's names are only its
-    output order); otherwise their names are kept (they must then be unique);
+  * every other element keeps its text, and the elements are sorted by model
+    (the last field without ``=``), parameters, nodes, then name; with
+    ``renumber_devices`` they are renamed ``<letter>0, <letter>1, ...`` in that
+    order (Magic's names are only its output order); otherwise their names are
+    kept (they must then be unique).  Sorting by nodes first was tried: that one
+    order left the extracted irb_cml_ro5 bench at hbt_typ 125 degC without a DC
+    operating point, while kpex's own order, seven random shuffles and
+    model-first all converged -- that operating point is order-sensitive;
   * lines outside ``.subckt`` blocks (``.end`` ...) keep their place.
 """
 from __future__ import annotations
@@ -66,6 +70,13 @@ def _joined(text: str) -> list[str]:
     return lines
 
 
+def _element_key(tok: list[str]):
+    """Model (the last field without '='), then parameters, then nodes, then name."""
+    bare = [t for t in tok[1:] if "=" not in t]
+    params = [t for t in tok[1:] if "=" in t]
+    return (bare[-1:], params, bare[:-1], tok[0])
+
+
 def _canonical_block(body: list[str], renumber_devices: bool, where: str) -> list[str]:
     elements = []
     caps: dict[tuple[str, str], Decimal] = {}
@@ -78,7 +89,7 @@ def _canonical_block(body: list[str], renumber_devices: bool, where: str) -> lis
             caps[(a, b)] = caps.get((a, b), Decimal(0)) + cap_femtofarad(tok[3], where)
         else:
             elements.append(tok)
-    elements.sort(key=lambda t: (t[1:], t[0]))
+    elements.sort(key=_element_key)
     out: list[str] = []
     if renumber_devices:
         count: dict[str, int] = {}
