@@ -29,27 +29,36 @@ def test_glitch_spike_sets_flag_and_quiet_supply_does_not(ci_row):
     assert small < 0.2 * v
 
 
-def test_glitch_small_dip_does_not_set_flag():
-    sub = netlist.cell_cdl("irb_glitch_1")
-    assert analog.glitch_flag(sub, -0.1, 3.0, name="row_glitch_small_dip") < 0.2 * analog.SUPPLY_V["tt"]
-
-
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.xfail(strict=True, reason="dip detection does not work yet (see reports/row_cells.md)")
-def test_glitch_dip_sets_flag(corner):
+def test_glitch_dip_and_spike_set_flag(corner, ci_row):
+    """The stated thresholds (datasheet): a 3 ns excursion of -0.5 V or +0.5 V sets FLAG."""
     sub = netlist.cell_cdl("irb_glitch_1")
-    assert analog.glitch_flag(sub, -0.5, 3.0, corner=corner, name=f"row_glitch_dip_{corner}") > 0.8 * analog.SUPPLY_V[corner]
+    v = analog.SUPPLY_V[corner]
+    dip = analog.glitch_flag(sub, -0.5, 3.0, corner=corner, name=f"row_glitch_dip_{corner}")
+    spike = analog.glitch_flag(sub, +0.5, 3.0, corner=corner, name=f"row_glitch_spike_{corner}")
+    ci_row("irb_glitch_1", f"dip -0.5 V / spike +0.5 V set FLAG ({corner})", dip > 0.8 * v and spike > 0.8 * v,
+           f"FLAG {dip:.2f} V / {spike:.2f} V")
+    assert dip > 0.8 * v, f"-0.5 V dip left FLAG at {dip:.2f} V"
+    assert spike > 0.8 * v, f"+0.5 V spike left FLAG at {spike:.2f} V"
 
 
-@pytest.mark.xfail(strict=True, reason="at ss (1.08 V) a +0.5 V 3 ns spike leaves FLAG at 0 (see reports/row_cells.md)")
-def test_glitch_spike_sets_flag_at_ss():
+@pytest.mark.parametrize("corner,dv", [("tt", -0.3), ("ss", -0.3), ("tt", -0.1)])
+def test_glitch_dip_below_threshold_does_not_set_flag(corner, dv):
     sub = netlist.cell_cdl("irb_glitch_1")
-    assert analog.glitch_flag(sub, +0.5, 3.0, corner="ss", name="row_glitch_spike_ss") > 0.8 * analog.SUPPLY_V["ss"]
+    flag = analog.glitch_flag(sub, dv, 3.0, corner=corner, name=f"row_glitch_subdip_{corner}_{-dv:g}")
+    assert flag < 0.2 * analog.SUPPLY_V[corner], f"{dv} V dip set FLAG ({flag:.2f} V)"
 
 
-@pytest.mark.xfail(strict=True, reason="at ff 125 C a quiet supply sets FLAG within 30 ns of RST falling: "
-                                       "leakage charges the floating sense node X (see reports/row_cells.md)")
-def test_glitch_quiet_supply_keeps_flag_low_at_ff_hot():
+@pytest.mark.parametrize("corner,temp_c", [("ff", 125.0), ("tt", 125.0)])
+def test_glitch_quiet_supply_keeps_flag_low_hot(corner, temp_c):
+    """Leakage must not creep the sense node up: quiet supply for 300 ns after RST."""
     sub = netlist.cell_cdl("irb_glitch_1")
-    # "excursion" of 0 V lasting 30 ns: FLAG is read 35 ns after it starts (6 ns after RST falls + 30 ns + 5 ns)
-    assert analog.glitch_flag(sub, 0.0, 30.0, corner="ff", temp_c=125.0, name="row_glitch_quiet_ff125") < 0.2 * analog.SUPPLY_V["ff"]
+    flag = analog.glitch_flag(sub, 0.0, 300.0, corner=corner, temp_c=temp_c, name=f"row_glitch_quiet_{corner}")
+    assert flag < 0.2 * analog.SUPPLY_V[corner], f"quiet supply set FLAG ({flag:.2f} V) at {corner} {temp_c:g} C"
+
+
+def test_glitch_rst_clears_flag():
+    """After a spike has set FLAG, a second RST pulse clears it."""
+    sub = netlist.cell_cdl("irb_glitch_1")
+    flag_after_rst = analog.glitch_flag(sub, +0.5, 3.0, name="row_glitch_rst_clear", rst_again=True)
+    assert flag_after_rst < 0.2 * analog.SUPPLY_V["tt"]

@@ -1,8 +1,9 @@
 // irb_glitch_1: supply-glitch sensor with a sticky flag.
-// RST=1 samples VDD as the reference and clears FLAG.  After RST falls, a VDD dip or
-// spike beyond the threshold and width stated in the datasheet sets FLAG=1 until the
-// next RST.  A supply event has no logic port: the model exposes it as the
-// hierarchical event `glitch` (-> irb_glitch_1.glitch) for testbenches.
+// RST=1 samples VDD as the two references and clears FLAG.  After RST falls, a VDD dip or
+// spike of 0.5 V or more lasting 1 ns or more (0.6 V at ss -40 C; table in the datasheet)
+// sets FLAG=1 until the next RST; an excursion of 0.1 V or less does not.  A supply event
+// has no logic port: the model exposes it as the hierarchical event `glitch`
+// (-> irb_glitch_1.glitch) for testbenches.
 `timescale 1ns/10ps
 `celldefine
 module irb_glitch_1 (FLAG, RST);

@@ -2,7 +2,8 @@
 
 * irb_glitch_1: RST pulse at nominal VDD, then one VDD excursion of ``delta_v``
   (negative = dip, positive = spike) lasting ``width_ns`` (100 ps edges); FLAG is
-  read 5 ns after VDD is back.
+  read 5 ns after VDD is back (with ``rst_again``: a second 1 ns RST pulse follows, FLAG
+  must have been set before it, and FLAG is read 3 ns after it).
 * irb_tmon_1: EN=1, FOUT frequency from its rising crossings (after settling).
 """
 from __future__ import annotations
@@ -14,26 +15,38 @@ from .func_check import MOS_SECTION, SUPPLY_V
 from .netlist import Subckt, to_ngspice
 
 
-def glitch_flag(sub: Subckt, delta_v: float, width_ns: float, corner="tt", temp_c=27.0, name="glitch") -> float:
+def glitch_flag(sub: Subckt, delta_v: float, width_ns: float, corner="tt", temp_c=27.0, name="glitch",
+                rst_again: bool = False) -> float:
     """FLAG voltage (V) after one supply excursion; also checks FLAG was low before it."""
     v0 = SUPPLY_V[corner]
     t_rst1, t_ev = 2e-9, 6e-9
     e = 100e-12
     w = width_ns * 1e-9
     v1 = v0 + delta_v
+    t_back = t_ev + 2 * e + w
+    rst = f"VRST RST 0 PWL(0 {v0} {t_rst1:.4e} {v0} {t_rst1 + e:.4e} 0"
+    t_end = t_back + 5e-9
+    if rst_again:
+        t_r2 = t_back + 5e-9
+        rst += f" {t_r2:.4e} 0 {t_r2 + e:.4e} {v0} {t_r2 + 1e-9:.4e} {v0} {t_r2 + 1e-9 + e:.4e} 0"
+        t_end = t_r2 + 4e-9
     deck = [to_ngspice(sub),
             f"VDD VDD 0 PWL(0 {v0} {t_ev:.4e} {v0} {t_ev + e:.4e} {v1} {t_ev + e + w:.4e} {v1} {t_ev + 2 * e + w:.4e} {v0})",
             "VSS VSS 0 0",
-            f"VRST RST 0 PWL(0 {v0} {t_rst1:.4e} {v0} {t_rst1 + e:.4e} 0)",
+            rst + ")",
             "CFLAG FLAG 0 5f",
             f"XDUT {' '.join(sub.pins)} {sub.name}",
-            f".tran 10p {t_ev + 2 * e + w + 5e-9:.4e}"]
+            f".tran 10p {t_end:.4e}"]
     res = sim.run("\n".join(deck) + "\n", corner={"mos": MOS_SECTION[corner]}, temp_c=temp_c, name=name)
     vec = res.vectors()
     t, flag = vec["time"], vec[next(k for k in vec if k.lower() == "v(flag)")]
     before = float(np.interp(t_ev - 0.5e-9, t, flag))
     if before > 0.2 * v0:
         raise AssertionError(f"FLAG was already {before:.2f} V before the supply event")
+    if rst_again:
+        set_v = float(np.interp(t_back + 4.5e-9, t, flag))
+        if set_v < 0.8 * v0:
+            raise AssertionError(f"FLAG was only {set_v:.2f} V before the second RST: nothing to clear")
     return float(flag[-1])
 
 
