@@ -8,7 +8,7 @@ STAMP   := $(VENV)/.installed
 NPROC   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tools build test test-fast delay-model primitives-report liberty flow-block clean
+.PHONY: all venv tools build test test-fast test-liberty-regen delay-model primitives-report liberty flow-block clean
 
 all: build
 
@@ -27,8 +27,13 @@ tools: venv kpex
 build: tools
 	$(PY) -m iris_entropy.cli build
 
+# The committed Liberty regenerated bit for bit at every corner (about 45 min on
+# 2 cores, over the CI budget) runs as its own target: see tests/test_liberty_regen.py.
 test: build
-	$(PY) -m pytest -n $(NPROC) --dist loadgroup -ra tests
+	$(PY) -m pytest -n $(NPROC) --dist loadgroup -ra -m "not liberty_regen" tests
+
+test-liberty-regen: build
+	$(PY) -m pytest -n $(NPROC) --dist loadgroup -ra -m liberty_regen tests
 
 test-fast: venv
 	$(PY) -m pytest -n $(NPROC) -m "not slow" tests

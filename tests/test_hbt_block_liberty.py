@@ -1,8 +1,8 @@
 """Block Liberty of the HBT cells (lib/hbt/, `python -m iris_entropy.blocks.liberty`,
 from the extracted C-only netlists): OpenSTA reads every corner and sees every block
 with its timing arcs; every differential pin names its complement; the committed
-typ 27 C numbers agree with a fresh characterisation (pin caps, ICC, arcs within 2 %),
-and a copy with one arc halved is caught by that comparison."""
+typ 27 C file equals a fresh characterisation bit for bit, its numbers agree with it
+(pin caps, ICC, arcs within 2 %), and a copy with one arc halved is caught by that comparison."""
 from __future__ import annotations
 
 import re
@@ -69,8 +69,21 @@ def _numbers(text: str) -> dict:
 
 
 @pytest.fixture(scope="module")
-def fresh(tmp_path_factory):
-    return _numbers(L.render(L.characterise("hbt_typ", 27.0, label="test"), "hbt_typ", 27.0))
+def fresh_text():
+    return L.render(L.characterise("hbt_typ", 27.0, label="test"), "hbt_typ", 27.0)
+
+
+@pytest.fixture(scope="module")
+def fresh(fresh_text):
+    return _numbers(fresh_text)
+
+
+def test_committed_typ27_regenerates_bit_for_bit(fresh_text, ci_row):
+    """The other three corners: tests/test_liberty_regen.py."""
+    path = L.lib_path("hbt_typ", 27.0)
+    same = fresh_text == path.read_text()
+    ci_row("HBT block Liberty", "typ_27C regenerated", same, "bit-for-bit" if same else "differs")
+    assert same, f"{path} differs from a fresh characterisation: run {L.COMMAND}"
 
 
 def _worst(committed: dict, fresh: dict) -> tuple[float, object]:
