@@ -62,3 +62,13 @@ def test_glitch_rst_clears_flag():
     sub = netlist.cell_cdl("irb_glitch_1")
     flag_after_rst = analog.glitch_flag(sub, +0.5, 3.0, name="row_glitch_rst_clear", rst_again=True)
     assert flag_after_rst < 0.2 * analog.SUPPLY_V["tt"]
+
+
+@pytest.mark.xfail(strict=True, reason="the drawn cell misses the thresholds: wiring C on X and RD's coupling to "
+                                       "VDD (extracted netlist; see reports/row_cells.md)")
+def test_glitch_extracted_dip_and_spike_set_flag():
+    sub = netlist.extracted_cached("irb_glitch_1")
+    v = analog.SUPPLY_V["tt"]
+    dip = analog.glitch_flag(sub, -0.5, 3.0, name="row_glitch_ext_dip")
+    spike = analog.glitch_flag(sub, +0.5, 3.0, name="row_glitch_ext_spike")
+    assert dip > 0.8 * v and spike > 0.8 * v, f"extracted: FLAG {dip:.2f} V after the dip, {spike:.2f} V after the spike"

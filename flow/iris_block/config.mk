@@ -23,7 +23,7 @@ export DONT_USE_CELLS += $(IRIS_CELLS)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
 
-export DIE_AREA  = 0 0 130.08 130.41
-export CORE_AREA = 20.16 20.41 109.92 110.41
+export DIE_AREA  = 0 0 140.16 140.49
+export CORE_AREA = 20.16 20.41 120.00 120.49
 export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100

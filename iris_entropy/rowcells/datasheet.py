@@ -43,8 +43,9 @@ FUNCTION = {
                     "mismatch sets the sticky ERR; RST=1 clears it (dominates).",
     "irb_glitch_1": "supply-glitch sensor: RST=1 samples VDD and clears FLAG; afterwards a VDD dip or "
                     "spike of 0.5 V or more lasting 1 ns or more (0.6 V at ss -40 C) sets FLAG until the "
-                    "next RST; excursions of 0.1 V or less never do (table below, all 9 corners). The "
-                    "references are held on capacitors: re-arm with RST after a slow supply change.",
+                    "next RST; excursions of 0.1 V or less never do (hand CDL, table below, all 9 corners). "
+                    "The drawn cell does not meet these thresholds yet (extracted table). The references "
+                    "are held on capacitors: re-arm with RST after a slow supply change.",
     "irb_tmon_1": "ring temperature monitor: EN=1 runs a 7-stage ring; FOUT = f_ring/2, "
                   "falling with temperature. EN=0 stops it.",
 }
@@ -214,21 +215,32 @@ def _glitch_tables(sub) -> list[str]:
     jobs = [(c, t, dv, 3.0) for c, t in GLITCH_CORNERS for dv in GLITCH_DV]
     jobs += [(c, t, 0.0, 300.0) for c, t in GLITCH_CORNERS]
     jobs += [("tt", 27.0, dv, w) for dv in (-0.5, +0.5) for w in (1.0, 2.0)]
+    ext = extracted_cached("irb_glitch_1")
+    ext_corners = (("tt", 27.0), ("ss", 27.0), ("ff", 125.0))
+    ext_jobs = [(c, t, dv, 3.0, "ext") for c, t in ext_corners for dv in GLITCH_DV]
 
     def one(j):
-        c, t, dv, w = j
-        return analog.glitch_flag(sub, dv, w, corner=c, temp_c=t, name=f"datasheet_glitch_{c}_{t:g}_{dv:+g}_{w:g}")
+        c, t, dv, w = j[:4]
+        net, tag = (ext, "ext") if len(j) > 4 else (sub, "cdl")
+        return analog.glitch_flag(net, dv, w, corner=c, temp_c=t, name=f"datasheet_glitch_{tag}_{c}_{t:g}_{dv:+g}_{w:g}")
     with ThreadPoolExecutor(max(1, min(4, len(os.sched_getaffinity(0))))) as ex:
-        res = dict(zip(jobs, ex.map(one, jobs)))
+        res = dict(zip(jobs + ext_jobs, ex.map(one, jobs + ext_jobs)))
     mark = lambda c, f: "**1**" if f > 0.8 * analog.SUPPLY_V[c] else ("0" if f < 0.2 * analog.SUPPLY_V[c] else f"{f:.2f} V")
-    out = ["FLAG after one VDD excursion of 3 ns (100 ps edges), hand CDL, supply 1.2 / 1.08 / 1.32 V "
+    out = ["FLAG after one VDD excursion of 3 ns (100 ps edges), hand CDL (the circuit), supply 1.2 / 1.08 / 1.32 V "
            "(tt / ss / ff); 1 = set, 0 = clear. 'quiet' = no excursion, FLAG read 305 ns after the RST sample.", "",
            "| corner | " + " | ".join(f"{dv:+.1f} V" for dv in GLITCH_DV) + " | quiet |",
            "|---|" + "---|" * (len(GLITCH_DV) + 1)]
     for c, t in GLITCH_CORNERS:
         out.append(f"| {c} {t:g} C | " + " | ".join(mark(c, res[(c, t, dv, 3.0)]) for dv in GLITCH_DV)
                    + f" | {mark(c, res[(c, t, 0.0, 300.0)])} |")
-    out += ["", "Width at tt 27 C: " + ", ".join(f"{dv:+.1f} V for {w:g} ns -> {mark('tt', res[('tt', 27.0, dv, w)])}"
+    out += ["", "The same excursions on the Magic-extracted netlist of the drawn cell (all parasitic C): "
+            "**the layout does not yet meet the thresholds** (wiring C on X and the coupling of RD to "
+            "VDD; see reports/row_cells.md).", "",
+            "| extracted, corner | " + " | ".join(f"{dv:+.1f} V" for dv in GLITCH_DV) + " |",
+            "|---|" + "---|" * len(GLITCH_DV)]
+    for c, t in ext_corners:
+        out.append(f"| {c} {t:g} C | " + " | ".join(mark(c, res[(c, t, dv, 3.0, "ext")]) for dv in GLITCH_DV) + " |")
+    out += ["", "Width at tt 27 C (CDL): " + ", ".join(f"{dv:+.1f} V for {w:g} ns -> {mark('tt', res[('tt', 27.0, dv, w)])}"
                                                  for dv in (-0.5, +0.5) for w in (1.0, 2.0)) + "."]
     return out
 

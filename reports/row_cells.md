@@ -38,7 +38,7 @@ MOS are drawn by the fabric itself (to be switched once `devices/` has sg13_lv_*
 | irb_vn_1 | 16 | 11.52 | xor2_1 (3.84) | V=A^B, Q=A&!B (combinational) |
 | irb_samp_dff_1 | 22 | 20.16 | dfrbpq_1 (12.96) | rising-edge D flop, TG master/slave |
 | irb_samp_dff_2 | 24 | 21.12 | dfrbpq_2 | same, double output inverter |
-| irb_glitch_1 | 22 | 16.32 | – | sticky FLAG on supply event, RST clears |
+| irb_glitch_1 | 68 | 62.40 | – | sticky FLAG on a VDD dip or spike >= 0.5 V, RST clears (33 of the 68 MOS are hold/kick capacitors) |
 | irb_tmon_1 | 38 | 34.56 | – | 7-stage ring + toggle flop, FOUT = f_ring/2 when EN=1 |
 | irb_shield_1 | 42 | 34.56 | – | SOUT=P; at CLK rise mis<=SIN^P; sticky ERR, RST clears |
 
@@ -49,10 +49,11 @@ split gates, a transmission gate costs two columns. Compaction is future work.
 * irb_tmon_1 FOUT: 1.177 GHz at -40 °C, 1.156 GHz at 27 °C, 1.120 GHz at 125 °C
   (-0.35 MHz/K, about -300 ppm/K: weak; a user counts FOUT against a reference
   clock). EN=0: no toggling.
-* irb_glitch_1: a +0.5 V, 3 ns VDD spike sets FLAG; +0.1 V does not; **a VDD dip is
-  not detected** (dips of -0.2..-0.6 V, 0.1..3 ns all leave FLAG=0): the hold node R
-  sits ~0.3 V under VDD after reset (charge sharing with RSTB) so the dip comparator
-  MPD never gets |Vgs| > Vt. Recorded as a strict xfail test. Redesign needed.
+* irb_glitch_1 (second design, hand CDL): a -0.5 V dip or +0.5 V spike of 3 ns sets FLAG
+  at tt and ss (27, -40*, 125 C) and ff (27, -40, 125 C); +-0.1 V never does; quiet supply
+  for 300 ns keeps FLAG low at every corner (*ss -40 C needs 0.6 V). Table with its command:
+  cells/irb_glitch_1/datasheet.md (`python -m iris_entropy.rowcells.datasheet --cell irb_glitch_1`).
+  **The drawn cell (Magic-extracted) does not meet it yet** -- see the section below.
 * irb_vn_1 (Magic-extracted with all parasitic C, tt 27 °C, CLoad 1 fF / slew 20 ps):
   A->V rise 113 ps, fall 108 ps; pin cap A 8.1 fF, B 15.6 fF.
 * Resolution time constant of irb_samp_dff: **not measured yet** (needed for the datasheet).
@@ -100,8 +101,9 @@ glitch flag resynchronised by samp_dff_2; kit flops/gates synthesised around the
 `constraint.sdc` (10 ns clock; FOUT and FLAG false paths: asynchronous by design),
 `config.mk` (ADDITIONAL_LEFS, ADDITIONAL_TYP/SLOW/FAST_LIBS = our typ 27 C / slow / fast
 Liberty, ADDITIONAL_GDS from build/rowcells, DONT_USE_CELLS = our cells, FILL_CELLS =
-sg13g2_fill_1/2 only, core 89.76 x 90 um in a 130 um die — the platform PDN ring needs
-~17 um core-to-die, a 5 um margin failed with PDN-0351).
+sg13g2_fill_1/2 only, core 99.84 x 100.08 um in a 140 um die — the platform PDN ring needs
+~17 um core-to-die, a 5 um margin failed with PDN-0351; the 89.76 um core failed pin access
+(DRT-0073, u_puf/A0) once irb_glitch_1 grew to 62.40 um, at density 0.60 and 0.50).
 Runner `iris_entropy/rowcells/flow_block.py` (WORK_HOME=build/flow/iris_block; kit DRC
 --no_density on 6_final.gds; `write_cdl -include_fillers` with our CDL + kit stdcell CDL;
 kit LVS deep; OpenSTA typ with report_checks through u_vn/V and u_shld/ERR).
@@ -134,7 +136,7 @@ kit LVS deep; OpenSTA typ with report_checks through u_vn/V and u_shld/ERR).
   puf_sw copies: select tied to VSS, A0/A1 swapped, inner node m0 cut — each caught by
   the vector set), test_row_layout (DRC of all cells in one gallery GDS, abutment DRC,
   7 x kit LVS + Magic/Netgen, 7 LEF bit-for-bit, LVS catching a cut (Metal2 removed),
-  XOR against every kit cell), test_row_analog (tmon, glitch spike, glitch dip xfail).
+  XOR against every kit cell), test_row_analog (tmon; glitch: dip/spike at tt and ss, sub-threshold dips, quiet supply at 125 C, RST clear; extracted-netlist glitch strict xfail).
 * 40 tests of rules/function/layout passed in 256 s wall on 8 workers while the machine
   was at load ~30 (other engineers); single runs alone: a function check 0.5-2.5 s,
   a cell DRC 18-36 s, the gallery / abutment DRC ~40 s each, LVS 5-10 s, Magic LVS <1 s.
@@ -197,42 +199,31 @@ extracted and on the CDL netlist, and that a copy with two extra inverters on pa
 caught (52.7 ps).  reports/puf.md and the comment in tests/test_puf_sim.py (not mine, not
 regenerated here) still describe the old cell.
 
-### irb_glitch_1 dip detection: not fixed (explored, findings)
-Waveforms (hand CDL, tt 27 C): after RST falls the hold node R drops from 1.20 to 0.93 V
-within 0.5 ns — RSTB (MPR's gate, supplied from R) is charged from R, and MPR turns off
-before it can refill R — so a dip must exceed ~0.3 V + |Vtp| before MPD conducts: even a
--0.8 V, 3 ns dip leaves X at 0.22 V and FLAG at 0.  Tried in scratch netlists (build/, not
-committed): RSTB supplied from a separate hold node P (R then stays at 1.21 V but RSTB sits
-at 0.85 V, so MPR follows spikes and the spike test breaks); a separate spike reference RS
-sampled through a VDD-domain, 3-inverter-delayed switch that also supplies RSTB (R 1.26 V,
-RS 1.21 V), 8 hold capacitors on R, 1-2 set NMOS, a 3-PMOS latch pull-up stack: a -0.5 V
-3 ns dip then charges X to 0.58-0.74 V but the latch still does not flip, and the +0.5 V
-spike no longer sets FLAG.  Open issues for a redesign: X is a floating node charged by
-R-VDD sharing (its level is bounded by (R - VDD_dip - |Vtp|) * C_R / C_X), R above VDD
-(bootstrap) leaks into X through MPD, and the latch needs a set device that trips at
-X ~ 0.5 V.  The strict xfail stays.
-
-Second attempt (session 2, issue 6; still not fixed).  More defects of the committed cell,
-each a strict xfail in `tests/test_row_analog.py` (command: `pytest tests/test_row_analog.py`):
-a +0.5 V 3 ns spike at ss 1.08 V leaves FLAG at 0 (`test_glitch_spike_sets_flag_at_ss`); the
--0.5 V dip fails at tt and ss (`test_glitch_dip_sets_flag[tt|ss]`); and at ff 125 C a QUIET
-supply sets FLAG within 30 ns of RST falling (`test_glitch_quiet_supply_keeps_flag_low_at_ff_hot`):
-R sits below VDD after the sample (droop), MPS then runs in subthreshold and charges the
-floating X.  A -0.1 V dip does not set FLAG (`test_glitch_small_dip_does_not_set_flag`, passes).
-Redesigns tried in scratch netlists (generator `build/glitch_b/gen8.py`, not committed):
-* separate references: RD for dips (switch gated by RSTB, RSTB precharged from VDD through a
-  PMOS diode and topped up from RD after a delayed RST), RS for spikes (switch gated by a
-  VDD-domain RSTB, so it stays off in a spike; kicked down after RST by a falling node);
-  X read by NMOS only (MNI) into a latch with a 3-PMOS keeper.  This removes the droop and
-  the spike failure at ss, but with RD = VDD a -0.5 V dip still charges X only to ~0.4 V at tt.
-* RD kicked above VDD by a capacitor from a delayed rising node: offset about +0.2 V makes
-  +-0.5 V set FLAG and +-0.1 V not at tt and ss (27, -40 and 125 C) -- but any offset of R
-  above (or below) VDD is a permanent subthreshold current into X: with offsets of +0.05 V
-  and more a quiet supply sets FLAG within 300 ns at ff 27 C, ff 125 C and tt 125 C.
-Conclusion: a detector whose threshold is one |Vtp| (with a fixed, VDD-proportional offset)
-cannot cover the corners -- the needed dip sensitivity at ss -40 C (threshold <= 0.5 V) and
-the quiet-supply margin at ff 125 C (no subthreshold leak into X) are ~0.3 V of Vt apart.
-The next design needs an offset that tracks Vt (auto-zero: sample the sense device's own
-threshold during RST, then shift it by a capacitor ratio) and a leak path on X (a keeper
-that sinks the sense devices' off current but not their on current, e.g. a weak NMOS
-diode), or a clocked comparator.  Views (layout, LEF, datasheet) are unchanged.
+### irb_glitch_1: second design (circuit works; drawn cell not yet)
+First design (findings kept short): one hold node R supplied its own RSTB inverter, so R sat
+0.1-0.3 V under VDD after RST; a dip never gave MPD |Vgs| > Vt, a +0.5 V spike failed at ss,
+and at ff 125 C / tt 125 C / ff 27 C a QUIET supply set FLAG within 30 ns..1 us (MPS in
+subthreshold charged the floating X).
+Second design (cells/irb_glitch_1/irb_glitch_1.cdl, comments there):
+* two references: RD (dips) sampled by MPR whose gate RSTB is charged from VDD through a PMOS
+  diode (blocks in a dip) and topped up from RD after a delayed RST (RSTD), then kicked
+  ABOVE VDD by KU = !RSTD through 8 MOS capacitors; RS (spikes) sampled by a switch with a
+  VDD-domain gate (off in a spike) and kicked BELOW VDD by RSTD falling (3 capacitors);
+* X is read by NMOS gates only (3 x MNI into XB against a 5-PMOS keeper, Q = !XB), so X is
+  not coupled to VDD through PMOS gates;
+* a 2-NMOS diode on X drains the sensors' subthreshold current: without it any offset of
+  RD/RS from VDD set FLAG on a quiet supply within 300 ns at ff 27/125 C and tt 125 C.
+Hand-CDL results (tests in tests/test_row_analog.py; all-corner table in the datasheet):
+thresholds at tt 27 C between 0.4 and 0.5 V (dip) and 0.3-0.4 V (spike), 1 ns wide
++-0.5 V events set FLAG; ss -40 C needs 0.6 V.  Smaller capacitor sets (RD 10 / kick 5,
+RD 8 / kick 4) lose the dip at tt and ss -- the capacitors are why the cell is 62.4 um wide.
+**Open: the drawn cell.**  DRC 0, kit LVS and Magic/Netgen match, abutment clean, function
+vectors pass on the extracted netlist -- but on the Magic-extracted netlist (all parasitic C)
+a 0.5 V dip or spike does not set FLAG at tt or ss (only ff 125 C; strict xfail
+`test_glitch_extracted_dip_and_spike_set_flag`, table in the datasheet).  Measured: X carries
+~12 fF of wiring C (3.4 fF of it to RST) against ~4 fF of devices, RS ~7 fF, and RD is
+coupled to VDD so strongly that a -0.5 V dip pulls it from 1.33 to 1.1 V within 0.2 ns.
+A locality-first placement (X span 43 -> 12 um) did not help (tried, not kept).  Next:
+draw the sense core (MPS, MPD, MNX, MNL, MNI, RS/RD switches) as one compact group with
+X on short Metal1, the RD/RS capacitors beside it, and shield RD from the VDD rail, or
+put the hold capacitors on MIM.
