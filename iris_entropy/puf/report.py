@@ -415,23 +415,36 @@ def reading(data, arb) -> list:
         r = race_arrays(data, var, ["cold"])
         dens = np.mean(np.abs(r[0]["cold"] - tc) < 1e-12) / 2e-12 if r else np.nan  # races per ps near th_c
         need = 0.02 / dens if dens > 0 else np.nan
-        out.append(f"* **Flips ({var})**: {f} of {n} races ({f / n * 100:.2f} %); {ar} of them are explained by the "
-                   f"arbiter's threshold moving from {tc * 1e12:.2f} to {th * 1e12:.2f} ps, {ch} by the chain's own skew "
-                   f"change (std {sd * 1e12:.2f} ps), {ne} by neither rule.  Near the -40 degC threshold lie "
+        rs = race_arrays(data, var, ["cold"])
+        sig = rs[0]["cold"].std() if rs else np.nan
+        chain_only = np.arctan(sd / sig) / np.pi
+        out.append(f"* **Flips ({var})**: {f} of {n} races ({f / n * 100:.2f} %).  Two causes, "
+                   + ("of comparable size" if 0.5 <= (nar + 0.5) / (nch + 0.5) <= 2 else
+                      ("the arbiter's drift dominating" if nar > nch else "the chain's skew change dominating"))
+                   + f": "
+                   f"{nar} races have their -40 degC skew between the thresholds {tc * 1e12:.2f} and "
+                   f"{th * 1e12:.2f} ps (the arbiter's drift alone would flip them), and the chain's own skew change "
+                   f"(std {sd * 1e12:.2f} ps, largest {mx * 1e12:.2f} ps) alone would flip {nch} "
+                   f"(of the measured flips, {ar} follow the drift rule, {ch} the chain rule, {ne} neither rule alone).  For a "
+                   f"Gaussian skew (std {sig * 1e12:.2f} ps) and an independent change the chain alone flips "
+                   f"arctan(std change / std skew)/pi = {chain_only * 100:.1f} % of the races, and both stds grow as "
+                   f"sqrt(stages): more stages do not reduce the chain's part, only the arbiter's.  Near the -40 degC threshold lie "
                    f"{dens * 1e-12 * 100:.1f} % of the races per ps of skew (counted within +-1 ps), so a 2 % flip "
                    f"goal allows only about {need * 1e12:.2f} ps of combined threshold drift plus skew change at this "
                    f"chain length ({N_STAGES_RUN[0]} stages; the skew spread grows as sqrt(stages)).")
     comp = {c[0]: c for c in composite(data, arb)}
     if "cell" in comp and "bal" in comp and comp["cell"][2] is not None and comp["bal"][2] is not None:
         c, b = comp["cell"], comp["bal"]
+        verdict = ("fewer" if b[2] < c[2] else "no fewer")
         out.append(f"* **Design change tried: balanced arbiter input stage** (A through the same irb_cml_buf as B). "
                    f"Nominal drift -40 -> 125 degC {_ps(arb['nominal'].get(('bal', 'hot'), np.nan) - arb['nominal'].get(('bal', 'cold'), np.nan))} ps "
                    f"against {_ps(arb['nominal'].get(('cell', 'hot'), np.nan) - arb['nominal'].get(('cell', 'cold'), np.nan))} ps; "
                    f"on the same chain dies (model) flips {b[2] * 100:.2f} % against {c[2] * 100:.2f} %, "
-                   f"uniformity {b[1]['uniformity_mean'] * 100:.1f} % against {c[1]['uniformity_mean'] * 100:.1f} %.  "
-                   "It removes the buffer's drift but leaves the latch's data-vs-clock aperture "
-                   f"({_ps(arb['nominal'].get(('bal', 'nom'), np.nan))} ps at 27 degC, drifting too), so it is a "
-                   "partial fix, not a cell change: it is kept bench-only.")
+                   f"uniformity {b[1]['uniformity_mean'] * 100:.1f} % against {c[1]['uniformity_mean'] * 100:.1f} %: "
+                   f"{verdict} flips on these dies.  It cancels the buffer's drift but leaves the latch's "
+                   f"data-vs-clock aperture ({_ps(arb['nominal'].get(('bal', 'nom'), np.nan))} ps at 27 degC, "
+                   "drifting too), and the chain's own skew change is as large as either drift, so no arbiter "
+                   "change alone reaches 2 %.  Not adopted into irb_cml_arb; kept bench-only.")
     mc = [np.nanstd(arb["mc"][k], ddof=1) for k in arb["mc"] if k[0] == "cell"]
     r = race_arrays(data, "cell", ["nom"])
     if mc and r:
