@@ -27,8 +27,9 @@ tools: venv kpex
 build: tools
 	$(PY) -m iris_entropy.cli build
 
-# The committed Liberty regenerated bit for bit at every corner (about 45 min on
-# 2 cores, over the CI budget) runs as its own target: see tests/test_liberty_regen.py.
+# make test regenerates the HBT Liberty (4 corners) and the row Liberty at typ 27 C
+# bit for bit; the four other row corners (~26 min more on 2 cores, over the CI
+# budget) run as their own target: see tests/test_liberty_regen.py.
 test: build
 	$(PY) -m pytest -n $(NPROC) --dist loadgroup -ra -m "not liberty_regen" tests
 

@@ -51,7 +51,7 @@ the system KLayout's version).
 | `make test` | the whole check |
 | `make primitives-report` | regenerate `reports/primitives.md` |
 | `make liberty` | regenerate the row-cell Liberty `lib/iris_entropy_<corner>.lib` (5 corners, ngspice on the extracted netlists) |
-| `make test-liberty-regen` | the committed Liberty (row cells, HBT blocks) regenerated bit for bit at every corner; not in `make test` (row corners take ~45 min on 2 cores) |
+| `make test-liberty-regen` | the committed row Liberty regenerated bit for bit at the four corners `make test` leaves out (it does typ 27 C and all HBT corners); ~26 min on 2 cores |
 | `make delay-model` | regenerate `reports/delay_model.md` (npn13G2 fT sweep, delay model vs simulated latch) |
 | `make flow-block` | the routed ORFS block `flow/iris_block` with its kit DRC, LVS and STA |
 | `python -m iris_entropy.cml.report` | regenerate `reports/hbt_core.md` (HBT cells at circuit level, every corner) |
