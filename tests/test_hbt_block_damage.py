@@ -47,14 +47,15 @@ def test_only_via_removed_caught_by_kit_lvs(ci_damage):
 def test_keep_alive_opened_caught_by_extracted_delay_table(ci_damage):
     d = M.keep_alive_opened("irb_cml_latch_ka")
     bad = E.extracted(d.cell, gds=d.gds, tag="ka_open")
-    # the branch really is open in the extracted netlist: each trickle resistor has
-    # one end on a node no other device touches
+    # the branch really is open in the extracted netlist: each trickle resistor (ES-T,
+    # EH-T; drawn upside down, so the opened upper end is its ES/EH end) has one end on
+    # a node no other device touches and the other on T
     touched: dict[str, int] = {}
     for _, nets, _ in bad.devices:
         for n in set(nets):
             touched[n] = touched.get(n, 0) + 1
-    ka_res = [x for x in bad.devices if x[2] == "rppd" and x[1][0] in ("ES", "EH")]
-    assert len(ka_res) == 2 and all(touched[x[1][1]] == 1 for x in ka_res), ka_res
+    ka_res = [x for x in bad.devices if x[2] == "rppd" and "T" in x[1][:2]]
+    assert len(ka_res) == 2 and all(touched[next(n for n in x[1][:2] if n != "T")] == 1 for x in ka_res), ka_res
     ref, good = E.extracted("irb_cml_latch"), E.extracted("irb_cml_latch_ka")
     ct = list(itertools.product(design.CORNERS, design.TEMPS_C))
     items = [(E.ext_std_spec(x.name, c, t, variant=v), x) for c, t in ct

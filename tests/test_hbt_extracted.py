@@ -73,11 +73,11 @@ def test_extracted_div2_ka_divides_at_slow_corner(nominal, temp):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "defect found by this check: the extracted (C-only) irb_cml_arb resolves B-first at "
-    "-2 ps as A (Q_P-Q_N > 0) at 125 degC on every corner and at hbt_wcs 27 degC; the "
-    "layout's input/clock-net capacitance imbalance (A_P/A_N 3.2 %, B_P/B_N 2.8 %, "
-    "XL/CKL 1.6 %, build/hbt_diff_cap.csv) biases it towards A. The schematic resolves "
-    "both orders. Needs a layout fix (router owner); see reports/hbt_extracted.md"))
+    "defect found by this check: at hbt_wcs 125 degC the extracted (C-only) irb_cml_arb leaves a "
+    "B-first race at -2 ps at Q_P-Q_N = -0.15 V, short of the stated swing (8 of 9 corner/temps "
+    "resolve). The layout's B path (buffer, clock followers, clock pair) is still ~0.6 ps slower "
+    "than its A path there (decision threshold -1.4 ps vs -0.85 ps schematic; per-net causes in "
+    "reports/hbt_extracted.md); the schematic itself has only 0.03 V of margin at that corner"))
 def test_extracted_arbiter_resolves_both_orders(nominal, ci_row):
     bad = []
     for corner, temp in CT:
@@ -121,9 +121,10 @@ def test_extracted_vce_below_bvceo(supply, request, ci_row):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "defect found by this check: after extraction (C-only) the 20 % keep-alive latch is only "
-    "~1.5-3.7 % faster (CLK->Q) than irb_cml_latch, below the stated 3 % (design.KA_SPEEDUP_MIN) at "
-    "several corner/temperatures (schematic: meets it). See reports/hbt_extracted.md"))
+    "defect found by this check: after extraction (C-only), with both latches in the same placement, "
+    "the 20 % keep-alive latch is 2.1-3.6 % faster (CLK->Q) than irb_cml_latch, below the stated 3 % "
+    "(design.KA_SPEEDUP_MIN) at 7 of 9 corner/temperatures (schematic 4.8-6.6 %): the keep-alive "
+    "resistors' wiring adds ~1 fF to ES, EH, CKL_P/N and 2.5 fF to T. See reports/hbt_extracted.md"))
 def test_extracted_keep_alive_latch_meets_stated_speedup(nominal):
     bad = []
     for corner, temp in CT:

@@ -315,6 +315,23 @@ def _ka_variant(cut: float) -> Extracted:
     return Extracted(name, path, tuple(_cdl_pins(name)), tuple(ports), tuple(devices), n_c, c_tot)
 
 
+def without_caps(x: Extracted, nets: frozenset, tag: str) -> Extracted:
+    """``x`` with every extracted capacitor touching one of ``nets`` (kpex names) removed:
+    which layout capacitance moves a figure (the arbiter offset table of the report)."""
+    unknown = set(nets) - set(x.ports)
+    if unknown:
+        raise ValueError(f"{x.name}: no extracted net(s) {sorted(unknown)}")
+    keep = []
+    for ln in x.path.read_text().splitlines():
+        w = ln.split()
+        if len(w) == 4 and w[0][0] in "Cc" and (w[1] in nets or w[2] in nets):
+            continue
+        keep.append(ln)
+    path = x.path.with_name(f"{x.name}_ext_no_{tag}.spice")
+    path.write_text("\n".join(keep) + "\n")
+    return dataclasses.replace(x, path=path)
+
+
 def with_tb_div2_latch(x: Extracted) -> Extracted:
     """The extracted irb_cml_latch plus the bench's two-latch divider (tb_div2_latch)."""
     path = x.path.with_name(f"{x.name}_ext_div.spice")
@@ -331,6 +348,25 @@ KA_CUTS = (0.0, 10.0, 20.0, 30.0)
 DIV_FRACTIONS = (0.33, 0.40, 0.50, 0.60)           # div2_ka toggle vs bias (0.33: ~irb_bias)
 TOGGLE_CT = (("hbt_typ", 27.0), ("hbt_wcs", 125.0))
 ARB_SWEEP_PS = tuple(round(float(s), 2) for s in np.arange(-6.0, 6.01, 0.5))
+# arbiter offset causes: the extracted arbiter with the capacitance of one net group removed
+ARB_CAUSE_CT = (("hbt_wcs", 125.0), ("hbt_typ", 27.0))
+ARB_CAUSE_GROUPS = (("none removed", ()), ("A_P, A_N", ("A_P", "A_N")), ("B_P, B_N", ("B_P", "B_N")),
+                    ("BD_P, BD_N", ("BD_P", "BD_N")), ("XB/E", ("XB_E",)),
+                    ("XL/CKL_P, XL/CKL_N", ("XL_CKL_P", "XL_CKL_N")), ("XL/ES", ("XL_ES",)),
+                    ("XL/EH", ("XL_EH",)), ("XL/T", ("XL_T",)), ("Q_P, Q_N", ("Q_P", "Q_N")),
+                    ("all", None))
+
+
+def arb_threshold_ps(q_by_skew: dict[float, float]) -> float:
+    """Decision threshold (ps): the skew where Q_P - Q_N changes sign from B-first (< 0) to
+    A-first (> 0), linear between the two sweep points around it (NaN: no single change)."""
+    sk = sorted(q_by_skew)
+    changes = [(a, b) for a, b in zip(sk, sk[1:]) if (q_by_skew[a] < 0) != (q_by_skew[b] < 0)]
+    if len(changes) != 1 or q_by_skew[changes[0][0]] >= 0:
+        return float("nan")
+    a, b = changes[0]
+    qa, qb = q_by_skew[a], q_by_skew[b]
+    return a + (0 - qa) * (b - a) / (qb - qa)
 
 
 def sch_job(spec: B.Spec) -> sim.Job:
@@ -446,6 +482,11 @@ def _std_measures(run: B.Run) -> dict:
     b = run.spec.bench
     if b == "arb":
         return {}
+    if isinstance(run.result, Exception):   # ngspice failed on this point: NaNs, the error as the failure
+        msg = str(run.result)
+        short = "ngspice: timestep too small" if "imestep too small" in msg else msg[-120:]
+        return {"swing_v": float("nan"), "i_tail_ma": float("nan"), "delay_ps": float("nan"),
+                "f_ghz": float("nan"), "fails": [f"{run.spec.name}: {short}"], "vce_v": float("nan")}
     m = B.MEASURES[b](run)
     delay = m.get("delay_ps", m.get("clk_q_ps"))
     it = m.get("i_tail_ma") or run.tail_currents_ma()
@@ -503,10 +544,11 @@ def main(argv=None) -> int:
         for s, rs, re_ in zip(specs, sch, ext):
             if vcc == design.VCC_V:
                 std[(s.cell, s.corner, s.temp_c)] = (_std_measures(rs), _std_measures(re_))
-            vs = max(v for _, v in rs.vce())
-            ve = max(v for _, v in vce(re_, extracted(s.cell)))
+            ok_s, ok_e = not isinstance(rs.result, Exception), not isinstance(re_.result, Exception)
+            vs = max(v for _, v in rs.vce()) if ok_s else float("nan")
+            ve = max(v for _, v in vce(re_, extracted(s.cell))) if ok_e else float("nan")
             vce_rows.append((s.cell, s.corner, s.temp_c, vcc, vs, ve,
-                             len(rs.result.soa_warnings), len(re_.result.soa_warnings)))
+                             len(rs.result.soa_warnings) if ok_s else 0, len(re_.result.soa_warnings) if ok_e else 0))
     _log("standard benches done")
 
     # 2) arbiter skew sweep
@@ -520,8 +562,30 @@ def main(argv=None) -> int:
         qe = dict(zip(ARB_SWEEP_PS, B.measure_arb(re_, skews)["q_v"]))
         arb_rows.append((s.corner, s.temp_c, arb_smallest_skew_ps(qs), arb_smallest_skew_ps(qe),
                          qs[-design.ARB_SKEW_MIN_PS], qe[-design.ARB_SKEW_MIN_PS],
-                         qs[design.ARB_SKEW_MIN_PS], qe[design.ARB_SKEW_MIN_PS]))
+                         qs[design.ARB_SKEW_MIN_PS], qe[design.ARB_SKEW_MIN_PS],
+                         arb_threshold_ps(qs), arb_threshold_ps(qe)))
     _log("arbiter sweep done")
+    xa = extracted("irb_cml_arb")
+    cause_specs, cause_dut = [], {}
+    for co, t in ARB_CAUSE_CT:
+        for label, nets in ARB_CAUSE_GROUPS:
+            sp = B.std_spec("irb_cml_arb", co, t, skews_s=skews, variant=f"cause_{len(cause_specs)}")
+            if nets is None:
+                nets = tuple(xa.ports)
+            cause_dut[sp.variant] = without_caps(xa, frozenset(nets), sp.variant) if nets else xa
+            cause_specs.append((sp, label))
+    _, cext = run_both([sp for sp, _ in cause_specs], lambda sp: cause_dut[sp.variant])
+    cause_rows = []
+    for (sp, label), re_ in zip(cause_specs, cext):
+        if isinstance(re_.result, Exception):
+            raise re_.result
+        qe = dict(zip(ARB_SWEEP_PS, B.measure_arb(re_, skews)["q_v"]))
+        cause_rows.append((sp.corner, sp.temp_c, label, arb_threshold_ps(qe), qe[-design.ARB_SKEW_MIN_PS],
+                           qe[design.ARB_SKEW_MIN_PS]))
+    _csv(REPORT_DIR / "arbiter_causes.csv", ["corner", "temp_c", "caps_removed_on", "threshold_ps",
+                                             "q_bfirst_v", "q_afirst_v"],
+         [[a, b, c, _f(d, 2), _f(e, 3), _f(f, 3)] for a, b, c, d, e, f in cause_rows])
+    _log("arbiter offset causes done")
 
     # 3) toggle rates
     keys = [(e, co, t, None) for e in ("irb_cml_buf", "irb_cml_latch", "irb_cml_div2_ka") for co, t in TOGGLE_CT]
@@ -583,8 +647,10 @@ def main(argv=None) -> int:
                                   "soa_warnings_sch", "soa_warnings_ext"],
          [[c, co, t, vcc, _f(vs, 4), _f(ve, 4), ns, ne] for c, co, t, vcc, vs, ve, ns, ne in vce_rows])
     _csv(REPORT_DIR / "arbiter.csv", ["corner", "temp_c", "smallest_skew_sch_ps", "smallest_skew_ext_ps",
-                                      "q_sch_bfirst_v", "q_ext_bfirst_v", "q_sch_afirst_v", "q_ext_afirst_v"],
-         [[a, b, _f(c_, 1), _f(d, 1), _f(e, 3), _f(f, 3), _f(g, 3), _f(h, 3)] for a, b, c_, d, e, f, g, h in arb_rows])
+                                      "q_sch_bfirst_v", "q_ext_bfirst_v", "q_sch_afirst_v", "q_ext_afirst_v",
+                                      "threshold_sch_ps", "threshold_ext_ps"],
+         [[a, b, _f(c_, 1), _f(d, 1), _f(e, 3), _f(f, 3), _f(g, 3), _f(h, 3), _f(i, 2), _f(j, 2)]
+          for a, b, c_, d, e, f, g, h, i, j in arb_rows])
     _csv(REPORT_DIR / "toggle.csv", ["kind", "entity", "corner", "temp_c", "bias", "max_toggle_ghz"],
          [[k[0], k[1], k[2], k[3], k[4] if k[4] is not None else "irb_bias", _f(v, 1)] for k, v in sorted(tog.items(), key=str)])
     ka_rows = []
@@ -628,12 +694,41 @@ def main(argv=None) -> int:
     plt.close(fig)
 
     _write_md(rows, worst, vmax, arb_rows, tog, ka_rows, time.time() - t0,
-              std[("irb_cml_latch_ka", "hbt_typ", 27.0)][1]["delay_ps"])
+              std[("irb_cml_latch_ka", "hbt_typ", 27.0)][1]["delay_ps"], cause_rows, std)
     _log(f"wrote {REPORT_MD}")
     return 0
 
 
-def _write_md(rows, worst, vmax, arb_rows, tog, ka_rows, elapsed_s, std_typ_ka) -> None:
+def _diff_net_section() -> list[str]:
+    """Extracted capacitance of each differential net pair (the router's diff_nets: the
+    collectors and bases of every mirror pair) in the extracted netlists of this run."""
+    from .balance import DiffCap, net_caps_fF
+
+    rows = []
+    for n in EXT_CELLS:
+        blk = built(n)
+        if not blk.diff_nets:
+            continue
+        caps = net_caps_fF(extracted(n).path.parent / f"run-{os.getpid()}" / f"{n}_pex.spice", n)
+        for a, b in blk.diff_nets:
+            ca, cb = caps.get(label_name(a)), caps.get(label_name(b))
+            if ca is None or cb is None:
+                continue   # a net without a label (no trunk): not in the netlist by name
+            d = DiffCap(n, a, b, round(ca, 4), round(cb, 4))
+            rows.append([n, f"{a} / {b}", _f(d.c_a_fF, 2), _f(d.c_b_fF, 2), _f(d.delta_fF, 2),
+                         _f(d.imbalance_pct, 1)])
+    _csv(REPORT_DIR / "diff_nets.csv", ["cell", "nets", "c_a_fF", "c_b_fF", "delta_fF", "imbalance_pct"], rows)
+    return ["## Differential nets: extracted capacitance and imbalance", "",
+            f"Command: `{COMMAND}` (reports/hbt_extracted/diff_nets.csv). Every differential net pair the router "
+            "drew (the collectors and bases of each mirror pair, routed on one or neighbouring tracks of one "
+            "channel): total extracted capacitance of each net (every capacitor touching it, to ground and to "
+            "other nets), kpex C-only. Imbalance = |C_a - C_b| / mean. ES/EH and similar emitter nodes belong "
+            "to two different pairs (sample and hold) whose devices sit at different places of their row, "
+            "so they are not length-matched.", "",
+            _table(["cell", "nets", "C_a (fF)", "C_b (fF)", "C_a - C_b (fF)", "imbalance (%)"], rows), ""]
+
+
+def _write_md(rows, worst, vmax, arb_rows, tog, ka_rows, elapsed_s, std_typ_ka, cause_rows, std) -> None:
     caps = {n: extracted(n) for n in EXT_CELLS}
     L = [f"# HBT blocks after extraction (klayout-pex, C-only)", "",
          f"Regenerate: `{COMMAND}` (about {elapsed_s / 60:.0f} min on 2 cores; every table below comes from it).", "",
@@ -670,10 +765,28 @@ def _write_md(rows, worst, vmax, arb_rows, tog, ka_rows, elapsed_s, std_typ_ka) 
          f"resolved to at least the stated swing. Stated: {design.ARB_SKEW_MIN_PS:g} ps.", "",
          _table(["corner", "temp (C)", "smallest sch (ps)", "smallest ext (ps)",
                  f"Q B-first {design.ARB_SKEW_MIN_PS:g} ps sch (V)", "ext (V)",
-                 f"Q A-first {design.ARB_SKEW_MIN_PS:g} ps sch (V)", "ext (V)"],
-                [[a, f"{b:g}", _f(c, 1), _f(d, 1), _f(e, 3), _f(f, 3), _f(g, 3), _f(h, 3)]
-                 for a, b, c, d, e, f, g, h in arb_rows]), "",
+                 f"Q A-first {design.ARB_SKEW_MIN_PS:g} ps sch (V)", "ext (V)", "threshold sch (ps)",
+                 "threshold ext (ps)"],
+                [[a, f"{b:g}", _f(c, 1), _f(d, 1), _f(e, 3), _f(f, 3), _f(g, 3), _f(h, 3), _f(i, 2), _f(j, 2)]
+                 for a, b, c, d, e, f, g, h, i, j in arb_rows]), "",
+         f"Extracted, both orders resolve at the stated {design.ARB_SKEW_MIN_PS:g} ps at "
+         f"{sum(1 for r in arb_rows if r[3] <= design.ARB_SKEW_MIN_PS)} of {len(arb_rows)} corner/temperatures "
+         f"(schematic: {sum(1 for r in arb_rows if r[2] <= design.ARB_SKEW_MIN_PS)}).", "",
+         "'threshold': the skew (A after B negative) at which the decision changes from B-first to A-first, "
+         "linear between the two sweep points around it. A negative threshold means the B path (buffer XB, "
+         "clock followers XL/QF1-2, clock pair XL/QC1-2) is slower than the A path (straight into the sample "
+         "pair XL/QS1-2); B-first races closer than it decide as A-first.", "",
+         "### Where the extracted offset comes from", "",
+         f"Command: `{COMMAND}` (reports/hbt_extracted/arbiter_causes.csv). The extracted arbiter with every "
+         "capacitor touching one net group removed (iris_entropy.blocks.extracted.without_caps), same sweep. "
+         "'all': every extracted capacitor removed -- the devices alone, which give the schematic's figures, "
+         "so the offset is the layout's capacitance and not a device or bias difference. A group whose "
+         "removal moves the threshold towards 0 slows the B path (or speeds A) in the layout.", "",
+         _table(["corner", "temp (C)", "capacitance removed on", "threshold ext (ps)",
+                 f"Q B-first {design.ARB_SKEW_MIN_PS:g} ps (V)", f"Q A-first {design.ARB_SKEW_MIN_PS:g} ps (V)"],
+                [[a, f"{b:g}", c, _f(d, 2), _f(e, 3), _f(f, 3)] for a, b, c, d, e, f in cause_rows]), "",
          ]
+    L += _diff_net_section()
     typ = ("hbt_typ", 27.0)
     d_typ = tog[("ext", "irb_cml_div2_ka") + typ + (None,)]
     lat_ka = std_typ_ka
@@ -682,6 +795,24 @@ def _write_md(rows, worst, vmax, arb_rows, tog, ka_rows, elapsed_s, std_typ_ka) 
                       "irb_cml_div2_ka")
     ka_caps = [net_caps_fF(caps[n].path.parent / f"run-{os.getpid()}" / f"{n}_pex.spice", n)
                for n in ("irb_cml_latch", "irb_cml_latch_ka")]
+    ka_ct, n_ok, sch_margin, ka_losses = [], 0, float("inf"), []
+    for co, t in ((co, t) for co in design.CORNERS for t in design.TEMPS_C):
+        (ls, le), (ks, ke) = std[("irb_cml_latch", co, t)], std[("irb_cml_latch_ka", co, t)]
+        ok = B.ka_speedup_ok(le["delay_ps"], ke["delay_ps"])
+        n_ok += ok
+        sps, spe = 100 * (1 - ks["delay_ps"] / ls["delay_ps"]), 100 * (1 - ke["delay_ps"] / le["delay_ps"])
+        sch_margin = min(sch_margin, sps - 100 * design.KA_SPEEDUP_MIN)
+        ka_losses.append(sps - spe)
+        ka_ct.append([co, f"{t:g}", _f(ls["delay_ps"]), _f(ks["delay_ps"]), _f(sps, 1), _f(le["delay_ps"]),
+                      _f(ke["delay_ps"]), _f(spe, 1), "yes" if ok else "no"])
+    ka_loss = (min(ka_losses), max(ka_losses))
+    import csv as _csvmod
+    with open(Path(__file__).resolve().parents[2] / "reports" / "delay_model" / "keep_alive.csv") as fh:
+        dm = [r for r in _csvmod.DictReader(fh) if float(r["k"]) == 0.2]
+    dm_eq_current = (min(100 * float(r["speedup_equal_current"]) for r in dm),
+                     max(100 * float(r["speedup_equal_current"]) for r in dm))
+    dm_eq_swing = (min(100 * float(r["speedup_equal_swing"]) for r in dm),
+                   max(100 * float(r["speedup_equal_swing"]) for r in dm))
     node_caps = sorted(((n, c) for n, c in raw.items() if n not in ("VSS", "VCC", "VBIAS")),
                        key=lambda x: -x[1])[:10]
     L += ["## irb_cml_div2_ka maximum toggle rate", "",
@@ -721,12 +852,34 @@ def _write_md(rows, worst, vmax, arb_rows, tog, ka_rows, elapsed_s, std_typ_ka) 
           "Rows whose swing is below the stated 0.22 V are outside the cell's operating range (the cut "
           "measured there is far above the nominal one, because the trickle resistors carry a fixed "
           "current): their speed-ups are listed, not meaningful.", "",
-          "Where the extracted speed-up goes: the keep-alive resistors are long rppd (19 um at 20 %) "
-          "whose wiring sits on the nodes that switch. Extracted capacitance per internal net (sum of every "
-          "capacitor touching it):", "",
+          "### The stated figure at every corner (irb_bias)", "",
+          f"Command: `{COMMAND}` (standard latch benches, reports/hbt_extracted/standard.csv). Stated: "
+          f"irb_cml_latch_ka (cut {design.KA_CUT_DEFAULT_PCT:g} %) at least {100 * design.KA_SPEEDUP_MIN:g} % "
+          "faster (CLK->Q) than irb_cml_latch at every corner/temperature.", "",
+          _table(["corner", "temp (C)", "latch sch (ps)", "ka sch (ps)", "speed-up sch (%)", "latch ext (ps)",
+                  "ka ext (ps)", "speed-up ext (%)", "stated met ext"], ka_ct), "",
+          f"Extracted, the stated figure holds at {n_ok} of {len(ka_ct)} corner/temperatures.", "",
+          "Where the extracted speed-up goes. Both latches now share one placement (the clock followers' "
+          "pull-downs RF1/RF2 beside the clock pair; in irb_cml_latch_ka also the keep-alive resistors "
+          "RKS/RKH, drawn upside down so their T end faces the tail channel); before, RKS/RKH and RF1/RF2 "
+          "sat in the top row and hung 20-40 um of wire on T, ES, EH and CKL. What the keep-alive branch "
+          "still adds is the wiring of its two resistors (each a 0.5 um x 19 um rppd, which makes the "
+          "clock-pair row 20 um tall and lengthens the clock transistors' connections). Extracted "
+          "capacitance per internal net (sum of every capacitor touching it):", "",
           _table(["net", "irb_cml_latch (fF)", "irb_cml_latch_ka (fF)"],
                  [[n, _f(ka_caps[0].get(n, float("nan")), 2), _f(ka_caps[1].get(n, float("nan")), 2)]
-                  for n in ("Q_P", "Q_N", "ES", "EH", "T", "CKL_P", "CKL_N")]), ""]
+                  for n in ("Q_P", "Q_N", "ES", "EH", "T", "CKL_P", "CKL_N")]), "",
+          f"Was the {100 * design.KA_SPEEDUP_MIN:g} % a figure a layout could keep? The schematic margin is small and most of the keep-alive "
+          "gain is a swing trade: the delay model (reports/delay_model.md, keep-alive table, "
+          "reports/delay_model/keep_alive.csv) gives the 20 % keep-alive latch "
+          f"{_f(dm_eq_current[0], 1)} to {_f(dm_eq_current[1], 1)} % at equal tail current but "
+          f"{_f(dm_eq_swing[0], 1)} to {_f(dm_eq_swing[1], 1)} % at equal held swing (10-100 % of the "
+          "peak-fT current), i.e. it is faster because its held swing is lower. At circuit level "
+          f"(table above) the margin over the stated figure is {_f(sch_margin, 1)} percentage points at "
+          f"the worst corner, and the layout takes {_f(ka_loss[0], 1)} to {_f(ka_loss[1], 1)} points "
+          "back (schematic minus extracted speed-up over the corners): the stated figure has no room for "
+          "the keep-alive branch's own wiring. This report does not change the stated figure; it is "
+          "recorded as not met after extraction (strict xfail in tests/test_hbt_extracted.py).", ""]
     REPORT_MD.write_text("\n".join(L) + "\n")
 
 

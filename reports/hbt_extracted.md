@@ -1,6 +1,6 @@
 # HBT blocks after extraction (klayout-pex, C-only)
 
-Regenerate: `python -m iris_entropy.blocks.extracted` (about 6 min on 2 cores; every table below comes from it).
+Regenerate: `python -m iris_entropy.blocks.extracted` (about 26 min on 2 cores; every table below comes from it).
 
 **C-only extraction: klayout-pex 0.6.12 (CC mode) has no resistance model for the HBT emitter window (EmWind), so wire resistance is not in these netlists.** Every number marked *extracted* is therefore the layout's capacitance (device-to-wire, wire-to-wire, wire-to-substrate) on top of the schematic devices; wire and contact resistance would slow the blocks further.
 
@@ -10,14 +10,14 @@ Method: each block GDS from our router (build/cells/<name>/) is extracted by kpe
 
 | block | npn13G2 | rppd | capacitors | total C (fF) |
 |---|---|---|---|---|
-| irb_bias | 1 | 3 | 9 | 9.3 |
-| irb_cml_buf | 3 | 4 | 44 | 19.2 |
-| irb_cml_latch | 9 | 5 | 81 | 49.9 |
-| irb_cml_latch_ka | 9 | 7 | 84 | 61.3 |
-| irb_cml_div2_ka | 18 | 14 | 189 | 153.3 |
-| irb_cml_ro5 | 21 | 23 | 473 | 295.4 |
-| irb_cml_arb | 12 | 11 | 135 | 102.0 |
-| irb_cml2cmos | 2 | 4 | 73 | 57.7 |
+| irb_bias | 1 | 3 | 6 | 9.3 |
+| irb_cml_buf | 3 | 4 | 35 | 19.2 |
+| irb_cml_latch | 9 | 5 | 61 | 46.5 |
+| irb_cml_latch_ka | 9 | 7 | 61 | 50.7 |
+| irb_cml_div2_ka | 18 | 14 | 169 | 153.3 |
+| irb_cml_ro5 | 21 | 23 | 441 | 295.4 |
+| irb_cml_arb | 12 | 11 | 104 | 89.6 |
+| irb_cml2cmos | 2 | 4 | 60 | 57.7 |
 
 ## Schematic vs extracted, hbt_typ 27 degC, VCC 2.6 V
 
@@ -26,8 +26,8 @@ Command: `python -m iris_entropy.blocks.extracted`; all 9 corner/temperatures in
 | cell | swing sch (V) | swing ext (V) | tail sch (mA) | tail ext (mA) | delay | sch | ext | max toggle sch (GHz) | max toggle ext (GHz) |
 |---|---|---|---|---|---|---|---|---|---|
 | irb_cml_buf | 0.310 | 0.310 | 0.857 | 0.857 | delay (ps) | 3.21 | 3.65 | 56.8 | 51.0 |
-| irb_cml_latch | 0.329 | 0.334 | 0.858 | 0.858 | CLK->Q (ps) | 8.11 | 11.67 | 61.0 | 43.4 |
-| irb_cml_latch_ka | 0.315 | 0.324 | 0.859 | 0.859 | CLK->Q (ps) | 7.66 | 11.38 | - | - |
+| irb_cml_latch | 0.329 | 0.333 | 0.858 | 0.858 | CLK->Q (ps) | 8.11 | 10.72 | 61.0 | 46.6 |
+| irb_cml_latch_ka | 0.315 | 0.324 | 0.859 | 0.859 | CLK->Q (ps) | 7.66 | 10.43 | - | - |
 | irb_cml_div2_ka | 0.284 | 0.277 | 0.858 | 0.858 | delay (ps) | - | - | 66.8 | 40.3 |
 | irb_cml_ro5 | 0.278 | 0.317 | 0.853 | 0.853 | f_osc (GHz) | 25.12 | 10.83 | - | - |
 | irb_cml2cmos | - | - | - | - | delay (ps) | 176.33 | 239.03 | - | - |
@@ -39,8 +39,8 @@ Command: `python -m iris_entropy.blocks.extracted`. 'ext failures': cml.benches.
 | cell | min swing sch (V) | min swing ext (V) | stated min (V) |  | sch | ext | ext failures |
 |---|---|---|---|---|---|---|---|
 | irb_cml_buf | 0.279 | 0.280 | 0.220 | max delay (ps) | 4.44 | 4.99 | 0 |
-| irb_cml_latch | 0.297 | 0.301 | 0.220 | max delay (ps) | 11.35 | 15.49 | 0 |
-| irb_cml_latch_ka | 0.285 | 0.292 | 0.176 | max delay (ps) | 10.81 | 15.28 | 0 |
+| irb_cml_latch | 0.297 | 0.301 | 0.220 | max delay (ps) | 11.35 | 14.46 | 0 |
+| irb_cml_latch_ka | 0.285 | 0.292 | 0.176 | max delay (ps) | 10.81 | 14.14 | 0 |
 | irb_cml_div2_ka | 0.247 | 0.196 | 0.176 | max delay (ps) | - | - | 0 |
 | irb_cml_ro5 | 0.242 | 0.272 | 0.220 | min f (GHz) | 17.87 | 8.39 | 0 |
 | irb_cml2cmos | - | - | rails | max delay (ps) | 209.21 | 286.09 | 0 |
@@ -50,7 +50,7 @@ Max VCE over both supplies (2.6 V and +5 %), all corners, every npn13G2 of the b
 | cell | max VCE sch (V) | max VCE ext (V) | SOA warnings sch | SOA warnings ext |
 |---|---|---|---|---|
 | irb_cml_buf | 1.125 | 1.097 | 0 | 0 |
-| irb_cml_latch | 1.360 | 1.325 | 0 | 0 |
+| irb_cml_latch | 1.360 | 1.338 | 0 | 0 |
 | irb_cml_latch_ka | 1.219 | 1.216 | 0 | 0 |
 | irb_cml_div2_ka | 1.221 | 1.205 | 0 | 0 |
 | irb_cml_ro5 | 1.217 | 1.213 | 0 | 0 |
@@ -60,17 +60,91 @@ Max VCE over both supplies (2.6 V and +5 %), all corners, every npn13G2 of the b
 
 Command: `python -m iris_entropy.blocks.extracted`. Sweep -6..+6 ps in 0.5 ps steps; 'smallest skew': every race at or beyond it resolved to at least the stated swing. Stated: 2 ps.
 
-| corner | temp (C) | smallest sch (ps) | smallest ext (ps) | Q B-first 2 ps sch (V) | ext (V) | Q A-first 2 ps sch (V) | ext (V) |
-|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | 0.5 | 1.5 | -0.254 | -0.254 | 0.322 | 0.321 |
-| hbt_typ | 27 | 0.5 | 2.0 | -0.237 | -0.228 | 0.301 | 0.300 |
-| hbt_typ | 125 | 1.0 | 4.0 | -0.210 | 0.263 | 0.270 | 0.269 |
-| hbt_bcs | -40 | 0.5 | 1.0 | -0.260 | -0.260 | 0.329 | 0.329 |
-| hbt_bcs | 27 | 0.5 | 2.0 | -0.241 | -0.241 | 0.306 | 0.306 |
-| hbt_bcs | 125 | 1.0 | 3.0 | -0.214 | 0.272 | 0.274 | 0.274 |
-| hbt_wcs | -40 | 0.5 | 1.5 | -0.249 | -0.249 | 0.317 | 0.315 |
-| hbt_wcs | 27 | 0.5 | 2.5 | -0.233 | 0.269 | 0.296 | 0.294 |
-| hbt_wcs | 125 | 1.5 | 5.0 | -0.204 | 0.249 | 0.266 | 0.263 |
+| corner | temp (C) | smallest sch (ps) | smallest ext (ps) | Q B-first 2 ps sch (V) | ext (V) | Q A-first 2 ps sch (V) | ext (V) | threshold sch (ps) | threshold ext (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| hbt_typ | -40 | 0.5 | 1.0 | -0.254 | -0.254 | 0.322 | 0.321 | 0.22 | 0.72 |
+| hbt_typ | 27 | 0.5 | 0.5 | -0.237 | -0.237 | 0.301 | 0.299 | 0.22 | 0.22 |
+| hbt_typ | 125 | 1.0 | 1.5 | -0.210 | -0.205 | 0.270 | 0.268 | -0.78 | -1.11 |
+| hbt_bcs | -40 | 0.5 | 1.5 | -0.260 | -0.260 | 0.329 | 0.329 | 0.22 | 1.22 |
+| hbt_bcs | 27 | 0.5 | 0.5 | -0.241 | -0.241 | 0.306 | 0.306 | 0.22 | 0.22 |
+| hbt_bcs | 125 | 1.0 | 1.0 | -0.214 | -0.214 | 0.274 | 0.274 | -0.75 | -0.78 |
+| hbt_wcs | -40 | 0.5 | 1.0 | -0.249 | -0.250 | 0.317 | 0.313 | 0.22 | 0.72 |
+| hbt_wcs | 27 | 0.5 | 0.5 | -0.233 | -0.233 | 0.296 | 0.292 | -0.27 | -0.14 |
+| hbt_wcs | 125 | 1.5 | 2.5 | -0.204 | -0.148 | 0.266 | 0.259 | -0.85 | -1.41 |
+
+Extracted, both orders resolve at the stated 2 ps at 8 of 9 corner/temperatures (schematic: 9).
+
+'threshold': the skew (A after B negative) at which the decision changes from B-first to A-first, linear between the two sweep points around it. A negative threshold means the B path (buffer XB, clock followers XL/QF1-2, clock pair XL/QC1-2) is slower than the A path (straight into the sample pair XL/QS1-2); B-first races closer than it decide as A-first.
+
+### Where the extracted offset comes from
+
+Command: `python -m iris_entropy.blocks.extracted` (reports/hbt_extracted/arbiter_causes.csv). The extracted arbiter with every capacitor touching one net group removed (iris_entropy.blocks.extracted.without_caps), same sweep. 'all': every extracted capacitor removed -- the devices alone, which give the schematic's figures, so the offset is the layout's capacitance and not a device or bias difference. A group whose removal moves the threshold towards 0 slows the B path (or speeds A) in the layout.
+
+| corner | temp (C) | capacitance removed on | threshold ext (ps) | Q B-first 2 ps (V) | Q A-first 2 ps (V) |
+|---|---|---|---|---|---|
+| hbt_wcs | 125 | none removed | -1.41 | -0.148 | 0.259 |
+| hbt_wcs | 125 | A_P, A_N | -1.92 | -0.030 | 0.259 |
+| hbt_wcs | 125 | B_P, B_N | -1.10 | -0.175 | 0.257 |
+| hbt_wcs | 125 | BD_P, BD_N | -0.75 | -0.187 | 0.256 |
+| hbt_wcs | 125 | XB/E | -1.30 | -0.161 | 0.258 |
+| hbt_wcs | 125 | XL/CKL_P, XL/CKL_N | -0.66 | -0.191 | 0.256 |
+| hbt_wcs | 125 | XL/ES | -0.14 | -0.196 | 0.249 |
+| hbt_wcs | 125 | XL/EH | -0.66 | -0.191 | 0.255 |
+| hbt_wcs | 125 | XL/T | -1.43 | -0.147 | 0.259 |
+| hbt_wcs | 125 | Q_P, Q_N | -3.78 | 0.267 | 0.267 |
+| hbt_wcs | 125 | all | -0.87 | -0.204 | 0.266 |
+| hbt_typ | 27 | none removed | 0.22 | -0.237 | 0.299 |
+| hbt_typ | 27 | A_P, A_N | -0.28 | -0.237 | 0.299 |
+| hbt_typ | 27 | B_P, B_N | 0.47 | -0.237 | 0.299 |
+| hbt_typ | 27 | BD_P, BD_N | 0.72 | -0.237 | 0.299 |
+| hbt_typ | 27 | XB/E | 0.22 | -0.237 | 0.299 |
+| hbt_typ | 27 | XL/CKL_P, XL/CKL_N | 0.72 | -0.237 | 0.299 |
+| hbt_typ | 27 | XL/ES | 1.22 | -0.236 | 0.298 |
+| hbt_typ | 27 | XL/EH | 0.72 | -0.236 | 0.298 |
+| hbt_typ | 27 | XL/T | 0.22 | -0.237 | 0.300 |
+| hbt_typ | 27 | Q_P, Q_N | -1.78 | -0.239 | 0.300 |
+| hbt_typ | 27 | all | 0.22 | -0.237 | 0.301 |
+
+## Differential nets: extracted capacitance and imbalance
+
+Command: `python -m iris_entropy.blocks.extracted` (reports/hbt_extracted/diff_nets.csv). Every differential net pair the router drew (the collectors and bases of each mirror pair, routed on one or neighbouring tracks of one channel): total extracted capacitance of each net (every capacitor touching it, to ground and to other nets), kpex C-only. Imbalance = |C_a - C_b| / mean. ES/EH and similar emitter nodes belong to two different pairs (sample and hold) whose devices sit at different places of their row, so they are not length-matched.
+
+| cell | nets | C_a (fF) | C_b (fF) | C_a - C_b (fF) | imbalance (%) |
+|---|---|---|---|---|---|
+| irb_cml_buf | OUT_N / OUT_P | 2.43 | 2.55 | -0.12 | 5.0 |
+| irb_cml_buf | IN_P / IN_N | 1.08 | 1.08 | -0.00 | 0.3 |
+| irb_cml_latch | CLK_P / CLK_N | 1.61 | 1.62 | -0.01 | 0.6 |
+| irb_cml_latch | ES / EH | 5.15 | 4.01 | 1.14 | 24.8 |
+| irb_cml_latch | CKL_P / CKL_N | 2.97 | 2.96 | 0.00 | 0.0 |
+| irb_cml_latch | Q_N / Q_P | 4.67 | 4.79 | -0.12 | 2.4 |
+| irb_cml_latch | D_P / D_N | 1.11 | 1.10 | 0.01 | 1.2 |
+| irb_cml_latch_ka | CLK_P / CLK_N | 1.67 | 1.67 | 0.00 | 0.0 |
+| irb_cml_latch_ka | ES / EH | 5.76 | 4.71 | 1.06 | 20.2 |
+| irb_cml_latch_ka | CKL_P / CKL_N | 3.98 | 3.99 | -0.01 | 0.3 |
+| irb_cml_latch_ka | Q_N / Q_P | 5.17 | 5.25 | -0.08 | 1.5 |
+| irb_cml_latch_ka | D_P / D_N | 1.03 | 1.02 | 0.01 | 1.1 |
+| irb_cml_div2_ka | CLK_P / CLK_N | 7.92 | 7.39 | 0.53 | 6.9 |
+| irb_cml_div2_ka | XM/ES / XM/EH | 11.81 | 12.07 | -0.26 | 2.2 |
+| irb_cml_div2_ka | XM/CKL_P / XM/CKL_N | 7.68 | 7.09 | 0.59 | 8.0 |
+| irb_cml_div2_ka | XS/ES / XS/EH | 10.42 | 9.39 | 1.03 | 10.4 |
+| irb_cml_div2_ka | XS/CKL_P / XS/CKL_N | 6.76 | 7.83 | -1.06 | 14.6 |
+| irb_cml_div2_ka | M_N / M_P | 11.30 | 12.64 | -1.34 | 11.2 |
+| irb_cml_div2_ka | OUT_N / OUT_P | 10.51 | 9.26 | 1.25 | 12.6 |
+| irb_cml_ro5 | S2_N / S2_P | 18.70 | 23.58 | -4.88 | 23.1 |
+| irb_cml_ro5 | S1_P / S1_N | 16.46 | 16.45 | 0.01 | 0.0 |
+| irb_cml_ro5 | S3_N / S3_P | 21.24 | 20.39 | 0.85 | 4.1 |
+| irb_cml_ro5 | S4_N / S4_P | 18.11 | 17.01 | 1.09 | 6.2 |
+| irb_cml_ro5 | OUT_N / OUT_P | 8.77 | 8.98 | -0.21 | 2.4 |
+| irb_cml_ro5 | EN_P / EN_N | 4.17 | 4.16 | 0.01 | 0.3 |
+| irb_cml_ro5 | X1/ES / X1/EH | 8.28 | 9.92 | -1.64 | 18.1 |
+| irb_cml_ro5 | X1/CKL_P / X1/CKL_N | 10.14 | 10.11 | 0.02 | 0.2 |
+| irb_cml_arb | BD_N / BD_P | 3.20 | 3.19 | 0.01 | 0.2 |
+| irb_cml_arb | B_P / B_N | 1.30 | 1.30 | 0.00 | 0.1 |
+| irb_cml_arb | XL/ES / XL/EH | 5.45 | 6.69 | -1.24 | 20.4 |
+| irb_cml_arb | XL/CKL_P / XL/CKL_N | 4.38 | 4.72 | -0.34 | 7.5 |
+| irb_cml_arb | Q_N / Q_P | 7.53 | 7.54 | -0.02 | 0.2 |
+| irb_cml_arb | A_P / A_N | 3.16 | 3.24 | -0.08 | 2.5 |
+| irb_cml2cmos | IN_P / IN_N | 2.09 | 2.07 | 0.01 | 0.7 |
 
 ## irb_cml_div2_ka maximum toggle rate
 
@@ -83,7 +157,7 @@ Command: `python -m iris_entropy.blocks.extracted`. Goal: >= 100 GHz at typ 27 d
 | 50 | 75.7 | 48.3 |
 | 60 | 77.1 | 50.1 |
 
-What limits it: the divider toggles at about 1 / (2 x CLK->Q) of its latches (extracted irb_cml_latch_ka CLK->Q 11.38 ps gives 43.9 GHz), and CLK->Q is set by the 353-ohm loads charging the output nodes. The layout adds the capacitance below to those nodes (extracted irb_cml_div2_ka, total of every capacitor touching the net); with R_L = 353 ohm each fF is 0.35 ps of time constant. Even the schematic reaches only 77.1 GHz at 60 % of the peak-fT current, so 100 GHz needs a lower load resistance at the same swing (more current per pair, i.e. larger or parallel devices) and a layout with shorter Q/OUT wires; this report does not reach the goal.
+What limits it: the divider toggles at about 1 / (2 x CLK->Q) of its latches (extracted irb_cml_latch_ka CLK->Q 10.43 ps gives 47.9 GHz), and CLK->Q is set by the 353-ohm loads charging the output nodes. The layout adds the capacitance below to those nodes (extracted irb_cml_div2_ka, total of every capacitor touching the net); with R_L = 353 ohm each fF is 0.35 ps of time constant. Even the schematic reaches only 77.1 GHz at 60 % of the peak-fT current, so 100 GHz needs a lower load resistance at the same swing (more current per pair, i.e. larger or parallel devices) and a layout with shorter Q/OUT wires; this report does not reach the goal.
 
 | net (extracted irb_cml_div2_ka) | C (fF) | R_L x C (ps) |
 |---|---|---|
@@ -106,38 +180,58 @@ Command: `python -m iris_entropy.blocks.extracted`. CLK->Q of irb_cml_latch_ka o
 
 | cut (%) | tail / peak-fT | CLK->Q sch (ps) | CLK->Q ext (ps) | speed-up sch (%) | speed-up ext (%) | cut measured ext (%) | swing ext (V) | note |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.1 | 10.982 | 14.903 | 0.00 | 0.00 | 0 | 0.106 |  |
-| 0 | 0.2 | 8.864 | 12.513 | 0.00 | 0.00 | 0 | 0.210 |  |
-| 0 | 0.4 | 8.011 | 11.547 | 0.00 | 0.00 | 0 | 0.394 |  |
-| 0 | 0.6 | 8.083 | 11.603 | 0.00 | 0.00 | 0 | 0.574 |  |
+| 0 | 0.1 | 10.982 | 14.198 | 0.00 | 0.00 | 0 | 0.104 |  |
+| 0 | 0.2 | 8.864 | 11.670 | 0.00 | 0.00 | 0 | 0.210 |  |
+| 0 | 0.4 | 8.011 | 10.575 | 0.00 | 0.00 | 0 | 0.394 |  |
+| 0 | 0.6 | 8.083 | 10.596 | 0.00 | 0.00 | 0 | 0.574 |  |
 | 0 | 1 | - | - | 0.00 | 0.00 | 0 | - | sch failed: ngspice: timestep too small at the initial timepoint; ext failed: ngspice: timestep too small at the initial timepoint |
-| 10 | 0.1 | 10.296 | 15.611 | 6.24 | -4.75 | 32.7 | 0.102 |  |
-| 10 | 0.2 | 8.859 | 13.461 | 0.05 | -7.58 | 16.2 | 0.208 |  |
-| 10 | 0.4 | 7.835 | 11.912 | 2.20 | -3.16 | 8.0 | 0.390 |  |
-| 10 | 0.6 | 7.929 | 11.921 | 1.91 | -2.74 | 6.0 | 0.571 |  |
+| 10 | 0.1 | 10.296 | 14.333 | 6.24 | -0.95 | 32.7 | 0.101 |  |
+| 10 | 0.2 | 8.859 | 12.418 | 0.05 | -6.41 | 16.2 | 0.209 |  |
+| 10 | 0.4 | 7.835 | 11.167 | 2.20 | -5.60 | 8.0 | 0.395 |  |
+| 10 | 0.6 | 7.929 | 11.255 | 1.91 | -6.22 | 6.0 | 0.575 |  |
 | 10 | 1 | - | - | - | - | - | - | sch failed: ngspice: timestep too small at the initial timepoint; ext failed: ngspice: timestep too small at the initial timepoint |
-| 20 | 0.1 | 4.648 | 10.240 | 57.68 | 31.29 | 63.4 | 0.096 |  |
-| 20 | 0.2 | 8.565 | 12.760 | 3.37 | -1.97 | 32.9 | 0.203 |  |
-| 20 | 0.4 | 7.556 | 11.173 | 5.69 | 3.24 | 15.6 | 0.384 |  |
-| 20 | 0.6 | 7.638 | 11.149 | 5.51 | 3.92 | 10.2 | 0.563 |  |
+| 20 | 0.1 | 4.648 | 9.084 | 57.68 | 36.02 | 63.4 | 0.096 |  |
+| 20 | 0.2 | 8.565 | 11.541 | 3.37 | 1.10 | 32.9 | 0.200 |  |
+| 20 | 0.4 | 7.556 | 10.311 | 5.69 | 2.49 | 15.6 | 0.385 |  |
+| 20 | 0.6 | 7.638 | 10.386 | 5.51 | 1.98 | 10.2 | 0.563 |  |
 | 20 | 1 | - | - | - | - | - | - | sch failed: ngspice: timestep too small at the initial timepoint; ext failed: ngspice: timestep too small at the initial timepoint |
-| 30 | 0.1 | - | - | - | - | 90.4 | 0.093 |  |
-| 30 | 0.2 | 8.253 | 12.220 | 6.89 | 2.34 | 48.5 | 0.198 |  |
-| 30 | 0.4 | 7.395 | 10.841 | 7.69 | 6.12 | 23.1 | 0.380 |  |
-| 30 | 0.6 | 7.484 | 10.824 | 7.41 | 6.72 | 16.7 | 0.559 |  |
+| 30 | 0.1 | - | - | - | - | 90.4 | 0.092 |  |
+| 30 | 0.2 | 8.253 | 10.987 | 6.89 | 5.85 | 48.5 | 0.195 |  |
+| 30 | 0.4 | 7.395 | 9.932 | 7.69 | 6.08 | 23.1 | 0.381 |  |
+| 30 | 0.6 | 7.484 | 10.027 | 7.41 | 5.37 | 16.7 | 0.560 |  |
 | 30 | 1 | - | - | - | - | - | - | sch failed: ngspice: timestep too small at the initial timepoint; ext failed: ngspice: timestep too small at the initial timepoint |
 
 Rows whose swing is below the stated 0.22 V are outside the cell's operating range (the cut measured there is far above the nominal one, because the trickle resistors carry a fixed current): their speed-ups are listed, not meaningful.
 
-Where the extracted speed-up goes: the keep-alive resistors are long rppd (19 um at 20 %) whose wiring sits on the nodes that switch. Extracted capacitance per internal net (sum of every capacitor touching it):
+### The stated figure at every corner (irb_bias)
+
+Command: `python -m iris_entropy.blocks.extracted` (standard latch benches, reports/hbt_extracted/standard.csv). Stated: irb_cml_latch_ka (cut 20 %) at least 3 % faster (CLK->Q) than irb_cml_latch at every corner/temperature.
+
+| corner | temp (C) | latch sch (ps) | ka sch (ps) | speed-up sch (%) | latch ext (ps) | ka ext (ps) | speed-up ext (%) | stated met ext |
+|---|---|---|---|---|---|---|---|---|
+| hbt_typ | -40 | 7.42 | 6.98 | 5.9 | 9.85 | 9.56 | 2.9 | no |
+| hbt_typ | 27 | 8.11 | 7.66 | 5.5 | 10.72 | 10.43 | 2.6 | no |
+| hbt_typ | 125 | 9.40 | 8.89 | 5.4 | 12.28 | 11.96 | 2.6 | no |
+| hbt_bcs | -40 | 6.03 | 5.63 | 6.6 | 8.19 | 7.90 | 3.6 | yes |
+| hbt_bcs | 27 | 6.62 | 6.19 | 6.5 | 8.94 | 8.63 | 3.5 | yes |
+| hbt_bcs | 125 | 7.63 | 7.18 | 5.9 | 10.23 | 9.93 | 3.0 | no |
+| hbt_wcs | -40 | 8.98 | 8.51 | 5.2 | 11.67 | 11.39 | 2.4 | no |
+| hbt_wcs | 27 | 9.82 | 9.35 | 4.8 | 12.66 | 12.39 | 2.1 | no |
+| hbt_wcs | 125 | 11.35 | 10.81 | 4.8 | 14.46 | 14.14 | 2.2 | no |
+
+Extracted, the stated figure holds at 2 of 9 corner/temperatures.
+
+Where the extracted speed-up goes. Both latches now share one placement (the clock followers' pull-downs RF1/RF2 beside the clock pair; in irb_cml_latch_ka also the keep-alive resistors RKS/RKH, drawn upside down so their T end faces the tail channel); before, RKS/RKH and RF1/RF2 sat in the top row and hung 20-40 um of wire on T, ES, EH and CKL. What the keep-alive branch still adds is the wiring of its two resistors (each a 0.5 um x 19 um rppd, which makes the clock-pair row 20 um tall and lengthens the clock transistors' connections). Extracted capacitance per internal net (sum of every capacitor touching it):
 
 | net | irb_cml_latch (fF) | irb_cml_latch_ka (fF) |
 |---|---|---|
-| Q_P | 6.04 | 5.98 |
-| Q_N | 5.96 | 6.43 |
-| ES | 4.58 | 8.14 |
-| EH | 4.05 | 7.49 |
-| T | 3.87 | 12.77 |
-| CKL_P | 5.20 | 4.80 |
-| CKL_N | 5.12 | 4.70 |
+| Q_P | 4.79 | 5.25 |
+| Q_N | 4.67 | 5.17 |
+| ES | 5.15 | 5.76 |
+| EH | 4.01 | 4.71 |
+| T | 4.38 | 6.89 |
+| CKL_P | 2.97 | 3.98 |
+| CKL_N | 2.96 | 3.99 |
+
+Was the 3 % a figure a layout could keep? The schematic margin is small and most of the keep-alive gain is a swing trade: the delay model (reports/delay_model.md, keep-alive table, reports/delay_model/keep_alive.csv) gives the 20 % keep-alive latch 8.5 to 14.9 % at equal tail current but -5.0 to -1.5 % at equal held swing (10-100 % of the peak-fT current), i.e. it is faster because its held swing is lower. At circuit level (table above) the margin over the stated figure is 1.8 percentage points at the worst corner, and the layout takes 2.6 to 3.1 points back (schematic minus extracted speed-up over the corners): the stated figure has no room for the keep-alive branch's own wiring. This report does not change the stated figure; it is recorded as not met after extraction (strict xfail in tests/test_hbt_extracted.py).
 
