@@ -28,10 +28,10 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| D_P | input | 2.88 |
-| D_N | input | 5.45 |
-| CLK_P | input | 3.41 |
-| CLK_N | input | 3.36 |
+| D_P | input | 2.92 |
+| D_N | input | 5.55 |
+| CLK_P | input | 3.46 |
+| CLK_N | input | 3.41 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -42,10 +42,10 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 | corner | ICC (mA) | CLK_P->Q_P rise/fall (ps) | Q_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 1.407 | 10.84 / 10.83 | 17.67 / 16.31 |
-| typ_27C | 1.366 | 11.68 / 11.66 | 18.52 / 16.59 |
-| typ_125C | 1.304 | 13.23 / 13.19 | 20.20 / 17.50 |
-| wcs_125C | 1.191 | 15.51 / 15.46 | 24.16 / 21.16 |
+| typ_m40C | 1.407 | 9.84 / 9.85 | 16.43 / 15.21 |
+| typ_27C | 1.366 | 10.71 / 10.72 | 17.32 / 15.51 |
+| typ_125C | 1.304 | 12.29 / 12.27 | 19.01 / 16.46 |
+| wcs_125C | 1.191 | 14.47 / 14.44 | 22.87 / 20.43 |
 
 ## Waveform
 
@@ -53,4 +53,4 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 ## Area
 
-36.48 x 49.14 um = 1792.63 um2; nearest kit construction 1 x sg13g2_dlhq_1 (30.84 um2): 58 x its area.
+36.48 x 45.36 um = 1654.73 um2; nearest kit construction 1 x sg13g2_dlhq_1 (30.84 um2): 54 x its area.

@@ -30,10 +30,10 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| D_P | input | 2.93 |
-| D_N | input | 5.62 |
-| CLK_P | input | 3.33 |
-| CLK_N | input | 3.28 |
+| D_P | input | 2.89 |
+| D_N | input | 5.47 |
+| CLK_P | input | 3.53 |
+| CLK_N | input | 3.47 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -44,10 +44,10 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 | corner | ICC (mA) | CLK_P->Q_P rise/fall (ps) | Q_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 1.407 | 10.44 / 10.44 | 18.42 / 14.43 |
-| typ_27C | 1.367 | 11.39 / 11.35 | 19.42 / 15.24 |
-| typ_125C | 1.304 | 13.03 / 13.00 | 21.89 / 16.59 |
-| wcs_125C | 1.192 | 15.29 / 15.26 | 49.12 / 21.18 |
+| typ_m40C | 1.407 | 9.55 / 9.59 | 17.72 / 13.48 |
+| typ_27C | 1.367 | 10.44 / 10.43 | 18.68 / 14.36 |
+| typ_125C | 1.304 | 11.96 / 11.97 | 20.82 / 15.30 |
+| wcs_125C | 1.192 | 14.13 / 14.15 | 48.03 / 19.41 |
 
 ## Waveform
 
@@ -55,4 +55,4 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 ## Area
 
-38.4 x 56.7 um = 2177.28 um2; nearest kit construction 1 x sg13g2_dlhq_1 (30.84 um2): 71 x its area.
+36.48 x 52.92 um = 1930.52 um2; nearest kit construction 1 x sg13g2_dlhq_1 (30.84 um2): 63 x its area.
