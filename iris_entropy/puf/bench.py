@@ -200,13 +200,29 @@ class DieResult:
         return self.error is None
 
 
+# an arbiter output closer to zero than this (V) is no decision
+UNDECIDED_V = 0.05
+
+
+def arbiter_q(res: sim.Result, n: int) -> np.ndarray:
+    """Q_P - Q_N (V) of the n races measured in one run."""
+    return np.array([res[f"qp{k}"] - res[f"qn{k}"] for k in range(n)])
+
+
+def undecided(q: np.ndarray) -> str | None:
+    """Why the races in ``q`` (V) are no answer, or None when every one decided."""
+    if not np.any(np.abs(q) < UNDECIDED_V):
+        return None
+    bad = int(np.argmin(np.abs(q)))
+    return f"arbiter undecided (|Q_P-Q_N| = {abs(q[bad]) * 1e3:.1f} mV in race {bad})"
+
+
 def parse(res: sim.Result, n_ch: int, seed: int) -> DieResult:
-    q = np.array([res[f"qp{k}"] - res[f"qn{k}"] for k in range(n_ch)])
+    q = arbiter_q(res, n_ch)
     skew = np.array([res[f"tb{k}"] - res[f"ta{k}"] for k in range(n_ch)])
-    if np.any(np.abs(q) < 0.05):
-        bad = int(np.argmin(np.abs(q)))
-        raise sim.SimError(f"deck {res.deck}: arbiter output undecided (|Q_P-Q_N| = {abs(q[bad]) * 1e3:.1f} mV) "
-                           f"in race {bad}")
+    why = undecided(q)
+    if why:
+        raise sim.SimError(f"deck {res.deck}: {why}")
     return DieResult(seed, (q > 0).astype(np.uint8), skew, q)
 
 
@@ -302,9 +318,10 @@ def arb_bits(skews_s, seeds, nets: NetlistSet | None = None, temp_c: float = 27.
         if isinstance(r, Exception):
             errs.append((int(seeds[i]), _short(str(r))))
             continue
-        q = np.array([r[f"qp{k}"] - r[f"qn{k}"] for k in range(sk.size)])
-        if np.any(np.abs(q) < 0.05):
-            errs.append((int(seeds[i]), f"arbiter undecided (min |Q_P-Q_N| {np.min(np.abs(q)) * 1e3:.1f} mV)"))
+        q = arbiter_q(r, sk.size)
+        why = undecided(q)
+        if why:
+            errs.append((int(seeds[i]), why))
             continue
         bits[i] = q > 0
     return bits, errs
@@ -341,10 +358,11 @@ def arb_thresholds(seeds, nets: NetlistSet | None = None, temp_c: float = 27.0, 
                 errs[seeds[i]] = _short(str(rr))
                 continue
             g = grids[i]
-            q = np.array([rr[f"qp{k}"] - rr[f"qn{k}"] for k in range(points)])
+            q = arbiter_q(rr, points)
             b = q > 0
-            if np.any(np.abs(q) < 0.05):
-                errs[seeds[i]] = f"arbiter undecided (min |Q_P-Q_N| {np.min(np.abs(q)) * 1e3:.1f} mV)"
+            why = undecided(q)
+            if why:
+                errs[seeds[i]] = why
                 continue
             if b[0] or not b[-1]:
                 errs[seeds[i]] = (f"0->1 change outside skews {g[0] * 1e12:.2f}..{g[-1] * 1e12:.2f} ps (round {r}): "
