@@ -43,6 +43,7 @@ import numpy as np
 
 from .. import sim
 from ..build import REPO, build_dir
+from ..cml import benches as cml_benches
 from ..cml import netlist as cml_netlist
 from ..errors import IrisError
 
@@ -339,9 +340,8 @@ def parse_calibration(res: sim.Result, na_v: float = 1e-3) -> dict:
 
 # ---------------------------------------------------------------- ring transient
 def crossings(t: np.ndarray, y: np.ndarray) -> np.ndarray:
-    """Rising zero crossings of y, linear interpolation."""
-    i = np.where((y[:-1] < 0) & (y[1:] >= 0))[0]
-    return t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+    """Rising zero crossings of y (s), linear interpolation (the CML benches' reader)."""
+    return cml_benches.crossings(t, y, 0.0, rising=True)
 
 
 def _ring_top(netlist: Path, sub: str, extra_top: str = "", source: str = "sch") -> str:
