@@ -16,6 +16,8 @@ can replace the schematic CDL.
 from __future__ import annotations
 
 import re
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -248,12 +250,21 @@ def run_dies(chal: np.ndarray, seeds, nets: NetlistSet | None = None, temp_c: fl
         progress(f"{tag}: {len(jobs)} dies x {len(chal)} challenges at {temp_c:g} degC, "
                  f"VCC {vcc_v:g} V, VDD {vdd_v:g} V")
 
+    lock, done, t_start = threading.Lock(), [0], time.time()
+
     def one(job: sim.Job, seed: int) -> DieResult:
         try:
             res = sim.run(job.deck, corner=job.corner, temp_c=job.temp_c, name=job.name, raw=False)
-            return parse(res, len(chal), seed)
+            out = parse(res, len(chal), seed)
         except sim.SimError as exc:
-            return DieResult(seed, None, None, None, error=_short(str(exc)))
+            out = DieResult(seed, None, None, None, error=_short(str(exc)))
+        if progress:
+            with lock:
+                done[0] += 1
+                el = time.time() - t_start
+                progress(f"{tag}: die seed {seed} {'ok' if out.ok else 'FAILED'} ({done[0]}/{len(jobs)}, "
+                         f"{el:.0f} s, ~{el / done[0] * (len(jobs) - done[0]):.0f} s left)")
+        return out
 
     with ThreadPoolExecutor(max_workers=workers or 4) as pool:
         out = list(pool.map(one, jobs, seeds))

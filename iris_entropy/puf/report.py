@@ -61,7 +61,8 @@ def log(msg: str) -> None:
     print(f"[puf {time.strftime('%H:%M:%S')}] {msg}", flush=True)
 
 
-def simulate(n_dies, n_ch, n_st, workers):
+def simulate(n_dies, n_ch, n_st, workers, checkpoint=None):
+    """Every variant at its conditions; ``checkpoint(chal, data)`` after each condition (partial save)."""
     chal = bench.challenges(n_ch, n_st, CHALLENGE_SEED)
     seeds = [DIE_SEED0 + i for i in range(n_dies)]
     data = {}
@@ -77,6 +78,8 @@ def simulate(n_dies, n_ch, n_st, workers):
                                   tag=f"{var}-{tag}", workers=workers, progress=log)
             data[(var, tag)] = dies
             log(f"{var}-{tag}: {sum(d.ok for d in dies)}/{len(dies)} dies done in {time.time() - t0:.0f} s")
+            if checkpoint:
+                checkpoint(chal, data)
     nan = np.full(n_ch, np.nan)
     np.savez(build_dir("puf") / "responses.npz", challenges=chal, seeds=np.array(seeds),
              **{f"{v}_{t}_bits": np.array([d.bits if d.ok else nan for d in ds]) for (v, t), ds in data.items()},
@@ -615,12 +618,14 @@ def main(argv=None) -> int:
     full = (a.dies, a.challenges, len(a.variants.split(",")), len(set(a.conditions.split(",")) | {"nom"}),
             a.arb_draws, bool(a.conditions_of)) == \
         (N_DIES, N_CHALLENGES, len(VARIANTS), len(CONDITIONS), N_ARB_DRAWS, False)
-    for k in [k for k in VARIANTS if k not in a.variants.split(",")]:
-        del VARIANTS[k]
+    # simulate (and list) the variants in the order given
+    order = {k: VARIANTS[k] for k in a.variants.split(",")}
+    VARIANTS.clear()
+    VARIANTS.update(order)
     for k in [k for k in CONDITIONS if k != "nom" and k not in a.conditions.split(",")]:
         del CONDITIONS[k]
     RUN_NOTE[:] = [] if full else [
-        f"**Reduced run** (one core): {a.dies} dies, {a.challenges} challenges, variants "
+        f"**Reduced run** ({a.workers or sim.cores()} parallel ngspice runs): {a.dies} dies, {a.challenges} challenges, variants "
         f"{', '.join(VARIANTS)}, conditions {', '.join(CONDITIONS)}"
         + "".join(f" ({v} only at {', '.join(c for c in CONDITIONS if c in cs)})" for v, cs in VAR_CONDITIONS.items())
         + f", {a.arb_draws} arbiter mismatch draws.  Command: `python -m iris_entropy.puf.report "
@@ -641,10 +646,15 @@ def main(argv=None) -> int:
         log("HBT mismatch probe (sigma dVBE vs Nx)")
         mm = mismatch.measure((1, 2, 4, 8), 400, MISMATCH_SEED, name="puf/mismatch-report")
         arb = simulate_arbiters(a.arb_draws, a.workers or sim.cores())
-        chal, data = simulate(a.dies, a.challenges, a.stages, a.workers or sim.cores())
-        with open(saved, "wb") as fh:
-            pickle.dump({"argv": argv_run, "chal": chal, "data": data, "arb": arb, "mm": mm,
-                         "wall_s": time.time() - t0, "nets": dict(NETS_USED)}, fh)
+
+        def save(chal, data, partial=True):
+            # after every condition: an interrupted run can still be rendered (--render-from)
+            with open(saved, "wb") as fh:
+                pickle.dump({"argv": argv_run, "chal": chal, "data": data, "arb": arb, "mm": mm, "partial": partial,
+                             "wall_s": time.time() - t0, "nets": dict(NETS_USED)}, fh)
+
+        chal, data = simulate(a.dies, a.challenges, a.stages, a.workers or sim.cores(), checkpoint=save)
+        save(chal, data, partial=False)
         log(f"simulations saved in {saved} (re-render: --render-from {saved} with the same arguments)")
     hd = {}
     for v in VARIANTS:
