@@ -235,16 +235,18 @@ def _short(msg: str) -> str:
 
 def run_dies(chal: np.ndarray, seeds, nets: NetlistSet | None = None, temp_c: float = 27.0,
              vcc_v: float = VCC_V, vdd_v: float = VDD_V, tag: str = "nom", workers: int | None = None,
-             progress=None) -> list[DieResult]:
+             progress=None, corner=MISMATCH_CORNER) -> list[DieResult]:
     """Simulate every die (one seed each) at one condition; results in seed order.
 
     A die whose run fails (ngspice error such as 'Timestep too small', or an
     undecided arbiter) comes back with ``error`` set -- it is counted and
-    reported by the caller, and does not stop the other dies.
+    reported by the caller, and does not stop the other dies.  ``corner="typ"``
+    (no mismatch sections) gives the nominal circuit: its skew is the chain's
+    structural (every-die) part.
     """
     nets = nets or NetlistSet.schematic()
     seeds = [int(s) for s in seeds]
-    jobs = [sim.Job(deck(chal, s, nets, vcc_v, vdd_v), corner=MISMATCH_CORNER, temp_c=temp_c,
+    jobs = [sim.Job(deck(chal, s, nets, vcc_v, vdd_v), corner=corner, temp_c=temp_c,
                     name=f"puf/{tag}/die{s}", raw=False) for s in seeds]
     if progress:
         progress(f"{tag}: {len(jobs)} dies x {len(chal)} challenges at {temp_c:g} degC, "

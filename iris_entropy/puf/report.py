@@ -9,6 +9,7 @@ import argparse
 import pickle
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -55,6 +56,7 @@ OUT = REPO / "reports"
 RUN_NOTE: list = []  # filled by main() when a reduced set is run
 N_STAGES_RUN = [N_STAGES]
 NETS_USED: dict = {}  # variant / arbiter -> NetlistSet actually simulated
+CHAIN_NOMINAL: dict = {}  # (variant, condition) -> DieResult of the circuit without mismatch (kit typ sections)
 
 
 def log(msg: str) -> None:
@@ -73,10 +75,19 @@ def simulate(n_dies, n_ch, n_st, workers, checkpoint=None):
             if tag not in VAR_CONDITIONS.get(var, CONDITIONS):
                 continue
             t0 = time.time()
+            # the same circuit without mismatch (first variant only), beside the dies: its skew is the
+            # part every die shares (the structure's), the dies' spread around it is mismatch
+            nominal = None
+            if var == next(iter(VARIANTS)):
+                nominal = ThreadPoolExecutor(1).submit(
+                    bench.run_dies, chal, [0], nets, temp_c=t, vcc_v=bench.VCC_V * kc, vdd_v=bench.VDD_V * kd,
+                    tag=f"{var}-{tag}-nominal", workers=1, corner="typ")
             # failed dies come back marked (error set), counted and listed in the report
             dies = bench.run_dies(chal, seeds, nets, temp_c=t, vcc_v=bench.VCC_V * kc, vdd_v=bench.VDD_V * kd,
                                   tag=f"{var}-{tag}", workers=workers, progress=log)
             data[(var, tag)] = dies
+            if nominal is not None:
+                CHAIN_NOMINAL[(var, tag)] = nominal.result()[0]
             log(f"{var}-{tag}: {sum(d.ok for d in dies)}/{len(dies)} dies done in {time.time() - t0:.0f} s")
             if checkpoint:
                 checkpoint(chal, data)
@@ -642,6 +653,11 @@ def main(argv=None) -> int:
             ap.error(f"--render-from {a.render_from}: saved by a run with arguments {st['argv']}, not {argv_run}")
         chal, data, arb, mm, t0 = st["chal"], st["data"], st["arb"], st["mm"], time.time() - st["wall_s"]
         NETS_USED.update(st["nets"])
+        CHAIN_NOMINAL.update(st.get("chain_nominal", {}))
+        if st.get("partial"):
+            RUN_NOTE[:0] = ["**Interrupted run**: the command stopped before every condition was simulated; this "
+                            "report shows the conditions saved: " + ", ".join(f"{v}-{t}" for v, t in st["data"])
+                            + ".", ""]
     else:
         log("HBT mismatch probe (sigma dVBE vs Nx)")
         mm = mismatch.measure((1, 2, 4, 8), 400, MISMATCH_SEED, name="puf/mismatch-report")
@@ -651,6 +667,7 @@ def main(argv=None) -> int:
             # after every condition: an interrupted run can still be rendered (--render-from)
             with open(saved, "wb") as fh:
                 pickle.dump({"argv": argv_run, "chal": chal, "data": data, "arb": arb, "mm": mm, "partial": partial,
+                             "chain_nominal": dict(CHAIN_NOMINAL),
                              "wall_s": time.time() - t0, "nets": dict(NETS_USED)}, fh)
 
         chal, data = simulate(a.dies, a.challenges, a.stages, a.workers or sim.cores(), checkpoint=save)
