@@ -77,3 +77,26 @@ def test_balanced_arbiter_netlist_replaces_only_the_arbiter():
     assert text.upper().count(".SUBCKT IRB_CML_ARB ") == 1
     assert "XA A_P A_N AD_P AD_N VBIAS VCC VSS irb_cml_buf" in text
     assert ".SUBCKT irb_cml_latch_ka" in text and ".SUBCKT irb_cml_buf" in text
+
+
+def test_chain_without_mismatch_is_skew_free_and_an_asymmetric_switch_is_not(tmp_path):
+    """The two racing paths of irb_puf_sw_1 have the same structure: without mismatch (kit typ
+    sections) the chain's skew is zero for straight and crossed stages at -40 and 125 degC, so
+    every temperature change of a die's skew is its own mismatch.  A switch whose Y0 inverter is
+    wider (a structural asymmetry) must show a skew.  Progress is reported per die."""
+    chal = np.array([[0, 0], [1, 0], [0, 1]], np.uint8)
+    nets = bench.NetlistSet.schematic()
+    said = []
+    for t in (-40.0, 125.0):
+        d, = bench.run_dies(chal, [0], nets, temp_c=t, corner="typ", tag=f"tests/chain-typ-{t:g}", workers=1,
+                            progress=said.append)
+        assert d.ok, d.error
+        assert np.all(np.abs(d.skew_s) < 0.01e-12), (t, d.skew_s)
+    assert sum("die seed 0 ok (1/1" in m for m in said) == 2, said
+    cdl = nets.files[2].read_text()
+    asym = tmp_path / "asym_sw.spice"
+    asym.write_text(cdl.replace("MP3 Y0 m0 VDD VDD sg13_lv_pmos m=1 w=1.12u", "MP3 Y0 m0 VDD VDD sg13_lv_pmos m=1 w=2.24u"))
+    assert asym.read_text() != cdl, "switch netlist changed: update the asymmetric copy"
+    d, = bench.run_dies(chal, [0], bench.NetlistSet(nets.files[:2] + [asym]), corner="typ",
+                        tag="tests/chain-typ-asym", workers=1)
+    assert d.ok and np.all(np.abs(d.skew_s) > 0.5e-12), d.skew_s
