@@ -291,6 +291,7 @@ def analysis_lines(data, arb) -> list:
             sd = "-"
         L.append(f"| {a}: {desc} | " + " | ".join(_ps(x) for x in nom) + f" | {_ps(dr)} | " + " | ".join(mcs)
                  + f" | {sd} |")
+    L += ["", "![arbiter offsets](puf/arb_offsets.png)"]
     bad = [(k, v) for k, v in arb["errs"].items()]
     if bad:
         L += ["", "Arbiter-alone searches that did not give a threshold: " + "; ".join(
@@ -312,6 +313,7 @@ def analysis_lines(data, arb) -> list:
     for (var, n, f, ch, ar, ne, tc, th, sd, mx, nch, nar) in flip_rows(data, arb):
         L.append(f"| {var} | {n} | {f} | {ch} | {ar} | {ne} | {_ps(tc)} | {_ps(th)} | {sd * 1e12:.2f} | "
                  f"{mx * 1e12:.2f} | {nch} | {nar} |")
+    L += ["", *chain_temp_lines(data, arb)]
     comp = composite(data, arb)
     if comp:
         L += ["", "**Each arbiter on the same chain** (model, not an end-to-end run): the chain skews of the "
@@ -325,6 +327,83 @@ def analysis_lines(data, arb) -> list:
             ag = ", ".join(f"{t} {x * 100:.1f}" for t, x in agree) or "no end-to-end run"
             L.append(f"| {a} | {nok} | {summ['uniformity_mean'] * 100:.1f} | {summ['uniqueness'] * 100:.1f} | "
                      f"{'-' if fl is None else f'{fl * 100:.2f}'} | {ag} |" if summ else f"| {a} | {nok} | - | - | - | {ag} |")
+    return L
+
+
+def kit_mos_mismatch() -> dict:
+    """The kit's lv MOS mismatch parameters (sg13g2_moslv_mismatch.lib): name -> value."""
+    import re
+    text = sim.kit_file("libs.tech", "ngspice", "models", "sg13g2_moslv_mismatch.lib").read_text()
+    return {m[0]: float(m[1]) for m in re.findall(r"^\.param\s+sg13g2_lv_(\w+_mm)\s*=\s*(\S+)", text, re.M)}
+
+
+def chain_temp_rows(data):
+    """Per variant: is the chain's skew change -40 -> 125 degC structural (every die) or per-die mismatch?
+    Nominal (no-mismatch) skew, fit S_hot = k S_cold + b, residual, per-challenge mean change vs its
+    standard error, and races whose chain skew changes sign."""
+    rows = []
+    for var in VARIANTS:
+        r = race_arrays(data, var, ["cold", "hot"])
+        if r is None:
+            continue
+        Sc, Sh = r[0]["cold"], r[0]["hot"]
+        ds = Sh - Sc
+        k, b = np.polyfit(Sc.ravel(), Sh.ravel(), 1)
+        res = Sh.ravel() - (k * Sc.ravel() + b)
+        n = ds.shape[0]
+        se = ds.std(axis=0, ddof=1) / np.sqrt(n) if n > 1 else np.full(ds.shape[1], np.nan)
+        beyond = int(np.sum(np.abs(ds.mean(axis=0)) > 3 * se))
+        nom = {t: CHAIN_NOMINAL[(var, t)] for t in CONDITIONS if (var, t) in CHAIN_NOMINAL}
+        nom_max = max((np.max(np.abs(d.skew_s)) for d in nom.values() if d.ok), default=np.nan)
+        rows.append(dict(var=var, n=n, nom_tags=list(nom), nom_max=nom_max, mean_ds=ds.mean(), k=k, b=b,
+                         res_std=res.std(), sd_c=Sc.std(), beyond=beyond, n_ch=ds.shape[1],
+                         sign=int(np.sum((Sc > 0) != (Sh > 0))), races=Sc.size))
+    return rows
+
+
+def chain_temp_lines(data, arb) -> list:
+    rows = chain_temp_rows(data)
+    if not rows:
+        return []
+    mm = kit_mos_mismatch()
+    L = ["**Where the chain's temperature change comes from.**  'nominal' = the same chain and arbiter "
+         "without mismatch (kit typ sections), simulated beside the dies at every condition: its skew is the "
+         "part every die shares, i.e. a structural difference between the two racing paths.  The fit "
+         "S(125 degC) = k S(-40 degC) + b over all races separates a skew that scales with temperature (k) "
+         "from what changes die by die (residual); a structural change would move the per-challenge mean "
+         "over the dies beyond its standard error.", "",
+         "| variant | dies | nominal chain: largest abs skew ps (conditions) | mean skew change ps | k | b ps | "
+         "residual std ps | skew std at -40 degC ps | challenges with mean change beyond 3 SE | races whose "
+         "chain skew changes sign |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        nom = (f"{r['nom_max'] * 1e12:.3f} ({', '.join(r['nom_tags'])})" if r["nom_tags"] else "not simulated")
+        L.append(f"| {r['var']} | {r['n']} | {nom} | {r['mean_ds'] * 1e12:.2f} | {r['k']:.3f} | {r['b'] * 1e12:.2f} | "
+                 f"{r['res_std'] * 1e12:.2f} | {r['sd_c'] * 1e12:.2f} | {r['beyond']} of {r['n_ch']} | "
+                 f"{r['sign']} of {r['races']} |")
+    r = rows[0]
+    structural = (np.isfinite(r["nom_max"]) and r["nom_max"] > 0.05e-12) or r["beyond"] > 0
+    scales = abs(r["k"] - 1) > 0.05
+    dr = arb["nominal"].get((r["var"], "hot"), np.nan) - arb["nominal"].get((r["var"], "cold"), np.nan)
+    nomtxt = (f"the nominal chain's skew is at most {r['nom_max'] * 1e12:.3f} ps" if r["nom_tags"] else
+              "the nominal chain was not simulated in this run")
+    L += ["", ("**The chain HAS a structural part**" if structural else "**No structural part in the chain seen**") +
+          f" ({r['var']}): {nomtxt}, the mean change over "
+          f"all races is {r['mean_ds'] * 1e12:.2f} ps, and {r['beyond']} of {r['n_ch']} challenges move beyond 3 "
+          "standard errors.  " + (f"The skew scales with temperature (k = {r['k']:.3f}); " if scales else
+                                  f"The skew does not scale with temperature (k = {r['k']:.3f}); ")
+          + f"the die-by-die residual is {r['res_std'] * 1e12:.2f} ps against a {r['sd_c'] * 1e12:.2f} ps skew "
+          "spread: each die's own mismatch weighs differently at -40 and 125 degC.  "
+          + ("" if structural else "Both racing paths of irb_puf_sw_1 have the same devices (mux + inverter on "
+             "each side), so there is no structural skew to remove in the chain.  ")
+          + "The kit's lv MOS mismatch (sg13g2_moslv_mismatch.lib) mixes a threshold shift (delvto "
+          f"{mm.get('nmos_delvto_mm', np.nan) * 1e3:g} / {mm.get('pmos_delvto_mm', np.nan) * 1e3:g} mV um for n / p, "
+          "over sqrt(W L)), a mobility factor "
+          f"(factuo {mm.get('nmos_factuo_mm', np.nan):g} / {mm.get('pmos_factuo_mm', np.nan):g} um over sqrt(W L)) "
+          f"and width/length offsets (dw {mm.get('nmos_dw_mm', np.nan) * 1e9:g} nm, "
+          f"dl {mm.get('nmos_dl_mm', np.nan) * 1e9:g} nm, not scaled by area); their delay weights differ with "
+          "temperature, which a symmetric structure cannot cancel.  The structural temperature term is the "
+          f"arbiter's: its threshold without mismatch moves {_ps(dr)} ps from -40 to 125 degC ({r['var']} "
+          "arbiter, table above) -- a change for irb_cml_arb (issue 5), not for the chain."]
     return L
 
 
@@ -361,7 +440,7 @@ def offset_estimate(dies) -> dict:
             "min_abs_skew_s": float(np.min(np.abs(skew))), "skew": skew, "wrong_mask": wrong}
 
 
-def plots(data, hd_by_var):
+def plots(data, hd_by_var, arb=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -391,6 +470,20 @@ def plots(data, hd_by_var):
     fig.tight_layout()
     fig.savefig(d / "flips_map.png", dpi=120)
     plt.close(fig)
+    if arb is not None and arb.get("mc"):
+        fig, ax = plt.subplots(figsize=(6, 3.5))
+        for (a_, t), th in sorted(arb["mc"].items()):
+            th = th[np.isfinite(th)]
+            if th.size:
+                ax.plot(np.sort(th) * 1e12, (np.arange(th.size) + 0.5) / th.size, marker="o", ms=3,
+                        label=f"{a_} {t}")
+        ax.axvline(0, color="k", lw=0.8)
+        ax.set_xlabel("arbiter decision threshold (offset), mismatch draws (ps)")
+        ax.set_ylabel("cumulative share of draws")
+        ax.legend(fontsize=6, ncol=3)
+        fig.tight_layout()
+        fig.savefig(d / "arb_offsets.png", dpi=120)
+        plt.close(fig)
     fig, ax = plt.subplots(figsize=(6, 3.5))
     for var in shown:
         off = offset_estimate(data.get((var, "nom"), []))
@@ -572,7 +665,8 @@ def render(chal, data, arb, mm, n_dies, n_ch, n_st, wall_s) -> str:
         f = metrics.flips(b["cold"], b["hot"])
         seeds = [data[(var, "cold")][i].seed for i in keep]
         items = ", ".join(f"{sd}: {c}" for sd, c in zip(seeds, f) if c) or "none"
-        L.append(f"* {var}: {items}")
+        hist = ", ".join(f"{c} flips: {int(np.sum(f == c))} dies" for c in range(int(f.max()) + 1))
+        L.append(f"* {var} ({len(keep)} dies; {hist}): {items}")
     L += ["", "Anchor: a 65 nm ring-oscillator PUF reports 97.28 % worst-case reliability from -40 to 120 degC.", "",
           "![flips map](puf/flips_map.png)", "",
           "### Dies that did not simulate", "",
@@ -678,7 +772,7 @@ def main(argv=None) -> int:
         m, _ = matrices(data, v, ["nom"])
         if m is not None:
             hd[v] = metrics.pairwise_hd(m["nom"])
-    plots(data, hd)
+    plots(data, hd, arb)
     N_STAGES_RUN[0] = a.stages
     text = render(chal, data, arb, mm, a.dies, a.challenges, a.stages, time.time() - t0)
     (OUT / "puf.md").write_text(text)
