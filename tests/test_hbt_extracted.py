@@ -72,12 +72,6 @@ def test_extracted_div2_ka_divides_at_slow_corner(nominal, temp):
     assert m["out_edges"] == pytest.approx(m["clock_edges"], abs=1)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "defect found by this check: at hbt_wcs 125 degC the extracted (C-only) irb_cml_arb leaves a "
-    "B-first race at -2 ps at Q_P-Q_N = -0.15 V, short of the stated swing (8 of 9 corner/temps "
-    "resolve). The layout's B path (buffer, clock followers, clock pair) is still ~0.6 ps slower "
-    "than its A path there (decision threshold -1.4 ps vs -0.85 ps schematic; per-net causes in "
-    "reports/hbt_extracted.md); the schematic itself has only 0.03 V of margin at that corner"))
 def test_extracted_arbiter_resolves_both_orders(nominal, ci_row):
     bad = []
     for corner, temp in CT:

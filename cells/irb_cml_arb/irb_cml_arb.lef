@@ -6,14 +6,14 @@ MACRO irb_cml_arb
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN irb_cml_arb 0 0 ;
-  SIZE 64.8 BY 52.92 ;
+  SIZE 64.8 BY 49.14 ;
   SYMMETRY X Y ;
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 38.015 37.115 64.8 37.315 ;
+        RECT 38.015 30.255 64.8 30.455 ;
     END
   END A_N
   PIN A_P
@@ -21,7 +21,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 37.115 26.305 37.315 ;
+        RECT 0 30.255 26.305 30.455 ;
     END
   END A_P
   PIN B_N
@@ -45,7 +45,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 20.735 45.185 64.8 45.385 ;
+        RECT 20.735 38.325 64.8 38.525 ;
     END
   END Q_N
   PIN Q_P
@@ -53,7 +53,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 45.665 43.585 45.865 ;
+        RECT 0 38.805 43.585 39.005 ;
     END
   END Q_P
   PIN VBIAS
@@ -69,7 +69,7 @@ MACRO irb_cml_arb
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 50.555 64.8 51.515 ;
+        RECT 0 43.695 64.8 44.655 ;
     END
   END VCC
   PIN VSS
@@ -89,82 +89,73 @@ MACRO irb_cml_arb
         RECT 8.145 7.35 10.095 7.59 ;
         RECT 8.195 9.62 10.045 9.86 ;
         RECT 8.77 7.825 9.47 9.38 ;
-        RECT 14.6 40.95 16.12 41.55 ;
+        RECT 14.6 34.09 16.12 34.69 ;
         RECT 15.825 7.35 17.775 7.59 ;
         RECT 15.875 9.62 17.725 9.86 ;
         RECT 16.45 7.825 17.15 9.38 ;
-        RECT 18.44 24.98 19.96 25.58 ;
-        RECT 19.665 39.765 21.615 40.005 ;
-        RECT 19.715 42.035 21.565 42.275 ;
-        RECT 20.29 40.24 20.99 41.795 ;
-        RECT 21.215 31.575 21.83 31.875 ;
+        RECT 19.665 32.905 21.615 33.145 ;
+        RECT 19.715 35.175 21.565 35.415 ;
+        RECT 20.29 33.38 20.99 34.935 ;
+        RECT 20.36 21.55 21.88 22.15 ;
         RECT 21.32 8.535 22.84 9.135 ;
-        RECT 21.37 18.69 21.83 18.99 ;
-        RECT 21.37 18.69 21.985 18.99 ;
-        RECT 21.37 31.575 21.83 31.875 ;
         RECT 23.135 15.26 23.75 15.56 ;
         RECT 23.29 15.26 23.75 15.56 ;
-        RECT 23.29 35.005 23.75 35.305 ;
-        RECT 23.29 35.005 23.905 35.305 ;
+        RECT 23.29 28.145 23.75 28.445 ;
+        RECT 23.29 28.145 23.905 28.445 ;
         RECT 24.575 7.35 28.335 7.59 ;
         RECT 25.535 9.62 28.285 9.86 ;
-        RECT 26.015 39.765 29.295 40.005 ;
+        RECT 26.015 32.905 29.295 33.145 ;
         RECT 26.385 7.35 28.335 7.59 ;
         RECT 26.435 9.62 28.285 9.86 ;
-        RECT 26.975 23.795 29.295 24.035 ;
+        RECT 26.975 20.365 29.295 20.605 ;
         RECT 27.01 7.825 27.71 9.38 ;
-        RECT 27.12 46.94 28.08 47.24 ;
-        RECT 27.12 48.6 28.08 48.9 ;
-        RECT 27.12 48.6 28.225 48.9 ;
-        RECT 27.345 23.795 29.295 24.035 ;
-        RECT 27.345 39.765 29.295 40.005 ;
-        RECT 27.395 26.065 29.245 26.305 ;
-        RECT 27.395 42.035 29.245 42.275 ;
-        RECT 27.395 42.035 29.665 42.275 ;
-        RECT 27.97 24.27 28.67 25.825 ;
-        RECT 27.97 40.24 28.67 41.795 ;
-        RECT 29.5 46.715 31.46 47.015 ;
-        RECT 29.5 48.825 31.46 49.125 ;
+        RECT 27.12 40.08 28.08 40.38 ;
+        RECT 27.12 41.74 28.08 42.04 ;
+        RECT 27.12 41.74 28.225 42.04 ;
+        RECT 27.345 20.365 29.295 20.605 ;
+        RECT 27.345 32.905 29.295 33.145 ;
+        RECT 27.395 22.635 29.245 22.875 ;
+        RECT 27.395 35.175 29.245 35.415 ;
+        RECT 27.395 35.175 29.665 35.415 ;
+        RECT 27.97 20.84 28.67 22.395 ;
+        RECT 27.97 33.38 28.67 34.935 ;
+        RECT 29.5 39.855 31.46 40.155 ;
+        RECT 29.5 41.965 31.46 42.265 ;
         RECT 31.775 10.775 32.88 11.075 ;
         RECT 31.92 6.595 32.88 6.895 ;
         RECT 31.92 10.775 32.88 11.075 ;
-        RECT 32.86 46.715 34.82 47.015 ;
-        RECT 32.86 48.825 34.82 49.125 ;
-        RECT 34.655 42.035 36.925 42.275 ;
-        RECT 35.025 23.795 36.975 24.035 ;
-        RECT 35.025 23.795 37.345 24.035 ;
-        RECT 35.025 39.765 36.975 40.005 ;
-        RECT 35.025 39.765 38.305 40.005 ;
-        RECT 35.075 26.065 36.925 26.305 ;
-        RECT 35.075 42.035 36.925 42.275 ;
-        RECT 35.65 24.27 36.35 25.825 ;
-        RECT 35.65 40.24 36.35 41.795 ;
-        RECT 36.095 48.6 37.2 48.9 ;
-        RECT 36.24 46.94 37.2 47.24 ;
-        RECT 36.24 48.6 37.2 48.9 ;
+        RECT 32.86 39.855 34.82 40.155 ;
+        RECT 32.86 41.965 34.82 42.265 ;
+        RECT 34.655 35.175 36.925 35.415 ;
+        RECT 35.025 20.365 36.975 20.605 ;
+        RECT 35.025 20.365 37.345 20.605 ;
+        RECT 35.025 32.905 36.975 33.145 ;
+        RECT 35.025 32.905 38.305 33.145 ;
+        RECT 35.075 22.635 36.925 22.875 ;
+        RECT 35.075 35.175 36.925 35.415 ;
+        RECT 35.65 20.84 36.35 22.395 ;
+        RECT 35.65 33.38 36.35 34.935 ;
+        RECT 36.095 41.74 37.2 42.04 ;
+        RECT 36.24 40.08 37.2 40.38 ;
+        RECT 36.24 41.74 37.2 42.04 ;
         RECT 36.465 7.35 38.415 7.59 ;
         RECT 36.465 7.35 39.745 7.59 ;
         RECT 36.515 9.62 38.365 9.86 ;
         RECT 36.515 9.62 38.785 9.86 ;
         RECT 37.09 7.825 37.79 9.38 ;
-        RECT 40.415 35.005 41.03 35.305 ;
+        RECT 40.415 28.145 41.03 28.445 ;
         RECT 40.57 15.26 41.03 15.56 ;
         RECT 40.57 15.26 41.185 15.56 ;
-        RECT 40.57 35.005 41.03 35.305 ;
-        RECT 41.855 8.535 43.48 9.135 ;
+        RECT 40.57 28.145 41.03 28.445 ;
         RECT 41.96 8.535 43.48 9.135 ;
-        RECT 42.335 18.69 42.95 18.99 ;
-        RECT 42.49 18.69 42.95 18.99 ;
-        RECT 42.49 31.575 42.95 31.875 ;
-        RECT 42.49 31.575 43.105 31.875 ;
-        RECT 42.705 39.765 44.655 40.005 ;
-        RECT 42.755 42.035 44.605 42.275 ;
-        RECT 43.33 40.24 44.03 41.795 ;
-        RECT 44.36 24.98 45.88 25.58 ;
+        RECT 42.44 21.55 43.96 22.15 ;
+        RECT 42.705 32.905 44.655 33.145 ;
+        RECT 42.755 35.175 44.605 35.415 ;
+        RECT 43.33 33.38 44.03 34.935 ;
         RECT 47.025 7.35 48.975 7.59 ;
         RECT 47.075 9.62 48.925 9.86 ;
         RECT 47.65 7.825 48.35 9.38 ;
-        RECT 48.2 40.95 49.72 41.55 ;
+        RECT 48.2 34.09 49.72 34.69 ;
         RECT 54.705 7.35 56.655 7.59 ;
         RECT 54.755 9.62 56.605 9.86 ;
         RECT 55.33 7.825 56.03 9.38 ;
@@ -184,88 +175,84 @@ MACRO irb_cml_arb
         RECT 8.78 9.61 8.98 10.33 ;
         RECT 9.215 4.7 55.585 4.9 ;
         RECT 15.02 2.35 15.22 4.37 ;
-        RECT 15.02 41.3 15.22 42.02 ;
+        RECT 15.02 34.44 15.22 35.16 ;
         RECT 15.875 7.825 17.725 9.38 ;
         RECT 16.055 7.825 17.545 9.38 ;
         RECT 16.415 13.25 27.265 13.45 ;
         RECT 16.94 9.61 17.14 10.33 ;
         RECT 17.42 6.88 17.62 7.6 ;
-        RECT 18.86 2.35 19.06 4.37 ;
-        RECT 18.86 25.33 19.06 26.05 ;
-        RECT 19.715 40.24 21.565 41.795 ;
-        RECT 19.82 39.295 20.02 40.015 ;
-        RECT 19.895 40.24 21.385 41.795 ;
-        RECT 20.255 36.635 44.065 36.835 ;
-        RECT 20.78 42.025 20.98 42.745 ;
+        RECT 19.715 33.38 21.565 34.935 ;
+        RECT 19.82 32.435 20.02 33.155 ;
+        RECT 19.895 33.38 21.385 34.935 ;
+        RECT 20.255 29.775 44.065 29.975 ;
+        RECT 20.78 35.165 20.98 35.885 ;
         RECT 21.26 2.35 21.46 4.37 ;
-        RECT 21.26 31.625 21.46 32.345 ;
-        RECT 21.74 18.22 21.94 18.94 ;
+        RECT 21.26 21.9 21.46 22.62 ;
         RECT 22.22 2.35 22.42 4.37 ;
         RECT 22.22 8.885 22.42 9.605 ;
-        RECT 23.135 12.77 41.185 12.97 ;
         RECT 23.18 14.79 23.38 15.51 ;
-        RECT 23.615 36.155 37.825 36.355 ;
-        RECT 23.66 35.055 23.86 35.775 ;
+        RECT 23.66 2.35 23.86 4.37 ;
+        RECT 23.66 28.195 23.86 28.915 ;
         RECT 24.62 6.88 24.82 7.6 ;
         RECT 25.055 7.825 28.105 9.38 ;
-        RECT 25.055 13.73 30.625 13.93 ;
-        RECT 25.535 14.21 32.065 14.41 ;
+        RECT 25.055 12.77 30.625 12.97 ;
+        RECT 25.535 13.73 32.065 13.93 ;
         RECT 25.58 9.61 25.78 10.33 ;
-        RECT 26.06 39.295 26.26 40.015 ;
+        RECT 26.06 32.435 26.26 33.155 ;
         RECT 26.435 7.825 28.285 9.38 ;
-        RECT 26.495 40.24 29.065 41.795 ;
-        RECT 27.02 23.325 27.22 24.045 ;
-        RECT 27.395 24.27 29.245 25.825 ;
-        RECT 27.395 40.24 29.245 41.795 ;
-        RECT 27.5 46.47 27.7 47.19 ;
-        RECT 27.575 24.27 29.185 25.825 ;
-        RECT 27.98 48.65 28.18 49.37 ;
-        RECT 28.46 26.055 28.66 26.775 ;
-        RECT 29.42 42.025 29.62 42.745 ;
+        RECT 26.495 29.295 37.825 29.495 ;
+        RECT 26.495 33.38 29.065 34.935 ;
+        RECT 27.02 19.895 27.22 20.615 ;
+        RECT 27.395 20.84 29.245 22.395 ;
+        RECT 27.395 33.38 29.245 34.935 ;
+        RECT 27.5 39.61 27.7 40.33 ;
+        RECT 27.575 20.84 29.185 22.395 ;
+        RECT 27.98 41.79 28.18 42.51 ;
+        RECT 28.46 22.625 28.66 23.345 ;
+        RECT 28.895 14.21 38.785 14.41 ;
+        RECT 29.42 35.165 29.62 35.885 ;
         RECT 29.9 2.35 30.1 4.37 ;
-        RECT 29.9 48.875 30.1 49.595 ;
-        RECT 30.38 46.245 30.58 46.965 ;
+        RECT 29.9 42.015 30.1 42.735 ;
+        RECT 30.38 39.385 30.58 40.105 ;
         RECT 31.82 10.825 32.02 11.545 ;
         RECT 32.3 6.125 32.5 6.845 ;
-        RECT 33.695 13.73 39.265 13.93 ;
-        RECT 33.74 46.245 33.94 46.965 ;
+        RECT 33.695 12.77 39.265 12.97 ;
+        RECT 33.74 39.385 33.94 40.105 ;
         RECT 34.22 2.35 34.42 4.37 ;
-        RECT 34.22 48.875 34.42 49.595 ;
-        RECT 34.7 42.025 34.9 42.745 ;
-        RECT 35.075 24.27 36.925 25.825 ;
-        RECT 35.075 40.24 36.925 41.795 ;
-        RECT 35.135 24.27 36.745 25.825 ;
-        RECT 35.255 40.24 37.825 41.795 ;
-        RECT 35.66 26.055 35.86 26.775 ;
-        RECT 36.14 48.65 36.34 49.37 ;
+        RECT 34.22 42.015 34.42 42.735 ;
+        RECT 34.7 35.165 34.9 35.885 ;
+        RECT 35.075 20.84 36.925 22.395 ;
+        RECT 35.075 33.38 36.925 34.935 ;
+        RECT 35.135 20.84 36.745 22.395 ;
+        RECT 35.255 33.38 37.825 34.935 ;
+        RECT 35.66 22.625 35.86 23.345 ;
+        RECT 36.14 41.79 36.34 42.51 ;
         RECT 36.515 7.825 38.365 9.38 ;
-        RECT 36.62 46.47 36.82 47.19 ;
+        RECT 36.62 39.61 36.82 40.33 ;
         RECT 36.695 7.825 39.265 9.38 ;
         RECT 37.055 13.25 48.385 13.45 ;
-        RECT 37.1 23.325 37.3 24.045 ;
-        RECT 38.06 39.295 38.26 40.015 ;
+        RECT 37.1 19.895 37.3 20.615 ;
+        RECT 38.06 32.435 38.26 33.155 ;
         RECT 38.54 9.61 38.74 10.33 ;
         RECT 39.5 6.88 39.7 7.6 ;
-        RECT 40.46 35.055 40.66 35.775 ;
+        RECT 40.46 2.35 40.66 4.37 ;
+        RECT 40.46 28.195 40.66 28.915 ;
         RECT 40.94 14.79 41.14 15.51 ;
-        RECT 41.9 2.35 42.1 4.37 ;
-        RECT 41.9 8.885 42.1 9.605 ;
-        RECT 42.38 18.22 42.58 18.94 ;
-        RECT 42.755 40.24 44.605 41.795 ;
+        RECT 42.38 2.35 42.58 4.37 ;
+        RECT 42.38 8.885 42.58 9.605 ;
+        RECT 42.755 33.38 44.605 34.935 ;
         RECT 42.86 2.35 43.06 4.37 ;
-        RECT 42.86 31.625 43.06 32.345 ;
-        RECT 42.935 40.24 44.425 41.795 ;
-        RECT 43.34 42.025 43.54 42.745 ;
-        RECT 44.3 39.295 44.5 40.015 ;
-        RECT 44.78 2.35 44.98 4.37 ;
-        RECT 44.78 25.33 44.98 26.05 ;
+        RECT 42.86 21.9 43.06 22.62 ;
+        RECT 42.935 33.38 44.425 34.935 ;
+        RECT 43.34 35.165 43.54 35.885 ;
+        RECT 44.3 32.435 44.5 33.155 ;
         RECT 47.075 7.825 48.925 9.38 ;
         RECT 47.135 12.77 60.385 12.97 ;
         RECT 47.18 6.88 47.38 7.6 ;
         RECT 47.255 7.825 48.745 9.38 ;
         RECT 47.66 9.61 47.86 10.33 ;
         RECT 48.62 2.35 48.82 4.37 ;
-        RECT 48.62 41.3 48.82 42.02 ;
+        RECT 48.62 34.44 48.82 35.16 ;
         RECT 54.755 7.825 56.605 9.38 ;
         RECT 54.935 7.825 56.425 9.38 ;
         RECT 55.82 9.61 56.02 10.33 ;
@@ -277,80 +264,76 @@ MACRO irb_cml_arb
       LAYER Metal3 ;
         RECT 1.1 1.295 1.3 2.64 ;
         RECT 1.1 4.08 1.3 9.605 ;
-        RECT 3.98 7.385 4.18 51.18 ;
+        RECT 3.98 7.385 4.18 44.32 ;
         RECT 4.46 9.995 4.66 13.015 ;
         RECT 8.3 4.655 8.5 7.17 ;
         RECT 8.78 10.04 8.98 13.015 ;
         RECT 9.26 4.655 9.46 8.75 ;
         RECT 15.02 1.295 15.22 2.64 ;
-        RECT 15.02 4.08 15.22 42.02 ;
+        RECT 15.02 4.08 15.22 35.16 ;
         RECT 16.46 8.46 16.66 13.495 ;
-        RECT 16.94 10.04 17.14 51.18 ;
+        RECT 16.94 10.04 17.14 44.32 ;
         RECT 17.42 6.88 17.62 13.015 ;
-        RECT 18.86 1.295 19.06 2.64 ;
-        RECT 18.86 4.08 19.06 26.05 ;
-        RECT 19.82 39.295 20.02 45.91 ;
-        RECT 20.3 36.59 20.5 41.165 ;
-        RECT 20.78 42.455 20.98 45.43 ;
+        RECT 19.82 32.435 20.02 39.05 ;
+        RECT 20.3 29.73 20.5 34.305 ;
+        RECT 20.78 35.595 20.98 38.57 ;
         RECT 21.26 1.295 21.46 2.64 ;
-        RECT 21.26 4.08 21.46 32.345 ;
-        RECT 21.74 13.205 21.94 18.51 ;
+        RECT 21.26 4.08 21.46 22.62 ;
         RECT 22.22 1.295 22.42 2.64 ;
         RECT 22.22 4.08 22.42 9.605 ;
-        RECT 23.18 12.725 23.38 15.08 ;
-        RECT 23.66 35.485 23.86 36.4 ;
+        RECT 23.18 13.205 23.38 15.08 ;
+        RECT 23.66 1.295 23.86 2.64 ;
+        RECT 23.66 4.08 23.86 28.915 ;
         RECT 24.62 3.215 24.82 7.17 ;
-        RECT 25.1 8.46 25.3 13.975 ;
-        RECT 25.58 10.04 25.78 14.455 ;
-        RECT 26.06 37.07 26.26 39.585 ;
-        RECT 26.54 36.11 26.74 41.165 ;
-        RECT 27.02 13.205 27.22 23.615 ;
-        RECT 27.5 46.47 27.7 51.18 ;
-        RECT 27.98 45.14 28.18 49.37 ;
-        RECT 28.46 26.485 28.66 36.4 ;
-        RECT 28.94 12.725 29.14 25.195 ;
-        RECT 29.42 42.455 29.62 45.43 ;
+        RECT 25.1 8.46 25.3 13.015 ;
+        RECT 25.58 10.04 25.78 13.975 ;
+        RECT 26.06 30.21 26.26 32.725 ;
+        RECT 26.54 29.25 26.74 34.305 ;
+        RECT 27.02 13.205 27.22 20.185 ;
+        RECT 27.5 39.61 27.7 44.32 ;
+        RECT 27.98 38.28 28.18 42.51 ;
+        RECT 28.46 23.055 28.66 29.54 ;
+        RECT 28.94 14.165 29.14 21.765 ;
+        RECT 29.42 35.595 29.62 38.57 ;
         RECT 29.9 1.295 30.1 2.64 ;
-        RECT 29.9 4.08 30.1 49.595 ;
-        RECT 30.38 13.685 30.58 46.535 ;
-        RECT 31.82 11.255 32.02 14.455 ;
+        RECT 29.9 4.08 30.1 42.735 ;
+        RECT 30.38 12.725 30.58 39.675 ;
+        RECT 31.82 11.255 32.02 13.975 ;
         RECT 32.3 4.655 32.5 6.415 ;
-        RECT 33.74 13.685 33.94 46.535 ;
+        RECT 33.74 12.725 33.94 39.675 ;
         RECT 34.22 1.295 34.42 2.64 ;
-        RECT 34.22 4.08 34.42 49.595 ;
-        RECT 34.7 42.455 34.9 45.91 ;
-        RECT 35.18 12.725 35.38 25.195 ;
-        RECT 35.66 26.485 35.86 36.88 ;
-        RECT 36.14 45.62 36.34 49.37 ;
-        RECT 36.62 46.47 36.82 51.18 ;
-        RECT 37.1 13.205 37.3 23.615 ;
-        RECT 37.58 36.11 37.78 41.165 ;
-        RECT 38.06 37.07 38.26 39.585 ;
-        RECT 38.54 10.04 38.74 13.015 ;
-        RECT 39.02 8.46 39.22 13.975 ;
+        RECT 34.22 4.08 34.42 42.735 ;
+        RECT 34.7 35.595 34.9 39.05 ;
+        RECT 35.18 14.165 35.38 21.765 ;
+        RECT 35.66 23.055 35.86 30.02 ;
+        RECT 36.14 38.76 36.34 42.51 ;
+        RECT 36.62 39.61 36.82 44.32 ;
+        RECT 37.1 13.205 37.3 20.185 ;
+        RECT 37.58 29.25 37.78 34.305 ;
+        RECT 38.06 30.21 38.26 32.725 ;
+        RECT 38.54 10.04 38.74 14.455 ;
+        RECT 39.02 8.46 39.22 13.015 ;
         RECT 39.5 3.215 39.7 7.17 ;
-        RECT 40.46 35.485 40.66 36.88 ;
-        RECT 40.94 12.725 41.14 15.08 ;
-        RECT 41.9 1.295 42.1 2.64 ;
-        RECT 41.9 4.08 42.1 9.605 ;
-        RECT 42.38 13.205 42.58 18.51 ;
+        RECT 40.46 1.295 40.66 2.64 ;
+        RECT 40.46 4.08 40.66 28.915 ;
+        RECT 40.94 13.205 41.14 15.08 ;
+        RECT 42.38 1.295 42.58 2.64 ;
+        RECT 42.38 4.08 42.58 9.605 ;
         RECT 42.86 1.295 43.06 2.64 ;
-        RECT 42.86 4.08 43.06 32.345 ;
-        RECT 43.34 42.455 43.54 45.91 ;
-        RECT 43.82 36.59 44.02 41.165 ;
-        RECT 44.3 39.295 44.5 45.43 ;
-        RECT 44.78 1.295 44.98 2.64 ;
-        RECT 44.78 4.08 44.98 26.05 ;
+        RECT 42.86 4.08 43.06 22.62 ;
+        RECT 43.34 35.595 43.54 39.05 ;
+        RECT 43.82 29.73 44.02 34.305 ;
+        RECT 44.3 32.435 44.5 38.57 ;
         RECT 47.18 6.88 47.38 13.015 ;
-        RECT 47.66 10.04 47.86 51.18 ;
+        RECT 47.66 10.04 47.86 44.32 ;
         RECT 48.14 8.46 48.34 13.495 ;
         RECT 48.62 1.295 48.82 2.64 ;
-        RECT 48.62 4.08 48.82 42.02 ;
+        RECT 48.62 4.08 48.82 35.16 ;
         RECT 55.34 4.655 55.54 8.75 ;
         RECT 55.82 10.04 56.02 13.015 ;
         RECT 56.3 4.655 56.5 7.17 ;
         RECT 60.14 9.995 60.34 13.015 ;
-        RECT 60.62 7.385 60.82 51.18 ;
+        RECT 60.62 7.385 60.82 44.32 ;
         RECT 63.02 1.295 63.22 2.64 ;
         RECT 63.02 4.08 63.22 9.605 ;
   END

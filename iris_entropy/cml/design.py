@@ -105,7 +105,7 @@ def supplies_v() -> tuple[float, float, float]:
 # Cells whose outputs come from a keep-alive latch: in hold, the trickle in the
 # sample pair follows D and takes back cut x swing (reference 000, sec. 5: the
 # keep-alive "trades noise margin for circuit speed").
-KA_CELLS = ("irb_cml_latch_ka", "irb_cml_div2_ka", "irb_cml_arb")
+KA_CELLS = ("irb_cml_latch_ka", "irb_cml_div2_ka")   # irb_cml_arb: plain irb_cml_latch, full swing
 
 
 def swing_min_v(cell: str, cut_pct: float = KA_CUT_DEFAULT_PCT) -> float:

@@ -26,7 +26,7 @@ CELLS = (
     "irb_cml2cmos",
 )
 CHILDREN = {
-    "irb_cml_arb": ("irb_cml_buf", "irb_cml_latch_ka"),
+    "irb_cml_arb": ("irb_cml_buf", "irb_cml_latch"),
     "irb_cml_div2_ka": ("irb_cml_latch_ka",),
     "irb_cml_ro5": ("irb_cml_latch_ka", "irb_cml_buf"),
 }
