@@ -1,8 +1,11 @@
 """PUF Monte Carlo harness on a tiny scale: seeds reproduce dies, every die
 simulates at 27 and 125 degC, and the kit's HBT mismatch does not shrink with Nx."""
+import re
+
 import numpy as np
 import pytest
 
+from iris_entropy.build import REPO
 from iris_entropy.puf import bench, mismatch
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("puf_sim")]
@@ -74,9 +77,14 @@ def test_arbiter_threshold_search_brackets_the_answer():
 
 def test_balanced_arbiter_netlist_replaces_only_the_arbiter():
     text = bench.NetlistSet.balanced_arbiter().files[0].read_text()
+    bal = (REPO / "spice/puf/irb_cml_arb_bal.spice").read_text()
     assert text.upper().count(".SUBCKT IRB_CML_ARB ") == 1
     assert "XA A_P A_N AD_P AD_N VBIAS VCC VSS irb_cml_buf" in text
-    assert ".SUBCKT irb_cml_latch_ka" in text and ".SUBCKT irb_cml_buf" in text
+    # the balanced copy latches with the same latch cell as irb_cml_arb, and that cell is included
+    latch = re.search(r"^XL .* (irb_cml_latch\w*)\s*$", (REPO / "cells/irb_cml_arb/irb_cml_arb.cdl").read_text(),
+                      re.M).group(1)
+    assert re.search(rf"^XL .* {latch}\s*$", bal, re.M), latch
+    assert f".SUBCKT {latch} " in text and ".SUBCKT irb_cml_buf" in text
 
 
 def test_chain_without_mismatch_is_skew_free_and_an_asymmetric_switch_is_not(tmp_path):
