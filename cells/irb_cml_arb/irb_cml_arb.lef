@@ -13,7 +13,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 38.015 30.255 64.8 30.455 ;
+        RECT 0 30.255 31.105 30.455 ;
     END
   END A_N
   PIN A_P
@@ -21,7 +21,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 30.255 26.305 30.455 ;
+        RECT 0 29.775 18.145 29.975 ;
     END
   END A_P
   PIN B_N
@@ -45,7 +45,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 20.735 38.325 64.8 38.525 ;
+        RECT 0 38.325 41.665 38.525 ;
     END
   END Q_N
   PIN Q_P
@@ -53,7 +53,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 38.805 43.585 39.005 ;
+        RECT 29.375 38.805 64.8 39.005 ;
     END
   END Q_P
   PIN VBIAS
@@ -93,6 +93,8 @@ MACRO irb_cml_arb
         RECT 15.825 7.35 17.775 7.59 ;
         RECT 15.875 9.62 17.725 9.86 ;
         RECT 16.45 7.825 17.15 9.38 ;
+        RECT 17.855 32.905 21.615 33.145 ;
+        RECT 19.295 35.175 21.565 35.415 ;
         RECT 19.665 32.905 21.615 33.145 ;
         RECT 19.715 35.175 21.565 35.415 ;
         RECT 20.29 33.38 20.99 34.935 ;
@@ -102,9 +104,7 @@ MACRO irb_cml_arb
         RECT 23.29 15.26 23.75 15.56 ;
         RECT 23.29 28.145 23.75 28.445 ;
         RECT 23.29 28.145 23.905 28.445 ;
-        RECT 24.575 7.35 28.335 7.59 ;
-        RECT 25.535 9.62 28.285 9.86 ;
-        RECT 26.015 32.905 29.295 33.145 ;
+        RECT 25.055 7.35 28.335 7.59 ;
         RECT 26.385 7.35 28.335 7.59 ;
         RECT 26.435 9.62 28.285 9.86 ;
         RECT 26.975 20.365 29.295 20.605 ;
@@ -114,6 +114,7 @@ MACRO irb_cml_arb
         RECT 27.12 41.74 28.225 42.04 ;
         RECT 27.345 20.365 29.295 20.605 ;
         RECT 27.345 32.905 29.295 33.145 ;
+        RECT 27.345 32.905 31.105 33.145 ;
         RECT 27.395 22.635 29.245 22.875 ;
         RECT 27.395 35.175 29.245 35.415 ;
         RECT 27.395 35.175 29.665 35.415 ;
@@ -147,10 +148,12 @@ MACRO irb_cml_arb
         RECT 40.57 15.26 41.03 15.56 ;
         RECT 40.57 15.26 41.185 15.56 ;
         RECT 40.57 28.145 41.03 28.445 ;
+        RECT 41.375 32.905 44.655 33.145 ;
         RECT 41.96 8.535 43.48 9.135 ;
         RECT 42.44 21.55 43.96 22.15 ;
         RECT 42.705 32.905 44.655 33.145 ;
         RECT 42.755 35.175 44.605 35.415 ;
+        RECT 42.755 35.175 45.025 35.415 ;
         RECT 43.33 33.38 44.03 34.935 ;
         RECT 47.025 7.35 48.975 7.59 ;
         RECT 47.075 9.62 48.925 9.86 ;
@@ -181,27 +184,25 @@ MACRO irb_cml_arb
         RECT 16.415 13.25 27.265 13.45 ;
         RECT 16.94 9.61 17.14 10.33 ;
         RECT 17.42 6.88 17.62 7.6 ;
+        RECT 17.9 32.435 18.1 33.155 ;
+        RECT 19.34 35.165 19.54 35.885 ;
         RECT 19.715 33.38 21.565 34.935 ;
-        RECT 19.82 32.435 20.02 33.155 ;
-        RECT 19.895 33.38 21.385 34.935 ;
-        RECT 20.255 29.775 44.065 29.975 ;
-        RECT 20.78 35.165 20.98 35.885 ;
+        RECT 19.895 33.38 22.945 34.935 ;
         RECT 21.26 2.35 21.46 4.37 ;
         RECT 21.26 21.9 21.46 22.62 ;
         RECT 22.22 2.35 22.42 4.37 ;
         RECT 22.22 8.885 22.42 9.605 ;
+        RECT 22.655 29.295 28.705 29.495 ;
         RECT 23.18 14.79 23.38 15.51 ;
         RECT 23.66 2.35 23.86 4.37 ;
         RECT 23.66 28.195 23.86 28.915 ;
-        RECT 24.62 6.88 24.82 7.6 ;
-        RECT 25.055 7.825 28.105 9.38 ;
-        RECT 25.055 12.77 30.625 12.97 ;
-        RECT 25.535 13.73 32.065 13.93 ;
-        RECT 25.58 9.61 25.78 10.33 ;
-        RECT 26.06 32.435 26.26 33.155 ;
+        RECT 25.1 6.88 25.3 7.6 ;
+        RECT 25.535 7.825 28.105 9.38 ;
+        RECT 25.535 12.77 30.625 12.97 ;
+        RECT 26.015 33.38 29.065 34.935 ;
         RECT 26.435 7.825 28.285 9.38 ;
-        RECT 26.495 29.295 37.825 29.495 ;
-        RECT 26.495 33.38 29.065 34.935 ;
+        RECT 26.495 13.73 32.065 13.93 ;
+        RECT 26.54 9.61 26.74 10.33 ;
         RECT 27.02 19.895 27.22 20.615 ;
         RECT 27.395 20.84 29.245 22.395 ;
         RECT 27.395 33.38 29.245 34.935 ;
@@ -214,6 +215,7 @@ MACRO irb_cml_arb
         RECT 29.9 2.35 30.1 4.37 ;
         RECT 29.9 42.015 30.1 42.735 ;
         RECT 30.38 39.385 30.58 40.105 ;
+        RECT 30.86 32.435 31.06 33.155 ;
         RECT 31.82 10.825 32.02 11.545 ;
         RECT 32.3 6.125 32.5 6.845 ;
         RECT 33.695 12.77 39.265 12.97 ;
@@ -225,6 +227,7 @@ MACRO irb_cml_arb
         RECT 35.075 33.38 36.925 34.935 ;
         RECT 35.135 20.84 36.745 22.395 ;
         RECT 35.255 33.38 37.825 34.935 ;
+        RECT 35.615 29.295 42.145 29.495 ;
         RECT 35.66 22.625 35.86 23.345 ;
         RECT 36.14 41.79 36.34 42.51 ;
         RECT 36.515 7.825 38.365 9.38 ;
@@ -238,14 +241,14 @@ MACRO irb_cml_arb
         RECT 40.46 2.35 40.66 4.37 ;
         RECT 40.46 28.195 40.66 28.915 ;
         RECT 40.94 14.79 41.14 15.51 ;
+        RECT 41.42 32.435 41.62 33.155 ;
+        RECT 41.855 33.38 44.425 34.935 ;
         RECT 42.38 2.35 42.58 4.37 ;
         RECT 42.38 8.885 42.58 9.605 ;
         RECT 42.755 33.38 44.605 34.935 ;
         RECT 42.86 2.35 43.06 4.37 ;
         RECT 42.86 21.9 43.06 22.62 ;
-        RECT 42.935 33.38 44.425 34.935 ;
-        RECT 43.34 35.165 43.54 35.885 ;
-        RECT 44.3 32.435 44.5 33.155 ;
+        RECT 44.78 35.165 44.98 35.885 ;
         RECT 47.075 7.825 48.925 9.38 ;
         RECT 47.135 12.77 60.385 12.97 ;
         RECT 47.18 6.88 47.38 7.6 ;
@@ -274,56 +277,56 @@ MACRO irb_cml_arb
         RECT 16.46 8.46 16.66 13.495 ;
         RECT 16.94 10.04 17.14 44.32 ;
         RECT 17.42 6.88 17.62 13.015 ;
-        RECT 19.82 32.435 20.02 39.05 ;
-        RECT 20.3 29.73 20.5 34.305 ;
-        RECT 20.78 35.595 20.98 38.57 ;
+        RECT 17.9 29.73 18.1 32.725 ;
+        RECT 19.34 35.595 19.54 38.57 ;
         RECT 21.26 1.295 21.46 2.64 ;
         RECT 21.26 4.08 21.46 22.62 ;
         RECT 22.22 1.295 22.42 2.64 ;
         RECT 22.22 4.08 22.42 9.605 ;
+        RECT 22.7 29.25 22.9 34.305 ;
         RECT 23.18 13.205 23.38 15.08 ;
         RECT 23.66 1.295 23.86 2.64 ;
         RECT 23.66 4.08 23.86 28.915 ;
-        RECT 24.62 3.215 24.82 7.17 ;
-        RECT 25.1 8.46 25.3 13.015 ;
-        RECT 25.58 10.04 25.78 13.975 ;
-        RECT 26.06 30.21 26.26 32.725 ;
-        RECT 26.54 29.25 26.74 34.305 ;
+        RECT 25.1 3.215 25.3 7.17 ;
+        RECT 25.58 8.46 25.78 13.015 ;
+        RECT 26.06 29.25 26.26 34.305 ;
+        RECT 26.54 10.04 26.74 13.975 ;
         RECT 27.02 13.205 27.22 20.185 ;
         RECT 27.5 39.61 27.7 44.32 ;
         RECT 27.98 38.28 28.18 42.51 ;
         RECT 28.46 23.055 28.66 29.54 ;
         RECT 28.94 14.165 29.14 21.765 ;
-        RECT 29.42 35.595 29.62 38.57 ;
+        RECT 29.42 35.595 29.62 39.05 ;
         RECT 29.9 1.295 30.1 2.64 ;
         RECT 29.9 4.08 30.1 42.735 ;
         RECT 30.38 12.725 30.58 39.675 ;
+        RECT 30.86 30.21 31.06 32.725 ;
         RECT 31.82 11.255 32.02 13.975 ;
         RECT 32.3 4.655 32.5 6.415 ;
         RECT 33.74 12.725 33.94 39.675 ;
         RECT 34.22 1.295 34.42 2.64 ;
         RECT 34.22 4.08 34.42 42.735 ;
-        RECT 34.7 35.595 34.9 39.05 ;
+        RECT 34.7 35.595 34.9 38.57 ;
         RECT 35.18 14.165 35.38 21.765 ;
-        RECT 35.66 23.055 35.86 30.02 ;
+        RECT 35.66 23.055 35.86 29.54 ;
         RECT 36.14 38.76 36.34 42.51 ;
         RECT 36.62 39.61 36.82 44.32 ;
         RECT 37.1 13.205 37.3 20.185 ;
         RECT 37.58 29.25 37.78 34.305 ;
-        RECT 38.06 30.21 38.26 32.725 ;
+        RECT 38.06 32.435 38.26 39.05 ;
         RECT 38.54 10.04 38.74 14.455 ;
         RECT 39.02 8.46 39.22 13.015 ;
         RECT 39.5 3.215 39.7 7.17 ;
         RECT 40.46 1.295 40.66 2.64 ;
         RECT 40.46 4.08 40.66 28.915 ;
         RECT 40.94 13.205 41.14 15.08 ;
+        RECT 41.42 32.435 41.62 38.57 ;
+        RECT 41.9 29.25 42.1 34.305 ;
         RECT 42.38 1.295 42.58 2.64 ;
         RECT 42.38 4.08 42.58 9.605 ;
         RECT 42.86 1.295 43.06 2.64 ;
         RECT 42.86 4.08 43.06 22.62 ;
-        RECT 43.34 35.595 43.54 39.05 ;
-        RECT 43.82 29.73 44.02 34.305 ;
-        RECT 44.3 32.435 44.5 38.57 ;
+        RECT 44.78 35.595 44.98 39.05 ;
         RECT 47.18 6.88 47.38 13.015 ;
         RECT 47.66 10.04 47.86 44.32 ;
         RECT 48.14 8.46 48.34 13.495 ;

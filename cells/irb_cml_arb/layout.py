@@ -6,7 +6,8 @@ pairs above, rppd loads on top; pairs mirrored about the row centre), with
 the arbiter's own decisions in :func:`edit`: the B buffer (XB/Q1, XB/Q2, its loads
 XB/RLN, XB/RLP and XB/RC) in the bottom row beside the latch's clock followers
 XL/QF1, XL/QF2, so BD_P/BD_N stay in one channel, and the latch's (irb_cml_latch,
-no keep-alive) clock-pair row holding RF1/RF2 beside QC1/QC2,
+no keep-alive) clock-pair row holding RF1/RF2 beside QC1/QC2, the sample pair above
+QC1 and the hold pair above QC2,
 routing (Metal2 trunks in the channels, Metal3 columns, differential nets of
 each pair on one or neighbouring tracks), pins (ground/bias straps in the
 bottom channel, supply strap on top, signal pins on Metal2 at the edges).
@@ -27,13 +28,19 @@ def edit(spec):
     (B-first races at 2 ps decided as A-first at 125 degC).  Here the B buffer (pair,
     loads, RC) sits in the bottom row beside the clock followers; the latch's clock-pair
     row holds its pull-downs (as in irb_cml_latch, each on the side of the clock
-    transistor whose collector net it carries); the sample pair is the inner pair of
-    its row.  Extracted figures: reports/hbt_extracted.md."""
+    transistor whose collector net it carries).  The sample pair (emitters on ES) sits
+    above QC1 (collector ES) and the hold pair above QC2 (EH), each pair mirrored about
+    its own axis: with the sample pair in the middle of its row, ES and EH ran past each
+    other and the extracted ES/EH were 4.6/6.0 fF; side by side they are 3.1/3.4 fF.  The
+    sample pair keeps tracking A after B's edge while ES discharges, so this moved the
+    extracted decision threshold at hbt_wcs 125 degC from -1.14 to -0.25 ps (B-first
+    answer at 2 ps -0.224 -> -0.249 V; stated 0.22 V).  Extracted figures:
+    reports/hbt_extracted.md."""
     spec.ties = dict(spec.ties, TIE0_3=spec.ties["TIE0_0"])
     spec = set_row(spec, 0, ["TIE0_0", "XB/RLN", "XB/Q1", "XL/QF1", "TIE0_1", "XB/QT", "XB/RC", "XL/QT",
                              "TIE0_2", "XL/QF2", "XB/Q2", "XB/RLP", "TIE0_3"])
     spec = set_row(spec, 1, ["TIE1_0", "XL/RF1", "XL/QC1", "XL/QC2", "XL/RF2", "TIE1_1"])
-    spec = set_row(spec, 2, ["TIE2_0", "XL/QH1", "XL/QS1", "XL/QS2", "XL/QH2", "TIE2_1"])
+    spec = set_row(spec, 2, ["TIE2_0", "XL/QS1", "XL/QS2", "XL/QH1", "XL/QH2", "TIE2_1"])
     return spec
 
 
