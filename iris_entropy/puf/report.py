@@ -139,7 +139,7 @@ def conds_of(data, var):
 
 def race_arrays(data, var, tags):
     """(skews, bits) per tag, dies x challenges, only dies that simulated at every tag."""
-    if any((var, t) not in data for t in tags):
+    if not tags or any((var, t) not in data for t in tags):
         return None
     n = len(data[(var, tags[0])])
     keep = [i for i in range(n) if all(data[(var, t)][i].ok for t in tags)]
