@@ -230,8 +230,14 @@ def composite(data, arb):
     return out
 
 
+PROVENANCE: list = []  # provenance() as recorded when the simulations ran (saved with them)
+
+
 def provenance() -> list:
-    """Which extraction was simulated: file hash, last commit of the cell's layout, dirty or not."""
+    """Which extraction was simulated: file hash, last commit of the cell's layout, dirty or not.
+    A re-render (--render-from) shows what was recorded at simulation time, not today's tree."""
+    if PROVENANCE:
+        return list(PROVENANCE)
     import hashlib
     import subprocess
     out = []
@@ -748,6 +754,7 @@ def main(argv=None) -> int:
         chal, data, arb, mm, t0 = st["chal"], st["data"], st["arb"], st["mm"], time.time() - st["wall_s"]
         NETS_USED.update(st["nets"])
         CHAIN_NOMINAL.update(st.get("chain_nominal", {}))
+        PROVENANCE[:] = st.get("provenance") or ["not recorded with these simulations (saved by an older run)"]
         if st.get("partial"):
             RUN_NOTE[:0] = ["**Interrupted run**: the command stopped before every condition was simulated; this "
                             "report shows the conditions saved: " + ", ".join(f"{v}-{t}" for v, t in st["data"])
@@ -761,7 +768,7 @@ def main(argv=None) -> int:
             # after every condition: an interrupted run can still be rendered (--render-from)
             with open(saved, "wb") as fh:
                 pickle.dump({"argv": argv_run, "chal": chal, "data": data, "arb": arb, "mm": mm, "partial": partial,
-                             "chain_nominal": dict(CHAIN_NOMINAL),
+                             "chain_nominal": dict(CHAIN_NOMINAL), "provenance": provenance(),
                              "wall_s": time.time() - t0, "nets": dict(NETS_USED)}, fh)
 
         chal, data = simulate(a.dies, a.challenges, a.stages, a.workers or sim.cores(), checkpoint=save)
