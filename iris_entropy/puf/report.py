@@ -558,14 +558,30 @@ def reading(data, arb) -> list:
                    f"data-vs-clock aperture ({_ps(arb['nominal'].get(('bal', 'nom'), np.nan))} ps at 27 degC, "
                    "drifting too), and the chain's own skew change is as large as either drift, so no arbiter "
                    "change alone reaches 2 %.  Not adopted into irb_cml_arb; kept bench-only.")
+    nm = arb["nominal"]
+    if all((x, t) in nm for x in ("cell", "bal") for t in ("nom", "cold", "hot")):
+        out.append(f"* **What irb_cml_arb needs (issue 5)**: without mismatch its threshold is {_ps(nm[('cell', 'nom')])} ps "
+                   f"at 27 degC (extracted {_ps(nm.get(('ext', 'nom'), np.nan))} ps) and moves "
+                   f"{_ps(nm[('cell', 'hot')] - nm[('cell', 'cold')])} ps from -40 to 125 degC (extracted "
+                   f"{_ps(nm.get(('ext', 'hot'), np.nan) - nm.get(('ext', 'cold'), np.nan))} ps): B's buffer delay is "
+                   "not matched on A.  With the same buffer on A (bal) it is "
+                   f"{_ps(nm[('bal', 'nom')])} ps, moving {_ps(nm[('bal', 'hot')] - nm[('bal', 'cold')])} ps"
+                   + (": the zero lies between no delay and one buffer on A, so" if nm[('cell', 'nom')] * nm[('bal', 'nom')] < 0
+                      else ": neither centres it;") + " an A-path delay element matched to the buffer's "
+                   "temperature behaviour (or a latch whose data and clock inputs are symmetric) would centre the "
+                   "threshold (uniformity) and cut its drift (flips).  Not changed here: irb_cml_arb belongs to issue 5.")
     mc = [np.nanstd(arb["mc"][k], ddof=1) for k in arb["mc"] if k[0] == "cell"]
     r = race_arrays(data, "cell", ["nom"])
     if mc and r:
         out.append(f"* **Sizing and the kit's HBT mismatch**: the arbiter's own random offset is {np.nanmean(mc) * 1e12:.2f} ps "
                    f"(std over draws) against a chain skew spread of {r[0]['nom'].std() * 1e12:.2f} ps, so the "
                    "fingerprint comes from the switch chain; since the kit's HBT sigma does not shrink with Nx, "
-                   "a bigger arbiter Nx would neither help nor hurt in simulation.  What limits the PUF is the "
-                   "systematic threshold and its temperature drift, which sizing for matching does not touch.")
+                   "a bigger arbiter Nx would neither help nor hurt in simulation."
+                   + "".join(f"  Between -40 and 125 degC ({v}) the chain's skew changes sign in {x['sign']} of "
+                             f"{x['races']} races ({x['sign'] / x['races'] * 100:.1f} %: the flips a perfect, "
+                             "offset-free and drift-free arbiter would still see); neither that nor the arbiter's "
+                             "systematic threshold drift is touched by sizing for matching."
+                             for x in chain_temp_rows(data)[:1] for v in [x['var']]))
     return out
 
 
