@@ -8,7 +8,7 @@ STAMP   := $(VENV)/.installed
 NPROC   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tools build test test-fast test-liberty-regen delay-model primitives-report liberty flow-block clean
+.PHONY: all venv tools build test test-fast delay-model primitives-report liberty flow-block clean
 
 all: build
 
@@ -27,14 +27,10 @@ tools: venv kpex
 build: tools
 	$(PY) -m iris_entropy.cli build
 
-# make test regenerates the HBT Liberty (4 corners) and the row Liberty at typ 27 C
-# bit for bit; the four other row corners (~26 min more on 2 cores, over the CI
-# budget) run as their own target: see tests/test_liberty_regen.py.
+# make test regenerates every committed Liberty bit for bit (row cells 5 corners,
+# HBT blocks 4): see tests/test_liberty_regen.py.
 test: build
-	$(PY) -m pytest -n $(NPROC) --dist loadgroup -ra -m "not liberty_regen" tests
-
-test-liberty-regen: build
-	$(PY) -m pytest -n $(NPROC) --dist loadgroup -ra -m liberty_regen tests
+	$(PY) -m pytest -n $(NPROC) --dist loadgroup -ra tests
 
 test-fast: venv
 	$(PY) -m pytest -n $(NPROC) -m "not slow" tests

@@ -71,3 +71,33 @@ def test_halved_delay_is_caught(ci_damage):
     worst, _ = _disagreement(damaged, cell)
     ci_damage(f"{cell} Liberty cell_rise halved", "re-simulated arc", worst > TOL, f"{100 * worst:.0f} % off")
     assert worst > TOL
+
+
+def _bisect_offline(search, captured):
+    """Step a Search with a predicate instead of ngspice; returns the probed offsets."""
+    probed = []
+    while search.result is None:
+        for i in search.next_points():
+            probed.append(search.x(i))
+            search.record(i, captured(search.x(i)))
+        search.settle()
+    return probed
+
+
+@pytest.mark.parametrize("boundary", [-0.2925, -0.03, 0.0375, 0.285, 0.66])
+def test_bisection_finds_the_grid_boundary(boundary):
+    s = L.make_search("test", L.CONS_LO, L.CONS_HI, L.CONS_RES, probe=None)
+    probed = _bisect_offline(s, lambda x: x >= boundary - 1e-9)
+    assert s.result == boundary
+    assert len(probed) == len(set(probed)) <= 9
+
+
+def test_bisection_bottom_and_top():
+    s = L.make_search("test", L.CONS_LO, L.CONS_HI, L.CONS_RES, probe=None)
+    _bisect_offline(s, lambda x: True)
+    assert s.result == L.CONS_LO          # captures everywhere: the bracket's bottom, stated as such
+    s = L.make_search("irb_x setup_rise", L.CONS_LO, L.CONS_HI, L.CONS_RES, probe=None)
+    with pytest.raises(L.IrisError, match="irb_x setup_rise: fails at the top"):
+        _bisect_offline(s, lambda x: False)
+    with pytest.raises(L.IrisError, match="not 2\\*\\*k steps"):
+        L.make_search("test", 0.0, 0.1, 0.0075, probe=None)

@@ -7,10 +7,9 @@ canonical form (iris_entropy.verify.canonical, tests/test_extraction_canonical.p
 and ngspice is deterministic on one thread.  One test per corner so they spread
 over the workers.
 
-In `make test`: the three HBT corners (~3.5 min on 2 cores) and the row corner
-typ_1p20V_27C (~6.5 min).  The four other row corners are marked ``liberty_regen``
-(each ~6.5 min on 2 cores; all five ~35 min, over what the 60 min CI budget leaves)
-and run by `make test-liberty-regen`."""
+All of them run in `make test`: the three HBT corners (~3.5 min on 2 cores) and the
+five row corners (setup/hold and pulse width found by bisection, see
+iris_entropy.rowcells.liberty)."""
 import pytest
 
 from iris_entropy.blocks import liberty as HL
@@ -18,12 +17,9 @@ from iris_entropy.rowcells import liberty as L
 
 pytestmark = [pytest.mark.slow]
 HBT_CORNERS = [c for c in HL.CORNERS if c != ("hbt_typ", 27.0)]
-CI_ROW_CORNER = "typ_1p20V_27C"
-ROW_CORNERS = [c if c.name == CI_ROW_CORNER else pytest.param(c, marks=pytest.mark.liberty_regen)
-               for c in L.CORNERS]
 
 
-@pytest.mark.parametrize("corner", ROW_CORNERS, ids=lambda c: c.name)
+@pytest.mark.parametrize("corner", L.CORNERS, ids=lambda c: c.name)
 def test_row_liberty_regenerates_bit_for_bit(corner, ci_row):
     fresh = L.library_text(corner, L.characterise(corner, L.CELLS, tag=f"regen_{corner.name}"))
     same = fresh == L.lib_path(corner).read_text()

@@ -18,14 +18,15 @@ fast_1p32V_m40C            ff       1.32   -40 C
 Thresholds as the kit's Liberty: delay at 50 % VDD, transition 20..80 %.
 Units: ns, pF, V, uA; internal energy pJ; leakage pW.
 
-Each measurement is ONE ngspice run holding many copies of the cell (one per
-table point / sweep point), each copy with its own VDD source and input sources:
+Each table measurement is ONE ngspice run holding many copies of the cell (one per
+table point), each copy with its own VDD source and input sources:
 
 * combinational arcs: 3x3 input transition x output load NLDM delay/transition
   and rise/fall internal energy (VDD charge minus the energy left in the load);
-* flops: CLK->Q 3x3 tables and energy; setup/hold (rise and fall of D) from a
-  coarse + fine sweep of the D edge (the constraint is the smallest offset from
-  which every larger offset captures correctly); min pulse width high/low likewise;
+* flops: CLK->Q 3x3 tables and energy; setup/hold (rise and fall of D): the
+  smallest D-edge offset that is captured, found by bisection (one single-copy run
+  per probe) in -0.30..0.66 ns at 7.5 ps resolution; min pulse width high/low
+  likewise in 0.02..0.66 ns at 2.5 ps (see ``Search``);
 * irb_shield_1: P->SOUT tables, CLK->ERR (rising_edge), RST->ERR (clear), setup/hold
   of SIN and of P;
 * every cell: input pin capacitance (charge of a 0->VDD ramp / VDD) and leakage
@@ -45,6 +46,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import sim
+from ..cml.benches import crossings
 from ..build import REPO
 from ..errors import IrisError
 from .func_check import MOS_SECTION
@@ -186,14 +188,8 @@ def _cur(vec, src):
     return vec[key]
 
 
-def _crossings(t, y, level):
-    s = np.sign(y - level)
-    idx = np.where(s[:-1] * s[1:] < 0)[0]
-    return [t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]) for i in idx]
-
-
 def _first_after(t, y, level, t0, what=""):
-    cs = [c for c in _crossings(t, y, level) if c > t0]
+    cs = [c for c in crossings(t, y, level) if c > t0]
     if not cs:
         raise IrisError(f"{what}: no crossing of {level:.3f} V after {t0 * 1e9:.3f} ns")
     return cs[0]
@@ -311,87 +307,54 @@ def ckq_tables(vec, cell, points, vdd):
 
 
 # ------------------------------------------------------------------ constraints
-TC1, TC2 = 1.0e-9, 3.0e-9    # clock edges of the constraint decks (high 0.8 ns, 50 ps)
-COARSE = tuple(np.round(np.arange(-0.30, 0.60 + 1e-9, 0.06), 4))
+# Setup/hold and minimum pulse width are found by bisection on a fixed grid: a bit
+# is "captured" when the observed output, sampled a fixed time after the capture
+# edge, is on the wanted side of VDD/2.  The constraint is the smallest grid offset
+# that captures, given that offsets above it capture too (one pass/fail boundary
+# in the bracket: the top of the bracket must capture, else IrisError; if the
+# bottom captures as well, the bottom is stated, a conservative bound).  Each
+# probe is one single-copy ngspice run; all searches of a corner step together.
+# The data pin starts (DC) at its old level; a first CLK pulse at TC1 (high 0.6 ns,
+# over twice the slowest minimum pulse width) captures it, the edge under test is at
+# TC2, Q is sampled at TC2 + 1.5 ns.  The earliest data edge (CONS_HI before TC2)
+# comes 0.54 ns after the first pulse's falling edge.
+TC1, TC2 = 0.3e-9, 2.1e-9
+T_SAMPLE = TC2 + 1.5e-9
 KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-FINE_N = 9   # fine sweep points across one coarse step (7.5 ps resolution)
+CONS_LO, CONS_HI, CONS_RES = -0.30, 0.66, 0.0075   # ns: bracket and resolution (2**7 steps)
+MPW_LO, MPW_HI, MPW_RES = 0.02, 0.66, 0.0025       # ns: bracket and resolution (2**8 steps)
 
 
 def _constraint_inst(cell, kind, data, x_ns, vdd):
     """One copy: the data pin's edge at TC2 -/+ x_ns; returns (drive, want)."""
     f = FLOPS[cell]
-    clk = pwl(0, [(TC1, 0.05), (TC1 + 0.8e-9, 0.05), (TC2, 0.05), (TC2 + 0.8e-9, 0.05)], vdd)
+    clk = pwl(0, [(TC1, 0.05), (TC1 + 0.6e-9, 0.05), (TC2, 0.05), (TC2 + 0.6e-9, 0.05)], vdd)
     td = TC2 - x_ns * 1e-9 if kind.startswith("setup") else TC2 + x_ns * 1e-9
     rising = kind.endswith("rise")
     drive = dict(f["static"])
     drive[f["clk"]] = clk
-    drive[data] = pwl(0, [(0.2e-9, 0.05)] * (not rising) + [(td, 0.05)], vdd)
+    drive[data] = pwl(int(not rising), [(td, 0.05)], vdd)
     if f["rst"]:
         drive[f["rst"]] = pwl(1, [(TC2 + 0.4e-9, 0.05)], vdd)
     want = int(rising) if kind.startswith("setup") else int(not rising)
     return drive, want
 
 
-def _pass_from(xs, ok):
-    """Smallest x from which every larger x in the sweep passes (None if the largest fails)."""
-    best = None
-    for x, good in sorted(zip(xs, ok), reverse=True):
-        if not good:
-            break
-        best = x
-    return best
-
-
-def constraint_jobs(cell, sub, corner: Corner, tag: str, specs):
-    """specs: list of (kind, data, offsets_ns) -> (jobs, parse); parse(vectors list) gives
-    the pass/fail list per spec.  One ngspice run per spec."""
-    jobs = []
-    for kind, data, xs in specs:
-        insts = [{"drive": _constraint_inst(cell, kind, data, x, corner.vdd_v)[0], "load": 0.005} for x in xs]
-        jobs.append((multi_deck(sub, insts, corner.vdd_v, TC2 + 2.0e-9), corner,
-                     f"lib_{tag}_{cell}_{corner.name}_{kind}_{data}_{len(xs)}_{xs[0]:+.3f}"))
-    q = FLOPS[cell]["q"]
-
-    def parse(vecs):
-        out = []
-        for (kind, data, xs), vec in zip(specs, vecs):
-            t = vec["time"]
-            ok = []
-            for k, x in enumerate(xs):
-                _, want = _constraint_inst(cell, kind, data, x, corner.vdd_v)
-                v = float(np.interp(TC2 + 1.5e-9, t, _vec(vec, f"{q}_{k}")))
-                ok.append((v > corner.vdd_v / 2) == bool(want))
-            out.append(ok)
-        return out
-    return jobs, parse
-
-
 def constraint_keys(cell):
     return [(kind, d) for d in FLOPS[cell]["data"] for kind in KINDS]
 
 
-def constraint_fine_specs(cell, corner, coarse, result):
-    """From the coarse pass/fail lists: fine specs; fills ``result`` for edges already final."""
-    specs = []
-    step = COARSE[1] - COARSE[0]
-    for (kind, d), ok in zip(constraint_keys(cell), coarse):
-        x = _pass_from(COARSE, ok)
-        if x is None:
-            raise IrisError(f"{cell} {corner.name}: {kind} of {d} fails at every offset up to {COARSE[-1]} ns")
-        if x == COARSE[0]:
-            result[(kind, d)] = float(x)      # passes over the whole sweep: the sweep's lower end
-            continue
-        specs.append((kind, d, tuple(np.round(np.linspace(x - step, x, FINE_N), 4))))
-    return specs
+def _high(vec, node, t_s, vdd) -> bool:
+    return float(np.interp(t_s, vec["time"], _vec(vec, node))) > vdd / 2
 
 
-def constraint_fine_result(specs, fine, result):
-    for (kind, d, xs), ok in zip(specs, fine):
-        x = _pass_from(xs, ok)
-        result[(kind, d)] = float(x if x is not None else xs[-1])
-
-
-MPW_COARSE = tuple(np.round(np.linspace(0.02, 0.62, 16), 4))
+def constraint_probe(cell, sub, corner: Corner, tag: str, kind: str, data: str, x_ns: float):
+    """(job, captured(vectors) -> bool) for one setup/hold offset."""
+    drive, want = _constraint_inst(cell, kind, data, x_ns, corner.vdd_v)
+    deck = multi_deck(sub, [{"drive": drive, "load": 0.005}], corner.vdd_v, T_SAMPLE + 0.1e-9)
+    q = FLOPS[cell]["q"]
+    return ((deck, corner, f"lib_{tag}_{cell}_{corner.name}_{kind}_{data}_{x_ns:+.4f}"),
+            lambda vec: _high(vec, f"{q}_0", T_SAMPLE, corner.vdd_v) == bool(want))
 
 
 def _mpw_inst(cell, high, w_ns, vdd):
@@ -405,44 +368,100 @@ def _mpw_inst(cell, high, w_ns, vdd):
     return drive
 
 
-def mpw_jobs(cell, sub, corner: Corner, tag: str, widths, label):
-    """Minimum CLK high/low width sweeps: 3 pulses capture 0, 1, 0; Q checked after the last two."""
-    jobs = []
-    for high in (True, False):
-        insts = [{"drive": _mpw_inst(cell, high, w, corner.vdd_v), "load": 0.005} for w in widths]
-        jobs.append((multi_deck(sub, insts, corner.vdd_v, 7e-9), corner,
-                     f"lib_{tag}_{cell}_{corner.name}_mpw_{'hl'[not high]}_{label}"))
-
-    def parse(vecs):
-        out = []
-        for vec in vecs:
-            t = vec["time"]
-            ok = []
-            for k in range(len(widths)):
-                y = _vec(vec, f"{FLOPS[cell]['q']}_{k}")
-                v1 = float(np.interp(4.9e-9, t, y)) > corner.vdd_v / 2
-                v2 = float(np.interp(6.9e-9, t, y)) > corner.vdd_v / 2
-                ok.append(v1 and not v2)
-            out.append(ok)
-        return out
-    return jobs, parse
+def mpw_probe(cell, sub, corner: Corner, tag: str, high: bool, w_ns: float):
+    """(job, captured(vectors) -> bool) for one CLK high/low width: 3 pulses capture
+    0, 1, 0; Q checked after the last two."""
+    deck = multi_deck(sub, [{"drive": _mpw_inst(cell, high, w_ns, corner.vdd_v), "load": 0.005}],
+                      corner.vdd_v, 7e-9)
+    q, v = f"{FLOPS[cell]['q']}_0", corner.vdd_v
+    return ((deck, corner, f"lib_{tag}_{cell}_{corner.name}_mpw_{'hl'[not high]}_{w_ns:.4f}"),
+            lambda vec: _high(vec, q, 4.9e-9, v) and not _high(vec, q, 6.9e-9, v))
 
 
-def mpw_fine_widths(cell, corner, coarse):
-    xs = [_pass_from(MPW_COARSE, ok) for ok in coarse]
-    for label, x in zip(("high", "low"), xs):
-        if x is None:
-            raise IrisError(f"{cell} {corner.name}: CLK {label} pulse of {MPW_COARSE[-1]} ns still fails")
-    step = MPW_COARSE[1] - MPW_COARSE[0]
-    return xs, tuple(np.round(np.linspace(max(min(xs) - step, 0.005), max(xs), 2 * FINE_N - 1), 4))
+@dataclass
+class Search:
+    """Bisection of one pass/fail boundary on the grid lo + i*res, i = 0..n."""
+    what: str
+    lo: float
+    res: float
+    n: int
+    probe: object            # x_ns -> (job, ok(vectors))
+    i_fail: int = 0          # assumed failing until probed (grid bottom)
+    i_pass: int | None = None
+    bottom_probed: bool = False
+    result: float | None = None
+
+    def x(self, i):
+        return round(self.lo + i * self.res, 4)
+
+    def next_points(self):
+        if self.result is not None:
+            return []
+        if self.i_pass is None:                     # first round: the top and the middle
+            return [self.n, self.n // 2]
+        if self.i_pass - self.i_fail > 1:
+            return [(self.i_fail + self.i_pass) // 2]
+        if self.i_fail == 0 and not self.bottom_probed:
+            return [0]
+        return []
+
+    def record(self, i, ok):
+        if i == self.n and not ok:
+            raise IrisError(f"{self.what}: fails at the top of its search range ({self.x(self.n)} ns)")
+        if i == 0:
+            self.bottom_probed = True
+        if ok:
+            self.i_pass = i if self.i_pass is None else min(self.i_pass, i)
+        elif i > self.i_fail:
+            self.i_fail = i
+
+    def settle(self):
+        if self.result is None and not self.next_points():
+            self.result = self.x(self.i_pass)
 
 
-def mpw_result(xs, fine, fine_ok):
-    res = {}
-    for label, x, ok in zip(("high", "low"), xs, fine_ok):
-        y = _pass_from(fine, ok)
-        res[label] = float(min(x, y) if y is not None else x)
-    return res
+def make_search(what, lo, hi, res, probe) -> Search:
+    n = int(round((hi - lo) / res))
+    if abs(lo + n * res - hi) > 1e-9 or n & (n - 1):
+        raise IrisError(f"{what}: search bracket {lo}..{hi} ns is not 2**k steps of {res} ns")
+    return Search(what, lo, res, n, probe)
+
+
+def bisect(searches, first_jobs=(), first_handlers=()):
+    """Step every search to its result, all probes of a round in one run_many batch
+    (the first batch also runs ``first_jobs``, dispatched to ``first_handlers``)."""
+    jobs, handlers = list(first_jobs), list(first_handlers)
+    while True:
+        probes = []
+        for s in searches:
+            for i in s.next_points():
+                job, ok = s.probe(s.x(i))
+                jobs.append(job)
+                probes.append((s, i, ok))
+        if not jobs:
+            return
+        results = _run(jobs)
+        _dispatch(handlers, results[:len(handlers)])
+        for (s, i, ok), r in zip(probes, results[len(handlers):]):
+            s.record(i, ok(r.vectors()))
+        for s in searches:
+            s.settle()
+        jobs, handlers = [], []
+
+
+def flop_searches(cell, sub, corner: Corner, tag: str) -> dict:
+    """{(kind, data): Search, ('mpw', 'high'/'low'): Search} of one clocked cell."""
+    out = {}
+    for kind, d in constraint_keys(cell):
+        out[(kind, d)] = make_search(
+            f"{cell} {corner.name}: {kind} of {d}", CONS_LO, CONS_HI, CONS_RES,
+            lambda x, kind=kind, d=d: constraint_probe(cell, sub, corner, tag, kind, d, x))
+    if FLOPS[cell]["rst"] is None:
+        for label in ("high", "low"):
+            out[("mpw", label)] = make_search(
+                f"{cell} {corner.name}: CLK {label} pulse", MPW_LO, MPW_HI, MPW_RES,
+                lambda w, high=(label == "high"): mpw_probe(cell, sub, corner, tag, high, w))
+    return out
 
 
 # ------------------------------------------------------------------ pin cap, leakage
@@ -520,49 +539,19 @@ def characterise(corner: Corner, cells=CELLS, tag="lib") -> dict:
         job, n = leak_job(c, sub, corner, tag)
         jobs.append(job)
         handlers.append(lambda v, c=c, n=n: data[c].__setitem__("leak", leakage_pw(v, n, corner.vdd_v)))
-    # phase 1: tables, caps, leakage and the coarse constraint / pulse sweeps, all in parallel
-    for c in cells:
-        if c in FLOPS:
-            data[c]["cons"] = {}
-            cj, cparse = constraint_jobs(c, subs[c], corner, tag, [(k, d, COARSE) for k, d in constraint_keys(c)])
-            jobs += cj
-            handlers.append(("multi", len(cj), lambda vs, c=c, p=cparse: data[c].__setitem__("coarse", p(vs))))
-            if FLOPS[c]["rst"] is None:
-                mj, mparse = mpw_jobs(c, subs[c], corner, tag, MPW_COARSE, "c")
-                jobs += mj
-                handlers.append(("multi", len(mj), lambda vs, c=c, p=mparse: data[c].__setitem__("mcoarse", p(vs))))
-    _dispatch(handlers, _run(jobs))
-    # phase 2: fine sweeps
-    jobs, handlers = [], []
-    for c in cells:
-        if c not in FLOPS:
-            continue
-        specs = constraint_fine_specs(c, corner, data[c].pop("coarse"), data[c]["cons"])
-        if specs:
-            cj, cparse = constraint_jobs(c, subs[c], corner, tag, specs)
-            jobs += cj
-            handlers.append(("multi", len(cj), lambda vs, c=c, p=cparse, sp=specs:
-                             constraint_fine_result(sp, p(vs), data[c]["cons"])))
-        if "mcoarse" in data[c]:
-            xs, widths = mpw_fine_widths(c, corner, data[c].pop("mcoarse"))
-            mj, mparse = mpw_jobs(c, subs[c], corner, tag, widths, "f")
-            jobs += mj
-            handlers.append(("multi", len(mj), lambda vs, c=c, p=mparse, xs=xs, w=widths:
-                             data[c].__setitem__("mpw", mpw_result(xs, w, p(vs)))))
-    _dispatch(handlers, _run(jobs) if jobs else [])
+    # the tables, caps and leakage run in the batch of the first bisection round
+    searches = {c: flop_searches(c, subs[c], corner, tag) for c in cells if c in FLOPS}
+    bisect([s for ss in searches.values() for s in ss.values()], jobs, handlers)
+    for c, ss in searches.items():
+        data[c]["cons"] = {k: s.result for k, s in ss.items() if k[0] != "mpw"}
+        if ("mpw", "high") in ss:
+            data[c]["mpw"] = {label: ss[("mpw", label)].result for label in ("high", "low")}
     return data
 
 
 def _dispatch(handlers, results):
-    i = 0
-    for h in handlers:
-        if isinstance(h, tuple):
-            _, n, fn = h
-            fn([r.vectors() for r in results[i:i + n]])
-            i += n
-        else:
-            h(results[i].vectors())
-            i += 1
+    for h, r in zip(handlers, results, strict=True):
+        h(r.vectors())
 
 
 # ------------------------------------------------------------------ Liberty text
@@ -650,7 +639,9 @@ def cell_text(cell: str, d: dict) -> str:
 def library_text(corner: Corner, data: dict) -> str:
     head = f"""/* iris_entropy row cells, corner {corner.name}: MOS {corner.process}, VDD {corner.vdd_v:.2f} V, {corner.temp_c:g} degC.
    Generated by `python -m iris_entropy.rowcells.liberty` from ngspice runs on the
-   Magic-extracted netlists (all parasitic C).  Do not edit. */
+   Magic-extracted netlists (all parasitic C).  Setup/hold: bisection in
+   {CONS_LO:g}..{CONS_HI:g} ns at {CONS_RES * 1e3:g} ps resolution; min pulse width: {MPW_LO:g}..{MPW_HI:g} ns at {MPW_RES * 1e3:g} ps.
+   Do not edit. */
 library (iris_entropy_{corner.name}) {{
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

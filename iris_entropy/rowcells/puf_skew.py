@@ -24,7 +24,8 @@ import numpy as np
 
 from .. import sim
 from .func_check import MOS_SECTION
-from .liberty import _crossings, _vec
+from ..cml.benches import crossings
+from .liberty import _vec
 from .netlist import Subckt, cell_cdl, extracted_cached, to_ngspice
 
 CELL = "irb_puf_sw_1"
@@ -55,7 +56,7 @@ def deck(sub: Subckt, process: str = "tt") -> str:
 
 
 def _t50(t, y, level, t0):
-    cs = [c for c in _crossings(t, y, level) if c > t0]
+    cs = [c for c in crossings(t, y, level) if c > t0]
     if not cs:
         raise RuntimeError(f"no crossing after {t0 * 1e9:.2f} ns")
     return cs[0]

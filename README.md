@@ -50,8 +50,7 @@ the system KLayout's version).
 | `make` | venvs + build every cell and view into `build/` |
 | `make test` | the whole check |
 | `make primitives-report` | regenerate `reports/primitives.md` |
-| `make liberty` | regenerate the row-cell Liberty `lib/iris_entropy_<corner>.lib` (5 corners, ngspice on the extracted netlists) |
-| `make test-liberty-regen` | the committed row Liberty regenerated bit for bit at the four corners `make test` leaves out (it does typ 27 C and all HBT corners); ~26 min on 2 cores |
+| `make liberty` | regenerate the row-cell Liberty `lib/iris_entropy_<corner>.lib` (5 corners, ngspice on the extracted netlists; setup/hold by bisection at 7.5 ps resolution, minimum pulse width at 2.5 ps; `make test` checks every corner bit for bit) |
 | `make delay-model` | regenerate `reports/delay_model.md` (npn13G2 fT sweep, delay model vs simulated latch) |
 | `make flow-block` | the routed ORFS block `flow/iris_block` with its kit DRC, LVS and STA |
 | `python -m iris_entropy.cml.report` | regenerate `reports/hbt_core.md` (HBT cells at circuit level, every corner) |
