@@ -82,10 +82,11 @@ Extracted netlists (Magic, all parasitic C).  3x3 slew (0.02/0.15/0.6 ns) x load
 (1/10/40 fF) NLDM delay + transition + internal energy for the comb arcs (puf_sw 6 arcs,
 vn 4, shield P->SOUT); CLK->Q tables and energy for both samp_dff (a first fast CLK pulse
 captures a defined 0: the DC start state is arbitrary); shield CLK->ERR (rising_edge) and
-RST->ERR (clear); setup/hold rise/fall (coarse 60 ps sweep then 9-point fine sweep,
-7.5 ps resolution; the value is the smallest offset from which every larger offset
-captures correctly) for D (samp_dff) and SIN, P (shield); min pulse width high/low
-(samp_dff); input pin capacitance; leakage averaged over all static input states
+RST->ERR (clear); setup/hold rise/fall (bisection on a 7.5 ps grid in -0.30..0.66 ns,
+one single-copy run per probe; the value is the smallest grid offset that captures, the
+top of the range must capture; issue 7 replaced the earlier coarse 60 ps + 9-point fine
+sweep, same grid) for D (samp_dff) and SIN, P (shield); min pulse width high/low
+(samp_dff, bisection on a 2.5 ps grid in 0.02..0.66 ns); input pin capacitance; leakage averaged over all static input states
 (tmon: EN=0 only).  irb_glitch_1 and irb_tmon_1: pins, capacitance, leakage, no arcs.
 Tests `tests/test_liberty.py`: OpenSTA reads all 5 corners; per arc cell one table point
 (middle slew/load, typ 27 C) re-simulated with a single copy must be within 10 %; a copy of
