@@ -67,7 +67,7 @@ def test_keep_alive_opened_caught_by_extracted_delay_table(ci_damage):
         table.append((ct[k], q[0], q[1], q[2]))
     good_faster = all(g < r for _, r, g, _ in table)
     bad_faster = [c for c, r, _, b in table if b < r]
-    bad_stated = [c for c, r, _, b in table if B.ka_speedup_ok(r, b)]
+    bad_stated = [c for c, r, _, b in table if B.ka_speedup_ok(r, b, extracted=True)]
     worst = max(b / r - 1 for _, r, _, b in table)
     best = min(b / r - 1 for _, r, _, b in table)
     caught = not bad_faster and not bad_stated

@@ -34,7 +34,8 @@ def edit(spec):
     other and the extracted ES/EH were 4.6/6.0 fF; side by side they are 3.1/3.4 fF.  The
     sample pair keeps tracking A after B's edge while ES discharges, so this moved the
     extracted decision threshold at hbt_wcs 125 degC from -1.14 to -0.25 ps (B-first
-    answer at 2 ps -0.224 -> -0.249 V; stated 0.22 V).  Extracted figures:
+    answer at 2 ps -0.224 -> -0.249 V; stated 0.22 V).  Price: both A pins leave at the
+    left edge and A_N's trunk is one device pitch longer than A_P's.  Extracted figures:
     reports/hbt_extracted.md."""
     spec.ties = dict(spec.ties, TIE0_3=spec.ties["TIE0_0"])
     spec = set_row(spec, 0, ["TIE0_0", "XB/RLN", "XB/Q1", "XL/QF1", "TIE0_1", "XB/QT", "XB/RC", "XL/QT",

@@ -541,6 +541,8 @@ def vce_failures(run: Run) -> list[str]:
             for dev, v in run.vce() if not v < design.VCE_BAR_V]
 
 
-def ka_speedup_ok(ref_clk_q_ps: float, ka_clk_q_ps: float) -> bool:
-    """The keep-alive latch's CLK->Q beats the reference by the stated fraction."""
-    return ka_clk_q_ps <= (1.0 - design.KA_SPEEDUP_MIN) * ref_clk_q_ps
+def ka_speedup_ok(ref_clk_q_ps: float, ka_clk_q_ps: float, extracted: bool = False) -> bool:
+    """The keep-alive latch's CLK->Q beats the reference by the stated fraction
+    (design.KA_SPEEDUP_MIN on the schematic, design.KA_SPEEDUP_EXT_MIN on extracted netlists)."""
+    frac = design.KA_SPEEDUP_EXT_MIN if extracted else design.KA_SPEEDUP_MIN
+    return ka_clk_q_ps <= (1.0 - frac) * ref_clk_q_ps

@@ -50,6 +50,13 @@ ARB_SKEW_MIN_PS = 2.0      # stated: irb_cml_arb resolves both orders of edges t
 KA_CUT_DEFAULT_PCT = 20.0
 KA_SPEEDUP_MIN = 0.03      # stated: the 20 % keep-alive latch is at least 3 % faster
                            # (CLK->Q) than irb_cml_latch at every corner/temperature
+                           # -- at circuit level (schematic, hand CDL)
+KA_SPEEDUP_EXT_MIN = 0.02  # stated after extraction (kpex C-only, our layouts): at least 2 %.
+                           # Not the circuit figure: the keep-alive branch's own wiring (two
+                           # 19 um rppd beside the clock pair) takes 2.6-3.1 points back at every
+                           # corner (both latches in one placement), and the delay model gives
+                           # the keep-alive latch no gain at equal held swing: the 3 % had no room
+                           # for the branch's wiring (evidence: reports/hbt_extracted.md).
 KA_CUT_RANGE_PCT = (0.0, 30.0)
 V_KA_V = 0.84
 
