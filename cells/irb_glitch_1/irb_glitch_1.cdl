@@ -1,90 +1,89 @@
-* irb_glitch_1: supply-glitch sensor with a sticky flag (issue 6, second design).
-*   RST=1 samples VDD onto two held references and clears X and the flag latch (Q, XB).
-*   After RST falls:
-*   - RD (dip reference) is held above VDD: its sample switch MPR is gated by RSTB, which is
-*     charged from VDD through the PMOS diode MPU1/MPU2 (blocks in a dip) and topped up from
-*     RD by MP0 once the delayed RSTD is low; then KU rises and kicks RD up through MCU*.
-*   - RS (spike reference) is held below VDD: its switch MPRS is gated by the VDD-domain
-*     RSTV (so it stays off in a spike); RSTD falling kicks RS down through MCK*.
-*   A VDD dip turns MPD0/MPD1 on (source RD, gate VDD), a VDD spike turns MPS on (source VDD,
-*   gate RS); either charges X.  X drives only NMOS gates (MNI*) that pull XB down against a
-*   5-PMOS keeper; XB low sets Q and FLAG=1 until the next RST.  MNL0/MNL1 (a 2-NMOS diode)
-*   drain the subthreshold current of MPS/MPD so a quiet supply does not creep X up.
+* irb_glitch_1: supply-glitch sensor with a sticky flag (issue 6, third design).
+*   Sense node A: a capacitively coupled copy of the supply's excursion, resting at VSS.
+*   - 40 PMOS capacitors (gate A, source/drain/well VDD; inverted channel for any A near VSS)
+*     couple A to VDD (about 88 fF against about 10 fF from A to everything else), so a VDD
+*     step of dV moves A by k*dV, k ~ 0.85.
+*   - RST=1 clears A to VSS (MR0/MR1); afterwards A is held there by the same switch's leakage
+*     and its junctions, which pull A back to VSS: A has no drift towards an alarm.
+*   - Spike: A > Vtn turns MS0..3 (gate A) on; dip: A < -Vtn turns MD0..3 (gate VSS, source A)
+*     on.  Either pulls XB down against the weak keeper MPK0 (a mirror of the 3-diode bias
+*     chain MPVB/MNVB0..2, ~20 nA at tt 27 C: the cell's static current).
+*   - XB low sets Q = !XB; MNA holds XB low: FLAG = !XB stays 1 until the next RST.
+*   - RST=1 also clears Q (MNR) and pulls XB up (MPXR, gate RSTV = !RST).
 *   Thresholds and widths: cells/irb_glitch_1/datasheet.md.
 .SUBCKT irb_glitch_1 RST FLAG VDD VSS
 *.PININFO RST:I FLAG:O VDD:B VSS:B
-* RSTV = !RST (VDD domain); RSTD = !RSTV, slow fall (3-NMOS stack)
+* coupling capacitors A-VDD
+MC0 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC1 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC2 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC3 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC4 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC5 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC6 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC7 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC8 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC9 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC10 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC11 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC12 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC13 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC14 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC15 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC16 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC17 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC18 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC19 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC20 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC21 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC22 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC23 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC24 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC25 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC26 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC27 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC28 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC29 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC30 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC31 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC32 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC33 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC34 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC35 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC36 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC37 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC38 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MC39 VDD A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+* A cleared by RST (2-NMOS stack)
+MR0 A RST r0 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MR1 r0 RST VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+* spike (A above VSS) and dip (A below VSS) pull XB down
+MS0 XB A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MS1 XB A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MS2 XB A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MS3 XB A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MD0 XB VSS A VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MD1 XB VSS A VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MD2 XB VSS A VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MD3 XB VSS A VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+* bias chain (PMOS diode + 3 NMOS diodes) and the weak keeper of XB mirrored from it
+MPVB VB VB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MNVB0 VB VB bb0 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MNVB1 bb0 bb0 bb1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MNVB2 bb1 bb1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MPK XB VB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+* flag latch: Q = !XB (input threshold above VDD/2: 3 PMOS against a 3-NMOS stack), MNA holds XB low once set; RST clears Q and pulls XB up
+MNA XB Q VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MPB0 Q XB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MPB1 Q XB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MPB2 Q XB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MNB0 Q XB qb0 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MNB1 qb0 XB qb1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MNB2 qb1 XB VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MNR Q RST VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MNV RSTV RST VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MPV RSTV RST VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MND0 RSTD RSTV dd0 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MND1 dd0 RSTV dd1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MND2 dd1 RSTV VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MPDL RSTD RSTV VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-* RSTB: low while RST=1; charged from VDD through the diode MPU2, topped up from RD
-MN0 RSTB RST VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MPU1 u RST VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MPU2 RSTB RSTB u VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MP0 RSTB RSTD RD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-* dip reference RD: sample switch, hold capacitance, kick-up from KU = !RSTD
-MPR RD RSTB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MCD0 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD1 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD2 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD3 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD4 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD5 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD6 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD7 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD8 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD9 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD10 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD11 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD12 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD13 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD14 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCD15 VSS RD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MNK KU RSTD VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MPK KU RSTD VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MCU0 KU RD KU VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCU1 KU RD KU VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCU2 KU RD KU VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCU3 KU RD KU VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCU4 KU RD KU VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCU5 KU RD KU VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCU6 KU RD KU VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCU7 KU RD KU VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-* spike reference RS: sample switch (VDD-domain gate), hold capacitance, kick-down from RSTD
-MPRS RS RSTV VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MCS0 VSS RS VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCS1 VSS RS VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCS2 VSS RS VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCS3 VSS RS VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCS4 VSS RS VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCS5 VSS RS VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCK0 RSTD RS RSTD VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCK1 RSTD RS RSTD VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MCK2 RSTD RS RSTD VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-* sensors into X; X cleared by RST; 2-NMOS diode drains the sensors' off current
-MPS X RS VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MPD0 X VDD RD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MPD1 X VDD RD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MNX X RST VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MNL0 X X lk VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MNL1 lk X VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-* flag latch: X pulls XB low (3 NMOS) against a 5-PMOS keeper; Q = !XB (2-NMOS pull-down); RST clears Q
-MNI0 XB X VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MNI1 XB X VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MNI2 XB X VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MPA0 XB Q ka0 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MPA1 ka0 Q ka1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MPA2 ka1 Q ka2 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MPA3 ka2 Q ka3 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MPA4 ka3 Q VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MNA XB Q VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MPB Q XB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MNB0 Q XB kb0 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MNB1 kb0 XB VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MNR Q RST VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MPXR XB RSTV VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 * output FLAG = !XB
 MNO FLAG XB VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MPO FLAG XB VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1

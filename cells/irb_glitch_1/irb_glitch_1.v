@@ -1,9 +1,10 @@
 // irb_glitch_1: supply-glitch sensor with a sticky flag.
-// RST=1 samples VDD as the two references and clears FLAG.  After RST falls, a VDD dip or
-// spike of 0.5 V or more lasting 1 ns or more (0.6 V at ss -40 C; table in the datasheet)
-// sets FLAG=1 until the next RST; an excursion of 0.1 V or less does not.  A supply event
-// has no logic port: the model exposes it as the hierarchical event `glitch`
-// (-> irb_glitch_1.glitch) for testbenches.
+// RST=1 clears FLAG and sets the sense node to VSS (the supply at that moment is the
+// reference).  After RST falls, a VDD dip of 0.8 V or more or a spike of 0.7 V or more
+// lasting 3 ns (100 ps edges) sets FLAG=1 until the next RST (extracted netlist, tt/ss/ff at
+// -40/27/125 C; 0.6 V either way at tt 27 C); an excursion of 0.3 V or less, or a quiet
+// supply, never does (table in the datasheet).  A supply event has no logic port: the model
+// exposes it as the hierarchical event `glitch` (-> irb_glitch_1.glitch) for testbenches.
 `timescale 1ns/10ps
 `celldefine
 module irb_glitch_1 (FLAG, RST);

@@ -50,6 +50,20 @@ def glitch_flag(sub: Subckt, delta_v: float, width_ns: float, corner="tt", temp_
     return float(flag[-1])
 
 
+def glitch_supply_current(sub: Subckt, corner="tt", temp_c=27.0, name="glitch_idd") -> float:
+    """Static supply current (A) of the armed sensor: RST pulse, then the mean VDD current
+    over 40..50 ns of a quiet supply (FLAG must still be low)."""
+    v0 = SUPPLY_V[corner]
+    deck = [to_ngspice(sub), f"VDD VDD 0 {v0}", "VSS VSS 0 0",
+            f"VRST RST 0 PWL(0 {v0} 2n {v0} 2.1n 0)", "CFLAG FLAG 0 5f",
+            f"XDUT {' '.join(sub.pins)} {sub.name}", ".tran 50p 50n",
+            ".meas tran idd AVG i(VDD) FROM=40n TO=50n", ".meas tran vflag FIND v(FLAG) AT=50n"]
+    res = sim.run("\n".join(deck) + "\n", corner={"mos": MOS_SECTION[corner]}, temp_c=temp_c, name=name)
+    if res.measures["vflag"] > 0.2 * v0:
+        raise AssertionError(f"FLAG set ({res.measures['vflag']:.2f} V) on a quiet supply")
+    return -res.measures["idd"]
+
+
 def tmon_frequency_hz(sub: Subckt, corner="tt", temp_c=27.0, name="tmon", en=1) -> float:
     """FOUT frequency with EN=en (0.0 if FOUT does not toggle)."""
     v0 = SUPPLY_V[corner]

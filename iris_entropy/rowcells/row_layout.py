@@ -232,7 +232,10 @@ def _neighbours_along(node):
     return [(2, c - 1, r), (2, c + 1, r)]
 
 
-def route(pl: Placement, max_tries: int = 30) -> Routing:
+def route(pl: Placement, max_tries: int = 30, isolate: frozenset = frozenset()) -> Routing:
+    """Route every net.  ``isolate``: nets whose Metal2 tracks may run beside (on the
+    neighbouring Metal2 row) only their own net or a rail, and no other net's Metal2 beside
+    theirs -- a long parallel run is where a sensitive node picks up coupling capacitance."""
     base_owner, groups, m1_pre = _terminals(pl)
     ncols = pl.last_col + 1
     nets = [n for n, g in groups.items() if len(g) > 1 or n in RAILS]
@@ -243,7 +246,7 @@ def route(pl: Placement, max_tries: int = 30) -> Routing:
         m1e, m2e, vias, drops = set(m1_pre), set(), set(), set()
         failed = None
         for net in order:
-            ok = _route_net(net, groups[net], owner, m1e, m2e, vias, drops, ncols, pl)
+            ok = _route_net(net, groups[net], owner, m1e, m2e, vias, drops, ncols, pl, isolate)
             if not ok:
                 failed = net
                 break
@@ -259,7 +262,7 @@ def _span(gs):
     return max(cols) - min(cols)
 
 
-def _free(node, net, owner):
+def _free(node, net, owner, isolate=frozenset()):
     o = owner.get(node)
     if o is not None and o != net:
         return False
@@ -267,10 +270,17 @@ def _free(node, net, owner):
         o = owner.get(nb)
         if o is not None and o != net:
             return False
+    if isolate and node[0] == 2:
+        for dr in (-1, 1):
+            o = owner.get((2, node[1], node[2] + dr))
+            if o is None or o == net or o in RAILS:
+                continue
+            if net in isolate or o in isolate:
+                return False
     return True
 
 
-def _route_net(net, gs, owner, m1e, m2e, vias, drops, ncols, pl) -> bool:
+def _route_net(net, gs, owner, m1e, m2e, vias, drops, ncols, pl, isolate=frozenset()) -> bool:
     tree = set()
     if net in RAILS:
         rail_groups = [g for g in gs if _diff_on_rail(g, net, pl)]
@@ -284,7 +294,7 @@ def _route_net(net, gs, owner, m1e, m2e, vias, drops, ncols, pl) -> bool:
         rail_seed = False
     while targets:
         tset = {n for g in targets for n in g}
-        path = _dijkstra(net, tree, tset, owner, ncols, rail_seed)
+        path = _dijkstra(net, tree, tset, owner, ncols, rail_seed, isolate)
         if path is None:
             return False
         # commit
@@ -323,7 +333,7 @@ def _add_edge(a, b, m1e, m2e, vias):
         m2e.add((lo, hi))
 
 
-def _dijkstra(net, tree, targets, owner, ncols, from_rail):
+def _dijkstra(net, tree, targets, owner, ncols, from_rail, isolate=frozenset()):
     start = list(tree) + (["RAIL"] if from_rail else [])
     dist = {s: 0 for s in start}
     prev = {}
@@ -352,7 +362,7 @@ def _dijkstra(net, tree, targets, owner, ncols, from_rail):
                 steps += [((2, c + dc, r), 1.0) for dc in (-1, 1) if 0 <= c + dc < ncols]
                 steps.append(((1, c, r), 3.0))
         for nxt, w in steps:
-            if not _free(nxt, net, owner):
+            if not _free(nxt, net, owner, isolate):
                 continue
             nd = d + w
             if nd < dist.get(nxt, 1e9):
