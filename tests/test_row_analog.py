@@ -61,7 +61,7 @@ def test_glitch_extracted_quiet_supply_keeps_flag_low(corner, temp_c):
 
 
 def test_glitch_static_current_is_nanoamps(ci_row):
-    """The armed sensor draws only the bias chain's current (datasheet: ~13 nA at tt 27 C)."""
+    """The armed sensor draws only the bias chain's current, nA (figure: the datasheet)."""
     idd = analog.glitch_supply_current(netlist.extracted_cached("irb_glitch_1"), name="row_glitch_idd")
     ci_row("irb_glitch_1", "static current (extracted, tt 27 C)", 0 < idd < 1e-6, f"{idd * 1e9:.1f} nA")
     assert 0 < idd < 1e-6, f"{idd * 1e9:.1f} nA"

@@ -1,13 +1,12 @@
 * irb_glitch_1: supply-glitch sensor with a sticky flag (issue 6, third design).
 *   Sense node A: a capacitively coupled copy of the supply's excursion, resting at VSS.
 *   - 40 PMOS capacitors (gate A, source/drain/well VDD; inverted channel for any A near VSS)
-*     couple A to VDD (about 88 fF against about 10 fF from A to everything else), so a VDD
-*     step of dV moves A by k*dV, k ~ 0.85.
+*     couple A to VDD, so a VDD step of dV moves A by k*dV (k measured in the datasheet).
 *   - RST=1 clears A to VSS (MR0/MR1); afterwards A is held there by the same switch's leakage
 *     and its junctions, which pull A back to VSS: A has no drift towards an alarm.
 *   - Spike: A > Vtn turns MS0..3 (gate A) on; dip: A < -Vtn turns MD0..3 (gate VSS, source A)
-*     on.  Either pulls XB down against the weak keeper MPK0 (a mirror of the 3-diode bias
-*     chain MPVB/MNVB0..2, ~20 nA at tt 27 C: the cell's static current).
+*     on.  Either pulls XB down against the weak keeper MPK (a mirror of the 3-diode bias
+*     chain MPVB/MNVB0..2, whose current is the cell's static current; datasheet).
 *   - XB low sets Q = !XB; MNA holds XB low: FLAG = !XB stays 1 until the next RST.
 *   - RST=1 also clears Q (MNR) and pulls XB up (MPXR, gate RSTV = !RST).
 *   Thresholds and widths: cells/irb_glitch_1/datasheet.md.

@@ -64,6 +64,17 @@ def glitch_supply_current(sub: Subckt, corner="tt", temp_c=27.0, name="glitch_id
     return -res.measures["idd"]
 
 
+def coupling_ratio(sub: Subckt, node: str, delta_v=0.3, corner="tt", temp_c=27.0, name="glitch_k") -> float:
+    """(change of internal ``node``) / (change of VDD) 1 ns into a +delta_v VDD step after RST."""
+    v0 = SUPPLY_V[corner]
+    deck = [to_ngspice(sub), f"VDD VDD 0 PWL(0 {v0} 6n {v0} 6.1n {v0 + delta_v})", "VSS VSS 0 0",
+            f"VRST RST 0 PWL(0 {v0} 2n {v0} 2.1n 0)", "CFLAG FLAG 0 5f",
+            f"XDUT {' '.join(sub.pins)} {sub.name}", ".tran 10p 7.1n",
+            f".meas tran va0 FIND v(xdut.{node}) AT=5.9n", f".meas tran va1 FIND v(xdut.{node}) AT=7.1n"]
+    res = sim.run("\n".join(deck) + "\n", corner={"mos": MOS_SECTION[corner]}, temp_c=temp_c, name=name)
+    return (res.measures["va1"] - res.measures["va0"]) / delta_v
+
+
 def tmon_frequency_hz(sub: Subckt, corner="tt", temp_c=27.0, name="tmon", en=1) -> float:
     """FOUT frequency with EN=en (0.0 if FOUT does not toggle)."""
     v0 = SUPPLY_V[corner]

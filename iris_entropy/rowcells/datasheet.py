@@ -41,11 +41,20 @@ FUNCTION = {
     "irb_samp_dff_2": "as irb_samp_dff_1 with a double output inverter (2x drive).",
     "irb_shield_1": "shield continuity checker: SOUT = P; at CLK rise mis <= SIN xor P; a sampled "
                     "mismatch sets the sticky ERR; RST=1 clears it (dominates).",
-    "irb_glitch_1": "supply-glitch sensor: RST=1 samples VDD and clears FLAG; afterwards a VDD dip or "
-                    "spike of 0.5 V or more lasting 1 ns or more (0.6 V at ss -40 C) sets FLAG until the "
-                    "next RST; excursions of 0.1 V or less never do (hand CDL, table below, all 9 corners). "
-                    "The drawn cell does not meet these thresholds yet (extracted table). The references "
-                    "are held on capacitors: re-arm with RST after a slow supply change.",
+    "irb_glitch_1": "supply-glitch sensor: RST=1 clears FLAG and sets the sense node A to VSS. Afterwards "
+                    "a VDD dip of 0.8 V or more or a spike of 0.7 V or more lasting 3 ns sets FLAG until "
+                    "the next RST; 0.3 V either way and a quiet supply never do (drawn cell, extracted, "
+                    "tt/ss/ff at -40/27/125 C; at tt 27 C 0.6 V either way suffices; tables below; the "
+                    "hand CDL, with less C on A, is more sensitive and at ff 125 C flags even a 0.3 V dip). "
+                    "How: A is coupled to VDD by 40 PMOS capacitors, so it carries a copy of the supply's "
+                    "excursion (coupling ratio below); 4 NMOS "
+                    "with gate A see a spike, 4 NMOS with gate VSS and source A see a dip; either pulls "
+                    "the latch node XB down against a keeper mirrored from a 3-diode bias chain. The "
+                    "thresholds are an NMOS threshold voltage over the coupling ratio, so they follow "
+                    "the process corner and temperature (worst at ss -40 C). A returns to VSS through "
+                    "its reset switch's leakage, never towards an alarm; a slow supply change is not "
+                    "seen. Chosen over a held reference (the second design) because nothing draws "
+                    "charge from a held node and the cell needs no static bias beyond nA.",
     "irb_tmon_1": "ring temperature monitor: EN=1 runs a 7-stage ring; FOUT = f_ring/2, "
                   "falling with temperature. EN=0 stops it.",
 }
@@ -205,43 +214,74 @@ def _pins_table(cell):
 
 GLITCH_CORNERS = (("tt", 27.0), ("tt", -40.0), ("tt", 125.0), ("ss", 27.0), ("ss", -40.0), ("ss", 125.0),
                   ("ff", 27.0), ("ff", -40.0), ("ff", 125.0))
-GLITCH_DV = (-0.6, -0.5, -0.3, -0.1, +0.1, +0.3, +0.5, +0.6)
+GLITCH_DV = (-0.9, -0.8, -0.7, -0.6, -0.5, -0.3, +0.3, +0.5, +0.6, +0.7, +0.8)
+GLITCH_STATED = (-0.8, +0.7)      # the thresholds tests/test_row_analog.py checks (3 ns)
+GLITCH_EXTRA_FF = 10.0            # extra C from the sense node A to VSS in the margin table
+IDD_RESOLUTION_A = 2e-9           # a 10 ns mean of the transient supply current resolves no better
+
+
+def _sense_node(sub) -> str:
+    """The glitch sensor's node A: the gate of the coupling capacitors (PMOS, source = drain = VDD)."""
+    gates = {d.g for d in sub.devices if d.kind == "p" and d.d == "VDD" and d.s == "VDD"}
+    if len(gates) != 1:
+        raise IrisError(f"irb_glitch_1: cannot find the sense node (capacitor gates {sorted(gates)})")
+    return gates.pop()
 
 
 def _glitch_tables(sub) -> list[str]:
-    """irb_glitch_1: FLAG after one 3 ns excursion (hand CDL) at every corner, FLAG after 300 ns of
-    quiet supply, and the minimum width at tt."""
+    """irb_glitch_1: FLAG after one 3 ns excursion on the extracted netlist and on the hand CDL at
+    every corner, 300 ns of quiet supply, widths, the margin against extra C on A, static current."""
     from concurrent.futures import ThreadPoolExecutor
-    jobs = [(c, t, dv, 3.0) for c, t in GLITCH_CORNERS for dv in GLITCH_DV]
-    jobs += [(c, t, 0.0, 300.0) for c, t in GLITCH_CORNERS]
-    jobs += [("tt", 27.0, dv, w) for dv in (-0.5, +0.5) for w in (1.0, 2.0)]
+    from dataclasses import replace
     ext = extracted_cached("irb_glitch_1")
-    ext_corners = (("tt", 27.0), ("ss", 27.0), ("ff", 125.0))
-    ext_jobs = [(c, t, dv, 3.0, "ext") for c, t in ext_corners for dv in GLITCH_DV]
+    node_a = _sense_node(ext)
+    heavy = replace(ext, caps=list(ext.caps or []) + [("extra_a", node_a, "VSS", GLITCH_EXTRA_FF * 1e-15)])
+    nets = {"ext": ext, "cdl": sub, "heavy": heavy}
+    jobs = [(tag, c, t, dv, 3.0) for tag in ("ext", "cdl") for c, t in GLITCH_CORNERS for dv in GLITCH_DV]
+    jobs += [("ext", c, t, 0.0, 300.0) for c, t in GLITCH_CORNERS]
+    widths = (1.0, 2.0)
+    width_corners = (("tt", 27.0), ("ss", -40.0))
+    jobs += [("ext", c, t, dv, w) for c, t in width_corners for dv in GLITCH_STATED for w in widths]
+    margin_corners = (("tt", 27.0), ("ss", -40.0), ("ss", 125.0))
+    margin_dv = (-0.9, -0.8, +0.7, +0.8)
+    jobs += [("heavy", c, t, dv, 3.0) for c, t in margin_corners for dv in margin_dv]
 
     def one(j):
-        c, t, dv, w = j[:4]
-        net, tag = (ext, "ext") if len(j) > 4 else (sub, "cdl")
-        return analog.glitch_flag(net, dv, w, corner=c, temp_c=t, name=f"datasheet_glitch_{tag}_{c}_{t:g}_{dv:+g}_{w:g}")
+        tag, c, t, dv, w = j
+        return analog.glitch_flag(nets[tag], dv, w, corner=c, temp_c=t,
+                                  name=f"datasheet_glitch_{tag}_{c}_{t:g}_{dv:+g}_{w:g}")
+    idd_corners = (("tt", 27.0), ("tt", 125.0), ("ss", -40.0), ("ff", 125.0))
     with ThreadPoolExecutor(max(1, min(4, len(os.sched_getaffinity(0))))) as ex:
-        res = dict(zip(jobs + ext_jobs, ex.map(one, jobs + ext_jobs)))
+        res = dict(zip(jobs, ex.map(one, jobs)))
+        idd = dict(zip(idd_corners, ex.map(lambda ct: analog.glitch_supply_current(
+            ext, ct[0], ct[1], name=f"datasheet_glitch_idd_{ct[0]}_{ct[1]:g}"), idd_corners)))
     mark = lambda c, f: "**1**" if f > 0.8 * analog.SUPPLY_V[c] else ("0" if f < 0.2 * analog.SUPPLY_V[c] else f"{f:.2f} V")
-    out = ["FLAG after one VDD excursion of 3 ns (100 ps edges), hand CDL (the circuit), supply 1.2 / 1.08 / 1.32 V "
-           "(tt / ss / ff); 1 = set, 0 = clear. 'quiet' = no excursion, FLAG read 305 ns after the RST sample.", "",
-           "| corner | " + " | ".join(f"{dv:+.1f} V" for dv in GLITCH_DV) + " | quiet |",
-           "|---|" + "---|" * (len(GLITCH_DV) + 1)]
+    head = "| corner | " + " | ".join(f"{dv:+.1f} V" for dv in GLITCH_DV)
+    out = ["FLAG after one VDD excursion of 3 ns (100 ps edges) on the **Magic-extracted netlist of the drawn "
+           "cell** (every parasitic C), supply 1.2 / 1.08 / 1.32 V (tt / ss / ff); 1 = set, 0 = clear. "
+           "'quiet' = no excursion, FLAG read 305 ns after the RST sample.", "",
+           head + " | quiet |", "|---|" + "---|" * (len(GLITCH_DV) + 1)]
     for c, t in GLITCH_CORNERS:
-        out.append(f"| {c} {t:g} C | " + " | ".join(mark(c, res[(c, t, dv, 3.0)]) for dv in GLITCH_DV)
-                   + f" | {mark(c, res[(c, t, 0.0, 300.0)])} |")
-    out += ["", "The same excursions on the Magic-extracted netlist of the drawn cell (all parasitic C): "
-            "**the layout does not yet meet the thresholds** (wiring C on X and the coupling of RD to "
-            "VDD; see reports/row_cells.md).", "",
-            "| extracted, corner | " + " | ".join(f"{dv:+.1f} V" for dv in GLITCH_DV) + " |",
-            "|---|" + "---|" * len(GLITCH_DV)]
-    for c, t in ext_corners:
-        out.append(f"| {c} {t:g} C | " + " | ".join(mark(c, res[(c, t, dv, 3.0, "ext")]) for dv in GLITCH_DV) + " |")
-    out += ["", "Width at tt 27 C (CDL): " + ", ".join(f"{dv:+.1f} V for {w:g} ns -> {mark('tt', res[('tt', 27.0, dv, w)])}"
-                                                 for dv in (-0.5, +0.5) for w in (1.0, 2.0)) + "."]
+        out.append(f"| {c} {t:g} C | " + " | ".join(mark(c, res[("ext", c, t, dv, 3.0)]) for dv in GLITCH_DV)
+                   + f" | {mark(c, res[('ext', c, t, 0.0, 300.0)])} |")
+    out += ["", "The same on the hand CDL (the circuit without layout):", "",
+            head + " |", "|---|" + "---|" * len(GLITCH_DV)]
+    for c, t in GLITCH_CORNERS:
+        out.append(f"| {c} {t:g} C | " + " | ".join(mark(c, res[("cdl", c, t, dv, 3.0)]) for dv in GLITCH_DV) + " |")
+    out += ["", "Shorter excursions at the stated thresholds (extracted): " + "; ".join(
+        f"{c} {t:g} C " + ", ".join(f"{dv:+.1f} V for {w:g} ns -> {mark(c, res[('ext', c, t, dv, w)])}"
+                                   for dv in GLITCH_STATED for w in widths) for c, t in width_corners) + "."]
+    out += ["", f"Margin against parasitics: the extracted netlist with another {GLITCH_EXTRA_FF:g} fF from A to VSS "
+            "(about as much again as A's extracted wiring C), 3 ns:", "",
+            "| corner | " + " | ".join(f"{dv:+.1f} V" for dv in margin_dv) + " |", "|---|" + "---|" * len(margin_dv)]
+    for c, t in margin_corners:
+        out.append(f"| {c} {t:g} C | " + " | ".join(mark(c, res[("heavy", c, t, dv, 3.0)]) for dv in margin_dv) + " |")
+    k = analog.coupling_ratio(ext, node_a, name="datasheet_glitch_k")
+    out += ["", f"Coupling ratio of A (extracted, tt 27 C, +0.3 V step, read after 1 ns): {k:.3f}."]
+    fmt = lambda i: f"{i * 1e9:.1f} nA" if i > IDD_RESOLUTION_A else f"below {IDD_RESOLUTION_A * 1e9:g} nA ({i * 1e9:+.1f} nA read)"
+    out += ["", "Static supply current of the armed sensor (extracted, mean over 40-50 ns after RST, quiet supply; "
+            f"below {IDD_RESOLUTION_A * 1e9:g} nA the mean is dominated by the nodes still settling): "
+            + ", ".join(f"{c} {t:g} C {fmt(i)}" for (c, t), i in idd.items()) + "."]
     return out
 
 
