@@ -71,3 +71,22 @@ def test_lvs_catches_a_cut_inner_node(test_build_dir, ci_damage):
     res = lvs(gds, cell_dir("irb_puf_sw_1") / "irb_puf_sw_1.cdl", "irb_puf_sw_1", run_dir=test_build_dir / "lvs")
     ci_damage("irb_puf_sw_1 Metal2 removed", "kit LVS", not res.matched, "mismatch" if not res.matched else "matched")
     assert not res.matched
+
+
+def _beside_isolated(owner, net):
+    """Metal2 grid nodes of other signals on the Metal2 rows right beside ``net``'s Metal2."""
+    return sorted({(c, r + dr, owner[(2, c, r + dr)]) for (layer, c, r), n in owner.items()
+                   if layer == 2 and n == net for dr in (-1, 1)
+                   if owner.get((2, c, r + dr)) not in (None, net, *row_layout.RAILS)})
+
+
+def test_router_isolate_keeps_signals_off_the_sense_node(ci_row):
+    """irb_glitch_1 routes its sense node A with ``isolate``: no other signal's Metal2 beside A's.
+    The same placement routed without the option does put XB beside A (the check can fail)."""
+    rc = cell_layout("irb_glitch_1")
+    beside = _beside_isolated(rc.routing.owner, "A")
+    plain = _beside_isolated(row_layout.route(rc.placement).owner, "A")
+    ci_row("irb_glitch_1", "router: no signal Metal2 beside A", not beside and bool(plain),
+           f"{len(beside)} nodes (without isolate: {len(plain)})")
+    assert not beside, beside
+    assert plain, "without isolate the router no longer puts a signal beside A: the check proves nothing"
