@@ -758,6 +758,11 @@ def _diff_net_section() -> list[str]:
             _table(["cell", "nets", "C_a (fF)", "C_b (fF)", "C_a - C_b (fF)", "imbalance (%)"], rows), ""]
 
 
+def _n_cores() -> str:
+    n = len(os.sched_getaffinity(0))
+    return f"{n} core{'' if n == 1 else 's'}"
+
+
 def _arb_worst(arb_rows) -> str:
     """The extracted arbiter's weakest answer at the stated skew, against the stated swing."""
     w = min(arb_rows, key=lambda r: min(-r[5], r[7]))
@@ -783,7 +788,8 @@ def _arb_worst(arb_rows) -> str:
 def _write_md(rows, worst, vmax, arb_rows, tog, ka_rows, elapsed_s, std_typ_ka, cause_rows, std, alt_q) -> None:
     caps = {n: extracted(n) for n in EXT_CELLS}
     L = [f"# HBT blocks after extraction (klayout-pex, C-only)", "",
-         f"Regenerate: `{COMMAND}` (about {elapsed_s / 60:.0f} min on 2 cores; every table below comes from it).", "",
+         f"Regenerate: `{COMMAND}` (about {elapsed_s / 60:.0f} min on {_n_cores()}; every table below "
+         "comes from it).", "",
          f"**{C_ONLY_NOTE}.** Every number marked *extracted* is therefore the layout's capacitance "
          "(device-to-wire, wire-to-wire, wire-to-substrate) on top of the schematic devices; wire and "
          "contact resistance would slow the blocks further.", "",
