@@ -88,7 +88,7 @@ Row Liberty (`make liberty`, ngspice on the extracted netlists): `lib/iris_entro
 |---|---|
 | tests/test_row_analog.py | test_tmon_runs_with_enable_stops_without_and_slows_when_hot, test_glitch_extracted_dip_and_spike_set_flag, test_glitch_extracted_quiet_supply_keeps_flag_low, test_glitch_static_current_is_nanoamps, test_glitch_cdl_dip_and_spike_set_flag, test_glitch_rst_clears_flag |
 | tests/test_row_function.py | test_cdl_matches_verilog, test_extracted_layout_matches_verilog, test_damaged_puf_switch_is_caught |
-| tests/test_row_layout.py | test_every_cell_drc_clean, test_abutment_array_drc_clean, test_lvs_kit_and_magic, test_lef_regenerates_bit_for_bit, test_lvs_catches_a_cut_inner_node |
+| tests/test_row_layout.py | test_every_cell_drc_clean, test_abutment_array_drc_clean, test_lvs_kit_and_magic, test_lef_regenerates_bit_for_bit, test_lvs_catches_a_cut_inner_node, test_router_isolate_keeps_signals_off_the_sense_node |
 | tests/test_row_puf_sw.py | test_extracted_paths_have_equal_delay, test_cdl_skew_and_damaged_copy |
 | tests/test_row_rules.py | test_row_rules_match_kit_lef_and_are_consistent |
 | tests/test_flow_block.py | test_block_places_every_row_cell, test_block_kit_drc_clean, test_block_kit_lvs_matches, test_block_sta_with_our_liberty |
