@@ -52,6 +52,35 @@ MACRO irb_glitch_1
         RECT 54.57 1.285 54.87 1.595 ;
         RECT 54.615 0.875 54.825 1.165 ;
         RECT 54.615 0.875 54.825 1.585 ;
+      LAYER Metal2 ;
+        RECT 41.135 1.76 41.905 1.96 ;
+        RECT 41.615 1.76 42.385 1.96 ;
+        RECT 42.095 3.02 42.865 3.22 ;
+        RECT 42.575 3.02 43.345 3.22 ;
+        RECT 43.055 3.02 43.825 3.22 ;
+        RECT 43.535 3.02 44.305 3.22 ;
+        RECT 44.015 3.02 44.785 3.22 ;
+        RECT 44.495 3.02 45.265 3.22 ;
+        RECT 44.975 3.02 45.745 3.22 ;
+        RECT 45.455 3.02 46.225 3.22 ;
+        RECT 45.935 1.34 46.705 1.54 ;
+        RECT 46.415 1.34 47.185 1.54 ;
+        RECT 46.895 1.34 47.665 1.54 ;
+        RECT 47.375 1.34 48.145 1.54 ;
+        RECT 47.855 1.34 48.625 1.54 ;
+        RECT 48.335 1.34 49.105 1.54 ;
+        RECT 48.815 1.34 49.585 1.54 ;
+        RECT 49.295 1.34 50.065 1.54 ;
+        RECT 49.775 1.34 50.545 1.54 ;
+        RECT 50.255 1.34 51.025 1.54 ;
+        RECT 50.735 1.34 51.505 1.54 ;
+        RECT 51.215 1.34 51.985 1.54 ;
+        RECT 51.695 1.34 52.465 1.54 ;
+        RECT 52.175 1.34 52.945 1.54 ;
+        RECT 52.655 1.34 53.425 1.54 ;
+        RECT 53.135 1.34 53.905 1.54 ;
+        RECT 53.615 0.92 54.385 1.12 ;
+        RECT 54.095 0.92 54.865 1.12 ;
     END
   END RST
   PIN VDD
@@ -585,129 +614,101 @@ MACRO irb_glitch_1
         RECT 40.655 0.5 41.425 0.7 ;
         RECT 40.655 2.18 41.425 2.38 ;
         RECT 41.135 0.5 41.905 0.7 ;
-        RECT 41.135 1.76 41.905 1.96 ;
         RECT 41.135 2.18 41.905 2.38 ;
         RECT 41.615 0.5 42.385 0.7 ;
-        RECT 41.615 1.76 42.385 1.96 ;
         RECT 41.615 2.18 42.385 2.38 ;
         RECT 41.615 2.6 42.385 2.8 ;
         RECT 42.095 0.5 42.865 0.7 ;
         RECT 42.095 2.18 42.865 2.38 ;
         RECT 42.095 2.6 42.865 2.8 ;
-        RECT 42.095 3.02 42.865 3.22 ;
         RECT 42.575 0.5 43.345 0.7 ;
         RECT 42.575 2.18 43.345 2.38 ;
         RECT 42.575 2.6 43.345 2.8 ;
-        RECT 42.575 3.02 43.345 3.22 ;
         RECT 43.055 0.5 43.825 0.7 ;
         RECT 43.055 1.76 43.825 1.96 ;
         RECT 43.055 2.18 43.825 2.38 ;
         RECT 43.055 2.6 43.825 2.8 ;
-        RECT 43.055 3.02 43.825 3.22 ;
         RECT 43.535 0.5 44.305 0.7 ;
         RECT 43.535 2.18 44.305 2.38 ;
         RECT 43.535 2.6 44.305 2.8 ;
-        RECT 43.535 3.02 44.305 3.22 ;
         RECT 44.015 0.5 44.785 0.7 ;
         RECT 44.015 1.34 44.785 1.54 ;
         RECT 44.015 2.18 44.785 2.38 ;
         RECT 44.015 2.6 44.785 2.8 ;
-        RECT 44.015 3.02 44.785 3.22 ;
         RECT 44.495 0.5 45.265 0.7 ;
         RECT 44.495 2.18 45.265 2.38 ;
         RECT 44.495 2.6 45.265 2.8 ;
-        RECT 44.495 3.02 45.265 3.22 ;
         RECT 44.975 0.5 45.745 0.7 ;
         RECT 44.975 1.76 45.745 1.96 ;
         RECT 44.975 2.18 45.745 2.38 ;
         RECT 44.975 2.6 45.745 2.8 ;
-        RECT 44.975 3.02 45.745 3.22 ;
         RECT 45.455 0.5 46.225 0.7 ;
         RECT 45.455 1.76 46.225 1.96 ;
         RECT 45.455 2.18 46.225 2.38 ;
         RECT 45.455 2.6 46.225 2.8 ;
-        RECT 45.455 3.02 46.225 3.22 ;
         RECT 45.935 0.5 46.705 0.7 ;
-        RECT 45.935 1.34 46.705 1.54 ;
         RECT 45.935 1.76 46.705 1.96 ;
         RECT 45.935 2.18 46.705 2.38 ;
         RECT 45.935 2.6 46.705 2.8 ;
         RECT 46.415 0.5 47.185 0.7 ;
-        RECT 46.415 1.34 47.185 1.54 ;
         RECT 46.415 1.76 47.185 1.96 ;
         RECT 46.415 2.18 47.185 2.38 ;
         RECT 46.415 2.6 47.185 2.8 ;
         RECT 46.895 0.5 47.665 0.7 ;
-        RECT 46.895 1.34 47.665 1.54 ;
         RECT 46.895 1.76 47.665 1.96 ;
         RECT 46.895 2.18 47.665 2.38 ;
         RECT 46.895 2.6 47.665 2.8 ;
         RECT 47.375 0.5 48.145 0.7 ;
-        RECT 47.375 1.34 48.145 1.54 ;
         RECT 47.375 1.76 48.145 1.96 ;
         RECT 47.375 2.18 48.145 2.38 ;
         RECT 47.375 2.6 48.145 2.8 ;
         RECT 47.855 0.5 48.625 0.7 ;
-        RECT 47.855 1.34 48.625 1.54 ;
         RECT 47.855 1.76 48.625 1.96 ;
         RECT 47.855 2.18 48.625 2.38 ;
         RECT 47.855 2.6 48.625 2.8 ;
-        RECT 48.335 1.34 49.105 1.54 ;
         RECT 48.335 1.76 49.105 1.96 ;
         RECT 48.335 2.18 49.105 2.38 ;
         RECT 48.335 2.6 49.105 2.8 ;
-        RECT 48.815 1.34 49.585 1.54 ;
         RECT 48.815 1.76 49.585 1.96 ;
         RECT 48.815 2.18 49.585 2.38 ;
         RECT 48.815 2.6 49.585 2.8 ;
-        RECT 49.295 1.34 50.065 1.54 ;
         RECT 49.295 1.76 50.065 1.96 ;
         RECT 49.295 2.18 50.065 2.38 ;
         RECT 49.295 2.6 50.065 2.8 ;
-        RECT 49.775 1.34 50.545 1.54 ;
         RECT 49.775 1.76 50.545 1.96 ;
         RECT 49.775 2.18 50.545 2.38 ;
         RECT 49.775 2.6 50.545 2.8 ;
         RECT 49.775 3.02 50.545 3.22 ;
-        RECT 50.255 1.34 51.025 1.54 ;
         RECT 50.255 1.76 51.025 1.96 ;
         RECT 50.255 2.18 51.025 2.38 ;
         RECT 50.255 2.6 51.025 2.8 ;
         RECT 50.255 3.02 51.025 3.22 ;
-        RECT 50.735 1.34 51.505 1.54 ;
         RECT 50.735 1.76 51.505 1.96 ;
         RECT 50.735 2.18 51.505 2.38 ;
         RECT 50.735 2.6 51.505 2.8 ;
         RECT 50.735 3.02 51.505 3.22 ;
-        RECT 51.215 1.34 51.985 1.54 ;
         RECT 51.215 1.76 51.985 1.96 ;
         RECT 51.215 2.18 51.985 2.38 ;
         RECT 51.215 2.6 51.985 2.8 ;
         RECT 51.215 3.02 51.985 3.22 ;
-        RECT 51.695 1.34 52.465 1.54 ;
         RECT 51.695 1.76 52.465 1.96 ;
         RECT 51.695 2.18 52.465 2.38 ;
         RECT 51.695 2.6 52.465 2.8 ;
         RECT 51.695 3.02 52.465 3.22 ;
-        RECT 52.175 1.34 52.945 1.54 ;
         RECT 52.175 1.76 52.945 1.96 ;
         RECT 52.175 2.18 52.945 2.38 ;
         RECT 52.175 2.6 52.945 2.8 ;
         RECT 52.175 3.02 52.945 3.22 ;
-        RECT 52.655 1.34 53.425 1.54 ;
         RECT 52.655 1.76 53.425 1.96 ;
         RECT 52.655 2.18 53.425 2.38 ;
         RECT 52.655 2.6 53.425 2.8 ;
         RECT 52.655 3.02 53.425 3.22 ;
-        RECT 53.135 1.34 53.905 1.54 ;
         RECT 53.135 1.76 53.905 1.96 ;
         RECT 53.135 2.18 53.905 2.38 ;
         RECT 53.135 2.6 53.905 2.8 ;
-        RECT 53.615 0.92 54.385 1.12 ;
         RECT 53.615 1.76 54.385 1.96 ;
         RECT 53.615 2.18 54.385 2.38 ;
         RECT 53.615 2.6 54.385 2.8 ;
-        RECT 54.095 0.92 54.865 1.12 ;
         RECT 54.095 1.76 54.865 1.96 ;
         RECT 54.095 2.18 54.865 2.38 ;
         RECT 54.095 2.6 54.865 2.8 ;

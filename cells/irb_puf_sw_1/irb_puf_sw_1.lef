@@ -36,6 +36,28 @@ MACRO irb_puf_sw_1
         RECT 8.055 2.135 8.265 2.845 ;
         RECT 8.055 2.555 8.265 2.845 ;
         RECT 8.055 2.555 8.265 3.265 ;
+      LAYER Metal2 ;
+        RECT 2.735 0.5 3.505 0.7 ;
+        RECT 2.735 2.6 3.505 2.8 ;
+        RECT 3.215 0.5 3.985 0.7 ;
+        RECT 3.215 2.6 3.985 2.8 ;
+        RECT 3.695 0.5 4.465 0.7 ;
+        RECT 3.695 2.6 4.465 2.8 ;
+        RECT 4.175 0.5 4.945 0.7 ;
+        RECT 4.175 2.6 4.945 2.8 ;
+        RECT 4.655 0.5 5.425 0.7 ;
+        RECT 4.655 2.6 5.425 2.8 ;
+        RECT 5.135 0.5 5.905 0.7 ;
+        RECT 5.135 2.6 5.905 2.8 ;
+        RECT 5.615 0.5 6.385 0.7 ;
+        RECT 5.615 2.6 6.385 2.8 ;
+        RECT 6.095 0.5 6.865 0.7 ;
+        RECT 6.095 2.6 6.865 2.8 ;
+        RECT 6.575 0.5 7.345 0.7 ;
+        RECT 6.575 2.6 7.345 2.8 ;
+        RECT 7.055 0.5 7.825 0.7 ;
+        RECT 7.055 2.6 7.825 2.8 ;
+        RECT 7.535 2.6 8.305 2.8 ;
     END
   END A0
   PIN A1
@@ -65,6 +87,28 @@ MACRO irb_puf_sw_1
         RECT 8.535 2.135 8.745 2.845 ;
         RECT 8.535 2.555 8.745 3.265 ;
         RECT 8.535 2.975 8.745 3.265 ;
+      LAYER Metal2 ;
+        RECT 3.215 3.02 3.985 3.22 ;
+        RECT 3.695 0.92 4.465 1.12 ;
+        RECT 3.695 3.02 4.465 3.22 ;
+        RECT 4.175 0.92 4.945 1.12 ;
+        RECT 4.175 3.02 4.945 3.22 ;
+        RECT 4.655 0.92 5.425 1.12 ;
+        RECT 4.655 3.02 5.425 3.22 ;
+        RECT 5.135 0.92 5.905 1.12 ;
+        RECT 5.135 3.02 5.905 3.22 ;
+        RECT 5.615 0.92 6.385 1.12 ;
+        RECT 5.615 3.02 6.385 3.22 ;
+        RECT 6.095 0.92 6.865 1.12 ;
+        RECT 6.095 3.02 6.865 3.22 ;
+        RECT 6.575 0.92 7.345 1.12 ;
+        RECT 6.575 3.02 7.345 3.22 ;
+        RECT 7.055 0.92 7.825 1.12 ;
+        RECT 7.055 3.02 7.825 3.22 ;
+        RECT 7.535 0.92 8.305 1.12 ;
+        RECT 7.535 3.02 8.305 3.22 ;
+        RECT 8.015 0.92 8.785 1.12 ;
+        RECT 8.015 3.02 8.785 3.22 ;
     END
   END A1
   PIN S
@@ -88,6 +132,27 @@ MACRO irb_puf_sw_1
         RECT 10.455 0.875 10.665 1.585 ;
         RECT 10.455 1.295 10.665 1.585 ;
         RECT 10.455 1.295 10.665 2.005 ;
+      LAYER Metal2 ;
+        RECT 0.815 1.34 1.585 1.54 ;
+        RECT 1.295 1.34 2.065 1.54 ;
+        RECT 1.775 1.34 2.545 1.54 ;
+        RECT 2.255 1.34 3.025 1.54 ;
+        RECT 2.735 1.34 3.505 1.54 ;
+        RECT 3.215 1.34 3.985 1.54 ;
+        RECT 3.695 1.34 4.465 1.54 ;
+        RECT 4.175 1.34 4.945 1.54 ;
+        RECT 4.655 1.34 5.425 1.54 ;
+        RECT 5.135 1.34 5.905 1.54 ;
+        RECT 5.615 1.34 6.385 1.54 ;
+        RECT 6.095 1.34 6.865 1.54 ;
+        RECT 6.575 1.34 7.345 1.54 ;
+        RECT 7.055 1.34 7.825 1.54 ;
+        RECT 7.535 1.34 8.305 1.54 ;
+        RECT 8.015 1.34 8.785 1.54 ;
+        RECT 8.495 1.34 9.265 1.54 ;
+        RECT 8.975 1.34 9.745 1.54 ;
+        RECT 9.455 1.34 10.225 1.54 ;
+        RECT 9.935 1.34 10.705 1.54 ;
     END
   END S
   PIN Y0
@@ -202,97 +267,35 @@ MACRO irb_puf_sw_1
         RECT 10.935 2.555 11.145 3.265 ;
       LAYER Metal2 ;
         RECT 0.335 2.18 1.105 2.38 ;
-        RECT 0.815 1.34 1.585 1.54 ;
         RECT 0.815 2.18 1.585 2.38 ;
-        RECT 1.295 1.34 2.065 1.54 ;
         RECT 1.295 2.18 2.065 2.38 ;
-        RECT 1.775 1.34 2.545 1.54 ;
         RECT 1.775 1.76 2.545 1.96 ;
         RECT 1.775 2.18 2.545 2.38 ;
-        RECT 2.255 1.34 3.025 1.54 ;
         RECT 2.255 1.76 3.025 1.96 ;
         RECT 2.255 2.18 3.025 2.38 ;
-        RECT 2.735 0.5 3.505 0.7 ;
-        RECT 2.735 1.34 3.505 1.54 ;
         RECT 2.735 1.76 3.505 1.96 ;
         RECT 2.735 2.18 3.505 2.38 ;
-        RECT 2.735 2.6 3.505 2.8 ;
-        RECT 3.215 0.5 3.985 0.7 ;
-        RECT 3.215 1.34 3.985 1.54 ;
         RECT 3.215 1.76 3.985 1.96 ;
         RECT 3.215 2.18 3.985 2.38 ;
-        RECT 3.215 2.6 3.985 2.8 ;
-        RECT 3.215 3.02 3.985 3.22 ;
-        RECT 3.695 0.5 4.465 0.7 ;
-        RECT 3.695 0.92 4.465 1.12 ;
-        RECT 3.695 1.34 4.465 1.54 ;
         RECT 3.695 1.76 4.465 1.96 ;
         RECT 3.695 2.18 4.465 2.38 ;
-        RECT 3.695 2.6 4.465 2.8 ;
-        RECT 3.695 3.02 4.465 3.22 ;
-        RECT 4.175 0.5 4.945 0.7 ;
-        RECT 4.175 0.92 4.945 1.12 ;
-        RECT 4.175 1.34 4.945 1.54 ;
         RECT 4.175 2.18 4.945 2.38 ;
-        RECT 4.175 2.6 4.945 2.8 ;
-        RECT 4.175 3.02 4.945 3.22 ;
-        RECT 4.655 0.5 5.425 0.7 ;
-        RECT 4.655 0.92 5.425 1.12 ;
-        RECT 4.655 1.34 5.425 1.54 ;
         RECT 4.655 2.18 5.425 2.38 ;
-        RECT 4.655 2.6 5.425 2.8 ;
-        RECT 4.655 3.02 5.425 3.22 ;
-        RECT 5.135 0.5 5.905 0.7 ;
-        RECT 5.135 0.92 5.905 1.12 ;
-        RECT 5.135 1.34 5.905 1.54 ;
         RECT 5.135 2.18 5.905 2.38 ;
-        RECT 5.135 2.6 5.905 2.8 ;
-        RECT 5.135 3.02 5.905 3.22 ;
-        RECT 5.615 0.5 6.385 0.7 ;
-        RECT 5.615 0.92 6.385 1.12 ;
-        RECT 5.615 1.34 6.385 1.54 ;
         RECT 5.615 2.18 6.385 2.38 ;
-        RECT 5.615 2.6 6.385 2.8 ;
-        RECT 5.615 3.02 6.385 3.22 ;
-        RECT 6.095 0.5 6.865 0.7 ;
-        RECT 6.095 0.92 6.865 1.12 ;
-        RECT 6.095 1.34 6.865 1.54 ;
         RECT 6.095 2.18 6.865 2.38 ;
-        RECT 6.095 2.6 6.865 2.8 ;
-        RECT 6.095 3.02 6.865 3.22 ;
-        RECT 6.575 0.5 7.345 0.7 ;
-        RECT 6.575 0.92 7.345 1.12 ;
-        RECT 6.575 1.34 7.345 1.54 ;
         RECT 6.575 2.18 7.345 2.38 ;
-        RECT 6.575 2.6 7.345 2.8 ;
-        RECT 6.575 3.02 7.345 3.22 ;
-        RECT 7.055 0.5 7.825 0.7 ;
-        RECT 7.055 0.92 7.825 1.12 ;
-        RECT 7.055 1.34 7.825 1.54 ;
         RECT 7.055 1.76 7.825 1.96 ;
         RECT 7.055 2.18 7.825 2.38 ;
-        RECT 7.055 2.6 7.825 2.8 ;
-        RECT 7.055 3.02 7.825 3.22 ;
-        RECT 7.535 0.92 8.305 1.12 ;
-        RECT 7.535 1.34 8.305 1.54 ;
         RECT 7.535 1.76 8.305 1.96 ;
         RECT 7.535 2.18 8.305 2.38 ;
-        RECT 7.535 2.6 8.305 2.8 ;
-        RECT 7.535 3.02 8.305 3.22 ;
-        RECT 8.015 0.92 8.785 1.12 ;
-        RECT 8.015 1.34 8.785 1.54 ;
         RECT 8.015 1.76 8.785 1.96 ;
         RECT 8.015 2.18 8.785 2.38 ;
-        RECT 8.015 3.02 8.785 3.22 ;
-        RECT 8.495 1.34 9.265 1.54 ;
         RECT 8.495 1.76 9.265 1.96 ;
         RECT 8.495 2.18 9.265 2.38 ;
-        RECT 8.975 1.34 9.745 1.54 ;
         RECT 8.975 1.76 9.745 1.96 ;
         RECT 8.975 2.18 9.745 2.38 ;
-        RECT 9.455 1.34 10.225 1.54 ;
         RECT 9.455 2.18 10.225 2.38 ;
-        RECT 9.935 1.34 10.705 1.54 ;
         RECT 9.935 2.18 10.705 2.38 ;
         RECT 10.415 2.18 11.185 2.38 ;
   END

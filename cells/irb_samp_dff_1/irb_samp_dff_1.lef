@@ -36,6 +36,19 @@ MACRO irb_samp_dff_1
         RECT 9.975 2.135 10.185 2.845 ;
         RECT 9.975 2.555 10.185 2.845 ;
         RECT 9.975 2.555 10.185 3.265 ;
+      LAYER Metal2 ;
+        RECT 4.175 1.34 4.945 1.54 ;
+        RECT 4.655 2.6 5.425 2.8 ;
+        RECT 5.135 2.6 5.905 2.8 ;
+        RECT 5.615 2.6 6.385 2.8 ;
+        RECT 6.095 2.6 6.865 2.8 ;
+        RECT 6.575 2.6 7.345 2.8 ;
+        RECT 7.055 2.6 7.825 2.8 ;
+        RECT 7.535 2.6 8.305 2.8 ;
+        RECT 8.015 2.6 8.785 2.8 ;
+        RECT 8.495 2.6 9.265 2.8 ;
+        RECT 8.975 2.6 9.745 2.8 ;
+        RECT 9.455 2.6 10.225 2.8 ;
     END
   END D
   PIN Q
@@ -273,71 +286,59 @@ MACRO irb_samp_dff_1
         RECT 3.695 1.76 4.465 1.96 ;
         RECT 3.695 2.18 4.465 2.38 ;
         RECT 4.175 0.92 4.945 1.12 ;
-        RECT 4.175 1.34 4.945 1.54 ;
         RECT 4.175 1.76 4.945 1.96 ;
         RECT 4.175 2.18 4.945 2.38 ;
         RECT 4.175 3.02 4.945 3.22 ;
         RECT 4.655 0.92 5.425 1.12 ;
         RECT 4.655 1.76 5.425 1.96 ;
         RECT 4.655 2.18 5.425 2.38 ;
-        RECT 4.655 2.6 5.425 2.8 ;
         RECT 4.655 3.02 5.425 3.22 ;
         RECT 5.135 0.92 5.905 1.12 ;
         RECT 5.135 1.76 5.905 1.96 ;
         RECT 5.135 2.18 5.905 2.38 ;
-        RECT 5.135 2.6 5.905 2.8 ;
         RECT 5.135 3.02 5.905 3.22 ;
         RECT 5.615 0.92 6.385 1.12 ;
         RECT 5.615 1.76 6.385 1.96 ;
         RECT 5.615 2.18 6.385 2.38 ;
-        RECT 5.615 2.6 6.385 2.8 ;
         RECT 5.615 3.02 6.385 3.22 ;
         RECT 6.095 0.92 6.865 1.12 ;
         RECT 6.095 1.34 6.865 1.54 ;
         RECT 6.095 1.76 6.865 1.96 ;
         RECT 6.095 2.18 6.865 2.38 ;
-        RECT 6.095 2.6 6.865 2.8 ;
         RECT 6.095 3.02 6.865 3.22 ;
         RECT 6.575 0.92 7.345 1.12 ;
         RECT 6.575 1.34 7.345 1.54 ;
         RECT 6.575 1.76 7.345 1.96 ;
         RECT 6.575 2.18 7.345 2.38 ;
-        RECT 6.575 2.6 7.345 2.8 ;
         RECT 6.575 3.02 7.345 3.22 ;
         RECT 7.055 0.92 7.825 1.12 ;
         RECT 7.055 1.34 7.825 1.54 ;
         RECT 7.055 1.76 7.825 1.96 ;
         RECT 7.055 2.18 7.825 2.38 ;
-        RECT 7.055 2.6 7.825 2.8 ;
         RECT 7.055 3.02 7.825 3.22 ;
         RECT 7.535 0.92 8.305 1.12 ;
         RECT 7.535 1.34 8.305 1.54 ;
         RECT 7.535 1.76 8.305 1.96 ;
         RECT 7.535 2.18 8.305 2.38 ;
-        RECT 7.535 2.6 8.305 2.8 ;
         RECT 7.535 3.02 8.305 3.22 ;
         RECT 8.015 0.5 8.785 0.7 ;
         RECT 8.015 0.92 8.785 1.12 ;
         RECT 8.015 1.34 8.785 1.54 ;
         RECT 8.015 1.76 8.785 1.96 ;
         RECT 8.015 2.18 8.785 2.38 ;
-        RECT 8.015 2.6 8.785 2.8 ;
         RECT 8.495 0.5 9.265 0.7 ;
         RECT 8.495 0.92 9.265 1.12 ;
         RECT 8.495 1.34 9.265 1.54 ;
         RECT 8.495 1.76 9.265 1.96 ;
         RECT 8.495 2.18 9.265 2.38 ;
-        RECT 8.495 2.6 9.265 2.8 ;
         RECT 8.975 0.5 9.745 0.7 ;
         RECT 8.975 1.34 9.745 1.54 ;
         RECT 8.975 1.76 9.745 1.96 ;
         RECT 8.975 2.18 9.745 2.38 ;
-        RECT 8.975 2.6 9.745 2.8 ;
         RECT 9.455 0.5 10.225 0.7 ;
         RECT 9.455 1.34 10.225 1.54 ;
         RECT 9.455 1.76 10.225 1.96 ;
         RECT 9.455 2.18 10.225 2.38 ;
-        RECT 9.455 2.6 10.225 2.8 ;
         RECT 9.935 1.34 10.705 1.54 ;
         RECT 9.935 1.76 10.705 1.96 ;
         RECT 9.935 2.18 10.705 2.38 ;

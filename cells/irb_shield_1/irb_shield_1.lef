@@ -38,6 +38,15 @@ MACRO irb_shield_1
         RECT 33.45 1.285 33.75 2.015 ;
         RECT 33.495 1.295 33.705 1.585 ;
         RECT 33.495 1.295 33.705 2.005 ;
+      LAYER Metal2 ;
+        RECT 30.095 1.34 30.865 1.54 ;
+        RECT 30.575 1.34 31.345 1.54 ;
+        RECT 31.055 1.34 31.825 1.54 ;
+        RECT 31.055 2.18 31.825 2.38 ;
+        RECT 31.535 1.34 32.305 1.54 ;
+        RECT 32.015 1.34 32.785 1.54 ;
+        RECT 32.495 1.34 33.265 1.54 ;
+        RECT 32.975 1.34 33.745 1.54 ;
     END
   END ERR
   PIN P
@@ -55,6 +64,23 @@ MACRO irb_shield_1
         RECT 8.535 1.715 8.745 2.425 ;
         RECT 8.535 2.135 8.745 2.845 ;
         RECT 8.535 2.555 8.745 2.845 ;
+      LAYER Metal2 ;
+        RECT 0.815 2.6 1.585 2.8 ;
+        RECT 1.295 2.6 2.065 2.8 ;
+        RECT 1.775 2.6 2.545 2.8 ;
+        RECT 2.255 2.6 3.025 2.8 ;
+        RECT 2.735 2.6 3.505 2.8 ;
+        RECT 3.215 2.6 3.985 2.8 ;
+        RECT 3.695 2.6 4.465 2.8 ;
+        RECT 4.175 2.6 4.945 2.8 ;
+        RECT 4.655 2.6 5.425 2.8 ;
+        RECT 5.135 2.6 5.905 2.8 ;
+        RECT 5.615 2.6 6.385 2.8 ;
+        RECT 6.095 2.6 6.865 2.8 ;
+        RECT 6.575 2.6 7.345 2.8 ;
+        RECT 7.055 2.6 7.825 2.8 ;
+        RECT 7.535 2.6 8.305 2.8 ;
+        RECT 8.015 2.6 8.785 2.8 ;
     END
   END P
   PIN RST
@@ -77,6 +103,11 @@ MACRO irb_shield_1
         RECT 5.61 1.285 5.91 2.015 ;
         RECT 5.655 1.295 5.865 2.005 ;
         RECT 5.655 1.715 5.865 2.005 ;
+      LAYER Metal2 ;
+        RECT 3.695 1.76 4.465 1.96 ;
+        RECT 4.175 1.76 4.945 1.96 ;
+        RECT 4.655 1.76 5.425 1.96 ;
+        RECT 5.135 1.76 5.905 1.96 ;
     END
   END SIN
   PIN SOUT
@@ -440,63 +471,43 @@ MACRO irb_shield_1
       LAYER Metal2 ;
         RECT 0.335 1.76 1.105 1.96 ;
         RECT 0.815 1.76 1.585 1.96 ;
-        RECT 0.815 2.6 1.585 2.8 ;
         RECT 1.295 1.76 2.065 1.96 ;
-        RECT 1.295 2.6 2.065 2.8 ;
-        RECT 1.775 2.6 2.545 2.8 ;
         RECT 1.775 3.02 2.545 3.22 ;
-        RECT 2.255 2.6 3.025 2.8 ;
         RECT 2.255 3.02 3.025 3.22 ;
-        RECT 2.735 2.6 3.505 2.8 ;
         RECT 2.735 3.02 3.505 3.22 ;
-        RECT 3.215 2.6 3.985 2.8 ;
         RECT 3.215 3.02 3.985 3.22 ;
-        RECT 3.695 1.76 4.465 1.96 ;
-        RECT 3.695 2.6 4.465 2.8 ;
         RECT 3.695 3.02 4.465 3.22 ;
         RECT 4.175 1.34 4.945 1.54 ;
-        RECT 4.175 1.76 4.945 1.96 ;
-        RECT 4.175 2.6 4.945 2.8 ;
         RECT 4.175 3.02 4.945 3.22 ;
         RECT 4.655 1.34 5.425 1.54 ;
-        RECT 4.655 1.76 5.425 1.96 ;
-        RECT 4.655 2.6 5.425 2.8 ;
         RECT 4.655 3.02 5.425 3.22 ;
         RECT 5.135 0.92 5.905 1.12 ;
         RECT 5.135 1.34 5.905 1.54 ;
-        RECT 5.135 1.76 5.905 1.96 ;
-        RECT 5.135 2.6 5.905 2.8 ;
         RECT 5.135 3.02 5.905 3.22 ;
         RECT 5.615 0.92 6.385 1.12 ;
         RECT 5.615 1.34 6.385 1.54 ;
-        RECT 5.615 2.6 6.385 2.8 ;
         RECT 5.615 3.02 6.385 3.22 ;
         RECT 6.095 0.5 6.865 0.7 ;
         RECT 6.095 0.92 6.865 1.12 ;
         RECT 6.095 1.34 6.865 1.54 ;
         RECT 6.095 2.18 6.865 2.38 ;
-        RECT 6.095 2.6 6.865 2.8 ;
         RECT 6.095 3.02 6.865 3.22 ;
         RECT 6.575 0.5 7.345 0.7 ;
         RECT 6.575 0.92 7.345 1.12 ;
         RECT 6.575 2.18 7.345 2.38 ;
-        RECT 6.575 2.6 7.345 2.8 ;
         RECT 6.575 3.02 7.345 3.22 ;
         RECT 7.055 0.5 7.825 0.7 ;
         RECT 7.055 0.92 7.825 1.12 ;
         RECT 7.055 1.76 7.825 1.96 ;
         RECT 7.055 2.18 7.825 2.38 ;
-        RECT 7.055 2.6 7.825 2.8 ;
         RECT 7.055 3.02 7.825 3.22 ;
         RECT 7.535 0.5 8.305 0.7 ;
         RECT 7.535 0.92 8.305 1.12 ;
         RECT 7.535 1.76 8.305 1.96 ;
         RECT 7.535 2.18 8.305 2.38 ;
-        RECT 7.535 2.6 8.305 2.8 ;
         RECT 8.015 0.5 8.785 0.7 ;
         RECT 8.015 0.92 8.785 1.12 ;
         RECT 8.015 1.76 8.785 1.96 ;
-        RECT 8.015 2.6 8.785 2.8 ;
         RECT 8.495 0.5 9.265 0.7 ;
         RECT 8.495 0.92 9.265 1.12 ;
         RECT 8.495 1.76 9.265 1.96 ;
@@ -666,28 +677,20 @@ MACRO irb_shield_1
         RECT 29.135 0.92 29.905 1.12 ;
         RECT 29.615 0.92 30.385 1.12 ;
         RECT 30.095 0.92 30.865 1.12 ;
-        RECT 30.095 1.34 30.865 1.54 ;
         RECT 30.575 0.5 31.345 0.7 ;
         RECT 30.575 0.92 31.345 1.12 ;
-        RECT 30.575 1.34 31.345 1.54 ;
         RECT 30.575 1.76 31.345 1.96 ;
         RECT 31.055 0.5 31.825 0.7 ;
         RECT 31.055 0.92 31.825 1.12 ;
-        RECT 31.055 1.34 31.825 1.54 ;
         RECT 31.055 1.76 31.825 1.96 ;
-        RECT 31.055 2.18 31.825 2.38 ;
         RECT 31.535 0.5 32.305 0.7 ;
         RECT 31.535 0.92 32.305 1.12 ;
-        RECT 31.535 1.34 32.305 1.54 ;
         RECT 31.535 1.76 32.305 1.96 ;
         RECT 32.015 0.5 32.785 0.7 ;
         RECT 32.015 0.92 32.785 1.12 ;
-        RECT 32.015 1.34 32.785 1.54 ;
         RECT 32.015 1.76 32.785 1.96 ;
         RECT 32.495 0.5 33.265 0.7 ;
-        RECT 32.495 1.34 33.265 1.54 ;
         RECT 32.495 1.76 33.265 1.96 ;
-        RECT 32.975 1.34 33.745 1.54 ;
         RECT 32.975 1.76 33.745 1.96 ;
         RECT 33.455 1.76 34.225 1.96 ;
   END

@@ -22,6 +22,17 @@ MACRO irb_vn_1
         RECT 5.655 1.295 5.865 2.005 ;
         RECT 5.655 1.715 5.865 2.425 ;
         RECT 5.655 2.135 5.865 2.425 ;
+      LAYER Metal2 ;
+        RECT 0.815 2.18 1.585 2.38 ;
+        RECT 1.295 2.18 2.065 2.38 ;
+        RECT 1.775 2.18 2.545 2.38 ;
+        RECT 2.255 2.18 3.025 2.38 ;
+        RECT 2.735 2.18 3.505 2.38 ;
+        RECT 3.215 2.18 3.985 2.38 ;
+        RECT 3.695 2.18 4.465 2.38 ;
+        RECT 4.175 2.18 4.945 2.38 ;
+        RECT 4.655 2.18 5.425 2.38 ;
+        RECT 5.135 2.18 5.905 2.38 ;
     END
   END A
   PIN B
@@ -38,6 +49,25 @@ MACRO irb_vn_1
         RECT 10.41 1.285 10.71 2.015 ;
         RECT 10.455 1.295 10.665 1.585 ;
         RECT 10.455 1.295 10.665 2.005 ;
+      LAYER Metal2 ;
+        RECT 1.775 1.34 2.545 1.54 ;
+        RECT 2.255 1.34 3.025 1.54 ;
+        RECT 2.735 1.34 3.505 1.54 ;
+        RECT 3.215 1.34 3.985 1.54 ;
+        RECT 3.695 1.34 4.465 1.54 ;
+        RECT 4.175 1.34 4.945 1.54 ;
+        RECT 4.655 1.34 5.425 1.54 ;
+        RECT 5.135 1.34 5.905 1.54 ;
+        RECT 5.615 1.34 6.385 1.54 ;
+        RECT 6.095 1.34 6.865 1.54 ;
+        RECT 6.575 1.34 7.345 1.54 ;
+        RECT 7.055 1.34 7.825 1.54 ;
+        RECT 7.535 1.34 8.305 1.54 ;
+        RECT 8.015 1.34 8.785 1.54 ;
+        RECT 8.495 1.34 9.265 1.54 ;
+        RECT 8.975 1.34 9.745 1.54 ;
+        RECT 9.455 1.34 10.225 1.54 ;
+        RECT 9.935 1.34 10.705 1.54 ;
     END
   END B
   PIN Q
@@ -58,6 +88,15 @@ MACRO irb_vn_1
         RECT 10.935 2.135 11.145 2.425 ;
         RECT 10.935 2.135 11.145 2.845 ;
         RECT 10.935 2.555 11.145 3.265 ;
+      LAYER Metal2 ;
+        RECT 8.495 0.5 9.265 0.7 ;
+        RECT 8.495 2.18 9.265 2.38 ;
+        RECT 8.975 0.5 9.745 0.7 ;
+        RECT 8.975 2.18 9.745 2.38 ;
+        RECT 9.455 0.5 10.225 0.7 ;
+        RECT 9.455 2.18 10.225 2.38 ;
+        RECT 9.935 2.18 10.705 2.38 ;
+        RECT 10.415 2.18 11.185 2.38 ;
     END
   END Q
   PIN V
@@ -82,6 +121,19 @@ MACRO irb_vn_1
         RECT 4.695 1.715 4.905 2.425 ;
         RECT 4.695 2.135 4.905 2.845 ;
         RECT 4.695 2.555 4.905 2.845 ;
+      LAYER Metal2 ;
+        RECT 0.335 0.5 1.105 0.7 ;
+        RECT 0.815 0.5 1.585 0.7 ;
+        RECT 1.295 0.5 2.065 0.7 ;
+        RECT 1.775 0.5 2.545 0.7 ;
+        RECT 2.255 0.5 3.025 0.7 ;
+        RECT 2.735 0.5 3.505 0.7 ;
+        RECT 3.215 0.5 3.985 0.7 ;
+        RECT 3.215 2.6 3.985 2.8 ;
+        RECT 3.695 0.5 4.465 0.7 ;
+        RECT 3.695 2.6 4.465 2.8 ;
+        RECT 4.175 0.5 4.945 0.7 ;
+        RECT 4.175 2.6 4.945 2.8 ;
     END
   END V
   PIN VDD
@@ -174,85 +226,37 @@ MACRO irb_vn_1
         RECT 10.935 0 11.145 1.2 ;
         RECT 10.935 0.455 11.145 1.165 ;
       LAYER Metal2 ;
-        RECT 0.335 0.5 1.105 0.7 ;
         RECT 0.335 3.02 1.105 3.22 ;
-        RECT 0.815 0.5 1.585 0.7 ;
-        RECT 0.815 2.18 1.585 2.38 ;
         RECT 0.815 3.02 1.585 3.22 ;
-        RECT 1.295 0.5 2.065 0.7 ;
-        RECT 1.295 2.18 2.065 2.38 ;
         RECT 1.295 3.02 2.065 3.22 ;
-        RECT 1.775 0.5 2.545 0.7 ;
-        RECT 1.775 1.34 2.545 1.54 ;
-        RECT 1.775 2.18 2.545 2.38 ;
         RECT 1.775 3.02 2.545 3.22 ;
-        RECT 2.255 0.5 3.025 0.7 ;
-        RECT 2.255 1.34 3.025 1.54 ;
-        RECT 2.255 2.18 3.025 2.38 ;
         RECT 2.255 3.02 3.025 3.22 ;
-        RECT 2.735 0.5 3.505 0.7 ;
         RECT 2.735 0.92 3.505 1.12 ;
-        RECT 2.735 1.34 3.505 1.54 ;
-        RECT 2.735 2.18 3.505 2.38 ;
         RECT 2.735 3.02 3.505 3.22 ;
-        RECT 3.215 0.5 3.985 0.7 ;
         RECT 3.215 0.92 3.985 1.12 ;
-        RECT 3.215 1.34 3.985 1.54 ;
-        RECT 3.215 2.18 3.985 2.38 ;
-        RECT 3.215 2.6 3.985 2.8 ;
         RECT 3.215 3.02 3.985 3.22 ;
-        RECT 3.695 0.5 4.465 0.7 ;
         RECT 3.695 0.92 4.465 1.12 ;
-        RECT 3.695 1.34 4.465 1.54 ;
         RECT 3.695 1.76 4.465 1.96 ;
-        RECT 3.695 2.18 4.465 2.38 ;
-        RECT 3.695 2.6 4.465 2.8 ;
         RECT 3.695 3.02 4.465 3.22 ;
-        RECT 4.175 0.5 4.945 0.7 ;
         RECT 4.175 0.92 4.945 1.12 ;
-        RECT 4.175 1.34 4.945 1.54 ;
         RECT 4.175 1.76 4.945 1.96 ;
-        RECT 4.175 2.18 4.945 2.38 ;
-        RECT 4.175 2.6 4.945 2.8 ;
         RECT 4.655 0.92 5.425 1.12 ;
-        RECT 4.655 1.34 5.425 1.54 ;
         RECT 4.655 1.76 5.425 1.96 ;
-        RECT 4.655 2.18 5.425 2.38 ;
         RECT 5.135 0.92 5.905 1.12 ;
-        RECT 5.135 1.34 5.905 1.54 ;
         RECT 5.135 1.76 5.905 1.96 ;
-        RECT 5.135 2.18 5.905 2.38 ;
         RECT 5.615 0.92 6.385 1.12 ;
-        RECT 5.615 1.34 6.385 1.54 ;
         RECT 5.615 1.76 6.385 1.96 ;
         RECT 6.095 0.92 6.865 1.12 ;
-        RECT 6.095 1.34 6.865 1.54 ;
         RECT 6.095 1.76 6.865 1.96 ;
         RECT 6.575 0.92 7.345 1.12 ;
-        RECT 6.575 1.34 7.345 1.54 ;
         RECT 6.575 1.76 7.345 1.96 ;
         RECT 7.055 0.92 7.825 1.12 ;
-        RECT 7.055 1.34 7.825 1.54 ;
         RECT 7.055 1.76 7.825 1.96 ;
         RECT 7.535 0.92 8.305 1.12 ;
-        RECT 7.535 1.34 8.305 1.54 ;
         RECT 7.535 1.76 8.305 1.96 ;
-        RECT 8.015 1.34 8.785 1.54 ;
         RECT 8.015 1.76 8.785 1.96 ;
-        RECT 8.495 0.5 9.265 0.7 ;
-        RECT 8.495 1.34 9.265 1.54 ;
         RECT 8.495 1.76 9.265 1.96 ;
-        RECT 8.495 2.18 9.265 2.38 ;
-        RECT 8.975 0.5 9.745 0.7 ;
-        RECT 8.975 1.34 9.745 1.54 ;
         RECT 8.975 1.76 9.745 1.96 ;
-        RECT 8.975 2.18 9.745 2.38 ;
-        RECT 9.455 0.5 10.225 0.7 ;
-        RECT 9.455 1.34 10.225 1.54 ;
-        RECT 9.455 2.18 10.225 2.38 ;
-        RECT 9.935 1.34 10.705 1.54 ;
-        RECT 9.935 2.18 10.705 2.38 ;
-        RECT 10.415 2.18 11.185 2.38 ;
   END
 END irb_vn_1
 

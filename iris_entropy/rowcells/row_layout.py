@@ -379,6 +379,17 @@ def _rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((round(x0, 4), round(y0, 4)), (round(x1, 4), round(y1, 4)), layer=l, datatype=dt))
 
 
+def m2_rects(rt: Routing) -> list:
+    """(net, (x0, y0, x1, y1)) of every Metal2 segment the routing draws (um)."""
+    hm2 = M2_W_UM / 2
+    out = []
+    for (a, b) in rt.m2_edges:
+        y = ROW_Y_UM[a[1]]
+        out.append((rt.owner[(2, a[0], a[1])],
+                    (col_x(a[0]) - M1_PAD_HALF_UM, y - hm2, col_x(b[0]) + M1_PAD_HALF_UM, y + hm2)))
+    return out
+
+
 def draw(sub: Subckt, pl: Placement, rt: Routing, pins: list[str]) -> gdstk.Cell:
     rr = measure()
     if abs(rr.site_um - PITCH_UM) > 1e-9:
@@ -476,10 +487,8 @@ def draw(sub: Subckt, pl: Placement, rt: Routing, pins: list[str]) -> gdstk.Cell
     for net, rects in m1.items():
         for r in rects:
             _rect(cell, "Metal1", *r)
-    hm2 = M2_W_UM / 2
-    for (a, b) in rt.m2_edges:
-        y = ROW_Y_UM[a[1]]
-        _rect(cell, "Metal2", col_x(a[0]) - M1_PAD_HALF_UM, y - hm2, col_x(b[0]) + M1_PAD_HALF_UM, y + hm2)
+    for _net, r in m2_rects(rt):
+        _rect(cell, "Metal2", *r)
     # ---- pins: Metal1.pin over each pin net's Metal1, a label on 8/25
     gate_m1 = {}
     for k, (n, p) in pl.gates.items():
