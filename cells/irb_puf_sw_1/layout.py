@@ -25,12 +25,11 @@ routing   -- Metal1 vertical / Metal2 horizontal on the fabric's grid (rows 0..6
              rail and one inside, and one full-length neighbour on a static select net
              each (A0: SB, A1: S).  The top - bottom delay this leaves is measured by
              ``python -m iris_entropy.rowcells.puf_skew`` (tests/test_row_puf_sw.py);
-pin access -- the block router runs Metal2 vertically, so every signal pin keeps
-             Metal1 under a free Metal2 grid point with no Metal2 of ours between it and
-             the cell's top or bottom edge: A0 at column 5 row 6 and A1 at column 17
-             row 0 (their climbs run one row further), Y0 at column 4 (rows 1, 6), Y1 at
-             column 18 (rows 0, 5), S at columns 1 and 21 (row 0, the gate Metal1 run
-             down);
+pin access -- the block router runs Metal2 vertically on 0.42 um tracks (not on our
+             0.48 um columns); the LEF gives each input its own Metal2 runs as pin
+             shapes (A0 rows 0 and 5, A1 rows 1 and 6, S row 2), which the router reaches
+             at any track phase.  Written as OBS they boxed in every Via1 spot on A0's
+             Metal1 (DRT-0073 in flow/iris_block); tests/test_row_pin_access.py checks it;
 pins      -- Metal1 + Metal1.pin + 8/25 label per CDL pin; rails VDD/VSS.
 
 ``grid_check`` applies the router's own rules (one net per grid node, no two nets on
