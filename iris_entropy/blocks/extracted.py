@@ -47,6 +47,8 @@ from .cells import built
 
 C_ONLY_NOTE = ("C-only extraction: klayout-pex 0.6.12 (CC mode) has no resistance model for the "
                "HBT emitter window (EmWind), so wire resistance is not in these netlists")
+RC_NOTE = ("R+C extraction: klayout-pex 0.6.12 RC mode with EmWind as a device-recognition layer "
+           "(iris_entropy.verify.kpex_emwind): wire R of metals, contacts and vias plus C")
 
 EXT_CELLS = ("irb_bias", "irb_cml_buf", "irb_cml_latch", "irb_cml_latch_ka", "irb_cml_div2_ka",
              "irb_cml_ro5", "irb_cml_arb", "irb_cml2cmos")
@@ -62,10 +64,16 @@ class Extracted:
     n_caps: int
     c_total_fF: float
     note: str = C_ONLY_NOTE
+    n_res: int = 0
+    r_nodes: tuple[tuple[str, str], ...] = ()  # R+C: (resistor-network node, its net), sanitised
 
     def port_map(self) -> dict[str, str]:
         """kpex port -> the wrapper's node (its pin, or a wrapper-local node)."""
         return {p: p for p in self.ports}
+
+    def net(self, node: str) -> str:
+        """The net of a node inside ``__pex`` (an R+C network node -> its net; else itself)."""
+        return dict(self.r_nodes).get(node, node)
 
 
 def _sanitise(tok: str) -> str:
@@ -95,8 +103,12 @@ def internal_nets(name: str) -> list[str]:
     return nets
 
 
-def convert(kpex_netlist: Path, name: str, pins: list[str]) -> tuple[str, list[str], list, int, float]:
-    """kpex netlist text -> (ngspice text, ports, devices, n caps, total C in fF)."""
+def convert(kpex_netlist: Path, name: str, pins: list[str], note: str = C_ONLY_NOTE,
+            r_nodes: dict | None = None) -> tuple[str, list[str], list, int, float]:
+    """kpex netlist text -> (ngspice text, ports, devices, n caps, total C in fF).
+
+    Resistors (R+C) are kept; ``r_nodes``, if given, receives {sanitised node: sanitised
+    net} for every resistor-network node (kpex names them ``<net>.<node>.<layer>``)."""
     raw = kpex_netlist.read_text(errors="replace")
     m = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", raw)
     if m is None:
@@ -113,21 +125,30 @@ def convert(kpex_netlist: Path, name: str, pins: list[str]) -> tuple[str, list[s
     if missing:
         raise ValueError(f"{name}: extracted netlist has no port(s) {missing} (ports {ports})")
     body, devices, n_c, c_tot = [], [], 0, 0.0
+    def node(tok: str) -> str:
+        s = _sanitise(tok)
+        if "." in tok and tok.split(".", 1)[0] and r_nodes is not None:
+            r_nodes[s] = _sanitise(tok.split(".", 1)[0])
+        return s
+
     for ln in lines[1:-1]:
         w = ln.split()
+        if w[0][0] in "Rr" and len(w) == 4:
+            body.append(" ".join([_sanitise(w[0]), node(w[1]), node(w[2]), w[3]]))
+            continue
         if w[0][0] in "Cc":
             n_c += 1
             c_tot += tech.parse_si(w[3]) * 1e15
-            body.append(" ".join([_sanitise(w[0]), _sanitise(w[1]), _sanitise(w[2])] + w[3:]))
+            body.append(" ".join([_sanitise(w[0]), node(w[1]), node(w[2])] + w[3:]))
             continue
         if w[0][0] not in "Xx":
             raise ValueError(f"{name}: unexpected extracted line {ln!r}")
         model_i = next(i for i, t in enumerate(w) if t.lower() in ("npn13g2", "rppd", "sg13_lv_nmos", "sg13_lv_pmos"))
-        nets = [_sanitise(t) for t in w[1:model_i]]
+        nets = [node(t) for t in w[1:model_i]]
         inst = _sanitise(w[0])
         devices.append((inst, tuple(nets), w[model_i].lower()))
         body.append(" ".join([inst] + nets + w[model_i:]))
-    text = [f"* {name}: klayout-pex extraction ({C_ONLY_NOTE}), from {kpex_netlist}",
+    text = [f"* {name}: klayout-pex extraction ({note}), from {kpex_netlist}",
             f".subckt {name}__pex {' '.join(ports)}"] + body + [f".ends {name}__pex", "",
             f"* wrapper with the hand CDL pin order",
             f".subckt {name} {' '.join(pins)}",
@@ -141,22 +162,27 @@ def _cdl_pins(name: str) -> list[str]:
 
 
 @functools.lru_cache(maxsize=None)
-def extracted(name: str, gds: Path | None = None, tag: str = "") -> Extracted:
-    """Extract block ``name`` (or a damaged copy ``gds`` of it, under ``tag``); cached per process."""
-    out = build_dir("hbt_extracted", name + (f"_{tag}" if tag else ""))
+def extracted(name: str, gds: Path | None = None, tag: str = "", rc: bool = False) -> Extracted:
+    """Extract block ``name`` (or a damaged copy ``gds`` of it, under ``tag``); cached per process.
+    ``rc``: R+C (kpex RC mode via iris_entropy.verify.kpex_emwind) instead of C-only, in
+    ``build/hbt_extracted/<name>[_tag]_rc/``."""
+    out = build_dir("hbt_extracted", name + (f"_{tag}" if tag else "") + ("_rc" if rc else ""))
     blk = built(name)
     if gds is not None:    # a damaged copy: same labels, on its own shapes
         blk = dataclasses.replace(blk, gds=Path(gds))
     # per-process copy: parallel test workers may extract the same block at once
     gds = labelled_copy(blk, internal_nets(name), out / f"{name}_labelled_{os.getpid()}.gds")
-    res = pex_run(gds, name, run_dir=out / f"run-{os.getpid()}")
+    res = pex_run(gds, name, run_dir=out / f"run-{os.getpid()}", mode="RC" if rc else None)
     pins = _cdl_pins(name)
-    text, ports, devices, n_c, c_tot = convert(res.netlist, name, pins)
+    r_nodes: dict[str, str] = {}
+    text, ports, devices, n_c, c_tot = convert(res.netlist, name, pins, RC_NOTE if rc else C_ONLY_NOTE,
+                                               r_nodes)
     path = out / f"{name}_ext.spice"
     tmp = out / f".{name}_ext.{os.getpid()}"
     tmp.write_text(text)
     os.replace(tmp, path)
-    return Extracted(name, path, tuple(pins), tuple(ports), tuple(devices), n_c, c_tot)
+    return Extracted(name, path, tuple(pins), tuple(ports), tuple(devices), n_c, c_tot,
+                     RC_NOTE if rc else C_ONLY_NOTE, res.n_resistors, tuple(sorted(r_nodes.items())))
 
 
 # ------------------------------------------------------------------ bench adapter
@@ -168,14 +194,15 @@ def op_prints(ext: Extracted, bench: str, prefix: str = "xdut.xpex") -> str:
     """ngspice prints of the tail currents (npn with base on VBIAS) and, for a latch,
     the clock-pair collector currents, by their extracted device names."""
     lines: list[str] = []
-    tails = [d for d in ext.devices if d[2] == "npn13g2" and d[1][1] == "VBIAS"]
+    tails = [d for d in ext.devices if d[2] == "npn13g2" and ext.net(d[1][1]) == "VBIAS"]
     for i, (inst, _, _) in enumerate(tails):
         lines += [f"let it{i} = @q.{prefix}.{inst}.qnpn13g2[ic]".lower(), f"print it{i}"]
     if bench != "cml2cmos":
         lines += ["let vbias_op = v(vbias)", "print vbias_op"]
     if bench == "latch":
         for tag, base in (("qc1", "CKL_P"), ("qc2", "CKL_N")):
-            dev = [d for d in ext.devices if d[2] == "npn13g2" and d[1][1] == base and d[1][0] != "VCC"]
+            dev = [d for d in ext.devices
+                   if d[2] == "npn13g2" and ext.net(d[1][1]) == base and ext.net(d[1][0]) != "VCC"]
             if len(dev) == 1:
                 lines += [f"let {tag}_op = @q.{prefix}.{dev[0][0]}.qnpn13g2[ic]".lower(), f"print {tag}_op"]
     return "\n".join(lines)
@@ -260,16 +287,17 @@ def ext_std_spec(cell: str, corner: str, temp_c: float, vcc_v: float = design.VC
 
 
 def std_batch(vcc_v: float = design.VCC_V, corners=design.CORNERS, temps=design.TEMPS_C,
-              cells=CHECK_CELLS, label: str = "ext") -> dict:
+              cells=CHECK_CELLS, label: str = "ext", rc: bool = False) -> dict:
     """Every cell's standard bench on its extracted netlist at every corner x temperature:
-    {(cell, corner, temp): (Run, Extracted)}."""
+    {(cell, corner, temp): (Run, Extracted)}.  ``rc``: the R+C netlists (bias too)."""
     items = []
     for corner in corners:
         for temp in temps:
             for c in cells:
                 kw = {"skews_s": ARB_SKEWS_S} if c == "irb_cml_arb" else {}
-                items.append((ext_std_spec(c, corner, temp, vcc_v, **kw), extracted(c)))
-    runs = run_ext(items, label=label)   # label: run folders build/sim/hbt_<label>/ (unique per caller)
+                items.append((ext_std_spec(c, corner, temp, vcc_v, **kw), extracted(c, rc=rc)))
+    # label: run folders build/sim/hbt_<label>/ (unique per caller)
+    runs = run_ext(items, bias=extracted("irb_bias", rc=rc), label=label)
     return {(r.spec.cell, r.spec.corner, r.spec.temp_c): (r, d) for r, (_, d) in zip(runs, items)}
 
 

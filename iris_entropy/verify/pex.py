@@ -6,11 +6,17 @@ line ``npn13G2 le= we= Nx=``), which the kit's Magic tech does not, so every
 cell holding an HBT is extracted here.
 
 Mode: ``RC`` (resistor network plus coupling capacitances) for every cell
-without an HBT.  klayout-pex 0.6.12's IHP tech has no resistance model for the
-HBT emitter window (EmWind), and its RC mode then refuses to run ("The tech
-info can't model these layers ... emwind_drw (33/0)") rather than drop the
-emitter connection; cells with EmWind are therefore extracted in ``CC`` mode
+without an HBT.  klayout-pex 0.6.12's IHP tech has no layer for the HBT emitter
+window (EmWind), and its RC mode then refuses to run ("The tech info can't
+model these layers ... emwind_drw (33/0)") rather than drop the emitter
+connection; by default cells with EmWind are therefore extracted in ``CC`` mode
 (capacitances only) and :class:`PexResult` says so in ``note``.
+
+``mode="RC"`` (or ``"R"``) on a cell with EmWind runs kpex through
+:mod:`iris_entropy.verify.kpex_emwind`: kpex's own tech info plus EmWind as a
+device-recognition layer (no wire), derived at run time from kpex's shipped
+file and the kit's layer number; wire R of Metal1-3, contacts and vias comes
+from kpex's models, the emitter resistance stays in the npn13G2 model.
 """
 from __future__ import annotations
 
@@ -55,6 +61,16 @@ def kpex_exe() -> Path:
         raise ToolError(f"kpex not found at {exe}: run `make kpex` "
                         f"(bash scripts/install_kpex.sh .venv-kpex)")
     return exe
+
+
+def kpex_python() -> Path:
+    """The Python of the kpex venv (the interpreter of the kpex command)."""
+    exe = kpex_exe()
+    first = exe.read_text(errors="replace").splitlines()[:1]
+    py = Path(first[0][2:].strip()) if first and first[0].startswith("#!") else exe.parent / "python"
+    if not py.is_file():
+        raise ToolError(f"the Python of kpex ({exe}) not found at {py}")
+    return py
 
 
 def has_hbt(gds: Path, top: str) -> bool:
@@ -110,9 +126,21 @@ def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None =
         raise IrisError(f"unknown PEX mode {mode!r}; known: {MODES}")
     run_dir = fresh_dir(run_dir or build_dir("pex") / f"{gds.stem}_{top}")
     netlist = run_dir / f"{top}_pex.spice"
-    argv = [str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", mode,
-            "--gds", str(gds), "--cell", top, "--out-dir", str(run_dir / "kpex"),
-            "--out-netlist", str(netlist), "--threads", str(KPEX_THREADS)]
+    kpex_args = ["extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", mode,
+                 "--gds", str(gds), "--cell", top, "--out-dir", str(run_dir / "kpex"),
+                 "--out-netlist", str(netlist), "--threads", str(KPEX_THREADS)]
+    tool = f"klayout-pex {mode}"
+    if hbt and mode != "CC":
+        from .. import tech
+
+        tool += " (EmWind as device recognition, iris_entropy.verify.kpex_emwind)"
+        note = ("wire R and C: kpex tech info plus EmWind as a device-recognition layer "
+                "(iris_entropy.verify.kpex_emwind); emitter resistance in the npn13G2 model")
+        ln, dt = tech.layer("EmWind")
+        argv = [str(kpex_python()), str(Path(__file__).with_name("kpex_emwind.py")),
+                str(run_dir / "ihp-sg13g2_tech_emwind.pb.json"), str(ln), str(dt), "--"] + kpex_args
+    else:
+        argv = [str(kpex_exe())] + kpex_args
     t0 = time.monotonic()
     rc = run_tool(argv, run_dir, "iris_pex.log", timeout_s,
                   env_extra={"PDK_ROOT": str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")))})
@@ -121,12 +149,12 @@ def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None =
         raise ToolError(f"kpex ({mode}) on {gds}:{top} failed (rc={rc}); log tail:\n"
                         f"{log_tail(run_dir / 'iris_pex.log')}")
     # kpex's port order, device numbering and date change between runs: canonical form
-    canonicalise_file(netlist, f"klayout-pex {mode}", sort_ports=True)
+    canonicalise_file(netlist, tool, sort_ports=True)
     n_r, n_c = count_elements(netlist, top)
     return PexResult(gds=gds, top=top, netlist=netlist, mode=mode, note=note, run_dir=run_dir,
                      n_resistors=n_r, n_capacitors=n_c, seconds=seconds)
 
 
 def pex(gds: Path, top: str, run_dir: Path | None = None, mode: str | None = None) -> Path:
-    """Extracted SPICE netlist (parasitic R and C; C only for HBT cells, see module doc)."""
+    """Extracted SPICE netlist (parasitic R and C; by default C only for HBT cells, see module doc)."""
     return pex_run(gds, top, run_dir=run_dir, mode=mode).netlist
