@@ -770,7 +770,10 @@ def main(argv=None) -> int:
         chal, data, arb, mm, t0 = st["chal"], st["data"], st["arb"], st["mm"], time.time() - st["wall_s"]
         NETS_USED.update(st["nets"])
         CHAIN_NOMINAL.update(st.get("chain_nominal", {}))
-        PROVENANCE[:] = st.get("provenance") or ["not recorded with these simulations (saved by an older run)"]
+        if st.get("provenance"):
+            PROVENANCE[:] = st["provenance"]
+        else:  # saved by an older run: read from the tree now, and say so
+            PROVENANCE[:] = provenance() + ["NOT recorded with the simulations: read from the tree at render time"]
         if st.get("partial"):
             RUN_NOTE[:0] = ["**Interrupted run**: the command stopped before every condition was simulated; this "
                             "report shows the conditions saved: " + ", ".join(f"{v}-{t}" for v, t in st["data"])
