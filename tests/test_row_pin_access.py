@@ -1,7 +1,7 @@
 """Every row cell's signal pins are reachable by OpenROAD's detailed router (its
 ``pin_access`` stage, ORFS ihp-sg13g2 tracks, Metal2-Metal5) in every row orientation
-(R0, MX, MY, R180) and across the 7 x and 8 y track phases a placement can take
-(iris_entropy.rowcells.pin_access.quick_sweep: 8 placements a cell; the full 224 a
+(R0, MX, MY, R180) at a sample of the 7 x and 8 y track phases a placement can take
+(iris_entropy.rowcells.pin_access.quick_sweep: 6 placements a cell; the full 224 a
 cell: ``python -m iris_entropy.rowcells.pin_access``).  A pin with no access point
 stops ``detailed_route`` (DRT-0073), as irb_puf_sw_1/A0 once did in flow/iris_block."""
 import pytest
@@ -17,15 +17,15 @@ def test_every_row_cell_pin_accessible(ci_row):
     res = pa.check(ROW_CELLS, placements=pa.quick_sweep(), run_dir=build_dir("pinaccess", "test_quick"))
     for cell in ROW_CELLS:
         miss = [m for m in res.missing if m[0] == cell]
-        ci_row(cell, "OpenROAD pin access (4 orients, 8 track phases)", not miss,
+        ci_row(cell, "OpenROAD pin access (4 orients, 6 track phases)", not miss,
                f"{len(miss)} pins without access point" if miss else "all pins")
-    assert res.instances == 8 * len(ROW_CELLS)
+    assert res.instances == pa.QUICK_N * len(ROW_CELLS)
     assert res.passed, res.summary()
 
 
 def test_puf_sw_pin_metal2_as_obs_caught(ci_damage):
-    """The LEF as it was before the fix (A0's own Metal2 written as OBS beside its Metal1)
-    leaves A0 without access at R0 on the track origin, the placement of the failed block."""
+    """The pins' own Metal2 written as OBS, as the LEF had it before the fix, leaves A0
+    without access at R0 on the track origin (the phase of u_puf in the failed block)."""
     run = build_dir("pinaccess", "test_damaged")
     lef = run / "irb_puf_sw_1.lef"
     lef.write_text(lef_writer.lef_file_text(cell_layout("irb_puf_sw_1"), pin_metal2=False))

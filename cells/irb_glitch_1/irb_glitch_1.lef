@@ -517,6 +517,84 @@ MACRO irb_glitch_1
         RECT 57.495 1.295 57.705 2.005 ;
         RECT 57.495 1.715 57.705 2.425 ;
         RECT 57.495 2.135 57.705 2.425 ;
+      LAYER Via1 ;
+        RECT 0.865 1.345 1.055 1.535 ;
+        RECT 1.825 1.345 2.015 1.535 ;
+        RECT 2.785 1.345 2.975 1.535 ;
+        RECT 3.745 1.345 3.935 1.535 ;
+        RECT 4.705 1.345 4.895 1.535 ;
+        RECT 5.665 1.345 5.855 1.535 ;
+        RECT 6.625 1.345 6.815 1.535 ;
+        RECT 7.585 1.345 7.775 1.535 ;
+        RECT 8.545 1.345 8.735 1.535 ;
+        RECT 9.505 1.345 9.695 1.535 ;
+        RECT 10.465 1.345 10.655 1.535 ;
+        RECT 11.425 1.345 11.615 1.535 ;
+        RECT 12.385 1.345 12.575 1.535 ;
+        RECT 13.345 1.345 13.535 1.535 ;
+        RECT 14.305 1.345 14.495 1.535 ;
+        RECT 15.265 1.345 15.455 1.535 ;
+        RECT 16.225 1.345 16.415 1.535 ;
+        RECT 17.185 1.345 17.375 1.535 ;
+        RECT 18.145 1.345 18.335 1.535 ;
+        RECT 19.105 1.345 19.295 1.535 ;
+        RECT 20.065 1.345 20.255 1.535 ;
+        RECT 21.025 1.345 21.215 1.535 ;
+        RECT 21.985 1.345 22.175 1.535 ;
+        RECT 22.945 1.345 23.135 1.535 ;
+        RECT 23.905 1.345 24.095 1.535 ;
+        RECT 24.865 1.345 25.055 1.535 ;
+        RECT 25.825 1.345 26.015 1.535 ;
+        RECT 26.785 1.345 26.975 1.535 ;
+        RECT 27.745 1.345 27.935 1.535 ;
+        RECT 28.705 1.345 28.895 1.535 ;
+        RECT 29.665 1.345 29.855 1.535 ;
+        RECT 30.625 1.345 30.815 1.535 ;
+        RECT 31.585 1.345 31.775 1.535 ;
+        RECT 32.545 1.345 32.735 1.535 ;
+        RECT 33.505 1.345 33.695 1.535 ;
+        RECT 34.465 1.345 34.655 1.535 ;
+        RECT 35.425 1.345 35.615 1.535 ;
+        RECT 35.905 0.505 36.095 0.695 ;
+        RECT 36.385 1.345 36.575 1.535 ;
+        RECT 37.345 1.345 37.535 1.535 ;
+        RECT 37.825 0.505 38.015 0.695 ;
+        RECT 38.305 1.345 38.495 1.535 ;
+        RECT 39.745 0.505 39.935 0.695 ;
+        RECT 39.745 2.185 39.935 2.375 ;
+        RECT 40.705 0.505 40.895 0.695 ;
+        RECT 40.705 1.345 40.895 1.535 ;
+        RECT 41.185 1.765 41.375 1.955 ;
+        RECT 41.665 2.605 41.855 2.795 ;
+        RECT 42.145 1.765 42.335 1.955 ;
+        RECT 42.145 3.025 42.335 3.215 ;
+        RECT 43.105 1.765 43.295 1.955 ;
+        RECT 43.585 1.765 43.775 1.955 ;
+        RECT 44.065 1.345 44.255 1.535 ;
+        RECT 44.545 1.345 44.735 1.535 ;
+        RECT 45.025 1.765 45.215 1.955 ;
+        RECT 45.505 1.765 45.695 1.955 ;
+        RECT 45.985 1.345 46.175 1.535 ;
+        RECT 45.985 3.025 46.175 3.215 ;
+        RECT 46.465 0.505 46.655 0.695 ;
+        RECT 47.425 2.185 47.615 2.375 ;
+        RECT 48.385 0.505 48.575 0.695 ;
+        RECT 49.345 2.185 49.535 2.375 ;
+        RECT 49.825 3.025 50.015 3.215 ;
+        RECT 50.785 2.185 50.975 2.375 ;
+        RECT 51.265 3.025 51.455 3.215 ;
+        RECT 51.745 2.185 51.935 2.375 ;
+        RECT 52.705 2.185 52.895 2.375 ;
+        RECT 53.185 3.025 53.375 3.215 ;
+        RECT 53.665 0.925 53.855 1.115 ;
+        RECT 53.665 1.345 53.855 1.535 ;
+        RECT 54.625 0.925 54.815 1.115 ;
+        RECT 55.105 1.345 55.295 1.535 ;
+        RECT 55.585 1.765 55.775 1.955 ;
+        RECT 56.065 2.185 56.255 2.375 ;
+        RECT 56.545 1.345 56.735 1.535 ;
+        RECT 56.545 2.605 56.735 2.795 ;
+        RECT 57.505 2.185 57.695 2.375 ;
       LAYER Metal2 ;
         RECT 0.815 1.34 1.585 1.54 ;
         RECT 1.295 1.34 2.065 1.54 ;

@@ -265,6 +265,31 @@ MACRO irb_puf_sw_1
         RECT 10.935 2.135 11.145 2.425 ;
         RECT 10.935 2.135 11.145 2.845 ;
         RECT 10.935 2.555 11.145 3.265 ;
+      LAYER Via1 ;
+        RECT 0.385 2.185 0.575 2.375 ;
+        RECT 0.865 1.345 1.055 1.535 ;
+        RECT 1.825 1.765 2.015 1.955 ;
+        RECT 2.785 0.505 2.975 0.695 ;
+        RECT 2.785 2.605 2.975 2.795 ;
+        RECT 3.265 0.505 3.455 0.695 ;
+        RECT 3.265 3.025 3.455 3.215 ;
+        RECT 3.745 2.185 3.935 2.375 ;
+        RECT 4.225 1.765 4.415 1.955 ;
+        RECT 4.705 1.345 4.895 1.535 ;
+        RECT 5.185 0.925 5.375 1.115 ;
+        RECT 5.185 2.605 5.375 2.795 ;
+        RECT 6.145 0.505 6.335 0.695 ;
+        RECT 6.145 3.025 6.335 3.215 ;
+        RECT 6.625 1.345 6.815 1.535 ;
+        RECT 7.105 1.765 7.295 1.955 ;
+        RECT 7.585 2.185 7.775 2.375 ;
+        RECT 8.065 0.925 8.255 1.115 ;
+        RECT 8.065 2.605 8.255 2.795 ;
+        RECT 8.545 0.925 8.735 1.115 ;
+        RECT 8.545 3.025 8.735 3.215 ;
+        RECT 9.505 1.765 9.695 1.955 ;
+        RECT 10.465 1.345 10.655 1.535 ;
+        RECT 10.945 2.185 11.135 2.375 ;
       LAYER Metal2 ;
         RECT 0.335 2.18 1.105 2.38 ;
         RECT 0.815 2.18 1.585 2.38 ;

@@ -270,6 +270,41 @@ MACRO irb_samp_dff_1
         RECT 19.095 0.875 19.305 1.165 ;
         RECT 19.095 0.875 19.305 1.585 ;
         RECT 19.095 1.295 19.305 2.005 ;
+      LAYER Via1 ;
+        RECT 0.385 1.765 0.575 1.955 ;
+        RECT 1.825 1.765 2.015 1.955 ;
+        RECT 2.305 2.185 2.495 2.375 ;
+        RECT 3.265 0.925 3.455 1.115 ;
+        RECT 3.745 1.765 3.935 1.955 ;
+        RECT 4.225 1.345 4.415 1.535 ;
+        RECT 4.225 3.025 4.415 3.215 ;
+        RECT 4.705 1.345 4.895 1.535 ;
+        RECT 4.705 2.605 4.895 2.795 ;
+        RECT 5.665 0.925 5.855 1.115 ;
+        RECT 6.145 1.345 6.335 1.535 ;
+        RECT 7.585 1.345 7.775 1.535 ;
+        RECT 8.065 0.505 8.255 0.695 ;
+        RECT 8.065 3.025 8.255 3.215 ;
+        RECT 9.025 0.925 9.215 1.115 ;
+        RECT 9.505 2.185 9.695 2.375 ;
+        RECT 9.985 0.505 10.175 0.695 ;
+        RECT 9.985 2.605 10.175 2.795 ;
+        RECT 10.945 0.925 11.135 1.115 ;
+        RECT 11.425 2.185 11.615 2.375 ;
+        RECT 11.905 1.345 12.095 1.535 ;
+        RECT 11.905 3.025 12.095 3.215 ;
+        RECT 13.345 0.925 13.535 1.115 ;
+        RECT 13.825 2.185 14.015 2.375 ;
+        RECT 15.265 2.185 15.455 2.375 ;
+        RECT 15.745 0.505 15.935 0.695 ;
+        RECT 15.745 3.025 15.935 3.215 ;
+        RECT 16.225 1.345 16.415 1.535 ;
+        RECT 16.225 2.185 16.415 2.375 ;
+        RECT 16.705 0.925 16.895 1.115 ;
+        RECT 17.185 1.765 17.375 1.955 ;
+        RECT 17.665 0.505 17.855 0.695 ;
+        RECT 17.665 2.185 17.855 2.375 ;
+        RECT 19.105 0.925 19.295 1.115 ;
       LAYER Metal2 ;
         RECT 0.335 1.76 1.105 1.96 ;
         RECT 0.815 1.76 1.585 1.96 ;

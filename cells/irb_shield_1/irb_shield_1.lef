@@ -468,6 +468,71 @@ MACRO irb_shield_1
         RECT 33.975 2.1 34.185 3.18 ;
         RECT 33.975 2.135 34.185 2.845 ;
         RECT 33.975 2.555 34.185 3.265 ;
+      LAYER Via1 ;
+        RECT 0.385 1.765 0.575 1.955 ;
+        RECT 0.865 2.605 1.055 2.795 ;
+        RECT 1.825 1.765 2.015 1.955 ;
+        RECT 1.825 3.025 2.015 3.215 ;
+        RECT 3.745 1.765 3.935 1.955 ;
+        RECT 4.225 1.345 4.415 1.535 ;
+        RECT 5.185 0.925 5.375 1.115 ;
+        RECT 5.665 1.765 5.855 1.955 ;
+        RECT 6.145 0.505 6.335 0.695 ;
+        RECT 6.145 2.185 6.335 2.375 ;
+        RECT 6.625 1.345 6.815 1.535 ;
+        RECT 7.105 1.765 7.295 1.955 ;
+        RECT 7.585 3.025 7.775 3.215 ;
+        RECT 8.065 2.185 8.255 2.375 ;
+        RECT 8.545 2.605 8.735 2.795 ;
+        RECT 9.025 0.925 9.215 1.115 ;
+        RECT 9.505 0.505 9.695 0.695 ;
+        RECT 9.505 1.765 9.695 1.955 ;
+        RECT 10.945 1.765 11.135 1.955 ;
+        RECT 12.385 1.765 12.575 1.955 ;
+        RECT 12.865 0.925 13.055 1.115 ;
+        RECT 13.825 2.185 14.015 2.375 ;
+        RECT 14.305 1.765 14.495 1.955 ;
+        RECT 14.785 0.505 14.975 0.695 ;
+        RECT 14.785 3.025 14.975 3.215 ;
+        RECT 16.225 2.185 16.415 2.375 ;
+        RECT 16.225 2.605 16.415 2.795 ;
+        RECT 16.705 1.345 16.895 1.535 ;
+        RECT 18.145 1.345 18.335 1.535 ;
+        RECT 18.625 3.025 18.815 3.215 ;
+        RECT 19.105 0.505 19.295 0.695 ;
+        RECT 19.105 2.185 19.295 2.375 ;
+        RECT 19.585 2.605 19.775 2.795 ;
+        RECT 20.065 0.925 20.255 1.115 ;
+        RECT 20.545 0.505 20.735 0.695 ;
+        RECT 20.545 2.185 20.735 2.375 ;
+        RECT 21.025 0.505 21.215 0.695 ;
+        RECT 21.025 3.025 21.215 3.215 ;
+        RECT 21.505 2.185 21.695 2.375 ;
+        RECT 21.985 0.925 22.175 1.115 ;
+        RECT 22.465 1.345 22.655 1.535 ;
+        RECT 22.465 3.025 22.655 3.215 ;
+        RECT 23.905 2.185 24.095 2.375 ;
+        RECT 23.905 2.605 24.095 2.795 ;
+        RECT 24.385 0.925 24.575 1.115 ;
+        RECT 25.825 0.925 26.015 1.115 ;
+        RECT 26.305 0.505 26.495 0.695 ;
+        RECT 26.305 3.025 26.495 3.215 ;
+        RECT 26.785 1.345 26.975 1.535 ;
+        RECT 26.785 2.185 26.975 2.375 ;
+        RECT 27.265 2.605 27.455 2.795 ;
+        RECT 27.745 1.765 27.935 1.955 ;
+        RECT 28.225 0.505 28.415 0.695 ;
+        RECT 28.225 2.185 28.415 2.375 ;
+        RECT 30.145 1.345 30.335 1.535 ;
+        RECT 30.625 0.505 30.815 0.695 ;
+        RECT 30.625 1.765 30.815 1.955 ;
+        RECT 31.105 2.185 31.295 2.375 ;
+        RECT 31.585 1.345 31.775 1.535 ;
+        RECT 31.585 2.185 31.775 2.375 ;
+        RECT 32.545 0.925 32.735 1.115 ;
+        RECT 33.025 0.505 33.215 0.695 ;
+        RECT 33.505 1.345 33.695 1.535 ;
+        RECT 33.985 1.765 34.175 1.955 ;
       LAYER Metal2 ;
         RECT 0.335 1.76 1.105 1.96 ;
         RECT 0.815 1.76 1.585 1.96 ;

@@ -376,6 +376,57 @@ MACRO irb_tmon_1
         RECT 33.495 0.875 33.705 1.165 ;
         RECT 33.495 0.875 33.705 1.585 ;
         RECT 33.495 1.295 33.705 2.005 ;
+      LAYER Via1 ;
+        RECT 0.385 0.925 0.575 1.115 ;
+        RECT 1.345 2.185 1.535 2.375 ;
+        RECT 1.825 1.345 2.015 1.535 ;
+        RECT 2.785 0.925 2.975 1.115 ;
+        RECT 2.785 2.185 2.975 2.375 ;
+        RECT 3.265 1.765 3.455 1.955 ;
+        RECT 4.705 1.765 4.895 1.955 ;
+        RECT 5.185 0.925 5.375 1.115 ;
+        RECT 6.625 0.925 6.815 1.115 ;
+        RECT 7.105 1.765 7.295 1.955 ;
+        RECT 8.545 1.765 8.735 1.955 ;
+        RECT 9.025 2.185 9.215 2.375 ;
+        RECT 10.465 2.185 10.655 2.375 ;
+        RECT 10.945 1.765 11.135 1.955 ;
+        RECT 12.385 1.765 12.575 1.955 ;
+        RECT 12.865 1.345 13.055 1.535 ;
+        RECT 14.305 1.345 14.495 1.535 ;
+        RECT 14.785 1.765 14.975 1.955 ;
+        RECT 16.225 1.765 16.415 1.955 ;
+        RECT 16.705 2.185 16.895 2.375 ;
+        RECT 17.665 2.605 17.855 2.795 ;
+        RECT 18.145 1.765 18.335 1.955 ;
+        RECT 18.625 0.925 18.815 1.115 ;
+        RECT 18.625 3.025 18.815 3.215 ;
+        RECT 20.065 2.605 20.255 2.795 ;
+        RECT 20.545 1.345 20.735 1.535 ;
+        RECT 21.985 1.345 22.175 1.535 ;
+        RECT 22.465 0.505 22.655 0.695 ;
+        RECT 22.465 3.025 22.655 3.215 ;
+        RECT 23.425 2.605 23.615 2.795 ;
+        RECT 23.905 2.185 24.095 2.375 ;
+        RECT 24.385 0.505 24.575 0.695 ;
+        RECT 24.385 3.025 24.575 3.215 ;
+        RECT 25.345 0.925 25.535 1.115 ;
+        RECT 25.345 3.025 25.535 3.215 ;
+        RECT 25.825 2.185 26.015 2.375 ;
+        RECT 26.305 1.345 26.495 1.535 ;
+        RECT 26.305 3.025 26.495 3.215 ;
+        RECT 27.745 0.925 27.935 1.115 ;
+        RECT 28.225 2.185 28.415 2.375 ;
+        RECT 29.665 2.185 29.855 2.375 ;
+        RECT 30.145 0.505 30.335 0.695 ;
+        RECT 30.145 3.025 30.335 3.215 ;
+        RECT 30.625 1.345 30.815 1.535 ;
+        RECT 30.625 2.185 30.815 2.375 ;
+        RECT 31.105 0.925 31.295 1.115 ;
+        RECT 31.585 1.765 31.775 1.955 ;
+        RECT 32.065 0.505 32.255 0.695 ;
+        RECT 32.065 2.185 32.255 2.375 ;
+        RECT 33.505 0.925 33.695 1.115 ;
       LAYER Metal2 ;
         RECT 0.335 0.92 1.105 1.12 ;
         RECT 0.815 0.92 1.585 1.12 ;

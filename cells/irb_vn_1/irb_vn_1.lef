@@ -225,6 +225,29 @@ MACRO irb_vn_1
         RECT 9.975 2.555 10.185 3.265 ;
         RECT 10.935 0 11.145 1.2 ;
         RECT 10.935 0.455 11.145 1.165 ;
+      LAYER Via1 ;
+        RECT 0.385 0.505 0.575 0.695 ;
+        RECT 0.385 3.025 0.575 3.215 ;
+        RECT 0.865 2.185 1.055 2.375 ;
+        RECT 1.825 1.345 2.015 1.535 ;
+        RECT 2.305 3.025 2.495 3.215 ;
+        RECT 2.785 0.925 2.975 1.115 ;
+        RECT 3.265 2.605 3.455 2.795 ;
+        RECT 3.745 1.765 3.935 1.955 ;
+        RECT 4.225 0.505 4.415 0.695 ;
+        RECT 4.225 3.025 4.415 3.215 ;
+        RECT 4.705 0.505 4.895 0.695 ;
+        RECT 4.705 2.605 4.895 2.795 ;
+        RECT 5.665 2.185 5.855 2.375 ;
+        RECT 6.145 1.765 6.335 1.955 ;
+        RECT 7.585 1.345 7.775 1.535 ;
+        RECT 8.065 0.925 8.255 1.115 ;
+        RECT 8.545 0.505 8.735 0.695 ;
+        RECT 8.545 2.185 8.735 2.375 ;
+        RECT 9.505 1.765 9.695 1.955 ;
+        RECT 9.985 0.505 10.175 0.695 ;
+        RECT 10.465 1.345 10.655 1.535 ;
+        RECT 10.945 2.185 11.135 2.375 ;
       LAYER Metal2 ;
         RECT 0.335 3.02 1.105 3.22 ;
         RECT 0.815 3.02 1.585 3.22 ;

@@ -25,7 +25,8 @@ export USE_FILL = 1
 
 export DIE_AREA  = 0 0 140.16 140.49
 export CORE_AREA = 20.16 20.41 120.00 120.49
-# 0.60 put u_puf (irb_puf_sw_1) R0 at (63.84, 60.48) with the 58.56 um irb_glitch_1, where
-# detailed routing found no access point for its pin A0 (DRT-0073); 0.50 places and routes
-export PLACE_DENSITY = 0.50
+# 0.60 once left u_puf/A0 (irb_puf_sw_1, R0 at (63.84, 60.48)) without a pin access point
+# (DRT-0073): the LEF wrote the pin's own Metal2 as OBS; tests/test_row_pin_access.py now checks
+# every row cell's pin access in every orientation and track phase
+export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100

@@ -3,8 +3,10 @@
 Pins: the Metal1 shapes of each pin net (rails as the shipped cells show them,
 ``USE POWER/GROUND``, ``SHAPE ABUTMENT``) and the Metal2 the cell routes that net
 on: it is the pin's own metal, and drawn as OBS it blocked every via onto the pin
-beside it (DRT-0073, see :mod:`.pin_access`).  OBS: every other Metal1 shape and
-the Metal2 of the internal nets.  Same input -> byte-identical text.
+beside it (DRT-0073, see :mod:`.pin_access`).  OBS: every other Metal1 shape, every
+Via1 cut (a router via landing on the pin's Metal2 must keep the cut spacing to ours;
+without them one overlapped a cell cut: V1.a and M2.c1 in flow/iris_block) and the
+Metal2 of the internal nets.  Same input -> byte-identical text.
 """
 from __future__ import annotations
 
@@ -48,7 +50,7 @@ def lef_text(rc: RowCell, pin_metal2: bool = True) -> str:
             out.append("      LAYER Metal2 ;")
             out += [_rect_line(r) for r in sorted(m2_pin[pin])]
         out += ["    END", f"  END {pin}"]
-    obs = {"Metal1": [], "Metal2": []}
+    obs = {"Metal1": [], "Via1": [], "Metal2": []}
     for poly in rc.cell.polygons:
         for lname in obs:
             if (poly.layer, poly.datatype) == tech.layer(lname):

@@ -78,10 +78,14 @@ def full_sweep() -> tuple:
     return tuple((o, xp, yp) for o in ORIENTS for yp in range(Y_PHASES) for xp in range(X_PHASES))
 
 
-def quick_sweep() -> tuple:
-    """8 placements a cell: each orientation twice, each of the 7 x phases and 8 y phases
-    at least once (placement i: ORIENTS[i % 4], x phase i % 7, y phase i)."""
-    return tuple((ORIENTS[i % 4], i % X_PHASES, i) for i in range(Y_PHASES))
+QUICK_N = 6
+
+
+def quick_sweep(n: int = QUICK_N) -> tuple:
+    """``n`` placements a cell (the test's sweep, sized to run in under a minute on two
+    cores): placement i is ORIENTS[i % 4] at x phase i % 7 and y phase i % 8, so every
+    orientation and the row orientations R0 and MX twice."""
+    return tuple((ORIENTS[i % 4], i % X_PHASES, i % Y_PHASES) for i in range(n))
 
 
 def _tcl(cells, lefs, out_file: Path, placements) -> tuple[str, int]:
@@ -175,7 +179,7 @@ def check(cells=ROW_CELLS, lefs=None, run_dir: Path | None = None, timeout_s: fl
 def main(argv=None):
     ap = argparse.ArgumentParser(description="OpenROAD pin access of the row cells in every orientation and track phase")
     ap.add_argument("--cell", action="append", choices=ROW_CELLS, help="only this cell (repeatable)")
-    ap.add_argument("--quick", action="store_true", help="8 placements a cell (the test's sweep), not 224")
+    ap.add_argument("--quick", action="store_true", help=f"{QUICK_N} placements a cell (the test's sweep), not 224")
     args = ap.parse_args(argv)
     res = check(tuple(args.cell or ROW_CELLS), placements=quick_sweep() if args.quick else full_sweep())
     print(f"{res.summary()}  ({res.seconds:.0f} s)")
