@@ -53,6 +53,36 @@ def resistances(x: E.Extracted) -> tuple[float, float]:
     return (float(sum(vals)), float(max(vals))) if vals else (0.0, 0.0)
 
 
+def terminal_resistances(x: E.Extracted) -> list[tuple[float, str, str, str]]:
+    """(effective resistance ohm, device, terminal node, net) from every device terminal on a
+    resistor-network node to its net's port node (the net's label), through the net's resistors."""
+    res: dict[str, list[tuple[str, str, float]]] = {}
+    for w in (ln.split() for ln in x.path.read_text().splitlines()):
+        if len(w) == 4 and w[0][0] == "R":
+            res.setdefault(x.net(w[1]), []).append((w[1], w[2], tech.parse_si(w[3])))
+    out = []
+    for net, elems in res.items():
+        if net not in x.ports:
+            continue
+        nodes = sorted({n for a, b, _ in elems for n in (a, b)} | {net})
+        idx = {n: i for i, n in enumerate(nodes)}
+        g = np.zeros((len(nodes), len(nodes)))
+        for a, b, r in elems:
+            i, j = idx[a], idx[b]
+            g[i, i] += 1 / r
+            g[j, j] += 1 / r
+            g[i, j] -= 1 / r
+            g[j, i] -= 1 / r
+        keep = [i for i in range(len(nodes)) if i != idx[net]]
+        z = np.linalg.inv(g[np.ix_(keep, keep)])
+        for inst, nets, _ in x.devices:
+            for n in nets:
+                if n != net and x.net(n) == net and n in idx:
+                    k = keep.index(idx[n])
+                    out.append((float(z[k, k]), inst, n, net))
+    return sorted(out, reverse=True)
+
+
 def device_nets(x: E.Extracted) -> list[tuple[str, tuple[str, ...]]]:
     """Every device as (model, its nets) with each resistor-network node replaced by its net,
     sorted: equal for the C-only and R+C netlists of one layout iff the devices are the same."""
@@ -95,14 +125,16 @@ def main(argv=None) -> int:
     t0 = time.time()
     REPORT_DIR.mkdir(parents=True, exist_ok=True)
 
-    ext_rows = []
+    ext_rows, top_paths = [], []
     for n in E.EXT_CELLS:
         c, r = E.extracted(n), E.extracted(n, rc=True)
         if device_nets(c) != device_nets(r):
             raise design.IrisError(f"{n}: the R+C netlist's devices differ from the C-only netlist's")
         inter, intra, n_r = split_caps(r)
         rsum, rmax = resistances(r)
-        ext_rows.append((n, len(r.devices), n_r, rsum, rmax, c.c_total_fF, inter, intra))
+        tr = terminal_resistances(r)
+        top_paths += [(v, n, inst, node) for v, inst, node, _ in tr[:3]]
+        ext_rows.append((n, len(r.devices), n_r, rsum, rmax, tr[0][0] if tr else 0.0, c.c_total_fF, inter, intra))
     print(f"[extracted_rc] extracted all blocks ({time.time() - t0:.0f} s)", flush=True)
 
     cts = CORNER_TEMPS
@@ -158,10 +190,17 @@ def main(argv=None) -> int:
          "command and by tests/test_hbt_extracted_rc.py. C between nets: the R+C netlist's capacitors "
          "between different nets; C within a net: between nodes of one net's resistor network (not in the "
          "C-only netlist).", ""]
-    L += table(["block", "devices", "R", "sum R ohm", "max R ohm", "C-only fF", "R+C C between nets fF",
-                "R+C C within a net fF"],
-               [(n, d, nr, f"{rs:.1f}", f"{rm:.2f}", f"{c:.2f}", f"{i:.2f}", f"{w:.2f}")
-                for n, d, nr, rs, rm, c, i, w in ext_rows])
+    L += table(["block", "devices", "R", "sum R ohm", "max R ohm", "max terminal-to-label ohm", "C-only fF",
+                "R+C C between nets fF", "R+C C within a net fF"],
+               [(n, d, nr, f"{rs:.1f}", f"{rm:.2f}", f"{tm:.1f}", f"{c:.2f}", f"{i:.2f}", f"{w:.2f}")
+                for n, d, nr, rs, rm, tm, c, i, w in ext_rows])
+    L += ["", "Terminal-to-label: the effective resistance through its net's resistors from a device terminal "
+          "to the node of the net's label (a pin, or the Metal2 label the extraction copy puts on an internal "
+          "net). The largest (three per block, the ten largest shown): kpex's Via1/Via2 are 9 ohm per cut "
+          "(kpex tech; the kit's Magic extraction tech also has 9000 mohm for via1), so a route through "
+          "single-cut vias up to Metal3 and back adds tens of ohms.", ""]
+    L += table(["block", "device", "terminal node", "ohm"],
+               [(n, inst, node, f"{v:.1f}") for v, n, inst, node in sorted(top_paths, reverse=True)[:10]])
     L += ["", "## Standard benches, C-only vs R+C", "",
           "Same benches as tests/test_hbt_extracted.py (`iris_entropy.blocks.extracted.std_batch`), nominal VCC; "
           "arbiter: four races at +-" f"{design.ARB_SKEW_MIN_PS:g} ps, Q_P-Q_N (worst of each order). "
