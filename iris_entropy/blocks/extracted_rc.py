@@ -206,7 +206,15 @@ def main(argv=None) -> int:
           "arbiter: four races at +-" f"{design.ARB_SKEW_MIN_PS:g} ps, Q_P-Q_N (worst of each order). "
           "'checks' = the bench's own pass/fail (B.failures / arb_resolved). d % = (R+C - C-only) / |C-only|.", ""]
     L += table(["block", "corner", "T C", "figure", "C-only", "R+C", "d %"], rows)
+    def span(key):
+        d = [(b[key] - a[key]) / abs(a[key]) * 100 for k, a in res.items() if not k[3]
+             for b in [res[k[:3] + (True,)]] if key in a and key in b and np.isfinite(a[key]) and np.isfinite(b[key])]
+        return f"{min(d):+.1f} to {max(d):+.1f} %" if d else "-"
+
     L += ["", "## Result", "",
+          f"R+C against C-only over these runs: tail current {span('i_tail_ma')}, swing {span('swing_v')}, "
+          f"delay (buffer, cml2cmos) {span('delay_ps')}, latch CLK-Q {span('clk_q_ps')}, ring frequency {span('f_ghz')}.",
+          "",
           ("Every bench check passes on the R+C netlists at these corners." if not fails_rc else
            "Checks failing on R+C: " + "; ".join(str(f) for f in fails_rc)), ""]
     REPORT_MD.write_text("\n".join(L))
