@@ -24,12 +24,15 @@ class PinAccess:
 
     ``box``: the pin's shape (x0, y0, x1, y1) in device coordinates; ``layer``:
     'Metal1' or 'Metal2'; ``outward``: +1/-1, the side the Via1 pad grows to.
+    ``cuts``: Via1 cuts in a line of a Metal1 pin (the Metal1 grows outward in the pin's
+    column to hold them); 1 where the device has other Metal1 on its outward side (MOS).
     """
     pin: str
     net: str
     layer: str
     box: tuple[float, float, float, float]
     outward: int
+    cuts: int = 2
 
 
 @dataclass
@@ -53,7 +56,7 @@ class DeviceUse:
 
 def mirror_use(use: DeviceUse) -> DeviceUse:
     """The same device reflected about x = 0 (pins follow), for the right half of a pair."""
-    pins = [PinAccess(p.pin, p.net, p.layer, (-p.box[2], p.box[1], -p.box[0], p.box[3]), p.outward)
+    pins = [PinAccess(p.pin, p.net, p.layer, (-p.box[2], p.box[1], -p.box[0], p.box[3]), p.outward, p.cuts)
             for p in use.pins]
     return DeviceUse(use.inst, use.cell, pins, not use.mirrored, use.flipped)
 
@@ -61,7 +64,7 @@ def mirror_use(use: DeviceUse) -> DeviceUse:
 def flip_use(use: DeviceUse) -> DeviceUse:
     """The same device reflected about y = 0 (pins and their outward sides follow): a
     two-ended device then meets the channel above with the end it met below before."""
-    pins = [PinAccess(p.pin, p.net, p.layer, (p.box[0], -p.box[3], p.box[2], -p.box[1]), -p.outward)
+    pins = [PinAccess(p.pin, p.net, p.layer, (p.box[0], -p.box[3], p.box[2], -p.box[1]), -p.outward, p.cuts)
             for p in use.pins]
     return DeviceUse(use.inst, use.cell, pins, use.mirrored, not use.flipped)
 
@@ -140,9 +143,10 @@ def device_for(inst: Instance, body_nets: frozenset = frozenset()) -> DeviceUse:
             raise IrisError(f"{inst.where}: {inst.name} m={p['m']}: the router draws m=1 only (use ng)")
         cell, _, _, pins = routable_mos(model, round(w, 4), round(l, 4), ng)
         dn, gn, sn, bn = inst.nets[:4]
-        return DeviceUse(inst, cell, [PinAccess("D", dn, "Metal1", pins["D"], +1),
-                                      PinAccess("S", sn, "Metal1", pins["S"], -1),
-                                      PinAccess("G", gn, "Metal1", pins["G"], -1),
-                                      PinAccess("B", bn, "Metal1", pins["B"], -1)])
+        # S, G and B all face down: a Metal1 grown from one would cross the others' strips
+        return DeviceUse(inst, cell, [PinAccess("D", dn, "Metal1", pins["D"], +1, 1),
+                                      PinAccess("S", sn, "Metal1", pins["S"], -1, 1),
+                                      PinAccess("G", gn, "Metal1", pins["G"], -1, 1),
+                                      PinAccess("B", bn, "Metal1", pins["B"], -1, 1)])
     raise IrisError(f"{inst.where}: {inst.name} ({inst.kind} {inst.model}) is not a device the "
                     f"channel router can place (npn13G2, rppd, ptap1, sg13_lv_nmos/pmos)")

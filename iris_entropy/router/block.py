@@ -184,7 +184,10 @@ def build_block(spec: BlockSpec) -> BlockResult:
         if net_channel.get(a) != net_channel.get(b):
             raise IrisError(f"{spec.name}: differential nets {a}/{b} landed in different channels")
 
-    # ---- trunks
+    # ---- trunks; a net carrying an emitter's current (tails, emitter degeneration, emitter
+    # followers) gets a wide trunk with two Via2 cuts per column, and so does its differential partner
+    wide = {s.net for s in sites if s.dev.use.inst.kind == "Q" and s.acc.pin == "E"}
+    wide |= {diff_of[n] for n in wide if n in diff_of}
     for net, ss in net_sites.items():
         if net in spec.straps:
             continue
@@ -196,7 +199,7 @@ def build_block(spec: BlockSpec) -> BlockResult:
             x0, x1 = (0.0, x1) if edge == "L" else (x0, width)
         if x1 - x0 < d.min_len_um:
             x1 = x0 + d.min_len_um
-        channels[net_channel[net]].trunks.append(Trunk(net, snap(x0), snap(x1), cols, edge))
+        channels[net_channel[net]].trunks.append(Trunk(net, snap(x0), snap(x1), cols, edge, wide=net in wide))
     for ch in channels:
         pack_tracks(ch, spec.diff_nets)
 
@@ -256,16 +259,19 @@ def build_block(spec: BlockSpec) -> BlockResult:
             dr.rect(ly, x0, y0 + off, x1, y1 + off)
     # trunks
     trunk_y: dict[str, float] = {}
+    trunk_cuts: dict[str, list[float]] = {}
     trunk_pt: dict[str, tuple[float, float]] = {}
     for ch in channels:
         for t in ch.trunks:
             ty = track_abs[(ch.index, t.track)]
             trunk_y[t.net] = ty
+            trunk_cuts[t.net] = [ty, snap(ty + d.cut_pitch_um)] if t.wide else [ty]
             trunk_pt[t.net] = (snap((t.x0_um + t.x1_um) / 2, 0.005), ty)
-            dr.rect("Metal2", t.x0_um, ty - d.wire_um / 2, t.x1_um, ty + d.wire_um / 2)
+            dr.rect("Metal2", t.x0_um, ty - d.wire_um / 2, t.x1_um, trunk_cuts[t.net][-1] + d.wire_um / 2)
             add_len(t.net, "Metal2", t.x1_um - t.x0_um)
             for x in t.cols:
-                dr.rect("Via2", x - d.via_um / 2, ty - d.via_um / 2, x + d.via_um / 2, ty + d.via_um / 2)
+                for cy in trunk_cuts[t.net]:
+                    dr.rect("Via2", x - d.via_um / 2, cy - d.via_um / 2, x + d.via_um / 2, cy + d.via_um / 2)
             if t.edge:
                 px0 = 0.0 if t.edge == "L" else width - IO_PIN_UM
                 dr.rect("Metal2.pin", px0, ty - d.wire_um / 2, px0 + IO_PIN_UM, ty + d.wire_um / 2)
@@ -277,28 +283,33 @@ def build_block(spec: BlockSpec) -> BlockResult:
         dr.rect("Metal3", 0.0, a, width, b)
         dr.rect("Metal3.pin", 0.0, a, STRAP_PIN_UM, b)
         dr.label("Metal3.text", net, STRAP_PIN_UM / 2, (a + b) / 2)
-    # verticals, with Metal2 bridges under straps of other nets
+    # verticals, with Metal2 bridges under straps of other nets (two Via2 cuts at each end)
     hv = d.via_um / 2
     for s in sites:
         x = s.col_um
-        y_pin = s.via2_y_local_um + row_offset[s.dev.row]
+        off = row_offset[s.dev.row]
+        y_pin = s.via2_y_local_um + off
+        pin_lo, pin_hi = s.via2_span_local_um[0] + off, s.via2_span_local_um[1] + off
         if s.net in strap_abs:
             a, b = strap_abs[s.net]
-            y_end = (a + b) / 2
+            end_lo = end_hi = (a + b) / 2
         else:
-            y_end = trunk_y[s.net]
-        lo, hi = sorted((y_pin, y_end))
+            end_lo, end_hi = trunk_cuts[s.net][0], trunk_cuts[s.net][-1]
+        lo, hi = min(pin_lo, end_lo), max(pin_hi, end_hi)
         seg_lo = lo - d.half_end_um
         crossings = sorted((sa, sb) for n, (sa, sb) in strap_abs.items()
                            if n != s.net and lo < sa and sb < hi)
         for sa, sb in crossings:
             v_lo = sa - d.wide_space_um - d.half_end_um
             v_hi = sb + d.wide_space_um + d.half_end_um
+            b_lo, b_hi = v_lo - d.cut_pitch_um, v_hi + d.cut_pitch_um
+            if b_lo - d.half_end_um < seg_lo - 1e-9:
+                raise IrisError(f"{spec.name}: column of {s.label} meets strap at y={sa:g} too close to its start")
             dr.rect("Metal3", x - d.wire_um / 2, seg_lo, x + d.wire_um / 2, v_lo + d.half_end_um)
             add_len(s.net, "Metal3", v_lo - seg_lo - d.half_end_um)
-            for vy in (v_lo, v_hi):
+            for vy in (b_lo, v_lo, v_hi, b_hi):
                 dr.rect("Via2", x - hv, vy - hv, x + hv, vy + hv)
-            dr.rect("Metal2", x - d.wire_um / 2, v_lo - d.half_end_um, x + d.wire_um / 2, v_hi + d.half_end_um)
+            dr.rect("Metal2", x - d.wire_um / 2, b_lo - d.half_end_um, x + d.wire_um / 2, b_hi + d.half_end_um)
             add_len(s.net, "Metal2", v_hi - v_lo)
             seg_lo = v_hi - d.half_end_um
         seg_hi = hi + d.half_end_um

@@ -6,7 +6,9 @@ its pins); a strap net (supply, ground, bias) is a Metal3 strap across the
 whole block in the channel the cell's layout names.  Tracks are packed by the
 left-edge algorithm; a differential net pair shares one track when its two
 trunks do not overlap (mirrored pins then give equal lengths), else takes two
-neighbouring tracks.
+neighbouring tracks.  A *wide* trunk (a net that carries an emitter's current)
+is two cuts tall: its Metal2 covers its own track and reaches into the track
+above, which stays empty, and each column lands on it with two Via2 cuts.
 """
 from __future__ import annotations
 
@@ -24,6 +26,7 @@ class Trunk:
     cols: list[float]
     edge: str = ""     # 'L' / 'R' when the net is a block pin brought to that edge
     track: int = -1
+    wide: bool = False  # two Via2 cuts per column; the track above is kept empty
 
 
 @dataclass
@@ -42,35 +45,56 @@ def pick_channel(pin_pos: list[float], n_channels: int) -> int:
 
 
 def pack_tracks(ch: Channel, diff_nets: list[tuple[str, str]]) -> None:
-    """Left-edge packing; differential pairs first (one shared or two neighbouring tracks)."""
+    """Left-edge packing; differential pairs first (one shared or two neighbouring tracks).
+
+    A wide trunk goes only on a *wide* track, whose upper neighbour is reserved (empty);
+    a narrow trunk may go on any unreserved track.  The two nets of a differential pair
+    are both wide or both narrow (the block makes them so)."""
     d = dims()
     gap = d.space_um + 0.03   # metal-to-metal on a track, with margin
     tracks: list[list[Trunk]] = []
+    wide_track: list[bool] = []
+    reserved: set[int] = set()
     by_net = {t.net: t for t in ch.trunks}
     placed: set[str] = set()
+
+    def new_track(ts: list[Trunk], wide: bool) -> None:
+        tracks.append(ts)
+        wide_track.append(wide)
+        if wide:
+            tracks.append([])
+            wide_track.append(False)
+            reserved.add(len(tracks) - 1)
+
     for a, b in diff_nets:
         if a in by_net and b in by_net:
             ta, tb = by_net[a], by_net[b]
+            if ta.wide != tb.wide:
+                raise IrisError(f"differential nets {a}/{b}: one wide trunk and one narrow")
             if ta.x1_um + gap <= tb.x0_um or tb.x1_um + gap <= ta.x0_um:
-                tracks.append([ta, tb])          # one track: equal verticals when mirrored
+                new_track([ta, tb], ta.wide)     # one track: equal verticals when mirrored
             else:
-                tracks.append([ta])
-                tracks.append([tb])
+                new_track([ta], ta.wide)
+                new_track([tb], tb.wide)
             placed.update((a, b))
     for t in sorted((t for t in ch.trunks if t.net not in placed), key=lambda t: (t.x0_um, t.net)):
-        for tr in tracks:
+        for i, tr in enumerate(tracks):
+            if i in reserved or (t.wide and not wide_track[i]):
+                continue
             if all(t.x0_um >= o.x1_um + gap or o.x0_um >= t.x1_um + gap for o in tr):
                 tr.append(t)
                 break
         else:
-            tracks.append([t])
+            new_track([t], t.wide)
     for i, tr in enumerate(tracks):
         for t in tr:
             t.track = i
     ch.n_tracks = len(tracks)
 
 
-STRAP_KEEPOUT_UM = 2 * PITCH_UM   # strap edge to any trunk centre / channel edge
+# strap edge to any trunk centre / channel edge: a column crossing a strap of another net
+# dips to Metal2 under it with two Via2 cuts at each side, outside the strap's wide-line space
+STRAP_KEEPOUT_UM = 3 * PITCH_UM
 
 
 def lane_offsets(ch: Channel, bottom: bool) -> tuple[dict, dict, float]:

@@ -45,6 +45,7 @@ class PinSite:
     strip: tuple[float, float]        # allowed x range of the pin's strip (block x)
     col_um: float | None = None
     via2_y_local_um: float = 0.0      # where the Metal3 vertical starts (row-local y)
+    via2_span_local_um: tuple[float, float] = (0.0, 0.0)   # lowest and highest Via2 centre (row-local y)
     shapes_local: list = field(default_factory=list)  # (layer, x0, y0, x1, y1) row-local
 
     @property

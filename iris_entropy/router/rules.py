@@ -33,6 +33,13 @@ class Dims:
     wide_space_um: float     # Metal2/3 space next to a wide line (Mn_e)
     m1_space_um: float       # Metal1 space (M1_b)
     min_len_um: float        # a wire_um-wide stub reaching the kit's minimum area (Mn_d)
+    cut_space_um: float      # Via1 / Via2 space in a line of cuts (V1_b, Vn_b)
+
+    @property
+    def cut_pitch_um(self) -> float:
+        """Centre to centre of two neighbouring cuts in a line (a 1 x n array: V1.b/V2.b apply,
+        never V1.b1/V2.b1, which need more than 3 cuts both ways)."""
+        return round(self.via_um + self.cut_space_um, 4)
 
     @property
     def half_end_um(self) -> float:
@@ -47,7 +54,8 @@ def dims() -> Dims:
     min_len = math.ceil(_r("Mn_d") / wire / 0.02) * 0.02
     d = Dims(via_um=via, m1_encl_um=_r("V1_c"), m1_end_um=_r("V1_c1"), mx_encl_um=_r("Mn_c"),
              mx_end_um=max(_r("Vn_c1"), _r("V1_c1")), wire_um=wire, space_um=_r("Mn_b"), wide_space_um=_r("Mn_e"),
-             m1_space_um=_r("M1_b"), min_len_um=round(min_len, 3))
+             m1_space_um=_r("M1_b"), min_len_um=round(min_len, 3),
+             cut_space_um=max(_r("V1_b"), _r("Vn_b")))
     check(d)
     return d
 
