@@ -6,14 +6,14 @@ MACRO irb_cml_arb
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN irb_cml_arb 0 0 ;
-  SIZE 64.8 BY 49.14 ;
+  SIZE 64.8 BY 52.92 ;
   SYMMETRY X Y ;
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 30.255 31.105 30.455 ;
+        RECT 0 34.575 31.105 34.775 ;
     END
   END A_N
   PIN A_P
@@ -21,7 +21,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 29.775 18.145 29.975 ;
+        RECT 0 34.095 18.145 34.295 ;
     END
   END A_P
   PIN B_N
@@ -29,7 +29,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 56.255 4.7 64.8 4.9 ;
+        RECT 56.255 6.14 64.8 6.34 ;
     END
   END B_N
   PIN B_P
@@ -37,7 +37,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 4.7 8.545 4.9 ;
+        RECT 0 6.14 8.545 6.34 ;
     END
   END B_P
   PIN Q_N
@@ -45,7 +45,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 38.325 41.665 38.525 ;
+        RECT 0 42.645 41.665 42.845 ;
     END
   END Q_N
   PIN Q_P
@@ -53,7 +53,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 29.375 38.805 64.8 39.005 ;
+        RECT 29.375 43.125 64.8 43.325 ;
     END
   END Q_P
   PIN VBIAS
@@ -61,7 +61,7 @@ MACRO irb_cml_arb
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 2.88 64.8 3.84 ;
+        RECT 0 3.84 64.8 4.8 ;
     END
   END VBIAS
   PIN VCC
@@ -69,7 +69,7 @@ MACRO irb_cml_arb
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 43.695 64.8 44.655 ;
+        RECT 0 48.495 64.8 49.455 ;
     END
   END VCC
   PIN VSS
@@ -77,268 +77,318 @@ MACRO irb_cml_arb
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.96 64.8 1.92 ;
+        RECT 0 1.44 64.8 2.4 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.68 8.535 2.2 9.135 ;
-        RECT 3.6 7.855 4.56 8.155 ;
-        RECT 3.6 9.515 4.56 9.815 ;
-        RECT 3.6 9.515 4.705 9.815 ;
-        RECT 8.145 7.35 10.095 7.59 ;
-        RECT 8.195 9.62 10.045 9.86 ;
-        RECT 8.77 7.825 9.47 9.38 ;
-        RECT 14.6 34.09 16.12 34.69 ;
-        RECT 15.825 7.35 17.775 7.59 ;
-        RECT 15.875 9.62 17.725 9.86 ;
-        RECT 16.45 7.825 17.15 9.38 ;
-        RECT 17.855 32.905 21.615 33.145 ;
-        RECT 19.295 35.175 21.565 35.415 ;
-        RECT 19.665 32.905 21.615 33.145 ;
-        RECT 19.715 35.175 21.565 35.415 ;
-        RECT 20.29 33.38 20.99 34.935 ;
-        RECT 20.36 21.55 21.88 22.15 ;
-        RECT 21.32 8.535 22.84 9.135 ;
-        RECT 23.135 15.26 23.75 15.56 ;
-        RECT 23.29 15.26 23.75 15.56 ;
-        RECT 23.29 28.145 23.75 28.445 ;
-        RECT 23.29 28.145 23.905 28.445 ;
-        RECT 25.055 7.35 28.335 7.59 ;
-        RECT 26.385 7.35 28.335 7.59 ;
-        RECT 26.435 9.62 28.285 9.86 ;
-        RECT 26.975 20.365 29.295 20.605 ;
-        RECT 27.01 7.825 27.71 9.38 ;
-        RECT 27.12 40.08 28.08 40.38 ;
-        RECT 27.12 41.74 28.08 42.04 ;
-        RECT 27.12 41.74 28.225 42.04 ;
-        RECT 27.345 20.365 29.295 20.605 ;
-        RECT 27.345 32.905 29.295 33.145 ;
-        RECT 27.345 32.905 31.105 33.145 ;
-        RECT 27.395 22.635 29.245 22.875 ;
-        RECT 27.395 35.175 29.245 35.415 ;
-        RECT 27.395 35.175 29.665 35.415 ;
-        RECT 27.97 20.84 28.67 22.395 ;
-        RECT 27.97 33.38 28.67 34.935 ;
-        RECT 29.5 39.855 31.46 40.155 ;
-        RECT 29.5 41.965 31.46 42.265 ;
-        RECT 31.775 10.775 32.88 11.075 ;
-        RECT 31.92 6.595 32.88 6.895 ;
-        RECT 31.92 10.775 32.88 11.075 ;
-        RECT 32.86 39.855 34.82 40.155 ;
-        RECT 32.86 41.965 34.82 42.265 ;
-        RECT 34.655 35.175 36.925 35.415 ;
-        RECT 35.025 20.365 36.975 20.605 ;
-        RECT 35.025 20.365 37.345 20.605 ;
-        RECT 35.025 32.905 36.975 33.145 ;
-        RECT 35.025 32.905 38.305 33.145 ;
-        RECT 35.075 22.635 36.925 22.875 ;
-        RECT 35.075 35.175 36.925 35.415 ;
-        RECT 35.65 20.84 36.35 22.395 ;
-        RECT 35.65 33.38 36.35 34.935 ;
-        RECT 36.095 41.74 37.2 42.04 ;
-        RECT 36.24 40.08 37.2 40.38 ;
-        RECT 36.24 41.74 37.2 42.04 ;
-        RECT 36.465 7.35 38.415 7.59 ;
-        RECT 36.465 7.35 39.745 7.59 ;
-        RECT 36.515 9.62 38.365 9.86 ;
-        RECT 36.515 9.62 38.785 9.86 ;
-        RECT 37.09 7.825 37.79 9.38 ;
-        RECT 40.415 28.145 41.03 28.445 ;
-        RECT 40.57 15.26 41.03 15.56 ;
-        RECT 40.57 15.26 41.185 15.56 ;
-        RECT 40.57 28.145 41.03 28.445 ;
-        RECT 41.375 32.905 44.655 33.145 ;
-        RECT 41.96 8.535 43.48 9.135 ;
-        RECT 42.44 21.55 43.96 22.15 ;
-        RECT 42.705 32.905 44.655 33.145 ;
-        RECT 42.755 35.175 44.605 35.415 ;
-        RECT 42.755 35.175 45.025 35.415 ;
-        RECT 43.33 33.38 44.03 34.935 ;
-        RECT 47.025 7.35 48.975 7.59 ;
-        RECT 47.075 9.62 48.925 9.86 ;
-        RECT 47.65 7.825 48.35 9.38 ;
-        RECT 48.2 34.09 49.72 34.69 ;
-        RECT 54.705 7.35 56.655 7.59 ;
-        RECT 54.755 9.62 56.605 9.86 ;
-        RECT 55.33 7.825 56.03 9.38 ;
-        RECT 60.095 9.515 61.2 9.815 ;
-        RECT 60.24 7.855 61.2 8.155 ;
-        RECT 60.24 9.515 61.2 9.815 ;
-        RECT 62.6 8.535 64.12 9.135 ;
+        RECT 0.68 10.935 2.2 11.535 ;
+        RECT 1.055 11.535 1.345 11.985 ;
+        RECT 3.6 10.255 4.56 10.555 ;
+        RECT 3.6 11.915 4.56 12.215 ;
+        RECT 3.6 11.915 4.705 12.215 ;
+        RECT 3.935 9.805 4.225 10.255 ;
+        RECT 4.415 12.215 4.705 12.665 ;
+        RECT 8.145 9.75 10.095 9.99 ;
+        RECT 8.195 12.02 10.045 12.26 ;
+        RECT 8.255 9.3 8.545 9.75 ;
+        RECT 8.735 12.26 9.025 12.71 ;
+        RECT 8.77 10.225 9.47 11.78 ;
+        RECT 14.6 38.41 16.12 39.01 ;
+        RECT 14.975 39.01 15.265 39.46 ;
+        RECT 15.825 9.75 17.775 9.99 ;
+        RECT 15.875 12.02 17.725 12.26 ;
+        RECT 16.45 10.225 17.15 11.78 ;
+        RECT 16.895 12.26 17.185 12.71 ;
+        RECT 17.375 9.3 17.665 9.75 ;
+        RECT 17.855 36.775 18.145 37.225 ;
+        RECT 17.855 37.225 21.615 37.465 ;
+        RECT 19.295 39.495 21.565 39.735 ;
+        RECT 19.295 39.735 19.585 40.185 ;
+        RECT 19.665 37.225 21.615 37.465 ;
+        RECT 19.715 39.495 21.565 39.735 ;
+        RECT 20.29 37.7 20.99 39.255 ;
+        RECT 20.36 25.39 21.88 25.99 ;
+        RECT 21.215 25.99 21.505 26.44 ;
+        RECT 21.32 10.935 22.84 11.535 ;
+        RECT 22.175 11.535 22.465 11.985 ;
+        RECT 23.135 18.65 23.425 19.1 ;
+        RECT 23.135 19.1 23.75 19.4 ;
+        RECT 23.29 19.1 23.75 19.4 ;
+        RECT 23.29 31.985 23.75 32.285 ;
+        RECT 23.29 31.985 23.905 32.285 ;
+        RECT 23.615 32.285 23.905 32.735 ;
+        RECT 25.055 9.3 25.345 9.75 ;
+        RECT 25.055 9.75 28.335 9.99 ;
+        RECT 26.385 9.75 28.335 9.99 ;
+        RECT 26.435 12.02 28.285 12.26 ;
+        RECT 26.495 12.26 26.785 12.71 ;
+        RECT 26.975 23.755 27.265 24.205 ;
+        RECT 26.975 24.205 29.295 24.445 ;
+        RECT 27.01 10.225 27.71 11.78 ;
+        RECT 27.12 44.4 28.08 44.7 ;
+        RECT 27.12 46.06 28.08 46.36 ;
+        RECT 27.12 46.06 28.225 46.36 ;
+        RECT 27.345 24.205 29.295 24.445 ;
+        RECT 27.345 37.225 29.295 37.465 ;
+        RECT 27.345 37.225 31.105 37.465 ;
+        RECT 27.395 26.475 29.245 26.715 ;
+        RECT 27.395 39.495 29.245 39.735 ;
+        RECT 27.395 39.495 29.665 39.735 ;
+        RECT 27.455 43.95 27.745 44.4 ;
+        RECT 27.935 46.36 28.225 46.81 ;
+        RECT 27.97 24.68 28.67 26.235 ;
+        RECT 27.97 37.7 28.67 39.255 ;
+        RECT 28.415 26.715 28.705 27.165 ;
+        RECT 29.375 39.735 29.665 40.185 ;
+        RECT 29.5 44.175 31.46 44.475 ;
+        RECT 29.5 46.285 31.46 46.585 ;
+        RECT 29.855 46.585 30.145 47.035 ;
+        RECT 30.335 43.725 30.625 44.175 ;
+        RECT 30.815 36.775 31.105 37.225 ;
+        RECT 31.775 13.175 32.88 13.475 ;
+        RECT 31.775 13.475 32.065 13.925 ;
+        RECT 31.92 8.995 32.88 9.295 ;
+        RECT 31.92 13.175 32.88 13.475 ;
+        RECT 32.255 8.545 32.545 8.995 ;
+        RECT 32.86 44.175 34.82 44.475 ;
+        RECT 32.86 46.285 34.82 46.585 ;
+        RECT 33.695 43.725 33.985 44.175 ;
+        RECT 34.175 46.585 34.465 47.035 ;
+        RECT 34.655 39.495 36.925 39.735 ;
+        RECT 34.655 39.735 34.945 40.185 ;
+        RECT 35.025 24.205 36.975 24.445 ;
+        RECT 35.025 24.205 37.345 24.445 ;
+        RECT 35.025 37.225 36.975 37.465 ;
+        RECT 35.025 37.225 38.305 37.465 ;
+        RECT 35.075 26.475 36.925 26.715 ;
+        RECT 35.075 39.495 36.925 39.735 ;
+        RECT 35.615 26.715 35.905 27.165 ;
+        RECT 35.65 24.68 36.35 26.235 ;
+        RECT 35.65 37.7 36.35 39.255 ;
+        RECT 36.095 46.06 37.2 46.36 ;
+        RECT 36.095 46.36 36.385 46.81 ;
+        RECT 36.24 44.4 37.2 44.7 ;
+        RECT 36.24 46.06 37.2 46.36 ;
+        RECT 36.465 9.75 38.415 9.99 ;
+        RECT 36.465 9.75 39.745 9.99 ;
+        RECT 36.515 12.02 38.365 12.26 ;
+        RECT 36.515 12.02 38.785 12.26 ;
+        RECT 36.575 43.95 36.865 44.4 ;
+        RECT 37.055 23.755 37.345 24.205 ;
+        RECT 37.09 10.225 37.79 11.78 ;
+        RECT 38.015 36.775 38.305 37.225 ;
+        RECT 38.495 12.26 38.785 12.71 ;
+        RECT 39.455 9.3 39.745 9.75 ;
+        RECT 40.415 31.985 41.03 32.285 ;
+        RECT 40.415 32.285 40.705 32.735 ;
+        RECT 40.57 19.1 41.03 19.4 ;
+        RECT 40.57 19.1 41.185 19.4 ;
+        RECT 40.57 31.985 41.03 32.285 ;
+        RECT 40.895 18.65 41.185 19.1 ;
+        RECT 41.375 36.775 41.665 37.225 ;
+        RECT 41.375 37.225 44.655 37.465 ;
+        RECT 41.96 10.935 43.48 11.535 ;
+        RECT 42.335 11.535 42.625 11.985 ;
+        RECT 42.44 25.39 43.96 25.99 ;
+        RECT 42.705 37.225 44.655 37.465 ;
+        RECT 42.755 39.495 44.605 39.735 ;
+        RECT 42.755 39.495 45.025 39.735 ;
+        RECT 42.815 25.99 43.105 26.44 ;
+        RECT 43.33 37.7 44.03 39.255 ;
+        RECT 44.735 39.735 45.025 40.185 ;
+        RECT 47.025 9.75 48.975 9.99 ;
+        RECT 47.075 12.02 48.925 12.26 ;
+        RECT 47.135 9.3 47.425 9.75 ;
+        RECT 47.615 12.26 47.905 12.71 ;
+        RECT 47.65 10.225 48.35 11.78 ;
+        RECT 48.2 38.41 49.72 39.01 ;
+        RECT 48.575 39.01 48.865 39.46 ;
+        RECT 54.705 9.75 56.655 9.99 ;
+        RECT 54.755 12.02 56.605 12.26 ;
+        RECT 55.33 10.225 56.03 11.78 ;
+        RECT 55.775 12.26 56.065 12.71 ;
+        RECT 56.255 9.3 56.545 9.75 ;
+        RECT 60.095 11.915 61.2 12.215 ;
+        RECT 60.095 12.215 60.385 12.665 ;
+        RECT 60.24 10.255 61.2 10.555 ;
+        RECT 60.24 11.915 61.2 12.215 ;
+        RECT 60.575 9.805 60.865 10.255 ;
+        RECT 62.6 10.935 64.12 11.535 ;
+        RECT 62.975 11.535 63.265 11.985 ;
       LAYER Metal2 ;
-        RECT 1.1 2.35 1.3 4.37 ;
-        RECT 1.1 8.885 1.3 9.605 ;
-        RECT 3.98 7.385 4.18 8.105 ;
-        RECT 4.415 12.77 17.665 12.97 ;
-        RECT 4.46 9.565 4.66 10.285 ;
-        RECT 8.195 7.825 10.045 9.38 ;
-        RECT 8.3 6.88 8.5 7.6 ;
-        RECT 8.375 7.825 9.865 9.38 ;
-        RECT 8.78 9.61 8.98 10.33 ;
-        RECT 9.215 4.7 55.585 4.9 ;
-        RECT 15.02 2.35 15.22 4.37 ;
-        RECT 15.02 34.44 15.22 35.16 ;
-        RECT 15.875 7.825 17.725 9.38 ;
-        RECT 16.055 7.825 17.545 9.38 ;
-        RECT 16.415 13.25 27.265 13.45 ;
-        RECT 16.94 9.61 17.14 10.33 ;
-        RECT 17.42 6.88 17.62 7.6 ;
-        RECT 17.9 32.435 18.1 33.155 ;
-        RECT 19.34 35.165 19.54 35.885 ;
-        RECT 19.715 33.38 21.565 34.935 ;
-        RECT 19.895 33.38 22.945 34.935 ;
-        RECT 21.26 2.35 21.46 4.37 ;
-        RECT 21.26 21.9 21.46 22.62 ;
-        RECT 22.22 2.35 22.42 4.37 ;
-        RECT 22.22 8.885 22.42 9.605 ;
-        RECT 22.655 29.295 28.705 29.495 ;
-        RECT 23.18 14.79 23.38 15.51 ;
-        RECT 23.66 2.35 23.86 4.37 ;
-        RECT 23.66 28.195 23.86 28.915 ;
-        RECT 25.1 6.88 25.3 7.6 ;
-        RECT 25.535 7.825 28.105 9.38 ;
-        RECT 25.535 12.77 30.625 12.97 ;
-        RECT 26.015 33.38 29.065 34.935 ;
-        RECT 26.435 7.825 28.285 9.38 ;
-        RECT 26.495 13.73 32.065 13.93 ;
-        RECT 26.54 9.61 26.74 10.33 ;
-        RECT 27.02 19.895 27.22 20.615 ;
-        RECT 27.395 20.84 29.245 22.395 ;
-        RECT 27.395 33.38 29.245 34.935 ;
-        RECT 27.5 39.61 27.7 40.33 ;
-        RECT 27.575 20.84 29.185 22.395 ;
-        RECT 27.98 41.79 28.18 42.51 ;
-        RECT 28.46 22.625 28.66 23.345 ;
-        RECT 28.895 14.21 38.785 14.41 ;
-        RECT 29.42 35.165 29.62 35.885 ;
-        RECT 29.9 2.35 30.1 4.37 ;
-        RECT 29.9 42.015 30.1 42.735 ;
-        RECT 30.38 39.385 30.58 40.105 ;
-        RECT 30.86 32.435 31.06 33.155 ;
-        RECT 31.82 10.825 32.02 11.545 ;
-        RECT 32.3 6.125 32.5 6.845 ;
-        RECT 33.695 12.77 39.265 12.97 ;
-        RECT 33.74 39.385 33.94 40.105 ;
-        RECT 34.22 2.35 34.42 4.37 ;
-        RECT 34.22 42.015 34.42 42.735 ;
-        RECT 34.7 35.165 34.9 35.885 ;
-        RECT 35.075 20.84 36.925 22.395 ;
-        RECT 35.075 33.38 36.925 34.935 ;
-        RECT 35.135 20.84 36.745 22.395 ;
-        RECT 35.255 33.38 37.825 34.935 ;
-        RECT 35.615 29.295 42.145 29.495 ;
-        RECT 35.66 22.625 35.86 23.345 ;
-        RECT 36.14 41.79 36.34 42.51 ;
-        RECT 36.515 7.825 38.365 9.38 ;
-        RECT 36.62 39.61 36.82 40.33 ;
-        RECT 36.695 7.825 39.265 9.38 ;
-        RECT 37.055 13.25 48.385 13.45 ;
-        RECT 37.1 19.895 37.3 20.615 ;
-        RECT 38.06 32.435 38.26 33.155 ;
-        RECT 38.54 9.61 38.74 10.33 ;
-        RECT 39.5 6.88 39.7 7.6 ;
-        RECT 40.46 2.35 40.66 4.37 ;
-        RECT 40.46 28.195 40.66 28.915 ;
-        RECT 40.94 14.79 41.14 15.51 ;
-        RECT 41.42 32.435 41.62 33.155 ;
-        RECT 41.855 33.38 44.425 34.935 ;
-        RECT 42.38 2.35 42.58 4.37 ;
-        RECT 42.38 8.885 42.58 9.605 ;
-        RECT 42.755 33.38 44.605 34.935 ;
-        RECT 42.86 2.35 43.06 4.37 ;
-        RECT 42.86 21.9 43.06 22.62 ;
-        RECT 44.78 35.165 44.98 35.885 ;
-        RECT 47.075 7.825 48.925 9.38 ;
-        RECT 47.135 12.77 60.385 12.97 ;
-        RECT 47.18 6.88 47.38 7.6 ;
-        RECT 47.255 7.825 48.745 9.38 ;
-        RECT 47.66 9.61 47.86 10.33 ;
-        RECT 48.62 2.35 48.82 4.37 ;
-        RECT 48.62 34.44 48.82 35.16 ;
-        RECT 54.755 7.825 56.605 9.38 ;
-        RECT 54.935 7.825 56.425 9.38 ;
-        RECT 55.82 9.61 56.02 10.33 ;
-        RECT 56.3 6.88 56.5 7.6 ;
-        RECT 60.14 9.565 60.34 10.285 ;
-        RECT 60.62 7.385 60.82 8.105 ;
-        RECT 63.02 2.35 63.22 4.37 ;
-        RECT 63.02 8.885 63.22 9.605 ;
+        RECT 1.1 2.9 1.3 5.74 ;
+        RECT 1.1 11.285 1.3 12.005 ;
+        RECT 3.98 9.785 4.18 10.505 ;
+        RECT 4.415 15.17 17.665 15.37 ;
+        RECT 4.46 11.965 4.66 12.685 ;
+        RECT 8.195 10.225 10.045 11.78 ;
+        RECT 8.3 9.28 8.5 10 ;
+        RECT 8.375 10.225 9.865 11.78 ;
+        RECT 8.78 12.01 8.98 12.73 ;
+        RECT 9.215 6.62 55.585 7.23 ;
+        RECT 15.02 2.9 15.22 5.74 ;
+        RECT 15.02 38.76 15.22 39.48 ;
+        RECT 15.875 10.225 17.725 11.78 ;
+        RECT 16.055 10.225 17.545 11.78 ;
+        RECT 16.415 15.65 27.265 16.26 ;
+        RECT 16.94 12.01 17.14 12.73 ;
+        RECT 17.42 9.28 17.62 10 ;
+        RECT 17.9 36.755 18.1 37.475 ;
+        RECT 19.34 39.485 19.54 40.205 ;
+        RECT 19.715 37.7 21.565 39.255 ;
+        RECT 19.895 37.7 22.945 39.255 ;
+        RECT 21.26 2.9 21.46 5.74 ;
+        RECT 21.26 25.74 21.46 26.46 ;
+        RECT 22.22 2.9 22.42 5.74 ;
+        RECT 22.22 11.285 22.42 12.005 ;
+        RECT 22.655 33.135 28.705 33.745 ;
+        RECT 23.18 18.63 23.38 19.35 ;
+        RECT 23.66 2.9 23.86 5.74 ;
+        RECT 23.66 32.035 23.86 32.755 ;
+        RECT 25.1 9.28 25.3 10 ;
+        RECT 25.535 10.225 28.105 11.78 ;
+        RECT 25.535 16.61 30.625 17.22 ;
+        RECT 26.015 37.7 29.065 39.255 ;
+        RECT 26.435 10.225 28.285 11.78 ;
+        RECT 26.495 15.17 32.065 15.37 ;
+        RECT 26.54 12.01 26.74 12.73 ;
+        RECT 27.02 23.735 27.22 24.455 ;
+        RECT 27.395 24.68 29.245 26.235 ;
+        RECT 27.395 37.7 29.245 39.255 ;
+        RECT 27.5 43.93 27.7 44.65 ;
+        RECT 27.575 24.68 29.185 26.235 ;
+        RECT 27.98 46.11 28.18 46.83 ;
+        RECT 28.46 26.465 28.66 27.185 ;
+        RECT 28.895 17.57 38.785 18.18 ;
+        RECT 29.42 39.485 29.62 40.205 ;
+        RECT 29.9 2.9 30.1 5.74 ;
+        RECT 29.9 46.335 30.1 47.055 ;
+        RECT 30.38 43.705 30.58 44.425 ;
+        RECT 30.86 36.755 31.06 37.475 ;
+        RECT 31.82 13.225 32.02 13.945 ;
+        RECT 32.3 8.525 32.5 9.245 ;
+        RECT 33.695 16.61 39.265 17.22 ;
+        RECT 33.74 43.705 33.94 44.425 ;
+        RECT 34.22 2.9 34.42 5.74 ;
+        RECT 34.22 46.335 34.42 47.055 ;
+        RECT 34.7 39.485 34.9 40.205 ;
+        RECT 35.075 24.68 36.925 26.235 ;
+        RECT 35.075 37.7 36.925 39.255 ;
+        RECT 35.135 24.68 36.745 26.235 ;
+        RECT 35.255 37.7 37.825 39.255 ;
+        RECT 35.615 33.135 42.145 33.745 ;
+        RECT 35.66 26.465 35.86 27.185 ;
+        RECT 36.14 46.11 36.34 46.83 ;
+        RECT 36.515 10.225 38.365 11.78 ;
+        RECT 36.62 43.93 36.82 44.65 ;
+        RECT 36.695 10.225 39.265 11.78 ;
+        RECT 37.055 15.65 48.385 16.26 ;
+        RECT 37.1 23.735 37.3 24.455 ;
+        RECT 38.06 36.755 38.26 37.475 ;
+        RECT 38.54 12.01 38.74 12.73 ;
+        RECT 39.5 9.28 39.7 10 ;
+        RECT 40.46 2.9 40.66 5.74 ;
+        RECT 40.46 32.035 40.66 32.755 ;
+        RECT 40.94 18.63 41.14 19.35 ;
+        RECT 41.42 36.755 41.62 37.475 ;
+        RECT 41.855 37.7 44.425 39.255 ;
+        RECT 42.38 2.9 42.58 5.74 ;
+        RECT 42.38 11.285 42.58 12.005 ;
+        RECT 42.755 37.7 44.605 39.255 ;
+        RECT 42.86 2.9 43.06 5.74 ;
+        RECT 42.86 25.74 43.06 26.46 ;
+        RECT 44.78 39.485 44.98 40.205 ;
+        RECT 47.075 10.225 48.925 11.78 ;
+        RECT 47.135 15.17 60.385 15.37 ;
+        RECT 47.18 9.28 47.38 10 ;
+        RECT 47.255 10.225 48.745 11.78 ;
+        RECT 47.66 12.01 47.86 12.73 ;
+        RECT 48.62 2.9 48.82 5.74 ;
+        RECT 48.62 38.76 48.82 39.48 ;
+        RECT 54.755 10.225 56.605 11.78 ;
+        RECT 54.935 10.225 56.425 11.78 ;
+        RECT 55.82 12.01 56.02 12.73 ;
+        RECT 56.3 9.28 56.5 10 ;
+        RECT 60.14 11.965 60.34 12.685 ;
+        RECT 60.62 9.785 60.82 10.505 ;
+        RECT 63.02 2.9 63.22 5.74 ;
+        RECT 63.02 11.285 63.22 12.005 ;
       LAYER Metal3 ;
-        RECT 1.1 1.295 1.3 2.64 ;
-        RECT 1.1 4.08 1.3 9.605 ;
-        RECT 3.98 7.385 4.18 44.32 ;
-        RECT 4.46 9.995 4.66 13.015 ;
-        RECT 8.3 4.655 8.5 7.17 ;
-        RECT 8.78 10.04 8.98 13.015 ;
-        RECT 9.26 4.655 9.46 8.75 ;
-        RECT 15.02 1.295 15.22 2.64 ;
-        RECT 15.02 4.08 15.22 35.16 ;
-        RECT 16.46 8.46 16.66 13.495 ;
-        RECT 16.94 10.04 17.14 44.32 ;
-        RECT 17.42 6.88 17.62 13.015 ;
-        RECT 17.9 29.73 18.1 32.725 ;
-        RECT 19.34 35.595 19.54 38.57 ;
-        RECT 21.26 1.295 21.46 2.64 ;
-        RECT 21.26 4.08 21.46 22.62 ;
-        RECT 22.22 1.295 22.42 2.64 ;
-        RECT 22.22 4.08 22.42 9.605 ;
-        RECT 22.7 29.25 22.9 34.305 ;
-        RECT 23.18 13.205 23.38 15.08 ;
-        RECT 23.66 1.295 23.86 2.64 ;
-        RECT 23.66 4.08 23.86 28.915 ;
-        RECT 25.1 3.215 25.3 7.17 ;
-        RECT 25.58 8.46 25.78 13.015 ;
-        RECT 26.06 29.25 26.26 34.305 ;
-        RECT 26.54 10.04 26.74 13.975 ;
-        RECT 27.02 13.205 27.22 20.185 ;
-        RECT 27.5 39.61 27.7 44.32 ;
-        RECT 27.98 38.28 28.18 42.51 ;
-        RECT 28.46 23.055 28.66 29.54 ;
-        RECT 28.94 14.165 29.14 21.765 ;
-        RECT 29.42 35.595 29.62 39.05 ;
-        RECT 29.9 1.295 30.1 2.64 ;
-        RECT 29.9 4.08 30.1 42.735 ;
-        RECT 30.38 12.725 30.58 39.675 ;
-        RECT 30.86 30.21 31.06 32.725 ;
-        RECT 31.82 11.255 32.02 13.975 ;
-        RECT 32.3 4.655 32.5 6.415 ;
-        RECT 33.74 12.725 33.94 39.675 ;
-        RECT 34.22 1.295 34.42 2.64 ;
-        RECT 34.22 4.08 34.42 42.735 ;
-        RECT 34.7 35.595 34.9 38.57 ;
-        RECT 35.18 14.165 35.38 21.765 ;
-        RECT 35.66 23.055 35.86 29.54 ;
-        RECT 36.14 38.76 36.34 42.51 ;
-        RECT 36.62 39.61 36.82 44.32 ;
-        RECT 37.1 13.205 37.3 20.185 ;
-        RECT 37.58 29.25 37.78 34.305 ;
-        RECT 38.06 32.435 38.26 39.05 ;
-        RECT 38.54 10.04 38.74 14.455 ;
-        RECT 39.02 8.46 39.22 13.015 ;
-        RECT 39.5 3.215 39.7 7.17 ;
-        RECT 40.46 1.295 40.66 2.64 ;
-        RECT 40.46 4.08 40.66 28.915 ;
-        RECT 40.94 13.205 41.14 15.08 ;
-        RECT 41.42 32.435 41.62 38.57 ;
-        RECT 41.9 29.25 42.1 34.305 ;
-        RECT 42.38 1.295 42.58 2.64 ;
-        RECT 42.38 4.08 42.58 9.605 ;
-        RECT 42.86 1.295 43.06 2.64 ;
-        RECT 42.86 4.08 43.06 22.62 ;
-        RECT 44.78 35.595 44.98 39.05 ;
-        RECT 47.18 6.88 47.38 13.015 ;
-        RECT 47.66 10.04 47.86 44.32 ;
-        RECT 48.14 8.46 48.34 13.495 ;
-        RECT 48.62 1.295 48.82 2.64 ;
-        RECT 48.62 4.08 48.82 35.16 ;
-        RECT 55.34 4.655 55.54 8.75 ;
-        RECT 55.82 10.04 56.02 13.015 ;
-        RECT 56.3 4.655 56.5 7.17 ;
-        RECT 60.14 9.995 60.34 13.015 ;
-        RECT 60.62 7.385 60.82 44.32 ;
-        RECT 63.02 1.295 63.22 2.64 ;
-        RECT 63.02 4.08 63.22 9.605 ;
+        RECT 1.1 1.775 1.3 3.6 ;
+        RECT 1.1 5.04 1.3 11.985 ;
+        RECT 3.98 9.805 4.18 49.12 ;
+        RECT 4.46 11.965 4.66 15.415 ;
+        RECT 8.3 6.095 8.5 10 ;
+        RECT 8.78 12.01 8.98 15.415 ;
+        RECT 9.26 6.575 9.46 11.765 ;
+        RECT 15.02 1.775 15.22 3.6 ;
+        RECT 15.02 5.04 15.22 39.46 ;
+        RECT 16.46 10.245 16.66 16.305 ;
+        RECT 16.94 12.01 17.14 49.12 ;
+        RECT 17.42 9.3 17.62 15.415 ;
+        RECT 17.9 34.05 18.1 37.475 ;
+        RECT 19.34 39.485 19.54 42.89 ;
+        RECT 21.26 1.775 21.46 3.6 ;
+        RECT 21.26 5.04 21.46 26.44 ;
+        RECT 22.22 1.775 22.42 3.6 ;
+        RECT 22.22 5.04 22.42 11.985 ;
+        RECT 22.7 33.09 22.9 39.24 ;
+        RECT 23.18 15.605 23.38 19.35 ;
+        RECT 23.66 1.775 23.86 3.6 ;
+        RECT 23.66 5.04 23.86 32.735 ;
+        RECT 25.1 4.175 25.3 10 ;
+        RECT 25.58 10.245 25.78 17.265 ;
+        RECT 26.06 33.09 26.26 39.24 ;
+        RECT 26.54 12.01 26.74 15.415 ;
+        RECT 27.02 15.605 27.22 24.455 ;
+        RECT 27.5 43.95 27.7 49.12 ;
+        RECT 27.98 42.6 28.18 46.81 ;
+        RECT 28.46 26.465 28.66 33.79 ;
+        RECT 28.94 17.525 29.14 26.22 ;
+        RECT 29.42 39.485 29.62 43.37 ;
+        RECT 29.9 1.775 30.1 3.6 ;
+        RECT 29.9 5.04 30.1 47.035 ;
+        RECT 30.38 16.565 30.58 44.425 ;
+        RECT 30.86 34.53 31.06 37.475 ;
+        RECT 31.82 13.225 32.02 15.415 ;
+        RECT 32.3 6.575 32.5 9.245 ;
+        RECT 33.74 16.565 33.94 44.425 ;
+        RECT 34.22 1.775 34.42 3.6 ;
+        RECT 34.22 5.04 34.42 47.035 ;
+        RECT 34.7 39.485 34.9 42.89 ;
+        RECT 35.18 17.525 35.38 26.22 ;
+        RECT 35.66 26.465 35.86 33.79 ;
+        RECT 36.14 43.08 36.34 46.81 ;
+        RECT 36.62 43.95 36.82 49.12 ;
+        RECT 37.1 15.605 37.3 24.455 ;
+        RECT 37.58 33.09 37.78 39.24 ;
+        RECT 38.06 36.775 38.26 43.37 ;
+        RECT 38.54 12.01 38.74 18.225 ;
+        RECT 39.02 10.245 39.22 17.265 ;
+        RECT 39.5 4.175 39.7 10 ;
+        RECT 40.46 1.775 40.66 3.6 ;
+        RECT 40.46 5.04 40.66 32.735 ;
+        RECT 40.94 15.605 41.14 19.35 ;
+        RECT 41.42 36.775 41.62 42.89 ;
+        RECT 41.9 33.09 42.1 39.24 ;
+        RECT 42.38 1.775 42.58 3.6 ;
+        RECT 42.38 5.04 42.58 11.985 ;
+        RECT 42.86 1.775 43.06 3.6 ;
+        RECT 42.86 5.04 43.06 26.44 ;
+        RECT 44.78 39.485 44.98 43.37 ;
+        RECT 47.18 9.3 47.38 15.415 ;
+        RECT 47.66 12.01 47.86 49.12 ;
+        RECT 48.14 10.245 48.34 16.305 ;
+        RECT 48.62 1.775 48.82 3.6 ;
+        RECT 48.62 5.04 48.82 39.46 ;
+        RECT 55.34 6.575 55.54 11.765 ;
+        RECT 55.82 12.01 56.02 15.415 ;
+        RECT 56.3 6.095 56.5 10 ;
+        RECT 60.14 11.965 60.34 15.415 ;
+        RECT 60.62 9.805 60.82 49.12 ;
+        RECT 63.02 1.775 63.22 3.6 ;
+        RECT 63.02 5.04 63.22 11.985 ;
   END
 END irb_cml_arb
 

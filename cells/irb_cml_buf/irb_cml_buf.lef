@@ -6,14 +6,14 @@ MACRO irb_cml_buf
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN irb_cml_buf 0 0 ;
-  SIZE 28.8 BY 22.68 ;
+  SIZE 28.8 BY 26.46 ;
   SYMMETRY X Y ;
   PIN IN_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.655 4.7 28.8 4.9 ;
+        RECT 22.655 6.14 28.8 6.34 ;
     END
   END IN_N
   PIN IN_P
@@ -21,7 +21,7 @@ MACRO irb_cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 4.7 6.145 4.9 ;
+        RECT 0 6.14 6.145 6.34 ;
     END
   END IN_P
   PIN OUT_N
@@ -29,7 +29,7 @@ MACRO irb_cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 12.77 9.505 12.97 ;
+        RECT 0 14.21 9.505 14.41 ;
     END
   END OUT_N
   PIN OUT_P
@@ -37,7 +37,7 @@ MACRO irb_cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 18.335 12.77 28.8 12.97 ;
+        RECT 18.335 14.21 28.8 14.41 ;
     END
   END OUT_P
   PIN VBIAS
@@ -45,7 +45,7 @@ MACRO irb_cml_buf
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 2.88 28.8 3.84 ;
+        RECT 0 3.84 28.8 4.8 ;
     END
   END VBIAS
   PIN VCC
@@ -53,7 +53,7 @@ MACRO irb_cml_buf
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 20.69 28.8 21.65 ;
+        RECT 0 23.57 28.8 24.53 ;
     END
   END VCC
   PIN VSS
@@ -61,86 +61,102 @@ MACRO irb_cml_buf
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 0.96 28.8 1.92 ;
+        RECT 0 1.44 28.8 2.4 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.68 8.535 2.2 9.135 ;
-        RECT 5.745 7.35 7.695 7.59 ;
-        RECT 5.795 9.62 7.645 9.86 ;
-        RECT 6.37 7.825 7.07 9.38 ;
-        RECT 9.215 17.7 10.32 18 ;
-        RECT 9.36 16.04 10.32 16.34 ;
-        RECT 9.36 17.7 10.32 18 ;
-        RECT 11.615 18.96 12.72 19.26 ;
-        RECT 11.76 14.78 12.72 15.08 ;
-        RECT 11.76 18.96 12.72 19.26 ;
-        RECT 13.425 7.35 15.375 7.59 ;
-        RECT 13.425 7.35 15.745 7.59 ;
-        RECT 13.475 9.62 15.325 9.86 ;
-        RECT 14.05 7.825 14.75 9.38 ;
-        RECT 14.14 15.815 16.1 16.115 ;
-        RECT 14.14 17.925 16.1 18.225 ;
-        RECT 17.52 16.04 18.48 16.34 ;
-        RECT 17.52 17.7 18.48 18 ;
-        RECT 17.52 17.7 18.625 18 ;
-        RECT 21.105 7.35 23.055 7.59 ;
-        RECT 21.155 9.62 23.005 9.86 ;
-        RECT 21.73 7.825 22.43 9.38 ;
-        RECT 26.6 8.535 28.12 9.135 ;
+        RECT 0.68 9.975 2.2 10.575 ;
+        RECT 1.055 10.575 1.345 11.025 ;
+        RECT 5.745 8.79 7.695 9.03 ;
+        RECT 5.795 11.06 7.645 11.3 ;
+        RECT 5.855 8.34 6.145 8.79 ;
+        RECT 6.335 11.3 6.625 11.75 ;
+        RECT 6.37 9.265 7.07 10.82 ;
+        RECT 9.215 20.1 10.32 20.4 ;
+        RECT 9.215 20.4 9.505 20.85 ;
+        RECT 9.36 18.44 10.32 18.74 ;
+        RECT 9.36 20.1 10.32 20.4 ;
+        RECT 9.695 17.99 9.985 18.44 ;
+        RECT 11.615 21.36 12.72 21.66 ;
+        RECT 11.615 21.66 11.905 22.11 ;
+        RECT 11.76 17.18 12.72 17.48 ;
+        RECT 11.76 21.36 12.72 21.66 ;
+        RECT 12.095 16.73 12.385 17.18 ;
+        RECT 13.425 8.79 15.375 9.03 ;
+        RECT 13.425 8.79 15.745 9.03 ;
+        RECT 13.475 11.06 15.325 11.3 ;
+        RECT 14.015 11.3 14.305 11.75 ;
+        RECT 14.05 9.265 14.75 10.82 ;
+        RECT 14.14 18.215 16.1 18.515 ;
+        RECT 14.14 20.325 16.1 20.625 ;
+        RECT 14.495 20.625 14.785 21.075 ;
+        RECT 14.975 17.765 15.265 18.215 ;
+        RECT 15.455 8.34 15.745 8.79 ;
+        RECT 17.52 18.44 18.48 18.74 ;
+        RECT 17.52 20.1 18.48 20.4 ;
+        RECT 17.52 20.1 18.625 20.4 ;
+        RECT 17.855 17.99 18.145 18.44 ;
+        RECT 18.335 20.4 18.625 20.85 ;
+        RECT 21.105 8.79 23.055 9.03 ;
+        RECT 21.155 11.06 23.005 11.3 ;
+        RECT 21.73 9.265 22.43 10.82 ;
+        RECT 22.175 11.3 22.465 11.75 ;
+        RECT 22.655 8.34 22.945 8.79 ;
+        RECT 26.6 9.975 28.12 10.575 ;
+        RECT 26.975 10.575 27.265 11.025 ;
       LAYER Metal2 ;
-        RECT 1.1 2.35 1.3 4.37 ;
-        RECT 1.1 8.885 1.3 9.605 ;
-        RECT 5.795 7.825 7.645 9.38 ;
-        RECT 5.9 6.88 6.1 7.6 ;
-        RECT 5.975 7.825 7.465 9.38 ;
-        RECT 6.38 9.61 6.58 10.33 ;
-        RECT 6.815 13.25 21.985 13.45 ;
-        RECT 9.26 17.75 9.46 18.47 ;
-        RECT 9.74 15.57 9.94 16.29 ;
-        RECT 11.615 12.77 14.305 12.97 ;
-        RECT 11.66 19.01 11.86 19.73 ;
-        RECT 12.14 14.31 12.34 15.03 ;
-        RECT 13.475 7.825 15.325 9.38 ;
-        RECT 13.535 7.825 15.145 9.38 ;
-        RECT 13.535 13.73 15.265 13.93 ;
-        RECT 14.06 9.61 14.26 10.33 ;
-        RECT 14.54 2.35 14.74 4.37 ;
-        RECT 14.54 17.975 14.74 18.695 ;
-        RECT 15.02 15.345 15.22 16.065 ;
-        RECT 15.5 6.88 15.7 7.6 ;
-        RECT 17.9 15.57 18.1 16.29 ;
-        RECT 18.38 17.75 18.58 18.47 ;
-        RECT 21.155 7.825 23.005 9.38 ;
-        RECT 21.335 7.825 22.825 9.38 ;
-        RECT 22.22 9.61 22.42 10.33 ;
-        RECT 22.7 6.88 22.9 7.6 ;
-        RECT 27.02 2.35 27.22 4.37 ;
-        RECT 27.02 8.885 27.22 9.605 ;
+        RECT 1.1 2.9 1.3 5.74 ;
+        RECT 1.1 10.325 1.3 11.045 ;
+        RECT 5.795 9.265 7.645 10.82 ;
+        RECT 5.9 8.32 6.1 9.04 ;
+        RECT 5.975 9.265 7.465 10.82 ;
+        RECT 6.38 11.05 6.58 11.77 ;
+        RECT 6.815 14.69 21.985 15.3 ;
+        RECT 9.26 20.15 9.46 20.87 ;
+        RECT 9.74 17.97 9.94 18.69 ;
+        RECT 11.615 14.21 14.305 14.41 ;
+        RECT 11.66 21.41 11.86 22.13 ;
+        RECT 12.14 16.71 12.34 17.43 ;
+        RECT 13.475 9.265 15.325 10.82 ;
+        RECT 13.535 9.265 15.145 10.82 ;
+        RECT 13.535 15.65 15.265 16.26 ;
+        RECT 14.06 11.05 14.26 11.77 ;
+        RECT 14.54 2.9 14.74 5.74 ;
+        RECT 14.54 20.375 14.74 21.095 ;
+        RECT 15.02 17.745 15.22 18.465 ;
+        RECT 15.5 8.32 15.7 9.04 ;
+        RECT 17.9 17.97 18.1 18.69 ;
+        RECT 18.38 20.15 18.58 20.87 ;
+        RECT 21.155 9.265 23.005 10.82 ;
+        RECT 21.335 9.265 22.825 10.82 ;
+        RECT 22.22 11.05 22.42 11.77 ;
+        RECT 22.7 8.32 22.9 9.04 ;
+        RECT 27.02 2.9 27.22 5.74 ;
+        RECT 27.02 10.325 27.22 11.045 ;
       LAYER Metal3 ;
-        RECT 1.1 1.295 1.3 2.64 ;
-        RECT 1.1 4.08 1.3 9.605 ;
-        RECT 5.9 4.655 6.1 7.17 ;
-        RECT 6.38 10.04 6.58 13.015 ;
-        RECT 6.86 8.46 7.06 13.495 ;
-        RECT 9.26 12.725 9.46 18.47 ;
-        RECT 9.74 15.57 9.94 21.315 ;
-        RECT 11.66 12.725 11.86 19.73 ;
-        RECT 12.14 13.205 12.34 14.6 ;
-        RECT 13.58 8.46 13.78 13.975 ;
-        RECT 14.06 10.04 14.26 13.015 ;
-        RECT 14.54 1.295 14.74 2.64 ;
-        RECT 14.54 4.08 14.74 18.695 ;
-        RECT 15.02 13.685 15.22 15.635 ;
-        RECT 15.5 3.215 15.7 7.17 ;
-        RECT 17.9 15.57 18.1 21.315 ;
-        RECT 18.38 12.725 18.58 18.47 ;
-        RECT 21.74 8.46 21.94 13.495 ;
-        RECT 22.22 10.04 22.42 13.015 ;
-        RECT 22.7 4.655 22.9 7.17 ;
-        RECT 27.02 1.295 27.22 2.64 ;
-        RECT 27.02 4.08 27.22 9.605 ;
+        RECT 1.1 1.775 1.3 3.6 ;
+        RECT 1.1 5.04 1.3 11.025 ;
+        RECT 5.9 6.095 6.1 9.04 ;
+        RECT 6.38 11.05 6.58 14.455 ;
+        RECT 6.86 9.285 7.06 15.345 ;
+        RECT 9.26 14.165 9.46 20.85 ;
+        RECT 9.74 17.99 9.94 24.195 ;
+        RECT 11.66 14.165 11.86 22.11 ;
+        RECT 12.14 14.645 12.34 17.43 ;
+        RECT 13.58 9.285 13.78 16.305 ;
+        RECT 14.06 11.05 14.26 14.455 ;
+        RECT 14.54 1.775 14.74 3.6 ;
+        RECT 14.54 5.04 14.74 21.075 ;
+        RECT 15.02 15.605 15.22 18.465 ;
+        RECT 15.5 4.175 15.7 9.04 ;
+        RECT 17.9 17.99 18.1 24.195 ;
+        RECT 18.38 14.165 18.58 20.85 ;
+        RECT 21.74 9.285 21.94 15.345 ;
+        RECT 22.22 11.05 22.42 14.455 ;
+        RECT 22.7 6.095 22.9 9.04 ;
+        RECT 27.02 1.775 27.22 3.6 ;
+        RECT 27.02 5.04 27.22 11.025 ;
   END
 END irb_cml_buf
 
