@@ -197,8 +197,11 @@ def main(argv=None) -> int:
     L += ["", "Terminal-to-label: the effective resistance through its net's resistors from a device terminal "
           "to the node of the net's label (a pin, or the Metal2 label the extraction copy puts on an internal "
           "net). The largest (three per block, the ten largest shown): kpex's Via1/Via2 are 9 ohm per cut "
-          "(kpex tech; the kit's Magic extraction tech also has 9000 mohm for via1), so a route through "
-          "single-cut vias up to Metal3 and back adds tens of ohms.", ""]
+          "(kpex tech; the kit's Magic extraction tech also has 9000 mohm for via1). The router lines up two "
+          "Via1/Via2 cuts at Metal1 pins of npn, rppd and ties, four Via2 on an HBT emitter, two Via2 per column "
+          "on the trunks of nets carrying an emitter's current and at both ends of a Metal2 bridge under a strap "
+          "(`iris_entropy.router.stack`, `.block`); single cuts remain at MOS pins and on the other signal trunks. "
+          "The same report on the single-cut router: `git show d13068f:reports/hbt_extracted_rc.md`.", ""]
     L += table(["block", "device", "terminal node", "ohm"],
                [(n, inst, node, f"{v:.1f}") for v, n, inst, node in sorted(top_paths, reverse=True)[:10]])
     L += ["", "## Standard benches, C-only vs R+C", "",
