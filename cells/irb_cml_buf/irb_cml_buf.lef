@@ -29,7 +29,7 @@ MACRO irb_cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 14.21 9.505 14.41 ;
+        RECT 0 14.3 9.505 14.5 ;
     END
   END OUT_N
   PIN OUT_P
@@ -37,7 +37,7 @@ MACRO irb_cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 18.335 14.21 28.8 14.41 ;
+        RECT 18.335 14.3 28.8 14.5 ;
     END
   END OUT_P
   PIN VBIAS
@@ -53,7 +53,7 @@ MACRO irb_cml_buf
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 23.57 28.8 24.53 ;
+        RECT 0 24 28.8 24.96 ;
     END
   END VCC
   PIN VSS
@@ -73,31 +73,31 @@ MACRO irb_cml_buf
         RECT 5.855 8.34 6.145 8.79 ;
         RECT 6.335 11.3 6.625 11.75 ;
         RECT 6.37 9.265 7.07 10.82 ;
-        RECT 9.215 20.1 10.32 20.4 ;
-        RECT 9.215 20.4 9.505 20.85 ;
-        RECT 9.36 18.44 10.32 18.74 ;
-        RECT 9.36 20.1 10.32 20.4 ;
-        RECT 9.695 17.99 9.985 18.44 ;
-        RECT 11.615 21.36 12.72 21.66 ;
-        RECT 11.615 21.66 11.905 22.11 ;
-        RECT 11.76 17.18 12.72 17.48 ;
-        RECT 11.76 21.36 12.72 21.66 ;
-        RECT 12.095 16.73 12.385 17.18 ;
+        RECT 9.215 20.19 10.32 20.49 ;
+        RECT 9.215 20.49 9.505 20.94 ;
+        RECT 9.36 18.53 10.32 18.83 ;
+        RECT 9.36 20.19 10.32 20.49 ;
+        RECT 9.695 18.08 9.985 18.53 ;
+        RECT 11.615 21.45 12.72 21.75 ;
+        RECT 11.615 21.75 11.905 22.2 ;
+        RECT 11.76 17.27 12.72 17.57 ;
+        RECT 11.76 21.45 12.72 21.75 ;
+        RECT 12.095 16.82 12.385 17.27 ;
         RECT 13.425 8.79 15.375 9.03 ;
         RECT 13.425 8.79 15.745 9.03 ;
         RECT 13.475 11.06 15.325 11.3 ;
         RECT 14.015 11.3 14.305 11.75 ;
         RECT 14.05 9.265 14.75 10.82 ;
-        RECT 14.14 18.215 16.1 18.515 ;
-        RECT 14.14 20.325 16.1 20.625 ;
-        RECT 14.495 20.625 14.785 21.075 ;
-        RECT 14.975 17.765 15.265 18.215 ;
+        RECT 14.14 18.305 16.1 18.605 ;
+        RECT 14.14 20.415 16.1 20.715 ;
+        RECT 14.495 20.715 14.785 21.165 ;
+        RECT 14.975 17.855 15.265 18.305 ;
         RECT 15.455 8.34 15.745 8.79 ;
-        RECT 17.52 18.44 18.48 18.74 ;
-        RECT 17.52 20.1 18.48 20.4 ;
-        RECT 17.52 20.1 18.625 20.4 ;
-        RECT 17.855 17.99 18.145 18.44 ;
-        RECT 18.335 20.4 18.625 20.85 ;
+        RECT 17.52 18.53 18.48 18.83 ;
+        RECT 17.52 20.19 18.48 20.49 ;
+        RECT 17.52 20.19 18.625 20.49 ;
+        RECT 17.855 18.08 18.145 18.53 ;
+        RECT 18.335 20.49 18.625 20.94 ;
         RECT 21.105 8.79 23.055 9.03 ;
         RECT 21.155 11.06 23.005 11.3 ;
         RECT 21.73 9.265 22.43 10.82 ;
@@ -112,22 +112,22 @@ MACRO irb_cml_buf
         RECT 5.9 8.32 6.1 9.04 ;
         RECT 5.975 9.265 7.465 10.82 ;
         RECT 6.38 11.05 6.58 11.77 ;
-        RECT 6.815 14.69 21.985 15.3 ;
-        RECT 9.26 20.15 9.46 20.87 ;
-        RECT 9.74 17.97 9.94 18.69 ;
-        RECT 11.615 14.21 14.305 14.41 ;
-        RECT 11.66 21.41 11.86 22.13 ;
-        RECT 12.14 16.71 12.34 17.43 ;
+        RECT 6.815 14.78 21.985 15.39 ;
+        RECT 9.26 20.24 9.46 20.96 ;
+        RECT 9.74 18.06 9.94 18.78 ;
+        RECT 11.615 14.3 14.305 14.5 ;
+        RECT 11.66 21.5 11.86 22.22 ;
+        RECT 12.14 16.8 12.34 17.52 ;
         RECT 13.475 9.265 15.325 10.82 ;
         RECT 13.535 9.265 15.145 10.82 ;
-        RECT 13.535 15.65 15.265 16.26 ;
+        RECT 13.535 15.74 15.265 16.35 ;
         RECT 14.06 11.05 14.26 11.77 ;
         RECT 14.54 2.9 14.74 5.74 ;
-        RECT 14.54 20.375 14.74 21.095 ;
-        RECT 15.02 17.745 15.22 18.465 ;
+        RECT 14.54 20.465 14.74 21.185 ;
+        RECT 15.02 17.835 15.22 18.555 ;
         RECT 15.5 8.32 15.7 9.04 ;
-        RECT 17.9 17.97 18.1 18.69 ;
-        RECT 18.38 20.15 18.58 20.87 ;
+        RECT 17.9 18.06 18.1 18.78 ;
+        RECT 18.38 20.24 18.58 20.96 ;
         RECT 21.155 9.265 23.005 10.82 ;
         RECT 21.335 9.265 22.825 10.82 ;
         RECT 22.22 11.05 22.42 11.77 ;
@@ -138,22 +138,22 @@ MACRO irb_cml_buf
         RECT 1.1 1.775 1.3 3.6 ;
         RECT 1.1 5.04 1.3 11.025 ;
         RECT 5.9 6.095 6.1 9.04 ;
-        RECT 6.38 11.05 6.58 14.455 ;
-        RECT 6.86 9.285 7.06 15.345 ;
-        RECT 9.26 14.165 9.46 20.85 ;
-        RECT 9.74 17.99 9.94 24.195 ;
-        RECT 11.66 14.165 11.86 22.11 ;
-        RECT 12.14 14.645 12.34 17.43 ;
-        RECT 13.58 9.285 13.78 16.305 ;
-        RECT 14.06 11.05 14.26 14.455 ;
+        RECT 6.38 11.05 6.58 14.545 ;
+        RECT 6.86 9.285 7.06 15.435 ;
+        RECT 9.26 14.255 9.46 20.94 ;
+        RECT 9.74 18.08 9.94 24.625 ;
+        RECT 11.66 14.255 11.86 22.2 ;
+        RECT 12.14 14.735 12.34 17.52 ;
+        RECT 13.58 9.285 13.78 16.395 ;
+        RECT 14.06 11.05 14.26 14.545 ;
         RECT 14.54 1.775 14.74 3.6 ;
-        RECT 14.54 5.04 14.74 21.075 ;
-        RECT 15.02 15.605 15.22 18.465 ;
+        RECT 14.54 5.04 14.74 21.165 ;
+        RECT 15.02 15.695 15.22 18.555 ;
         RECT 15.5 4.175 15.7 9.04 ;
-        RECT 17.9 17.99 18.1 24.195 ;
-        RECT 18.38 14.165 18.58 20.85 ;
-        RECT 21.74 9.285 21.94 15.345 ;
-        RECT 22.22 11.05 22.42 14.455 ;
+        RECT 17.9 18.08 18.1 24.625 ;
+        RECT 18.38 14.255 18.58 20.94 ;
+        RECT 21.74 9.285 21.94 15.435 ;
+        RECT 22.22 11.05 22.42 14.545 ;
         RECT 22.7 6.095 22.9 9.04 ;
         RECT 27.02 1.775 27.22 3.6 ;
         RECT 27.02 5.04 27.22 11.025 ;

@@ -153,7 +153,10 @@ def build_block(spec: BlockSpec) -> BlockResult:
         for _, _, y0, _, y1 in s.shapes_local:
             band[s.dev.row][0] = min(band[s.dev.row][0], y0)
             band[s.dev.row][1] = max(band[s.dev.row][1], y1)
-    row_h = [b[1] - b[0] for b in band]
+    # row heights in whole pitches: every channel, track and strap then lies on the PITCH_UM grid from
+    # the block's bottom edge, so edge pins (Metal2 trunks, Metal3 straps) of blocks placed side by side
+    # either coincide or stand a pitch apart (the abutment array's DRC)
+    row_h = [math.ceil((b[1] - b[0]) / PITCH_UM - 1e-9) * PITCH_UM for b in band]
 
     # ---- nets to channels
     net_sites: dict[str, list[PinSite]] = {}
