@@ -39,4 +39,4 @@ No timing arcs in the Liberty (see iris_entropy.blocks.liberty for why); reports
 
 ## Area
 
-13.44 x 34.02 um = 457.229 um2; no kit cell provides a bias reference.
+13.44 x 37.8 um = 508.032 um2; no kit cell provides a bias reference.

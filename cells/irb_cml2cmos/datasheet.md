@@ -40,10 +40,10 @@ irb_cml2cmos -- CML (VCC = 2.6 V domain) to full-swing 1.2 V CMOS (VDD). OUT is 
 
 | corner | ICC (mA) | IN_P->OUT rise/fall (ps) | OUT 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 0.398 | 261.38 / 233.42 | 31.74 / 28.83 |
-| typ_27C | 0.409 | 257.30 / 229.89 | 34.93 / 31.66 |
-| typ_125C | 0.425 | 260.65 / 234.51 | 40.84 / 37.47 |
-| wcs_125C | 0.385 | 310.22 / 274.02 | 45.94 / 42.37 |
+| typ_m40C | 0.398 | 262.09 / 234.04 | 31.75 / 28.87 |
+| typ_27C | 0.409 | 258.03 / 230.51 | 34.99 / 31.70 |
+| typ_125C | 0.425 | 261.40 / 235.15 | 40.89 / 37.52 |
+| wcs_125C | 0.385 | 311.09 / 274.75 | 46.01 / 42.43 |
 
 ## Waveform
 
@@ -51,4 +51,4 @@ irb_cml2cmos -- CML (VCC = 2.6 V domain) to full-swing 1.2 V CMOS (VDD). OUT is 
 
 ## Area
 
-34.56 x 45.36 um = 1567.64 um2; nearest kit construction 1 x sg13g2_buf_1 (7.26 um2, a level buffer): 216 x its area.
+34.56 x 52.92 um = 1828.92 um2; nearest kit construction 1 x sg13g2_buf_1 (7.26 um2, a level buffer): 252 x its area.

@@ -21,8 +21,8 @@ irb_cml_buf -- one-level CML buffer, OUT = IN.  Inputs and outputs at the CML le
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| IN_P | input | 3.03 |
-| IN_N | input | 5.54 |
+| IN_P | input | 3.06 |
+| IN_N | input | 5.56 |
 | OUT_P | output | - |
 | OUT_N | output | - |
 | VBIAS | input | - |
@@ -33,10 +33,10 @@ irb_cml_buf -- one-level CML buffer, OUT = IN.  Inputs and outputs at the CML le
 
 | corner | ICC (mA) | IN_P->OUT_P rise/fall (ps) | OUT_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 0.910 | 3.42 / 3.31 | 8.17 / 5.41 |
-| typ_27C | 0.856 | 3.71 / 3.60 | 8.66 / 5.71 |
-| typ_125C | 0.775 | 4.25 / 4.13 | 9.59 / 6.33 |
-| wcs_125C | 0.713 | 5.04 / 4.94 | 11.81 / 7.30 |
+| typ_m40C | 0.910 | 3.46 / 3.34 | 8.25 / 5.32 |
+| typ_27C | 0.856 | 3.74 / 3.64 | 8.74 / 5.63 |
+| typ_125C | 0.775 | 4.29 / 4.18 | 9.69 / 6.27 |
+| wcs_125C | 0.713 | 5.09 / 4.99 | 11.89 / 7.22 |
 
 ## Waveform
 
@@ -44,4 +44,4 @@ irb_cml_buf -- one-level CML buffer, OUT = IN.  Inputs and outputs at the CML le
 
 ## Area
 
-28.8 x 22.68 um = 653.184 um2; nearest kit construction 1 x sg13g2_buf_1 (7.26 um2): 90 x its area.
+28.8 x 26.46 um = 762.048 um2; nearest kit construction 1 x sg13g2_buf_1 (7.26 um2): 105 x its area.

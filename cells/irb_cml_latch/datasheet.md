@@ -28,10 +28,10 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| D_P | input | 2.92 |
-| D_N | input | 5.55 |
-| CLK_P | input | 3.46 |
-| CLK_N | input | 3.41 |
+| D_P | input | 2.97 |
+| D_N | input | 5.60 |
+| CLK_P | input | 3.45 |
+| CLK_N | input | 3.40 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -42,10 +42,10 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 | corner | ICC (mA) | CLK_P->Q_P rise/fall (ps) | Q_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 1.407 | 9.84 / 9.85 | 16.43 / 15.21 |
-| typ_27C | 1.366 | 10.71 / 10.72 | 17.32 / 15.51 |
-| typ_125C | 1.304 | 12.29 / 12.27 | 19.01 / 16.46 |
-| wcs_125C | 1.191 | 14.47 / 14.44 | 22.87 / 20.43 |
+| typ_m40C | 1.407 | 10.05 / 10.05 | 16.64 / 15.30 |
+| typ_27C | 1.366 | 10.92 / 10.93 | 17.57 / 15.71 |
+| typ_125C | 1.304 | 12.52 / 12.49 | 19.26 / 16.56 |
+| wcs_125C | 1.191 | 14.71 / 14.68 | 47.06 / 20.59 |
 
 ## Waveform
 
@@ -53,4 +53,4 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 ## Area
 
-36.48 x 45.36 um = 1654.73 um2; nearest kit construction 1 x sg13g2_dlhq_1 (30.84 um2): 54 x its area.
+36.48 x 52.92 um = 1930.52 um2; nearest kit construction 1 x sg13g2_dlhq_1 (30.84 um2): 63 x its area.

@@ -30,10 +30,10 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| D_P | input | 2.89 |
-| D_N | input | 5.47 |
-| CLK_P | input | 3.53 |
-| CLK_N | input | 3.47 |
+| D_P | input | 2.94 |
+| D_N | input | 5.54 |
+| CLK_P | input | 3.51 |
+| CLK_N | input | 3.46 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -44,10 +44,10 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 | corner | ICC (mA) | CLK_P->Q_P rise/fall (ps) | Q_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 1.407 | 9.55 / 9.59 | 17.72 / 13.48 |
-| typ_27C | 1.367 | 10.44 / 10.43 | 18.68 / 14.36 |
-| typ_125C | 1.304 | 11.96 / 11.97 | 20.82 / 15.30 |
-| wcs_125C | 1.192 | 14.13 / 14.15 | 48.03 / 19.41 |
+| typ_m40C | 1.407 | 9.75 / 9.79 | 17.94 / 13.40 |
+| typ_27C | 1.367 | 10.65 / 10.64 | 18.89 / 14.28 |
+| typ_125C | 1.304 | 12.18 / 12.20 | 21.16 / 15.36 |
+| wcs_125C | 1.192 | 14.38 / 14.40 | 48.28 / 19.36 |
 
 ## Waveform
 
@@ -55,4 +55,4 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 ## Area
 
-36.48 x 52.92 um = 1930.52 um2; nearest kit construction 1 x sg13g2_dlhq_1 (30.84 um2): 63 x its area.
+36.48 x 56.7 um = 2068.42 um2; nearest kit construction 1 x sg13g2_dlhq_1 (30.84 um2): 67 x its area.

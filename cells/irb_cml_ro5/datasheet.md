@@ -19,8 +19,8 @@ irb_cml_ro5 -- five-stage differential CML ring oscillator (jitter source) with 
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| EN_P | input | 6.03 |
-| EN_N | input | 5.96 |
+| EN_P | input | 5.86 |
+| EN_N | input | 5.80 |
 | OUT_P | output | - |
 | OUT_N | output | - |
 | VBIAS | input | - |
@@ -44,4 +44,4 @@ No timing arcs in the Liberty (see iris_entropy.blocks.liberty for why); reports
 
 ## Area
 
-129.6 x 64.26 um = 8328.1 um2; nearest kit construction 5 x sg13g2_inv_1 (27.22 um2, a 5-inverter ring (plus an enable gate in practice)): 306 x its area.
+129.6 x 71.82 um = 9307.87 um2; nearest kit construction 5 x sg13g2_inv_1 (27.22 um2, a 5-inverter ring (plus an enable gate in practice)): 342 x its area.
