@@ -29,6 +29,13 @@ Canonical form:
     order left the extracted irb_cml_ro5 bench at hbt_typ 125 degC without a DC
     operating point, while kpex's own order, seven random shuffles and
     model-first all converged -- that operating point is order-sensitive;
+  * with ``renumber_pins`` (kpex R+C netlists) the device-terminal nodes
+    ``<net>.P<k>.<layer>`` are renumbered: kpex numbers them in its own device
+    order, which changes between runs of the same GDS (two R+C runs of
+    irb_cml_buf swapped ``E.P0``/``E.P1`` on the two emitters).  The devices
+    are sorted with those indices masked, and each (net, layer) gets its
+    indices in the order its pin nodes first appear on the sorted devices, then
+    on the sorted remaining elements;
   * lines outside ``.subckt`` blocks (``.end`` ...) keep their place.
 """
 from __future__ import annotations
@@ -77,7 +84,36 @@ def _element_key(tok: list[str]):
     return (bare[-1:], params, bare[:-1], tok[0])
 
 
-def _canonical_block(body: list[str], renumber_devices: bool, where: str) -> list[str]:
+_PIN_NODE = re.compile(r"(.+)\.P(\d+)\.([A-Za-z0-9_]+)")
+
+
+def _masked(tok: list[str]) -> list[str]:
+    return [_PIN_NODE.sub(r"\1.P?.\3", t) if _PIN_NODE.fullmatch(t) else t for t in tok]
+
+
+def _renumber_pin_nodes(body: list[str]) -> list[str]:
+    """kpex's per-run ``<net>.P<k>.<layer>`` numbering replaced by one from the sorted devices."""
+    toks = [line.split() for line in body if line.split()]
+    devices = [t for t in toks if t[0][0] not in "RrCc"]
+    others = [t for t in toks if t[0][0] in "RrCc"]
+    new_name: dict[str, str] = {}
+    count: dict[tuple[str, str], int] = {}
+    for group in (devices, others):
+        for t in sorted(group, key=lambda t: _element_key(_masked(t))):
+            for node in t[1:]:
+                m = _PIN_NODE.fullmatch(node)
+                if m and node not in new_name:
+                    key = (m.group(1), m.group(3))
+                    n = count.get(key, 0)
+                    count[key] = n + 1
+                    new_name[node] = f"{m.group(1)}.P{n}.{m.group(3)}"
+    return [" ".join([t[0]] + [new_name.get(x, x) for x in t[1:]]) for t in toks]
+
+
+def _canonical_block(body: list[str], renumber_devices: bool, where: str,
+                     renumber_pins: bool = False) -> list[str]:
+    if renumber_pins:
+        body = _renumber_pin_nodes(body)
     elements = []
     caps: dict[tuple[str, str], Decimal] = {}
     for line in body:
@@ -114,7 +150,7 @@ def _canonical_block(body: list[str], renumber_devices: bool, where: str) -> lis
 
 
 def canonical_spice(text: str, tool: str, renumber_devices: bool = True, sort_ports: bool = False,
-                    where: str = "netlist") -> str:
+                    where: str = "netlist", renumber_pins: bool = False) -> str:
     """The canonical form (see module doc) of a SPICE netlist text written by ``tool``."""
     out: list[str] = [f"* {tool} extraction, canonical form (iris_entropy.verify.canonical)"]
     body: list[str] | None = None
@@ -135,7 +171,7 @@ def canonical_spice(text: str, tool: str, renumber_devices: bool = True, sort_po
         elif word == ".ends":
             if body is None:
                 raise IrisError(f"{where}: .ends without .subckt")
-            out += _canonical_block(body, renumber_devices, where)
+            out += _canonical_block(body, renumber_devices, where, renumber_pins)
             out.append(line)
             body = None
         elif body is not None:
@@ -148,9 +184,9 @@ def canonical_spice(text: str, tool: str, renumber_devices: bool = True, sort_po
 
 
 def canonicalise_file(path: Path, tool: str, renumber_devices: bool = True,
-                      sort_ports: bool = False) -> Path:
+                      sort_ports: bool = False, renumber_pins: bool = False) -> Path:
     """Rewrite ``path`` in canonical form (in place); returns ``path``."""
     path = Path(path)
     path.write_text(canonical_spice(path.read_text(errors="replace"), tool, renumber_devices,
-                                    sort_ports, str(path)))
+                                    sort_ports, str(path), renumber_pins))
     return path

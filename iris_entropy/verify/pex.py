@@ -149,7 +149,7 @@ def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None =
         raise ToolError(f"kpex ({mode}) on {gds}:{top} failed (rc={rc}); log tail:\n"
                         f"{log_tail(run_dir / 'iris_pex.log')}")
     # kpex's port order, device numbering and date change between runs: canonical form
-    canonicalise_file(netlist, tool, sort_ports=True)
+    canonicalise_file(netlist, tool, sort_ports=True, renumber_pins=(mode in ("RC", "R")))
     n_r, n_c = count_elements(netlist, top)
     return PexResult(gds=gds, top=top, netlist=netlist, mode=mode, note=note, run_dir=run_dir,
                      n_resistors=n_r, n_capacitors=n_c, seconds=seconds)
