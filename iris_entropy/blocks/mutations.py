@@ -7,9 +7,10 @@ never touched.  Every mutation says what it did (:class:`Damage`):
 * :func:`spacing_cut` -- a Metal2 trunk of the block is cut across by a gap
   narrower than the kit's Metal2 space (M2.b, ``Mn_b`` = 0.21 um): the kit DRC
   must report M2.b.
-* :func:`only_via_removed` -- the single Via1 joining one device terminal's
-  Metal1 island to its Metal2 route is deleted (the island holds no other
-  Via1, so the terminal is left on its own node): the kit LVS must mismatch.
+* :func:`only_via_removed` -- every Via1 joining one device terminal's Metal1
+  island to its Metal2 route is deleted (its only contact: one cut, or the two
+  of a multi-cut via), so the terminal is left on its own node: the kit LVS
+  must mismatch.
 * :func:`keep_alive_opened` -- in irb_cml_latch_ka, the Via1 cuts on one end of
   each keep-alive trickle resistor (the rppd of length 19.185 um, RKS/RKH) are
   deleted: the branch is open; the extracted CLK->Q table must see it.
@@ -121,38 +122,46 @@ def _um_box(bx: kdb.Box, dbu: float = 0.001):
     return bx.left * dbu, bx.bottom * dbu, bx.right * dbu, bx.top * dbu
 
 
-def single_via_islands(name: str) -> list[tuple[float, float, float, float]]:
-    """Boxes (um) of the top-cell Via1 cuts that are the ONLY Via1 on their Metal1
-    island (top-level plus device Metal1, merged) -- removing one isolates that island."""
+def via_islands(name: str) -> list[list[tuple[float, float, float, float]]]:
+    """The top-cell Via1 cuts (boxes, um) of each Metal1 island (top-level plus device
+    Metal1, merged) that has the fewest of them: together they are the island's only
+    way up, so removing them all isolates the node.  Since the router puts two cuts on
+    the npn/rppd/tie pins (multi-cut vias), an island's contact can be more than one cut."""
     b = built(name)
     m1 = _flat_region(b.gds, name, _ld("Metal1")).merged()
     v1 = _flat_region(b.gds, name, _ld("Via1"))
-    out = []
+    islands = []
     for island in m1.each():
-        inside = kdb.Region(island)
-        cuts = v1.interacting(inside)
-        if cuts.count() == 1:
-            out.append(_um_box(next(cuts.each()).bbox()))
-    return sorted(out, key=lambda bx: (round(bx[1], 3), round(bx[0], 3)))
+        cuts = v1.interacting(kdb.Region(island))
+        if cuts.count():
+            islands.append(sorted((_um_box(c.bbox()) for c in cuts.each()),
+                                  key=lambda bx: (round(bx[1], 3), round(bx[0], 3))))
+    if not islands:
+        return []
+    fewest = min(len(c) for c in islands)
+    return sorted((c for c in islands if len(c) == fewest), key=lambda c: (round(c[0][1], 3), round(c[0][0], 3)))
 
 
 def only_via_removed(name: str = "irb_cml_buf") -> Damage:
-    """Delete the single Via1 of one device terminal's Metal1 island (the lowest-left one)."""
-    cuts = single_via_islands(name)
-    if not cuts:
-        raise ValueError(f"{name}: every Metal1 island has two or more Via1 cuts")
-    target = cuts[0]
+    """Delete every Via1 of one device terminal's Metal1 island (the lowest-left of the
+    islands with the fewest cuts): the only contact of that node."""
+    islands = via_islands(name)
+    if not islands:
+        raise ValueError(f"{name}: no Metal1 island with a Via1")
+    target = islands[0]
     b, lib, top = _load(name)
     v1 = _ld("Via1")
-    hit = [p for p in top.polygons if _on(p, v1) and all(abs(a - c) < 1e-3 for a, c in zip(_box(p), target))]
-    if len(hit) != 1:
-        raise ValueError(f"{name}: Via1 at {target} is not a single top-cell shape ({len(hit)} found)")
-    top.remove(hit[0])
+    for box in target:
+        hit = [p for p in top.polygons if _on(p, v1) and all(abs(a - c) < 1e-3 for a, c in zip(_box(p), box))]
+        if len(hit) != 1:
+            raise ValueError(f"{name}: Via1 at {box} is not a single top-cell shape ({len(hit)} found)")
+        top.remove(hit[0])
     out = _out("only_via_removed", name)
     lib.write_gds(str(out))
+    where = ", ".join(f"({bx[0]:.3f},{bx[1]:.3f})-({bx[2]:.3f},{bx[3]:.3f})" for bx in target)
     return Damage("only_via_removed", name, out,
-                  f"Via1 ({target[0]:.3f},{target[1]:.3f})-({target[2]:.3f},{target[3]:.3f}) um removed: "
-                  f"the only Via1 on its Metal1 island ({len(cuts)} such islands in the block)")
+                  f"{len(target)} Via1 cut(s) {where} um removed: all the Via1 of one Metal1 island, "
+                  f"the only contact of its node ({len(islands)} islands with {len(target)} cut(s) in the block)")
 
 
 def keep_alive_opened(name: str = "irb_cml_latch_ka") -> Damage:
