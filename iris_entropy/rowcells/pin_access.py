@@ -18,7 +18,7 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import subprocess
+import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,13 +27,28 @@ from ..build import build_dir
 from ..errors import IrisError, ToolError
 from .build_cells import ROW_CELLS
 from .netlist import cell_dir
+from .row_rules import measure
+from ..verify.drc import run_tool
 
 ORIENTS = ("R0", "MX", "MY", "R180")
-X_PHASES = 7          # 0.48 um sites against 0.42 um Metal2 tracks
-Y_PHASES = 8          # 3.78 um rows against 0.48 um Metal1 tracks
-X_PERIOD_NM = 3360    # lcm(480, 420)
-ROW_NM = 3780
-SITE_NM = 480
+
+
+def _track_pitch_nm(layer: str, axis: str) -> int:
+    """The ORFS platform's track pitch (nm) of ``layer`` along ``axis`` ('x'/'y'), from make_tracks.tcl."""
+    tcl = (Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
+           / "make_tracks.tcl")
+    m = re.search(rf"make_tracks {layer} .*-{axis}_pitch (\S+)", tcl.read_text()) if tcl.is_file() else None
+    if not m:
+        raise ToolError(f"no {axis} pitch for {layer} in {tcl}")
+    return round(float(m.group(1)) * 1000)
+
+
+_RULES = measure()
+SITE_NM = round(_RULES.site_um * 1000)
+ROW_NM = round(_RULES.height_um * 1000)
+X_PERIOD_NM = math.lcm(SITE_NM, _track_pitch_nm("Metal2", "x"))
+X_PHASES = X_PERIOD_NM // SITE_NM                                  # sites against Metal2 tracks
+Y_PHASES = math.lcm(ROW_NM, _track_pitch_nm("Metal1", "y")) // ROW_NM  # rows against Metal1 tracks
 
 
 def _platform() -> Path:
@@ -156,12 +171,11 @@ def check(cells=ROW_CELLS, lefs=None, run_dir: Path | None = None, timeout_s: fl
     tcl = run_dir / "pin_access.tcl"
     tcl.write_text(tcl_text)
     t0 = time.time()
-    proc = subprocess.run(["openroad", "-no_init", "-threads", str(len(os.sched_getaffinity(0))),
-                           "-exit", str(tcl)], capture_output=True, text=True, timeout=timeout_s, cwd=run_dir)
-    log = proc.stdout + proc.stderr
-    (run_dir / "pin_access.log").write_text(log)
-    if proc.returncode != 0 or not out.is_file():
-        raise ToolError(f"openroad pin_access failed (rc={proc.returncode}): {log[-2000:]}")
+    rc = run_tool(["openroad", "-no_init", "-threads", str(len(os.sched_getaffinity(0))), "-exit", str(tcl)],
+                  run_dir, "pin_access.log", timeout_s)
+    log = (run_dir / "pin_access.log").read_text(errors="replace")
+    if rc != 0 or not out.is_file():
+        raise ToolError(f"openroad pin_access failed (rc={rc}): {log[-2000:]}")
     res = PinAccessResult(cells, n, seconds=time.time() - t0, log=log)
     # DRT-0073 stops pin_access after its access-point stage, naming every pin without one;
     # when it does not stop, every signal pin must carry access points in odb
