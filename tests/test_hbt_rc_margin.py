@@ -1,0 +1,61 @@
+"""The R+C margin study (python -m iris_entropy.blocks.rc_margin): its resistor scaling
+touches every R line and nothing else, refuses bad input by name; and the R+C failure it
+studies (irb_cml_div2_ka and irb_cml_arb at hbt_wcs 125 degC) is pinned by a strict xfail,
+so the day a layout or bias change fixes it the suite says so."""
+from __future__ import annotations
+
+import pytest
+
+from iris_entropy.blocks import extracted as E
+from iris_entropy.blocks.extracted_rc import measures
+from iris_entropy.blocks.rc_margin import scale_resistors, scaled
+from iris_entropy.errors import IrisError
+
+NETLIST = """* a
+.subckt x A B C
+R0 A_e1_Metal1 A 9.0
+R12 B_P0_Metal2 B 0.25 m=1
+C0 A B 1e-15
+X0 A B C npn13G2 le=9e-07
+.ends x
+"""
+
+
+def test_scale_resistors_scales_every_r_line_and_nothing_else():
+    out = scale_resistors(NETLIST, 0.5)
+    lines = out.splitlines()
+    assert lines[2] == "R0 A_e1_Metal1 A 4.5"
+    assert lines[3] == "R12 B_P0_Metal2 B 0.125 m=1"
+    assert [ln for ln in lines if not ln.startswith("R")] == \
+        [ln for ln in NETLIST.splitlines() if not ln.startswith("R")]
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.0, float("nan")])
+def test_scale_resistors_refuses_a_bad_scale(bad):
+    with pytest.raises(IrisError, match="scale must be > 0"):
+        scale_resistors(NETLIST, bad, "x.spice")
+
+
+def test_scale_resistors_refuses_a_netlist_without_resistors():
+    with pytest.raises(IrisError, match="c_only.spice: no resistor lines"):
+        scale_resistors("C0 A B 1f\n", 0.5, "c_only.spice")
+
+
+def test_scaled_refuses_a_c_only_extraction(tmp_path):
+    x = E.Extracted("irb_cml_buf", tmp_path / "x.spice", (), (), (), 0, 0.0)
+    with pytest.raises(IrisError, match="irb_cml_buf: not an R\\+C extraction"):
+        scaled(x, 0.5)
+
+
+@pytest.mark.slow
+@pytest.mark.xdist_group("hbt_extracted_rc")
+@pytest.mark.xfail(strict=True, reason="R+C at hbt_wcs 125 degC: irb_cml_div2_ka does not divide at 25 GHz "
+                   "and irb_cml_arb does not resolve 2 ps (issue 5; reports/hbt_rc_margin.md)")
+@pytest.mark.parametrize("cell", ["irb_cml_div2_ka", "irb_cml_arb"])
+def test_rc_bench_passes_at_wcs_125(cell):
+    kw = {"skews_s": E.ARB_SKEWS_S} if cell == "irb_cml_arb" else {}
+    run = E.run_ext([(E.ext_std_spec(cell, "hbt_wcs", 125.0, **kw), E.extracted(cell, rc=True))],
+                    bias=E.extracted("irb_bias", rc=True), label="test_rc_wcs")[0]
+    m = measures(run)
+    assert not m.get("error"), m
+    assert not m["fails"], m
