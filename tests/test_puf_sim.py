@@ -5,6 +5,7 @@ import re
 import numpy as np
 import pytest
 
+from iris_entropy import sim
 from iris_entropy.build import REPO
 from iris_entropy.puf import bench, mismatch
 
@@ -108,3 +109,49 @@ def test_chain_without_mismatch_is_skew_free_and_an_asymmetric_switch_is_not(tmp
     d, = bench.run_dies(chal, [0], bench.NetlistSet(nets.files[:2] + [asym]), corner="typ",
                         tag="tests/chain-typ-asym", workers=1)
     assert d.ok and np.all(np.abs(d.skew_s) > 0.5e-12), d.skew_s
+
+
+def test_enrollment_trim_shifts_the_race_by_its_value_and_direction():
+    """The arbiter alone (nominal, 27 degC) at 0.5 ps either side of its threshold: a +1 ps trim
+    (Y1 delayed) makes both races answer 1 (Y0 won), a -1 ps trim (Y0 delayed) both 0."""
+    th, errs = bench.arb_thresholds([1], corner="typ", tag="tests/arbth-trim", workers=1)
+    assert not errs and np.isfinite(th[0])
+    sk = [th[0] - 0.5e-12, th[0] + 0.5e-12]
+    for trim_s, want in ((1e-12, [1, 1]), (-1e-12, [0, 0])):
+        bits, errs = bench.arb_bits(sk, [1], corner="typ", tag=f"tests/arbbits-trim{trim_s:+g}", workers=1,
+                                    trim_s=trim_s)
+        assert not errs and list(bits[0]) == want, (trim_s, bits)
+    with pytest.raises(bench.PufInputError, match="trim"):
+        bench.arb_deck([0.0], 1, bench.NetlistSet.schematic(), trim_s=1e-9)
+    with pytest.raises(bench.PufInputError, match="trim"):
+        bench.check_trim("4ps")
+
+
+def test_enrollment_trim_keeps_the_same_die():
+    """The trim only adds ideal elements behind the chain: no mismatch draw changes.  Same seed
+    untrimmed, trimmed (+3 ps on Y1) and with 3 ps on BOTH sides (relative skew unchanged): the
+    chain skews agree, and with both sides delayed the arbiter's outputs are the untrimmed ones --
+    a changed draw of any arbiter device would move Q_P - Q_N by far more than 1 mV."""
+    chal = bench.challenges(2, 2, 11)
+    nets = bench.NetlistSet.schematic()
+    plain = bench.deck(chal, 5, nets)
+    assert "trim" not in plain.lower(), "an untrimmed deck must be the deck without trim elements"
+    plus = bench.deck(chal, 5, nets, trim_s=3e-12)
+    # Y0's side delayed too: the translator's own trim lines for -3 ps, wired in front of A
+    a_lines = [ln for ln in bench._translator("y0_1", "y1_1", bench.VDD_V, -3e-12) if "trim_a" in ln]
+    assert len(a_lines) == 5, a_lines
+    both = plus
+    for ln in a_lines:
+        if ln.startswith(("Bap", "Ban")):
+            both = both.replace(ln.replace("v(trim_a)", "v(y0_1)"), ln)
+        else:
+            both = both.replace("XARB ", ln + "\nXARB ", 1)
+    assert both.count("v(trim_a)") == 2 and both.count("v(trim_b)") == 2
+    out = {}
+    for tag, text in (("plain", plain), ("plus", plus), ("both", both)):
+        res = sim.run(text, corner=bench.MISMATCH_CORNER, name=f"tests/puf-trim-{tag}", raw=False)
+        out[tag] = bench.parse(res, len(chal), 5)
+    for tag in ("plus", "both"):
+        assert np.allclose(out[tag].skew_s, out["plain"].skew_s, rtol=0, atol=0.05e-12), (tag, out[tag].skew_s)
+    assert np.allclose(out["both"].q_diff_v, out["plain"].q_diff_v, rtol=0, atol=1e-3), \
+        (out["both"].q_diff_v, out["plain"].q_diff_v)

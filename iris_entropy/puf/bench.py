@@ -136,10 +136,55 @@ def _pwl(times_s, values_v) -> str:
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times_s, values_v))
 
 
-def _translator(y0: str, y1: str, vdd_v: float) -> list[str]:
-    """Ideal CMOS->CML translator: full CML swing centred on VCC - swing/2, tanh around VDD/2."""
+# Largest enrollment trim (s): well beyond any trim the stable-bit test needs (the chain's skew
+# spread is ~8 ps), and inside the race's 0.3 ns low time so a trimmed edge stays in its race.
+TRIM_MAX_S = 50e-12
+TRIM_Z0_OHM = 50.0  # impedance of the ideal delay line; matched at its far end, so it does not matter
+
+
+def check_trim(trim_s: float) -> float:
+    """``trim_s`` (s) as a float, or PufInputError naming it."""
+    try:
+        t = float(trim_s)
+    except (TypeError, ValueError):
+        raise PufInputError(f"trim must be a number of seconds, got {trim_s!r}") from None
+    if not np.isfinite(t) or abs(t) > TRIM_MAX_S:
+        raise PufInputError(f"trim {trim_s!r} s outside +-{TRIM_MAX_S * 1e12:g} ps")
+    return t
+
+
+# A trimmed deck stops in a quiet stretch after the last race's sample (s after that sample; the
+# chain's output is settled high there, its fall comes ~0.8 ns later), not at the end of the race.
+# Why: the delay line sets a breakpoint at (accepted time + delay) whenever its input's slope changes,
+# and ngspice's CKTsetBreak replaces a breakpoint lying within CKTminBreak after a new one by the new
+# one -- the final time too.  Stopping at the end of the last race, while the chain's output falls,
+# moved the end 2.5e-24 s early in 2 of 8 (and, 1 ps later, 7 of 16) trim runs of a trial; that last
+# 2.5e-24 s step failed in the arbiter's VBIC devices ('Timestep too small' at the final time).
+# Stopping here every one of those dies ran.  Nothing is measured after the sample time.
+TRIM_STOP_AFTER_SAMPLE_S = 0.2e-9
+
+
+def _translator(y0: str, y1: str, vdd_v: float, trim_s: float = 0.0) -> list[str]:
+    """Ideal CMOS->CML translator: full CML swing centred on VCC - swing/2, tanh around VDD/2.
+
+    ``trim_s`` (s, signed): an ideal delay in front of the translator, for the enrollment margin
+    test.  trim_s > 0 delays the Y1 edge (into arbiter input B) by trim_s; trim_s < 0 delays the Y0
+    edge (into A) by -trim_s.  Either way the arbiter sees the skew t(Y1) - t(Y0) + trim_s.  The
+    delay is a lossless line (ngspice T element) driven by an ideal source and terminated in its
+    own impedance: an exact, mismatch-free time shift (bench only; in silicon a programmable delay
+    element, not yet a cell of this library).  trim_s = 0 adds nothing: the deck is the untrimmed one.
+    """
+    trim_s = check_trim(trim_s)
     out = []
-    for tag, y in (("a", y0), ("b", y1)):
+    src = {"a": y0, "b": y1}
+    if trim_s:
+        tag, y = ("b", y1) if trim_s > 0 else ("a", y0)
+        # the line is driven by a copy of v(y): it must not load the chain's output node
+        out += [f"Btrim_{tag} trim_{tag}_in 0 V=v({y})",
+                f"Ttrim_{tag} trim_{tag}_in 0 trim_{tag} 0 Z0={TRIM_Z0_OHM:g} TD={abs(trim_s):.6g}",
+                f"Rtrim_{tag} trim_{tag} 0 {TRIM_Z0_OHM:g}"]
+        src[tag] = f"trim_{tag}"
+    for tag, y in src.items():
         # gentle tanh: a steeper one gives ~5 ps CML edges and VBIC timestep failures
         x = f"tanh((v({y})-{vdd_v / 2:g})/0.15)"
         out.append(f"B{tag}p {tag}_p 0 V=v(vcc)-{CML_SWING_V / 2:g}+{CML_SWING_V / 2:g}*{x}")
@@ -147,8 +192,12 @@ def _translator(y0: str, y1: str, vdd_v: float) -> list[str]:
     return out
 
 
-def deck(chal: np.ndarray, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V, vdd_v: float = VDD_V) -> str:
-    """Deck body for one die answering every challenge row of ``chal``."""
+def deck(chal: np.ndarray, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V, vdd_v: float = VDD_V,
+         trim_s: float = 0.0) -> str:
+    """Deck body for one die answering every challenge row of ``chal``.
+
+    ``vcc_v``, ``vdd_v`` in V; ``trim_s`` (s): enrollment trim, see :func:`_translator` (+ delays Y1).
+    The skews measured (ta/tb) are the chain's own, before the trim."""
     chal = np.asarray(chal)
     if chal.ndim != 2 or not np.all((chal == 0) | (chal == 1)):
         raise PufInputError(f"challenge set must be a 2-D 0/1 array, got shape {chal.shape}")
@@ -173,7 +222,7 @@ def deck(chal: np.ndarray, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V
         a0, a1 = ("in", "in") if i == 0 else (f"y0_{i - 1}", f"y1_{i - 1}")
         L.append(f"XSW{i} {a0} {a1} s{i} y0_{i} y1_{i} vdd 0 irb_puf_sw_1")
     y0, y1 = f"y0_{n_st - 1}", f"y1_{n_st - 1}"
-    L += _translator(y0, y1, vdd_v)
+    L += _translator(y0, y1, vdd_v, trim_s)
     L.append("XARB a_p a_n b_p b_n q_p q_n vbias vcc 0 irb_cml_arb")
     for k in range(n_ch):
         t0 = T_SETTLE_S + k * T
@@ -182,7 +231,9 @@ def deck(chal: np.ndarray, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V
         L.append(f".meas tran qn{k} find v(q_n) at={t0 + T_SAMPLE_S:.6g}")
         L.append(f".meas tran ta{k} when v({y0})={vdd_v / 2:g} rise=1 td={t_rise - 0.1e-9:.6g}")
         L.append(f".meas tran tb{k} when v({y1})={vdd_v / 2:g} rise=1 td={t_rise - 0.1e-9:.6g}")
-    L.append(f".tran {TMAX_S:.6g} {T_SETTLE_S + n_ch * T:.6g} 0 {TMAX_S:.6g} uic")
+    t_stop = (T_SETTLE_S + (n_ch - 1) * T + T_SAMPLE_S + TRIM_STOP_AFTER_SAMPLE_S if trim_s
+              else T_SETTLE_S + n_ch * T)
+    L.append(f".tran {TMAX_S:.6g} {t_stop:.6g} 0 {TMAX_S:.6g} uic")
     return "\n".join(L) + "\n"
 
 
@@ -235,8 +286,13 @@ def _short(msg: str) -> str:
 
 def run_dies(chal: np.ndarray, seeds, nets: NetlistSet | None = None, temp_c: float = 27.0,
              vcc_v: float = VCC_V, vdd_v: float = VDD_V, tag: str = "nom", workers: int | None = None,
-             progress=None, corner=MISMATCH_CORNER) -> list[DieResult]:
+             progress=None, corner=MISMATCH_CORNER, trim_s: float = 0.0,
+             slots: threading.Semaphore | None = None) -> list[DieResult]:
     """Simulate every die (one seed each) at one condition; results in seed order.
+
+    ``temp_c`` degC, ``vcc_v``/``vdd_v`` V, ``trim_s`` s (enrollment trim, + delays Y1: see
+    :func:`_translator`).  ``slots``: a semaphore shared with other concurrent calls, so that
+    all of them together never run more ngspice processes than it allows.
 
     A die whose run fails (ngspice error such as 'Timestep too small', or an
     undecided arbiter) comes back with ``error`` set -- it is counted and
@@ -246,17 +302,21 @@ def run_dies(chal: np.ndarray, seeds, nets: NetlistSet | None = None, temp_c: fl
     """
     nets = nets or NetlistSet.schematic()
     seeds = [int(s) for s in seeds]
-    jobs = [sim.Job(deck(chal, s, nets, vcc_v, vdd_v), corner=corner, temp_c=temp_c,
+    jobs = [sim.Job(deck(chal, s, nets, vcc_v, vdd_v, trim_s), corner=corner, temp_c=temp_c,
                     name=f"puf/{tag}/die{s}", raw=False) for s in seeds]
     if progress:
         progress(f"{tag}: {len(jobs)} dies x {len(chal)} challenges at {temp_c:g} degC, "
-                 f"VCC {vcc_v:g} V, VDD {vdd_v:g} V")
+                 f"VCC {vcc_v:g} V, VDD {vdd_v:g} V" + (f", trim {trim_s * 1e12:+g} ps" if trim_s else ""))
 
     lock, done, t_start = threading.Lock(), [0], time.time()
 
     def one(job: sim.Job, seed: int) -> DieResult:
         try:
-            res = sim.run(job.deck, corner=job.corner, temp_c=job.temp_c, name=job.name, raw=False)
+            if slots is None:
+                res = sim.run(job.deck, corner=job.corner, temp_c=job.temp_c, name=job.name, raw=False)
+            else:
+                with slots:
+                    res = sim.run(job.deck, corner=job.corner, temp_c=job.temp_c, name=job.name, raw=False)
             out = parse(res, len(chal), seed)
         except sim.SimError as exc:
             out = DieResult(seed, None, None, None, error=_short(str(exc)))
@@ -280,10 +340,12 @@ def run_dies(chal: np.ndarray, seeds, nets: NetlistSet | None = None, temp_c: fl
 # ------------------------------------------------------------------ arbiter alone
 ARB_PERIOD_S = 1.2e-9   # one arbiter-only race: both low, edges at 0.3 ns (+ skew), sample 0.8 ns, fall 0.9 ns
 CHAIN_EDGE_S = 60e-12   # 0-100 % ramp of the ideal CMOS edges (about the chain's output edge)
+ARB_SAMPLE_S = 0.8e-9   # arbiter output read this long after the race starts (edges high since ~0.4 ns)
+ARB_TRIM_STOP_AFTER_SAMPLE_S = 0.05e-9  # a trimmed arbiter deck stops here, before the fall at 0.9 ns
 
 
 def arb_deck(skews_s, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V, vdd_v: float = VDD_V,
-             edge_s: float = CHAIN_EDGE_S) -> str:
+             edge_s: float = CHAIN_EDGE_S, trim_s: float = 0.0) -> str:
     """The arbiter alone (same translator, same bias) racing two ideal CMOS edges with known skews.
 
     Race k: Y1 rises ``skews_s[k]`` after Y0 (skew = t(Y1) - t(Y0), as in :func:`deck`).  Response
@@ -305,24 +367,29 @@ def arb_deck(skews_s, die_seed: int, nets: NetlistSet, vcc_v: float = VCC_V, vdd
             ts += [t0, t0 + edge_s, tf, tf + edge_s]
             vs += [0.0, vdd_v, vdd_v, 0.0]
         L.append(f"V{name} {name} 0 PWL({_pwl(ts, vs)})")
-    L += _translator("y0", "y1", vdd_v)
+    L += _translator("y0", "y1", vdd_v, trim_s)
     L.append("XARB a_p a_n b_p b_n q_p q_n vbias vcc 0 irb_cml_arb")
     for k in range(sk.size):
-        t = T_SETTLE_S + k * T + 0.8e-9
+        t = T_SETTLE_S + k * T + ARB_SAMPLE_S
         L.append(f".meas tran qp{k} find v(q_p) at={t:.6g}")
         L.append(f".meas tran qn{k} find v(q_n) at={t:.6g}")
-    L.append(f".tran {TMAX_S:.6g} {T_SETTLE_S + sk.size * T:.6g} 0 {TMAX_S:.6g} uic")
+    # trimmed: stop between the last sample and the edges' fall (see TRIM_STOP_AFTER_SAMPLE_S)
+    t_stop = (T_SETTLE_S + (sk.size - 1) * T + ARB_SAMPLE_S + ARB_TRIM_STOP_AFTER_SAMPLE_S if trim_s
+              else T_SETTLE_S + sk.size * T)
+    L.append(f".tran {TMAX_S:.6g} {t_stop:.6g} 0 {TMAX_S:.6g} uic")
     return "\n".join(L) + "\n"
 
 
 def arb_bits(skews_s, seeds, nets: NetlistSet | None = None, temp_c: float = 27.0, vcc_v: float = VCC_V,
-             vdd_v: float = VDD_V, tag: str = "arb", workers: int | None = None, corner=MISMATCH_CORNER):
+             vdd_v: float = VDD_V, tag: str = "arb", workers: int | None = None, corner=MISMATCH_CORNER,
+             trim_s: float = 0.0):
     """Arbiter-alone answers: (n_seeds, n_skews) bits (NaN rows for a failed die) and the errors.
 
-    ``corner="typ"`` (no mismatch sections) gives the nominal arbiter, the same for every seed."""
+    ``skews_s`` s; ``trim_s`` s (enrollment trim, + delays Y1).  ``corner="typ"`` (no mismatch
+    sections) gives the nominal arbiter, the same for every seed."""
     nets = nets or NetlistSet.schematic()
     sk = np.asarray(skews_s, float)
-    jobs = [sim.Job(arb_deck(sk, s, nets, vcc_v, vdd_v), corner=corner, temp_c=temp_c,
+    jobs = [sim.Job(arb_deck(sk, s, nets, vcc_v, vdd_v, trim_s=trim_s), corner=corner, temp_c=temp_c,
                     name=f"puf/{tag}/die{s}", raw=False) for s in seeds]
     res = sim.run_many(jobs, workers=workers, keep_errors=True)
     bits = np.full((len(jobs), sk.size), np.nan)

@@ -1,13 +1,15 @@
 """Regenerate reports/puf.md and its plots: ``python -m iris_entropy.puf.report``.
 
 Options: ``--dies N`` ``--challenges N`` ``--stages N`` (defaults below are the
-report's figures), ``--workers N``.  Seeds are fixed and written into the report.
+report's figures), ``--workers N``, ``--trim-ps PS`` and ``--trim-variants LIST`` (enrollment
+stable-bit test), ``--out DIR`` (default reports/).  Seeds are fixed and written into the report.
 """
 from __future__ import annotations
 
 import argparse
 import pickle
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -51,6 +53,26 @@ ARB_SEED0 = 2000       # arbiter-alone mismatch draw j uses .options seed = ARB_
 N_ARB_DRAWS = 8
 ARB_TEMPS = ("cold", "nom", "hot")
 VAR_CONDITIONS: dict = {}  # variant -> conditions it is simulated at (default: every condition)
+# Enrollment stable-bit test ("dark-bit masking" with a margin test): the same dies at 27 degC and
+# nominal supplies, answered once with a trim skew of +delta and once with -delta between the racing
+# edges (bench._translator: + delays the Y1 edge); a bit is kept only when both answers agree.
+# Rule for delta (report.enroll_rule): a kept bit must survive the largest move of its race's margin
+# (skew minus the die's threshold) from 27 degC to any other condition T:
+#   delta >= (|k th_27 + b - th_T| + 3 sqrt(sd_e^2 + sd_th^2)) / k
+# with S_T = k S_27 + b + e the fit of the chain skews, th the nominal (no-mismatch) arbiter threshold
+# and sd_th the std of the per-draw threshold change.  From reports/puf.md before the trims were
+# added (ext; -40 -> 125 degC fit k = 1.028, b = -0.05 ps, so k ~ 1 and b ~ 0 from 27 degC too):
+# th_27 -> th_125 moves -1.44 ps (-1.93 -> -3.37), the residual 1.32 ps of -40 -> 125 degC is ~0.80 ps
+# for 27 -> 125 degC if it grows linearly with temperature (98 of 165 degC), per-draw drift std
+# 0.19 ps: 1.44 + 3 x 0.82 = 3.9 ps, rounded up to the next 0.5 ps.  The report re-evaluates the rule
+# on the run's own data and says whether this value meets it.
+ENROLL_TRIM_PS = 4.0
+ENROLL_RULE_K = 3.0      # sigmas of margin change a kept bit must survive (the rule above)
+TRIMS = {"trim+": +1, "trim-": -1}   # tag: sign of the trim (+: Y1 delayed); 27 degC, nominal supplies
+TRIM_VARIANTS_DEFAULT = ("ext",)
+TRIM_VARIANTS = list(TRIM_VARIANTS_DEFAULT)  # variants given the enrollment trims (--trim-variants)
+TRIM_PS = [ENROLL_TRIM_PS]  # as run (--trim-ps)
+SKIPPED_FOR_TIME: list = []  # variants left out of this run for its run time (--skipped-for-time)
 VARIANTS_ALL = tuple(VARIANTS)
 OUT = REPO / "reports"
 RUN_NOTE: list = []  # filled by main() when a reduced set is run
@@ -68,23 +90,31 @@ def simulate(n_dies, n_ch, n_st, workers, checkpoint=None):
     chal = bench.challenges(n_ch, n_st, CHALLENGE_SEED)
     seeds = [DIE_SEED0 + i for i in range(n_dies)]
     data = {}
+    # one budget of ngspice processes for the dies and the nominal chain beside them
+    slots = threading.Semaphore(workers)
     for var, (_, mk) in VARIANTS.items():
         nets = mk()
         NETS_USED[var] = nets
-        for tag, (t, kc, kd) in CONDITIONS.items():
-            if tag not in VAR_CONDITIONS.get(var, CONDITIONS):
-                continue
+        # the enrollment trims right after nom: an interrupted run still has what the mask needs
+        runs = []
+        for tag, cond in CONDITIONS.items():
+            if tag in VAR_CONDITIONS.get(var, CONDITIONS):
+                runs.append((tag, cond, 0.0))
+            if tag == "nom" and var in TRIM_VARIANTS:
+                runs += [(tt, CONDITIONS["nom"], sign * TRIM_PS[0] * 1e-12) for tt, sign in TRIMS.items()]
+        for tag, (t, kc, kd), trim_s in runs:
             t0 = time.time()
             # the same circuit without mismatch (first variant only), beside the dies: its skew is the
             # part every die shares (the structure's), the dies' spread around it is mismatch
             nominal = None
-            if var == next(iter(VARIANTS)):
+            # (not for the trims: the trim is behind the chain, so the chain is the nom one)
+            if var == next(iter(VARIANTS)) and not trim_s:
                 nominal = ThreadPoolExecutor(1).submit(
                     bench.run_dies, chal, [0], nets, temp_c=t, vcc_v=bench.VCC_V * kc, vdd_v=bench.VDD_V * kd,
-                    tag=f"{var}-{tag}-nominal", workers=1, corner="typ")
+                    tag=f"{var}-{tag}-nominal", workers=1, corner="typ", slots=slots)
             # failed dies come back marked (error set), counted and listed in the report
             dies = bench.run_dies(chal, seeds, nets, temp_c=t, vcc_v=bench.VCC_V * kc, vdd_v=bench.VDD_V * kd,
-                                  tag=f"{var}-{tag}", workers=workers, progress=log)
+                                  tag=f"{var}-{tag}", workers=workers, progress=log, trim_s=trim_s, slots=slots)
             data[(var, tag)] = dies
             if nominal is not None:
                 CHAIN_NOMINAL[(var, tag)] = nominal.result()[0]
@@ -137,6 +167,17 @@ def conds_of(data, var):
     return [t for t in CONDITIONS if (var, t) in data]
 
 
+def trims_of(data, var):
+    """Enrollment trim runs of ``var`` in this run's data (not conditions: never in reliability)."""
+    return [t for t in TRIMS if (var, t) in data]
+
+
+def chain_variant(data):
+    """Variant whose chain skews feed the arbiter model: 'cell' when run, else 'ext' (same
+    schematic chain; the ideal translator keeps the arbiter from loading it, so same skews)."""
+    return next((v for v in ("cell", "ext") if (v, "nom") in data), None)
+
+
 def race_arrays(data, var, tags):
     """(skews, bits) per tag, dies x challenges, only dies that simulated at every tag."""
     if not tags or any((var, t) not in data for t in tags):
@@ -187,11 +228,13 @@ def flip_rows(data, arb):
 
 
 def composite(data, arb):
-    """Each arbiter of ARBITERS on the chain skews of the end-to-end 'cell' run: bit = [S_T > th_T,j],
+    """Each arbiter of ARBITERS on the chain skews of the end-to-end 'cell' run (or 'ext' when 'cell'
+    was not run, see chain_variant): bit = [S_T > th_T,j],
     die i paired with mismatch draw j = i mod draws.  Valid because the translator does not load
     the chain (ideal behavioural source), so the chain skew does not depend on the arbiter.
     Checked against the end-to-end bits where both exist."""
-    r = race_arrays(data, "cell", [t for t in ARB_TEMPS if ("cell", t) in data])
+    cv = chain_variant(data)
+    r = race_arrays(data, cv, [t for t in ARB_TEMPS if (cv, t) in data]) if cv else None
     out = []
     if r is None:
         return out
@@ -323,7 +366,7 @@ def analysis_lines(data, arb) -> list:
     comp = composite(data, arb)
     if comp:
         L += ["", "**Each arbiter on the same chain** (model, not an end-to-end run): the chain skews of the "
-              "end-to-end 'cell' dies at each temperature, answered by bit = [skew > threshold of arbiter "
+              f"end-to-end '{chain_variant(data)}' dies at each temperature, answered by bit = [skew > threshold of arbiter "
               "mismatch draw j], die i paired with draw j = i mod draws.  The translator is an ideal source "
               "that does not load the chain, so the chain's skew does not depend on the arbiter; the agreement "
               "column checks the model against the end-to-end bits of the same arbiter.", "",
@@ -446,6 +489,241 @@ def offset_estimate(dies) -> dict:
             "min_abs_skew_s": float(np.min(np.abs(skew))), "skew": skew, "wrong_mask": wrong}
 
 
+FLIP_GOAL = 0.02  # issue 8: at most 2 % of the bits may differ between -40 and 125 degC
+ARB_OF = {"cell": "cell", "ext": "ext", "sym": "cell"}  # variant -> arbiter netlist of ARBITERS it uses
+
+
+def enroll_rule(data, arb, var) -> list:
+    """The rule for delta (see ENROLL_TRIM_PS) evaluated on this run, per condition T != nom.
+
+    Chain skews of the same races: S_T = k S_27 + b + e (least squares over all races; e the
+    residual, std sd_e).  A race kept at the edge of the band, skew th_27 +- delta, has at T the
+    margin k (th_27 +- delta) + b + e - th_T; it must not change sign for 3 sd of e and of the die's
+    own threshold change (std sd_th over the arbiter-alone draws), so
+    delta >= (|k th_27 + b - th_T| + ENROLL_RULE_K sqrt(sd_e^2 + sd_th^2)) / k
+    (th = nominal threshold, s; sd_th taken as 0 where no draws were simulated at T, flagged NaN).
+    With k = 1, b = 0 this is the threshold move plus 3 sigma of the skew change."""
+    a = ARB_OF.get(var, var)
+    th27 = arb["nominal"].get((a, "nom"), np.nan)
+    out = []
+    for t in conds_of(data, var):
+        if t == "nom":
+            continue
+        r = race_arrays(data, var, ["nom", t])
+        if r is None or r[0]["nom"].size < 3:
+            continue
+        x, y = r[0]["nom"].ravel(), r[0][t].ravel()
+        k, b = np.polyfit(x, y, 1)
+        sd_e = (y - (k * x + b)).std()
+        th_t = arb["nominal"].get((a, t), np.nan)
+        sd_th = np.nan
+        if (a, t) in arb["mc"] and (a, "nom") in arb["mc"]:
+            d = arb["mc"][(a, t)] - arb["mc"][(a, "nom")]
+            sd_th = np.nanstd(d, ddof=1) if np.sum(np.isfinite(d)) > 1 else np.nan
+        off = abs(k * th27 + b - th_t)
+        need = (off + ENROLL_RULE_K * np.hypot(sd_e, 0.0 if np.isnan(sd_th) else sd_th)) / k
+        out.append(dict(tag=t, races=x.size, k=k, b=b, sd_e=sd_e, th_t=th_t, off=off, sd_th=sd_th, need=need))
+    return out
+
+
+def enroll_mask(data, var):
+    """(matrices at nom and both trims, mask, die indices) of the dies that simulated at all three,
+    or (None, None, keep) when fewer than 2 did."""
+    b, keep = matrices(data, var, ["nom", *TRIMS])
+    if b is None:
+        return None, None, keep
+    return b, metrics.stable_mask(b["trim+"], b["trim-"]), keep
+
+
+def enroll_flip_rows(data, var) -> list:
+    """Per comparison (-40 vs 125 degC, then 27 degC nominal vs each other condition): raw and
+    kept-bit flips on the dies that simulated at nom, both trims and both compared conditions."""
+    rows = []
+    pairs = [("-40 vs 125 degC", "cold", "hot")] + [(f"27 degC nominal vs {t}", "nom", t)
+                                                     for t in conds_of(data, var) if t != "nom"]
+    for label, ta, tb in pairs:
+        b, keep = matrices(data, var, list(dict.fromkeys(["nom", *TRIMS, ta, tb])))
+        if b is None:
+            continue
+        mask = metrics.stable_mask(b["trim+"], b["trim-"])
+        raw = metrics.flips(b[ta], b[tb])
+        kf, kept = metrics.masked_flips(b[ta], b[tb], mask)
+        frac = np.divide(kf, kept, out=np.zeros(len(kf)), where=kept > 0)
+        w = int(np.argmax(frac))
+        seeds = [data[(var, "nom")][i].seed for i in keep]
+        rows.append(dict(label=label, ta=ta, tb=tb, dies=len(keep), raw=int(raw.sum()), bits=b[ta].size,
+                         kflips=int(kf.sum()), kept=int(kept.sum()), dies_flip=int((kf > 0).sum()),
+                         worst_seed=seeds[w], worst_flips=int(kf[w]), worst_kept=int(kept[w]),
+                         worst_frac=float(frac[w]), max_count=int(kf.max())))
+    return rows
+
+
+def enroll_lines(data, arb) -> list:
+    """The enrollment section of reports/puf.md: every figure from this run's data."""
+    dps = TRIM_PS[0]
+    L = ["## Enrollment: stable-bit selection (dark-bit masking with a margin test)", "",
+         f"At enrollment (27 degC, nominal supplies) every response bit is answered twice more, once with a "
+         f"trim skew of +{dps:g} ps and once with -{dps:g} ps added between the two racing edges "
+         f"(`--trim-ps`, default `ENROLL_TRIM_PS` = {ENROLL_TRIM_PS:g}); a bit is kept (mask 1, stored as helper "
+         "data) only when both trimmed answers agree, i.e. when its race is decided by more than the trim.  "
+         "Masked bits are out for the life of the die.  Only the 27 degC runs choose the mask; the other "
+         "conditions are then counted on the kept bits.  Same dies (same seeds), same challenges.",
+         "",
+         "* The trim is an IDEAL delay in the bench (`bench._translator`: a lossless line in front of the "
+         "ideal CMOS->CML translator; trim > 0 delays the Y1 edge into arbiter input B, trim < 0 the Y0 edge "
+         "into A, so the arbiter sees skew + trim).  In silicon it would be a programmable delay element, "
+         "which is not yet a cell of this library; its own mismatch and temperature drift are not simulated.",
+         "* Rule for the trim: a kept bit must survive the largest move of its race's margin from 27 degC to "
+         "any other condition.  With the chain skews fitted as S_T = k S_27 + b + e over all races, a race at "
+         "the band's edge (skew th_27 +- delta) keeps its answer at T if its margin k (th_27 +- delta) + b + e "
+         f"- th_T keeps its sign for {ENROLL_RULE_K:g} standard deviations of e and of the die's own threshold "
+         f"change: delta >= (abs(k th_27 + b - th_T) + {ENROLL_RULE_K:g} sqrt(sd_e^2 + sd_th^2)) / k, th = "
+         "nominal arbiter threshold (for k = 1, b = 0: the threshold move plus 3 sigma of the skew change).  "
+         "`ENROLL_TRIM_PS` was set by this rule from the previous report's figures; below it is "
+         "re-evaluated on this run.", ""]
+    vars_ = [v for v in VARIANTS if len(trims_of(data, v)) == len(TRIMS) and (v, "nom") in data]
+    if not vars_:
+        return L + ["No variant was simulated with both trims in this run "
+                    f"(`--trim-variants`, default {','.join(TRIM_VARIANTS) or 'none'})."]
+    for var in vars_:
+        L += enroll_var_lines(data, arb, var)
+    return L
+
+
+def enroll_var_lines(data, arb, var) -> list:
+    dps = TRIM_PS[0]
+    L = [f"### {var}", "",
+         "**Rule re-evaluated on this run** (nominal thresholds of the arbiter-alone table, th_27 = "
+         f"{_ps(arb['nominal'].get((ARB_OF.get(var, var), 'nom'), np.nan))} ps; chain skews of the same dies):", "",
+         "| condition T | races | k | b ps | sd_e ps | th_T ps | abs(k th_27 + b - th_T) ps | "
+         "sd_th (per-draw threshold change) ps | rule: needed trim ps |", "|---|---|---|---|---|---|---|---|---|"]
+    rule = enroll_rule(data, arb, var)
+    for r in rule:
+        sdt = "not simulated (0 used)" if np.isnan(r["sd_th"]) else f"{r['sd_th'] * 1e12:.2f}"
+        L.append(f"| {r['tag']} | {r['races']} | {r['k']:.3f} | {r['b'] * 1e12:.2f} | {r['sd_e'] * 1e12:.2f} | "
+                 f"{_ps(r['th_t'])} | {r['off'] * 1e12:.2f} | {sdt} | {r['need'] * 1e12:.2f} |")
+    if rule:
+        worst = max(rule, key=lambda r: r["need"])
+        ok = dps * 1e-12 >= worst["need"]
+        L += ["", f"The rule asks for at least {worst['need'] * 1e12:.2f} ps (at {worst['tag']}); this run used "
+              f"{dps:g} ps: " + ("it meets the rule." if ok else "it does NOT meet the rule (the trim is "
+                                  "smaller than the margin move the rule asks a kept bit to survive).")]
+    b, mask, keep = enroll_mask(data, var)
+    if b is None:
+        return L + ["", "Fewer than 2 dies simulated at nom and both trims: no mask."]
+    k = mask.astype(bool)
+    seeds = [data[(var, "nom")][i].seed for i in keep]
+    kept_d = k.sum(axis=1)
+    n_ch = k.shape[1]
+    against = int((k & (b["nom"] != b["trim+"])).sum())
+    inverted = int(((b["trim+"] == 0) & (b["trim-"] == 1)).sum())
+    # the trim is behind the chain: the chain's skew must be the nom run's (same die, same draws)
+    sk, _, _ = race_arrays(data, var, ["nom", *TRIMS])
+    dsk = max(np.max(np.abs(sk[t] - sk["nom"])) for t in TRIMS)
+    th = arb["nominal"].get((ARB_OF.get(var, var), "nom"), np.nan)
+    m = sk["nom"] - th
+    inside_kept = int((k & (np.abs(m) <= dps * 1e-12)).sum())
+    outside_masked = int((~k & (np.abs(m) > dps * 1e-12)).sum())
+    hist = ", ".join(f"{c} of {n_ch} kept: {int(np.sum(kept_d == c))} dies" for c in range(n_ch + 1)
+                     if np.any(kept_d == c))
+    L += ["", f"**Kept bits**: {int(k.sum())} of {k.size} ({k.mean() * 100:.1f} %) over {len(keep)} dies (those "
+          f"simulated at nom, trim+ and trim-); per die {kept_d.min()}..{kept_d.max()} of {n_ch} "
+          f"(mean {kept_d.mean() / n_ch * 100:.1f} %); {hist}.", "",
+          "Per die (seed: kept of " + f"{n_ch}): " + ", ".join(f"{s}: {c}" for s, c in zip(seeds, kept_d)), "",
+          f"Checks: the chain skew in the trim runs differs from the nom run's by at most {dsk * 1e12:.3f} ps "
+          "(the trim sits behind the chain: same dies); kept bits whose untrimmed answer differs from the "
+          f"trims' common answer: {against}; races answered 0 with +trim and 1 with -trim (against the trim's "
+          f"direction): {inverted}.  Against the nominal threshold {_ps(th)} ps: kept races with |skew - "
+          f"threshold| <= {dps:g} ps: {inside_kept}; masked races with |skew - threshold| > {dps:g} ps: "
+          f"{outside_masked} (each die's own arbiter offset shifts its band).", "",
+          f"**Flips on kept bits** (same dies in every column; raw = every bit, as in the table above; goal: at "
+          f"most {FLIP_GOAL * 100:g} % of the kept bits flip between -40 and 125 degC):", "",
+          "| comparison | dies | raw flips / bits | raw % | kept-bit flips / kept bits | kept % | dies with a "
+          "kept-bit flip | worst die: seed, flips / kept (%) |", "|---|---|---|---|---|---|---|---|"]
+    rows = enroll_flip_rows(data, var)
+    for r in rows:
+        kp = r["kflips"] / r["kept"] * 100 if r["kept"] else np.nan
+        L.append(f"| {r['label']} | {r['dies']} | {r['raw']} / {r['bits']} | {r['raw'] / r['bits'] * 100:.2f} | "
+                 f"{r['kflips']} / {r['kept']} | {kp:.2f} | {r['dies_flip']} | "
+                 f"{r['worst_seed']}: {r['worst_flips']} / {r['worst_kept']} ({r['worst_frac'] * 100:.1f}) |")
+    main = next((r for r in rows if r["ta"] == "cold" and r["tb"] == "hot"), None)
+    if main and main["kept"]:
+        f = main["kflips"] / main["kept"]
+        L += ["", f"**Against the goal**: {main['kflips']} of {main['kept']} kept bits flip between -40 and 125 degC "
+              f"({f * 100:.2f} %, raw {main['raw'] / main['bits'] * 100:.2f} %): "
+              + (f"within the {FLIP_GOAL * 100:g} % goal in total" if f <= FLIP_GOAL else
+                 f"the {FLIP_GOAL * 100:g} % goal is NOT met in total")
+              + f"; the worst die (seed {main['worst_seed']}) flips {main['worst_flips']} of its "
+              f"{main['worst_kept']} kept bits ({main['worst_frac'] * 100:.1f} %)"
+              + (", within the goal per die too." if main["worst_frac"] <= FLIP_GOAL else
+                 f", above the goal for that die (with {n_ch} challenges one flip is already "
+                 f"{100 / max(main['worst_kept'], 1):.0f} % of a die's kept bits).")]
+    elif not main:
+        L += ["", "-40 and 125 degC were not both simulated with the trims' dies: no temperature figure."]
+    cv = conds_of(data, var)
+    ball, kall = matrices(data, var, list(dict.fromkeys(["nom", *TRIMS, *cv])))
+    if ball is not None and len(cv) > 1:
+        mk = metrics.stable_mask(ball["trim+"], ball["trim-"])
+        others = [ball[t] for t in cv if t != "nom"]
+        rel_k = metrics.masked_reliability(ball["nom"], others, mk)
+        rel_r = metrics.reliability(ball["nom"], others)
+        L += ["", f"**Worst-case reliability vs 27 degC nominal** over {', '.join(t for t in cv if t != 'nom')} "
+              f"({len(kall)} dies): kept bits min {np.nanmin(rel_k) * 100:.2f} % / mean {np.nanmean(rel_k) * 100:.2f} %"
+              + (f" ({int(np.isnan(rel_k).sum())} dies keep no bit)" if np.isnan(rel_k).any() else "")
+              + f"; raw min {rel_r.min() * 100:.2f} % / mean {rel_r.mean() * 100:.2f} %."]
+    s_raw, s_k = metrics.summary(b["nom"]), metrics.masked_summary(b["nom"], mask)
+    L += ["", "**Response spread at 27 degC on kept bits** (uniqueness between two dies over the bits BOTH "
+          "keep; a pair with no common kept bit is left out; uniformity per die over its kept bits; "
+          "bit-aliasing per challenge over the dies that keep it):", "",
+          "| bits | dies | uniqueness % (ideal 50) | std % | die pairs compared | bits compared per pair (mean) | "
+          "uniformity mean % (std) | bit-aliasing mean % (min..max) |", "|---|---|---|---|---|---|---|---|",
+          f"| raw (all) | {len(keep)} | {s_raw['uniqueness'] * 100:.1f} | {s_raw['uniqueness_std'] * 100:.1f} | "
+          f"{len(keep) * (len(keep) - 1) // 2} | {n_ch} | {s_raw['uniformity_mean'] * 100:.1f} "
+          f"({s_raw['uniformity_std'] * 100:.1f}) | {s_raw['aliasing_mean'] * 100:.1f} "
+          f"({s_raw['aliasing_min'] * 100:.0f}..{s_raw['aliasing_max'] * 100:.0f}) |",
+          f"| kept | {len(keep)} | {s_k['uniqueness'] * 100:.1f} | {s_k['uniqueness_std'] * 100:.1f} | "
+          f"{s_k['pairs_compared']} of {s_k['pairs']} | {s_k['common_bits_mean']:.2f} | "
+          f"{s_k['uniformity_mean'] * 100:.1f} ({s_k['uniformity_std'] * 100:.1f}) | "
+          f"{s_k['aliasing_mean'] * 100:.1f} ({s_k['aliasing_min'] * 100:.0f}..{s_k['aliasing_max'] * 100:.0f}) |"]
+    # the kept bits that still flip, with their skews: why the margin test did not catch them
+    r = race_arrays(data, var, ["nom", *TRIMS, "cold", "hot"])
+    if r is not None:
+        S, B, kk = r
+        mk = metrics.stable_mask(B["trim+"], B["trim-"]).astype(bool)
+        fl = np.argwhere(mk & (B["cold"] != B["hot"]))
+        if fl.size:
+            items = [f"seed {data[(var, 'nom')][kk[i]].seed} challenge {j}: skew {S['cold'][i, j] * 1e12:.2f} / "
+                     f"{S['nom'][i, j] * 1e12:.2f} / {S['hot'][i, j] * 1e12:.2f} ps" for i, j in fl[:20]]
+            L += ["", f"Kept bits that flip between -40 and 125 degC (chain skew at -40 / 27 / 125 degC; nominal "
+                  f"thresholds {_ps(arb['nominal'].get((ARB_OF.get(var, var), 'cold'), np.nan))} / {_ps(th)} / "
+                  f"{_ps(arb['nominal'].get((ARB_OF.get(var, var), 'hot'), np.nan))} ps): " + "; ".join(items)
+                  + (f"; ... ({len(fl)} in all)" if len(fl) > 20 else "") + "."]
+    L += ["", "![enrollment margin](puf/enroll_margin.png)", ""]
+    return L
+
+
+def enroll_reading(data, arb) -> list:
+    out = []
+    for var in [v for v in VARIANTS if len(trims_of(data, v)) == len(TRIMS)]:
+        b, mask, keep = enroll_mask(data, var)
+        rows = {r["ta"] + r["tb"]: r for r in enroll_flip_rows(data, var)}
+        main = rows.get("coldhot")
+        if b is None or not main or not main["kept"]:
+            continue
+        s_raw, s_k = metrics.summary(b["nom"]), metrics.masked_summary(b["nom"], mask)
+        f = main["kflips"] / main["kept"]
+        out.append(f"* **Enrollment ({var}, trim +-{TRIM_PS[0]:g} ps)**: keeps {mask.mean() * 100:.1f} % of the bits; "
+                   f"flips -40 vs 125 degC {main['kflips']} / {main['kept']} kept bits ({f * 100:.2f} %) against "
+                   f"{main['raw']} / {main['bits']} raw ({main['raw'] / main['bits'] * 100:.2f} %), worst die "
+                   f"{main['worst_flips']} / {main['worst_kept']}: the {FLIP_GOAL * 100:g} % goal is "
+                   + ("met" if f <= FLIP_GOAL else "NOT met") + " on kept bits in total.  Uniqueness "
+                   f"{s_k['uniqueness'] * 100:.1f} % on kept bits (raw {s_raw['uniqueness'] * 100:.1f} %), "
+                   f"uniformity {s_k['uniformity_mean'] * 100:.1f} % (raw {s_raw['uniformity_mean'] * 100:.1f} %).  "
+                   "The price is the masked bits: a longer challenge set per key bit, and helper data "
+                   "(the mask) stored per die; the trim element itself is not in the library yet.")
+    return out
+
+
 def plots(data, hd_by_var, arb=None):
     import matplotlib
     matplotlib.use("Agg")
@@ -490,6 +768,35 @@ def plots(data, hd_by_var, arb=None):
         fig.tight_layout()
         fig.savefig(d / "arb_offsets.png", dpi=120)
         plt.close(fig)
+    for var in [v for v in VARIANTS if len(trims_of(data, v)) == len(TRIMS)]:
+        r = race_arrays(data, var, ["nom", *TRIMS])
+        if r is None or arb is None:
+            continue
+        th = arb["nominal"].get((ARB_OF.get(var, var), "nom"), np.nan)
+        m = (r[0]["nom"] - th) * 1e12
+        k = metrics.stable_mask(r[1]["trim+"], r[1]["trim-"]).astype(bool)
+        fig, ax = plt.subplots(figsize=(6, 3.5))
+        bins = np.linspace(np.floor(m.min()), np.ceil(m.max()), 61)
+        ax.hist([m[k], m[~k]], bins=bins, stacked=True, label=["kept", "masked"])
+        rf = race_arrays(data, var, ["nom", *TRIMS, "cold", "hot"])
+        if rf is not None:
+            kf = metrics.stable_mask(rf[1]["trim+"], rf[1]["trim-"]).astype(bool)
+            fl = rf[1]["cold"] != rf[1]["hot"]
+            mf = (rf[0]["nom"] - th) * 1e12
+            ax.plot(mf[fl & ~kf], np.zeros(int((fl & ~kf).sum())), "|", color="k", ms=14,
+                    label="flips -40/125 degC, masked")
+            ax.plot(mf[fl & kf], np.zeros(int((fl & kf).sum())), "|", color="r", ms=20, mew=2,
+                    label="flips -40/125 degC, KEPT")
+        for x in (-TRIM_PS[0], TRIM_PS[0]):
+            ax.axvline(x, color="k", lw=0.8, ls="--")
+        ax.set_xlabel(f"{var}: chain skew at 27 degC minus nominal threshold ({th * 1e12:.2f} ps) (ps)")
+        ax.set_ylabel("races")
+        ax.set_title(f"enrollment trim +-{TRIM_PS[0]:g} ps (dashed)", fontsize=8)
+        ax.legend(fontsize=7)
+        fig.tight_layout()
+        fig.savefig(d / "enroll_margin.png", dpi=120)
+        plt.close(fig)
+        break  # one plot: the first trimmed variant
     fig, ax = plt.subplots(figsize=(6, 3.5))
     for var in shown:
         off = offset_estimate(data.get((var, "nom"), []))
@@ -571,10 +878,11 @@ def reading(data, arb) -> list:
                    "temperature behaviour (or a latch whose data and clock inputs are symmetric) would centre the "
                    "threshold (uniformity) and cut its drift (flips).  Not changed here: irb_cml_arb belongs to issue 5.")
     mc = [np.nanstd(arb["mc"][k], ddof=1) for k in arb["mc"] if k[0] == "cell"]
-    r = race_arrays(data, "cell", ["nom"])
+    cv = chain_variant(data)
+    r = race_arrays(data, cv, ["nom"]) if cv else None
     if mc and r:
         out.append(f"* **Sizing and the kit's HBT mismatch**: the arbiter's own random offset is {np.nanmean(mc) * 1e12:.2f} ps "
-                   f"(std over draws) against a chain skew spread of {r[0]['nom'].std() * 1e12:.2f} ps, so the "
+                   f"(std over draws) against a chain skew spread of {r[0]['nom'].std() * 1e12:.2f} ps ({cv}), so the "
                    "fingerprint comes from the switch chain; since the kit's HBT sigma does not shrink with Nx, "
                    "a bigger arbiter Nx would neither help nor hurt in simulation."
                    + "".join(f"  Between -40 and 125 degC ({v}) the chain's skew changes sign in {x['sign']} of "
@@ -602,8 +910,12 @@ def render(chal, data, arb, mm, n_dies, n_ch, n_st, wall_s) -> str:
          "there is no CMOS->CML cell yet).  It has no mismatch, so the fingerprint comes from the switch chain "
          "and the arbiter only.",
          "* Variants simulated end to end (same dies = same seeds): "
-         + "; ".join(f"**{v}** = {d} at {', '.join(conds_of(data, v))}" for v, (d, _) in VARIANTS.items()
-                     if conds_of(data, v)) + ".",
+         + "; ".join(f"**{v}** = {d} at {', '.join(conds_of(data, v))}"
+                     + (f", plus the enrollment trims {', '.join(trims_of(data, v))} (+-{TRIM_PS[0]:g} ps, "
+                        "27 degC, nominal supplies; see 'Enrollment')" if trims_of(data, v) else "")
+                     for v, (d, _) in VARIANTS.items() if conds_of(data, v)) + ".",
+         *([f"* Not simulated in this run, for its run time: {', '.join(SKIPPED_FOR_TIME)} (the tables below "
+            "have no row for it; its last figures are in this file's git history)."] if SKIPPED_FOR_TIME else []),
          "* Extracted netlists (`bench.NetlistSet.extracted()`, kpex C-only, no wire R): "
          + ("; ".join(provenance()) or "not simulated in this run") + ".", "",
          f"* Transient: maximum step {bench.TMAX_S * 1e12:g} ps (`bench.TMAX_S`).  At the former 10 ps step "
@@ -656,7 +968,8 @@ def render(chal, data, arb, mm, n_dies, n_ch, n_st, wall_s) -> str:
           "## Temperature and supply", "",
           "Same dies at every condition run: " + "; ".join(
               f"{k} ({t:g} degC, VCC x{kc:g}, VDD x{kd:g})" for k, (t, kc, kd) in CONDITIONS.items())
-          + ".  Goal: at most 2 % of bits flip between -40 and 125 degC.", "",
+          + f".  Goal: at most {FLIP_GOAL * 100:g} % of bits flip between -40 and 125 degC (raw bits here; on "
+          "the bits an enrollment keeps see 'Enrollment' below).", "",
           "| variant | flips -40 vs 125 degC (total / bits) | % | dies with any flip | max flips in one die | "
           "worst-case reliability vs 27 degC nominal over the variant's other conditions % "
           "(min over dies) | mean % |",
@@ -696,15 +1009,16 @@ def render(chal, data, arb, mm, n_dies, n_ch, n_st, wall_s) -> str:
           "dies it uses); it is never replaced or re-drawn.", "",
           "| variant | condition | failed dies / simulated | seeds | first error |", "|---|---|---|---|---|"]
     for var in VARIANTS:
-        for tag in conds_of(data, var):
+        for tag in conds_of(data, var) + trims_of(data, var):
             bad = failed(data, var, tag)
             n = len(data.get((var, tag), []))
             seeds = " ".join(str(d.seed) for d in bad[:20]) + (" ..." if len(bad) > 20 else "")
             err = bad[0].error.replace("|", "/")[:200] if bad else ""
             L.append(f"| {var} | {tag} | {len(bad)} / {n} | {seeds} | {err} |")
-    L += ["",
+    L += ["", *enroll_lines(data, arb), "",
           "## Reading", "",
           *reading(data, arb),
+          *enroll_reading(data, arb),
           "* Limits: schematic switch chain; the extracted arbiter is C-only (no wiring R); an ideal translator; "
           f"{n_ch} challenges per die (the report command takes `--challenges` for more), "
           f"transient accuracy of ngspice's default tolerances at a {bench.TMAX_S * 1e12:g} ps maximum step."]
@@ -712,6 +1026,7 @@ def render(chal, data, arb, mm, n_dies, n_ch, n_st, wall_s) -> str:
 
 
 def main(argv=None) -> int:
+    global OUT
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--dies", type=int, default=N_DIES)
     ap.add_argument("--challenges", type=int, default=N_CHALLENGES)
@@ -724,6 +1039,14 @@ def main(argv=None) -> int:
     ap.add_argument("--arb-draws", type=int, default=N_ARB_DRAWS, help="arbiter-alone mismatch draws")
     ap.add_argument("--conditions-of", action="append", default=[], metavar="VARIANT=c1,c2",
                     help="simulate VARIANT only at these conditions (nom always included)")
+    ap.add_argument("--trim-ps", type=float, default=ENROLL_TRIM_PS,
+                    help="enrollment trim delta in ps: runs at +delta and -delta (default %(default)s)")
+    ap.add_argument("--trim-variants", default=",".join(TRIM_VARIANTS),
+                    help="comma list of variants given the enrollment trims ('' for none; default %(default)s)")
+    ap.add_argument("--skipped-for-time", default="", metavar="VARIANTS",
+                    help="comma list of variants left out of --variants for run time (said so in the report)")
+    ap.add_argument("--out", default=str(OUT), metavar="DIR",
+                    help="write puf.md and puf/*.png here (default %(default)s)")
     ap.add_argument("--render-from", default=None, metavar="PKL",
                     help="write the report from the simulations a previous run saved (build/puf/last_run.pkl)")
     a = ap.parse_args(argv)
@@ -742,9 +1065,28 @@ def main(argv=None) -> int:
         bad = [x for x in getattr(a, opt).split(",") if x not in known]
         if bad:
             ap.error(f"--{opt}: unknown {bad}; known: {', '.join(known)}")
+    trim_vars = [x for x in a.trim_variants.split(",") if x]
+    bad = [x for x in trim_vars if x not in a.variants.split(",")]
+    if bad:
+        ap.error(f"--trim-variants: {bad} not among --variants {a.variants}")
+    skipped = [x for x in a.skipped_for_time.split(",") if x]
+    bad = [x for x in skipped if x not in VARIANTS or x in a.variants.split(",")]
+    if bad:
+        ap.error(f"--skipped-for-time: {bad} unknown or simulated anyway (--variants {a.variants})")
+    try:
+        bench.check_trim(a.trim_ps * 1e-12)
+    except bench.PufInputError as exc:
+        ap.error(f"--trim-ps {a.trim_ps}: {exc}")
+    if trim_vars and not a.trim_ps > 0:
+        ap.error(f"--trim-ps {a.trim_ps}: the enrollment trim delta must be > 0 ps")
+    TRIM_VARIANTS[:] = trim_vars
+    TRIM_PS[0] = a.trim_ps
+    SKIPPED_FOR_TIME[:] = skipped
+    OUT = Path(a.out)
+    OUT.mkdir(parents=True, exist_ok=True)
     full = (a.dies, a.challenges, len(a.variants.split(",")), len(set(a.conditions.split(",")) | {"nom"}),
-            a.arb_draws, bool(a.conditions_of)) == \
-        (N_DIES, N_CHALLENGES, len(VARIANTS), len(CONDITIONS), N_ARB_DRAWS, False)
+            a.arb_draws, bool(a.conditions_of), a.trim_ps, trim_vars) == \
+        (N_DIES, N_CHALLENGES, len(VARIANTS), len(CONDITIONS), N_ARB_DRAWS, False, ENROLL_TRIM_PS, list(TRIM_VARIANTS_DEFAULT))
     # simulate (and list) the variants in the order given
     order = {k: VARIANTS[k] for k in a.variants.split(",")}
     VARIANTS.clear()
@@ -755,10 +1097,13 @@ def main(argv=None) -> int:
         f"**Reduced run** ({a.workers or sim.cores()} parallel ngspice runs): {a.dies} dies, {a.challenges} challenges, variants "
         f"{', '.join(VARIANTS)}, conditions {', '.join(CONDITIONS)}"
         + "".join(f" ({v} only at {', '.join(c for c in CONDITIONS if c in cs)})" for v, cs in VAR_CONDITIONS.items())
-        + f", {a.arb_draws} arbiter mismatch draws.  Command: `python -m iris_entropy.puf.report "
+        + f", {a.arb_draws} arbiter mismatch draws"
+        + (f", enrollment trims +-{a.trim_ps:g} ps for {', '.join(trim_vars)}" if trim_vars else ", no enrollment trims")
+        + ".  Command: `python -m iris_entropy.puf.report "
         + " ".join(argv_run) + "`.  The full set is "
         f"`python -m iris_entropy.puf.report` with its defaults ({N_DIES} dies, {N_CHALLENGES} challenges, "
-        f"variants {', '.join(VARIANTS_ALL)}, 5 conditions, {N_ARB_DRAWS} arbiter draws).", ""]
+        f"variants {', '.join(VARIANTS_ALL)}, 5 conditions, {N_ARB_DRAWS} arbiter draws, trims "
+        f"+-{ENROLL_TRIM_PS:g} ps for {', '.join(TRIM_VARIANTS_DEFAULT)}).", ""]
     t0 = time.time()
     saved = build_dir("puf") / "last_run.pkl"
     if a.render_from:
