@@ -8,7 +8,7 @@ import pytest
 
 from iris_entropy.blocks import extracted as E
 from iris_entropy.blocks.extracted_rc import measures
-from iris_entropy.blocks.rc_margin import scale_resistors, scaled
+from iris_entropy.blocks.rc_margin import scale_resistors, scaled, tail_path_nets
 from iris_entropy.errors import IrisError
 
 NETLIST = """* a
@@ -39,6 +39,33 @@ def test_scale_resistors_refuses_a_bad_scale(bad):
 def test_scale_resistors_refuses_a_netlist_without_resistors():
     with pytest.raises(IrisError, match="c_only.spice: no resistor lines"):
         scale_resistors("C0 A B 1f\n", 0.5, "c_only.spice")
+
+
+def _fake_rc(tmp_path, text):
+    path = tmp_path / "x_ext.spice"
+    path.write_text(text)
+    devices = (("X0", ("OUT_n1", "VBIAS_n2", "ET_n3", "VSS"), "npn13g2"),
+               ("X1", ("OUT_n1", "IN_n4", "E_n5", "VSS"), "npn13g2"))
+    nodes = (("OUT_n1", "OUT"), ("VBIAS_n2", "VBIAS"), ("ET_n3", "ET"), ("E_n5", "E"), ("IN_n4", "IN"),
+             ("VSS_n6", "VSS"))
+    return E.Extracted("x", path, ("IN", "OUT", "VBIAS", "VSS"), (), devices, 0, 0.0,
+                       note="R+C test", n_res=4, r_nodes=nodes)
+
+
+def test_tail_path_is_ground_and_the_tail_emitters(tmp_path):
+    x = _fake_rc(tmp_path, "R0 ET_n3 ET 9.0\n")
+    assert tail_path_nets(x) == {"ET", "VSS"}     # E is a switching pair's emitter, not a tail's
+
+
+def test_tail_path_cut_scaling_touches_only_tail_path_cuts(tmp_path):
+    text = "R0 ET_n3 ET 9.0\nR1 ET ET_n7 0.5\nR2 E_n5 E 9.0\nR3 VSS_n6 VSS 9.0\n"
+    x = _fake_rc(tmp_path, text)
+    cuts = scaled(x, 0.5, "tail-path cuts").path.read_text().splitlines()
+    assert cuts == ["R0 ET_n3 ET 4.5", "R1 ET ET_n7 0.5", "R2 E_n5 E 9.0", "R3 VSS_n6 VSS 4.5"]
+    path = scaled(x, 0.5, "tail path").path.read_text().splitlines()
+    assert path == ["R0 ET_n3 ET 4.5", "R1 ET ET_n7 0.25", "R2 E_n5 E 9.0", "R3 VSS_n6 VSS 4.5"]
+    with pytest.raises(IrisError, match="unknown resistor selection 'emitters'"):
+        scaled(x, 0.5, "emitters")
 
 
 def test_scaled_refuses_a_c_only_extraction(tmp_path):

@@ -8,6 +8,9 @@ measured on the same standard benches (iris_entropy.blocks.extracted.std_batch s
 
 * **wire R**: every resistor of every R+C netlist (the blocks and the extracted irb_bias)
   scaled by a factor -- what a layout with fewer or wider via stacks would have to reach;
+* **tail-path R**: the same scaling on the tail path's resistors only (ground and the
+  tail-mirror emitter nets), all of them or only their via cuts -- where the loss sits and
+  whether more cuts alone would do;
 * **tail current**: irb_bias replaced by the bench mirror (``extracted._mirror``) set to a
   fraction of the npn13G2 peak-fT current at that corner and temperature, on the R+C
   netlists as drawn -- what a re-biased design would have to carry; hbt_bcs -40 degC is run
@@ -36,14 +39,19 @@ REPORT_DIR = REPORT_MD.with_suffix("")
 COMMAND = "python -m iris_entropy.blocks.rc_margin"
 CELLS = ("irb_cml_buf", "irb_cml_latch", "irb_cml_div2_ka", "irb_cml_arb")
 R_SCALES = (1.0, 0.5, 0.35, 0.25)
+VIA_CUT_OHM = 9.0   # kpex's resistance of one Via1/Via2 cut (the kit's RPV), ohm
+TAIL_CELLS = ("irb_cml_buf", "irb_cml_div2_ka", "irb_cml_arb")
 TAIL_FRACS = (0.33, 0.36, 0.40, 0.45, 0.50)
 SLOW_HOT = ("hbt_wcs", 125.0)
+LEVER_TAIL = "tail-path R scale"
+LEVER_CUTS = "tail-path cut R scale"
 FAST_COLD = ("hbt_bcs", -40.0)
 _R_LINE = re.compile(r"^(R\S*\s+\S+\s+\S+\s+)(\S+)(.*)$", re.S)
 
 
-def scale_resistors(text: str, scale: float, what: str = "netlist") -> str:
-    """``text`` with the value of every R element line multiplied by ``scale`` (> 0)."""
+def scale_resistors(text: str, scale: float, what: str = "netlist", select=None) -> str:
+    """``text`` with the value of every R element line multiplied by ``scale`` (> 0); with
+    ``select(node_a, node_b, ohm) -> bool``, only the lines it selects."""
     if not scale > 0:
         raise IrisError(f"{what}: resistor scale must be > 0, got {scale!r}")
     out, n = [], 0
@@ -54,22 +62,50 @@ def scale_resistors(text: str, scale: float, what: str = "netlist") -> str:
                 v = float(m.group(2))
             except ValueError:
                 raise IrisError(f"{what}: resistor line with a non-numeric value: {line.strip()!r}") from None
-            line = f"{m.group(1)}{v * scale!r}{m.group(3)}"
-            n += 1
+            a, b = m.group(1).split()[1:3]
+            if select is None or select(a, b, v):
+                line = f"{m.group(1)}{v * scale!r}{m.group(3)}"
+                n += 1
         out.append(line)
     if n == 0:
         raise IrisError(f"{what}: no resistor lines to scale (is it an R+C netlist?)")
     return "".join(out)
 
 
-def scaled(x: E.Extracted, scale: float) -> E.Extracted:
-    """A copy of R+C netlist ``x`` with its wire resistance scaled (written beside it)."""
+def tail_path_nets(x: E.Extracted) -> frozenset[str]:
+    """The nets the tail currents flow through: ground and every tail-mirror emitter net
+    (an npn13G2 whose base is on VBIAS)."""
+    emitters = {x.net(d[1][2]) for d in x.devices if d[2] == "npn13g2" and x.net(d[1][1]) == "VBIAS"}
+    grounds = {p for p in x.pins if p.upper() in ("VSS", "VEE", "GND")}
+    return frozenset(emitters | grounds)
+
+
+# which resistors a lever scales: every one, or those of the tail path (all, or only its cuts)
+SELECTIONS = ("all", "tail path", "tail-path cuts")
+
+
+def _selector(x: E.Extracted, selection: str):
+    if selection == "all":
+        return None
+    nets = tail_path_nets(x)
+    if selection == "tail path":
+        return lambda a, b, v: x.net(a) in nets or x.net(b) in nets
+    if selection == "tail-path cuts":
+        return lambda a, b, v: (x.net(a) in nets or x.net(b) in nets) and v == VIA_CUT_OHM
+    raise IrisError(f"unknown resistor selection {selection!r}; known: {', '.join(SELECTIONS)}")
+
+
+def scaled(x: E.Extracted, scale: float, selection: str = "all") -> E.Extracted:
+    """A copy of R+C netlist ``x`` with its wire resistance scaled (written beside it):
+    every resistor, or those of ``selection`` (one of SELECTIONS)."""
     if "R+C" not in x.note:
         raise IrisError(f"{x.name}: not an R+C extraction ({x.path})")
+    select = _selector(x, selection)
     if scale == 1.0:
         return x
-    path = x.path.with_name(f"{x.name}_ext_r{scale:g}.spice")
-    path.write_text(scale_resistors(x.path.read_text(), scale, str(x.path)))
+    tag = {"all": "r", "tail path": "t", "tail-path cuts": "v"}[selection]
+    path = x.path.with_name(f"{x.name}_ext_{tag}{scale:g}.spice")
+    path.write_text(scale_resistors(x.path.read_text(), scale, str(x.path), select))
     return dataclasses.replace(x, path=path)
 
 
@@ -89,6 +125,15 @@ def run_sweeps() -> list[dict]:
             jobs.append(E.ext_job(s, scaled(E.extracted(cell, rc=True), scale), bias, label="rcm_r"))
             specs.append(s)
             keys.append(("wire R scale", scale, cell) + SLOW_HOT)
+    for selection, lever in (("tail path", LEVER_TAIL), ("tail-path cuts", LEVER_CUTS)):
+        for scale in R_SCALES[1:]:
+            for cell in TAIL_CELLS:
+                s = _spec(cell, *SLOW_HOT)
+                s.variant += f"_{selection.replace(' ', '_')}{scale:g}"
+                jobs.append(E.ext_job(s, scaled(E.extracted(cell, rc=True), scale, selection),
+                                      E.extracted("irb_bias", rc=True), label="rcm_t"))
+                specs.append(s)
+                keys.append((lever, scale, cell) + SLOW_HOT)
     bias = E.extracted("irb_bias", rc=True)
     for frac in TAIL_FRACS:
         for corner, temp in (SLOW_HOT, FAST_COLD):
@@ -184,6 +229,8 @@ def _write(rows: list[dict], elapsed_s: float) -> None:
         return bool(sel) and all(_verdict(r) == "pass" for r in sel)
 
     r_ok = [v for v in R_SCALES if all_pass("wire R scale", v, (SLOW_HOT,))]
+    t_ok = [v for v in R_SCALES[1:] if all_pass(LEVER_TAIL, v, (SLOW_HOT,))]
+    c_ok = [v for v in R_SCALES[1:] if all_pass(LEVER_CUTS, v, (SLOW_HOT,))]
     f_ok = [v for v in TAIL_FRACS if all_pass("tail, fraction of peak-fT current", v, (SLOW_HOT, FAST_COLD))]
     L = ["# HBT blocks on R+C: what passing at the slow hot corner takes", "",
          f"Regenerated by `{COMMAND}` ({elapsed_s / 60:.1f} min on {E._n_cores()}; every run in "
@@ -197,6 +244,15 @@ def _write(rows: list[dict], elapsed_s: float) -> None:
          "Every resistor of the R+C netlists of the block and of its irb_bias multiplied by the scale "
          "(1 = as drawn; 9 ohm per Via1/Via2 cut, the kit's own RPV).", ""]
     L += table("wire R scale", (SLOW_HOT,))
+    L += ["", "## Where the wire R acts: the tail path", "",
+          "Lever 1 again, on the resistors of the tail path only: the ground net and every tail-mirror "
+          "emitter net (npn13G2 with its base on VBIAS, to its degeneration rppd); the block's other "
+          "nets and irb_bias as drawn. First every resistor of those nets, then only their Via1/Via2 "
+          f"cuts ({VIA_CUT_OHM:g} ohm each): what more cuts per via, with the metal as drawn, would give.",
+          ""]
+    L += table(LEVER_TAIL, (SLOW_HOT,))
+    L += [""]
+    L += table(LEVER_CUTS, (SLOW_HOT,))
     L += ["", "## Lever 2: tail current", "",
           "irb_bias replaced by the bench mirror (reference npn13G2 over the same 235 ohm rppd) at a fraction "
           "of the peak-fT current of that corner and temperature; netlists as drawn. hbt_bcs -40 degC shows "
@@ -209,6 +265,14 @@ def _write(rows: list[dict], elapsed_s: float) -> None:
           ("Wire R: every bench passes at hbt_wcs 125 degC only with the wire resistance scaled to "
            f"{max(r_ok):g} or below of the drawn layout's." if r_ok else
            "Wire R: no scale tried makes every bench pass at hbt_wcs 125 degC."),
+          ("Tail path: every bench of " + ", ".join(TAIL_CELLS) + " passes at hbt_wcs 125 degC with the "
+           f"tail path's resistance scaled to {max(t_ok):g} or below (the rest as drawn)." if t_ok else
+           "Tail path: no scale of the tail path's resistance tried makes every bench pass."),
+          ("Tail-path cuts: every bench passes with the cut resistance scaled to "
+           f"{max(c_ok):g} or below (metal as drawn)." if c_ok else
+           "Tail-path cuts: no scale of the tail path's cut resistance tried (down to "
+           f"{min(R_SCALES):g}, i.e. {1 / min(R_SCALES):g} x the cuts) makes every bench pass: its metal "
+           "has to be wider or shorter too."),
           ("Tail current: every bench passes at both hbt_wcs 125 degC and hbt_bcs -40 degC with the tail at "
            + ", ".join(f"{v:g}" for v in f_ok) + " of the peak-fT current." if f_ok else
            "Tail current: no fraction tried passes at both hbt_wcs 125 degC and hbt_bcs -40 degC "
@@ -225,7 +289,8 @@ def main(argv=None) -> int:
     print(f"[rc_margin] extracting R+C netlists", flush=True)
     for c in CELLS + ("irb_bias",):
         E.extracted(c, rc=True)
-    print(f"[rc_margin] running {len(R_SCALES) * len(CELLS) + 2 * len(TAIL_FRACS) * len(CELLS)} benches "
+    n = len(R_SCALES) * len(CELLS) + 2 * (len(R_SCALES) - 1) * len(TAIL_CELLS) + 2 * len(TAIL_FRACS) * len(CELLS)
+    print(f"[rc_margin] running {n} benches "
           f"({time.time() - t0:.0f} s)", flush=True)
     rows = run_sweeps()
     print(f"[rc_margin] benches done ({time.time() - t0:.0f} s)", flush=True)
