@@ -1,7 +1,9 @@
 """R+C extraction of the HBT blocks (kpex RC mode with EmWind as a device-recognition
 layer, iris_entropy.verify.kpex_emwind): it runs, it holds resistors, its devices are
 exactly those of the C-only (LVS-extracted) netlist, its C between nets is the C-only
-netlist's, it is byte-stable, and the extracted benches pass on it.
+netlist's, it is byte-stable, and the extracted benches pass on it for every block at
+every corner x temperature (nominal VCC; the C-only checks, both supplies, are in
+tests/test_hbt_extracted.py).
 The full comparison with C-only: reports/hbt_extracted_rc.md
 (python -m iris_entropy.blocks.extracted_rc)."""
 from __future__ import annotations
@@ -12,6 +14,7 @@ from iris_entropy.blocks import extracted as E
 from iris_entropy.blocks.balance import labelled_copy
 from iris_entropy.blocks.cells import built
 from iris_entropy.blocks.extracted_rc import device_nets, measures, split_caps
+from iris_entropy.cml import benches as B
 from iris_entropy.cml import design
 from iris_entropy.verify.pex import pex_run
 
@@ -41,15 +44,37 @@ def test_rc_extraction_is_byte_identical_on_every_run(test_build_dir):
     assert b"\nR0 " in texts[0]
 
 
-def test_rc_benches_pass_at_typ(ci_row):
-    runs = E.std_batch(corners=("hbt_typ",), temps=(27.0,), cells=("irb_cml_buf", "irb_cml_arb"),
-                       label="test_rc", rc=True)
-    for (cell, _, _), (run, x) in runs.items():
-        assert "R+C" in x.note
-        m = measures(run)
-        ok = not m.get("error") and not m["fails"]
-        ci_row(cell, "extracted R+C bench, hbt_typ 27 C", ok,
-               f"swing {m['swing_v']:.3f} V" if "swing_v" in m else
-               f"Q {m.get('q_bfirst_v', float('nan')):.3f}/{m.get('q_afirst_v', float('nan')):.3f} V "
-               f"at -/+{design.ARB_SKEW_MIN_PS:g} ps")
-        assert ok, (cell, m)
+@pytest.fixture(scope="module")
+def rc_nominal():
+    return E.std_batch(design.VCC_V, rc=True, label="test_rc_all")
+
+
+def test_rc_swing_and_function_every_corner(rc_nominal, ci_row):
+    """On the R+C netlists, nominal VCC, every corner x temperature: every CML cell reaches its
+    stated swing and works (div2_ka divides, ro5 oscillates and stops, cml2cmos reaches the
+    rails: cml.benches.failures), and irb_cml_arb resolves both orders at the smallest stated skew."""
+    bad = []
+    for cell in E.CHECK_CELLS:
+        fails = []
+        for (c, corner, temp), (run, x) in rc_nominal.items():
+            if c != cell:
+                continue
+            assert "R+C" in x.note
+            m = measures(run)
+            fails += [f"{corner} {temp:g}C: {m.get('error') or m['fails']}"] if m.get("error") or m["fails"] else []
+        ci_row(cell, "extracted R+C swing/function, 9 corner/temps, VCC nominal", not fails, f"{len(fails)} failures")
+        bad += [f"{cell} {f}" for f in fails]
+    assert bad == []
+
+
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_rc_div2_ka_divides_at_slow_corner(rc_nominal, temp):
+    m = B.measure_div2(rc_nominal[("irb_cml_div2_ka", "hbt_wcs", temp)][0])
+    assert m["divides"], m
+    assert m["out_edges"] == pytest.approx(m["clock_edges"], abs=1)
+
+
+def test_rc_vce_below_bvceo_nominal(rc_nominal):
+    bad = [f"{cell} {corner} {temp:g}C {dev}: {v:.3f} V" for (cell, corner, temp), (run, x) in rc_nominal.items()
+           for dev, v in E.vce(run, x) if not v < design.VCE_BAR_V]
+    assert bad == []

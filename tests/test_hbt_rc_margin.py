@@ -1,13 +1,11 @@
 """The R+C margin study (python -m iris_entropy.blocks.rc_margin): its resistor scaling
-touches every R line and nothing else, refuses bad input by name; and the R+C failure it
-studies (irb_cml_div2_ka and irb_cml_arb at hbt_wcs 125 degC) is pinned by a strict xfail,
-so the day a layout or bias change fixes it the suite says so."""
+touches the R lines it selects and nothing else, and refuses bad input by name.  The
+R+C benches themselves, every block at every corner: tests/test_hbt_extracted.py."""
 from __future__ import annotations
 
 import pytest
 
 from iris_entropy.blocks import extracted as E
-from iris_entropy.blocks.extracted_rc import measures
 from iris_entropy.blocks.rc_margin import scale_resistors, scaled, tail_path_nets
 from iris_entropy.errors import IrisError
 
@@ -72,17 +70,3 @@ def test_scaled_refuses_a_c_only_extraction(tmp_path):
     x = E.Extracted("irb_cml_buf", tmp_path / "x.spice", (), (), (), 0, 0.0)
     with pytest.raises(IrisError, match="irb_cml_buf: not an R\\+C extraction"):
         scaled(x, 0.5)
-
-
-@pytest.mark.slow
-@pytest.mark.xdist_group("hbt_extracted_rc")
-@pytest.mark.xfail(strict=True, reason="R+C at hbt_wcs 125 degC: irb_cml_div2_ka does not divide at 25 GHz "
-                   "and irb_cml_arb does not resolve 2 ps (issue 5; reports/hbt_rc_margin.md)")
-@pytest.mark.parametrize("cell", ["irb_cml_div2_ka", "irb_cml_arb"])
-def test_rc_bench_passes_at_wcs_125(cell):
-    kw = {"skews_s": E.ARB_SKEWS_S} if cell == "irb_cml_arb" else {}
-    run = E.run_ext([(E.ext_std_spec(cell, "hbt_wcs", 125.0, **kw), E.extracted(cell, rc=True))],
-                    bias=E.extracted("irb_bias", rc=True), label="test_rc_wcs")[0]
-    m = measures(run)
-    assert not m.get("error"), m
-    assert not m["fails"], m

@@ -13,7 +13,7 @@ MACRO irb_bias
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.84 13.44 4.8 ;
+        RECT 0 1.44 13.44 2.4 ;
     END
   END VBIAS
   PIN VCC
@@ -29,7 +29,7 @@ MACRO irb_bias
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.44 13.44 2.4 ;
+        RECT 0 3.84 13.44 4.8 ;
     END
   END VSS
   OBS
@@ -63,39 +63,37 @@ MACRO irb_bias
         RECT 11.24 9.495 12.76 10.095 ;
         RECT 11.615 10.095 11.905 10.545 ;
       LAYER Metal2 ;
-        RECT 1.1 2.9 1.3 5.74 ;
         RECT 1.1 9.845 1.3 10.565 ;
+        RECT 3.98 2.9 4.18 5.74 ;
         RECT 3.98 26.525 4.18 27.245 ;
         RECT 4.46 19.815 4.66 20.535 ;
         RECT 5.375 13.82 8.065 14.02 ;
         RECT 5.42 7.84 5.62 8.56 ;
         RECT 5.795 8.785 7.645 10.34 ;
+        RECT 5.9 2.9 6.1 5.74 ;
         RECT 5.9 20.405 6.1 21.125 ;
         RECT 5.975 8.785 7.585 10.34 ;
         RECT 6.38 25.935 6.58 26.655 ;
+        RECT 6.86 2.9 7.06 5.74 ;
         RECT 6.86 10.57 7.06 11.29 ;
-        RECT 7.34 2.9 7.54 5.74 ;
         RECT 7.82 14.4 8.02 15.12 ;
-        RECT 8.3 2.9 8.5 5.74 ;
         RECT 8.3 31.945 8.5 32.665 ;
-        RECT 11.66 2.9 11.86 5.74 ;
         RECT 11.66 9.845 11.86 10.565 ;
       LAYER Metal3 ;
-        RECT 1.1 1.775 1.3 3.6 ;
-        RECT 1.1 5.04 1.3 10.545 ;
-        RECT 3.98 4.175 4.18 27.225 ;
+        RECT 1.1 4.175 1.3 10.545 ;
+        RECT 3.98 1.775 4.18 3.6 ;
+        RECT 3.98 5.04 4.18 27.225 ;
         RECT 4.46 19.835 4.66 35.185 ;
         RECT 5.42 7.86 5.62 14.065 ;
-        RECT 5.9 4.175 6.1 21.125 ;
+        RECT 5.9 1.775 6.1 3.6 ;
+        RECT 5.9 5.04 6.1 21.125 ;
         RECT 6.38 13.775 6.58 26.635 ;
-        RECT 6.86 4.175 7.06 11.27 ;
-        RECT 7.34 1.775 7.54 3.6 ;
-        RECT 7.34 5.04 7.54 10.325 ;
+        RECT 6.86 1.775 7.06 3.6 ;
+        RECT 6.86 5.04 7.06 11.27 ;
+        RECT 7.34 4.175 7.54 10.325 ;
         RECT 7.82 13.775 8.02 15.12 ;
-        RECT 8.3 1.775 8.5 3.6 ;
-        RECT 8.3 5.04 8.5 32.645 ;
-        RECT 11.66 1.775 11.86 3.6 ;
-        RECT 11.66 5.04 11.86 10.545 ;
+        RECT 8.3 4.175 8.5 32.645 ;
+        RECT 11.66 4.175 11.86 10.545 ;
   END
 END irb_bias
 

@@ -6,14 +6,14 @@ MACRO irb_cml_arb
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN irb_cml_arb 0 0 ;
-  SIZE 64.8 BY 52.92 ;
+  SIZE 71.52 BY 60.48 ;
   SYMMETRY X Y ;
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 34.94 31.105 35.14 ;
+        RECT 0 42.14 29.665 42.34 ;
     END
   END A_N
   PIN A_P
@@ -21,7 +21,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 34.46 18.145 34.66 ;
+        RECT 0 41.66 26.305 41.86 ;
     END
   END A_P
   PIN B_N
@@ -29,7 +29,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 56.255 6.14 64.8 6.34 ;
+        RECT 62.975 6.14 71.52 6.34 ;
     END
   END B_N
   PIN B_P
@@ -45,7 +45,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 43.1 41.665 43.3 ;
+        RECT 0 50.3 45.505 50.5 ;
     END
   END Q_N
   PIN Q_P
@@ -53,7 +53,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 29.375 43.58 64.8 43.78 ;
+        RECT 31.775 50.78 71.52 50.98 ;
     END
   END Q_P
   PIN VBIAS
@@ -61,7 +61,7 @@ MACRO irb_cml_arb
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.84 64.8 4.8 ;
+        RECT 0 1.44 71.52 2.4 ;
     END
   END VBIAS
   PIN VCC
@@ -69,7 +69,7 @@ MACRO irb_cml_arb
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 48.96 64.8 49.92 ;
+        RECT 0 56.16 71.52 57.12 ;
     END
   END VCC
   PIN VSS
@@ -77,318 +77,295 @@ MACRO irb_cml_arb
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.44 64.8 2.4 ;
+        RECT 0 3.84 71.52 4.8 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.68 10.935 2.2 11.535 ;
-        RECT 1.055 11.535 1.345 11.985 ;
-        RECT 3.6 10.255 4.56 10.555 ;
-        RECT 3.6 11.915 4.56 12.215 ;
-        RECT 3.6 11.915 4.705 12.215 ;
-        RECT 3.935 9.805 4.225 10.255 ;
-        RECT 4.415 12.215 4.705 12.665 ;
-        RECT 8.145 9.75 10.095 9.99 ;
-        RECT 8.195 12.02 10.045 12.26 ;
-        RECT 8.255 9.3 8.545 9.75 ;
-        RECT 8.735 12.26 9.025 12.71 ;
-        RECT 8.77 10.225 9.47 11.78 ;
-        RECT 14.6 38.775 16.12 39.375 ;
-        RECT 14.975 39.375 15.265 39.825 ;
-        RECT 15.825 9.75 17.775 9.99 ;
-        RECT 15.875 12.02 17.725 12.26 ;
-        RECT 16.45 10.225 17.15 11.78 ;
-        RECT 16.895 12.26 17.185 12.71 ;
-        RECT 17.375 9.3 17.665 9.75 ;
-        RECT 17.855 37.14 18.145 37.59 ;
-        RECT 17.855 37.59 21.615 37.83 ;
-        RECT 19.295 39.86 21.565 40.1 ;
-        RECT 19.295 40.1 19.585 40.55 ;
-        RECT 19.665 37.59 21.615 37.83 ;
-        RECT 19.715 39.86 21.565 40.1 ;
-        RECT 20.29 38.065 20.99 39.62 ;
-        RECT 20.36 25.48 21.88 26.08 ;
-        RECT 21.215 26.08 21.505 26.53 ;
-        RECT 21.32 10.935 22.84 11.535 ;
-        RECT 22.175 11.535 22.465 11.985 ;
-        RECT 23.135 18.74 23.425 19.19 ;
-        RECT 23.135 19.19 23.75 19.49 ;
-        RECT 23.29 19.19 23.75 19.49 ;
-        RECT 23.29 32.075 23.75 32.375 ;
-        RECT 23.29 32.075 23.905 32.375 ;
-        RECT 23.615 32.375 23.905 32.825 ;
-        RECT 25.055 9.3 25.345 9.75 ;
-        RECT 25.055 9.75 28.335 9.99 ;
-        RECT 26.385 9.75 28.335 9.99 ;
-        RECT 26.435 12.02 28.285 12.26 ;
-        RECT 26.495 12.26 26.785 12.71 ;
-        RECT 26.975 23.845 27.265 24.295 ;
-        RECT 26.975 24.295 29.295 24.535 ;
-        RECT 27.01 10.225 27.71 11.78 ;
-        RECT 27.12 44.855 28.08 45.155 ;
-        RECT 27.12 46.515 28.08 46.815 ;
-        RECT 27.12 46.515 28.225 46.815 ;
-        RECT 27.345 24.295 29.295 24.535 ;
-        RECT 27.345 37.59 29.295 37.83 ;
-        RECT 27.345 37.59 31.105 37.83 ;
-        RECT 27.395 26.565 29.245 26.805 ;
-        RECT 27.395 39.86 29.245 40.1 ;
-        RECT 27.395 39.86 29.665 40.1 ;
-        RECT 27.455 44.405 27.745 44.855 ;
-        RECT 27.935 46.815 28.225 47.265 ;
-        RECT 27.97 24.77 28.67 26.325 ;
-        RECT 27.97 38.065 28.67 39.62 ;
-        RECT 28.415 26.805 28.705 27.255 ;
-        RECT 29.375 40.1 29.665 40.55 ;
-        RECT 29.5 44.63 31.46 44.93 ;
-        RECT 29.5 46.74 31.46 47.04 ;
-        RECT 29.855 47.04 30.145 47.49 ;
-        RECT 30.335 44.18 30.625 44.63 ;
-        RECT 30.815 37.14 31.105 37.59 ;
-        RECT 31.775 13.175 32.88 13.475 ;
-        RECT 31.775 13.475 32.065 13.925 ;
-        RECT 31.92 8.995 32.88 9.295 ;
-        RECT 31.92 13.175 32.88 13.475 ;
-        RECT 32.255 8.545 32.545 8.995 ;
-        RECT 32.86 44.63 34.82 44.93 ;
-        RECT 32.86 46.74 34.82 47.04 ;
-        RECT 33.695 44.18 33.985 44.63 ;
-        RECT 34.175 47.04 34.465 47.49 ;
-        RECT 34.655 39.86 36.925 40.1 ;
-        RECT 34.655 40.1 34.945 40.55 ;
-        RECT 35.025 24.295 36.975 24.535 ;
-        RECT 35.025 24.295 37.345 24.535 ;
-        RECT 35.025 37.59 36.975 37.83 ;
-        RECT 35.025 37.59 38.305 37.83 ;
-        RECT 35.075 26.565 36.925 26.805 ;
-        RECT 35.075 39.86 36.925 40.1 ;
-        RECT 35.615 26.805 35.905 27.255 ;
-        RECT 35.65 24.77 36.35 26.325 ;
-        RECT 35.65 38.065 36.35 39.62 ;
-        RECT 36.095 46.515 37.2 46.815 ;
-        RECT 36.095 46.815 36.385 47.265 ;
-        RECT 36.24 44.855 37.2 45.155 ;
-        RECT 36.24 46.515 37.2 46.815 ;
-        RECT 36.465 9.75 38.415 9.99 ;
-        RECT 36.465 9.75 39.745 9.99 ;
-        RECT 36.515 12.02 38.365 12.26 ;
-        RECT 36.515 12.02 38.785 12.26 ;
-        RECT 36.575 44.405 36.865 44.855 ;
-        RECT 37.055 23.845 37.345 24.295 ;
-        RECT 37.09 10.225 37.79 11.78 ;
-        RECT 38.015 37.14 38.305 37.59 ;
-        RECT 38.495 12.26 38.785 12.71 ;
-        RECT 39.455 9.3 39.745 9.75 ;
-        RECT 40.415 32.075 41.03 32.375 ;
-        RECT 40.415 32.375 40.705 32.825 ;
-        RECT 40.57 19.19 41.03 19.49 ;
-        RECT 40.57 19.19 41.185 19.49 ;
-        RECT 40.57 32.075 41.03 32.375 ;
-        RECT 40.895 18.74 41.185 19.19 ;
-        RECT 41.375 37.14 41.665 37.59 ;
-        RECT 41.375 37.59 44.655 37.83 ;
-        RECT 41.96 10.935 43.48 11.535 ;
-        RECT 42.335 11.535 42.625 11.985 ;
-        RECT 42.44 25.48 43.96 26.08 ;
-        RECT 42.705 37.59 44.655 37.83 ;
-        RECT 42.755 39.86 44.605 40.1 ;
-        RECT 42.755 39.86 45.025 40.1 ;
-        RECT 42.815 26.08 43.105 26.53 ;
-        RECT 43.33 38.065 44.03 39.62 ;
-        RECT 44.735 40.1 45.025 40.55 ;
-        RECT 47.025 9.75 48.975 9.99 ;
-        RECT 47.075 12.02 48.925 12.26 ;
-        RECT 47.135 9.3 47.425 9.75 ;
-        RECT 47.615 12.26 47.905 12.71 ;
-        RECT 47.65 10.225 48.35 11.78 ;
-        RECT 48.2 38.775 49.72 39.375 ;
-        RECT 48.575 39.375 48.865 39.825 ;
-        RECT 54.705 9.75 56.655 9.99 ;
-        RECT 54.755 12.02 56.605 12.26 ;
-        RECT 55.33 10.225 56.03 11.78 ;
-        RECT 55.775 12.26 56.065 12.71 ;
-        RECT 56.255 9.3 56.545 9.75 ;
-        RECT 60.095 11.915 61.2 12.215 ;
-        RECT 60.095 12.215 60.385 12.665 ;
-        RECT 60.24 10.255 61.2 10.555 ;
-        RECT 60.24 11.915 61.2 12.215 ;
-        RECT 60.575 9.805 60.865 10.255 ;
-        RECT 62.6 10.935 64.12 11.535 ;
-        RECT 62.975 11.535 63.265 11.985 ;
+        RECT 0.68 18.215 2.2 18.815 ;
+        RECT 1.055 18.815 1.345 19.265 ;
+        RECT 3.6 17.535 4.56 17.835 ;
+        RECT 3.6 19.195 4.56 19.495 ;
+        RECT 3.6 19.195 4.705 19.495 ;
+        RECT 3.935 17.085 4.225 17.535 ;
+        RECT 4.415 19.495 4.705 19.945 ;
+        RECT 8.145 17.03 10.095 17.27 ;
+        RECT 8.195 19.3 10.045 19.54 ;
+        RECT 8.255 16.58 8.545 17.03 ;
+        RECT 8.735 19.54 9.025 19.99 ;
+        RECT 8.77 17.505 9.47 19.06 ;
+        RECT 15.825 17.03 17.775 17.27 ;
+        RECT 15.875 19.3 17.725 19.54 ;
+        RECT 16.45 17.505 17.15 19.06 ;
+        RECT 16.895 19.54 17.185 19.99 ;
+        RECT 17.375 16.58 17.665 17.03 ;
+        RECT 17.96 45.975 19.48 46.575 ;
+        RECT 18.815 46.575 19.105 47.025 ;
+        RECT 21.32 18.215 22.84 18.815 ;
+        RECT 22.175 18.815 22.465 19.265 ;
+        RECT 23.025 44.79 24.975 45.03 ;
+        RECT 23.025 44.79 26.305 45.03 ;
+        RECT 23.075 47.06 24.925 47.3 ;
+        RECT 23.615 47.3 23.905 47.75 ;
+        RECT 23.65 45.265 24.35 46.82 ;
+        RECT 23.72 32.68 25.24 33.28 ;
+        RECT 24.575 33.28 24.865 33.73 ;
+        RECT 26.015 44.34 26.305 44.79 ;
+        RECT 26.385 17.03 28.335 17.27 ;
+        RECT 26.385 17.03 28.705 17.27 ;
+        RECT 26.435 19.3 28.285 19.54 ;
+        RECT 26.495 25.94 26.785 26.39 ;
+        RECT 26.495 26.39 27.11 26.69 ;
+        RECT 26.65 26.39 27.11 26.69 ;
+        RECT 26.65 39.275 27.11 39.575 ;
+        RECT 26.65 39.275 27.265 39.575 ;
+        RECT 26.975 39.575 27.265 40.025 ;
+        RECT 27.01 17.505 27.71 19.06 ;
+        RECT 27.455 19.54 27.745 19.99 ;
+        RECT 28.415 16.58 28.705 17.03 ;
+        RECT 29.375 44.34 29.665 44.79 ;
+        RECT 29.375 44.79 32.655 45.03 ;
+        RECT 30.335 31.045 30.625 31.495 ;
+        RECT 30.335 31.495 32.655 31.735 ;
+        RECT 30.705 31.495 32.655 31.735 ;
+        RECT 30.705 44.79 32.655 45.03 ;
+        RECT 30.755 33.765 32.605 34.005 ;
+        RECT 30.755 47.06 32.605 47.3 ;
+        RECT 31.295 34.005 31.585 34.455 ;
+        RECT 31.33 31.97 32.03 33.525 ;
+        RECT 31.33 45.265 32.03 46.82 ;
+        RECT 31.775 47.3 32.065 47.75 ;
+        RECT 31.9 17.31 33.86 17.61 ;
+        RECT 31.9 19.42 33.86 19.72 ;
+        RECT 32.255 19.72 32.545 22.63 ;
+        RECT 32.735 14.4 33.025 17.31 ;
+        RECT 33.695 53.49 34.8 53.79 ;
+        RECT 33.695 53.79 33.985 54.24 ;
+        RECT 33.84 51.83 34.8 52.13 ;
+        RECT 33.84 53.49 34.8 53.79 ;
+        RECT 34.175 51.38 34.465 51.83 ;
+        RECT 35.135 20.455 36.24 20.755 ;
+        RECT 35.135 20.755 35.425 21.205 ;
+        RECT 35.28 16.275 36.24 16.575 ;
+        RECT 35.28 20.455 36.24 20.755 ;
+        RECT 35.615 15.825 35.905 16.275 ;
+        RECT 36.24 51.83 37.2 52.13 ;
+        RECT 36.24 53.49 37.2 53.79 ;
+        RECT 36.24 53.49 37.345 53.79 ;
+        RECT 36.575 51.38 36.865 51.83 ;
+        RECT 37.055 53.79 37.345 54.24 ;
+        RECT 37.66 17.31 39.62 17.61 ;
+        RECT 37.66 19.42 39.62 19.72 ;
+        RECT 38.015 47.06 40.285 47.3 ;
+        RECT 38.015 47.3 38.305 47.75 ;
+        RECT 38.385 31.495 40.335 31.735 ;
+        RECT 38.385 31.495 40.705 31.735 ;
+        RECT 38.385 44.79 40.335 45.03 ;
+        RECT 38.385 44.79 41.185 45.03 ;
+        RECT 38.435 33.765 40.285 34.005 ;
+        RECT 38.435 47.06 40.285 47.3 ;
+        RECT 38.495 14.4 38.785 17.31 ;
+        RECT 38.975 19.72 39.265 22.63 ;
+        RECT 39.01 31.97 39.71 33.525 ;
+        RECT 39.01 45.265 39.71 46.82 ;
+        RECT 39.455 34.005 39.745 34.455 ;
+        RECT 40.415 31.045 40.705 31.495 ;
+        RECT 40.895 44.34 41.185 44.79 ;
+        RECT 42.815 16.58 43.105 17.03 ;
+        RECT 42.815 17.03 45.135 17.27 ;
+        RECT 43.185 17.03 45.135 17.27 ;
+        RECT 43.235 19.3 45.085 19.54 ;
+        RECT 43.295 19.54 43.585 19.99 ;
+        RECT 43.775 39.275 44.39 39.575 ;
+        RECT 43.775 39.575 44.065 40.025 ;
+        RECT 43.81 17.505 44.51 19.06 ;
+        RECT 43.93 26.39 44.39 26.69 ;
+        RECT 43.93 26.39 44.545 26.69 ;
+        RECT 43.93 39.275 44.39 39.575 ;
+        RECT 44.255 25.94 44.545 26.39 ;
+        RECT 45.215 44.34 45.505 44.79 ;
+        RECT 45.215 44.79 48.015 45.03 ;
+        RECT 45.8 32.68 47.32 33.28 ;
+        RECT 46.065 44.79 48.015 45.03 ;
+        RECT 46.115 47.06 47.965 47.3 ;
+        RECT 46.115 47.06 48.385 47.3 ;
+        RECT 46.175 33.28 46.465 33.73 ;
+        RECT 46.69 45.265 47.39 46.82 ;
+        RECT 48.095 47.3 48.385 47.75 ;
+        RECT 48.68 18.215 50.2 18.815 ;
+        RECT 49.055 18.815 49.345 19.265 ;
+        RECT 51.56 45.975 53.08 46.575 ;
+        RECT 51.935 46.575 52.225 47.025 ;
+        RECT 53.745 17.03 55.695 17.27 ;
+        RECT 53.795 19.3 55.645 19.54 ;
+        RECT 53.855 16.58 54.145 17.03 ;
+        RECT 54.335 19.54 54.625 19.99 ;
+        RECT 54.37 17.505 55.07 19.06 ;
+        RECT 61.425 17.03 63.375 17.27 ;
+        RECT 61.475 19.3 63.325 19.54 ;
+        RECT 62.05 17.505 62.75 19.06 ;
+        RECT 62.495 19.54 62.785 19.99 ;
+        RECT 62.975 16.58 63.265 17.03 ;
+        RECT 66.815 19.195 67.92 19.495 ;
+        RECT 66.815 19.495 67.105 19.945 ;
+        RECT 66.96 17.535 67.92 17.835 ;
+        RECT 66.96 19.195 67.92 19.495 ;
+        RECT 67.295 17.085 67.585 17.535 ;
+        RECT 69.32 18.215 70.84 18.815 ;
+        RECT 69.695 18.815 69.985 19.265 ;
       LAYER Metal2 ;
-        RECT 1.1 2.9 1.3 5.74 ;
-        RECT 1.1 11.285 1.3 12.005 ;
-        RECT 3.98 9.785 4.18 10.505 ;
-        RECT 4.415 15.26 17.665 15.46 ;
-        RECT 4.46 11.965 4.66 12.685 ;
-        RECT 8.195 10.225 10.045 11.78 ;
-        RECT 8.3 9.28 8.5 10 ;
-        RECT 8.375 10.225 9.865 11.78 ;
-        RECT 8.78 12.01 8.98 12.73 ;
-        RECT 9.215 6.62 55.585 7.23 ;
-        RECT 15.02 2.9 15.22 5.74 ;
-        RECT 15.02 39.125 15.22 39.845 ;
-        RECT 15.875 10.225 17.725 11.78 ;
-        RECT 16.055 10.225 17.545 11.78 ;
-        RECT 16.415 15.74 27.265 16.35 ;
-        RECT 16.94 12.01 17.14 12.73 ;
-        RECT 17.42 9.28 17.62 10 ;
-        RECT 17.9 37.12 18.1 37.84 ;
-        RECT 19.34 39.85 19.54 40.57 ;
-        RECT 19.715 38.065 21.565 39.62 ;
-        RECT 19.895 38.065 22.945 39.62 ;
-        RECT 21.26 2.9 21.46 5.74 ;
-        RECT 21.26 25.83 21.46 26.55 ;
-        RECT 22.22 2.9 22.42 5.74 ;
-        RECT 22.22 11.285 22.42 12.005 ;
-        RECT 22.655 33.5 28.705 34.11 ;
-        RECT 23.18 18.72 23.38 19.44 ;
-        RECT 23.66 2.9 23.86 5.74 ;
-        RECT 23.66 32.125 23.86 32.845 ;
-        RECT 25.1 9.28 25.3 10 ;
-        RECT 25.535 10.225 28.105 11.78 ;
-        RECT 25.535 16.7 30.625 17.31 ;
-        RECT 26.015 38.065 29.065 39.62 ;
-        RECT 26.435 10.225 28.285 11.78 ;
-        RECT 26.495 15.26 32.065 15.46 ;
-        RECT 26.54 12.01 26.74 12.73 ;
-        RECT 27.02 23.825 27.22 24.545 ;
-        RECT 27.395 24.77 29.245 26.325 ;
-        RECT 27.395 38.065 29.245 39.62 ;
-        RECT 27.5 44.385 27.7 45.105 ;
-        RECT 27.575 24.77 29.185 26.325 ;
-        RECT 27.98 46.565 28.18 47.285 ;
-        RECT 28.46 26.555 28.66 27.275 ;
-        RECT 28.895 17.66 38.785 18.27 ;
-        RECT 29.42 39.85 29.62 40.57 ;
-        RECT 29.9 2.9 30.1 5.74 ;
-        RECT 29.9 46.79 30.1 47.51 ;
-        RECT 30.38 44.16 30.58 44.88 ;
-        RECT 30.86 37.12 31.06 37.84 ;
-        RECT 31.82 13.225 32.02 13.945 ;
-        RECT 32.3 8.525 32.5 9.245 ;
-        RECT 33.695 16.7 39.265 17.31 ;
-        RECT 33.74 44.16 33.94 44.88 ;
-        RECT 34.22 2.9 34.42 5.74 ;
-        RECT 34.22 46.79 34.42 47.51 ;
-        RECT 34.7 39.85 34.9 40.57 ;
-        RECT 35.075 24.77 36.925 26.325 ;
-        RECT 35.075 38.065 36.925 39.62 ;
-        RECT 35.135 24.77 36.745 26.325 ;
-        RECT 35.255 38.065 37.825 39.62 ;
-        RECT 35.615 33.5 42.145 34.11 ;
-        RECT 35.66 26.555 35.86 27.275 ;
-        RECT 36.14 46.565 36.34 47.285 ;
-        RECT 36.515 10.225 38.365 11.78 ;
-        RECT 36.62 44.385 36.82 45.105 ;
-        RECT 36.695 10.225 39.265 11.78 ;
-        RECT 37.055 15.74 48.385 16.35 ;
-        RECT 37.1 23.825 37.3 24.545 ;
-        RECT 38.06 37.12 38.26 37.84 ;
-        RECT 38.54 12.01 38.74 12.73 ;
-        RECT 39.5 9.28 39.7 10 ;
-        RECT 40.46 2.9 40.66 5.74 ;
-        RECT 40.46 32.125 40.66 32.845 ;
-        RECT 40.94 18.72 41.14 19.44 ;
-        RECT 41.42 37.12 41.62 37.84 ;
-        RECT 41.855 38.065 44.425 39.62 ;
-        RECT 42.38 2.9 42.58 5.74 ;
-        RECT 42.38 11.285 42.58 12.005 ;
-        RECT 42.755 38.065 44.605 39.62 ;
+        RECT 1.1 18.565 1.3 19.285 ;
+        RECT 3.98 17.065 4.18 17.785 ;
+        RECT 4.415 23.42 17.665 23.62 ;
+        RECT 4.46 19.245 4.66 19.965 ;
+        RECT 8.195 17.505 10.045 19.06 ;
+        RECT 8.3 16.56 8.5 17.28 ;
+        RECT 8.375 17.505 9.865 19.06 ;
+        RECT 8.78 19.29 8.98 20.01 ;
+        RECT 9.215 6.62 62.305 7.23 ;
+        RECT 15.875 17.505 17.725 19.06 ;
+        RECT 16.055 17.505 17.545 19.06 ;
+        RECT 16.415 23.9 30.625 24.51 ;
+        RECT 16.94 19.29 17.14 20.01 ;
+        RECT 17.42 16.56 17.62 17.28 ;
+        RECT 18.86 46.325 19.06 47.045 ;
+        RECT 22.22 18.565 22.42 19.285 ;
+        RECT 23.075 45.265 24.925 46.82 ;
+        RECT 23.255 45.265 25.825 46.82 ;
+        RECT 23.66 47.05 23.86 47.77 ;
+        RECT 24.62 33.03 24.82 33.75 ;
+        RECT 25.535 40.7 31.585 41.31 ;
+        RECT 26.06 44.32 26.26 45.04 ;
+        RECT 26.435 17.505 28.285 19.06 ;
+        RECT 26.54 25.92 26.74 26.64 ;
+        RECT 26.615 17.505 28.225 19.06 ;
+        RECT 27.02 39.325 27.22 40.045 ;
+        RECT 27.455 23.42 35.425 23.62 ;
+        RECT 27.5 19.29 27.7 20.01 ;
+        RECT 27.935 7.58 33.025 10.65 ;
+        RECT 28.46 2.9 28.66 5.74 ;
+        RECT 28.46 16.56 28.66 17.28 ;
+        RECT 29.42 44.32 29.62 45.04 ;
+        RECT 29.855 45.265 32.425 46.82 ;
+        RECT 30.38 31.025 30.58 31.745 ;
+        RECT 30.755 31.97 32.605 33.525 ;
+        RECT 30.755 45.265 32.605 46.82 ;
+        RECT 30.815 24.86 43.585 25.47 ;
+        RECT 30.815 31.97 32.425 33.525 ;
+        RECT 31.34 33.755 31.54 34.475 ;
+        RECT 31.82 47.05 32.02 47.77 ;
+        RECT 32.3 19.47 32.5 22.63 ;
+        RECT 32.78 14.4 32.98 17.56 ;
+        RECT 33.74 53.54 33.94 54.26 ;
+        RECT 34.22 51.36 34.42 52.08 ;
+        RECT 35.18 20.505 35.38 21.225 ;
+        RECT 35.66 15.805 35.86 16.525 ;
+        RECT 36.62 51.36 36.82 52.08 ;
+        RECT 37.1 53.54 37.3 54.26 ;
+        RECT 37.535 40.7 48.865 41.31 ;
+        RECT 37.535 45.265 40.105 46.82 ;
+        RECT 38.06 47.05 38.26 47.77 ;
+        RECT 38.435 31.97 40.285 33.525 ;
+        RECT 38.435 45.265 40.285 46.82 ;
+        RECT 38.495 10.94 45.025 14.01 ;
+        RECT 38.54 14.4 38.74 17.56 ;
+        RECT 38.615 31.97 40.225 33.525 ;
+        RECT 39.02 19.47 39.22 22.63 ;
+        RECT 39.5 33.755 39.7 34.475 ;
+        RECT 40.415 23.9 55.105 24.51 ;
+        RECT 40.46 31.025 40.66 31.745 ;
+        RECT 40.94 44.32 41.14 45.04 ;
         RECT 42.86 2.9 43.06 5.74 ;
-        RECT 42.86 25.83 43.06 26.55 ;
-        RECT 44.78 39.85 44.98 40.57 ;
-        RECT 47.075 10.225 48.925 11.78 ;
-        RECT 47.135 15.26 60.385 15.46 ;
-        RECT 47.18 9.28 47.38 10 ;
-        RECT 47.255 10.225 48.745 11.78 ;
-        RECT 47.66 12.01 47.86 12.73 ;
-        RECT 48.62 2.9 48.82 5.74 ;
-        RECT 48.62 39.125 48.82 39.845 ;
-        RECT 54.755 10.225 56.605 11.78 ;
-        RECT 54.935 10.225 56.425 11.78 ;
-        RECT 55.82 12.01 56.02 12.73 ;
-        RECT 56.3 9.28 56.5 10 ;
-        RECT 60.14 11.965 60.34 12.685 ;
-        RECT 60.62 9.785 60.82 10.505 ;
-        RECT 63.02 2.9 63.22 5.74 ;
-        RECT 63.02 11.285 63.22 12.005 ;
+        RECT 42.86 16.56 43.06 17.28 ;
+        RECT 43.235 17.505 45.085 19.06 ;
+        RECT 43.34 19.29 43.54 20.01 ;
+        RECT 43.415 17.505 45.025 19.06 ;
+        RECT 43.82 39.325 44.02 40.045 ;
+        RECT 44.3 25.92 44.5 26.64 ;
+        RECT 45.26 44.32 45.46 45.04 ;
+        RECT 46.115 45.265 47.965 46.82 ;
+        RECT 46.22 33.03 46.42 33.75 ;
+        RECT 46.295 45.265 48.865 46.82 ;
+        RECT 48.14 47.05 48.34 47.77 ;
+        RECT 49.1 18.565 49.3 19.285 ;
+        RECT 51.98 46.325 52.18 47.045 ;
+        RECT 53.795 17.505 55.645 19.06 ;
+        RECT 53.855 23.42 67.105 23.62 ;
+        RECT 53.9 16.56 54.1 17.28 ;
+        RECT 53.975 17.505 55.465 19.06 ;
+        RECT 54.38 19.29 54.58 20.01 ;
+        RECT 61.475 17.505 63.325 19.06 ;
+        RECT 61.655 17.505 63.145 19.06 ;
+        RECT 62.54 19.29 62.74 20.01 ;
+        RECT 63.02 16.56 63.22 17.28 ;
+        RECT 66.86 19.245 67.06 19.965 ;
+        RECT 67.34 17.065 67.54 17.785 ;
+        RECT 69.74 18.565 69.94 19.285 ;
       LAYER Metal3 ;
-        RECT 1.1 1.775 1.3 3.6 ;
-        RECT 1.1 5.04 1.3 11.985 ;
-        RECT 3.98 9.805 4.18 49.585 ;
-        RECT 4.46 11.965 4.66 15.505 ;
-        RECT 8.3 6.095 8.5 10 ;
-        RECT 8.78 12.01 8.98 15.505 ;
-        RECT 9.26 6.575 9.46 11.765 ;
-        RECT 15.02 1.775 15.22 3.6 ;
-        RECT 15.02 5.04 15.22 39.825 ;
-        RECT 16.46 10.245 16.66 16.395 ;
-        RECT 16.94 12.01 17.14 49.585 ;
-        RECT 17.42 9.3 17.62 15.505 ;
-        RECT 17.9 34.415 18.1 37.84 ;
-        RECT 19.34 39.85 19.54 43.345 ;
-        RECT 21.26 1.775 21.46 3.6 ;
-        RECT 21.26 5.04 21.46 26.53 ;
-        RECT 22.22 1.775 22.42 3.6 ;
-        RECT 22.22 5.04 22.42 11.985 ;
-        RECT 22.7 33.455 22.9 39.605 ;
-        RECT 23.18 15.695 23.38 19.44 ;
-        RECT 23.66 1.775 23.86 3.6 ;
-        RECT 23.66 5.04 23.86 32.825 ;
-        RECT 25.1 4.175 25.3 10 ;
-        RECT 25.58 10.245 25.78 17.355 ;
-        RECT 26.06 33.455 26.26 39.605 ;
-        RECT 26.54 12.01 26.74 15.505 ;
-        RECT 27.02 15.695 27.22 24.545 ;
-        RECT 27.5 44.405 27.7 49.585 ;
-        RECT 27.98 43.055 28.18 47.265 ;
-        RECT 28.46 26.555 28.66 34.155 ;
-        RECT 28.94 17.615 29.14 26.31 ;
-        RECT 29.42 39.85 29.62 43.825 ;
-        RECT 29.9 1.775 30.1 3.6 ;
-        RECT 29.9 5.04 30.1 47.49 ;
-        RECT 30.38 16.655 30.58 44.88 ;
-        RECT 30.86 34.895 31.06 37.84 ;
-        RECT 31.82 13.225 32.02 15.505 ;
-        RECT 32.3 6.575 32.5 9.245 ;
-        RECT 33.74 16.655 33.94 44.88 ;
-        RECT 34.22 1.775 34.42 3.6 ;
-        RECT 34.22 5.04 34.42 47.49 ;
-        RECT 34.7 39.85 34.9 43.345 ;
-        RECT 35.18 17.615 35.38 26.31 ;
-        RECT 35.66 26.555 35.86 34.155 ;
-        RECT 36.14 43.535 36.34 47.265 ;
-        RECT 36.62 44.405 36.82 49.585 ;
-        RECT 37.1 15.695 37.3 24.545 ;
-        RECT 37.58 33.455 37.78 39.605 ;
-        RECT 38.06 37.14 38.26 43.825 ;
-        RECT 38.54 12.01 38.74 18.315 ;
-        RECT 39.02 10.245 39.22 17.355 ;
-        RECT 39.5 4.175 39.7 10 ;
-        RECT 40.46 1.775 40.66 3.6 ;
-        RECT 40.46 5.04 40.66 32.825 ;
-        RECT 40.94 15.695 41.14 19.44 ;
-        RECT 41.42 37.14 41.62 43.345 ;
-        RECT 41.9 33.455 42.1 39.605 ;
-        RECT 42.38 1.775 42.58 3.6 ;
-        RECT 42.38 5.04 42.58 11.985 ;
+        RECT 1.1 4.175 1.3 19.265 ;
+        RECT 3.98 17.085 4.18 56.785 ;
+        RECT 4.46 19.245 4.66 23.665 ;
+        RECT 8.3 6.095 8.5 17.28 ;
+        RECT 8.78 19.29 8.98 23.665 ;
+        RECT 9.26 6.575 9.46 19.045 ;
+        RECT 16.46 17.525 16.66 24.555 ;
+        RECT 16.94 19.29 17.14 56.785 ;
+        RECT 17.42 16.58 17.62 23.665 ;
+        RECT 18.86 4.175 19.06 47.025 ;
+        RECT 22.22 4.175 22.42 19.265 ;
+        RECT 23.66 47.05 23.86 50.545 ;
+        RECT 24.62 4.175 24.82 33.73 ;
+        RECT 25.58 40.655 25.78 46.805 ;
+        RECT 26.06 41.615 26.26 45.04 ;
+        RECT 26.54 23.855 26.74 26.64 ;
+        RECT 27.02 4.175 27.22 40.025 ;
+        RECT 27.5 19.29 27.7 23.665 ;
+        RECT 27.98 7.535 28.18 19.045 ;
+        RECT 28.46 1.775 28.66 3.6 ;
+        RECT 28.46 5.04 28.66 17.28 ;
+        RECT 29.42 42.095 29.62 45.04 ;
+        RECT 29.9 40.655 30.1 46.805 ;
+        RECT 30.38 23.855 30.58 31.745 ;
+        RECT 30.86 24.815 31.06 33.51 ;
+        RECT 31.34 33.755 31.54 41.355 ;
+        RECT 31.82 47.05 32.02 51.025 ;
+        RECT 32.3 4.175 32.5 22.63 ;
+        RECT 32.78 7.535 32.98 17.56 ;
+        RECT 33.74 50.255 33.94 54.24 ;
+        RECT 34.22 51.38 34.42 56.785 ;
+        RECT 35.18 20.505 35.38 23.665 ;
+        RECT 35.66 6.575 35.86 16.525 ;
+        RECT 36.62 51.38 36.82 56.785 ;
+        RECT 37.1 50.735 37.3 54.24 ;
+        RECT 37.58 40.655 37.78 46.805 ;
+        RECT 38.06 47.05 38.26 50.545 ;
+        RECT 38.54 10.895 38.74 17.56 ;
+        RECT 39.02 4.175 39.22 22.63 ;
+        RECT 39.5 33.755 39.7 41.355 ;
+        RECT 39.98 24.815 40.18 33.51 ;
+        RECT 40.46 23.855 40.66 31.745 ;
+        RECT 40.94 44.34 41.14 51.025 ;
         RECT 42.86 1.775 43.06 3.6 ;
-        RECT 42.86 5.04 43.06 26.53 ;
-        RECT 44.78 39.85 44.98 43.825 ;
-        RECT 47.18 9.3 47.38 15.505 ;
-        RECT 47.66 12.01 47.86 49.585 ;
-        RECT 48.14 10.245 48.34 16.395 ;
-        RECT 48.62 1.775 48.82 3.6 ;
-        RECT 48.62 5.04 48.82 39.825 ;
-        RECT 55.34 6.575 55.54 11.765 ;
-        RECT 55.82 12.01 56.02 15.505 ;
-        RECT 56.3 6.095 56.5 10 ;
-        RECT 60.14 11.965 60.34 15.505 ;
-        RECT 60.62 9.805 60.82 49.585 ;
-        RECT 63.02 1.775 63.22 3.6 ;
-        RECT 63.02 5.04 63.22 11.985 ;
+        RECT 42.86 5.04 43.06 17.28 ;
+        RECT 43.34 19.29 43.54 25.515 ;
+        RECT 43.82 4.175 44.02 40.025 ;
+        RECT 44.3 23.855 44.5 26.64 ;
+        RECT 44.78 10.895 44.98 19.045 ;
+        RECT 45.26 44.34 45.46 50.545 ;
+        RECT 46.22 4.175 46.42 33.73 ;
+        RECT 48.14 47.05 48.34 51.025 ;
+        RECT 48.62 40.655 48.82 46.805 ;
+        RECT 49.1 4.175 49.3 19.265 ;
+        RECT 51.98 4.175 52.18 47.025 ;
+        RECT 53.9 16.58 54.1 23.665 ;
+        RECT 54.38 19.29 54.58 56.785 ;
+        RECT 54.86 17.525 55.06 24.555 ;
+        RECT 62.06 6.575 62.26 19.045 ;
+        RECT 62.54 19.29 62.74 23.665 ;
+        RECT 63.02 6.095 63.22 17.28 ;
+        RECT 66.86 19.245 67.06 23.665 ;
+        RECT 67.34 17.085 67.54 56.785 ;
+        RECT 69.74 4.175 69.94 19.265 ;
   END
 END irb_cml_arb
 

@@ -16,7 +16,7 @@ Output: build/cells/irb_cml_arb/irb_cml_arb.gds.
 from __future__ import annotations
 
 from iris_entropy.router.cellgen import build_cell, cell_spec
-from iris_entropy.router.plan import set_row
+from iris_entropy.router.plan import set_row, short_tail_path
 
 NAME = "irb_cml_arb"
 
@@ -35,14 +35,23 @@ def edit(spec):
     sample pair keeps tracking A after B's edge while ES discharges, so this moved the
     extracted decision threshold at hbt_wcs 125 degC from -1.14 to -0.25 ps (B-first
     answer at 2 ps -0.224 -> -0.249 V; stated 0.22 V).  Price: both A pins leave at the
-    left edge and A_N's trunk is one device pitch longer than A_P's.  Extracted figures:
-    reports/hbt_extracted.md."""
+    left edge and A_N's trunk is one device pitch longer than A_P's.
+
+    Tail paths (router.plan.short_tail_path, eight cuts per via): both degeneration rppd
+    sit between the two tails, each beside its own (XB/QT XB/RT XB/RC XL/RT XL/QT), drawn
+    as the plan has them (turned ground end down they gave a B-first answer 11 mV weaker at
+    hbt_wcs 125 degC on R+C, -0.218 V).  With the degeneration in the top row the tails had
+    lost 15-20 % of their current to the wiring on the R+C extraction and the B-first answer
+    at 2 ps was -0.168 V at hbt_wcs 125 degC (reports/hbt_rc_margin.md); the automatic
+    "beside, outside" placement (XB/RT XB/QT ... XL/QT XL/RT) pushed the clock followers
+    outward and moved the threshold past +2 ps at hbt_wcs -40 degC.  Extracted figures:
+    reports/hbt_extracted.md, reports/hbt_extracted_rc.md."""
     spec.ties = dict(spec.ties, TIE0_3=spec.ties["TIE0_0"])
-    spec = set_row(spec, 0, ["TIE0_0", "XB/RLN", "XB/Q1", "XL/QF1", "TIE0_1", "XB/QT", "XB/RC", "XL/QT",
-                             "TIE0_2", "XL/QF2", "XB/Q2", "XB/RLP", "TIE0_3"])
+    spec = set_row(spec, 0, ["TIE0_0", "XB/RLN", "XB/Q1", "XL/QF1", "TIE0_1", "XB/QT", "XB/RT", "XB/RC",
+                             "XL/RT", "XL/QT", "TIE0_2", "XL/QF2", "XB/Q2", "XB/RLP", "TIE0_3"])
     spec = set_row(spec, 1, ["TIE1_0", "XL/RF1", "XL/QC1", "XL/QC2", "XL/RF2", "TIE1_1"])
     spec = set_row(spec, 2, ["TIE2_0", "XL/QS1", "XL/QS2", "XL/QH1", "XL/QH2", "TIE2_1"])
-    return spec
+    return short_tail_path(spec, cuts=8, beside=False, turn=False)
 
 
 def spec():

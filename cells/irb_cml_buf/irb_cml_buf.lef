@@ -45,7 +45,7 @@ MACRO irb_cml_buf
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.84 28.8 4.8 ;
+        RECT 0 1.44 28.8 2.4 ;
     END
   END VBIAS
   PIN VCC
@@ -61,7 +61,7 @@ MACRO irb_cml_buf
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.44 28.8 2.4 ;
+        RECT 0 3.84 28.8 4.8 ;
     END
   END VSS
   OBS
@@ -106,7 +106,6 @@ MACRO irb_cml_buf
         RECT 26.6 9.975 28.12 10.575 ;
         RECT 26.975 10.575 27.265 11.025 ;
       LAYER Metal2 ;
-        RECT 1.1 2.9 1.3 5.74 ;
         RECT 1.1 10.325 1.3 11.045 ;
         RECT 5.795 9.265 7.645 10.82 ;
         RECT 5.9 8.32 6.1 9.04 ;
@@ -122,9 +121,9 @@ MACRO irb_cml_buf
         RECT 13.535 9.265 15.145 10.82 ;
         RECT 13.535 15.74 15.265 16.35 ;
         RECT 14.06 11.05 14.26 11.77 ;
-        RECT 14.54 2.9 14.74 5.74 ;
         RECT 14.54 20.465 14.74 21.185 ;
         RECT 15.02 17.835 15.22 18.555 ;
+        RECT 15.5 2.9 15.7 5.74 ;
         RECT 15.5 8.32 15.7 9.04 ;
         RECT 17.9 18.06 18.1 18.78 ;
         RECT 18.38 20.24 18.58 20.96 ;
@@ -132,11 +131,9 @@ MACRO irb_cml_buf
         RECT 21.335 9.265 22.825 10.82 ;
         RECT 22.22 11.05 22.42 11.77 ;
         RECT 22.7 8.32 22.9 9.04 ;
-        RECT 27.02 2.9 27.22 5.74 ;
         RECT 27.02 10.325 27.22 11.045 ;
       LAYER Metal3 ;
-        RECT 1.1 1.775 1.3 3.6 ;
-        RECT 1.1 5.04 1.3 11.025 ;
+        RECT 1.1 4.175 1.3 11.025 ;
         RECT 5.9 6.095 6.1 9.04 ;
         RECT 6.38 11.05 6.58 14.545 ;
         RECT 6.86 9.285 7.06 15.435 ;
@@ -146,17 +143,16 @@ MACRO irb_cml_buf
         RECT 12.14 14.735 12.34 17.52 ;
         RECT 13.58 9.285 13.78 16.395 ;
         RECT 14.06 11.05 14.26 14.545 ;
-        RECT 14.54 1.775 14.74 3.6 ;
-        RECT 14.54 5.04 14.74 21.165 ;
+        RECT 14.54 4.175 14.74 21.165 ;
         RECT 15.02 15.695 15.22 18.555 ;
-        RECT 15.5 4.175 15.7 9.04 ;
+        RECT 15.5 1.775 15.7 3.6 ;
+        RECT 15.5 5.04 15.7 9.04 ;
         RECT 17.9 18.08 18.1 24.625 ;
         RECT 18.38 14.255 18.58 20.94 ;
         RECT 21.74 9.285 21.94 15.435 ;
         RECT 22.22 11.05 22.42 14.545 ;
         RECT 22.7 6.095 22.9 9.04 ;
-        RECT 27.02 1.775 27.22 3.6 ;
-        RECT 27.02 5.04 27.22 11.025 ;
+        RECT 27.02 4.175 27.22 11.025 ;
   END
 END irb_cml_buf
 

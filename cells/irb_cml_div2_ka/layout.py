@@ -11,13 +11,23 @@ Output: build/cells/irb_cml_div2_ka/irb_cml_div2_ka.gds.
 from __future__ import annotations
 
 from iris_entropy.router.cellgen import build_cell, cell_spec
+from iris_entropy.router.plan import short_tail_path
 
 NAME = "irb_cml_div2_ka"
 
 
+def edit(spec):
+    """Short tail paths (router.plan.short_tail_path): each latch's degeneration rppd beside
+    its tail in row 0, ground end down, eight cuts per via on the path.  On the R+C extraction the divider did not divide at hbt_wcs 125 degC (25 GHz
+    clock, swing 0.125 V; the tails had lost 18 % of their current to the wiring, the
+    emitter nets and the rppd ground ends running the block's height in single Metal3
+    columns): reports/hbt_rc_margin.md, reports/hbt_extracted_rc.md."""
+    return short_tail_path(spec, cuts=8)
+
+
 def spec():
-    """The router plan (strap roles recognised from the CDL pin names)."""
-    return cell_spec(NAME)
+    """The router plan (strap roles recognised from the CDL pin names) with :func:`edit`."""
+    return cell_spec(NAME, edit=edit)
 
 
 def build(out_dir=None):

@@ -61,7 +61,7 @@ MACRO irb_cml_latch
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.84 36.48 4.8 ;
+        RECT 0 1.44 36.48 2.4 ;
     END
   END VBIAS
   PIN VCC
@@ -77,7 +77,7 @@ MACRO irb_cml_latch
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.44 36.48 2.4 ;
+        RECT 0 3.84 36.48 4.8 ;
     END
   END VSS
   OBS
@@ -173,21 +173,17 @@ MACRO irb_cml_latch
         RECT 34.28 36.855 35.8 37.455 ;
         RECT 34.655 37.455 34.945 37.905 ;
       LAYER Metal2 ;
-        RECT 1.1 2.9 1.3 5.74 ;
         RECT 1.1 37.205 1.3 37.925 ;
-        RECT 5.42 2.9 5.62 5.74 ;
         RECT 5.42 10.325 5.62 11.045 ;
         RECT 5.795 36.145 7.645 37.7 ;
         RECT 5.855 31.1 30.625 31.71 ;
         RECT 5.855 36.145 7.465 37.7 ;
         RECT 6.38 37.93 6.58 38.65 ;
-        RECT 6.86 2.9 7.06 5.74 ;
         RECT 6.86 23.43 7.06 24.15 ;
         RECT 7.34 35.2 7.54 35.92 ;
         RECT 9.215 14.3 13.345 14.91 ;
         RECT 9.26 16.32 9.46 17.04 ;
         RECT 9.635 9.265 11.485 10.82 ;
-        RECT 9.74 2.9 9.94 5.74 ;
         RECT 9.74 29.725 9.94 30.445 ;
         RECT 9.815 9.265 11.305 10.82 ;
         RECT 10.22 11.05 10.42 11.77 ;
@@ -204,9 +200,9 @@ MACRO irb_cml_latch
         RECT 15.02 42.465 15.22 43.185 ;
         RECT 15.98 37.93 16.18 38.65 ;
         RECT 16.46 35.2 16.66 35.92 ;
+        RECT 16.94 2.9 17.14 5.74 ;
         RECT 16.94 8.32 17.14 9.04 ;
         RECT 17.315 9.265 19.165 10.82 ;
-        RECT 17.42 2.9 17.62 5.74 ;
         RECT 17.42 44.87 17.62 45.59 ;
         RECT 17.495 9.265 19.105 10.82 ;
         RECT 17.855 14.3 19.105 14.91 ;
@@ -227,32 +223,24 @@ MACRO irb_cml_latch
         RECT 25.1 8.32 25.3 9.04 ;
         RECT 25.175 9.265 26.665 10.82 ;
         RECT 26.06 11.05 26.26 11.77 ;
-        RECT 26.54 2.9 26.74 5.74 ;
         RECT 26.54 29.725 26.74 30.445 ;
         RECT 27.02 16.32 27.22 17.04 ;
         RECT 28.835 36.145 30.685 37.7 ;
         RECT 28.94 35.2 29.14 35.92 ;
         RECT 29.015 36.145 30.625 37.7 ;
-        RECT 29.42 2.9 29.62 5.74 ;
         RECT 29.42 23.43 29.62 24.15 ;
         RECT 29.9 37.93 30.1 38.65 ;
-        RECT 30.86 2.9 31.06 5.74 ;
         RECT 30.86 10.325 31.06 11.045 ;
-        RECT 34.7 2.9 34.9 5.74 ;
         RECT 34.7 37.205 34.9 37.925 ;
       LAYER Metal3 ;
-        RECT 1.1 1.775 1.3 3.6 ;
-        RECT 1.1 5.04 1.3 37.905 ;
-        RECT 5.42 1.775 5.62 3.6 ;
-        RECT 5.42 5.04 5.62 11.025 ;
+        RECT 1.1 4.175 1.3 37.905 ;
+        RECT 5.42 4.175 5.62 11.025 ;
         RECT 5.9 31.055 6.1 37.685 ;
         RECT 6.38 37.93 6.58 41.425 ;
-        RECT 6.86 1.775 7.06 3.6 ;
-        RECT 6.86 5.04 7.06 24.13 ;
+        RECT 6.86 4.175 7.06 24.13 ;
         RECT 7.34 32.975 7.54 35.92 ;
         RECT 9.26 14.255 9.46 17.04 ;
-        RECT 9.74 1.775 9.94 3.6 ;
-        RECT 9.74 5.04 9.94 30.425 ;
+        RECT 9.74 4.175 9.94 30.425 ;
         RECT 10.22 11.05 10.42 47.665 ;
         RECT 10.7 9.285 10.9 14.955 ;
         RECT 11.18 6.095 11.38 9.04 ;
@@ -264,9 +252,9 @@ MACRO irb_cml_latch
         RECT 15.02 42.485 15.22 47.665 ;
         RECT 15.98 37.93 16.18 41.425 ;
         RECT 16.46 35.22 16.66 41.905 ;
-        RECT 16.94 4.175 17.14 9.04 ;
-        RECT 17.42 1.775 17.62 3.6 ;
-        RECT 17.42 5.04 17.62 45.57 ;
+        RECT 16.94 1.775 17.14 3.6 ;
+        RECT 16.94 5.04 17.14 9.04 ;
+        RECT 17.42 4.175 17.62 45.57 ;
         RECT 17.9 14.255 18.1 42.96 ;
         RECT 18.38 11.05 18.58 15.915 ;
         RECT 18.86 9.285 19.06 14.955 ;
@@ -281,18 +269,14 @@ MACRO irb_cml_latch
         RECT 25.1 6.095 25.3 9.04 ;
         RECT 25.58 9.285 25.78 14.955 ;
         RECT 26.06 11.05 26.26 47.665 ;
-        RECT 26.54 1.775 26.74 3.6 ;
-        RECT 26.54 5.04 26.74 30.425 ;
+        RECT 26.54 4.175 26.74 30.425 ;
         RECT 27.02 14.255 27.22 17.04 ;
         RECT 28.94 32.975 29.14 35.92 ;
-        RECT 29.42 1.775 29.62 3.6 ;
-        RECT 29.42 5.04 29.62 24.13 ;
+        RECT 29.42 4.175 29.62 24.13 ;
         RECT 29.9 37.93 30.1 41.905 ;
         RECT 30.38 31.055 30.58 37.685 ;
-        RECT 30.86 1.775 31.06 3.6 ;
-        RECT 30.86 5.04 31.06 11.025 ;
-        RECT 34.7 1.775 34.9 3.6 ;
-        RECT 34.7 5.04 34.9 37.905 ;
+        RECT 30.86 4.175 31.06 11.025 ;
+        RECT 34.7 4.175 34.9 37.905 ;
   END
 END irb_cml_latch
 

@@ -61,7 +61,7 @@ MACRO irb_cml_latch_ka
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.84 36.48 4.8 ;
+        RECT 0 1.44 36.48 2.4 ;
     END
   END VBIAS
   PIN VCC
@@ -77,7 +77,7 @@ MACRO irb_cml_latch_ka
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.44 36.48 2.4 ;
+        RECT 0 3.84 36.48 4.8 ;
     END
   END VSS
   OBS
@@ -189,20 +189,16 @@ MACRO irb_cml_latch_ka
         RECT 34.28 43.575 35.8 44.175 ;
         RECT 34.655 44.175 34.945 44.625 ;
       LAYER Metal2 ;
-        RECT 1.1 2.9 1.3 5.74 ;
         RECT 1.1 43.925 1.3 44.645 ;
         RECT 3.98 41.92 4.18 42.64 ;
-        RECT 4.46 2.9 4.66 5.74 ;
         RECT 4.46 26.86 4.66 27.58 ;
         RECT 4.895 37.82 31.585 38.43 ;
         RECT 4.895 42.865 7.465 44.42 ;
-        RECT 5.42 2.9 5.62 5.74 ;
         RECT 5.42 10.325 5.62 11.045 ;
         RECT 5.795 42.865 7.645 44.42 ;
         RECT 6.38 44.65 6.58 45.37 ;
         RECT 6.815 14.3 12.865 14.91 ;
         RECT 6.86 19.75 7.06 20.47 ;
-        RECT 7.34 2.9 7.54 5.74 ;
         RECT 7.34 33.155 7.54 33.875 ;
         RECT 8.735 15.26 26.785 15.87 ;
         RECT 8.78 16.32 8.98 17.04 ;
@@ -222,9 +218,9 @@ MACRO irb_cml_latch_ka
         RECT 15.02 49.185 15.22 49.905 ;
         RECT 15.98 44.65 16.18 45.37 ;
         RECT 16.415 38.78 26.305 39.39 ;
+        RECT 16.94 2.9 17.14 5.74 ;
         RECT 16.94 8.32 17.14 9.04 ;
         RECT 17.315 9.265 19.165 10.82 ;
-        RECT 17.42 2.9 17.62 5.74 ;
         RECT 17.42 51.59 17.62 52.31 ;
         RECT 17.495 9.265 19.105 10.82 ;
         RECT 17.855 14.3 19.105 14.91 ;
@@ -247,32 +243,24 @@ MACRO irb_cml_latch_ka
         RECT 25.58 11.05 25.78 11.77 ;
         RECT 26.06 36.585 26.26 37.305 ;
         RECT 26.54 16.32 26.74 17.04 ;
-        RECT 27.98 2.9 28.18 5.74 ;
         RECT 27.98 33.155 28.18 33.875 ;
         RECT 28.46 19.75 28.66 20.47 ;
         RECT 28.835 42.865 30.685 44.42 ;
         RECT 29.015 42.865 31.585 44.42 ;
         RECT 29.9 44.65 30.1 45.37 ;
-        RECT 30.38 2.9 30.58 5.74 ;
         RECT 30.38 26.86 30.58 27.58 ;
-        RECT 30.86 2.9 31.06 5.74 ;
         RECT 30.86 10.325 31.06 11.045 ;
         RECT 32.3 41.92 32.5 42.64 ;
-        RECT 34.7 2.9 34.9 5.74 ;
         RECT 34.7 43.925 34.9 44.645 ;
       LAYER Metal3 ;
-        RECT 1.1 1.775 1.3 3.6 ;
-        RECT 1.1 5.04 1.3 44.625 ;
+        RECT 1.1 4.175 1.3 44.625 ;
         RECT 3.98 39.695 4.18 42.64 ;
-        RECT 4.46 1.775 4.66 3.6 ;
-        RECT 4.46 5.04 4.66 27.56 ;
+        RECT 4.46 4.175 4.66 27.56 ;
         RECT 4.94 37.775 5.14 44.405 ;
-        RECT 5.42 1.775 5.62 3.6 ;
-        RECT 5.42 5.04 5.62 11.025 ;
+        RECT 5.42 4.175 5.62 11.025 ;
         RECT 6.38 44.65 6.58 48.145 ;
         RECT 6.86 14.255 7.06 20.47 ;
-        RECT 7.34 1.775 7.54 3.6 ;
-        RECT 7.34 5.04 7.54 33.855 ;
+        RECT 7.34 4.175 7.54 33.855 ;
         RECT 8.78 15.215 8.98 17.04 ;
         RECT 9.26 36.585 9.46 38.475 ;
         RECT 10.7 11.05 10.9 54.385 ;
@@ -286,9 +274,9 @@ MACRO irb_cml_latch_ka
         RECT 15.02 49.205 15.22 54.385 ;
         RECT 15.98 44.65 16.18 48.145 ;
         RECT 16.46 38.735 16.66 44.405 ;
-        RECT 16.94 4.175 17.14 9.04 ;
-        RECT 17.42 1.775 17.62 3.6 ;
-        RECT 17.42 5.04 17.62 52.29 ;
+        RECT 16.94 1.775 17.14 3.6 ;
+        RECT 16.94 5.04 17.14 9.04 ;
+        RECT 17.42 4.175 17.62 52.29 ;
         RECT 17.9 14.255 18.1 49.68 ;
         RECT 18.38 11.05 18.58 15.915 ;
         RECT 18.86 9.285 19.06 14.955 ;
@@ -305,18 +293,14 @@ MACRO irb_cml_latch_ka
         RECT 25.58 11.05 25.78 54.385 ;
         RECT 26.06 36.585 26.26 39.435 ;
         RECT 26.54 15.215 26.74 17.04 ;
-        RECT 27.98 1.775 28.18 3.6 ;
-        RECT 27.98 5.04 28.18 33.855 ;
+        RECT 27.98 4.175 28.18 33.855 ;
         RECT 28.46 14.255 28.66 20.47 ;
         RECT 29.9 44.65 30.1 48.625 ;
-        RECT 30.38 1.775 30.58 3.6 ;
-        RECT 30.38 5.04 30.58 27.56 ;
-        RECT 30.86 1.775 31.06 3.6 ;
-        RECT 30.86 5.04 31.06 11.025 ;
+        RECT 30.38 4.175 30.58 27.56 ;
+        RECT 30.86 4.175 31.06 11.025 ;
         RECT 31.34 37.775 31.54 44.405 ;
         RECT 32.3 39.695 32.5 42.64 ;
-        RECT 34.7 1.775 34.9 3.6 ;
-        RECT 34.7 5.04 34.9 44.625 ;
+        RECT 34.7 4.175 34.9 44.625 ;
   END
 END irb_cml_latch_ka
 

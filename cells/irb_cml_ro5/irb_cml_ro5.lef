@@ -45,7 +45,7 @@ MACRO irb_cml_ro5
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 3.84 129.6 4.8 ;
+        RECT 0 1.44 129.6 2.4 ;
     END
   END VBIAS
   PIN VCC
@@ -61,7 +61,7 @@ MACRO irb_cml_ro5
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.44 129.6 2.4 ;
+        RECT 0 3.84 129.6 4.8 ;
     END
   END VSS
   OBS
@@ -315,7 +315,6 @@ MACRO irb_cml_ro5
         RECT 127.4 9.975 128.92 10.575 ;
         RECT 127.775 10.575 128.065 11.025 ;
       LAYER Metal2 ;
-        RECT 1.1 2.9 1.3 5.74 ;
         RECT 1.1 10.325 1.3 11.045 ;
         RECT 5.795 9.265 7.645 10.82 ;
         RECT 5.855 45.5 93.025 45.7 ;
@@ -344,7 +343,6 @@ MACRO irb_cml_ro5
         RECT 29.9 11.05 30.1 11.77 ;
         RECT 30.335 16.7 107.905 16.9 ;
         RECT 30.38 8.32 30.58 9.04 ;
-        RECT 34.7 2.9 34.9 5.74 ;
         RECT 34.7 10.325 34.9 11.045 ;
         RECT 36.095 45.98 123.745 46.18 ;
         RECT 36.14 57.785 36.34 58.505 ;
@@ -367,13 +365,12 @@ MACRO irb_cml_ro5
         RECT 47.075 9.265 48.925 10.82 ;
         RECT 47.135 36.86 80.545 37.47 ;
         RECT 47.18 11.05 47.38 11.77 ;
-        RECT 47.66 2.9 47.86 5.74 ;
         RECT 47.66 41.525 47.86 42.245 ;
         RECT 48.095 35.9 71.425 36.51 ;
         RECT 48.14 46.56 48.34 47.28 ;
         RECT 48.62 66.825 48.82 67.545 ;
+        RECT 49.1 2.9 49.3 5.74 ;
         RECT 49.1 8.32 49.3 9.04 ;
-        RECT 50.54 2.9 50.74 5.74 ;
         RECT 50.54 58.01 50.74 58.73 ;
         RECT 51.02 55.38 51.22 56.1 ;
         RECT 52.355 40.465 54.205 42.02 ;
@@ -381,20 +378,18 @@ MACRO irb_cml_ro5
         RECT 52.535 40.465 54.025 42.02 ;
         RECT 52.94 42.25 53.14 42.97 ;
         RECT 53.375 34.94 81.025 35.55 ;
-        RECT 53.9 2.9 54.1 5.74 ;
         RECT 53.9 58.01 54.1 58.73 ;
         RECT 54.335 21.98 65.185 22.59 ;
         RECT 54.38 55.38 54.58 56.1 ;
         RECT 54.755 9.265 56.605 10.82 ;
         RECT 54.815 9.265 56.425 10.82 ;
         RECT 54.815 22.94 78.145 23.55 ;
-        RECT 55.34 2.9 55.54 5.74 ;
         RECT 55.34 30.485 55.54 31.205 ;
         RECT 55.775 23.9 59.905 24.1 ;
         RECT 55.82 11.05 56.02 11.77 ;
+        RECT 56.3 2.9 56.5 5.74 ;
         RECT 56.3 8.32 56.5 9.04 ;
         RECT 56.78 49.995 56.98 50.715 ;
-        RECT 57.26 2.9 57.46 5.74 ;
         RECT 57.26 63.4 57.46 64.12 ;
         RECT 58.175 40.465 61.705 42.02 ;
         RECT 58.7 42.25 58.9 42.97 ;
@@ -413,10 +408,10 @@ MACRO irb_cml_ro5
         RECT 62.615 9.265 65.185 10.82 ;
         RECT 63.02 28.48 63.22 29.2 ;
         RECT 63.5 39.52 63.7 40.24 ;
-        RECT 63.98 2.9 64.18 5.74 ;
         RECT 63.98 58.01 64.18 58.73 ;
         RECT 64.415 24.86 82.465 25.47 ;
         RECT 64.46 55.38 64.66 56.1 ;
+        RECT 65.42 2.9 65.62 5.74 ;
         RECT 65.42 8.32 65.62 9.04 ;
         RECT 65.9 39.52 66.1 40.24 ;
         RECT 66.335 17.18 89.185 17.79 ;
@@ -428,39 +423,35 @@ MACRO irb_cml_ro5
         RECT 67.775 21.98 81.505 22.18 ;
         RECT 67.82 59.045 68.02 59.765 ;
         RECT 67.895 40.465 71.425 42.02 ;
-        RECT 68.3 2.9 68.5 5.74 ;
         RECT 68.3 10.325 68.5 11.045 ;
         RECT 68.78 31.21 68.98 31.93 ;
         RECT 69.26 59.045 69.46 59.765 ;
         RECT 69.74 54.345 69.94 55.065 ;
         RECT 70.7 42.25 70.9 42.97 ;
-        RECT 71.66 2.9 71.86 5.74 ;
         RECT 71.66 63.4 71.86 64.12 ;
         RECT 72.14 49.995 72.34 50.715 ;
+        RECT 72.62 2.9 72.82 5.74 ;
         RECT 72.62 8.32 72.82 9.04 ;
         RECT 72.995 9.265 74.845 10.82 ;
         RECT 73.055 9.265 74.665 10.82 ;
         RECT 73.055 25.82 74.785 26.43 ;
-        RECT 73.58 2.9 73.78 5.74 ;
         RECT 73.58 30.485 73.78 31.205 ;
         RECT 74.06 11.05 74.26 11.77 ;
         RECT 74.54 55.38 74.74 56.1 ;
-        RECT 75.02 2.9 75.22 5.74 ;
         RECT 75.02 58.01 75.22 58.73 ;
         RECT 75.395 40.465 77.245 42.02 ;
         RECT 75.575 40.465 77.065 42.02 ;
         RECT 76.46 42.25 76.66 42.97 ;
         RECT 76.94 39.52 77.14 40.24 ;
         RECT 77.9 55.38 78.1 56.1 ;
-        RECT 78.38 2.9 78.58 5.74 ;
         RECT 78.38 58.01 78.58 58.73 ;
+        RECT 79.82 2.9 80.02 5.74 ;
         RECT 79.82 8.32 80.02 9.04 ;
         RECT 80.3 66.825 80.5 67.545 ;
         RECT 80.675 9.265 82.525 10.82 ;
         RECT 80.78 46.56 80.98 47.28 ;
         RECT 80.855 9.265 82.465 10.82 ;
         RECT 81.26 11.05 81.46 11.77 ;
-        RECT 81.74 2.9 81.94 5.74 ;
         RECT 81.74 41.525 81.94 42.245 ;
         RECT 82.7 55.605 82.9 56.325 ;
         RECT 83.18 57.785 83.38 58.505 ;
@@ -480,7 +471,6 @@ MACRO irb_cml_ro5
         RECT 96.14 8.32 96.34 9.04 ;
         RECT 96.215 9.265 97.705 10.82 ;
         RECT 96.62 11.05 96.82 11.77 ;
-        RECT 102.38 2.9 102.58 5.74 ;
         RECT 102.38 10.325 102.58 11.045 ;
         RECT 106.595 9.265 108.445 10.82 ;
         RECT 106.775 9.265 108.265 10.82 ;
@@ -494,11 +484,9 @@ MACRO irb_cml_ro5
         RECT 122.135 9.265 123.625 10.82 ;
         RECT 123.02 11.05 123.22 11.77 ;
         RECT 123.5 8.32 123.7 9.04 ;
-        RECT 127.82 2.9 128.02 5.74 ;
         RECT 127.82 10.325 128.02 11.045 ;
       LAYER Metal3 ;
-        RECT 1.1 1.775 1.3 3.6 ;
-        RECT 1.1 5.04 1.3 11.025 ;
+        RECT 1.1 4.175 1.3 11.025 ;
         RECT 5.9 8.34 6.1 45.745 ;
         RECT 6.38 11.05 6.58 14.545 ;
         RECT 6.86 9.285 7.06 18.795 ;
@@ -511,8 +499,7 @@ MACRO irb_cml_ro5
         RECT 29.42 9.285 29.62 21.675 ;
         RECT 29.9 11.05 30.1 34.705 ;
         RECT 30.38 8.34 30.58 16.945 ;
-        RECT 34.7 1.775 34.9 3.6 ;
-        RECT 34.7 5.04 34.9 11.025 ;
+        RECT 34.7 4.175 34.9 11.025 ;
         RECT 36.14 45.935 36.34 58.485 ;
         RECT 36.62 55.625 36.82 69.745 ;
         RECT 38.54 14.255 38.74 58.485 ;
@@ -528,28 +515,25 @@ MACRO irb_cml_ro5
         RECT 46.22 55.625 46.42 69.745 ;
         RECT 46.7 9.285 46.9 22.635 ;
         RECT 47.18 11.05 47.38 37.515 ;
-        RECT 47.66 1.775 47.86 3.6 ;
-        RECT 47.66 5.04 47.86 42.225 ;
+        RECT 47.66 4.175 47.86 42.225 ;
         RECT 48.14 35.855 48.34 47.28 ;
         RECT 48.62 36.815 48.82 67.525 ;
-        RECT 49.1 4.175 49.3 9.04 ;
-        RECT 50.54 1.775 50.74 3.6 ;
-        RECT 50.54 5.04 50.74 58.71 ;
+        RECT 49.1 1.775 49.3 3.6 ;
+        RECT 49.1 5.04 49.3 9.04 ;
+        RECT 50.54 4.175 50.74 58.71 ;
         RECT 51.02 21.935 51.22 56.1 ;
         RECT 52.46 34.415 52.66 40.24 ;
         RECT 52.94 42.25 53.14 46.225 ;
         RECT 53.42 34.895 53.62 42.005 ;
-        RECT 53.9 1.775 54.1 3.6 ;
-        RECT 53.9 5.04 54.1 58.71 ;
+        RECT 53.9 4.175 54.1 58.71 ;
         RECT 54.38 21.935 54.58 56.1 ;
         RECT 54.86 9.285 55.06 23.595 ;
-        RECT 55.34 1.775 55.54 3.6 ;
-        RECT 55.34 5.04 55.54 31.185 ;
+        RECT 55.34 4.175 55.54 31.185 ;
         RECT 55.82 11.05 56.02 24.145 ;
-        RECT 56.3 4.175 56.5 9.04 ;
+        RECT 56.3 1.775 56.5 3.6 ;
+        RECT 56.3 5.04 56.5 9.04 ;
         RECT 56.78 17.135 56.98 50.715 ;
-        RECT 57.26 1.775 57.46 3.6 ;
-        RECT 57.26 5.04 57.46 64.1 ;
+        RECT 57.26 4.175 57.46 64.1 ;
         RECT 58.22 35.855 58.42 42.005 ;
         RECT 58.7 42.25 58.9 46.225 ;
         RECT 59.18 18.095 59.38 55.065 ;
@@ -561,46 +545,42 @@ MACRO irb_cml_ro5
         RECT 62.54 29.445 62.74 37.515 ;
         RECT 63.02 17.135 63.22 29.2 ;
         RECT 63.5 39.54 63.7 45.745 ;
-        RECT 63.98 1.775 64.18 3.6 ;
-        RECT 63.98 5.04 64.18 58.71 ;
+        RECT 63.98 4.175 64.18 58.71 ;
         RECT 64.46 24.815 64.66 56.1 ;
         RECT 64.94 9.285 65.14 22.635 ;
-        RECT 65.42 4.175 65.62 9.04 ;
+        RECT 65.42 1.775 65.62 3.6 ;
+        RECT 65.42 5.04 65.62 9.04 ;
         RECT 65.9 39.54 66.1 46.225 ;
         RECT 66.38 17.135 66.58 29.2 ;
         RECT 66.86 29.445 67.06 37.515 ;
         RECT 67.34 20.975 67.54 55.065 ;
         RECT 67.82 21.935 68.02 59.745 ;
-        RECT 68.3 1.775 68.5 3.6 ;
-        RECT 68.3 5.04 68.5 11.025 ;
+        RECT 68.3 4.175 68.5 11.025 ;
         RECT 68.78 31.21 68.98 36.555 ;
         RECT 69.26 24.335 69.46 59.745 ;
         RECT 69.74 19.055 69.94 55.065 ;
         RECT 70.7 42.25 70.9 45.745 ;
         RECT 71.18 35.855 71.38 42.005 ;
-        RECT 71.66 1.775 71.86 3.6 ;
-        RECT 71.66 5.04 71.86 64.1 ;
+        RECT 71.66 4.175 71.86 64.1 ;
         RECT 72.14 17.135 72.34 50.715 ;
-        RECT 72.62 4.175 72.82 9.04 ;
+        RECT 72.62 1.775 72.82 3.6 ;
+        RECT 72.62 5.04 72.82 9.04 ;
         RECT 73.1 9.285 73.3 26.475 ;
-        RECT 73.58 1.775 73.78 3.6 ;
-        RECT 73.58 5.04 73.78 31.185 ;
+        RECT 73.58 4.175 73.78 31.185 ;
         RECT 74.06 11.05 74.26 24.145 ;
         RECT 74.54 25.775 74.74 56.1 ;
-        RECT 75.02 1.775 75.22 3.6 ;
-        RECT 75.02 5.04 75.22 58.71 ;
+        RECT 75.02 4.175 75.22 58.71 ;
         RECT 75.98 34.895 76.18 42.005 ;
         RECT 76.46 42.25 76.66 45.745 ;
         RECT 76.94 34.415 77.14 40.24 ;
         RECT 77.9 22.895 78.1 56.1 ;
-        RECT 78.38 1.775 78.58 3.6 ;
-        RECT 78.38 5.04 78.58 58.71 ;
-        RECT 79.82 4.175 80.02 9.04 ;
+        RECT 78.38 4.175 78.58 58.71 ;
+        RECT 79.82 1.775 80.02 3.6 ;
+        RECT 79.82 5.04 80.02 9.04 ;
         RECT 80.3 36.815 80.5 67.525 ;
         RECT 80.78 34.895 80.98 47.28 ;
         RECT 81.26 11.05 81.46 22.225 ;
-        RECT 81.74 1.775 81.94 3.6 ;
-        RECT 81.74 5.04 81.94 42.225 ;
+        RECT 81.74 4.175 81.94 42.225 ;
         RECT 82.22 9.285 82.42 25.515 ;
         RECT 82.7 55.625 82.9 69.745 ;
         RECT 83.18 34.415 83.38 58.485 ;
@@ -618,8 +598,7 @@ MACRO irb_cml_ro5
         RECT 96.14 8.34 96.34 16.465 ;
         RECT 96.62 11.05 96.82 34.705 ;
         RECT 97.1 9.285 97.3 21.675 ;
-        RECT 102.38 1.775 102.58 3.6 ;
-        RECT 102.38 5.04 102.58 11.025 ;
+        RECT 102.38 4.175 102.58 11.025 ;
         RECT 107.18 9.285 107.38 20.715 ;
         RECT 107.66 11.05 107.86 16.945 ;
         RECT 108.14 8.34 108.34 15.505 ;
@@ -629,8 +608,7 @@ MACRO irb_cml_ro5
         RECT 122.54 9.285 122.74 18.795 ;
         RECT 123.02 11.05 123.22 15.025 ;
         RECT 123.5 8.34 123.7 46.225 ;
-        RECT 127.82 1.775 128.02 3.6 ;
-        RECT 127.82 5.04 128.02 11.025 ;
+        RECT 127.82 4.175 128.02 11.025 ;
   END
 END irb_cml_ro5
 

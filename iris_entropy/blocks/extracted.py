@@ -225,7 +225,13 @@ def ext_deck(spec: B.Spec, dut: Extracted, bias: Extracted) -> str:
     # the extracted div2_ka at hbt_wcs 125 degC runs out of DC iterations after gmin and
     # source stepping fail (the schematic OP there also needs the fallbacks).  A solver
     # iteration budget only: the convergence tolerances and every check are unchanged.
-    return f".options itl1={DC_ITL1}\n" + B.render(spec.bench, params)
+    # R+C netlists: the operating point starts with gmin stepping (noopiter).  Their
+    # milliohm resistors (wide Metal2 pieces, hundreds of siemens) make the first plain
+    # Newton step overflow the VBIC exponentials: irb_cml2cmos at 125 degC and VCC + 5 %
+    # ended with every node NaN on any layout.  The solution sought, the tolerances and
+    # every check are unchanged; C-only decks keep the default order.
+    opts = f".options itl1={DC_ITL1}" + (" noopiter" if "R+C" in dut.note else "")
+    return opts + "\n" + B.render(spec.bench, params)
 
 
 def ext_job(spec: B.Spec, dut: Extracted, bias: Extracted, label: str = "ext") -> sim.Job:

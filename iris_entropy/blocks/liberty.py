@@ -140,8 +140,10 @@ def timing(run: B.Run) -> dict:
         return {("CLK_P", "Q_P", "rising_edge", None): (r, f, tr, tf)}
     if b == "div2":
         # the slave latch (clock pins swapped) drives OUT: transparent while CLK_P < CLK_N,
-        # so OUT moves after CLK_P FALLS
-        r, f = _split_delays(run, ("clk_p", "clk_n"), ("out_p", "out_n"), False, t0, per / 2)
+        # so OUT moves after CLK_P FALLS; OUT crosses once per clock period, so the crossing
+        # that follows a falling edge within one period is that edge's (on R+C at hbt_wcs
+        # 125 degC it comes ~21 ps after it, past the 20 ps half period of the 25 GHz bench)
+        r, f = _split_delays(run, ("clk_p", "clk_n"), ("out_p", "out_n"), False, t0, per)
         tr, tf = _edges_20_80(run.t, run.v("out_p"), t0)
         return {("CLK_P", "OUT_P", "falling_edge", None): (r, f, tr, tf)}
     if b == "cml2cmos":

@@ -2,9 +2,11 @@
 ``python -m iris_entropy.blocks.rc_margin`` writes reports/hbt_rc_margin.md (CSV and plot in
 reports/hbt_rc_margin/).
 
-On the R+C netlists (reports/hbt_extracted_rc.md) irb_cml_div2_ka does not divide and
-irb_cml_arb does not resolve its smallest stated skew at hbt_wcs 125 degC.  Two levers are
-measured on the same standard benches (iris_entropy.blocks.extracted.std_batch settings):
+Before their tail paths were shortened (router.plan.short_tail_path) irb_cml_div2_ka did
+not divide and irb_cml_arb did not resolve its smallest stated skew at hbt_wcs 125 degC on
+the R+C netlists (reports/hbt_extracted_rc.md); this study found where the loss sat, and on
+the current layouts shows the margin left.  The levers, measured on the same standard
+benches (iris_entropy.blocks.extracted.std_batch settings):
 
 * **wire R**: every resistor of every R+C netlist (the blocks and the extracted irb_bias)
   scaled by a factor -- what a layout with fewer or wider via stacks would have to reach;

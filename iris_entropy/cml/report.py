@@ -170,7 +170,17 @@ def md_table(header: list[str], rows: list[list[str]]) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: all cores)")
+    ap.add_argument("--post-extraction", action="store_true",
+                    help="only rewrite the post-extraction section from the committed CSVs (no simulation)")
     args = ap.parse_args(argv)
+    if args.post_extraction:
+        try:
+            refresh_post_extraction()
+        except (FileNotFoundError, ValueError) as e:
+            print(f"error: {e}")
+            return 2
+        log(f"rewrote the post-extraction section of {REPORT_MD.relative_to(REPO)}")
+        return 0
     t_start = time.time()
     from ..hbt.ft import peak_ft_current_ma
 
@@ -418,8 +428,89 @@ def write_all(std, vce_rows, toggle, cut_meas, ka_meas, fail, peak_ft_current_ma
               f"divider toggle {fmt(toggle[('irb_cml_latch', *typ)], 1)} GHz (reference) / "
               f"{fmt(toggle[('irb_cml_div2_ka', *typ)], 1)} GHz (irb_cml_div2_ka); tail "
               f"{std[('irb_cml_latch', *typ, nominal)]['i_tail_ma'][0]:.2f} mA.\n")
+    md += post_extraction_md()
     REPORT_MD.parent.mkdir(parents=True, exist_ok=True)
     REPORT_MD.write_text("\n".join(md) + "\n")
+
+
+# ---------------------------------------------------------------- after extraction
+POST_BEGIN = "<!-- post-extraction section: python -m iris_entropy.cml.report --post-extraction -->"
+POST_END = "<!-- end of post-extraction section -->"
+RC_CSV = REPO / "reports" / "hbt_extracted_rc" / "rc_vs_conly.csv"
+TOGGLE_CSV = REPO / "reports" / "hbt_extracted" / "toggle.csv"
+# (cell, schematic row of cells.csv, figure of rc_vs_conly.csv, digits)
+POST_ROWS = (
+    ("irb_cml_buf", "buf swing (V)", "swing_v", 3), ("irb_cml_buf", "buf tail (mA)", "i_tail_ma", 3),
+    ("irb_cml_buf", "buf delay (ps)", "delay_ps", 2),
+    ("irb_cml_latch", "latch swing (V)", "swing_v", 3), ("irb_cml_latch", "latch tail (mA)", "i_tail_ma", 3),
+    ("irb_cml_latch", "latch CLK→Q (ps)", "clk_q_ps", 2),
+    ("irb_cml_latch_ka", "latch_ka swing (V)", "swing_v", 3),
+    ("irb_cml_latch_ka", "latch_ka tail (mA)", "i_tail_ma", 3),
+    ("irb_cml_latch_ka", "latch_ka CLK→Q (ps)", "clk_q_ps", 2),
+    ("irb_cml_div2_ka", "div2_ka swing (V)", "swing_v", 3),
+    ("irb_cml_ro5", "ro5 frequency (GHz)", "f_ghz", 2), ("irb_cml_ro5", "ro5 swing (V)", "swing_v", 3),
+    ("irb_cml2cmos", "cml2cmos delay (ps)", "delay_ps", 1),
+)
+TOGGLE_ROWS = (("irb_cml_buf", "buf max toggle (GHz)"), ("irb_cml_latch", "latch max toggle (GHz)¹"),
+               ("irb_cml_div2_ka", "div2_ka max toggle (GHz)¹"))
+
+
+def _read_csv(path: Path, what: str) -> list[dict]:
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: {what}")
+    with open(path, newline="") as fh:
+        return list(csv.DictReader(fh))
+
+
+def post_extraction_md() -> list[str]:
+    """Schematic and post-extraction columns side by side, every corner/temperature, read from
+    the committed CSVs of the three commands named in the section (no simulation here)."""
+    ct = [(c, t) for c in design.CORNERS for t in design.TEMPS_C]
+    sch = {r["quantity"]: r for r in _read_csv(REPORT_DIR / "cells.csv", "run python -m iris_entropy.cml.report")}
+    rc: dict = {}
+    for r in _read_csv(RC_CSV, "run python -m iris_entropy.blocks.extracted_rc"):
+        rc[(r["cell"], r["corner"], float(r["temp_c"]), r["figure"])] = (float(r["c_only"]), float(r["r_plus_c"]))
+    tog: dict = {}
+    for r in _read_csv(TOGGLE_CSV, "run python -m iris_entropy.blocks.extracted"):
+        if r["kind"] == "ext" and r["bias"] == "irb_bias":
+            tog[(r["entity"], r["corner"], float(r["temp_c"]))] = float(r["max_toggle_ghz"])
+    head = "| quantity | " + " | ".join(f"{c.removeprefix('hbt_')} {t:g}°C" for c, t in ct) + " |"
+    md = ["", POST_BEGIN, "## After extraction, beside the schematic", "",
+          "Each cell: schematic / C-only extracted / **R+C extracted** (kpex; R+C is the layout as drawn, wire "
+          "resistance included, checked at every corner by tests/test_hbt_extracted_rc.py; C-only is checked "
+          "at both supplies by tests/test_hbt_extracted.py and is what lib/hbt/ and the datasheets give). "
+          "Schematic columns from `reports/hbt_core/cells.csv` (`python -m iris_entropy.cml.report`), extracted "
+          "ones from `reports/hbt_extracted_rc/rc_vs_conly.csv` (`python -m iris_entropy.blocks.extracted_rc`); "
+          "maximum toggle after extraction (C-only, where it was searched) from `reports/hbt_extracted/toggle.csv` "
+          "(`python -m iris_entropy.blocks.extracted`). Nominal VCC, same benches as above.", "",
+          head, "|---|" + "---|" * len(ct)]
+    for cell, q, fig, nd in POST_ROWS:
+        cols = []
+        for c, t in ct:
+            s_v = sch[q][f"{c}_{t:g}"]
+            a, b = rc.get((cell, c, t, fig), (float("nan"), float("nan")))
+            cols.append(f"{s_v} / {fmt(a, nd)} / **{fmt(b, nd)}**")
+        md.append(f"| {q} | " + " | ".join(cols) + " |")
+    for cell, q in TOGGLE_ROWS:
+        cols = [f"{sch[q][f'{c}_{t:g}']} / {fmt(tog.get((cell, c, t), float('nan')), 1)} / -" for c, t in ct]
+        md.append(f"| {q} | " + " | ".join(cols) + " |")
+    md += ["", "'-': not searched on that extraction (the toggle search runs the divider bisection per corner; "
+           "the C-only search covers the corners of reports/hbt_extracted.md). The irb_cml_div2_ka goal and "
+           "what limits it: reports/hbt_extracted.md, 'Maximum toggle'.", POST_END]
+    return md
+
+
+def refresh_post_extraction() -> None:
+    """Rewrite only the post-extraction section of reports/hbt_core.md from the CSVs."""
+    if not REPORT_MD.is_file():
+        raise FileNotFoundError(f"{REPORT_MD} is missing: run python -m iris_entropy.cml.report")
+    text = REPORT_MD.read_text()
+    new = "\n".join(post_extraction_md()[1:])
+    if POST_BEGIN in text and POST_END in text:
+        a, b = text.index(POST_BEGIN), text.index(POST_END) + len(POST_END)
+        REPORT_MD.write_text(text[:a] + new + text[b:])
+    else:   # a report written before the section existed: the full run puts it last, so does this
+        REPORT_MD.write_text(text.rstrip("\n") + "\n\n" + new + "\n")
 
 
 def _vce_monotone(vce_rows) -> tuple[int, int]:

@@ -6,6 +6,7 @@ differential net pairs) and calls :func:`build_block`.
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,6 +27,7 @@ from .stack import build_stack
 STRAP_PIN_UM = 2 * PITCH_UM   # length of a strap's pin shape at the left edge
 IO_PIN_UM = PITCH_UM          # length of a signal pin shape at its edge
 COLUMN_SLACKS = (1.4, 1.7, 2.0, 2.5, 3.0)   # block columns per pin, tried in turn
+MAX_CUTS = 8     # longest line of cuts a pin or trunk may ask for (V1.b/V2.b spacing holds in a line)
 
 
 @dataclass
@@ -41,6 +43,9 @@ class BlockSpec:
     ``ties``: plain substrate ties (no CDL line) by name -> net; they may sit in rows
     like devices, and the substrate terminals of the CDL may then be on those nets.
     ``search_dirs``: folders whose ``*/*.cdl`` define subcircuits the CDL calls.
+    ``pin_cuts``: device -> Via1/Via2 cuts in the line of each of its Metal1 pins (default
+    2 for npn/rppd/ties, 1 for MOS).  ``trunk_cuts``: net -> Via2 cuts per column on its
+    trunk (default 2 for nets carrying an emitter's current and their partners, else 1).
     """
     name: str
     cdl: Path
@@ -51,6 +56,8 @@ class BlockSpec:
     flipped: list[str] = field(default_factory=list)
     ties: dict[str, str] = field(default_factory=dict)
     search_dirs: list[Path] = field(default_factory=list)
+    pin_cuts: dict[str, int] = field(default_factory=dict)
+    trunk_cuts: dict[str, int] = field(default_factory=dict)
 
 
 @dataclass
@@ -125,8 +132,22 @@ def build_block(spec: BlockSpec) -> BlockResult:
         if n not in insts:
             raise IrisError(f"{spec.name}: flipped device {n!r} is not a device of {spec.cdl}")
 
+    for n, k in spec.pin_cuts.items():
+        if n not in insts:
+            raise IrisError(f"{spec.name}: pin_cuts names {n!r}, not a device of {spec.cdl}")
+        if not (isinstance(k, int) and 1 <= k <= MAX_CUTS):
+            raise IrisError(f"{spec.name}: pin_cuts[{n}] = {k!r}; cuts in a line are 1..{MAX_CUTS}")
+    for net, k in spec.trunk_cuts.items():
+        if net not in sub.nets():
+            raise IrisError(f"{spec.name}: trunk_cuts names {net!r}, not a net of {spec.cdl}")
+        if not (isinstance(k, int) and 1 <= k <= MAX_CUTS):
+            raise IrisError(f"{spec.name}: trunk_cuts[{net}] = {k!r}; cuts in a line are 1..{MAX_CUTS}")
+
     def use_of(n: str):
         use = device_for(insts[n], body_nets)
+        if n in spec.pin_cuts:
+            use = dataclasses.replace(use, pins=[dataclasses.replace(p, cuts=spec.pin_cuts[n])
+                                                 if p.layer == "Metal1" else p for p in use.pins])
         use = flip_use(use) if n in spec.flipped else use
         return mirror_use(use) if n in right_of_pair else use
 
@@ -202,7 +223,8 @@ def build_block(spec: BlockSpec) -> BlockResult:
             x0, x1 = (0.0, x1) if edge == "L" else (x0, width)
         if x1 - x0 < d.min_len_um:
             x1 = x0 + d.min_len_um
-        channels[net_channel[net]].trunks.append(Trunk(net, snap(x0), snap(x1), cols, edge, wide=net in wide))
+        cuts = spec.trunk_cuts.get(net, 2 if net in wide else 1)
+        channels[net_channel[net]].trunks.append(Trunk(net, snap(x0), snap(x1), cols, edge, cuts=cuts))
     for ch in channels:
         pack_tracks(ch, spec.diff_nets)
 
@@ -268,7 +290,7 @@ def build_block(spec: BlockSpec) -> BlockResult:
         for t in ch.trunks:
             ty = track_abs[(ch.index, t.track)]
             trunk_y[t.net] = ty
-            trunk_cuts[t.net] = [ty, snap(ty + d.cut_pitch_um)] if t.wide else [ty]
+            trunk_cuts[t.net] = [snap(ty + i * d.cut_pitch_um) for i in range(t.cuts)]
             trunk_pt[t.net] = (snap((t.x0_um + t.x1_um) / 2, 0.005), ty)
             dr.rect("Metal2", t.x0_um, ty - d.wire_um / 2, t.x1_um, trunk_cuts[t.net][-1] + d.wire_um / 2)
             add_len(t.net, "Metal2", t.x1_um - t.x0_um)

@@ -8,9 +8,14 @@ left-edge algorithm; a differential net pair shares one track when its two
 trunks do not overlap (mirrored pins then give equal lengths), else takes two
 neighbouring tracks.  A *wide* trunk (a net that carries an emitter's current)
 is two cuts tall: its Metal2 covers its own track and reaches into the track
-above, which stays empty, and each column lands on it with two Via2 cuts.
+above, which stays empty, and each column lands on it with two Via2 cuts.  A
+trunk may ask for more cuts (a tail's emitter net): it then covers as many
+tracks above its own as its line of cuts needs, all kept empty, and has them
+to itself.
 """
 from __future__ import annotations
+
+import math
 
 from dataclasses import dataclass, field
 
@@ -26,7 +31,17 @@ class Trunk:
     cols: list[float]
     edge: str = ""     # 'L' / 'R' when the net is a block pin brought to that edge
     track: int = -1
-    wide: bool = False  # two Via2 cuts per column; the track above is kept empty
+    cuts: int = 1       # Via2 cuts per column, in a line up from the track; 2+ = a wide trunk
+
+    @property
+    def wide(self) -> bool:
+        return self.cuts >= 2
+
+    def tracks_above(self) -> int:
+        """Tracks above its own that its line of cuts covers (kept empty)."""
+        if self.cuts < 2:
+            return 0
+        return math.ceil((self.cuts - 1) * dims().cut_pitch_um / PITCH_UM - 1e-9)
 
 
 @dataclass
@@ -61,7 +76,7 @@ def pack_tracks(ch: Channel, diff_nets: list[tuple[str, str]]) -> None:
     def new_track(ts: list[Trunk], wide: bool) -> None:
         tracks.append(ts)
         wide_track.append(wide)
-        if wide:
+        for _ in range(max((t.tracks_above() for t in ts), default=0) if wide else 0):
             tracks.append([])
             wide_track.append(False)
             reserved.add(len(tracks) - 1)
@@ -80,6 +95,8 @@ def pack_tracks(ch: Channel, diff_nets: list[tuple[str, str]]) -> None:
     for t in sorted((t for t in ch.trunks if t.net not in placed), key=lambda t: (t.x0_um, t.net)):
         for i, tr in enumerate(tracks):
             if i in reserved or (t.wide and not wide_track[i]):
+                continue
+            if t.cuts > 2 or any(o.cuts > 2 for o in tr):   # a many-cut trunk has its tracks alone
                 continue
             if all(t.x0_um >= o.x1_um + gap or o.x0_um >= t.x1_um + gap for o in tr):
                 tr.append(t)

@@ -164,7 +164,12 @@ def auto_spec(name: str, cdl: Path, ground: list[str], supply: list[str], bias: 
                     and not any(key & s for s in seen):
                 seen.add(key)
                 diff.append((pa, pb))
-    straps = {n: 0 for n in ground} | {n: 0 for n in bias} | {n: len(rows) for n in supply}
+    # bottom channel, bottom up: bias, then ground next to row 0.  Ground columns then reach
+    # their strap without crossing another (a Metal2 bridge under a strap puts two pairs of
+    # Via2 cuts in series with every tail's degeneration); bias columns carry base current
+    # only and cross the ground strap instead.  Every block has the same order, so blocks
+    # abutted side by side join their straps net to net.
+    straps = {n: 0 for n in bias} | {n: 0 for n in ground} | {n: len(rows) for n in supply}
     return BlockSpec(name=name, cdl=Path(cdl), rows=rows, straps=straps,
                      mirror_pairs=mirror, diff_nets=diff, ties=ties,
                      search_dirs=[Path(d) for d in search_dirs])
@@ -207,4 +212,65 @@ def set_row(spec: BlockSpec, k: int, names: list[str]) -> BlockSpec:
     spec.rows = [list(names) if i == k else [n for n in row if n not in moved]
                  for i, row in enumerate(spec.rows)]
     spec.rows = [row for row in spec.rows if row]
+    return spec
+
+
+def tail_resistors(spec: BlockSpec) -> dict[str, str]:
+    """Degeneration resistor -> its tail npn in ``spec``'s CDL: an rppd from a ground net
+    to the emitter of an npn whose base is on a bias net (a tail mirror fed by irb_bias)."""
+    ground, _, bias = strap_roles(spec.name, spec.cdl, spec.search_dirs)
+    sub = flat_netlist(spec.cdl, spec.name, spec.search_dirs)
+    res = [i for i in sub.instances if i.kind == "R" and i.model.lower() == "rppd"]
+    out: dict[str, str] = {}
+    for q in (i for i in sub.instances if _is_npn(i)):
+        if q.nets[1] not in bias or q.nets[2] in ground:
+            continue
+        for r in res:
+            ends = set(r.nets[:2])
+            if q.nets[2] in ends and ends & set(ground) and r.name not in out:
+                out[r.name] = q.name
+                break
+    return out
+
+
+def short_tail_path(spec: BlockSpec, cuts: int = 4, beside: bool = True, turn: bool = True) -> BlockSpec:
+    """A cell's layout decision for the path its tail currents take (tail emitter ->
+    degeneration rppd -> ground strap), every ohm of which adds to the 235 ohm
+    degeneration and takes tail current away (reports/hbt_rc_margin.md):
+
+    * ``beside``: each degeneration resistor leaves the resistor row for row 0, next to
+      its tail npn, on the side away from the row's centre (mirrored tails get mirrored
+      resistors) -- no Metal3 column the height of the block on the emitter net or the
+      resistor's ground end;
+    * ``turn``: a resistor in row 0 whose ground end is its top end is drawn upside down,
+      ground end facing the strap below;
+    * ``cuts``: the resistors' Metal1 pins and the tail emitter nets' trunks get lines of
+      that many Via1/Via2 cuts (9 ohm each).
+    """
+    ground, _, bias = strap_roles(spec.name, spec.cdl, spec.search_dirs)
+    sub = flat_netlist(spec.cdl, spec.name, spec.search_dirs)
+    insts = {i.name: i for i in sub.instances}
+    tails = tail_resistors(spec)
+    if not tails:
+        raise IrisError(f"{spec.name}: no tail degeneration resistor (rppd from ground to the emitter of "
+                        f"an npn on {bias}) to shorten the path of")
+    if beside:
+        row0 = [n for n in spec.rows[0] if n not in tails]
+        centre = (len(row0) - 1) / 2
+        for r, q in sorted(tails.items()):
+            if q not in row0:
+                raise IrisError(f"{spec.name}: tail {q} of {r} is not in row 0")
+            i = row0.index(q)
+            row0.insert(i if i < centre else i + 1, r)
+        spec = set_row(spec, 0, row0)
+        n = len(row0)
+        spec.mirror_pairs = [(a, b) for a, b in spec.mirror_pairs if not ({a, b} & set(tails))
+                             or (a in row0 and b in row0 and row0.index(a) == n - 1 - row0.index(b))]
+    # an rppd's first terminal is drawn at its bottom: turn the ones whose ground end is
+    # on top so that end faces the ground strap in the channel below row 0
+    if turn:
+        up = [r for r in tails if insts[r].nets[1] in ground and r in spec.rows[0]]
+        spec.flipped = list(spec.flipped) + [r for r in up if r not in spec.flipped]
+    spec.pin_cuts = dict(spec.pin_cuts, **dict.fromkeys(tails, cuts))
+    spec.trunk_cuts = dict(spec.trunk_cuts, **{insts[q].nets[2]: cuts for q in tails.values()})
     return spec

@@ -56,7 +56,7 @@ the system KLayout's version).
 | `python -m iris_entropy.cml.report` | regenerate `reports/hbt_core.md` (HBT cells at circuit level, every corner) |
 | `python -m iris_entropy.blocks.extracted` | regenerate `reports/hbt_extracted.md` (HBT blocks after kpex extraction) |
 | `python -m iris_entropy.blocks.extracted_rc` | regenerate `reports/hbt_extracted_rc.md` (HBT blocks extracted with wire R and C against C-only) |
-| `python -m iris_entropy.blocks.rc_margin` | regenerate `reports/hbt_rc_margin.md` (R+C blocks at hbt_wcs 125 C: wire-R scale and tail-current sweeps, what passing takes) |
+| `python -m iris_entropy.blocks.rc_margin` | regenerate `reports/hbt_rc_margin.md` (R+C blocks at hbt_wcs 125 C: wire-R, tail-path-R and tail-current sweeps, the margin left) |
 | `python -m iris_entropy.blocks.liberty` | regenerate `lib/hbt/` (HBT block Liberty from the extracted netlists) |
 | `python -m iris_entropy.puf.report` / `python -m iris_entropy.trng.report` | regenerate `reports/puf.md` / `reports/trng.md` |
 | `python -m iris_entropy.verify drc FILE.gds TOP` | run the kit DRC on one file |

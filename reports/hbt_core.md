@@ -131,3 +131,29 @@ Against bias fraction (hbt_typ, 27 °C; the bench replaces irb_bias by a mirror 
 
 A probe with ideal tail sources and ideal wires at 40 % of peak-fT current measured about 6 ps CLK→Q and 98 GHz toggle. Ours, with real mirrors, irb_bias, the clock emitter followers inside the latch and a fan-out-of-one load, at hbt_typ 27 °C: CLK→Q 8.1 ps (reference latch), 7.7 ps (keep-alive 20 %); divider toggle 61.0 GHz (reference) / 65.6 GHz (irb_cml_div2_ka); tail 0.86 mA.
 
+<!-- post-extraction section: python -m iris_entropy.cml.report --post-extraction -->
+## After extraction, beside the schematic
+
+Each cell: schematic / C-only extracted / **R+C extracted** (kpex; R+C is the layout as drawn, wire resistance included, checked at every corner by tests/test_hbt_extracted_rc.py; C-only is checked at both supplies by tests/test_hbt_extracted.py and is what lib/hbt/ and the datasheets give). Schematic columns from `reports/hbt_core/cells.csv` (`python -m iris_entropy.cml.report`), extracted ones from `reports/hbt_extracted_rc/rc_vs_conly.csv` (`python -m iris_entropy.blocks.extracted_rc`); maximum toggle after extraction (C-only, where it was searched) from `reports/hbt_extracted/toggle.csv` (`python -m iris_entropy.blocks.extracted`). Nominal VCC, same benches as above.
+
+| quantity | typ -40°C | typ 27°C | typ 125°C | bcs -40°C | bcs 27°C | bcs 125°C | wcs -40°C | wcs 27°C | wcs 125°C |
+|---|---|---|---|---|---|---|---|---|---|
+| buf swing (V) | 0.332 / 0.332 / **0.330** | 0.310 / 0.310 / **0.310** | 0.279 / 0.280 / **0.280** | 0.333 / 0.335 / **0.332** | 0.310 / 0.312 / **0.311** | 0.279 / 0.280 / **0.281** | 0.330 / 0.330 / **0.329** | 0.310 / 0.310 / **0.309** | 0.280 / 0.280 / **0.281** |
+| buf tail (mA) | 0.911 / 0.911 / **0.814** | 0.857 / 0.857 / **0.768** | 0.777 / 0.777 / **0.701** | 1.008 / 1.008 / **0.890** | 0.946 / 0.946 / **0.838** | 0.854 / 0.854 / **0.763** | 0.833 / 0.833 / **0.751** | 0.786 / 0.786 / **0.711** | 0.716 / 0.716 / **0.651** |
+| buf delay (ps) | 2.96 / 3.40 / **3.98** | 3.21 / 3.69 / **4.31** | 3.66 / 4.24 / **4.91** | 2.42 / 2.80 / **3.32** | 2.60 / 3.04 / **3.59** | 2.94 / 3.48 / **4.08** | 3.57 / 4.05 / **4.70** | 3.88 / 4.39 / **5.09** | 4.44 / 5.04 / **5.79** |
+| latch swing (V) | 0.350 / 0.354 / **0.332** | 0.329 / 0.334 / **0.314** | 0.300 / 0.304 / **0.287** | 0.351 / 0.354 / **0.328** | 0.328 / 0.333 / **0.310** | 0.297 / 0.302 / **0.283** | 0.351 / 0.357 / **0.336** | 0.332 / 0.337 / **0.318** | 0.304 / 0.307 / **0.291** |
+| latch tail (mA) | 0.912 / 0.912 / **0.763** | 0.858 / 0.858 / **0.721** | 0.778 / 0.778 / **0.660** | 1.009 / 1.009 / **0.829** | 0.947 / 0.947 / **0.782** | 0.855 / 0.855 / **0.714** | 0.834 / 0.834 / **0.708** | 0.787 / 0.787 / **0.671** | 0.717 / 0.717 / **0.616** |
+| latch CLK→Q (ps) | 7.42 / 10.05 / **11.37** | 8.11 / 10.93 / **12.34** | 9.40 / 12.51 / **14.06** | 6.03 / 8.37 / **9.57** | 6.62 / 9.13 / **10.42** | 7.63 / 10.44 / **11.89** | 8.98 / 11.90 / **13.31** | 9.82 / 12.90 / **14.41** | 11.35 / 14.70 / **16.36** |
+| latch_ka swing (V) | 0.336 / 0.346 / **0.317** | 0.315 / 0.325 / **0.300** | 0.287 / 0.297 / **0.275** | 0.339 / 0.345 / **0.313** | 0.317 / 0.322 / **0.295** | 0.285 / 0.293 / **0.270** | 0.336 / 0.348 / **0.322** | 0.317 / 0.329 / **0.305** | 0.291 / 0.299 / **0.275** |
+| latch_ka tail (mA) | 0.912 / 0.912 / **0.751** | 0.859 / 0.859 / **0.710** | 0.779 / 0.779 / **0.650** | 1.009 / 1.009 / **0.815** | 0.947 / 0.947 / **0.769** | 0.856 / 0.856 / **0.703** | 0.834 / 0.834 / **0.698** | 0.787 / 0.787 / **0.661** | 0.717 / 0.717 / **0.608** |
+| latch_ka CLK→Q (ps) | 6.98 / 9.77 / **11.11** | 7.66 / 10.65 / **12.11** | 8.89 / 12.19 / **13.75** | 5.63 / 8.07 / **9.30** | 6.19 / 8.81 / **10.16** | 7.18 / 10.13 / **11.56** | 8.51 / 11.61 / **13.09** | 9.35 / 12.62 / **14.20** | 10.81 / 14.39 / **16.09** |
+| div2_ka swing (V) | 0.306 / 0.302 / **0.302** | 0.284 / 0.278 / **0.273** | 0.248 / 0.228 / **0.217** | 0.325 / 0.303 / **0.317** | 0.301 / 0.284 / **0.294** | 0.262 / 0.249 / **0.250** | 0.292 / 0.284 / **0.271** | 0.270 / 0.251 / **0.240** | 0.247 / 0.196 / **0.177** |
+| ro5 frequency (GHz) | 27.5 / 11.42 / **8.83** | 25.1 / 10.65 / **8.24** | 21.7 / 9.49 / **7.38** | 34.1 / 13.28 / **10.00** | 31.2 / 12.37 / **9.34** | 27.0 / 11.02 / **8.38** | 22.6 / 9.95 / **7.85** | 20.7 / 9.28 / **7.33** | 17.9 / 8.26 / **6.56** |
+| ro5 swing (V) | 0.296 / 0.339 / **0.295** | 0.278 / 0.314 / **0.274** | 0.247 / 0.275 / **0.242** | 0.303 / 0.349 / **0.299** | 0.284 / 0.322 / **0.277** | 0.253 / 0.282 / **0.245** | 0.290 / 0.331 / **0.292** | 0.272 / 0.307 / **0.272** | 0.242 / 0.270 / **0.240** |
+| cml2cmos delay (ps) | 180 / 243.4 / **266.7** | 176 / 239.7 / **260.7** | 178 / 243.9 / **262.3** | 154 / 210.3 / **232.0** | 151 / 208.1 / **227.8** | 154 / 212.8 / **230.3** | 209 / 285.7 / **310.2** | 206 / 281.8 / **303.9** | 209 / 286.9 / **306.0** |
+| buf max toggle (GHz) | 65.6 / - / - | 56.8 / 51.0 / - | 45.8 / - / - | 81.4 / - / - | 70.5 / - / - | 54.8 / - / - | 52.8 / - / - | 47.4 / - / - | 36.9 / 34.3 / - |
+| latch max toggle (GHz)¹ | 68.0 / - / - | 61.0 / 45.8 / - | 47.4 / - / - | 84.3 / - / - | 75.7 / - / - | 58.9 / - / - | 56.8 / - / - | 51.0 / - / - | 38.2 / 30.2 / - |
+| div2_ka max toggle (GHz)¹ | 75.7 / - / - | 65.6 / 40.3 / - | 52.8 / - / - | 94.0 / - / - | 81.4 / - / - | 65.6 / - / - | 63.2 / - / - | 54.8 / - / - | 42.6 / 27.2 / - |
+
+'-': not searched on that extraction (the toggle search runs the divider bisection per corner; the C-only search covers the corners of reports/hbt_extracted.md). The irb_cml_div2_ka goal and what limits it: reports/hbt_extracted.md, 'Maximum toggle'.
+<!-- end of post-extraction section -->

@@ -16,10 +16,10 @@ irb_cml_arb -- PUF arbiter: which of two rising edges came first. Before a race 
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| A_P | input | 7.01 |
-| A_N | input | 7.93 |
-| B_P | input | 3.22 |
-| B_N | input | 5.83 |
+| A_P | input | 8.06 |
+| A_N | input | 8.10 |
+| B_P | input | 3.53 |
+| B_N | input | 6.31 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -43,4 +43,4 @@ No timing arcs in the Liberty (see iris_entropy.blocks.liberty for why); reports
 
 ## Area
 
-64.8 x 52.92 um = 3429.22 um2; nearest kit construction 1 x sg13g2_dlhq_1 (30.84 um2, an arbiter PUF's latch): 111 x its area.
+71.52 x 60.48 um = 4325.53 um2; nearest kit construction 1 x sg13g2_dlhq_1 (30.84 um2, an arbiter PUF's latch): 140 x its area.

@@ -34,8 +34,8 @@ irb_cml_buf -- one-level CML buffer, OUT = IN.  Inputs and outputs at the CML le
 | corner | ICC (mA) | IN_P->OUT_P rise/fall (ps) | OUT_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
 | typ_m40C | 0.910 | 3.46 / 3.34 | 8.25 / 5.32 |
-| typ_27C | 0.856 | 3.74 / 3.64 | 8.74 / 5.63 |
-| typ_125C | 0.775 | 4.29 / 4.18 | 9.69 / 6.27 |
+| typ_27C | 0.856 | 3.74 / 3.64 | 8.74 / 5.62 |
+| typ_125C | 0.775 | 4.29 / 4.18 | 9.69 / 6.26 |
 | wcs_125C | 0.713 | 5.09 / 4.99 | 11.89 / 7.22 |
 
 ## Waveform

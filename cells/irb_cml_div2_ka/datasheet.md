@@ -16,8 +16,8 @@ irb_cml_div2_ka -- master-slave divide-by-2 from two keep-alive latches (irb_cml
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| CLK_P | input | 11.44 |
-| CLK_N | input | 10.98 |
+| CLK_P | input | 11.67 |
+| CLK_N | input | 11.22 |
 | OUT_P | output | - |
 | OUT_N | output | - |
 | VBIAS | input | - |
@@ -28,10 +28,10 @@ irb_cml_div2_ka -- master-slave divide-by-2 from two keep-alive latches (irb_cml
 
 | corner | ICC (mA) | CLK_P->OUT_P rise/fall (ps) | OUT_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 2.815 | 12.89 / 12.70 | 18.19 / 20.58 |
-| typ_27C | 2.734 | 14.06 / 13.91 | 18.32 / 29.61 |
-| typ_125C | 2.610 | 15.84 / 16.01 | 18.69 / 29.73 |
-| wcs_125C | 2.386 | 18.50 / 18.58 | 30.85 / 18.14 |
+| typ_m40C | 2.815 | 13.27 / 13.23 | 18.41 / 20.25 |
+| typ_27C | 2.734 | 14.35 / 14.41 | 18.95 / 29.19 |
+| typ_125C | 2.610 | 16.44 / 16.13 | 19.51 / 29.74 |
+| wcs_125C | 2.386 | 19.02 / 18.89 | 30.01 / 19.28 |
 
 ## Waveform
 
@@ -39,4 +39,4 @@ irb_cml_div2_ka -- master-slave divide-by-2 from two keep-alive latches (irb_cml
 
 ## Area
 
-72.96 x 68.04 um = 4964.2 um2; nearest kit construction 1 x sg13g2_dfrbp_1 (52.62 um2, a flip-flop with QN fed back to D): 94 x its area.
+72.96 x 75.6 um = 5515.78 um2; nearest kit construction 1 x sg13g2_dfrbp_1 (52.62 um2, a flip-flop with QN fed back to D): 105 x its area.

@@ -31,7 +31,7 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 | D_P | input | 2.97 |
 | D_N | input | 5.60 |
 | CLK_P | input | 3.45 |
-| CLK_N | input | 3.40 |
+| CLK_N | input | 3.41 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -42,10 +42,10 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 | corner | ICC (mA) | CLK_P->Q_P rise/fall (ps) | Q_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 1.407 | 10.05 / 10.05 | 16.64 / 15.30 |
-| typ_27C | 1.366 | 10.92 / 10.93 | 17.57 / 15.71 |
-| typ_125C | 1.304 | 12.52 / 12.49 | 19.26 / 16.56 |
-| wcs_125C | 1.191 | 14.71 / 14.68 | 47.06 / 20.59 |
+| typ_m40C | 1.407 | 10.05 / 10.06 | 16.64 / 15.30 |
+| typ_27C | 1.366 | 10.92 / 10.93 | 17.57 / 15.70 |
+| typ_125C | 1.304 | 12.52 / 12.50 | 19.26 / 16.55 |
+| wcs_125C | 1.191 | 14.71 / 14.69 | 47.08 / 20.60 |
 
 ## Waveform
 

@@ -32,8 +32,8 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 |---|---|---|
 | D_P | input | 2.94 |
 | D_N | input | 5.54 |
-| CLK_P | input | 3.51 |
-| CLK_N | input | 3.46 |
+| CLK_P | input | 3.52 |
+| CLK_N | input | 3.47 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -44,10 +44,10 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 | corner | ICC (mA) | CLK_P->Q_P rise/fall (ps) | Q_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 1.407 | 9.75 / 9.79 | 17.94 / 13.40 |
-| typ_27C | 1.367 | 10.65 / 10.64 | 18.89 / 14.28 |
-| typ_125C | 1.304 | 12.18 / 12.20 | 21.16 / 15.36 |
-| wcs_125C | 1.192 | 14.38 / 14.40 | 48.28 / 19.36 |
+| typ_m40C | 1.407 | 9.76 / 9.79 | 17.95 / 13.40 |
+| typ_27C | 1.367 | 10.65 / 10.65 | 18.90 / 14.27 |
+| typ_125C | 1.304 | 12.19 / 12.20 | 21.17 / 15.36 |
+| wcs_125C | 1.192 | 14.39 / 14.41 | 48.29 / 19.34 |
 
 ## Waveform
 
