@@ -22,14 +22,17 @@ CONDITIONS = [("hbt_typ", 27.0), ("hbt_wcs", 125.0)]
 def runs():
     specs = []
     for corner, temp in CONDITIONS:
-        specs.append(B.std_spec("irb_cml_latch", corner, temp))
-        specs.append(B.std_spec("irb_cml_latch_ka", corner, temp))
-        specs.append(B.std_spec("irb_cml_ro5", corner, temp))
+        # the reference runs get a variant of their own: the same specs without it share their
+        # run folders (build/sim/<name>) with tests/test_hbt_cells.py, and two workers running
+        # them at once overwrote each other's raw files (2 failures in a 6-worker CI run)
+        for cell in ("irb_cml_latch", "irb_cml_latch_ka", "irb_cml_ro5"):
+            specs.append(B.std_spec(cell, corner, temp, variant=f"mutref_{cell}"))
         for name in mutations.MUTATIONS:
             cell, text = mutations.mutant(name)
             specs.append(B.std_spec(cell, corner, temp, overrides={cell: text}, variant=f"mut_{name}"))
     done = B.run_specs(specs, workers=sim.cores())
-    return {(r.spec.variant or r.spec.cell, r.spec.corner, r.spec.temp_c): r for r in done}
+    return {(r.spec.cell if r.spec.variant.startswith("mutref_") else r.spec.variant, r.spec.corner,
+             r.spec.temp_c): r for r in done}
 
 
 @pytest.mark.parametrize("corner, temp", CONDITIONS)
