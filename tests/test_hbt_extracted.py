@@ -67,9 +67,8 @@ def test_extracted_swing_reaches_stated_minimum(nominal):
 
 @pytest.mark.parametrize("temp", [-40.0, 125.0])
 def test_extracted_div2_ka_divides_at_slow_corner(nominal, temp):
-    m = B.measure_div2(nominal[("irb_cml_div2_ka", "hbt_wcs", temp)][0])
-    assert m["divides"], m
-    assert m["out_edges"] == pytest.approx(m["clock_edges"], abs=1)
+    ok, m = E.div2_divides(nominal, temp)
+    assert ok, m
 
 
 def test_extracted_arbiter_resolves_both_orders(nominal, ci_row):
@@ -100,14 +99,7 @@ def test_extracted_cml2cmos_reaches_the_rails(nominal):
 
 @pytest.mark.parametrize("supply", ["nominal", "high"])
 def test_extracted_vce_below_bvceo(supply, request, ci_row):
-    runs = request.getfixturevalue(supply)
-    worst: dict = {}
-    bad = []
-    for (cell, corner, temp), (run, x) in runs.items():
-        for dev, v in E.vce(run, x):
-            worst[cell] = max(worst.get(cell, 0.0), v)
-            if not v < design.VCE_BAR_V:
-                bad.append(f"{cell} {corner} {temp:g}C {dev}: VCE {v:.3f} V")
+    worst, bad = E.vce_over_bar(request.getfixturevalue(supply))
     for cell, v in worst.items():
         ci_row(cell, f"extracted max VCE < {design.VCE_BAR_V} V (VCC {supply})", v < design.VCE_BAR_V, f"{v:.3f} V")
     assert len(worst) == len(E.CHECK_CELLS)

@@ -14,7 +14,6 @@ from iris_entropy.blocks import extracted as E
 from iris_entropy.blocks.balance import labelled_copy
 from iris_entropy.blocks.cells import built
 from iris_entropy.blocks.extracted_rc import device_nets, measures, split_caps
-from iris_entropy.cml import benches as B
 from iris_entropy.cml import design
 from iris_entropy.verify.pex import pex_run
 
@@ -69,12 +68,13 @@ def test_rc_swing_and_function_every_corner(rc_nominal, ci_row):
 
 @pytest.mark.parametrize("temp", [-40.0, 125.0])
 def test_rc_div2_ka_divides_at_slow_corner(rc_nominal, temp):
-    m = B.measure_div2(rc_nominal[("irb_cml_div2_ka", "hbt_wcs", temp)][0])
-    assert m["divides"], m
-    assert m["out_edges"] == pytest.approx(m["clock_edges"], abs=1)
+    ok, m = E.div2_divides(rc_nominal, temp)
+    assert ok, m
 
 
-def test_rc_vce_below_bvceo_nominal(rc_nominal):
-    bad = [f"{cell} {corner} {temp:g}C {dev}: {v:.3f} V" for (cell, corner, temp), (run, x) in rc_nominal.items()
-           for dev, v in E.vce(run, x) if not v < design.VCE_BAR_V]
+def test_rc_vce_below_bvceo_nominal(rc_nominal, ci_row):
+    worst, bad = E.vce_over_bar(rc_nominal)
+    for cell, v in worst.items():
+        ci_row(cell, f"extracted R+C max VCE < {design.VCE_BAR_V} V (VCC nominal)", v < design.VCE_BAR_V, f"{v:.3f} V")
+    assert len(worst) == len(E.CHECK_CELLS)
     assert bad == []

@@ -190,11 +190,36 @@ DUT_OF = {"irb_bias": "irb_cml_buf"}
 DC_ITL1 = 500   # irb_bias is measured through a buffer it biases
 
 
+def tail_devices(ext: Extracted) -> list[tuple[str, tuple[str, ...], str]]:
+    """The tail mirrors of an extracted block: its npn13G2 with the base on VBIAS."""
+    return [d for d in ext.devices if d[2] == "npn13g2" and ext.net(d[1][1]) == "VBIAS"]
+
+
+def div2_divides(runs: dict, temp_c: float) -> tuple[bool, dict]:
+    """irb_cml_div2_ka at hbt_wcs ``temp_c`` (degC) in a :func:`std_batch` result: whether it
+    divides (one output edge per clock edge, +-1) and its measures."""
+    m = B.measure_div2(runs[("irb_cml_div2_ka", "hbt_wcs", temp_c)][0])
+    return bool(m["divides"]) and abs(m["out_edges"] - m["clock_edges"]) <= 1, m
+
+
+def vce_over_bar(runs: dict) -> tuple[dict[str, float], list[str]]:
+    """Over a :func:`std_batch` result: the largest VCE (V) per cell, and every device at or
+    above the bar (design.VCE_BAR_V)."""
+    worst: dict[str, float] = {}
+    bad = []
+    for (cell, corner, temp), (run, x) in runs.items():
+        for dev, v in vce(run, x):
+            worst[cell] = max(worst.get(cell, 0.0), v)
+            if not v < design.VCE_BAR_V:
+                bad.append(f"{cell} {corner} {temp:g}C {dev}: VCE {v:.3f} V")
+    return worst, bad
+
+
 def op_prints(ext: Extracted, bench: str, prefix: str = "xdut.xpex") -> str:
     """ngspice prints of the tail currents (npn with base on VBIAS) and, for a latch,
     the clock-pair collector currents, by their extracted device names."""
     lines: list[str] = []
-    tails = [d for d in ext.devices if d[2] == "npn13g2" and ext.net(d[1][1]) == "VBIAS"]
+    tails = tail_devices(ext)
     for i, (inst, _, _) in enumerate(tails):
         lines += [f"let it{i} = @q.{prefix}.{inst}.qnpn13g2[ic]".lower(), f"print it{i}"]
     if bench != "cml2cmos":

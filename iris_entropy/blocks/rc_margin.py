@@ -33,6 +33,7 @@ from .. import sim
 from ..cml import benches as B
 from ..cml import design
 from ..errors import IrisError
+from ..router.plan import GROUND_NAMES
 from . import extracted as E
 from .extracted_rc import measures
 
@@ -77,8 +78,8 @@ def scale_resistors(text: str, scale: float, what: str = "netlist", select=None)
 def tail_path_nets(x: E.Extracted) -> frozenset[str]:
     """The nets the tail currents flow through: ground and every tail-mirror emitter net
     (an npn13G2 whose base is on VBIAS)."""
-    emitters = {x.net(d[1][2]) for d in x.devices if d[2] == "npn13g2" and x.net(d[1][1]) == "VBIAS"}
-    grounds = {p for p in x.pins if p.upper() in ("VSS", "VEE", "GND")}
+    emitters = {x.net(d[1][2]) for d in E.tail_devices(x)}
+    grounds = {p for p in x.pins if p.upper() in GROUND_NAMES}
     return frozenset(emitters | grounds)
 
 
