@@ -8,7 +8,7 @@ STAMP   := $(VENV)/.installed
 NPROC   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv tools build test test-fast delay-model primitives-report liberty flow-block clean
+.PHONY: all venv tools build test test-fast delay-model primitives-report liberty flow-block unmet release clean
 
 all: build
 
@@ -48,6 +48,15 @@ liberty: venv
 # The routed ORFS block (flow/iris_block) with its DRC, LVS and STA, by hand.
 flow-block: venv
 	$(PY) -m iris_entropy.rowcells.flow_block
+
+# UNMET.md, the figures not yet met, from what the reports and datasheets commit.
+unmet: venv
+	$(PY) -m iris_entropy.unmet
+
+# Tags VERSION only when UNMET.md holds no row (today it refuses: tests/test_unmet.py).
+VERSION ?= v$(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+release: venv
+	$(PY) -m iris_entropy.release $(VERSION)
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ def _stage(nodeid: str) -> str:
     return module.rsplit("/", 1)[-1].removesuffix(".py").removeprefix("test_")
 
 
-def render(reports: list[dict], wall_s: float) -> str:
+def render(reports: list[dict], wall_s: float, unmet_md: str = "") -> str:
     rows, damages = [], []
     outcome_by_test: dict[str, str] = {}
     stage_s: dict[str, float] = defaultdict(float)
@@ -53,9 +53,15 @@ def render(reports: list[dict], wall_s: float) -> str:
             out.append(f"| {d['mutation']} | {d['check']} | {'yes' if d['caught'] else 'NO'} | {d['figure']} |")
     else:
         out.append("(no damaged copies recorded)")
-    out += ["", "## Stages", "", "| stage (test module) | passed | failed | error | skipped | test seconds |", "|---|---|---|---|---|---|"]
+    out += ["", "## Stages", "",
+            "| stage (test module) | passed | failed | error | xfailed (unmet list) | skipped | test seconds |",
+            "|---|---|---|---|---|---|---|"]
     for stage in sorted(stage_s):
         c = stage_counts[stage]
-        out.append(f"| {stage} | {c['passed']} | {c['failed']} | {c['error']} | {c['skipped']} | {stage_s[stage]:.1f} |")
+        out.append(f"| {stage} | {c['passed']} | {c['failed']} | {c['error']} | {c['xfailed']} | {c['skipped']} | "
+                   f"{stage_s[stage]:.1f} |")
     out += ["", f"Wall time of the test run: {wall_s:.1f} s", ""]
+    if unmet_md:
+        # UNMET.md one heading level down, so it sits inside this summary
+        out += [("#" + line) if line.startswith("#") else line for line in unmet_md.splitlines()] + [""]
     return "\n".join(out)

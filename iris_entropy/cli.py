@@ -20,6 +20,7 @@ REQUIRED_TOOLS = {
     "openroad": "placing and routing the row-cell block",
     "sta": "OpenSTA reads our Liberty",
     "iverilog": "Verilog model checks",
+    "vvp": "runs the compiled Verilog model checks (Icarus)",
 }
 
 

@@ -87,11 +87,14 @@ def pytest_sessionstart(session):
 
 def pytest_runtest_logreport(report):
     if report.when in ("call", "setup", "teardown"):
+        outcome = report.outcome
+        if hasattr(report, "wasxfail"):   # a strict xfail of the unmet list (UNMET.md)
+            outcome = "xfailed" if report.skipped else outcome
         _SESSION["reports"].append(
             {
                 "nodeid": report.nodeid,
                 "when": report.when,
-                "outcome": report.outcome,
+                "outcome": outcome,
                 "duration_s": report.duration,
                 "props": [(k, v) for k, v in report.user_properties],
             }
@@ -104,8 +107,26 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     if hasattr(config, "workerinput"):
         return
     wall_s = time.time() - (_SESSION["t0"] or time.time())
-    text = ci_summary.render(_SESSION["reports"], wall_s)
+    text = ci_summary.render(_SESSION["reports"], wall_s, unmet.UNMET_PATH.read_text())
     path = build_dir() / "ci-summary.md"
     path.write_text(text)
     terminalreporter.write_sep("=", "iris-entropy CI summary (build/ci-summary.md)")
     terminalreporter.write_line(text)
+
+
+# --------------------------------------------------------------------------
+# The unmet list (UNMET.md, iris_entropy.unmet): a test marked
+# @pytest.mark.unmet("<row>") checks a figure of that row.  While the row is
+# listed it is a strict xfail naming the row (a pass fails CI until the row is
+# removed); once the row is gone it is an ordinary test.  Nothing else in the
+# suite is skipped or xfailed (tests/test_unmet.py checks the sources).
+# --------------------------------------------------------------------------
+from iris_entropy import unmet
+
+
+def pytest_configure(config):
+    unmet.register_marker(config)
+
+
+def pytest_collection_modifyitems(config, items):
+    unmet.apply_marks(items, unmet.listed())

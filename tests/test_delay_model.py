@@ -4,6 +4,7 @@ from scipy.integrate import quad
 
 from iris_entropy.errors import IrisError
 from iris_entropy.hbt import delay_model, latch_sim, study
+from iris_entropy.verify import limits
 
 FRACTIONS = (0.2, 0.5, 1.0)  # of the peak-fT current, 27 degC, typical
 
@@ -42,10 +43,21 @@ def _model(r, **kw):
 @pytest.mark.xdist_group("delay_model_live")
 def test_model_within_tolerance_of_simulation(live):
     for r in live:
-        assert _model(r) == pytest.approx(r.tpd_s, rel=study.MODEL_TOL), r.point
+        assert limits.within_rel(_model(r), r.tpd_s, study.MODEL_TOL), r.point
 
 
 @pytest.mark.xdist_group("delay_model_live")
 def test_model_without_load_term_fails_tolerance(live):
     for r in live:
-        assert abs(_model(r, include_load=False) / r.tpd_s - 1) > study.MODEL_TOL, r.point
+        assert not limits.within_rel(_model(r, include_load=False), r.tpd_s, study.MODEL_TOL), r.point
+
+
+@pytest.mark.unmet("delay-model-error")
+@pytest.mark.xdist_group("delay_model_live")
+def test_model_within_tolerance_cold_at_peak_ft_current():
+    """The +-15 % goal covers -40 and 125 C too; its worst point in reports/delay_model.md is
+    -40 C at 100 % of the peak-fT current (live: one latch run)."""
+    r = latch_sim.simulate([latch_sim.LatchPoint(study.i_peak_a(-40.0), nx=1, temp_c=-40.0)],
+                           tag="test_delay_model_cold")[0]
+    assert limits.within_rel(_model(r), r.tpd_s, study.MODEL_TOL), \
+        f"model {_model(r) * 1e12:.3f} ps vs simulated {r.tpd_s * 1e12:.3f} ps ({_model(r) / r.tpd_s - 1:+.1%})"

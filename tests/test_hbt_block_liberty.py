@@ -11,9 +11,10 @@ import subprocess
 import pytest
 
 from iris_entropy.blocks import liberty as L
+from iris_entropy.verify import limits
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("hbt_block_liberty")]  # one fresh characterisation, shared
-TOL = 0.02
+TOL = L.RECHAR_TOL
 ARC_PINS = {"irb_cml_buf": ("IN_P", "OUT_P"), "irb_cml_latch": ("CLK_P", "Q_P"),
             "irb_cml_latch_ka": ("CLK_P", "Q_P"), "irb_cml_div2_ka": ("CLK_P", "OUT_P"),
             "irb_cml2cmos": ("IN_P", "OUT")}
@@ -81,21 +82,23 @@ def fresh(fresh_text):
 def test_committed_typ27_regenerates_bit_for_bit(fresh_text, ci_row):
     """The other three corners: tests/test_liberty_regen.py."""
     path = L.lib_path("hbt_typ", 27.0)
-    same = fresh_text == path.read_text()
+    same = limits.same_text(fresh_text, path.read_text())
     ci_row("HBT block Liberty", "typ_27C regenerated", same, "bit-for-bit" if same else "differs")
     assert same, f"{path} differs from a fresh characterisation: run {L.COMMAND}"
 
 
-def _worst(committed: dict, fresh: dict) -> tuple[float, object]:
+def _worst(committed: dict, fresh: dict) -> tuple[float, object, bool]:
+    """(worst relative difference, its key, every number within TOL)."""
     assert committed.keys() == fresh.keys()
-    return max((abs(committed[k] - fresh[k]) / abs(fresh[k]), k) for k in fresh)
+    worst, key = max((limits.rel_off(committed[k], fresh[k]), k) for k in fresh)
+    return worst, key, all(limits.within_rel(committed[k], fresh[k], TOL) for k in fresh)
 
 
 def test_committed_typ27_matches_fresh_characterisation(fresh, ci_row):
     committed = _numbers(L.lib_path("hbt_typ", 27.0).read_text())
-    worst, key = _worst(committed, fresh)
-    ci_row("HBT block Liberty", "typ 27 C re-characterised", worst <= TOL, f"worst {100 * worst:.2f} % ({key})")
-    assert worst <= TOL, (worst, key)
+    worst, key, ok = _worst(committed, fresh)
+    ci_row("HBT block Liberty", "typ 27 C re-characterised", ok, f"worst {100 * worst:.2f} % ({key})")
+    assert ok, (worst, key)
 
 
 def test_halved_arc_is_caught(fresh, ci_damage):
@@ -105,7 +108,7 @@ def test_halved_arc_is_caught(fresh, ci_damage):
     m = re.search(r"(cell \(irb_cml_div2_ka\).*?cell_rise \(scalar\) \{\s*values \(\")([\d.]+)", text, re.S)
     damaged = text[:m.start(2)] + f"{float(m.group(2)) / 2:.3f}" + text[m.end(2):]
     assert _numbers(damaged)[key] != committed[key]
-    worst, _ = _worst(_numbers(damaged), fresh)
-    ci_damage("irb_cml_div2_ka Liberty CLK_P->OUT_P cell_rise halved", "re-characterised Liberty", worst > TOL,
+    worst, _, ok = _worst(_numbers(damaged), fresh)
+    ci_damage("irb_cml_div2_ka Liberty CLK_P->OUT_P cell_rise halved", "re-characterised Liberty", not ok,
               f"{100 * worst:.0f} % off")
-    assert worst > TOL
+    assert not ok

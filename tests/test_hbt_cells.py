@@ -85,15 +85,14 @@ def test_arbiter_resolves_both_orders_at_smallest_stated_skew(nominal):
 def test_ring_oscillates_and_stops(nominal):
     for corner, temp in CT:
         m = B.measure_ro5(nominal[("irb_cml_ro5", corner, temp)])
-        assert m["f_ghz"] > 1.0, (corner, temp, m)
-        assert m["amp_off_v"] < B.RO_OFF_PTP_V, (corner, temp, m)
+        assert B.ring_runs(m["f_ghz"]), (corner, temp, m)
+        assert B.ring_stopped(m["amp_off_v"]), (corner, temp, m)
 
 
 def test_cml2cmos_reaches_the_rails(nominal):
     for corner, temp in CT:
         m = B.measure_cml2cmos(nominal[("irb_cml2cmos", corner, temp)])
-        assert m["out_max_v"] >= (1 - B.C2C_RAIL_FRACTION) * design.VDD_V, (corner, temp, m)
-        assert m["out_min_v"] <= B.C2C_RAIL_FRACTION * design.VDD_V, (corner, temp, m)
+        assert B.c2c_rails_ok(m["out_max_v"], m["out_min_v"]), (corner, temp, m)
 
 
 def test_keep_alive_latch_is_faster_than_reference(nominal):
@@ -110,7 +109,7 @@ def test_max_vce_below_bvceo_high_supply(high, ci_row):
         for dev, v in run.vce():
             worst[cell] = max(worst.get(cell, 0.0), v)
     for cell, v in worst.items():
-        ci_row(cell, "max VCE < 1.4 V (VCC +5 %, 9 corner/temperatures)", v < design.VCE_BAR_V, f"{v:.3f} V")
+        ci_row(cell, "max VCE < 1.4 V (VCC +5 %, 9 corner/temperatures)", B.vce_ok(v), f"{v:.3f} V")
     bad = [f for run in high.values() for f in B.vce_failures(run)]
     assert bad == []
 
@@ -128,6 +127,6 @@ def test_tail_currents_within_peak_ft_fractions(nominal, high):
         for (cell, corner, temp), run in runs.items():
             ipk = peak_ft_current_ma(1, temp, corner, design.VCE_SWITCH_V)
             for i in run.tail_currents_ma():
-                if not design.TAIL_PEAK_FT_MIN * ipk <= i <= design.TAIL_PEAK_FT_MAX * ipk:
+                if not B.tail_ok(i, ipk):
                     bad.append(f"{cell} {corner} {temp:g}C: tail {i:.3f} mA vs peak-fT {ipk:.3f} mA")
     assert bad == []

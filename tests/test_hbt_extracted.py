@@ -7,13 +7,17 @@ irb_bias.  VCC nominal for function and swing; VCC + 5 % for the VCE bar
 """
 from __future__ import annotations
 
+import dataclasses
 import itertools
 
 import pytest
 
+from iris_entropy import sim, unmet
+
 from iris_entropy.blocks import extracted as E
 from iris_entropy.cml import benches as B
 from iris_entropy.cml import design
+from iris_entropy.verify import limits
 
 pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("hbt_extracted")]
 
@@ -60,7 +64,7 @@ def test_extracted_swing_reaches_stated_minimum(nominal):
         if cell in ("irb_cml_arb", "irb_cml2cmos"):
             continue
         sw = B.MEASURES[run.spec.bench](run)["swing_v"]
-        if not sw >= design.swing_min_v(cell):
+        if not limits.at_least(sw, design.swing_min_v(cell)):
             bad.append(f"{cell} {corner} {temp:g}C: {sw:.3f} V < {design.swing_min_v(cell):.3f} V")
     assert bad == []
 
@@ -86,22 +90,21 @@ def test_extracted_arbiter_resolves_both_orders(nominal, ci_row):
 def test_extracted_ring_oscillates_and_stops(nominal):
     for corner, temp in CT:
         m = B.measure_ro5(nominal[("irb_cml_ro5", corner, temp)][0])
-        assert m["f_ghz"] > 1.0, (corner, temp, m)
-        assert m["amp_off_v"] < B.RO_OFF_PTP_V, (corner, temp, m)
+        assert B.ring_runs(m["f_ghz"]), (corner, temp, m)
+        assert B.ring_stopped(m["amp_off_v"]), (corner, temp, m)
 
 
 def test_extracted_cml2cmos_reaches_the_rails(nominal):
     for corner, temp in CT:
         m = B.measure_cml2cmos(nominal[("irb_cml2cmos", corner, temp)][0])
-        assert m["out_max_v"] >= (1 - B.C2C_RAIL_FRACTION) * design.VDD_V, (corner, temp, m)
-        assert m["out_min_v"] <= B.C2C_RAIL_FRACTION * design.VDD_V, (corner, temp, m)
+        assert B.c2c_rails_ok(m["out_max_v"], m["out_min_v"]), (corner, temp, m)
 
 
 @pytest.mark.parametrize("supply", ["nominal", "high"])
 def test_extracted_vce_below_bvceo(supply, request, ci_row):
     worst, bad = E.vce_over_bar(request.getfixturevalue(supply))
     for cell, v in worst.items():
-        ci_row(cell, f"extracted max VCE < {design.VCE_BAR_V} V (VCC {supply})", v < design.VCE_BAR_V, f"{v:.3f} V")
+        ci_row(cell, f"extracted max VCE < {design.VCE_BAR_V} V (VCC {supply})", B.vce_ok(v), f"{v:.3f} V")
     assert len(worst) == len(E.CHECK_CELLS)
     assert bad == []
 
@@ -114,3 +117,27 @@ def test_extracted_keep_alive_latch_meets_stated_speedup(nominal):
         if not B.ka_speedup_ok(ref, ka, extracted=True):
             bad.append(f"{corner} {temp:g}C: {ref:.2f} -> {ka:.2f} ps ({100 * (1 - ka / ref):+.1f} %)")
     assert bad == []
+
+
+def _div2_toggles(f_ghz: float) -> bool:
+    """One toggle trial of the extracted irb_cml_div2_ka (hbt_typ 27 C, extracted irb_bias) at f_ghz:
+    the report's trial (iris_entropy.cml.report.toggle_spec/toggle_pass), as its toggle search runs it."""
+    from iris_entropy.cml import report as R
+
+    spec = R.toggle_spec("irb_cml_div2_ka", "hbt_typ", 27.0, f_ghz)
+    job = dataclasses.replace(E.ext_job(spec, E.extracted("irb_cml_div2_ka"), E.extracted("irb_bias"),
+                                        label=f"test_toggle_{f_ghz:g}"), soa_is_error=False)
+    return R.toggle_pass("irb_cml_div2_ka", B.Run(spec, sim.run_many([job], workers=1)[0]))
+
+
+def test_extracted_div2_ka_reported_maximum_toggle_holds():
+    """The committed maximum (reports/hbt_extracted/toggle.csv, the unmet list's figure) is neither
+    overstated nor understated: 5 % under it the divider divides, 10 % over it it does not."""
+    reported = unmet.div2_toggle_ext_ghz()
+    assert _div2_toggles(round(0.95 * reported, 2)), f"does not divide at 95 % of the reported {reported} GHz"
+    assert not _div2_toggles(round(1.10 * reported, 2)), f"still divides at 110 % of the reported {reported} GHz"
+
+
+@pytest.mark.unmet("div2-toggle-ext")
+def test_extracted_div2_ka_toggles_at_goal():
+    assert _div2_toggles(unmet.DIV2_TOGGLE_GOAL_GHZ), f"does not divide at {unmet.DIV2_TOGGLE_GOAL_GHZ:g} GHz"

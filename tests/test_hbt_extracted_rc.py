@@ -14,6 +14,7 @@ from iris_entropy.blocks import extracted as E
 from iris_entropy.blocks.balance import labelled_copy
 from iris_entropy.blocks.cells import built
 from iris_entropy.blocks.extracted_rc import device_nets, measures, split_caps
+from iris_entropy.cml import benches as B
 from iris_entropy.cml import design
 from iris_entropy.verify.pex import pex_run
 
@@ -75,6 +76,34 @@ def test_rc_div2_ka_divides_at_slow_corner(rc_nominal, temp):
 def test_rc_vce_below_bvceo_nominal(rc_nominal, ci_row):
     worst, bad = E.vce_over_bar(rc_nominal)
     for cell, v in worst.items():
-        ci_row(cell, f"extracted R+C max VCE < {design.VCE_BAR_V} V (VCC nominal)", v < design.VCE_BAR_V, f"{v:.3f} V")
+        ci_row(cell, f"extracted R+C max VCE < {design.VCE_BAR_V} V (VCC nominal)", B.vce_ok(v), f"{v:.3f} V")
     assert len(worst) == len(E.CHECK_CELLS)
+    assert bad == []
+
+
+@pytest.mark.unmet("ka-speedup-rc")
+def test_rc_keep_alive_latch_meets_stated_speedup(rc_nominal):
+    """The stated speed-up after extraction (design.KA_SPEEDUP_EXT_MIN, 2 %) on the sign-off R+C netlists."""
+    bad = []
+    for (cell, corner, temp), (run, _) in rc_nominal.items():
+        if cell != "irb_cml_latch":
+            continue
+        ref = B.measure_latch(run)["clk_q_ps"]
+        ka = B.measure_latch(rc_nominal[("irb_cml_latch_ka", corner, temp)][0])["clk_q_ps"]
+        if not B.ka_speedup_ok(ref, ka, extracted=True):
+            bad.append(f"{corner} {temp:g}C: {ref:.2f} -> {ka:.2f} ps ({100 * (1 - ka / ref):+.2f} %)")
+    assert bad == []
+
+
+@pytest.mark.unmet("tail-fraction-rc")
+def test_rc_tail_currents_within_peak_ft_fractions(rc_nominal):
+    """Every tail of every block on the R+C netlists inside 25-60 % of the peak-fT current."""
+    from iris_entropy.hbt.ft import peak_ft_current_ma
+
+    bad = []
+    for (cell, corner, temp), (run, _) in rc_nominal.items():
+        ipk = peak_ft_current_ma(1, temp, corner, design.VCE_SWITCH_V)
+        for i in run.tail_currents_ma():
+            if not B.tail_ok(i, ipk):
+                bad.append(f"{cell} {corner} {temp:g}C: tail {i:.3f} mA = {100 * i / ipk:.1f} % of {ipk:.3f} mA")
     assert bad == []

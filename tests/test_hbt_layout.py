@@ -2,9 +2,8 @@
 
 One test per cell (build + DRC + LVS).  The LVS reads the combined CDL the
 build writes beside the GDS (the cell's hand CDL plus every subcircuit it calls
-from other cells' hand CDL).  A cell whose hand CDL has not been written yet is
-skipped with that reason (not passed); a cell the router cannot do fails with
-the router's error.
+from other cells' hand CDL).  A cell without its hand CDL fails, naming the file;
+a cell the router cannot do fails with the router's error.
 """
 from __future__ import annotations
 
@@ -20,8 +19,7 @@ from iris_entropy.verify.lvs import lvs
 @pytest.mark.parametrize("name", HBT_CELLS)
 def test_hbt_block_drc_lvs(name, ci_row):
     cdl = CELLS_DIR / name / f"{name}.cdl"
-    if not cdl.is_file():
-        pytest.skip(f"{cdl} not written yet")
+    assert cdl.is_file(), f"{cdl} missing: every HBT block has a hand CDL"
     b = built(name)
     assert abs(b.width_um / 0.48 - round(b.width_um / 0.48)) < 1e-6
     assert abs(b.height_um / 3.78 - round(b.height_um / 3.78)) < 1e-6

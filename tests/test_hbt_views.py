@@ -5,7 +5,6 @@ capacitance balance of the differential nets (CSV in build/)."""
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -18,6 +17,7 @@ from iris_entropy.blocks.lef import check_lef_pins
 from iris_entropy.blocks.views import cell_lef, fresh_lef_text
 from iris_entropy.build import build_dir
 from iris_entropy.router.cellgen import CELLS_DIR
+from iris_entropy.verify import limits
 from iris_entropy.verify.drc import drc
 
 
@@ -25,7 +25,7 @@ from iris_entropy.verify.drc import drc
 def test_lef_regenerates_bit_for_bit(name):
     committed = cell_lef(name)
     assert committed.is_file(), f"{committed} missing: run python -m iris_entropy.blocks.views"
-    assert fresh_lef_text(name) == committed.read_text(), \
+    assert limits.same_text(fresh_lef_text(name), committed.read_text()), \
         f"{committed} differs from a fresh build: run python -m iris_entropy.blocks.views"
 
 
@@ -80,7 +80,6 @@ endmodule
 """
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 def test_verilog_models_compile_and_behave(test_build_dir):
     srcs = [str(CELLS_DIR / n / f"{n}.v") for n in HBT_CELLS]
     for src in srcs:

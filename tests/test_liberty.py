@@ -7,10 +7,11 @@ import subprocess
 import pytest
 
 from iris_entropy.rowcells import liberty as L
+from iris_entropy.verify import limits
 
 # the re-simulations are cached per worker and share run folders: keep them on one worker
 pytestmark = pytest.mark.xdist_group("row_liberty")
-TOL = 0.10
+TOL = L.RESIM_TOL
 ARC_CELLS = ("irb_puf_sw_1", "irb_vn_1", "irb_samp_dff_1", "irb_samp_dff_2", "irb_shield_1")
 CHECK_CORNER = L.corner_by_name("typ_1p20V_27C")
 _RESIM = {}
@@ -23,12 +24,14 @@ def _resim(cell):
 
 
 def _disagreement(lib_text, cell):
+    """(worst relative difference, every table within TOL, the re-simulation)."""
     r = _resim(cell)
-    worst = 0.0
+    worst, ok = 0.0, True
     for table in ("cell_rise", "cell_fall"):
         committed = float(L.read_table(lib_text, cell, r["out"], r["related"], table)[1, 1])
-        worst = max(worst, abs(committed - r[table]) / r[table])
-    return worst, r
+        worst = max(worst, limits.rel_off(committed, r[table]))
+        ok &= limits.within_rel(committed, r[table], TOL)
+    return worst, ok, r
 
 
 def test_opensta_reads_every_corner(test_build_dir, ci_row):
@@ -52,9 +55,9 @@ def test_opensta_reads_every_corner(test_build_dir, ci_row):
 @pytest.mark.parametrize("cell", ARC_CELLS)
 def test_resimulated_arc_within_10_percent(cell, ci_row):
     text = L.lib_path(CHECK_CORNER).read_text()
-    worst, r = _disagreement(text, cell)
-    ci_row(cell, f"Liberty {r['related']}->{r['out']} re-simulated", worst <= TOL, f"worst {100 * worst:.1f} %")
-    assert worst <= TOL, f"{cell}: re-simulated arc differs by {100 * worst:.1f} % from the Liberty"
+    worst, ok, r = _disagreement(text, cell)
+    ci_row(cell, f"Liberty {r['related']}->{r['out']} re-simulated", ok, f"worst {100 * worst:.1f} %")
+    assert ok, f"{cell}: re-simulated arc differs by {100 * worst:.1f} % from the Liberty"
 
 
 def test_halved_delay_is_caught(ci_damage):
@@ -68,9 +71,9 @@ def test_halved_delay_is_caught(ci_damage):
     damaged = text.replace(old, new, 1)
     assert L.read_table(damaged, cell, r["out"], r["related"], "cell_rise")[1, 1] != table[1, 1], \
         "the damage did not land in the checked table"
-    worst, _ = _disagreement(damaged, cell)
-    ci_damage(f"{cell} Liberty cell_rise halved", "re-simulated arc", worst > TOL, f"{100 * worst:.0f} % off")
-    assert worst > TOL
+    worst, ok, _ = _disagreement(damaged, cell)
+    ci_damage(f"{cell} Liberty cell_rise halved", "re-simulated arc", not ok, f"{100 * worst:.0f} % off")
+    assert not ok
 
 
 def _bisect_offline(search, captured):

@@ -14,6 +14,7 @@ import pytest
 
 from iris_entropy.blocks import liberty as HL
 from iris_entropy.rowcells import liberty as L
+from iris_entropy.verify import limits
 
 pytestmark = [pytest.mark.slow]
 HBT_CORNERS = [c for c in HL.CORNERS if c != ("hbt_typ", 27.0)]
@@ -22,7 +23,7 @@ HBT_CORNERS = [c for c in HL.CORNERS if c != ("hbt_typ", 27.0)]
 @pytest.mark.parametrize("corner", L.CORNERS, ids=lambda c: c.name)
 def test_row_liberty_regenerates_bit_for_bit(corner, ci_row):
     fresh = L.library_text(corner, L.characterise(corner, L.CELLS, tag=f"regen_{corner.name}"))
-    same = fresh == L.lib_path(corner).read_text()
+    same = limits.same_text(fresh, L.lib_path(corner).read_text())
     ci_row("Liberty", f"{corner.name} regenerated", same, "bit-for-bit" if same else "differs")
     assert same, f"{L.lib_path(corner)} differs from a fresh characterisation: run make liberty"
 
@@ -31,7 +32,7 @@ def test_row_liberty_regenerates_bit_for_bit(corner, ci_row):
 def test_hbt_block_liberty_regenerates_bit_for_bit(corner, temp_c, ci_row):
     fresh = HL.render(HL.characterise(corner, temp_c, label=f"regen_{corner}_{temp_c:g}"), corner, temp_c)
     path = HL.lib_path(corner, temp_c)
-    same = fresh == path.read_text()
+    same = limits.same_text(fresh, path.read_text())
     ci_row("HBT block Liberty", f"{HL.corner_name(corner, temp_c)} regenerated", same,
            "bit-for-bit" if same else "differs")
     assert same, f"{path} differs from a fresh characterisation: run {HL.COMMAND}"

@@ -4,6 +4,7 @@ Magic-extracted netlist of the drawn cell at tt and ss, -40/27/125 C, and on the
 import pytest
 
 from iris_entropy.rowcells import analog, netlist
+from iris_entropy.verify import limits
 
 
 def test_tmon_runs_with_enable_stops_without_and_slows_when_hot(ci_row):
@@ -11,12 +12,11 @@ def test_tmon_runs_with_enable_stops_without_and_slows_when_hot(ci_row):
     f_cold = analog.tmon_frequency_hz(sub, temp_c=-40.0, name="row_tmon_cold")
     f_hot = analog.tmon_frequency_hz(sub, temp_c=125.0, name="row_tmon_hot")
     f_off = analog.tmon_frequency_hz(sub, temp_c=27.0, en=0, name="row_tmon_off")
-    ok = f_off == 0.0 and 0.3e9 < f_hot < f_cold < 3e9 and (f_cold - f_hot) / f_cold > 0.02
+    ok = f_off == 0.0 and analog.tmon_ok(f_cold, f_hot)
     ci_row("irb_tmon_1", "FOUT frequency (CDL, tt)", ok,
            f"{f_cold / 1e9:.3f} GHz at -40 C, {f_hot / 1e9:.3f} GHz at 125 C, EN=0: {f_off:g}")
     assert f_off == 0.0
-    assert 0.3e9 < f_hot < f_cold < 3e9
-    assert (f_cold - f_hot) / f_cold > 0.02, "no usable temperature coefficient"
+    assert analog.tmon_ok(f_cold, f_hot), "outside the band or no usable temperature coefficient"
 
 
 # the stated thresholds (cells/irb_glitch_1/datasheet.md): a 3 ns dip of 0.8 V or a 3 ns spike
@@ -25,12 +25,7 @@ GLITCH_DIP_V, GLITCH_SPIKE_V, GLITCH_SMALL_V, GLITCH_WIDTH_NS = -0.8, +0.7, 0.3,
 EXT_CORNERS = [(c, t) for c in ("tt", "ss") for t in (-40.0, 27.0, 125.0)]
 
 
-def _is_set(flag, corner):
-    return flag > 0.8 * analog.SUPPLY_V[corner]
-
-
-def _is_clear(flag, corner):
-    return flag < 0.2 * analog.SUPPLY_V[corner]
+_is_set, _is_clear = analog.flag_set, analog.flag_clear
 
 
 @pytest.mark.parametrize("corner,temp_c", EXT_CORNERS)
@@ -63,8 +58,18 @@ def test_glitch_extracted_quiet_supply_keeps_flag_low(corner, temp_c):
 def test_glitch_static_current_is_nanoamps(ci_row):
     """The armed sensor draws only the bias chain's current, nA (figure: the datasheet)."""
     idd = analog.glitch_supply_current(netlist.extracted_cached("irb_glitch_1"), name="row_glitch_idd")
-    ci_row("irb_glitch_1", "static current (extracted, tt 27 C)", 0 < idd < 1e-6, f"{idd * 1e9:.1f} nA")
-    assert 0 < idd < 1e-6, f"{idd * 1e9:.1f} nA"
+    ci_row("irb_glitch_1", "static current (extracted, tt 27 C)", analog.glitch_idd_ok(idd), f"{idd * 1e9:.1f} nA")
+    assert analog.glitch_idd_ok(idd), f"{idd * 1e9:.1f} nA"
+
+
+@pytest.mark.unmet("glitch-static-current")
+def test_glitch_static_current_is_nanoamps_at_every_datasheet_condition():
+    """The datasheet's four conditions (tt 27/125 C, ss -40 C, ff 125 C): under 1 uA at each."""
+    sub = netlist.extracted_cached("irb_glitch_1")
+    idd = {(c, t): analog.glitch_supply_current(sub, corner=c, temp_c=t, name=f"row_glitch_idd_{c}_{t:g}")
+           for c, t in (("tt", 27.0), ("tt", 125.0), ("ss", -40.0), ("ff", 125.0))}
+    over = {k: f"{v * 1e9:.1f} nA" for k, v in idd.items() if not limits.below(v, analog.GLITCH_IDD_MAX_A)}
+    assert over == {}, over
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

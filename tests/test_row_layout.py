@@ -12,6 +12,7 @@ from iris_entropy.rowcells.abutment import build_array
 from iris_entropy.rowcells.build_cells import ROW_CELLS, cell_layout
 from iris_entropy.rowcells.netlist import cell_dir
 from iris_entropy.rowcells.row_rules import measure
+from iris_entropy.verify import limits
 from iris_entropy.verify.drc import drc
 from iris_entropy.verify.lvs import lvs
 from iris_entropy.verify.magic import magic_lvs
@@ -56,7 +57,7 @@ def test_lvs_kit_and_magic(cell, test_build_dir, ci_row):
 @pytest.mark.parametrize("cell", ROW_CELLS)
 def test_lef_regenerates_bit_for_bit(cell, ci_row):
     committed = (cell_dir(cell) / f"{cell}.lef").read_text()
-    same = lef_writer.lef_file_text(cell_layout(cell)) == committed
+    same = limits.same_text(lef_writer.lef_file_text(cell_layout(cell)), committed)
     ci_row(cell, "LEF regenerated", same, "bit-for-bit" if same else "differs")
     assert same
 

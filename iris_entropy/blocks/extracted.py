@@ -210,7 +210,7 @@ def vce_over_bar(runs: dict) -> tuple[dict[str, float], list[str]]:
     for (cell, corner, temp), (run, x) in runs.items():
         for dev, v in vce(run, x):
             worst[cell] = max(worst.get(cell, 0.0), v)
-            if not v < design.VCE_BAR_V:
+            if not B.vce_ok(v):
                 bad.append(f"{cell} {corner} {temp:g}C {dev}: VCE {v:.3f} V")
     return worst, bad
 

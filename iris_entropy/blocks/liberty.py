@@ -39,6 +39,7 @@ from .cells import built
 LIB_DIR = REPO / "lib" / "hbt"
 CORNERS = (("hbt_typ", -40.0), ("hbt_typ", 27.0), ("hbt_typ", 125.0), ("hbt_wcs", 125.0))
 COMMAND = "python -m iris_entropy.blocks.liberty"
+RECHAR_TOL = 0.02   # the committed numbers agree with a fresh characterisation within 2 %
 AC_F_HZ = 1e9
 SW_V = 0.3
 

@@ -18,6 +18,7 @@ import numpy as np
 
 from .. import sim
 from ..build import REPO, build_dir
+from ..verify import limits
 from . import design, netlist
 
 BENCH_DIR = REPO / "spice" / "hbt"
@@ -298,7 +299,7 @@ def measure_latch(run: Run) -> dict:
             break
         dq = run.diff("q_p", "q_n")[i]
         dd = run.diff("d_p", "d_n")[np.searchsorted(t, tc)]
-        ok &= bool(np.sign(dq) == np.sign(dd)) and abs(dq) >= smin
+        ok &= bool(np.sign(dq) == np.sign(dd)) and limits.at_least(abs(dq), smin)
     m = run.result.measures
     i_tail = run.tail_currents_ma()
     cut = float("nan")
@@ -333,7 +334,7 @@ def measure_div2(run: Run) -> dict:
         "clock_edges": n_ck,
         "out_edges": n_out,
         "divides": bool(n_ck >= n_cycles - 1 and abs(n_out - n_ck) <= 1 and regular
-                        and sw >= design.swing_min_v(run.spec.cell)),
+                        and limits.at_least(sw, design.swing_min_v(run.spec.cell))),
         "swing_v": sw,
         "i_tail_ma": run.tail_currents_ma(),
     }
@@ -442,7 +443,7 @@ def measure_arb(run: Run, skews_s: list[float]) -> dict:
 def arb_resolved(q_v: float, skew_s: float) -> bool:
     """A first (skew > 0) must give Q_P - Q_N >= the stated swing; B first the opposite."""
     want = 1.0 if skew_s > 0 else -1.0
-    return q_v * want >= design.swing_min_v("irb_cml_arb")
+    return limits.at_least(q_v * want, design.swing_min_v("irb_cml_arb"))
 
 
 MEASURES = {
@@ -498,13 +499,45 @@ def parse_period(p) -> float:
 
 
 # ------------------------------------------------------------------ pass/fail
+# Every limit below is compared through iris_entropy.verify.limits (one function per
+# kind); tests/test_gates.py feeds each predicate a value just inside and just past it.
 C2C_RAIL_FRACTION = 0.05      # OUT within 5 % of VDD of each rail
 C2C_DUTY_RANGE = (0.40, 0.60)  # stated duty-cycle window at C2C_PERIOD_S
 RO_OFF_PTP_V = 0.02           # ring stopped: differential varies less than this
+RO_MIN_F_GHZ = 1.0            # ring runs: faster than this with EN high
 
 
 def swing_ok(v: float, cell: str) -> bool:
-    return design.swing_min_v(cell) <= v <= design.SWING_MAX_V
+    """Single-ended swing inside the cell's stated window (minimum: design.swing_min_v)."""
+    return limits.within(v, design.swing_min_v(cell), design.SWING_MAX_V)
+
+
+def vce_ok(v: float) -> bool:
+    """VCE strictly below the bar (design.VCE_BAR_V, BVCEO)."""
+    return limits.below(v, design.VCE_BAR_V)
+
+
+def ring_runs(f_ghz: float) -> bool:
+    return limits.above(f_ghz, RO_MIN_F_GHZ)
+
+
+def ring_stopped(amp_off_v: float) -> bool:
+    return limits.below(amp_off_v, RO_OFF_PTP_V)
+
+
+def c2c_rails_ok(out_max_v: float, out_min_v: float) -> bool:
+    """irb_cml2cmos OUT reaches both CMOS rails within C2C_RAIL_FRACTION of VDD."""
+    return (limits.at_least(out_max_v, (1 - C2C_RAIL_FRACTION) * VDD_V)
+            and limits.at_most(out_min_v, C2C_RAIL_FRACTION * VDD_V))
+
+
+def c2c_duty_ok(duty: float) -> bool:
+    return limits.within(duty, *C2C_DUTY_RANGE)
+
+
+def tail_ok(i_tail_ma: float, i_peak_ft_ma: float) -> bool:
+    """A tail current inside its stated fractions of the peak-fT current."""
+    return limits.within(i_tail_ma, design.TAIL_PEAK_FT_MIN * i_peak_ft_ma, design.TAIL_PEAK_FT_MAX * i_peak_ft_ma)
 
 
 def failures(run: Run, m: dict | None = None) -> list[str]:
@@ -523,26 +556,26 @@ def failures(run: Run, m: dict | None = None) -> list[str]:
     if b == "div2" and not m["divides"]:
         out.append(f"{where}: does not divide by 2 ({m['out_edges']} output edges for {m['clock_edges']} clock edges)")
     if b == "ro5":
-        if not m["f_ghz"] > 0:
-            out.append(f"{where}: ring does not oscillate with EN high")
-        if not m["amp_off_v"] < RO_OFF_PTP_V:
+        if not ring_runs(m["f_ghz"]):
+            out.append(f"{where}: ring does not oscillate above {RO_MIN_F_GHZ:g} GHz with EN high")
+        if not ring_stopped(m["amp_off_v"]):
             out.append(f"{where}: ring still moves {m['amp_off_v']:.3f} V after EN falls")
     if b == "cml2cmos":
-        if m["out_max_v"] < (1 - C2C_RAIL_FRACTION) * VDD_V or m["out_min_v"] > C2C_RAIL_FRACTION * VDD_V:
+        if not c2c_rails_ok(m["out_max_v"], m["out_min_v"]):
             out.append(f"{where}: OUT spans {m['out_min_v']:.3f}-{m['out_max_v']:.3f} V, not the 0-{VDD_V:g} V rails")
-        lo, hi = C2C_DUTY_RANGE
-        if not lo <= m["duty"] <= hi:
+        if not c2c_duty_ok(m["duty"]):
+            lo, hi = C2C_DUTY_RANGE
             out.append(f"{where}: duty cycle {m['duty']:.3f} outside {lo:g}-{hi:g}")
     return out
 
 
 def vce_failures(run: Run) -> list[str]:
     return [f"{run.spec.name}: {dev} VCE {v:.3f} V >= {design.VCE_BAR_V} V"
-            for dev, v in run.vce() if not v < design.VCE_BAR_V]
+            for dev, v in run.vce() if not vce_ok(v)]
 
 
 def ka_speedup_ok(ref_clk_q_ps: float, ka_clk_q_ps: float, extracted: bool = False) -> bool:
     """The keep-alive latch's CLK->Q beats the reference by the stated fraction
     (design.KA_SPEEDUP_MIN on the schematic, design.KA_SPEEDUP_EXT_MIN on extracted netlists)."""
     frac = design.KA_SPEEDUP_EXT_MIN if extracted else design.KA_SPEEDUP_MIN
-    return ka_clk_q_ps <= (1.0 - frac) * ref_clk_q_ps
+    return limits.at_most(ka_clk_q_ps, (1.0 - frac) * ref_clk_q_ps)

@@ -11,8 +11,37 @@ from __future__ import annotations
 import numpy as np
 
 from .. import sim
+from ..verify import limits
 from .func_check import MOS_SECTION, SUPPLY_V
 from .netlist import Subckt, to_ngspice
+
+# Logic levels of irb_glitch_1's FLAG read after an event, as fractions of the corner's VDD.
+FLAG_SET_FRACTION = 0.8     # set: above 80 % of VDD
+FLAG_CLEAR_FRACTION = 0.2   # clear: below 20 % of VDD
+# irb_glitch_1 "needs no static bias beyond nA": the armed sensor draws under 1 uA.
+GLITCH_IDD_MAX_A = 1e-6
+# irb_tmon_1: FOUT inside this band at -40..125 C, and slower by more than this when hot.
+TMON_F_BAND_HZ = (0.3e9, 3e9)
+TMON_TC_MIN = 0.02
+
+
+def flag_set(flag_v: float, corner: str) -> bool:
+    return limits.above(flag_v, FLAG_SET_FRACTION * SUPPLY_V[corner])
+
+
+def flag_clear(flag_v: float, corner: str) -> bool:
+    return limits.below(flag_v, FLAG_CLEAR_FRACTION * SUPPLY_V[corner])
+
+
+def glitch_idd_ok(idd_a: float) -> bool:
+    return limits.above(idd_a, 0.0) and limits.below(idd_a, GLITCH_IDD_MAX_A)
+
+
+def tmon_ok(f_cold_hz: float, f_hot_hz: float) -> bool:
+    """Both frequencies strictly inside the band, hot slower than cold by more than TMON_TC_MIN."""
+    lo, hi = TMON_F_BAND_HZ
+    return (limits.above(f_hot_hz, lo) and limits.below(f_cold_hz, hi) and limits.below(f_hot_hz, f_cold_hz)
+            and limits.above((f_cold_hz - f_hot_hz) / f_cold_hz, TMON_TC_MIN))
 
 
 def glitch_flag(sub: Subckt, delta_v: float, width_ns: float, corner="tt", temp_c=27.0, name="glitch",

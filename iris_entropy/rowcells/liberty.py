@@ -55,6 +55,7 @@ from .row_layout import pin_directions
 
 SLEWS_NS = (0.02, 0.15, 0.6)          # input transition 20..80 %
 LOADS_PF = (0.001, 0.01, 0.04)
+RESIM_TOL = 0.10   # a re-simulated arc agrees with its table entry within 10 % (tests/test_liberty.py)
 TSTEP = "5p"
 # one multi-copy deck takes ~35 s on an idle core; the sim default 900 s limit was hit at
 # machine load ~140 with five corners in parallel

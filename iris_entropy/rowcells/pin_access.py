@@ -28,6 +28,7 @@ from ..errors import IrisError, ToolError
 from .build_cells import ROW_CELLS
 from .netlist import cell_dir
 from .row_rules import measure
+from ..verify import limits
 from ..verify.drc import run_tool
 
 ORIENTS = ("R0", "MX", "MY", "R180")
@@ -69,7 +70,7 @@ class PinAccessResult:
 
     @property
     def passed(self) -> bool:
-        return not self.missing
+        return limits.none_found(self.missing)
 
     def summary(self) -> str:
         if self.passed:

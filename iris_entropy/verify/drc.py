@@ -17,6 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import tech
+from . import limits
 from ..errors import IrisError, ToolError
 
 DEFAULT_TIMEOUT_S = 900.0  # a lone device takes ~10 s; a block may take minutes
@@ -109,7 +110,7 @@ class DrcResult:
 
     @property
     def passed(self) -> bool:
-        return self.total == 0
+        return limits.none_found(self.total)
 
     def summary(self) -> str:
         if self.passed:

@@ -1,0 +1,183 @@
+"""The list of figures not yet met (UNMET.md, `python -m iris_entropy.unmet`).
+
+* The committed table is exactly what the committed figures give (no stale row, no
+  missing row, measured values current).
+* Every figure of iris_entropy.unmet.FIGURES is tested against its goal here, from the
+  data its command commits; while its row is listed the test is a strict xfail naming
+  the row (tests/conftest.py), so a figure that starts to pass fails CI until the row
+  is removed.  Live measurements of the same rows sit beside the figures' other tests.
+* The marker machinery: a listed row's passing test fails the run, an unlisted
+  marked figure that fails fails the run, a marker naming no figure stops the run.
+* Nothing else in the suite is skipped or xfailed.
+* `make release` refuses while the table holds a row, and tags when it is empty.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+import textwrap
+import tokenize
+from pathlib import Path
+
+import pytest
+
+from iris_entropy import release, unmet
+from iris_entropy.build import REPO
+from iris_entropy.errors import IrisError
+from iris_entropy.verify import limits
+
+
+def test_unmet_table_is_current():
+    fresh = unmet.render()
+    assert limits.same_text(fresh, unmet.UNMET_PATH.read_text()), \
+        f"UNMET.md differs from what the committed figures give: run {unmet.COMMAND}"
+
+
+def test_every_listed_row_is_a_figure():
+    assert set(unmet.listed()) <= set(unmet.BY_ROW), set(unmet.listed()) - set(unmet.BY_ROW)
+
+
+@pytest.mark.parametrize("row", [pytest.param(f.row, marks=pytest.mark.unmet(f.row)) for f in unmet.FIGURES])
+def test_figure_meets_its_goal(row):
+    fig = unmet.BY_ROW[row]
+    m = fig.read()
+    assert m.met, f"{fig.figure}: goal {fig.goal}, measured {m.text}"
+
+
+def test_listed_reads_rows_and_the_empty_table(tmp_path):
+    rows = unmet.listed()
+    assert len(rows) == unmet.UNMET_PATH.read_text().count("\n| ") - 1
+    empty = tmp_path / "UNMET.md"
+    empty.write_text(unmet.render(figures=()))
+    assert unmet.listed(empty) == {}
+    assert unmet.EMPTY_LINE in empty.read_text()
+    with pytest.raises(IrisError, match="missing"):
+        unmet.listed(tmp_path / "nothing.md")
+
+
+# ------------------------------------------------------------------ the marker machinery
+_PLUGIN = """
+from pathlib import Path
+from iris_entropy import unmet
+
+def pytest_configure(config):
+    unmet.register_marker(config)
+
+def pytest_collection_modifyitems(config, items):
+    unmet.apply_marks(items, unmet.listed(Path(__file__).parent / "UNMET.md"))
+"""
+
+
+def _missed(row: str) -> unmet.Figure:
+    return unmet.Figure(row, row, "g", "s", "c", "d", lambda: unmet.Measured(False, "m"))
+
+
+def _mini_run(tmp_path: Path, listed_rows: list[str], body: str) -> subprocess.CompletedProcess:
+    """pytest on one test file, with a table listing ``listed_rows``."""
+    figs = tuple(_missed(r) for r in listed_rows)
+    (tmp_path / "UNMET.md").write_text(unmet.render(figures=figs))
+    (tmp_path / "conftest.py").write_text(_PLUGIN)
+    (tmp_path / "test_mini.py").write_text("import pytest\n" + textwrap.dedent(body))
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
+                           str(tmp_path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+
+
+def test_listed_row_whose_figure_passes_fails_the_run(tmp_path):
+    r = _mini_run(tmp_path, ["puf-flips"], """
+        @pytest.mark.unmet("puf-flips")
+        def test_now_met():
+            assert True
+        """)
+    assert r.returncode == 1 and "XPASS(strict)" in r.stdout and "UNMET.md row puf-flips" in r.stdout, r.stdout
+
+
+def test_listed_row_whose_figure_fails_is_an_xfail(tmp_path):
+    r = _mini_run(tmp_path, ["puf-flips"], """
+        @pytest.mark.unmet("puf-flips")
+        def test_still_missed():
+            assert False
+        """)
+    assert r.returncode == 0 and "1 xfailed" in r.stdout, r.stdout
+
+
+def test_unlisted_figure_that_fails_fails_the_run(tmp_path):
+    r = _mini_run(tmp_path, [], """
+        @pytest.mark.unmet("puf-flips")
+        def test_missed_without_row():
+            assert False
+        """)
+    assert r.returncode == 1 and "1 failed" in r.stdout, r.stdout
+
+
+def test_marker_naming_no_figure_stops_the_run(tmp_path):
+    r = _mini_run(tmp_path, [], """
+        @pytest.mark.unmet("nokit-row")
+        def test_x():
+            assert True
+        """)
+    assert r.returncode != 0 and "'nokit-row', not a figure" in (r.stdout + r.stderr), r.stdout + r.stderr
+
+
+# ------------------------------------------------------------------ nothing else skipped
+SKIP_NAMES = {"skip", "skipif", "xfail", "importorskip"}
+
+
+def _skip_names(path: Path) -> list[str]:
+    """Code (not comments or strings) that names a pytest skip or xfail."""
+    with path.open() as f:
+        return [f"{path.name}:{t.start[0]}: {t.line.strip()}" for t in tokenize.generate_tokens(f.readline)
+                if t.type == tokenize.NAME and t.string in SKIP_NAMES]
+
+
+def test_no_test_skips_or_xfails_outside_the_unmet_list(tmp_path):
+    hits = [h for p in sorted((REPO / "tests").glob("*.py")) for h in _skip_names(p)]
+    assert hits == [], "skips/xfails outside the unmet list:\n" + "\n".join(hits)
+    damaged = tmp_path / "test_d.py"
+    damaged.write_text("import pytest\n\n@pytest.mark.skipif(True, reason='x')\ndef test_a():\n    pytest.skip('y')\n")
+    assert len(_skip_names(damaged)) == 2
+
+
+# ------------------------------------------------------------------ release
+def _git_repo(path: Path, unmet_text: str) -> dict:
+    env = {**os.environ, "GIT_AUTHOR_NAME": "iris", "GIT_AUTHOR_EMAIL": "iris@localhost",
+           "GIT_COMMITTER_NAME": "iris", "GIT_COMMITTER_EMAIL": "iris@localhost"}
+    path.mkdir()
+    (path / "UNMET.md").write_text(unmet_text)
+    for cmd in (["init", "-q"], ["add", "UNMET.md"], ["commit", "-q", "-m", "x"]):
+        subprocess.run(["git", "-C", str(path), *cmd], check=True, env=env, capture_output=True)
+    return env
+
+
+def _tags(path: Path) -> list[str]:
+    return subprocess.run(["git", "-C", str(path), "tag", "-l"], capture_output=True, text=True).stdout.split()
+
+
+def test_make_release_refuses_today():
+    before = _tags(REPO)
+    r = subprocess.run(["make", "-s", "-C", str(REPO), "release", "VERSION=v0.0.1"], capture_output=True, text=True,
+                       timeout=120)
+    assert r.returncode != 0
+    assert f"refused: UNMET.md holds {len(unmet.listed())} row(s)" in r.stderr, r.stderr
+    assert _tags(REPO) == before
+
+
+def test_release_tags_only_an_empty_table(tmp_path, monkeypatch):
+    full = tmp_path / "full"
+    env = _git_repo(full, unmet.UNMET_PATH.read_text())
+    for k, v in env.items():
+        monkeypatch.setenv(k, v)
+    with pytest.raises(IrisError, match="refused: UNMET.md holds"):
+        release.release("v1.0.0", repo=full, figures=())
+    assert _tags(full) == []
+    empty = tmp_path / "empty"
+    _git_repo(empty, unmet.render(figures=()))
+    # an empty table whose figures still miss (stale) is refused too
+    with pytest.raises(IrisError, match="missed but not in UNMET.md"):
+        release.release("v1.0.0", repo=empty, figures=(_missed("stale-row"),))
+    assert release.release("v1.0.0", repo=empty, figures=()) == "tagged v1.0.0: UNMET.md is empty"
+    assert _tags(empty) == ["v1.0.0"]
+    with pytest.raises(IrisError, match="exists"):
+        release.release("v1.0.0", repo=empty, figures=())
+    with pytest.raises(IrisError, match="not vMAJOR"):
+        release.release("1.0", repo=empty, figures=())
