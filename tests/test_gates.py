@@ -16,12 +16,14 @@ from iris_entropy.blocks import liberty as HL
 from iris_entropy.cml import benches as B
 from iris_entropy.cml import design
 from iris_entropy.hbt import study
-from iris_entropy.rowcells import analog
+from iris_entropy.rowcells import analog, puf_skew
+from iris_entropy.rowcells.flow_block import StaReport
 from iris_entropy.rowcells import liberty as RL
 from iris_entropy.rowcells.pin_access import PinAccessResult
 from iris_entropy.verify import limits
 from iris_entropy.verify.drc import DrcResult
 from iris_entropy.verify.lvs import LvsResult
+from iris_entropy.verify.pex import DEVICE_TOL_REL
 
 MV = 1e-3
 
@@ -98,9 +100,10 @@ def test_cml2cmos_rails_and_duty():
 
 
 # ------------------------------------------------------------------ relative tolerances
-@pytest.mark.parametrize("tol,stated", [(RL.RESIM_TOL, 0.10), (HL.RECHAR_TOL, 0.02), (study.MODEL_TOL, 0.15)],
+@pytest.mark.parametrize("tol,stated", [(RL.RESIM_TOL, 0.10), (HL.RECHAR_TOL, 0.02), (study.MODEL_TOL, 0.15),
+                                       (DEVICE_TOL_REL, 0.05)],
                          ids=["row arc re-simulation 10 %", "HBT Liberty re-characterisation 2 %",
-                              "delay model 15 %"])
+                              "delay model 15 %", "extraction against schematic device 5 %"])
 def test_relative_tolerance(tol, stated):
     """An entry 1.1x the tolerance off fails, slower and faster; 0.9x passes."""
     ref = 42.0
@@ -153,3 +156,15 @@ def test_tmon_band_and_temperature_coefficient():
 def test_glitch_static_current_bar():
     assert analog.glitch_idd_ok(0.999e-6) and not analog.glitch_idd_ok(1.001e-6)
     assert not analog.glitch_idd_ok(-1e-12)      # a negative mean is no measurement of a static current
+
+
+def test_puf_switch_path_skew():
+    """irb_puf_sw_1 top - bottom path delay within 1 ps either way."""
+    assert puf_skew.skew_ok(0.999) and puf_skew.skew_ok(-0.999)
+    assert not puf_skew.skew_ok(1.001) and not puf_skew.skew_ok(-1.001)
+
+
+def test_sta_slack_and_violators():
+    assert StaReport("", wns_ns=0.0, tns_ns=0.0, violators="").passed
+    assert not StaReport("", wns_ns=-0.001, tns_ns=-0.001, violators="").passed
+    assert not StaReport("", wns_ns=0.5, tns_ns=0.0, violators="u_vn/V max_slew 0.61 0.60 -0.01").passed

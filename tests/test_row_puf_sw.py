@@ -6,18 +6,15 @@ import pytest
 
 from iris_entropy.rowcells import netlist, puf_skew
 
-# 1 ps is under 1 % of the ~115 ps stage delay; the old cell (path 1 two inverters
-# longer) was 45..53 ps off
-MAX_SKEW_PS = 1.0
 
 
 def test_extracted_paths_have_equal_delay(ci_row):
     m = puf_skew.measure(netlist.extracted_cached(puf_skew.CELL), tag="test_puf_skew")
     worst = max(abs(d["skew_ps"]) for d in m.values())
-    ci_row(puf_skew.CELL, "top - bottom path delay (extracted, tt 27 C)", worst <= MAX_SKEW_PS,
-           f"worst {worst:.2f} ps")
+    ok = all(puf_skew.skew_ok(d["skew_ps"]) for d in m.values())
+    ci_row(puf_skew.CELL, "top - bottom path delay (extracted, tt 27 C)", ok, f"worst {worst:.2f} ps")
     assert len(m) == 4
-    assert worst <= MAX_SKEW_PS, puf_skew.table(m)
+    assert ok, puf_skew.table(m)
 
 
 def _two_extra_inverters(text):
@@ -39,10 +36,10 @@ def test_cdl_skew_and_damaged_copy(damaged, ci_row, ci_damage):
         sub = netlist.read_subckt(text, puf_skew.CELL)
     m = puf_skew.measure(sub, tag="test_puf_skew_dmg" if damaged else "test_puf_skew_cdl")
     worst = max(abs(d["skew_ps"]) for d in m.values())
+    ok = all(puf_skew.skew_ok(d["skew_ps"]) for d in m.values())
     if damaged:
-        ci_damage("irb_puf_sw_1 path 1 + 2 inverters", "top/bottom path skew", worst > MAX_SKEW_PS,
-                  f"{worst:.1f} ps")
-        assert worst > MAX_SKEW_PS
+        ci_damage("irb_puf_sw_1 path 1 + 2 inverters", "top/bottom path skew", not ok, f"{worst:.1f} ps")
+        assert not ok
     else:
-        ci_row(puf_skew.CELL, "top - bottom path delay (CDL, tt 27 C)", worst <= MAX_SKEW_PS, f"worst {worst:.2f} ps")
-        assert worst <= MAX_SKEW_PS, puf_skew.table(m)
+        ci_row(puf_skew.CELL, "top - bottom path delay (CDL, tt 27 C)", ok, f"worst {worst:.2f} ps")
+        assert ok, puf_skew.table(m)

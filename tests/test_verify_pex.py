@@ -11,10 +11,10 @@ import pytest
 
 from iris_entropy import sim
 from iris_entropy.errors import IrisError, ToolError
-from iris_entropy.verify import points
-from iris_entropy.verify.pex import pex_run
+from iris_entropy.verify import limits, points
+from iris_entropy.verify.pex import DEVICE_TOL_REL, pex_run
 
-TOL_REL = 0.05
+TOL_REL = DEVICE_TOL_REL
 
 
 @pytest.mark.slow
@@ -26,7 +26,7 @@ def test_npn_extracted_collector_current_matches_schematic(test_build_dir):
     assert result.n_capacitors > 0, result.summary()
     ic_ext, ic_sch = points.npn_ic_a(point, result.netlist, "tests/verify_pex/npn")
     assert ic_sch > 1e-6, f"schematic npn not conducting at VBE={points.VBE_V} V: {ic_sch} A"
-    assert ic_ext == pytest.approx(ic_sch, rel=TOL_REL)
+    assert limits.within_rel(ic_ext, ic_sch, TOL_REL), (ic_ext, ic_sch)
 
 
 @pytest.mark.slow
@@ -34,7 +34,7 @@ def test_npn_with_nx1_draws_about_half_the_current():
     """The IC check can fail: one emitter instead of two changes IC by ~2x."""
     one = sim.run(points.ic_deck(points.npn_schematic_line({"nx": 1})), name="tests/verify_pex/npn_nx1")
     two = sim.run(points.ic_deck(points.npn_schematic_line({"nx": 2})), name="tests/verify_pex/npn_nx2")
-    assert abs(one["ic_a"] / two["ic_a"] - 1) > TOL_REL
+    assert not limits.within_rel(one["ic_a"], two["ic_a"], TOL_REL)
 
 
 @pytest.mark.slow
@@ -44,7 +44,7 @@ def test_rppd_extracted_resistance_matches_kit_value(test_build_dir):
     assert result.mode == "RC"
     assert result.n_resistors > 0 and result.n_capacitors > 0, result.summary()
     r_ext, r_kit = points.rppd_r_ohm(point, result.netlist, "tests/verify_pex/rppd")
-    assert r_ext == pytest.approx(r_kit, rel=TOL_REL)
+    assert limits.within_rel(r_ext, r_kit, TOL_REL), (r_ext, r_kit)
 
 
 @pytest.mark.slow

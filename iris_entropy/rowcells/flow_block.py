@@ -21,6 +21,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..verify import limits
 from .. import sim, tech
 from ..build import REPO, build_dir
 from ..errors import IrisError, ToolError
@@ -100,7 +101,7 @@ class StaReport:
 
     @property
     def passed(self) -> bool:
-        return self.wns_ns >= 0 and not self.violators.strip()
+        return limits.at_least(self.wns_ns, 0.0) and limits.none_found(self.violators.split())
 
 
 def run_sta(lib_name: str = TYP_LIB) -> StaReport:

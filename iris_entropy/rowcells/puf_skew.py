@@ -22,6 +22,7 @@ import argparse
 
 import numpy as np
 
+from ..verify import limits
 from .. import sim
 from .func_check import MOS_SECTION
 from ..cml.benches import crossings
@@ -29,6 +30,9 @@ from .liberty import _vec
 from .netlist import Subckt, cell_cdl, extracted_cached, to_ngspice
 
 CELL = "irb_puf_sw_1"
+# top - bottom path delay of one stage: 1 ps is under 1 % of the ~115 ps stage delay; the
+# old cell (path 1 two inverters longer) was 45..53 ps off
+MAX_SKEW_PS = 1.0
 VDD_V = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
 T_RISE, T_FALL, T_END = 0.5e-9, 2.5e-9, 4.5e-9
 SLEW_S = 50e-12
@@ -82,6 +86,11 @@ def measure(sub: Subckt | None = None, process: str = "tt", temp_c: float = 27.0
             out[(s, edge)] = dict(top_ps=top * 1e12, bottom_ps=bot * 1e12,
                                   skew_ps=(top - bot) * 1e12, race_ps=(ty0 - ty1) * 1e12)
     return out
+
+
+def skew_ok(skew_ps: float) -> bool:
+    """One path skew within MAX_SKEW_PS either way."""
+    return limits.at_most(abs(skew_ps), MAX_SKEW_PS)
 
 
 def table(m: dict) -> str:

@@ -32,6 +32,9 @@ from .canonical import canonicalise_file
 from .drc import DEFAULT_TIMEOUT_S, check_gds_top, fresh_dir, log_tail, run_tool
 
 MODES = ("RC", "CC", "R")
+# an extracted primitive (npn collector current, rppd resistance) agrees with the schematic
+# device / the kit's value within 5 % (tests/test_verify_pex.py)
+DEVICE_TOL_REL = 0.05
 KPEX_THREADS = 2  # a primitive is tiny; more threads only fight the parallel tests
 
 
