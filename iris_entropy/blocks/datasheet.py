@@ -156,7 +156,11 @@ def write(cell: str, run: B.Run, sizes) -> None:
         row = [cn, f"{d['icc']:.3f}"] + [f"{d['arcs'][a][0]:.2f} / {d['arcs'][a][1]:.2f}" for a in arcs] + \
               [f"{d['arcs'][a][2]:.2f} / {d['arcs'][a][3]:.2f}" for a in arcs]
         Lm.append("| " + " | ".join(row) + " |")
-    if not arcs:
+    if not arcs and cell == "irb_bias":
+        Lm += ["", "No timing arcs (a bias reference has none).  What it sets, the tail current of every "
+               "other block after extraction, is in the 'tail ext (mA)' column of reports/hbt_extracted.md "
+               "(C-only) and the 'I tail mA' rows of reports/hbt_extracted_rc.md (R+C)."]
+    elif not arcs:
         Lm += ["", "No timing arcs in the Liberty (see iris_entropy.blocks.liberty for why); "
                "reports/hbt_extracted.md has this block's swing, frequency or skew figures."]
     Lm += ["", "## Waveform", "", "![standard bench, extracted netlist](datasheet.png)", "",

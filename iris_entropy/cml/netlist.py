@@ -62,7 +62,9 @@ _LATCH_KA_TEMPLATE = """\
 * emitter nodes to the tail node: they take ~{cut:g} % of the tail current away
 * from the clock pair and feed it to both upper pairs, so the pair the clock
 * is about to select is already conducting (keep-alive biasing).  Total current
-* and swing are unchanged.  Transparent while CLK_P > CLK_N.
+* is unchanged; in hold the trickle through the sample pair takes back about
+* cut x swing (stated minimum swing 0.22 x (1 - cut) V).  Transparent while
+* CLK_P > CLK_N.
 .SUBCKT irb_cml_latch_ka D_P D_N CLK_P CLK_N Q_P Q_N VBIAS VCC VSS
 *.PININFO D_P:I D_N:I CLK_P:I CLK_N:I Q_P:O Q_N:O VBIAS:I VCC:B VSS:B
 * loads, 353 ohm

@@ -31,7 +31,7 @@ irb_bias -- bias generator for every HBT CML tail (VCC = 2.6 V +-5 %). A Vbe mul
 | typ_125C | 0.536 |
 | wcs_125C | 0.486 |
 
-No timing arcs in the Liberty (see iris_entropy.blocks.liberty for why); reports/hbt_extracted.md has this block's swing, frequency or skew figures.
+No timing arcs (a bias reference has none).  What it sets, the tail current of every other block after extraction, is in the 'tail ext (mA)' column of reports/hbt_extracted.md (C-only) and the 'I tail mA' rows of reports/hbt_extracted_rc.md (R+C).
 
 ## Waveform
 
