@@ -1,12 +1,14 @@
 """flow/iris_block through ORFS: every row cell placed and routed among kit cells;
 the merged GDS passes the kit DRC (no density) and kit LVS (deep) against the
-OpenROAD-written CDL; OpenSTA with our Liberty reports no violation at typ.
+OpenROAD-written CDL; OpenSTA with our Liberty reports no violation at every STA
+corner of spec/library.toml.
 (`python -m iris_entropy.rowcells.flow_block` does the same steps by hand.)"""
 import fcntl
 import os
 
 import pytest
 
+from iris_entropy import spec
 from iris_entropy.rowcells import flow_block as fb
 from iris_entropy.rowcells.build_cells import ROW_CELLS
 from iris_entropy.verify.drc import drc
@@ -53,9 +55,10 @@ def test_block_kit_lvs_matches(block_gds, ci_row):
     assert res.matched, res.summary()
 
 
-def test_block_sta_with_our_liberty(block_gds, ci_row):
-    rep = fb.run_sta()
-    ci_row("iris_block", "OpenSTA typ (our Liberty)", rep.passed,
+@pytest.mark.parametrize("corner", [c.name for c in spec.load().sta_corners])
+def test_block_sta_with_our_liberty(block_gds, corner, ci_row):
+    rep = fb.run_sta(corner)
+    ci_row("iris_block", f"OpenSTA {corner} (our Liberty, spec corner)", rep.passed,
            f"WNS {rep.wns_ns} ns, TNS {rep.tns_ns} ns")
     ours = rep.text.split("IRIS_OURS_BEGIN", 1)[1].split("IRIS_OURS_END", 1)[0]
     # timed paths through our cells' arcs (Liberty CLK->Q of irb_samp_dff_1, A->V of irb_vn_1, CLK->ERR)

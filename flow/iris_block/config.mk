@@ -12,7 +12,8 @@ export VERILOG_FILES = $(IRIS_REPO)/flow/iris_block/iris_block.v
 export SDC_FILE      = $(IRIS_REPO)/flow/iris_block/constraint.sdc
 
 export ADDITIONAL_LEFS += $(foreach c,$(IRIS_CELLS),$(IRIS_REPO)/cells/$(c)/$(c).lef)
-export ADDITIONAL_TYP_LIBS += $(IRIS_REPO)/lib/iris_entropy_typ_1p20V_27C.lib
+# corners and their Liberty: spec/library.toml [[sta_corner]] (typ at the kit's 25 C)
+export ADDITIONAL_TYP_LIBS += $(IRIS_REPO)/lib/iris_entropy_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(IRIS_REPO)/lib/iris_entropy_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(IRIS_REPO)/lib/iris_entropy_fast_1p32V_m40C.lib
 # the row cells' GDS is generated (never committed): build/rowcells/<cell>/<cell>.gds

@@ -29,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import sim
+from .. import sim, spec
 from ..build import REPO
 from ..cml import benches as B
 from ..cml import design, netlist
@@ -37,7 +37,7 @@ from . import extracted as E
 from .cells import built
 
 LIB_DIR = REPO / "lib" / "hbt"
-CORNERS = (("hbt_typ", -40.0), ("hbt_typ", 27.0), ("hbt_typ", 125.0), ("hbt_wcs", 125.0))
+CORNERS = spec.load().hbt_corners   # spec/library.toml [[hbt_corner]]
 COMMAND = "python -m iris_entropy.blocks.liberty"
 RECHAR_TOL = 0.02   # the committed numbers agree with a fresh characterisation within 2 %
 AC_F_HZ = 1e9

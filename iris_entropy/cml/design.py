@@ -13,15 +13,17 @@ from __future__ import annotations
 
 import math
 
+from .. import spec
 from ..errors import IrisError
 
-VCC_V = 2.6          # HBT CML supply, volts
-VCC_TOL = 0.05       # +-5 %
-VDD_V = 1.2          # CMOS rail that irb_cml2cmos drives, volts
-VCE_BAR_V = 1.4      # our bar: BVCEO min of the kit's process spec
+_SPEC = spec.load()      # spec/library.toml: supplies, HBT corners and limits
+VCC_V = _SPEC.vcc_v      # HBT CML supply, volts (2.6)
+VCC_TOL = _SPEC.vcc_tol  # +-5 %
+VDD_V = _SPEC.vdd_v      # CMOS rail that irb_cml2cmos drives, volts (1.2)
+VCE_BAR_V = float(_SPEC.hbt["vce_bar_v"])   # our bar: BVCEO min of the kit's process spec (1.4)
 
-CORNERS = ("hbt_typ", "hbt_bcs", "hbt_wcs")
-TEMPS_C = (-40.0, 27.0, 125.0)
+CORNERS = tuple(_SPEC.hbt["corners"])
+TEMPS_C = tuple(float(t) for t in _SPEC.hbt["temps_c"])
 TEMP_RANGE_C = (-40.0, 125.0)   # the npn13G2 model card's stated range
 
 # Tail current targets, as fractions of the peak-fT collector current of the
@@ -37,11 +39,11 @@ I_TAIL_TARGET_A = 0.85e-3  # design centre at hbt_typ, 27 degC (irb_bias R1/R2 c
 VCE_SWITCH_V = 1.0
 
 SWING_NOM_V = 0.30         # single-ended swing at typ 27 degC (353 ohm x 0.85 mA)
-SWING_MIN_V = 0.22         # stated: every CML output reaches at least this, everywhere
+SWING_MIN_V = float(_SPEC.hbt["swing_min_v"])   # 0.22 V, stated: every CML output reaches at least this, everywhere
                            # (keep-alive cells: see swing_min_v)
-SWING_MAX_V = 0.40         # and no more (upper-pair saturation)
+SWING_MAX_V = float(_SPEC.hbt["swing_max_v"])   # 0.40 V, and no more (upper-pair saturation)
 
-ARB_SKEW_MIN_PS = 2.0      # stated: irb_cml_arb resolves both orders of edges this far apart
+ARB_SKEW_MIN_PS = float(_SPEC.hbt["arb_skew_min_ps"])   # 2 ps, stated: irb_cml_arb resolves both orders of edges this far apart
 
 # Keep-alive: the trickle resistors run from each upper-pair emitter node to
 # the tail node, across roughly one lower-pair VCE.  V_KA_V is that voltage

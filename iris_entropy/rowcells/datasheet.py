@@ -255,7 +255,7 @@ def _glitch_tables(sub) -> list[str]:
         res = dict(zip(jobs, ex.map(one, jobs)))
         idd = dict(zip(idd_corners, ex.map(lambda ct: analog.glitch_supply_current(
             ext, ct[0], ct[1], name=f"datasheet_glitch_idd_{ct[0]}_{ct[1]:g}"), idd_corners)))
-    mark = lambda c, f: "**1**" if f > 0.8 * analog.SUPPLY_V[c] else ("0" if f < 0.2 * analog.SUPPLY_V[c] else f"{f:.2f} V")
+    mark = lambda c, f: "**1**" if analog.flag_set(f, c) else ("0" if analog.flag_clear(f, c) else f"{f:.2f} V")
     head = "| corner | " + " | ".join(f"{dv:+.1f} V" for dv in GLITCH_DV)
     out = ["FLAG after one VDD excursion of 3 ns (100 ps edges) on the **Magic-extracted netlist of the drawn "
            "cell** (every parasitic C), supply 1.2 / 1.08 / 1.32 V (tt / ss / ff); 1 = set, 0 = clear. "

@@ -7,7 +7,9 @@
 3. kit DRC (``run_drc.py --no_density``) on the merged 6_final.gds;
 4. CDL of the routed block by OpenROAD ``write_cdl -include_fillers`` with our
    cells' CDL + the kit stdcell CDL as masters; kit LVS (deep) against it;
-5. OpenSTA on 6_final.v with the kit Liberty and ours at the typ corner.
+5. OpenSTA on 6_final.v at every STA corner of spec/library.toml: the kit Liberty and ours
+   at the same process, voltage and temperature, with the routed block's OpenRCX SPEF
+   (the platform's one, nominal, RC set).
 Everything is written under build/flow/iris_block/.
 """
 from __future__ import annotations
@@ -22,14 +24,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..verify import limits
-from .. import sim, tech
+from .. import sim, spec, tech
 from ..build import REPO, build_dir
 from ..errors import IrisError, ToolError
 from .build_cells import ROW_CELLS, write_views
 
 DESIGN = "iris_block"
 CONFIG = REPO / "flow" / DESIGN / "config.mk"
-TYP_LIB = "iris_entropy_typ_1p20V_27C.lib"
 
 
 def work_home() -> Path:
@@ -51,9 +52,9 @@ def run_orfs(num_cores: int | None = None, timeout_s: float = 1800) -> Path:
     """Run the whole ORFS flow; returns the merged final GDS."""
     for c in ROW_CELLS:
         write_views(c, write_lef=False)
-    for corner in ("typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C"):
-        if not (REPO / "lib" / f"iris_entropy_{corner}.lib").is_file():
-            raise IrisError(f"lib/iris_entropy_{corner}.lib missing: run `python -m iris_entropy.rowcells.liberty`")
+    for c in spec.load().sta_corners:
+        if not row_lib(c).is_file():
+            raise IrisError(f"{row_lib(c).relative_to(REPO)} missing: run `python -m iris_entropy.rowcells.liberty`")
     wh = work_home()
     shutil.rmtree(wh, ignore_errors=True)
     wh.mkdir(parents=True)
@@ -104,19 +105,24 @@ class StaReport:
         return limits.at_least(self.wns_ns, 0.0) and limits.none_found(self.violators.split())
 
 
-def run_sta(lib_name: str = TYP_LIB) -> StaReport:
-    """OpenSTA on the routed netlist with the kit typ Liberty and our Liberty."""
-    res = results_dir()
-    kit_lib = tech.kit_file("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
-    tcl = res / "iris_sta.tcl"
-    spef = res / "6_final.spef"
-    tcl.write_text("\n".join([
-        f"read_liberty {kit_lib}",
-        f"read_liberty {REPO / 'lib' / lib_name}",
+def row_lib(c: spec.StaCorner) -> Path:
+    return REPO / "lib" / f"iris_entropy_{c.row_lib}.lib"
+
+
+def kit_lib(c: spec.StaCorner) -> Path:
+    return tech.kit_file("libs.ref", "sg13g2_stdcell", "lib", c.kit_lib)
+
+
+def sta_tcl(c: spec.StaCorner, res: Path) -> str:
+    """The OpenSTA script of one STA corner: the spec's kit and row Liberty, the block's SDC,
+    the routed SPEF (OpenRCX with the platform's rcx_patterns.rules: the nominal RC)."""
+    return "\n".join([
+        f"read_liberty {kit_lib(c)}",
+        f"read_liberty {row_lib(c)}",
         f"read_verilog {res / '6_final.v'}",
         f"link_design {DESIGN}",
         f"read_sdc {res / '6_final.sdc'}",
-        *([f"read_spef {spef}"] if spef.is_file() else []),
+        f"read_spef {res / '6_final.spef'}",
         "report_checks -path_delay min_max -format full_clock_expanded -fields {slew cap input_pins} -digits 3",
         "puts IRIS_OURS_BEGIN",
         "report_checks -through [get_pins u_vn/V] -digits 3",
@@ -128,10 +134,20 @@ def run_sta(lib_name: str = TYP_LIB) -> StaReport:
         "puts IRIS_VIOLATORS_BEGIN",
         "report_check_types -max_slew -max_capacitance -max_fanout -violators",
         "puts IRIS_VIOLATORS_END",
-        "exit", ""]))
+        "exit", ""])
+
+
+def run_sta(corner: str = "typ") -> StaReport:
+    """OpenSTA on the routed netlist at one STA corner of the spec."""
+    c = spec.load().sta_corner(corner)
+    res = results_dir()
+    if not (res / "6_final.spef").is_file():
+        raise IrisError(f"{res / '6_final.spef'} missing: the block's OpenRCX extraction (run the flow)")
+    tcl = res / f"iris_sta_{c.name}.tcl"
+    tcl.write_text(sta_tcl(c, res))
     proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=600)
     text = proc.stdout + proc.stderr
-    (res / "iris_sta.log").write_text(text)
+    (res / f"iris_sta_{c.name}.log").write_text(text)
     m1, m2, m3 = (re.search(rf"{k} (\S+)", text) for k in ("IRIS_WNS", "IRIS_TNS", "IRIS_WNS_MIN"))
     if proc.returncode != 0 or not (m1 and m2 and m3) or "Error" in text:
         raise ToolError(f"OpenSTA on {DESIGN} failed: {text[-2000:]}")
@@ -166,8 +182,10 @@ def main(argv=None):
     cdl = write_block_cdl()
     lres = lvs(gds, cdl, DESIGN, run_dir=work_home() / "lvs")
     print(f"kit LVS: {'match' if lres.matched else 'MISMATCH'} ({time.time() - t:.0f} s)")
-    sta = run_sta()
-    print(f"OpenSTA typ: WNS {sta.wns_ns} ns, TNS {sta.tns_ns} ns, violators: {sta.violators.strip() or 'none'}")
+    for c in spec.load().sta_corners:
+        sta = run_sta(c.name)
+        print(f"OpenSTA {c.name}: WNS {sta.wns_ns} ns, TNS {sta.tns_ns} ns, "
+              f"violators: {sta.violators.strip() or 'none'}")
 
 
 if __name__ == "__main__":

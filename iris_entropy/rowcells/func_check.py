@@ -13,12 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import sim
+from .. import sim, spec
 from ..build import build_dir
 from ..errors import IrisError, ToolError
 from .netlist import Subckt, cell_dir, to_ngspice
 
-SUPPLY_V = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
+# VDD per kit MOS corner, from the library spec's row corners (tt 1.2, ss 1.08, ff 1.32 V)
+SUPPLY_V = {c.process: c.vdd_v for c in spec.load().row_corners}
 MOS_SECTION = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 EDGE_PS = 50.0      # input rise/fall time
 LOAD_FF = 5.0       # capacitive load on every output

@@ -45,7 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import sim
+from .. import sim, spec
 from ..cml.benches import crossings
 from ..build import REPO
 from ..errors import IrisError
@@ -53,8 +53,12 @@ from .func_check import MOS_SECTION
 from .netlist import Subckt, cell_cdl, cell_dir, extracted_cached, to_ngspice
 from .row_layout import pin_directions
 
-SLEWS_NS = (0.02, 0.15, 0.6)          # input transition 20..80 %
-LOADS_PF = (0.001, 0.01, 0.04)
+_LIB = spec.load().row_liberty          # spec/library.toml [row_liberty]
+SLEWS_NS = tuple(_LIB["slew_index_ns"])  # input transition 20..80 %
+LOADS_PF = tuple(_LIB["load_index_pf"])
+MAX_TRANSITION_NS = float(_LIB["default_max_transition_ns"])
+MAX_CAPACITANCE_PF = float(_LIB["max_capacitance_pf"])
+MAX_FANOUT = int(_LIB["default_max_fanout"])
 RESIM_TOL = 0.10   # a re-simulated arc agrees with its table entry within 10 % (tests/test_liberty.py)
 TSTEP = "5p"
 # one multi-copy deck takes ~35 s on an idle core; the sim default 900 s limit was hit at
@@ -73,13 +77,8 @@ class Corner:
     temp_c: float
 
 
-CORNERS = (
-    Corner("typ_1p20V_m40C", "tt", 1.2, -40.0),
-    Corner("typ_1p20V_27C", "tt", 1.2, 27.0),
-    Corner("typ_1p20V_125C", "tt", 1.2, 125.0),
-    Corner("slow_1p08V_125C", "ss", 1.08, 125.0),
-    Corner("fast_1p32V_m40C", "ff", 1.32, -40.0),
-)
+# the row corners of spec/library.toml (the mission's -40/27/125 C, the kit's typ 25 C, slow, fast)
+CORNERS = tuple(Corner(c.name, c.process, c.vdd_v, c.temp_c) for c in spec.load().row_corners)
 
 
 def corner_by_name(name: str) -> Corner:
@@ -617,7 +616,7 @@ def cell_text(cell: str, d: dict) -> str:
                 s += _constraint_group(f["clk"], "setup_rising", c[("setup_rise", p)], c[("setup_fall", p)])
                 s += _constraint_group(f["clk"], "hold_rising", c[("hold_rise", p)], c[("hold_fall", p)])
         else:
-            s += f"      max_capacitance : {max(LOADS_PF):g};\n"
+            s += f"      max_capacitance : {MAX_CAPACITANCE_PF:g};\n"
             fn = FUNCTIONS.get(cell, {}).get(p)
             if fn:
                 s += f'      function : "{fn}";\n'
@@ -671,7 +670,9 @@ library (iris_entropy_{corner.name}) {{
   slew_lower_threshold_pct_rise : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_upper_threshold_pct_rise : 80;
-  default_max_transition : {max(SLEWS_NS):g};
+  default_max_transition : {MAX_TRANSITION_NS:g};
+  default_max_fanout : {MAX_FANOUT:d};
+  default_fanout_load : 1;
   lu_table_template (delay_3x3) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;

@@ -24,7 +24,7 @@ import numpy as np
 
 from ..verify import limits
 from .. import sim
-from .func_check import MOS_SECTION
+from .func_check import MOS_SECTION, SUPPLY_V
 from ..cml.benches import crossings
 from .liberty import _vec
 from .netlist import Subckt, cell_cdl, extracted_cached, to_ngspice
@@ -33,7 +33,7 @@ CELL = "irb_puf_sw_1"
 # top - bottom path delay of one stage: 1 ps is under 1 % of the ~115 ps stage delay; the
 # old cell (path 1 two inverters longer) was 45..53 ps off
 MAX_SKEW_PS = 1.0
-VDD_V = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
+VDD_V = SUPPLY_V
 T_RISE, T_FALL, T_END = 0.5e-9, 2.5e-9, 4.5e-9
 SLEW_S = 50e-12
 

@@ -55,7 +55,7 @@ def _glitch_lines() -> list[str]:
             ext, j[2], 3.0, corner=j[0], temp_c=j[1], name=f"report_glitch_{j[0]}_{j[1]:g}_{j[2]:+g}"), jobs)))
         idd = ex.submit(analog.glitch_supply_current, ext, name="report_glitch_idd")
         k = ex.submit(analog.coupling_ratio, ext, _sense_node(ext), name="report_glitch_k")
-    mark = lambda c, f: "1" if f > 0.8 * analog.SUPPLY_V[c] else ("0" if f < 0.2 * analog.SUPPLY_V[c] else f"{f:.2f} V")
+    mark = lambda c, f: "1" if analog.flag_set(f, c) else ("0" if analog.flag_clear(f, c) else f"{f:.2f} V")
     out = ["FLAG after one 3 ns VDD excursion (100 ps edges), Magic-extracted netlist of the drawn cell "
            "(1 = set, 0 = clear); the stated thresholds and the false-alarm level:", "",
            "| corner | " + " | ".join(f"{dv:+.1f} V" for dv in GLITCH_CASES) + " |", "|---|" + "---|" * len(GLITCH_CASES)]
