@@ -63,7 +63,7 @@ def main(argv: list[str] | None = None) -> int:
         elif args.cmd == "report-primitives":
             from .reports import primitives_report
 
-            primitives_report.main()
+            primitives_report.main([])
         elif args.cmd == "delay-model":
             from .reports import delay_model_report
 

@@ -6,12 +6,12 @@ makes the annotated git tag VERSION on HEAD.
 """
 from __future__ import annotations
 
-import argparse
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from .command import parser
 from . import unmet
 from .build import REPO
 from .errors import IrisError
@@ -41,7 +41,7 @@ def release(version: str, repo: Path = REPO, figures: tuple[unmet.Figure, ...] =
 
 
 def main(argv: list[str] | None = None) -> int:
-    p = argparse.ArgumentParser(prog="python -m iris_entropy.release", description=__doc__.split("\n\n")[0])
+    p = parser("iris_entropy.release", __doc__)
     p.add_argument("version", help="vMAJOR.MINOR.PATCH")
     p.add_argument("--repo", type=Path, default=REPO, help="the repository to tag (default: this one)")
     args = p.parse_args(argv)

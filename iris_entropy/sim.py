@@ -11,7 +11,7 @@ no title line, no ``.lib`` lines, no ``.end`` (a trailing ``.end`` is tolerated)
     .end
 
 plus a ``.spiceinit`` that loads the kit's OSDI models by ABSOLUTE path (so it
-does not depend on ``$PDK``, which is sky130A on this machine), then runs
+does not depend on ``$PDK``, another kit on this machine), then runs
 ``ngspice -b`` in that folder.
 
 Results: every ``.meas`` (or control-block ``meas``/``print``) line of the form
@@ -278,6 +278,16 @@ def _deck_body(deck) -> tuple[str, str]:
     return text, "deck-" + hashlib.sha1(text.encode()).hexdigest()[:10]
 
 
+# Run limits are counts, never seconds on a normal run: the DC operating point by ngspice's
+# iteration counts (itl1, gmin and source steps), each transient time point by itl4, and a
+# transient by its minimum step (1e-11 of the maximum step: below it ngspice stops with
+# 'timestep too small').  ngspice has no count of time points (its itl5/limpts options are
+# accepted and ignored), so a transient that crawls just above its minimum step can run for
+# ever: ngspice is the one tool kept under an outer guard, far above any run here (the
+# longest, a TRNG ring transient, takes minutes), so a slow machine never fails on it.
+HANG_GUARD_S = 6 * 3600.0
+
+
 def _strip_end(body: str) -> str:
     lines = body.rstrip().splitlines()
     while lines and lines[-1].strip().lower() in (".end", ""):
@@ -286,14 +296,15 @@ def _strip_end(body: str) -> str:
 
 
 def run(deck, corner="typ", temp_c: float = 27.0, name: str | None = None, *,
-        soa_is_error: bool = False, timeout_s: float = 900.0, raw: bool = True) -> Result:
+        soa_is_error: bool = False, raw: bool = True) -> Result:
     """Simulate ``deck`` (body text or file) and return its measurements.
 
     ``corner``: :class:`Corner`, 'typ'/'bcs'/'wcs', an HBT section name or a dict
     with keys hbt/mos/res.  ``temp_c``: simulation temperature in degC.
     ``name``: run folder ``build/sim/<name>`` (must be unique among runs that
     can execute at the same time).  ``soa_is_error``: run with ``warn=1`` and
-    raise on any safe-operating-area warning.  ``timeout_s``: wall-clock limit.
+    raise on any safe-operating-area warning.  No wall-clock limit: a run is bounded by
+    ngspice's own counts (see HANG_GUARD_S for the one outer guard).
     ``raw``: save every vector to ``out.raw`` (decks without a control block);
     False skips the file (large for long transients) and runs plain ``-b``.
     """
@@ -321,9 +332,10 @@ def run(deck, corner="typ", temp_c: float = 27.0, name: str | None = None, *,
     env.setdefault("OMP_NUM_THREADS", "1")  # parallel runs: one thread each
     try:
         proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True,
-                              timeout=timeout_s, env=env, errors="replace")
+                              timeout=HANG_GUARD_S, env=env, errors="replace")
     except subprocess.TimeoutExpired:
-        raise SimError(f"deck {deck_path}: ngspice ran longer than {timeout_s:g} s") from None
+        raise SimError(f"deck {deck_path}: ngspice still running after the {HANG_GUARD_S / 3600:g} h hang "
+                       "guard (a transient crawling at its minimum step)") from None
     (run_dir / "stdout.txt").write_text(proc.stdout)
     (run_dir / "stderr.txt").write_text(proc.stderr)
     log = proc.stdout + "\n" + proc.stderr
@@ -357,7 +369,6 @@ class Job:
     temp_c: float = 27.0
     name: str | None = None
     soa_is_error: bool = False
-    timeout_s: float = 900.0
     raw: bool = True
 
 
@@ -385,7 +396,7 @@ def run_many(jobs: Iterable[Job | Mapping], workers: int | None = None,
 
     def one(job: Job) -> Result:
         return run(job.deck, corner=job.corner, temp_c=job.temp_c, name=job.name,
-                   soa_is_error=job.soa_is_error, timeout_s=job.timeout_s, raw=job.raw)
+                   soa_is_error=job.soa_is_error, raw=job.raw)
 
     # Threads suffice: the work is in the ngspice child processes.
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -12,14 +12,14 @@ import re
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from .errors import KitError
+from .errors import KitError, ParamRangeError
 
 KIT_NAME = "ihp-sg13g2"
 DBU_UM = 0.001  # database unit of the kit's layouts, in micrometres
 
 
 def kit_root() -> Path:
-    """``$PDK_ROOT/ihp-sg13g2``.  Never built from ``$PDK`` (that is sky130A here)."""
+    """``$PDK_ROOT/ihp-sg13g2``.  Never built from ``$PDK`` (another kit)."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set: point it at the folder holding ihp-sg13g2")
@@ -66,6 +66,19 @@ def layer(name: str) -> tuple[int, int]:
     if key not in table:
         raise KeyError(f"unknown kit layer {name!r} (not in sg13g2.lyp)")
     return table[key]
+
+
+@functools.lru_cache(maxsize=None)
+def device_models() -> frozenset[str]:
+    """Every device name the kit's LVS deck extracts (its ``extract_devices(... 'NAME'``),
+    lower case: the models a CDL of this kit may use."""
+    deck = kit_file("libs.tech", "klayout", "tech", "lvs", "rule_decks")
+    names = set()
+    for f in sorted(deck.glob("*.lvs")):
+        names |= set(re.findall(r"extract_devices\(\w+(?:\.new)?\(\s*'([^']+)'", f.read_text()))
+    if not names:
+        raise KitError(f"no extract_devices in the kit LVS deck {deck}")
+    return frozenset(n.lower() for n in names)
 
 
 @functools.lru_cache(maxsize=None)
@@ -116,7 +129,7 @@ def pcell_param(key: str) -> float:
 
 
 def check_range(device: str, param: str, value: float, lo_key: str, hi_key: str, scale: float = 1.0) -> None:
-    """Raise one ValueError naming ``device.param`` and the kit's allowed range.
+    """Raise one ParamRangeError (a ValueError) naming ``device.param`` and the kit's allowed range.
 
     ``scale`` converts the kit value (metres for lengths) into the unit of ``value``
     (1e6 for micrometres).
@@ -125,7 +138,7 @@ def check_range(device: str, param: str, value: float, lo_key: str, hi_key: str,
     hi = pcell_param(hi_key) * scale
     eps = 1e-9 * max(1.0, abs(hi))
     if not (lo - eps <= value <= hi + eps):
-        raise ValueError(
+        raise ParamRangeError(
             f"{device}: {param}={value:g} is outside the kit range [{lo:g}, {hi:g}] "
             f"(sg13g2_tech_mod.json {lo_key}/{hi_key})"
         )

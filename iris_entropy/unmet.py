@@ -24,6 +24,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from .command import parser
 from .build import REPO
 from .errors import IrisError
 from .verify import limits
@@ -340,9 +341,8 @@ def apply_marks(items, listed_rows: dict[str, str]) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
-    import argparse
 
-    p = argparse.ArgumentParser(prog="python -m iris_entropy.unmet", description=__doc__.split("\n\n")[0])
+    p = parser("iris_entropy.unmet", __doc__)
     p.add_argument("--check", action="store_true", help="exit 1 if UNMET.md is not what the figures give")
     args = p.parse_args(argv)
     try:

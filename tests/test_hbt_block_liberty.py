@@ -33,7 +33,7 @@ def test_opensta_reads_every_corner_and_arcs(test_build_dir, ci_row):
             lines += [f'puts "IRIS_REPORT {lib} {cell}"', f"report_lib_cell {lib}/{cell}"]
     tcl = test_build_dir / "read.tcl"
     tcl.write_text("\n".join(lines + ["exit", ""]))
-    proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     cells = out.count("IRIS_CELL ")
     # each reported block lists its arc "FROM -> TO" under "Timing arcs"

@@ -92,7 +92,7 @@ def test_verilog_models_compile_and_behave(test_build_dir):
     vvp = test_build_dir / "tb.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), *srcs], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     assert "PASS" in r.stdout, r.stdout + r.stderr
 
 

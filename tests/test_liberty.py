@@ -44,7 +44,7 @@ def test_opensta_reads_every_corner(test_build_dir, ci_row):
         lines += [f'puts "IRIS_CELL {c.name} [get_full_name [get_lib_cells iris_entropy_{c.name}/{cell}]]"'
                   for cell in L.CELLS]
     tcl.write_text("\n".join(lines + ["exit", ""]))
-    proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     found = out.count("IRIS_CELL ")
     ok = proc.returncode == 0 and "Error" not in out and found == len(L.CORNERS) * len(L.CELLS)

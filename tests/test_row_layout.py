@@ -1,7 +1,6 @@
 """Row cells: kit DRC on every cell and on the abutment array, kit LVS and
 Magic+Netgen LVS against the hand CDL, LEF regenerated bit-for-bit (the kit-copy
 XOR is tests/test_not_a_kit_copy.py, for every cell)."""
-from pathlib import Path
 
 import gdstk
 import pytest

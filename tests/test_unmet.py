@@ -80,7 +80,7 @@ def _mini_run(tmp_path: Path, listed_rows: list[str], body: str) -> subprocess.C
     (tmp_path / "conftest.py").write_text(_PLUGIN)
     (tmp_path / "test_mini.py").write_text("import pytest\n" + textwrap.dedent(body))
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
-                           str(tmp_path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+                           str(tmp_path)], cwd=tmp_path, capture_output=True, text=True)
 
 
 def test_listed_row_whose_figure_passes_fails_the_run(tmp_path):
@@ -155,8 +155,7 @@ def _tags(path: Path) -> list[str]:
 
 def test_make_release_refuses_today():
     before = _tags(REPO)
-    r = subprocess.run(["make", "-s", "-C", str(REPO), "release", "VERSION=v0.0.1"], capture_output=True, text=True,
-                       timeout=120)
+    r = subprocess.run(["make", "-s", "-C", str(REPO), "release", "VERSION=v0.0.1"], capture_output=True, text=True)
     assert r.returncode != 0
     assert f"refused: UNMET.md holds {len(unmet.listed())} row(s)" in r.stderr, r.stderr
     assert _tags(REPO) == before

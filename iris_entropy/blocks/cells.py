@@ -9,10 +9,13 @@ from __future__ import annotations
 import functools
 import importlib.util
 import os
+import shutil
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..build import build_dir
+from ..errors import IrisError
 from ..router.cellgen import CELLS_DIR
 
 HBT_CELLS = ["irb_bias", "irb_cml_buf", "irb_cml_latch", "irb_cml_latch_ka", "irb_cml_div2_ka",
@@ -52,7 +55,13 @@ def built(name: str) -> BuiltBlock:
     spec = mod.spec()
     # parallel test workers may build the same block: write aside, then rename atomically
     tmp = build_dir("cells", name, f".tmp-{os.getpid()}")
-    result, _ = mod.build(tmp)
+    try:
+        result, _ = mod.build(tmp)
+    except IrisError as exc:
+        raise IrisError(f"{name}: {exc}" if not str(exc).startswith(name) else str(exc)) from None
+    finally:
+        if sys.exc_info()[0] is not None:   # nothing half-written: the aside folder goes
+            shutil.rmtree(tmp, ignore_errors=True)
     for f in tmp.iterdir():
         os.replace(f, out / f.name)
     tmp.rmdir()

@@ -12,7 +12,6 @@ from __future__ import annotations
 
 import re
 
-import numpy as np
 
 from ..cml import benches as B
 from ..cml import netlist
@@ -168,7 +167,10 @@ def write(cell: str, run: B.Run, sizes) -> None:
     (out_dir / "datasheet.md").write_text("\n".join(Lm))
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    from ..command import parser
+
+    parser(__name__, __doc__).parse_args(argv)
     sizes = kit_sizes()
     runs = waveforms()
     for c in E.EXT_CELLS:

@@ -37,6 +37,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..command import parser
 from .. import sim, tech
 from ..build import build_dir
 from ..cml import benches as B
@@ -262,10 +263,7 @@ def ext_deck(spec: B.Spec, dut: Extracted, bias: Extracted) -> str:
 def ext_job(spec: B.Spec, dut: Extracted, bias: Extracted, label: str = "ext") -> sim.Job:
     name = spec.name.replace("hbt/", f"hbt_{label}/", 1)
     return sim.Job(deck=ext_deck(spec, dut, bias), corner=spec.corner, temp_c=spec.temp_c, name=name,
-                   soa_is_error=not label.startswith("mut"), timeout_s=3000)
-
-
-    return sim.run_many(jobs, workers, keep_errors=keep_errors)
+                   soa_is_error=not label.startswith("mut"))
 
 
 def run_ext(items: list[tuple[B.Spec, Extracted]], bias: Extracted | None = None, label: str = "ext",
@@ -455,7 +453,7 @@ def arb_threshold_ps(q_by_skew: dict[float, float]) -> float:
 def sch_job(spec: B.Spec) -> sim.Job:
     """The schematic run of a spec, in its own folder (build/sim/hbt_sch4ext/...)."""
     return sim.Job(deck=B.deck(spec), corner=spec.corner, temp_c=spec.temp_c,
-                   name=spec.name.replace("hbt/", "hbt_sch4ext/", 1), soa_is_error=False, timeout_s=3000)
+                   name=spec.name.replace("hbt/", "hbt_sch4ext/", 1), soa_is_error=False)
 
 
 def run_both(specs: list[B.Spec], dut_of) -> tuple[list[B.Run], list[B.Run]]:
@@ -601,14 +599,13 @@ def _latch_or_nan(run: B.Run) -> dict:
 
 
 def main(argv=None) -> int:
-    import argparse
     import time
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    ap = argparse.ArgumentParser(description="write reports/hbt_extracted.md")
+    ap = parser(__name__, __doc__, "write reports/hbt_extracted.md")
     ap.parse_args(argv)
     t0 = time.time()
     REPORT_DIR.mkdir(parents=True, exist_ok=True)

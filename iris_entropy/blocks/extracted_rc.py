@@ -10,12 +10,12 @@ extracted irb_bias of the same kind.
 """
 from __future__ import annotations
 
-import argparse
 import time
 from pathlib import Path
 
 import numpy as np
 
+from ..command import parser
 from .. import tech
 from ..cml import benches as B
 from ..cml import design
@@ -120,7 +120,7 @@ FIGS = (("swing_v", "swing V", 3), ("i_tail_ma", "I tail mA", 3), ("delay_ps", "
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="write reports/hbt_extracted_rc.md (R+C vs C-only)")
+    ap = parser(__name__, __doc__, "write reports/hbt_extracted_rc.md (R+C vs C-only)")
     ap.parse_args(argv)
     t0 = time.time()
     REPORT_DIR.mkdir(parents=True, exist_ok=True)

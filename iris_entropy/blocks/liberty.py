@@ -272,6 +272,9 @@ def render(data: dict, corner: str, temp_c: float) -> str:
 
 
 def main(argv=None) -> int:
+    from ..command import parser
+
+    parser(__name__, __doc__).parse_args(argv)
     for corner, temp in CORNERS:
         p = write_lib(corner, temp, characterise(corner, temp))
         print(f"wrote {p}", flush=True)

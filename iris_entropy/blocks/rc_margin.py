@@ -20,7 +20,6 @@ benches (iris_entropy.blocks.extracted.std_batch settings):
 """
 from __future__ import annotations
 
-import argparse
 import csv
 import dataclasses
 import re
@@ -29,6 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..command import parser
 from .. import sim
 from ..cml import benches as B
 from ..cml import design
@@ -285,7 +285,7 @@ def _write(rows: list[dict], elapsed_s: float) -> None:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="write reports/hbt_rc_margin.md")
+    ap = parser(__name__, __doc__, "write reports/hbt_rc_margin.md")
     ap.parse_args(argv)
     t0 = time.time()
     REPORT_DIR.mkdir(parents=True, exist_ok=True)

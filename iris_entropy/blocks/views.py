@@ -31,6 +31,14 @@ def write_all() -> list[Path]:
     return out
 
 
-if __name__ == "__main__":
+def main(argv=None) -> int:
+    from ..command import parser
+
+    parser(__name__, __doc__).parse_args(argv)
     for p in write_all():
         print(p)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -160,7 +160,7 @@ def job(spec: Spec, soa_is_error: bool = True) -> sim.Job:
     # a damaged copy may well break the SOA too; it must still reach the check it is meant for
     soa = soa_is_error and not spec.variant.startswith("mut_")
     return sim.Job(deck=deck(spec), corner=spec.corner, temp_c=spec.temp_c, name=spec.name,
-                   soa_is_error=soa, timeout_s=3000)
+                   soa_is_error=soa)
 
 
 def run_specs(specs: list[Spec], workers: int | None = None, soa_is_error: bool = True) -> list["Run"]:

@@ -8,7 +8,6 @@ VCC nominal (and +-5 % for the VCE table and the tail currents).
 """
 from __future__ import annotations
 
-import argparse
 import csv
 import itertools
 import math
@@ -17,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..command import int_at_least, parser
 from ..build import REPO
 from . import benches as B
 from . import design, netlist
@@ -168,8 +168,8 @@ def md_table(header: list[str], rows: list[list[str]]) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: all cores)")
+    ap = parser(__name__, __doc__)
+    ap.add_argument("--workers", type=int_at_least(1, "--workers"), default=None, help="parallel ngspice runs (default: all cores)")
     ap.add_argument("--post-extraction", action="store_true",
                     help="only rewrite the post-extraction section from the committed CSVs (no simulation)")
     args = ap.parse_args(argv)

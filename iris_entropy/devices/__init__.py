@@ -6,6 +6,7 @@ pin boxes for a router.  :func:`make_device` builds one by name.
 """
 from __future__ import annotations
 
+from ..errors import ParamRangeError
 import inspect
 
 import gdstk
@@ -31,12 +32,12 @@ DEVICES = {
 def make_device(device: str, **params) -> gdstk.Cell:
     """Build device ``device`` (a key of DEVICES) with keyword parameters in its own units."""
     if device not in DEVICES:
-        raise ValueError(f"unknown device {device!r}; known devices: {sorted(DEVICES)}")
+        raise ParamRangeError(f"unknown device {device!r}; known devices: {sorted(DEVICES)}")
     fn = DEVICES[device]
     allowed = list(inspect.signature(fn).parameters)
     unknown = sorted(set(params) - set(allowed))
     if unknown:
-        raise ValueError(f"{device}: unknown parameter(s) {unknown}; allowed: {allowed}")
+        raise ParamRangeError(f"{device}: unknown parameter(s) {unknown}; allowed: {allowed}")
     return fn(**params)
 
 

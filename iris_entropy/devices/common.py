@@ -11,6 +11,7 @@ e.g. ``Mn_c1``, exist only there).
 """
 from __future__ import annotations
 
+from ..errors import ParamRangeError
 import functools
 import json
 import math
@@ -77,7 +78,7 @@ def check_int_range(device: str, param: str, value, lo_key: str, hi_key: str) ->
     """An integer device parameter checked against the kit's range keys."""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or int(value) != value:
         lo, hi = tech.pcell_param(lo_key), tech.pcell_param(hi_key)
-        raise ValueError(f"{device}: {param}={value!r} must be an integer in the kit range "
+        raise ParamRangeError(f"{device}: {param}={value!r} must be an integer in the kit range "
                          f"[{lo:g}, {hi:g}] (sg13g2_tech_mod.json {lo_key}/{hi_key})")
     tech.check_range(device, param, float(value), lo_key, hi_key)
     return int(value)
@@ -88,7 +89,7 @@ def check_positive_int(device: str, param: str, value, hi_key: str) -> int:
     hi = tech.pcell_param(hi_key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or int(value) != value \
             or not 1 <= value <= hi:
-        raise ValueError(f"{device}: {param}={value!r} is outside the allowed range [1, {hi:g}] "
+        raise ParamRangeError(f"{device}: {param}={value!r} is outside the allowed range [1, {hi:g}] "
                          f"(maximum from sg13g2_tech_mod.json {hi_key})")
     return int(value)
 
@@ -158,7 +159,7 @@ def ports(cell: gdstk.Cell) -> dict[str, tuple[str, tuple[float, float, float, f
     """Pin name -> (kit layer name, (x0, y0, x1, y1) in um) of a device cell made here."""
     raw = cell.get_property(PORTS_PROPERTY)
     if not raw:
-        raise ValueError(f"cell {cell.name!r} carries no port description (not a device primitive)")
+        raise ParamRangeError(f"cell {cell.name!r} carries no port description (not a device primitive)")
     value = raw[0]
     if isinstance(value, bytes):
         value = value.decode()

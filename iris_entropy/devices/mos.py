@@ -14,6 +14,7 @@ Ports: S, D (Metal1 columns of the first finger), G (first gate finger); pmos al
 """
 from __future__ import annotations
 
+from ..errors import ParamRangeError
 import math
 
 import gdstk
@@ -42,7 +43,7 @@ def _check(device: str, w_um: float, l_um: float, ng) -> int:
     w_min = tech.pcell_param(f"{kit}_minW") * 1e6
     if w_um / ng < w_min - 1e-9:
         # the kit would draw fingers narrower than its own minimum width
-        raise ValueError(f"{device}: w_um/ng = {w_um:g}/{ng} = {w_um / ng:g} um per finger is below "
+        raise ParamRangeError(f"{device}: w_um/ng = {w_um:g}/{ng} = {w_um / ng:g} um per finger is below "
                          f"the kit minimum width {w_min:g} um ({kit}_minW); allowed ng <= "
                          f"{math.floor(w_um / w_min + 1e-9)}")
     return ng

@@ -19,6 +19,7 @@ formula sits on the body.
 """
 from __future__ import annotations
 
+from ..errors import ParamRangeError
 import gdstk
 
 from .. import tech
@@ -74,12 +75,12 @@ def rppd(w_um: float = 0.5, l_um: float = 0.5, b: int = 0, ps_um: float = 0.18,
     stripes = b + 1
     if not w - 2 * contbar_poly_over + eps >= contbar_min_len:
         # the kit minimum width always gets a contact bar; a narrower kit minimum would need rows
-        raise ValueError(f"{DEVICE}: w_um={w_um:g} too narrow for a contact bar "
+        raise ParamRangeError(f"{DEVICE}: w_um={w_um:g} too narrow for a contact bar "
                          f"(needs >= {contbar_min_len + 2 * contbar_poly_over:g} um)")
     pushed = grid_fix(ps) < grid_fix(salover + salspace) and stripes > 2
     notch = 0.0 < ps - 2.0 * psdover < psd_notch
     if stripes > 2 and (notch or (not pushed and stripes % 2 == 1)):
-        raise ValueError(
+        raise ParamRangeError(
             f"{DEVICE}: b={b} with ps_um={ps_um:g} is a case where the kit PCell rppd itself fails "
             f"(Python error in rppd_code.py); allowed for b>=2: ps_um <= "
             f"{2 * psdover:g}, or odd b with ps_um >= {2 * psdover + psd_notch:g}")

@@ -14,6 +14,7 @@ Ports: one per metal layer of the stack, named after the layer (e.g. 'Metal2').
 """
 from __future__ import annotations
 
+from ..errors import ParamRangeError
 from dataclasses import dataclass
 
 import gdstk
@@ -62,11 +63,11 @@ _METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 def cut_levels(bottom_layer: str, top_layer: str) -> list[CutLevel]:
     if bottom_layer not in BOTTOM_LAYERS:
-        raise ValueError(f"via_stack: bottom_layer={bottom_layer!r} not allowed; allowed: {BOTTOM_LAYERS}")
+        raise ParamRangeError(f"via_stack: bottom_layer={bottom_layer!r} not allowed; allowed: {BOTTOM_LAYERS}")
     if top_layer not in TOP_LAYERS:
-        raise ValueError(f"via_stack: top_layer={top_layer!r} not allowed; allowed: {TOP_LAYERS}")
+        raise ParamRangeError(f"via_stack: top_layer={top_layer!r} not allowed; allowed: {TOP_LAYERS}")
     if bottom_layer in _METAL_ORDER and _METAL_ORDER.index(top_layer) <= _METAL_ORDER.index(bottom_layer):
-        raise ValueError(f"via_stack: top_layer={top_layer!r} must lie above bottom_layer={bottom_layer!r}")
+        raise ParamRangeError(f"via_stack: top_layer={top_layer!r} must lie above bottom_layer={bottom_layer!r}")
     # walk up from the bottom layer; GatPoly and Activ share the Cont level
     levels: list[CutLevel] = []
     for level in CUT_LEVELS:
@@ -82,7 +83,7 @@ def cut_levels(bottom_layer: str, top_layer: str) -> list[CutLevel]:
 
 def _count(param: str, value) -> int:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or int(value) != value or value < 1:
-        raise ValueError(f"via_stack: {param}={value!r} must be an integer >= 1 (cuts per array side)")
+        raise ParamRangeError(f"via_stack: {param}={value!r} must be an integer >= 1 (cuts per array side)")
     return int(value)
 
 

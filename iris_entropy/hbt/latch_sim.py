@@ -18,7 +18,6 @@ Bench choices (the cells themselves are another module's job):
 from __future__ import annotations
 
 import functools
-import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -31,7 +30,6 @@ from . import bench
 VCC_V = 2.5
 V_LS_V = 0.9          # clock level shift below the data levels (about one VBE)
 VCE_LIMIT_V = 1.4     # each device, whole transient
-TIMEOUT_S = 3600.0    # per run; generous because the machine may be shared
 SWING_V = 0.3         # design single-ended swing (V), differential 0.6 V
 T_EDGE_S = 2e-12      # clock edge 0-100 %
 T_D_EDGE_S = 20e-12   # data edge (data settles long before the clock)
@@ -243,8 +241,7 @@ def point_name(p: LatchPoint, tag: str = "latch") -> str:
 
 def job(p: LatchPoint, tag: str = "latch") -> sim.Job:
     text, _, _ = deck(p)
-    return sim.Job(text, corner=p.corner, temp_c=p.temp_c, name=point_name(p, tag), soa_is_error=True, raw=False,
-                   timeout_s=TIMEOUT_S)
+    return sim.Job(text, corner=p.corner, temp_c=p.temp_c, name=point_name(p, tag), soa_is_error=True, raw=False)
 
 
 def result_of(p: LatchPoint, res: sim.Result) -> LatchResult:

@@ -6,7 +6,6 @@ stable-bit test), ``--out DIR`` (default reports/).  Seeds are fixed and written
 """
 from __future__ import annotations
 
-import argparse
 import pickle
 import sys
 import threading
@@ -16,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..command import float_above, int_at_least, parser
 from .. import sim
 from ..build import REPO, build_dir
 from . import bench, metrics, mismatch
@@ -1027,19 +1027,22 @@ def render(chal, data, arb, mm, n_dies, n_ch, n_st, wall_s) -> str:
 
 def main(argv=None) -> int:
     global OUT
-    ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--dies", type=int, default=N_DIES)
-    ap.add_argument("--challenges", type=int, default=N_CHALLENGES)
-    ap.add_argument("--stages", type=int, default=N_STAGES)
-    ap.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: CPUs allowed)")
+    ap = parser(__name__, __doc__)
+    # uniqueness compares die pairs: at least 2 dies
+    ap.add_argument("--dies", type=int_at_least(2, "--dies"), default=N_DIES)
+    ap.add_argument("--challenges", type=int_at_least(1, "--challenges"), default=N_CHALLENGES)
+    ap.add_argument("--stages", type=int_at_least(1, "--stages"), default=N_STAGES)
+    ap.add_argument("--workers", type=int_at_least(1, "--workers"), default=None,
+                    help="parallel ngspice runs (default: CPUs allowed)")
     ap.add_argument("--variants", default=",".join(VARIANTS),
                     help="comma list of switch variants to simulate (default: all)")
     ap.add_argument("--conditions", default=",".join(CONDITIONS),
                     help="comma list of conditions (nom is always included)")
-    ap.add_argument("--arb-draws", type=int, default=N_ARB_DRAWS, help="arbiter-alone mismatch draws")
+    ap.add_argument("--arb-draws", type=int_at_least(1, "--arb-draws"), default=N_ARB_DRAWS,
+                    help="arbiter-alone mismatch draws")
     ap.add_argument("--conditions-of", action="append", default=[], metavar="VARIANT=c1,c2",
                     help="simulate VARIANT only at these conditions (nom always included)")
-    ap.add_argument("--trim-ps", type=float, default=ENROLL_TRIM_PS,
+    ap.add_argument("--trim-ps", type=float_above(0.0, "--trim-ps"), default=ENROLL_TRIM_PS,
                     help="enrollment trim delta in ps: runs at +delta and -delta (default %(default)s)")
     ap.add_argument("--trim-variants", default=",".join(TRIM_VARIANTS),
                     help="comma list of variants given the enrollment trims ('' for none; default %(default)s)")

@@ -74,7 +74,7 @@ def _lvs_device_lines(path: Path | None, model: str) -> list[str]:
 
 def _ngspice_version() -> str:
     try:
-        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=30).stdout
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     except (OSError, subprocess.TimeoutExpired):
         return "ngspice ?"
     found = [ln.strip("* ").strip() for ln in out.splitlines() if "ngspice-" in ln]
@@ -84,7 +84,7 @@ def _ngspice_version() -> str:
 def _tool_versions() -> str:
     def first_line(argv):
         try:
-            out = subprocess.run(argv, capture_output=True, text=True, timeout=30)
+            out = subprocess.run(argv, capture_output=True, text=True)
             return (out.stdout or out.stderr).strip().splitlines()[0]
         except (OSError, IndexError, subprocess.TimeoutExpired):
             return "?"
@@ -97,8 +97,11 @@ def _tool_versions() -> str:
                       _ngspice_version()])
 
 
-def main() -> None:
+def main(argv=None) -> None:
+    from ..command import parser
     from ..verify import points
+
+    parser(__name__, __doc__).parse_args(argv)
     from ..verify.magic import npn_extraction_defect
 
     root = build_dir("report_primitives")

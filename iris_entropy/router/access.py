@@ -14,7 +14,7 @@ from dataclasses import dataclass
 import gdstk
 
 from ..devices import make_device, ports
-from ..errors import IrisError
+from ..errors import IrisError, ParamRangeError
 from ..netlist.cdl import Instance
 
 
@@ -87,6 +87,15 @@ def _substrate_net_ok(inst: Instance, net: str, body_nets: frozenset) -> None:
                         f"block's substrate net(s) {sorted(body_nets)} through plain P+ ties")
 
 
+def _make(inst: Instance, device: str, **params) -> gdstk.Cell:
+    """The device primitive of one CDL instance; a parameter outside the kit's range names
+    the instance and where it is written."""
+    try:
+        return make_device(device, **params)
+    except ParamRangeError as exc:
+        raise ParamRangeError(f"{inst.where}: instance {inst.name}: {exc}") from None
+
+
 def device_for(inst: Instance, body_nets: frozenset = frozenset()) -> DeviceUse:
     """Our primitive for one CDL device line, with the nets of its pins.
 
@@ -102,7 +111,7 @@ def device_for(inst: Instance, body_nets: frozenset = frozenset()) -> DeviceUse:
         return DeviceUse(inst, cell, [PinAccess("TIE", inst.nets[0], "Metal1", pp["TIE"][1], +1)])
     if inst.kind == "Q" and model == "npn13g2":
         nx = int(float(p.get("nx", "1")))
-        cell = make_device("npn13G2", nx=nx)
+        cell = _make(inst, "npn13G2", nx=nx)
         c, b, e = inst.nets[:3]
         if len(inst.nets) > 3:
             _substrate_net_ok(inst, inst.nets[3], body_nets)
@@ -115,7 +124,7 @@ def device_for(inst: Instance, body_nets: frozenset = frozenset()) -> DeviceUse:
         l = _si_um(p.get("l", "0.5u"), f"{inst.where} {inst.name} l")
         b = int(float(p.get("b", "0")))
         ps = _si_um(p["ps"], f"{inst.where} {inst.name} ps") if "ps" in p else 0.18
-        cell = make_device("rppd", w_um=round(w, 4), l_um=round(l, 4), b=b, ps_um=round(ps, 4))
+        cell = _make(inst, "rppd", w_um=round(w, 4), l_um=round(l, 4), b=b, ps_um=round(ps, 4))
         if len(inst.nets) > 2:
             _substrate_net_ok(inst, inst.nets[2], body_nets)
         pp = ports(cell)
@@ -130,7 +139,7 @@ def device_for(inst: Instance, body_nets: frozenset = frozenset()) -> DeviceUse:
         else:
             side = 0.78
         side = round(side, 3)
-        cell = make_device("ptap1", w_um=side, l_um=side)
+        cell = _make(inst, "ptap1", w_um=side, l_um=side)
         _substrate_net_ok(inst, inst.nets[1], body_nets)
         pp = ports(cell)
         return DeviceUse(inst, cell, [PinAccess("TIE", inst.nets[0], "Metal1", pp["TIE"][1], +1)])

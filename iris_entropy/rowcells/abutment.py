@@ -59,5 +59,13 @@ def build_array(cells=ROW_CELLS, top: str = "irb_row_abut") -> Path:
     return path
 
 
-if __name__ == "__main__":
+def main(argv=None) -> int:
+    from ..command import parser
+
+    parser(__name__, __doc__).parse_args(argv)
     print(build_array())
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

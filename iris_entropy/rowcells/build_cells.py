@@ -47,5 +47,13 @@ def build_all() -> None:
         print(f"  {cell}: {rc.width_um:.2f} x 3.78 um")
 
 
-if __name__ == "__main__":
+def main(argv=None) -> int:
+    from ..command import parser
+
+    parser(__name__, __doc__).parse_args(argv)
     build_all()
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

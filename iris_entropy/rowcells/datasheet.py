@@ -18,8 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..command import parser
 from .. import sim, tech
-from ..build import build_dir
 from ..errors import IrisError
 from . import analog
 from .build_cells import ROW_CELLS
@@ -327,8 +327,7 @@ def write(cell: str) -> Path:
 
 
 def main(argv=None):
-    import argparse
-    ap = argparse.ArgumentParser(description="Regenerate the row-cell datasheets (cells/<cell>/datasheet.md).")
+    ap = parser(__name__, __doc__, "Regenerate the row-cell datasheets (cells/<cell>/datasheet.md).")
     ap.add_argument("--cell", action="append", choices=ROW_CELLS,
                     help="regenerate only this cell's datasheet (repeatable; default: every row cell)")
     args = ap.parse_args(argv)

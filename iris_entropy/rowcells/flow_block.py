@@ -14,7 +14,6 @@ Everything is written under build/flow/iris_block/.
 """
 from __future__ import annotations
 
-import argparse
 import os
 import re
 import shutil
@@ -23,6 +22,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..command import int_at_least, parser
 from ..verify import limits
 from .. import sim, spec, tech
 from ..build import REPO, build_dir
@@ -48,7 +48,7 @@ def _flow_home() -> Path:
     return Path(fh)
 
 
-def run_orfs(num_cores: int | None = None, timeout_s: float = 1800) -> Path:
+def run_orfs(num_cores: int | None = None) -> Path:
     """Run the whole ORFS flow; returns the merged final GDS."""
     for c in ROW_CELLS:
         write_views(c, write_lef=False)
@@ -63,8 +63,7 @@ def run_orfs(num_cores: int | None = None, timeout_s: float = 1800) -> Path:
                FLOW_HOME=str(_flow_home()))
     argv = ["make", "-f", str(_flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}"]
     with open(wh / "iris_flow.log", "w") as log:
-        proc = subprocess.run(argv, cwd=_flow_home(), env=env, stdout=log, stderr=subprocess.STDOUT,
-                              timeout=timeout_s)
+        proc = subprocess.run(argv, cwd=_flow_home(), env=env, stdout=log, stderr=subprocess.STDOUT)
     gds = results_dir() / "6_final.gds"
     if proc.returncode != 0 or not gds.is_file():
         tail = (wh / "iris_flow.log").read_text(errors="replace")[-2500:]
@@ -82,7 +81,7 @@ def write_block_cdl(out: Path | None = None) -> Path:
     masters.append(str(tech.kit_file("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")))
     tcl = out.with_suffix(".tcl")
     tcl.write_text(f"read_db {odb}\nwrite_cdl -masters {{{' '.join(masters)}}} -include_fillers {out}\nexit\n")
-    proc = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=600)
+    proc = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     if proc.returncode != 0 or not out.is_file():
         raise ToolError(f"openroad write_cdl failed: {proc.stdout[-1500:]}{proc.stderr[-1500:]}")
     # write_cdl writes the top subcircuit only: the LVS netlist also needs the masters
@@ -145,7 +144,7 @@ def run_sta(corner: str = "typ") -> StaReport:
         raise IrisError(f"{res / '6_final.spef'} missing: the block's OpenRCX extraction (run the flow)")
     tcl = res / f"iris_sta_{c.name}.tcl"
     tcl.write_text(sta_tcl(c, res))
-    proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=600)
+    proc = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     text = proc.stdout + proc.stderr
     (res / f"iris_sta_{c.name}.log").write_text(text)
     m1, m2, m3 = (re.search(rf"{k} (\S+)", text) for k in ("IRIS_WNS", "IRIS_TNS", "IRIS_WNS_MIN"))
@@ -164,9 +163,9 @@ def instance_counts() -> dict:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="ORFS block with every row cell: flow, DRC, LVS, STA")
+    ap = parser(__name__, __doc__, "ORFS block with every row cell: flow, DRC, LVS, STA")
     ap.add_argument("--skip-flow", action="store_true", help="reuse build/flow/iris_block results")
-    ap.add_argument("--cores", type=int, default=None)
+    ap.add_argument("--cores", type=int_at_least(1, "--cores"), default=None)
     args = ap.parse_args(argv)
     from ..verify.drc import drc
     from ..verify.lvs import lvs

@@ -37,7 +37,6 @@ table point), each copy with its own VDD source and input sources:
 """
 from __future__ import annotations
 
-import argparse
 import itertools
 import re
 from dataclasses import dataclass
@@ -45,6 +44,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..command import parser
 from .. import sim, spec
 from ..cml.benches import crossings
 from ..build import REPO
@@ -61,9 +61,6 @@ MAX_CAPACITANCE_PF = float(_LIB["max_capacitance_pf"])
 MAX_FANOUT = int(_LIB["default_max_fanout"])
 RESIM_TOL = 0.10   # a re-simulated arc agrees with its table entry within 10 % (tests/test_liberty.py)
 TSTEP = "5p"
-# one multi-copy deck takes ~35 s on an idle core; the sim default 900 s limit was hit at
-# machine load ~140 with five corners in parallel
-JOB_TIMEOUT_S = 3600.0
 LIB_DIR = REPO / "lib"
 CELLS = ("irb_puf_sw_1", "irb_vn_1", "irb_samp_dff_1", "irb_samp_dff_2",
          "irb_glitch_1", "irb_tmon_1", "irb_shield_1")
@@ -212,8 +209,7 @@ def _energy_pj(vec, k, t0, t1, vdd):
 
 
 def _run(jobs):
-    return sim.run_many([sim.Job(deck=d, corner={"mos": MOS_SECTION[c.process]}, temp_c=c.temp_c, name=n,
-                                 timeout_s=JOB_TIMEOUT_S) for d, c, n in jobs])
+    return sim.run_many([sim.Job(deck=d, corner={"mos": MOS_SECTION[c.process]}, temp_c=c.temp_c, name=n) for d, c, n in jobs])
 
 
 def _grid():
@@ -767,7 +763,7 @@ def write_corner(corner: Corner, cells=CELLS) -> Path:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = parser(__name__, __doc__)
     ap.add_argument("--corner", action="append", help="corner name (default: all)")
     ap.add_argument("--cell", action="append", choices=CELLS,
                     help="re-characterise only this cell (repeatable) and replace its entry in the existing files")

@@ -15,7 +15,6 @@ Instances stand apart (no neighbours), so what is found belongs to the cell itse
 """
 from __future__ import annotations
 
-import argparse
 import os
 import re
 import math
@@ -23,6 +22,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..command import parser
 from ..build import build_dir
 from ..errors import IrisError, ToolError
 from .build_cells import ROW_CELLS
@@ -147,7 +147,7 @@ def _tcl(cells, lefs, out_file: Path, placements) -> tuple[str, int]:
     return "\n".join(lines), len(insts)
 
 
-def check(cells=ROW_CELLS, lefs=None, run_dir: Path | None = None, timeout_s: float = 900,
+def check(cells=ROW_CELLS, lefs=None, run_dir: Path | None = None,
           placements=None) -> PinAccessResult:
     """Pin access of ``cells`` (LEF from cells/<cell>/ unless ``lefs`` maps cell -> path) at
     ``placements`` ((orientation, x phase, y phase) a cell; default :func:`full_sweep`)."""
@@ -173,7 +173,7 @@ def check(cells=ROW_CELLS, lefs=None, run_dir: Path | None = None, timeout_s: fl
     tcl.write_text(tcl_text)
     t0 = time.time()
     rc = run_tool(["openroad", "-no_init", "-threads", str(len(os.sched_getaffinity(0))), "-exit", str(tcl)],
-                  run_dir, "pin_access.log", timeout_s)
+                  run_dir, "pin_access.log")
     log = (run_dir / "pin_access.log").read_text(errors="replace")
     if rc != 0 or not out.is_file():
         raise ToolError(f"openroad pin_access failed (rc={rc}): {log[-2000:]}")
@@ -192,7 +192,7 @@ def check(cells=ROW_CELLS, lefs=None, run_dir: Path | None = None, timeout_s: fl
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="OpenROAD pin access of the row cells in every orientation and track phase")
+    ap = parser(__name__, __doc__, "OpenROAD pin access of the row cells in every orientation and track phase")
     ap.add_argument("--cell", action="append", choices=ROW_CELLS, help="only this cell (repeatable)")
     ap.add_argument("--quick", action="store_true", help=f"{QUICK_N} placements a cell (the test's sweep), not 224")
     args = ap.parse_args(argv)

@@ -18,10 +18,9 @@ at stage 2's outputs (what the next stage inherits).  All stages carry the same 
 """
 from __future__ import annotations
 
-import argparse
 
-import numpy as np
 
+from ..command import parser
 from ..verify import limits
 from .. import sim
 from .func_check import MOS_SECTION, SUPPLY_V
@@ -103,7 +102,7 @@ def table(m: dict) -> str:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="irb_puf_sw_1 top/bottom path skew")
+    ap = parser(__name__, __doc__, "irb_puf_sw_1 top/bottom path skew")
     ap.add_argument("--cdl", action="store_true", help="hand CDL instead of the extracted netlist")
     ap.add_argument("--process", default="tt", choices=sorted(VDD_V))
     ap.add_argument("--temp", type=float, default=27.0)

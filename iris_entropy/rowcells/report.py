@@ -9,7 +9,6 @@ from __future__ import annotations
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from ..build import REPO
 from . import analog, puf_skew
@@ -124,7 +123,10 @@ def text() -> str:
     return "\n".join(parts)
 
 
-def main() -> None:
+def main(argv=None) -> None:
+    from ..command import parser
+
+    parser(__name__, __doc__).parse_args(argv)
     OUT.write_text(text())
     print(OUT)
 

@@ -142,6 +142,14 @@ def measure() -> RowRules:
         cont_um=_same(csize, "contact size"), edge_clear_um=clear)
 
 
-if __name__ == "__main__":
+def main(argv=None) -> int:
+    from ..command import parser
+
+    parser(__name__, __doc__).parse_args(argv)
     for k, v in measure().__dict__.items():
         print(f"{k:20s} {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -371,8 +371,7 @@ def waveform_deck(t_stop_s: float = 2e-9, source: str = "sch") -> str:
 
 
 def waveform_job(temp_c: float, source: str = "sch", t_stop_s: float = 2e-9) -> sim.Job:
-    return sim.Job(waveform_deck(t_stop_s, source), temp_c=temp_c, name=f"trng/wave-{source}-{temp_c:g}C",
-                   timeout_s=6000)
+    return sim.Job(waveform_deck(t_stop_s, source), temp_c=temp_c, name=f"trng/wave-{source}-{temp_c:g}C")
 
 
 @dataclass
@@ -467,7 +466,7 @@ def parse_ring(res: sim.Result, scale: float, seed: int, min_periods: int = 20) 
 def ring_job(si_by_stage, scale, t_stop_s, seed, temp_c, ring_cdl=None, label="", source="sch") -> sim.Job:
     tag = f"{label}{source}s{scale:g}-{seed}-{temp_c:g}C".replace(".", "p").replace("-", "m")
     return sim.Job(ring_deck(si_by_stage, scale, t_stop_s, seed, ring_cdl, tag, source), temp_c=temp_c,
-                   name=f"trng/ring-{label}{source}-{scale:g}-seed{seed}-{temp_c:g}C", timeout_s=6000)
+                   name=f"trng/ring-{label}{source}-{scale:g}-seed{seed}-{temp_c:g}C")
 
 
 # ---------------------------------------------------------------- ISF
@@ -519,8 +518,7 @@ def isf_job(period_s: float, temp_c: float, source: str = "sch") -> tuple[sim.Jo
     plan = isf_plan(period_s, [lat, lat, b, b, b], [ISF_Q_C, -ISF_Q_C, ISF_Q_C, -ISF_Q_C, 0.0])
     t_stop = plan[-1][0] + (ISF_SPACING + 2) * period_s
     tag = f"isf{temp_c:g}".replace("-", "m").replace(".", "p")
-    return sim.Job(isf_deck(plan, t_stop, tag, source), temp_c=temp_c, name=f"trng/isf-{source}-{temp_c:g}C",
-                   timeout_s=6000), plan
+    return sim.Job(isf_deck(plan, t_stop, tag, source), temp_c=temp_c, name=f"trng/isf-{source}-{temp_c:g}C"), plan
 
 
 @dataclass
@@ -707,8 +705,7 @@ def sampler_job(temp_c: float = 27.0, n_samples: int = 12, f_clk_hz: float = 1e9
                 ring_cdl: str | None = None, label: str = "") -> sim.Job:
     tag = f"{label}{source}{n_samples}_{f_clk_hz / 1e6:g}_{temp_c:g}".replace(".", "p").replace("-", "m")
     return sim.Job(sampler_deck(n_samples, f_clk_hz, source, ring_cdl, tag=tag), temp_c=temp_c,
-                   name=f"trng/sampler-{label}{source}-{n_samples}x{f_clk_hz / 1e6:g}MHz-{temp_c:g}C",
-                   timeout_s=6000)
+                   name=f"trng/sampler-{label}{source}-{n_samples}x{f_clk_hz / 1e6:g}MHz-{temp_c:g}C")
 
 
 def _rail_split(y: np.ndarray) -> tuple[float, float]:

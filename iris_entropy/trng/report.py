@@ -9,7 +9,6 @@ and written into the report.
 """
 from __future__ import annotations
 
-import argparse
 import math
 import pickle
 import sys
@@ -17,6 +16,7 @@ import time
 
 import numpy as np
 
+from ..command import float_above, int_at_least, parser
 from .. import sim
 from ..build import REPO, build_dir
 from . import entropy, jitter, model
@@ -484,9 +484,9 @@ def render(m, ts, rows, bits, wall_s, t_ring_s) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--workers", type=int, default=sim.cores())
-    ap.add_argument("--periods-ns", type=float, default=30.0)
+    ap = parser(__name__, __doc__)
+    ap.add_argument("--workers", type=int_at_least(1, "--workers"), default=sim.cores())
+    ap.add_argument("--periods-ns", type=float_above(0.0, "--periods-ns"), default=30.0)
     ap.add_argument("--quick", action="store_true")
     ap.add_argument("--resume", action="store_true", help="keep the stages already saved in build/trng/measure.pkl")
     ap.add_argument("--reuse", action="store_true", help="re-render from build/trng/measure.pkl (no simulation)")
@@ -526,8 +526,7 @@ def main(argv=None) -> int:
           f"{SAMPLER_F_HZ / 1e9:g} GHz, per temperature", lambda: sampler_runs(temps, a.workers))
     stage("chain", f"the chain as first drawn (ring -> irb_cml2cmos -> irb_samp_dff_1), extracted, "
           f"{CHAIN_T_S * 1e9:g} ns", lambda: jitter.chain_check(
-              sim.run(jitter.chain_deck(CHAIN_T_S, CHAIN_F_CLK_HZ, source="ext"), name="trng/chain-ext",
-                      timeout_s=6000), CHAIN_F_CLK_HZ))
+              sim.run(jitter.chain_deck(CHAIN_T_S, CHAIN_F_CLK_HZ, source="ext"), name="trng/chain-ext"), CHAIN_F_CLK_HZ))
     stage("isf", "(c) impulse sensitivity function of the extracted ring, charge kicks, per temperature",
           lambda: isf_runs(m["ext"], a.workers))
     m = dict(m["ext"], sch=m["sch"], sampler=m["sampler"], chain=m["chain"], isf=m["isf"], wall_s=m["wall_s"])

@@ -10,22 +10,19 @@
 """
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
+from ..command import parser as command_parser
 from ..errors import IrisError
 
 
 def _top_of(gds: Path, top: str | None) -> str:
+    from .drc import read_layout
+
+    layout = read_layout(gds)   # a missing or unreadable file is one clear line, --top or not
     if top:
         return top
-    import klayout.db as kdb
-
-    if not Path(gds).is_file():
-        raise IrisError(f"GDS file not found: {gds}")
-    layout = kdb.Layout()
-    layout.read(str(gds))
     tops = [c.name for c in layout.top_cells()]
     if len(tops) != 1:
         raise IrisError(f"{gds} has {len(tops)} top cells {tops}: name one with --top")
@@ -33,8 +30,7 @@ def _top_of(gds: Path, top: str | None) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m iris_entropy.verify",
-                                     description="kit DRC / LVS / PEX on one cell")
+    parser = command_parser("iris_entropy.verify", __doc__, "kit DRC / LVS / PEX on one cell")
     sub = parser.add_subparsers(dest="cmd", required=True)
     for cmd, needs_cdl in (("drc", False), ("lvs", True), ("pex", False), ("magic-lvs", True)):
         p = sub.add_parser(cmd)

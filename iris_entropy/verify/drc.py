@@ -17,10 +17,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import tech
+from ..build import BUILD
 from . import limits
 from ..errors import IrisError, ToolError
 
-DEFAULT_TIMEOUT_S = 900.0  # a lone device takes ~10 s; a block may take minutes
 
 
 # ---------------------------------------------------------------- shared helpers
@@ -33,8 +33,9 @@ def kit_python() -> str:
     return found
 
 
-def check_gds_top(gds: Path, top: str) -> Path:
-    """Fail with a clear IrisError unless ``gds`` exists, reads, and holds cell ``top``."""
+def read_layout(gds: Path):
+    """The layout in ``gds`` (a klayout.db.Layout), or one clear IrisError: missing file, or a
+    file KLayout cannot read as a layout."""
     import klayout.db as kdb
 
     gds = Path(gds).resolve()
@@ -44,28 +45,57 @@ def check_gds_top(gds: Path, top: str) -> Path:
     try:
         layout.read(str(gds))
     except RuntimeError as exc:
-        raise IrisError(f"cannot read GDS {gds}: {exc}") from exc
+        first = str(exc).strip().splitlines()[0] if str(exc).strip() else type(exc).__name__
+        raise IrisError(f"cannot read {gds} as a layout (GDS/OASIS): {first}") from None
+    return layout
+
+
+def check_gds_top(gds: Path, top: str) -> Path:
+    """Fail with a clear IrisError unless ``gds`` exists, reads, and holds cell ``top``."""
+    gds = Path(gds).resolve()
+    layout = read_layout(gds)
     if layout.cell(top) is None:
         tops = [c.name for c in layout.top_cells()]
         raise IrisError(f"top cell {top!r} not found in {gds} (top cells there: {tops})")
     return gds
 
 
-def fresh_dir(run_dir: Path) -> Path:
-    """Empty ``run_dir`` so no report of an earlier run can be counted as this one's."""
+RUN_MARK = ".iris_run"   # written into every run folder this package makes
+
+
+def fresh_dir(run_dir: Path, inputs: tuple[Path, ...] = ()) -> Path:
+    """An empty ``run_dir``, so no report of an earlier run can be counted as this one's.
+
+    Only what this package made is ever removed: a folder under build/ (the project's own
+    generated tree) or one holding the mark an earlier run left.  Any other folder must be
+    new or empty, and a folder that holds one of the run's ``inputs`` is refused: the
+    command never deletes what it did not create.
+    """
     run_dir = Path(run_dir).resolve()
-    if run_dir.exists():
+    for p in inputs:
+        p = Path(p).resolve()
+        if p == run_dir or run_dir in p.parents:
+            raise IrisError(f"run folder {run_dir} holds the input {p}: give a run folder of its own")
+    if run_dir.exists() and not run_dir.is_dir():
+        raise IrisError(f"run folder {run_dir} is a file")
+    if run_dir.exists() and any(run_dir.iterdir()):
+        ours = BUILD in run_dir.parents or (run_dir / RUN_MARK).is_file()
+        if not ours:
+            raise IrisError(f"run folder {run_dir} is not empty and was not made by iris_entropy: "
+                            "give a new or empty folder")
         shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / RUN_MARK).write_text("made by iris_entropy: emptied at the next run into this folder\n")
     return run_dir
 
 
-def run_tool(argv: list[str], run_dir: Path, log_name: str, timeout_s: float,
+def run_tool(argv: list[str], run_dir: Path, log_name: str,
              env_extra: dict | None = None) -> int:
     """Run ``argv`` in ``run_dir`` with output to ``run_dir/log_name``; return the exit code.
 
     KLAYOUT_HOME points into the run folder so parallel runs never share
-    KLayout's settings file.
+    KLayout's settings file.  No wall-clock limit: KLayout's DRC/LVS decks, kpex and
+    OpenROAD in batch mode finish on their own (stdin is closed, so no prompt can wait).
     """
     env = dict(os.environ)
     home = run_dir / "klayout_home"
@@ -76,12 +106,9 @@ def run_tool(argv: list[str], run_dir: Path, log_name: str, timeout_s: float,
     try:
         with open(log, "w") as fh:
             proc = subprocess.run(argv, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
-                                  env=env, timeout=timeout_s)
+                                  stdin=subprocess.DEVNULL, env=env)
     except FileNotFoundError as exc:
         raise ToolError(f"cannot start {argv[0]}: {exc}") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise ToolError(f"{Path(argv[1]).name if len(argv) > 1 else argv[0]} timed out after "
-                        f"{timeout_s:.0f} s (log: {log})") from exc
     return proc.returncode
 
 
@@ -137,7 +164,7 @@ def count_lyrdb(path: Path) -> dict[str, int]:
 
 
 def drc(gds: Path, top: str, run_dir: Path | None = None,
-        timeout_s: float = DEFAULT_TIMEOUT_S, extra_args: list[str] | None = None) -> DrcResult:
+        extra_args: list[str] | None = None) -> DrcResult:
     """Run the kit DRC (all rules except density) on cell ``top`` of ``gds``.
 
     ``run_dir`` defaults to ``build/drc/<gds stem>_<top>`` and is emptied first.
@@ -147,12 +174,12 @@ def drc(gds: Path, top: str, run_dir: Path | None = None,
 
     gds = check_gds_top(gds, top)
     script = tech.kit_file("libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    run_dir = fresh_dir(run_dir or build_dir("drc") / f"{gds.stem}_{top}")
+    run_dir = fresh_dir(run_dir or build_dir("drc") / f"{gds.stem}_{top}", inputs=(gds,))
     # --mp is left at 1: on a lone cell the per-table split costs 5x more than it saves.
     argv = [kit_python(), str(script), f"--path={gds}", f"--topcell={top}",
             f"--run_dir={run_dir}", "--no_density", *(extra_args or [])]
     t0 = time.monotonic()
-    rc = run_tool(argv, run_dir, "iris_drc.log", timeout_s)
+    rc = run_tool(argv, run_dir, "iris_drc.log")
     seconds = time.monotonic() - t0
     lyrdbs = sorted(run_dir.rglob("*.lyrdb"))
     if not lyrdbs:

@@ -72,6 +72,11 @@ def derived_tech(shipped: Path, lvs_name: str, gds_pair: tuple[int, int]) -> dic
 
 def main() -> None:
     argv = sys.argv[1:]
+    if argv[:1] in (["-h"], ["--help"]):
+        print("usage: python -m iris_entropy.verify.kpex_emwind TECH_OUT LAYER DATATYPE -- <kpex arguments>\n"
+              "kpex with the kit's EmWind layer as a device-recognition layer (its tech file derived into "
+              "TECH_OUT); used by iris_entropy.verify.pex for R+C runs.")
+        return
     if len(argv) < 4 or argv[3] != "--":
         fail("usage: kpex_emwind.py TECH_OUT LAYER DATATYPE -- <kpex arguments>")
     tech_out, gds_pair, kpex_args = Path(argv[0]), (int(argv[1]), int(argv[2])), argv[4:]

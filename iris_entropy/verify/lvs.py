@@ -23,7 +23,7 @@ from pathlib import Path
 
 from .. import tech
 from ..errors import IrisError, ToolError
-from .drc import DEFAULT_TIMEOUT_S, check_gds_top, fresh_dir, kit_python, log_tail, run_tool
+from .drc import check_gds_top, fresh_dir, kit_python, log_tail, run_tool
 
 OK_STATUSES = ("Match", "MatchWithWarning")
 
@@ -76,7 +76,7 @@ def check_cdl(cdl: Path, top: str) -> Path:
     if not cdl.is_file():
         raise IrisError(f"CDL netlist not found: {cdl}")
     lines = _logical_lines(cdl.read_text(errors="replace"))
-    depth, opened = 0, []
+    depth, opened, devices = 0, [], []
     for num, line in lines:
         word = line.split()[0].lower()
         if word == ".subckt":
@@ -97,13 +97,44 @@ def check_cdl(cdl: Path, top: str) -> Path:
                                 f"nets/model")
             if any(f.startswith("=") or f.endswith("=") for f in line.split()):
                 raise IrisError(f"malformed CDL {cdl}:{num}: parameter without a value in {line!r}")
+            devices.append((num, fields))
         elif not word.startswith("."):
             raise IrisError(f"malformed CDL {cdl}:{num}: cannot read line {line!r}")
     if depth:
         raise IrisError(f"malformed CDL {cdl}: .subckt {opened[-1]} has no .ends")
     if top.lower() not in (name.lower() for name in opened):
         raise IrisError(f"CDL {cdl} has no .subckt {top} (subcircuits there: {opened})")
+    _check_models(cdl, devices, {n.lower() for n in opened})
     return cdl
+
+
+def _check_models(cdl: Path, devices: list[tuple[int, list[str]]], subckts: set[str]) -> None:
+    """Every M/Q device names a kit model (tech.device_models: what the kit's LVS deck
+    extracts) and every X instance a subcircuit of the file or a kit model; an R/C/D/L
+    line with a model word names a kit model.  An unknown name would otherwise reach the
+    deck as a bare net mismatch."""
+    from ..tech import device_models
+
+    known = device_models()
+    for num, fields in devices:
+        kind, last = fields[0][0].lower(), fields[-1]
+        if kind in "mq":
+            model = last
+        elif kind == "x":
+            if last.lower() in subckts:
+                continue
+            model = last
+        else:   # R/C/D/L: a model word, if any, after the nets (a value such as 10k is no model)
+            words = [f for f in fields[3:] if not re.fullmatch(r"[-+]?[\d.]+(e[-+]?\d+)?[a-z]*", f, re.I)
+                     and not f.startswith("$")]
+            if not words:
+                continue
+            model = words[-1]
+        if model.lower() not in known:
+            what = "defined in this file nor a kit device" if kind == "x" else "a device the kit's LVS deck extracts"
+            raise IrisError(f"CDL {cdl}:{num}: {fields[0]} uses {model!r}, neither {what}"
+                            if kind == "x" else f"CDL {cdl}:{num}: {fields[0]} uses model {model!r}, not {what} "
+                            f"(such as npn13G2, rppd, sg13_lv_nmos; all: iris_entropy.tech.device_models)")
 
 
 def _logical_lines(text: str) -> list[tuple[int, str]]:
@@ -184,7 +215,7 @@ def _top_port_problems(xref, cpair, where: str) -> list[str]:
 
 
 def lvs(gds: Path, cdl: Path, top: str, run_dir: Path | None = None,
-        timeout_s: float = DEFAULT_TIMEOUT_S, extra_args: list[str] | None = None) -> LvsResult:
+        extra_args: list[str] | None = None) -> LvsResult:
     """Compare cell ``top`` of ``gds`` with subcircuit ``top`` of ``cdl`` using the kit deck.
 
     ``run_dir`` defaults to ``build/lvs/<gds stem>_<top>`` and is emptied first.
@@ -194,11 +225,11 @@ def lvs(gds: Path, cdl: Path, top: str, run_dir: Path | None = None,
     gds = check_gds_top(gds, top)
     cdl = check_cdl(cdl, top)
     script = tech.kit_file("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-    run_dir = fresh_dir(run_dir or build_dir("lvs") / f"{gds.stem}_{top}")
+    run_dir = fresh_dir(run_dir or build_dir("lvs") / f"{gds.stem}_{top}", inputs=(gds, cdl))
     argv = [kit_python(), str(script), f"--layout={gds}", f"--netlist={cdl}",
             f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep", *(extra_args or [])]
     t0 = time.monotonic()
-    rc = run_tool(argv, run_dir, "iris_lvs.log", timeout_s)
+    rc = run_tool(argv, run_dir, "iris_lvs.log")
     seconds = time.monotonic() - t0
     dbs = sorted(run_dir.rglob("*.lvsdb"))
     if len(dbs) != 1:

@@ -30,7 +30,6 @@ from .canonical import canonicalise_file
 from .drc import check_gds_top, fresh_dir, log_tail
 from .lvs import _logical_lines, check_cdl
 
-TIMEOUT_S = 300.0
 TAP_MODELS = ("ptap1", "ntap1")
 MAGIC_SUBSTRATE = "sub"  # the kit Magic tech's substrate node name
 
@@ -47,12 +46,10 @@ def _run(argv: list[str], run_dir: Path, log_name: str, what: str) -> None:
     if shutil.which(argv[0]) is None:
         raise ToolError(f"{argv[0]} not found on PATH (needed for {what})")
     log = run_dir / log_name
-    try:
-        with open(log, "w") as fh:
-            proc = subprocess.run(argv, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as exc:
-        raise ToolError(f"{what} timed out after {TIMEOUT_S:.0f} s (log: {log})") from exc
+    # no wall-clock limit: Magic and Netgen run a script with stdin closed and exit at its end
+    # (an error in the script ends the run too)
+    with open(log, "w") as fh:
+        proc = subprocess.run(argv, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     if proc.returncode != 0:
         raise ToolError(f"{what} failed (rc={proc.returncode}); log tail:\n{log_tail(log)}")
 
@@ -172,7 +169,7 @@ def magic_lvs(gds: Path, cdl: Path, top: str, run_dir: Path | None = None) -> Ma
 
     gds = check_gds_top(gds, top)
     cdl = check_cdl(cdl, top)
-    run_dir = fresh_dir(run_dir or build_dir("magic_lvs") / f"{gds.stem}_{top}")
+    run_dir = fresh_dir(run_dir or build_dir("magic_lvs") / f"{gds.stem}_{top}", inputs=(gds, cdl))
     t0 = time.monotonic()
     layout = magic_extract(gds, top, run_dir, parasitic_c=False)
     schematic = netgen_schematic(cdl, top, run_dir / f"{top}_schematic.spice")

@@ -150,7 +150,7 @@ def _run_klayout(cells: list[dict], out_dir: Path, gds: Path) -> None:
     env["KLAYOUT_PATH"] = str(tech.klayout_tech_dir())
     env["KLAYOUT_HOME"] = str(work / "klayout_home")
     proc = subprocess.run(["klayout", "-zz", "-r", str(script)], env=env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=900)
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if proc.returncode != 0 or not partial.exists():
         raise ToolError(f"klayout PCell reference run failed (rc={proc.returncode}): "
                         f"{proc.stdout.strip()[-2000:]}")

@@ -29,7 +29,7 @@ from pathlib import Path
 from ..build import REPO
 from ..errors import IrisError, ToolError
 from .canonical import canonicalise_file
-from .drc import DEFAULT_TIMEOUT_S, check_gds_top, fresh_dir, log_tail, run_tool
+from .drc import check_gds_top, fresh_dir, log_tail, run_tool
 
 MODES = ("RC", "CC", "R")
 # an extracted primitive (npn collector current, rppd resistance) agrees with the schematic
@@ -113,7 +113,7 @@ def count_elements(netlist: Path, top: str) -> tuple[int, int]:
 
 
 def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None = None,
-            timeout_s: float = DEFAULT_TIMEOUT_S) -> PexResult:
+) -> PexResult:
     """Extract cell ``top`` of ``gds``; ``mode`` None picks RC, or CC for a cell with an HBT."""
     from ..build import build_dir
 
@@ -127,7 +127,7 @@ def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None =
                     "HBT emitter window (EmWind 33/0), so its RC mode refuses HBT cells")
     if mode not in MODES:
         raise IrisError(f"unknown PEX mode {mode!r}; known: {MODES}")
-    run_dir = fresh_dir(run_dir or build_dir("pex") / f"{gds.stem}_{top}")
+    run_dir = fresh_dir(run_dir or build_dir("pex") / f"{gds.stem}_{top}", inputs=(gds,))
     netlist = run_dir / f"{top}_pex.spice"
     kpex_args = ["extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", mode,
                  "--gds", str(gds), "--cell", top, "--out-dir", str(run_dir / "kpex"),
@@ -145,7 +145,7 @@ def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None =
     else:
         argv = [str(kpex_exe())] + kpex_args
     t0 = time.monotonic()
-    rc = run_tool(argv, run_dir, "iris_pex.log", timeout_s,
+    rc = run_tool(argv, run_dir, "iris_pex.log",
                   env_extra={"PDK_ROOT": str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")))})
     seconds = time.monotonic() - t0
     if rc != 0 or not netlist.is_file():

@@ -1,0 +1,50 @@
+"""The argument parser every ``python -m iris_entropy.<module>`` command starts with, so
+``--help`` prints the command's purpose and exits before anything runs or is written."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+
+class _OneLineParser(argparse.ArgumentParser):
+    """Bad arguments end in one line naming the argument (exit 2), not usage plus error."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message} (see --help)\n")
+
+
+def int_at_least(lo: int, what: str):
+    """An argparse type: a whole number >= lo, or one error naming ``what``."""
+    def convert(text: str) -> int:
+        try:
+            v = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{what} {text!r} is not a whole number") from None
+        if v < lo:
+            raise argparse.ArgumentTypeError(f"{what} {v} is below {lo}")
+        return v
+    return convert
+
+
+def float_above(lo: float, what: str):
+    """An argparse type: a finite number > lo, or one error naming ``what``."""
+    def convert(text: str) -> float:
+        try:
+            v = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{what} {text!r} is not a number") from None
+        if not (v > lo and v != float("inf")):
+            raise argparse.ArgumentTypeError(f"{what} {v:g} must be above {lo:g}")
+        return v
+    return convert
+
+
+def parser(module: str, doc: str | None, description: str | None = None) -> argparse.ArgumentParser:
+    """An ArgumentParser named ``python -m <module>``, described by the module docstring's
+    first paragraph."""
+    if module == "__main__":   # run as ``python -m``: the module's own dotted name
+        spec = getattr(sys.modules["__main__"], "__spec__", None)
+        module = spec.name if spec else module
+    first = description or (doc or "").strip().split("\n\n")[0]
+    return _OneLineParser(prog=f"python -m {module}", description=first,
+                          formatter_class=argparse.RawDescriptionHelpFormatter)

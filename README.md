@@ -37,6 +37,9 @@ make test   # the whole check (DRC, LVS, extraction, simulation, XOR, ...)
 | Icarus Verilog | Verilog model checks |
 | pyenv Python 3.12.1 | klayout-pex (`kpex`) does not install on 3.11; it gets its own venv `.venv-kpex` |
 
+Debian packages: `git` and `make`, which `.ci/run` installs with `apt-get` (after
+`apt-get update`); every other tool above comes with the machine image, not from Debian.
+
 Python packages (installed by `make` from PyPI into `.venv`): gdstk, numpy,
 scipy, matplotlib, pytest, pytest-xdist, klayout (the Python module, pinned to
 the system KLayout's version).

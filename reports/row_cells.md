@@ -78,7 +78,7 @@ Stage 2 of a three-stage chain, extracted netlist, tt 1.2 V, 27 C (`python -m ir
 
 `flow/iris_block/` instantiates every row cell among kit cells (die 0 0 140.16 140.49, core 20.16 20.41 120.00 120.49 um, from config.mk); `make flow-block` / `tests/test_flow_block.py` place and route it and run the kit DRC, the kit LVS (deep) and OpenSTA with our Liberty.
 
-Row Liberty (`make liberty`, ngspice on the extracted netlists): `lib/iris_entropy_fast_1p32V_m40C.lib`, `lib/iris_entropy_slow_1p08V_125C.lib`, `lib/iris_entropy_typ_1p20V_125C.lib`, `lib/iris_entropy_typ_1p20V_27C.lib`, `lib/iris_entropy_typ_1p20V_m40C.lib`.
+Row Liberty (`make liberty`, ngspice on the extracted netlists): `lib/iris_entropy_fast_1p32V_m40C.lib`, `lib/iris_entropy_slow_1p08V_125C.lib`, `lib/iris_entropy_typ_1p20V_125C.lib`, `lib/iris_entropy_typ_1p20V_25C.lib`, `lib/iris_entropy_typ_1p20V_27C.lib`, `lib/iris_entropy_typ_1p20V_m40C.lib`.
 
 ## Tests
 
@@ -86,9 +86,11 @@ Row Liberty (`make liberty`, ngspice on the extracted netlists): `lib/iris_entro
 
 | module | tests (functions) |
 |---|---|
-| tests/test_row_analog.py | test_tmon_runs_with_enable_stops_without_and_slows_when_hot, test_glitch_extracted_dip_and_spike_set_flag, test_glitch_extracted_quiet_supply_keeps_flag_low, test_glitch_static_current_is_nanoamps, test_glitch_cdl_dip_and_spike_set_flag, test_glitch_rst_clears_flag |
+| tests/test_row_analog.py | test_tmon_runs_with_enable_stops_without_and_slows_when_hot, test_glitch_extracted_dip_and_spike_set_flag, test_glitch_extracted_quiet_supply_keeps_flag_low, test_glitch_static_current_is_nanoamps, test_glitch_static_current_is_nanoamps_at_every_datasheet_condition, test_glitch_cdl_dip_and_spike_set_flag, test_glitch_rst_clears_flag |
 | tests/test_row_function.py | test_cdl_matches_verilog, test_extracted_layout_matches_verilog, test_damaged_puf_switch_is_caught |
 | tests/test_row_layout.py | test_every_cell_drc_clean, test_abutment_array_drc_clean, test_lvs_kit_and_magic, test_lef_regenerates_bit_for_bit, test_lvs_catches_a_cut_inner_node, test_router_isolate_keeps_signals_off_the_sense_node |
+| tests/test_row_pin_access.py | test_every_row_cell_pin_accessible, test_puf_sw_pin_metal2_as_obs_caught, test_bad_input_named |
 | tests/test_row_puf_sw.py | test_extracted_paths_have_equal_delay, test_cdl_skew_and_damaged_copy |
+| tests/test_row_report.py | test_row_cells_report_is_current |
 | tests/test_row_rules.py | test_row_rules_match_kit_lef_and_are_consistent |
 | tests/test_flow_block.py | test_block_places_every_row_cell, test_block_kit_drc_clean, test_block_kit_lvs_matches, test_block_sta_with_our_liberty |
