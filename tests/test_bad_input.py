@@ -12,6 +12,7 @@ traceback, never a half-written file, never a deleted file the command did not c
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import shutil
@@ -57,7 +58,8 @@ def _commands() -> list[str]:
 
 def test_every_command_honours_help_without_running():
     tracked = subprocess.run(["git", "-C", str(REPO), "ls-files"], capture_output=True, text=True).stdout.split()
-    before = {f: (REPO / f).stat().st_mtime_ns for f in tracked if (REPO / f).is_file()}
+    digest = lambda f: hashlib.sha256((REPO / f).read_bytes()).hexdigest() if (REPO / f).is_file() else None
+    before = {f: digest(f) for f in tracked}
     mods = _commands()
     assert len(mods) >= 20, mods
     with ThreadPoolExecutor(max_workers=sim.cores()) as pool:
@@ -65,8 +67,7 @@ def test_every_command_honours_help_without_running():
     bad = {m: (r.returncode, (r.stdout + r.stderr)[:300]) for m, r in runs.items()
            if r.returncode != 0 or "usage:" not in r.stdout}
     assert bad == {}
-    after = {f: (REPO / f).stat().st_mtime_ns for f in before if (REPO / f).is_file()}
-    assert {f for f in before if after.get(f) != before[f]} == set(), "a --help rewrote committed files"
+    assert {f for f in before if digest(f) != before[f]} == set(), "a --help changed committed files"
 
 
 # ------------------------------------------------------------------ verify drc

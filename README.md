@@ -49,6 +49,8 @@ the system KLayout's version).
 | path | what |
 | --- | --- |
 | `iris_entropy/` | the shared Python package: `tech` (kit access), `devices/` (gdstk primitives), `verify/` (DRC, LVS, PEX, XOR wrappers), `sim` (ngspice runner), `hbt/` (npn13G2 characterisation, delay model), `cml/` (HBT cell benches), `rowcells/` (row-cell layout, LEF, Liberty) |
+| `spec/library.toml` | the library spec: supplies, Liberty corners and limits, the block's SDC, derates and STA corner/Liberty/RC pairs (read by `iris_entropy.spec`; `tests/test_spec.py` holds the flow files and every Liberty header against it) |
+| `UNMET.md` | the figures not yet met (`python -m iris_entropy.unmet`) |
 | `cells/<name>/` | every view of one cell: CDL, layout source, Verilog, LEF, datasheet |
 | `lib/` | library-wide Liberty per corner (row cells); `lib/hbt/` the HBT blocks' Liberty |
 | `spice/` | SPICE benches |
