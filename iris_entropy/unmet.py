@@ -218,6 +218,75 @@ def glitch_idd() -> Measured:
     return Measured(limits.below(worst[0] * 1e-9, GLITCH_IDD_MAX_A), f"{worst[0]:.1f} nA at {worst[1]}")
 
 
+LIBCHECK_CSV = "reports/liberty_check/verdicts.csv"
+LIBCHECK_HBT_CSV = "reports/liberty_check/hbt.csv"
+LIBCHECK_GOAL = ("within tolerance of the independent re-simulation at its worst side state (delay and "
+                 "transition 5 %, energy, capacitance, leakage 10 %, constraints 10 ps; sense and arcs exact)")
+LIBCHECK_SOURCE = "issue 17 (the Liberty tells the truth); reports/liberty_check.md"
+
+
+def lib_row(cell: str, family: str) -> str:
+    """The unmet-list row of one row cell's Liberty entry family."""
+    return f"lib-{cell.removeprefix('irb_')}-{family.replace(' ', '-')}"
+
+
+def _worst_csv(rows: list[dict]) -> str:
+    def dist(r):
+        try:
+            lib, ind = float(r["liberty"]), float(r["independent"])
+        except ValueError:
+            return float("inf")
+        if r["family"] == "constraint":
+            return abs(lib - ind)
+        return abs(lib / ind - 1) if ind else float("inf")
+    w = max(rows, key=dist)
+    what = f"{w['related']}->{w['pin']}" if w["related"] else w["pin"]
+    val = (f"Liberty {w['liberty']} vs {w['independent']}" if w["liberty"] != "-" else
+           (w["note"] or "missing in the Liberty"))
+    return f"{w['kind']} {what} {w['corner']}: {val}"
+
+
+def lib_measured(cell: str, family: str) -> Measured:
+    rows = [r for r in _csv_rows(LIBCHECK_CSV) if r["cell"] == cell and r["family"] == family]
+    if not rows:
+        raise IrisError(f"{LIBCHECK_CSV}: no {family} entries of {cell}: run python -m iris_entropy.libcheck")
+    bad = [r for r in rows if r["ok"] != "yes"]
+    corners = sorted({r["corner"] for r in bad})
+    text = (f"{len(bad)} of {len(rows)} outside ({', '.join(corners)}); worst {_worst_csv(bad)}" if bad else
+            f"{len(rows)} entries within")
+    return Measured(not bad, text)
+
+
+def hbt_lib_measured(family: str) -> Measured:
+    def fam(entry: str) -> str:
+        if entry.startswith("cell_"):
+            return "delay"
+        if entry.endswith("_transition"):
+            return "transition"
+        if "capacitance" == entry:
+            return "capacitance"
+        return "supply"
+    rows = [r for r in _csv_rows(LIBCHECK_HBT_CSV) if fam(r["entry"]) == family]
+    if not rows:
+        raise IrisError(f"{LIBCHECK_HBT_CSV}: no HBT {family} rows: run python -m iris_entropy.libcheck")
+    bad = [r for r in rows if r["ok"] != "True"]
+    if not bad:
+        return Measured(True, f"{len(rows)} entries within")
+    w = max(bad, key=lambda r: abs(float(r["ratio"]) - 1) if r["ratio"] not in ("", "nan") else float("inf"))
+    return Measured(False, f"{len(bad)} of {len(rows)} outside; worst {w['cell']} {w['entry']} {w['pins']}: "
+                           f"Liberty/bench {float(w['ratio']):.3f}")
+
+
+def glitch_quiet_dc() -> Measured:
+    """irb_glitch_1 armed (RST=0) on a quiet supply: the DC operating point, where it ends up
+    after long enough.  The datasheet states a quiet supply never sets FLAG."""
+    from .rowcells import analog
+
+    flag = analog.glitch_quiet_dc_flag_v("tt", 27.0)
+    return Measured(analog.flag_clear(flag, "tt"),
+                    f"FLAG {flag:.2f} V at the DC operating point (tt 27 C, RST=0): it sets itself on a quiet supply")
+
+
 # ------------------------------------------------------------------ the goals
 FIGURES: tuple[Figure, ...] = (
     Figure("div2-toggle-ext",
@@ -274,6 +343,28 @@ FIGURES: tuple[Figure, ...] = (
            "python -m iris_entropy.rowcells.datasheet --cell irb_glitch_1", "cells/irb_glitch_1/datasheet.md",
            glitch_idd),
 )
+def _libcheck_figures() -> tuple[Figure, ...]:
+    from .libcheck.entry import CELL_FAMILIES, HBT_FAMILIES
+
+    out = [Figure(lib_row(cell, fam), f"{cell} Liberty: {fam} entries, every row corner", LIBCHECK_GOAL,
+                  LIBCHECK_SOURCE, "python -m iris_entropy.libcheck", LIBCHECK_CSV,
+                  (lambda c=cell, f=fam: lib_measured(c, f)))
+           for cell, fams in CELL_FAMILIES.items() for fam in fams]
+    out += [Figure(f"lib-hbt-{fam}", f"HBT block Liberty (lib/hbt, hbt_typ 27 C): {fam} entries", LIBCHECK_GOAL,
+                   LIBCHECK_SOURCE, "python -m iris_entropy.libcheck", LIBCHECK_HBT_CSV,
+                   (lambda f=fam: hbt_lib_measured(f)))
+            for fam in HBT_FAMILIES]
+    return tuple(out)
+
+
+FIGURES = FIGURES + (
+    Figure("glitch-self-trip",
+           "irb_glitch_1 armed on a quiet supply (RST=0): FLAG at the DC operating point",
+           "FLAG stays clear ('a quiet supply never does' set FLAG)",
+           "cells/irb_glitch_1/datasheet.md, 'a quiet supply never do[es]'",
+           "tests/test_row_analog.py (iris_entropy.rowcells.analog.glitch_quiet_dc_flag_v)",
+           "a DC operating point, simulated", glitch_quiet_dc),
+) + _libcheck_figures()
 BY_ROW = {f.row: f for f in FIGURES}
 
 

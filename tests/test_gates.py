@@ -112,6 +112,15 @@ def test_relative_tolerance(tol, stated):
         assert not limits.within_rel(ref * (1 + sense * 1.1 * stated), ref, tol)
 
 
+def test_absolute_tolerance():
+    """A constraint within 10 ps of its re-simulation: 9 ps passes, 11 ps fails, either side."""
+    ref_ns = 0.050
+    for sense in (+1, -1):
+        assert limits.within_abs(ref_ns + sense * 0.009, ref_ns, 0.010)
+        assert not limits.within_abs(ref_ns + sense * 0.011, ref_ns, 0.010)
+    assert not limits.within_abs(float("nan"), ref_ns, 0.010)
+
+
 # ------------------------------------------------------------------ counts and identity
 def test_one_drc_item_fails():
     kw = dict(gds=Path("x.gds"), top="x", run_dir=Path("."), lyrdbs=[])

@@ -87,3 +87,12 @@ def test_glitch_rst_clears_flag():
     sub = netlist.extracted_cached("irb_glitch_1")
     flag_after_rst = analog.glitch_flag(sub, GLITCH_SPIKE_V, GLITCH_WIDTH_NS, name="row_glitch_rst_clear", rst_again=True)
     assert _is_clear(flag_after_rst, "tt")
+
+
+@pytest.mark.unmet("glitch-self-trip")
+@pytest.mark.parametrize("corner,temp_c", [("tt", 27.0), ("ss", -40.0), ("ff", 125.0)])
+def test_glitch_quiet_supply_keeps_flag_clear_at_dc(corner, temp_c):
+    """Armed (RST=0) on a quiet supply for as long as it takes: the DC operating point.  The
+    300 ns test above is too short to see it; a transient gets there in 20-92 us."""
+    flag = analog.glitch_quiet_dc_flag_v(corner, temp_c)
+    assert analog.flag_clear(flag, corner), f"FLAG {flag:.2f} V at the DC point, {corner} {temp_c:g} C"

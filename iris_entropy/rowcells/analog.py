@@ -93,6 +93,21 @@ def glitch_supply_current(sub: Subckt, corner="tt", temp_c=27.0, name="glitch_id
     return -res.measures["idd"]
 
 
+def glitch_quiet_dc_flag_v(corner: str = "tt", temp_c: float = 27.0, name: str | None = None) -> float:
+    """FLAG (V) of the armed sensor (RST=0) on a quiet supply at its DC operating point: where
+    the drawn cell ends up once every leakage has settled (a transient reaches it after tens
+    of microseconds).  The datasheet's claim is that a quiet supply never sets FLAG."""
+    from .netlist import extracted_cached
+
+    sub = extracted_cached("irb_glitch_1")
+    v0 = SUPPLY_V[corner]
+    deck = [to_ngspice(sub), f"VDD VDD 0 {v0}", "VSS VSS 0 0", "VRST RST 0 0", "CFLAG FLAG 0 5f",
+            f"XDUT {' '.join(sub.pins)} {sub.name}", ".dc VRST 0 1m 0.5m", ".meas dc vflag MIN v(FLAG)"]
+    res = sim.run("\n".join(deck) + "\n", corner={"mos": MOS_SECTION[corner]}, temp_c=temp_c, raw=False,
+                  name=name or f"row_glitch_quiet_dc_{corner}_{temp_c:g}")
+    return float(res.measures["vflag"])
+
+
 def coupling_ratio(sub: Subckt, node: str, delta_v=0.3, corner="tt", temp_c=27.0, name="glitch_k") -> float:
     """(change of internal ``node``) / (change of VDD) 1 ns into a +delta_v VDD step after RST."""
     v0 = SUPPLY_V[corner]

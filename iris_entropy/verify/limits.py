@@ -54,6 +54,12 @@ def within_rel(measured: float, reference: float, tol: float) -> bool:
     return at_most(rel_off(measured, reference), tol)
 
 
+def within_abs(measured: float, reference: float, tol: float) -> bool:
+    """Within an absolute tolerance of a reference, either side (a setup time within 10 ps of
+    its re-simulation: 11 ps early and 11 ps late both fail)."""
+    return at_most(abs(measured - reference), tol)
+
+
 def none_found(items: int | Sized) -> bool:
     """A count that must be zero: DRC items, pins without access, LVS problems."""
     n = items if isinstance(items, int) else len(items)

@@ -76,6 +76,7 @@ the system KLayout's version).
 | `python -m iris_entropy.blocks.rc_margin` | regenerate `reports/hbt_rc_margin.md` (R+C blocks at hbt_wcs 125 C: wire-R, tail-path-R and tail-current sweeps, the margin left) |
 | `python -m iris_entropy.blocks.liberty` | regenerate `lib/hbt/` (HBT block Liberty from the extracted netlists) |
 | `python -m iris_entropy.puf.report` / `python -m iris_entropy.trng.report` | regenerate `reports/puf.md` / `reports/trng.md` |
+| `python -m iris_entropy.libcheck` | regenerate `reports/liberty_check.md` (+ CSV): every row Liberty corner and the HBT typ 27 C Liberty against an independent re-simulation (`iris_entropy.libcheck`: its own Liberty reader, Magic extraction and `.meas` benches), and the benches' calibration on two kit cells; CI runs typ and slow (`tests/test_liberty_check.py`) |
 | `python -m iris_entropy.verify drc FILE.gds TOP` | run the kit DRC on one file |
 
 ## CI and its time budget
