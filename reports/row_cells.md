@@ -86,7 +86,7 @@ Row Liberty (`make liberty`, ngspice on the extracted netlists): `lib/iris_entro
 
 | module | tests (functions) |
 |---|---|
-| tests/test_row_analog.py | test_tmon_runs_with_enable_stops_without_and_slows_when_hot, test_glitch_extracted_dip_and_spike_set_flag, test_glitch_extracted_quiet_supply_keeps_flag_low, test_glitch_static_current_is_nanoamps, test_glitch_static_current_is_nanoamps_at_every_datasheet_condition, test_glitch_cdl_dip_and_spike_set_flag, test_glitch_rst_clears_flag |
+| tests/test_row_analog.py | test_tmon_runs_with_enable_stops_without_and_slows_when_hot, test_glitch_extracted_dip_and_spike_set_flag, test_glitch_extracted_quiet_supply_keeps_flag_low, test_glitch_static_current_is_nanoamps, test_glitch_static_current_is_nanoamps_at_every_datasheet_condition, test_glitch_cdl_dip_and_spike_set_flag, test_glitch_rst_clears_flag, test_glitch_quiet_supply_keeps_flag_clear_at_dc |
 | tests/test_row_function.py | test_cdl_matches_verilog, test_extracted_layout_matches_verilog, test_damaged_puf_switch_is_caught |
 | tests/test_row_layout.py | test_every_cell_drc_clean, test_abutment_array_drc_clean, test_lvs_kit_and_magic, test_lef_regenerates_bit_for_bit, test_lvs_catches_a_cut_inner_node, test_router_isolate_keeps_signals_off_the_sense_node |
 | tests/test_row_pin_access.py | test_every_row_cell_pin_accessible, test_puf_sw_pin_metal2_as_obs_caught, test_bad_input_named |
