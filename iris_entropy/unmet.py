@@ -282,7 +282,10 @@ def glitch_quiet_dc() -> Measured:
     after long enough.  The datasheet states a quiet supply never sets FLAG."""
     from .rowcells import analog
 
-    flag = analog.glitch_quiet_dc_flag_v("tt", 27.0)
+    import os
+
+    # a run folder of its own: test workers may render the table while another runs this deck
+    flag = analog.glitch_quiet_dc_flag_v("tt", 27.0, name=f"unmet_glitch_quiet_dc_{os.getpid()}")
     return Measured(analog.flag_clear(flag, "tt"),
                     f"FLAG {flag:.2f} V at the DC operating point (tt 27 C, RST=0): it sets itself on a quiet supply")
 
