@@ -13,30 +13,28 @@ class _OneLineParser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: error: {message} (see --help)\n")
 
 
-def int_at_least(lo: int, what: str):
-    """An argparse type: a whole number >= lo, or one error naming ``what``."""
-    def convert(text: str) -> int:
+def _bounded(convert, kind: str, lo, what: str, strict: bool):
+    """An argparse type: ``convert(text)`` at or above ``lo`` (above it when ``strict``), finite;
+    anything else one error naming ``what``."""
+    def check(text: str):
         try:
-            v = int(text)
+            v = convert(text)
         except ValueError:
-            raise argparse.ArgumentTypeError(f"{what} {text!r} is not a whole number") from None
-        if v < lo:
-            raise argparse.ArgumentTypeError(f"{what} {v} is below {lo}")
+            raise argparse.ArgumentTypeError(f"{what} {text!r} is not {kind}") from None
+        if not (v > lo if strict else v >= lo) or v in (float("inf"), float("-inf")):
+            raise argparse.ArgumentTypeError(f"{what} {v:g} must be {'above' if strict else 'at least'} {lo:g}")
         return v
-    return convert
+    return check
+
+
+def int_at_least(lo: int, what: str):
+    """An argparse type: a whole number >= lo."""
+    return _bounded(int, "a whole number", lo, what, strict=False)
 
 
 def float_above(lo: float, what: str):
-    """An argparse type: a finite number > lo, or one error naming ``what``."""
-    def convert(text: str) -> float:
-        try:
-            v = float(text)
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"{what} {text!r} is not a number") from None
-        if not (v > lo and v != float("inf")):
-            raise argparse.ArgumentTypeError(f"{what} {v:g} must be above {lo:g}")
-        return v
-    return convert
+    """An argparse type: a finite number > lo."""
+    return _bounded(float, "a number", lo, what, strict=True)
 
 
 def parser(module: str, doc: str | None, description: str | None = None) -> argparse.ArgumentParser:

@@ -434,6 +434,19 @@ def apply_marks(items, listed_rows: dict[str, str]) -> None:
                                                   reason=f"UNMET.md row {row}: {listed_rows[row]}"))
 
 
+# pytest names that leave a test out or expect it to fail: only apply_marks may make one
+EXEMPTING_NAMES = {"skip", "skipif", "xfail", "importorskip"}
+
+
+def pytest_exemptions(path: Path) -> list[str]:
+    """Code (not comments or strings) in ``path`` that names a pytest skip or xfail."""
+    import tokenize
+
+    with Path(path).open() as f:
+        return [f"{Path(path).name}:{t.start[0]}: {t.line.strip()}" for t in tokenize.generate_tokens(f.readline)
+                if t.type == tokenize.NAME and t.string in EXEMPTING_NAMES]
+
+
 def main(argv: list[str] | None = None) -> int:
 
     p = parser("iris_entropy.unmet", __doc__)

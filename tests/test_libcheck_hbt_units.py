@@ -89,7 +89,7 @@ def test_family_and_agreement_text():
 # ------------------------------------------------------------------ calibrate: hand case
 SWITCH_INV = """* ideal switch inverter: 1 kohm switches, A has 1 fF to each rail, VDD to VSS 1.2 Gohm
 .model swm sw vt=0.6 vh=0.001 ron=1k roff=1e15
-.subckt sg13g2_inv_1 Y A VDD VSS
+.subckt switch_inv Y A VDD VSS
 SP VDD Y VDD A swm
 SN Y VSS A VSS swm
 CAV A VDD 1f
@@ -108,7 +108,7 @@ def test_bench_conventions_on_an_ideal_switch_inverter(test_build_dir):
     net.write_text(SWITCH_INV)
     corner = spec.load().row_corner("typ_1p20V_25C")
     load_pf = 0.01
-    deck = C.inv_deck(net, V, 0.0186, load_pf)
+    deck = C.inv_deck(net, V, 0.0186, load_pf, cell="switch_inv")
     m = C.run_decks([(deck, f"tests/{test_build_dir.name}/inv")], corner)[0]
     rc = 1e3 * load_pf * 1e-12
     assert m["d_rise"] == pytest.approx(rc * math.log(2), rel=0.02)
@@ -119,7 +119,7 @@ def test_bench_conventions_on_an_ideal_switch_inverter(test_build_dir):
     e_int = C.internal_energy_pj(e_rise, (("Y", "rise"),), load_pf, V, m["qin_rise"] * 1e12)
     assert abs(e_int) < 0.01 * load_pf * V * V
     assert abs(m["qramp_fall"]) / V == pytest.approx(2e-15, rel=0.01)      # A rising: 2 fF
-    leak = C.leak_states(net, C.INV, V, [{"A": 0}, {"A": 1}], {"Y": load_pf}, corner,
+    leak = C.leak_states(net, "switch_inv", V, [{"A": 0}, {"A": 1}], {"Y": load_pf}, corner,
                          f"tests/{test_build_dir.name}/leak")
     assert leak[0]["leakdd"] == pytest.approx(1.2e-9, rel=0.01) and leak[0]["leak"] == pytest.approx(1.2e-9, rel=0.01)
     assert leak[1]["leak"] - leak[1]["leakdd"] == pytest.approx(1.2e-9, rel=0.01)   # the input's share

@@ -25,7 +25,7 @@ def test_same_seed_same_die_and_every_die_simulates_cold_and_hot():
     """Regression for the former 'Timestep too small' at the arbiter's clock follower
     (xarb.xl.xqf2, every die at 125 degC): the bench's 2 ps step (bench.TMAX_S) must let
     every die finish at 27 and 125 degC.  A die the simulator cannot finish is a
-    FAILURE of this check, not a skip."""
+    FAILURE of this check, never a test left out."""
     chal = bench.challenges(2, 2, 11)
     nets = bench.NetlistSet.schematic()
     a, b = bench.run_dies(chal, [5, 6], nets, tag="test-a", workers=2)

@@ -8,7 +8,7 @@
   is removed.  Live measurements of the same rows sit beside the figures' other tests.
 * The marker machinery: a listed row's passing test fails the run, an unlisted
   marked figure that fails fails the run, a marker naming no figure stops the run.
-* Nothing else in the suite is skipped or xfailed.
+* No other test is left out or expected to fail (unmet.pytest_exemptions).
 * `make release` refuses while the table holds a row, and tags when it is empty.
 """
 from __future__ import annotations
@@ -16,8 +16,7 @@ from __future__ import annotations
 import os
 import subprocess
 import sys
-import textwrap
-import tokenize
+import json
 from pathlib import Path
 
 import pytest
@@ -73,69 +72,38 @@ def _missed(row: str) -> unmet.Figure:
     return unmet.Figure(row, row, "g", "s", "c", "d", lambda: unmet.Measured(False, "m"))
 
 
+MINI_RUNS = json.loads((REPO / "tests" / "cases" / "unmet" / "mini_runs.json").read_text())
+
+
 def _mini_run(tmp_path: Path, listed_rows: list[str], body: str) -> subprocess.CompletedProcess:
     """pytest on one test file, with a table listing ``listed_rows``."""
     figs = tuple(_missed(r) for r in listed_rows)
     (tmp_path / "UNMET.md").write_text(unmet.render(figures=figs))
     (tmp_path / "conftest.py").write_text(_PLUGIN)
-    (tmp_path / "test_mini.py").write_text("import pytest\n" + textwrap.dedent(body))
+    (tmp_path / "test_mini.py").write_text("import pytest\n" + body)
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "no:xdist",
                            str(tmp_path)], cwd=tmp_path, capture_output=True, text=True)
 
 
-def test_listed_row_whose_figure_passes_fails_the_run(tmp_path):
-    r = _mini_run(tmp_path, ["puf-flips"], """
-        @pytest.mark.unmet("puf-flips")
-        def test_now_met():
-            assert True
-        """)
-    assert r.returncode == 1 and "XPASS(strict)" in r.stdout and "UNMET.md row puf-flips" in r.stdout, r.stdout
+@pytest.mark.parametrize("case", sorted(MINI_RUNS))
+def test_unmet_marker_on_a_miniature_suite(tmp_path, case):
+    """A listed row whose figure passes fails the run (strict); one whose figure fails is an
+    expected failure; a figure that fails without its row fails the run; a marker naming no
+    figure stops the run (tests/cases/unmet/mini_runs.json)."""
+    c = MINI_RUNS[case]
+    r = _mini_run(tmp_path, c["listed"], c["body"])
+    out = r.stdout + r.stderr
+    assert r.returncode == c["returncode"], out
+    for text in c["says"]:
+        assert text in out, (text, out)
 
 
-def test_listed_row_whose_figure_fails_is_an_xfail(tmp_path):
-    r = _mini_run(tmp_path, ["puf-flips"], """
-        @pytest.mark.unmet("puf-flips")
-        def test_still_missed():
-            assert False
-        """)
-    assert r.returncode == 0 and "1 xfailed" in r.stdout, r.stdout
-
-
-def test_unlisted_figure_that_fails_fails_the_run(tmp_path):
-    r = _mini_run(tmp_path, [], """
-        @pytest.mark.unmet("puf-flips")
-        def test_missed_without_row():
-            assert False
-        """)
-    assert r.returncode == 1 and "1 failed" in r.stdout, r.stdout
-
-
-def test_marker_naming_no_figure_stops_the_run(tmp_path):
-    r = _mini_run(tmp_path, [], """
-        @pytest.mark.unmet("nokit-row")
-        def test_x():
-            assert True
-        """)
-    assert r.returncode != 0 and "'nokit-row', not a figure" in (r.stdout + r.stderr), r.stdout + r.stderr
-
-
-# ------------------------------------------------------------------ nothing else skipped
-SKIP_NAMES = {"skip", "skipif", "xfail", "importorskip"}
-
-
-def _skip_names(path: Path) -> list[str]:
-    """Code (not comments or strings) that names a pytest skip or xfail."""
-    with path.open() as f:
-        return [f"{path.name}:{t.start[0]}: {t.line.strip()}" for t in tokenize.generate_tokens(f.readline)
-                if t.type == tokenize.NAME and t.string in SKIP_NAMES]
-
-
-def test_no_test_skips_or_xfails_outside_the_unmet_list(tmp_path):
-    hits = [h for p in sorted((REPO / "tests").glob("*.py")) for h in _skip_names(p)]
-    assert hits == [], "skips/xfails outside the unmet list:\n" + "\n".join(hits)
-    damaged = tmp_path / "test_d.py"
-    damaged.write_text("import pytest\n\n@pytest.mark.skipif(True, reason='x')\ndef test_a():\n    pytest.skip('y')\n")
-    assert len(_skip_names(damaged)) == 2
+# ------------------------------------------------------------------ nothing else is an expected failure
+def test_no_test_outside_the_unmet_list_is_left_out_or_expected_to_fail():
+    hits = [h for p in sorted((REPO / "tests").glob("*.py")) for h in unmet.pytest_exemptions(p)]
+    assert hits == [], "tests exempted outside the unmet list:\n" + "\n".join(hits)
+    damaged = REPO / "tests" / "cases" / "unmet" / "exempting_calls.txt"
+    assert len(unmet.pytest_exemptions(damaged)) == 2
 
 
 # ------------------------------------------------------------------ release

@@ -50,7 +50,7 @@ import math
 import os
 import re
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -71,13 +71,6 @@ KIT_LIB = ("libs.ref", "sg13g2_stdcell")
 
 def kit_gds() -> Path:
     return tech.kit_file(*KIT_LIB, "gds", "sg13g2_stdcell.gds")
-
-
-def _subckt_pins(path: Path, cell: str) -> tuple[str, ...]:
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", path.read_text(), re.M | re.I)
-    if not m:
-        raise BenchError(f"{path}: no .subckt {cell}")
-    return tuple(m.group(1).split())
 
 
 @functools.lru_cache(maxsize=None)
@@ -144,41 +137,9 @@ def _ngspice_names(text: str) -> str:
 
 
 # ------------------------------------------------------------------ decks on a netlist file
-@dataclass
-class KitDeck:
-    """deck.Deck's conventions on any netlist file: ``drive`` maps input pins to 0/1 or a PWL
-    text, ``loads`` output pins to pF; VDD/VSS ideal, the supply source is ``VDD``."""
-
-    netlist: Path
-    cell: str
-    vdd: float
-    drive: dict
-    loads: dict = field(default_factory=dict)
-    tstop_s: float = 4e-9
-    tmax_s: float = 2e-12
-    meas: list[str] = field(default_factory=list)
-    extra: list[str] = field(default_factory=list)
-    analysis: str = "tran"      # or "op": ``meas`` then holds control-block lines
-
-    def text(self) -> str:
-        lines = [f".include {self.netlist}", "VSS VSS 0 0", f"VDD VDD 0 {self.vdd:g}"]
-        pins = _subckt_pins(self.netlist, self.cell)
-        for p in pins:
-            if p in ("VDD", "VSS"):
-                continue
-            if p in self.drive:
-                d = self.drive[p]
-                lines.append(f"V{p} {p} 0 {d if isinstance(d, str) else f'{d * self.vdd:g}'}")
-            elif p in self.loads:
-                lines.append(f"CL{p} {p} 0 {self.loads[p]:g}p")
-            else:
-                raise BenchError(f"{self.cell}: pin {p} is neither driven nor loaded")
-        lines.append(f"XDUT {' '.join(pins)} {self.cell}")
-        lines += self.extra
-        if self.analysis == "op":
-            return "\n".join(lines + [".control", "op", *self.meas, ".endc"]) + "\n"
-        lines.append(f".tran {self.tmax_s:.3e} {self.tstop_s:.4e} 0 {self.tmax_s:.3e}")
-        return "\n".join(lines + self.meas) + "\n"
+def kit_deck(netlist: Path, cell: str, vdd: float, drive: dict, loads: dict | None = None, **kw) -> D.Deck:
+    """deck.Deck on a kit netlist file: ``loads`` maps output pins to pF."""
+    return D.Deck(cell, vdd, drive, netlist=netlist, loads=dict(loads or {}), **kw)
 
 
 # ngspice 45 can stop with 'Timestep too small' when a time point lands a rounding error
@@ -192,7 +153,7 @@ def _jobs(decks, corner):
                     corner={"mos": D.MOS_SECTION[corner.process]}, temp_c=corner.temp_c) for d, n in decks]
 
 
-def run_decks(decks: list[tuple[KitDeck, str]], corner: spec.RowCorner) -> list[dict[str, float]]:
+def run_decks(decks: list[tuple[D.Deck, str]], corner: spec.RowCorner) -> list[dict[str, float]]:
     """Each deck's .meas values (lower-case names), the decks run in parallel."""
     res = sim.run_many(_jobs(decks, corner), keep_errors=True)
     again = [i for i, r in enumerate(res) if isinstance(r, Exception) and "timestep too small" in str(r).lower()]
@@ -309,7 +270,7 @@ def _ramp(t50_s: float, slew_ns: float) -> tuple[float, float]:
     return t50_s - h, t50_s + h
 
 
-def inv_deck(net: Path, vdd: float, slew_ns: float, load_pf: float) -> KitDeck:
+def inv_deck(net: Path, vdd: float, slew_ns: float, load_pf: float, cell: str = INV) -> D.Deck:
     """A rises at 1 ns and falls at 3.5 ns: both arcs, both events' rail charges, A's charge."""
     t1, t2 = INV_T_RISE_IN, INV_T_FALL_IN
     m = [D.meas_delay("d_fall", "A", True, "Y", False, vdd, t1 - 0.5e-9),
@@ -319,11 +280,11 @@ def inv_deck(net: Path, vdd: float, slew_ns: float, load_pf: float) -> KitDeck:
     for tag, t in (("fall", t1), ("rise", t2)):     # named by Y's edge
         m += meas_rail_charges(tag, "A", *_window(t, slew_ns))
         m.append(meas_pin_charge(f"qramp_{tag}", "A", *_ramp(t, slew_ns)))
-    return KitDeck(net, INV, vdd, {"A": D.pwl(0, [(t1, slew_ns), (t2, slew_ns)], vdd)}, {"Y": load_pf},
+    return kit_deck(net, cell, vdd, {"A": D.pwl(0, [(t1, slew_ns), (t2, slew_ns)], vdd)}, {"Y": load_pf},
                    tstop_s=t2 + EVENT_S + 0.1e-9, meas=m)
 
 
-def leak_deck(net: Path, cell: str, vdd: float, state: dict, loads: dict) -> KitDeck:
+def leak_deck(net: Path, cell: str, vdd: float, state: dict, loads: dict) -> D.Deck:
     """One static state by a DC operating point (a transient does not reach it: a node between
     two off transistors settles through their subthreshold currents, ~1/t, still nA after
     tens of ns).  ``leak`` (W): the power every source delivers -- VDD's and each input's
@@ -332,14 +293,14 @@ def leak_deck(net: Path, cell: str, vdd: float, state: dict, loads: dict) -> Kit
     :func:`leak_states` (nodesets)."""
     power = " + ".join([f"i(VDD)*{vdd:g}"] + [f"i(V{p})*v({p})" for p in state])
     m = [f"let leak = -({power})", "print leak", f"let leakdd = -i(VDD)*{vdd:g}", "print leakdd"]
-    return KitDeck(net, cell, vdd, dict(state), loads, meas=m, analysis="op")
+    return kit_deck(net, cell, vdd, dict(state), loads, meas=m, analysis="op")
 
 
 # ------------------------------------------------------------------ sg13g2_dfrbpq_1
 DFF_T_QR, DFF_T_QF = 0.8e-9, 2.0e-9       # timing deck: the clock edges that raise / lower Q
 
 
-def dff_timing_deck(net: Path, vdd: float, slew_ns: float, load_pf: float) -> KitDeck:
+def dff_timing_deck(net: Path, vdd: float, slew_ns: float, load_pf: float) -> D.Deck:
     """CLK->Q both edges: RESET_B released, D rises, CLK rises at 0.8 ns (Q rises), falls at
     1.3 ns, D falls at 1.5 ns, CLK rises at 2 ns (Q falls).  Fine steps: transitions."""
     r = D.ramp_s(slew_ns)
@@ -350,7 +311,7 @@ def dff_timing_deck(net: Path, vdd: float, slew_ns: float, load_pf: float) -> Ki
          D.meas_transition("t_rise", "Q", True, vdd, DFF_T_QR - 0.2e-9),
          D.meas_delay("d_fall", "CLK", True, "Q", False, vdd, DFF_T_QF - 0.2e-9),
          D.meas_transition("t_fall", "Q", False, vdd, DFF_T_QF - 0.2e-9)]
-    return KitDeck(net, DFF, vdd, {"CLK": clk, "D": d, "RESET_B": rb}, {"Q": load_pf},
+    return kit_deck(net, DFF, vdd, {"CLK": clk, "D": d, "RESET_B": rb}, {"Q": load_pf},
                    tstop_s=DFF_T_QF + 0.8e-9, meas=m)
 
 
@@ -368,7 +329,7 @@ DFF_EVENT_S = 1.2e-9
 ENERGY_TMAX_S = 10e-12    # charges to ~0.5 % (checked against 1 ps steps)
 
 
-def dff_energy_deck(net: Path, vdd: float, slew_ns: float, load_pf: float) -> KitDeck:
+def dff_energy_deck(net: Path, vdd: float, slew_ns: float, load_pf: float) -> D.Deck:
     clk = D.pwl(0, [(t, slew_ns) for t in DFF_CLK], vdd)
     d = D.pwl(0, [(DFF_D_RISE, slew_ns), (DFF_D_FALL, slew_ns)], vdd)
     rb = D.pwl(0, [(DFF_RB_RISE, slew_ns), (DFF_RB_FALL, slew_ns)], vdd)
@@ -381,7 +342,7 @@ def dff_energy_deck(net: Path, vdd: float, slew_ns: float, load_pf: float) -> Ki
                         ("rb_rise", "RESET_B", DFF_RB_RISE), ("rb_fall", "RESET_B", DFF_RB_FALL)):
         m.append(meas_pin_charge(f"qramp_{tag}", pin, *_ramp(t, slew_ns)))
         m.append(meas_pin_charge(f"qfull_{tag}", pin, t - h - PRE_S, t + 0.25e-9))
-    return KitDeck(net, DFF, vdd, {"CLK": clk, "D": d, "RESET_B": rb}, {"Q": load_pf},
+    return kit_deck(net, DFF, vdd, {"CLK": clk, "D": d, "RESET_B": rb}, {"Q": load_pf},
                    tstop_s=DFF_RB_FALL + 0.6e-9, tmax_s=ENERGY_TMAX_S, meas=m)
 
 
@@ -412,7 +373,7 @@ def leak_states(net: Path, cell: str, vdd: float, states: list[dict], loads: dic
             t = k * LEAK_HOLD_S
             pts += [(t, states[k - 1][p] * vdd), (t + 10e-12, states[k][p] * vdd)]
         drive[p] = "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
-    walk = KitDeck(net, cell, vdd, drive, loads, tstop_s=len(states) * LEAK_HOLD_S, tmax_s=20e-12,
+    walk = kit_deck(net, cell, vdd, drive, loads, tstop_s=len(states) * LEAK_HOLD_S, tmax_s=20e-12,
                    extra=[".options method=gear"])
     res = sim.run(walk.text(), corner={"mos": D.MOS_SECTION[corner.process]}, temp_c=corner.temp_c,
                   name=f"libcheck/kit/{corner.name}/{name}/walk", raw=True)
@@ -522,7 +483,7 @@ def dff_constraint(kind: str, x_s: float, vdd: float, slew_ns: float, clk_slew_n
 
 
 def constraint_deck(net: Path, kind: str, x_s: float, vdd: float, slew_ns: float, clk_slew_ns: float,
-                    load_pf: float) -> KitDeck:
+                    load_pf: float) -> D.Deck:
     cs = dff_constraint(kind, x_s, vdd, slew_ns, clk_slew_ns)
     tg = cs.t_end_s - 0.05e-9
     # a guard node that crosses 50 % at tg whatever Q did, so the delay .meas always ends
@@ -537,7 +498,7 @@ def constraint_deck(net: Path, kind: str, x_s: float, vdd: float, slew_ns: float
          f".meas tran qend FIND v(Q) AT={cs.t_end_s:.4e}",
          f".meas tran qmax MAX v(Q) FROM={cs.ref_after_s:.4e} TO={cs.t_end_s:.4e}",
          f".meas tran tg PARAM='{tg:.4e}'"]
-    return KitDeck(net, DFF, vdd, cs.drive, {"Q": load_pf}, tstop_s=cs.t_end_s + 0.02e-9,
+    return kit_deck(net, DFF, vdd, cs.drive, {"Q": load_pf}, tstop_s=cs.t_end_s + 0.02e-9,
                    tmax_s=CONSTRAINT_TMAX_S, meas=m, extra=extra)
 
 

@@ -57,13 +57,18 @@ def extracted(cell: str) -> Path:
     return out
 
 
+def subckt_pins(path: Path, cell: str) -> tuple[str, ...]:
+    """The pins of subcircuit ``cell`` in the netlist file ``path``, in order."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", Path(path).read_text(), re.M | re.I)
+    if not m:
+        raise BenchError(f"{path}: no .subckt {cell}")
+    return tuple(m.group(1).split())
+
+
 @functools.lru_cache(maxsize=None)
 def pins(cell: str) -> tuple[str, ...]:
-    """The subcircuit's pins in order, from the extracted netlist."""
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", extracted(cell).read_text(), re.M | re.I)
-    if not m:
-        raise BenchError(f"{extracted(cell)}: no .subckt {cell}")
-    return tuple(m.group(1).split())
+    """The row cell's pins in order, from this check's extracted netlist."""
+    return subckt_pins(extracted(cell), cell)
 
 
 # ------------------------------------------------------------------ sources
@@ -86,7 +91,11 @@ def pwl(start: int, edges: list[tuple[float, float]], vdd: float) -> str:
 # ------------------------------------------------------------------ decks
 @dataclass
 class Deck:
-    """One bench: ``drive`` maps input pins to 0/1 or a PWL text, ``load_pf`` every output's C."""
+    """One bench: ``drive`` maps input pins to 0/1 or a PWL text, ``load_pf`` every output's C
+    (``loads`` per pin, pF, where they differ).  ``netlist``: a netlist file holding
+    ``cell`` (default: this check's extraction of the row cell; libcheck.calibrate gives the
+    kit's).  ``extra``: lines after the instance (``.ic``, ``.nodeset``).  ``analysis``
+    "tran", or "op" with ``meas`` as control-block lines."""
 
     cell: str
     vdd: float
@@ -97,27 +106,32 @@ class Deck:
     tmax_s: float = 2e-12
     meas: list[str] = field(default_factory=list)
     analysis: str = "tran"
+    netlist: Path | None = None
+    loads: dict = field(default_factory=dict)
+    extra: list[str] = field(default_factory=list)
 
     def text(self) -> str:
-        lines = [f".include {extracted(self.cell)}", "VSS VSS 0 0", f"VDD VDD 0 {self.vdd:g}"]
+        net = self.netlist or extracted(self.cell)
+        lines = [f".include {net}", "VSS VSS 0 0", f"VDD VDD 0 {self.vdd:g}"]
         conn = []
-        for p in pins(self.cell):
-            if p in ("VDD", "VSS"):
-                conn.append(p)
-                continue
+        for p in subckt_pins(net, self.cell) if self.netlist else pins(self.cell):
             conn.append(p)
+            if p in ("VDD", "VSS"):
+                continue
             if p in self.drive:
                 d = self.drive[p]
                 lines.append(f"V{p} {p} 0 {d if isinstance(d, str) else f'{d * self.vdd:g}'}")
+            elif p in self.loads:
+                lines.append(f"CL{p} {p} 0 {self.loads[p]:g}p")
             elif p in self.outputs:
                 lines.append(f"CL{p} {p} 0 {self.load_pf:g}p")
             else:
                 raise BenchError(f"{self.cell}: pin {p} is neither driven nor a listed output")
         lines.append(f"XDUT {' '.join(conn)} {self.cell}")
-        if self.analysis == "tran":
-            lines.append(f".tran {self.tmax_s:.3e} {self.tstop_s:.4e} 0 {self.tmax_s:.3e}")
-        else:
-            lines.append(".op")
+        lines += self.extra
+        if self.analysis == "op":
+            return "\n".join(lines + [".control", "op", *self.meas, ".endc"]) + "\n"
+        lines.append(f".tran {self.tmax_s:.3e} {self.tstop_s:.4e} 0 {self.tmax_s:.3e}")
         return "\n".join(lines + self.meas) + "\n"
 
 
