@@ -18,6 +18,9 @@ def test_point_is_drc_clean(name, test_build_dir, ci_row):
     ci_row(f"primitive {name}", "kit DRC", result.passed, f"{sum(result.counts.values())} items")
     assert result.lyrdbs, "DRC left no report"
     assert result.passed, result.summary()
+    # one KLayout thread per run (drc.DRC_THREADS): the threaded deep-mode run segfaults now and then
+    logs = "".join(p.read_text(errors="replace") for p in result.run_dir.glob("*.log"))
+    assert "Klayout will use 1 thread(s)" in logs, "the kit DRC did not run on one thread"
 
 
 def _metal1_space_cut(src, top, out, space_um):

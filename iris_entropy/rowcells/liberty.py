@@ -45,22 +45,22 @@ from pathlib import Path
 import numpy as np
 
 from ..command import parser
-from .. import sim, spec
-from ..cml.benches import crossings
+from .. import spec
 from ..build import REPO
 from ..errors import IrisError
-from .func_check import MOS_SECTION
-from .netlist import Subckt, cell_cdl, cell_dir, extracted_cached, to_ngspice
+from .netlist import cell_cdl, cell_dir, extracted_cached
 from .row_layout import pin_directions
+from .libdeck import (LOADS_PF, SLEWS_NS, _cur, _edge, _energy_pj, _grid, _ramp_full_s,
+                      _run, _vec, _zeros, multi_deck, pwl)
+from .libcons import (CONS_HI, CONS_LO, CONS_RES, FLOPS, MPW_HI, MPW_LO, MPW_RES, bisect,
+                      flop_searches)
+from .libcons import Search, make_search  # noqa: F401  (the constraint searches, for tests)
 
 _LIB = spec.load().row_liberty          # spec/library.toml [row_liberty]
-SLEWS_NS = tuple(_LIB["slew_index_ns"])  # input transition 20..80 %
-LOADS_PF = tuple(_LIB["load_index_pf"])
 MAX_TRANSITION_NS = float(_LIB["default_max_transition_ns"])
 MAX_CAPACITANCE_PF = float(_LIB["max_capacitance_pf"])
 MAX_FANOUT = int(_LIB["default_max_fanout"])
 RESIM_TOL = 0.10   # a re-simulated arc agrees with its table entry within 10 % (tests/test_liberty.py)
-TSTEP = "5p"
 LIB_DIR = REPO / "lib"
 CELLS = ("irb_puf_sw_1", "irb_vn_1", "irb_samp_dff_1", "irb_samp_dff_2",
          "irb_glitch_1", "irb_tmon_1", "irb_shield_1")
@@ -118,108 +118,6 @@ FUNCTIONS = {
     "irb_samp_dff_2": {"Q": "IQ"},
     "irb_shield_1": {"SOUT": "P"},
 }
-# clocked cells: clock, observed output, data pins with the other data pin's static
-# value, and the reset pin (held 1 until after the capture edge) if any
-FLOPS = {
-    "irb_samp_dff_1": dict(clk="CLK", q="Q", data=("D",), rst=None, static={}),
-    "irb_samp_dff_2": dict(clk="CLK", q="Q", data=("D",), rst=None, static={}),
-    "irb_shield_1": dict(clk="CLK", q="ERR", data=("SIN", "P"), rst="RST", static={"SIN": 0, "P": 0}),
-}
-
-
-# ------------------------------------------------------------------ deck helpers
-def _ramp_full_s(slew_ns):
-    return slew_ns * 1e-9 / 0.6  # 0..100 % ramp whose 20..80 % part lasts slew_ns
-
-
-def pwl(v0: int, edges, vdd: float) -> str:
-    """PWL text: start at v0 (0/1), then each (t50_s, slew_ns) edge toggles the level."""
-    pts = [f"0 {v0 * vdd:g}"]
-    level = v0
-    for t50, slew in sorted(edges):
-        r = _ramp_full_s(slew)
-        new = 1 - level
-        pts.append(f"{t50 - r / 2:.6e} {level * vdd:g} {t50 + r / 2:.6e} {new * vdd:g}")
-        level = new
-    return f"PWL({' '.join(pts)})"
-
-
-def multi_deck(sub: Subckt, instances: list, vdd: float, t_end_s: float, tstep: str = TSTEP) -> str:
-    """One deck, one copy of the cell per instance.  An instance is a dict with
-    ``drive`` {input pin: 0/1 or PWL text} and ``load`` (pF on every output).
-    Copy k's nodes are <pin>_k; its supply is VDD_k (source VDD_k)."""
-    dirs = pin_directions(cell_cdl(sub.name))
-    lines = [to_ngspice(sub), "VSS VSS 0 0"]
-    for k, inst in enumerate(instances):
-        lines.append(f"VDD_{k} VDD_{k} 0 {vdd}")
-        conn = []
-        for p in sub.pins:
-            if p == "VSS":
-                conn.append("VSS")
-            elif p == "VDD":
-                conn.append(f"VDD_{k}")
-            else:
-                conn.append(f"{p}_{k}")
-                if dirs[p] == "INPUT":
-                    d = inst["drive"].get(p, 0)
-                    val = d if isinstance(d, str) else f"{d * vdd:g}"
-                    lines.append(f"V{p}_{k} {p}_{k} 0 {val}")
-                elif dirs[p] == "OUTPUT":
-                    lines.append(f"C{p}_{k} {p}_{k} 0 {inst.get('load', 0.001)}p")
-        lines.append(f"X{k} {' '.join(conn)} {sub.name}")
-    lines.append(f".tran {tstep} {t_end_s:.4e}")
-    return "\n".join(lines) + "\n"
-
-
-def _vec(vec, node):
-    key = next((k for k in vec if k.lower() == f"v({node.lower()})"), None)
-    if key is None:
-        raise IrisError(f"no vector for node {node}")
-    return vec[key]
-
-
-def _cur(vec, src):
-    key = next((k for k in vec if k.lower() in (f"i({src.lower()})", f"{src.lower()}#branch")), None)
-    if key is None:
-        raise IrisError(f"no current vector for source {src}")
-    return vec[key]
-
-
-def _first_after(t, y, level, t0, what=""):
-    cs = [c for c in crossings(t, y, level) if c > t0]
-    if not cs:
-        raise IrisError(f"{what}: no crossing of {level:.3f} V after {t0 * 1e9:.3f} ns")
-    return cs[0]
-
-
-def _edge(t, y, vdd, t0, what):
-    """(t50, 20..80 transition, rises?) of the first output edge after t0."""
-    t50 = _first_after(t, y, vdd / 2, t0, what)
-    rises = float(np.interp(t50 + 20e-12, t, y)) > vdd / 2
-    lo = _first_after(t, y, 0.2 * vdd, t0, what)
-    hi = _first_after(t, y, 0.8 * vdd, t0, what)
-    return t50, abs(hi - lo), rises
-
-
-def _energy_pj(vec, k, t0, t1, vdd):
-    t = vec["time"]
-    i = _cur(vec, f"VDD_{k}")
-    w = (t >= t0) & (t <= t1)
-    return -np.trapezoid(i[w], t[w]) * vdd * 1e12
-
-
-def _run(jobs):
-    return sim.run_many([sim.Job(deck=d, corner={"mos": MOS_SECTION[c.process]}, temp_c=c.temp_c, name=n) for d, c, n in jobs])
-
-
-def _grid():
-    return [(s_i, l_i) for s_i in range(len(SLEWS_NS)) for l_i in range(len(LOADS_PF))]
-
-
-def _zeros():
-    return np.zeros((len(SLEWS_NS), len(LOADS_PF)))
-
-
 # ------------------------------------------------------------------ combinational
 T1, T2, T_COMB_END = 0.5e-9, 3.5e-9, 6.5e-9
 
@@ -300,164 +198,6 @@ def ckq_tables(vec, cell, points, vdd):
             tb[f"{want}_transition"][s_i, l_i] = tr * 1e9
             tb[f"{want}_power"][s_i, l_i] = e
     return tb
-
-
-# ------------------------------------------------------------------ constraints
-# Setup/hold and minimum pulse width are found by bisection on a fixed grid: a bit
-# is "captured" when the observed output, sampled a fixed time after the capture
-# edge, is on the wanted side of VDD/2.  The constraint is the smallest grid offset
-# that captures, given that offsets above it capture too (one pass/fail boundary
-# in the bracket: the top of the bracket must capture, else IrisError; if the
-# bottom captures as well, the bottom is stated, a conservative bound).  Each
-# probe is one single-copy ngspice run; all searches of a corner step together.
-# The data pin starts (DC) at its old level; a first CLK pulse at TC1 (high 0.6 ns,
-# over twice the slowest minimum pulse width) captures it, the edge under test is at
-# TC2, Q is sampled at TC2 + 1.5 ns.  The earliest data edge (CONS_HI before TC2)
-# comes 0.54 ns after the first pulse's falling edge.
-TC1, TC2 = 0.3e-9, 2.1e-9
-T_SAMPLE = TC2 + 1.5e-9
-KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-CONS_LO, CONS_HI, CONS_RES = -0.30, 0.66, 0.0075   # ns: bracket and resolution (2**7 steps)
-MPW_LO, MPW_HI, MPW_RES = 0.02, 0.66, 0.0025       # ns: bracket and resolution (2**8 steps)
-
-
-def _constraint_inst(cell, kind, data, x_ns, vdd):
-    """One copy: the data pin's edge at TC2 -/+ x_ns; returns (drive, want)."""
-    f = FLOPS[cell]
-    clk = pwl(0, [(TC1, 0.05), (TC1 + 0.6e-9, 0.05), (TC2, 0.05), (TC2 + 0.6e-9, 0.05)], vdd)
-    td = TC2 - x_ns * 1e-9 if kind.startswith("setup") else TC2 + x_ns * 1e-9
-    rising = kind.endswith("rise")
-    drive = dict(f["static"])
-    drive[f["clk"]] = clk
-    drive[data] = pwl(int(not rising), [(td, 0.05)], vdd)
-    if f["rst"]:
-        drive[f["rst"]] = pwl(1, [(TC2 + 0.4e-9, 0.05)], vdd)
-    want = int(rising) if kind.startswith("setup") else int(not rising)
-    return drive, want
-
-
-def constraint_keys(cell):
-    return [(kind, d) for d in FLOPS[cell]["data"] for kind in KINDS]
-
-
-def _high(vec, node, t_s, vdd) -> bool:
-    return float(np.interp(t_s, vec["time"], _vec(vec, node))) > vdd / 2
-
-
-def constraint_probe(cell, sub, corner: Corner, tag: str, kind: str, data: str, x_ns: float):
-    """(job, captured(vectors) -> bool) for one setup/hold offset."""
-    drive, want = _constraint_inst(cell, kind, data, x_ns, corner.vdd_v)
-    deck = multi_deck(sub, [{"drive": drive, "load": 0.005}], corner.vdd_v, T_SAMPLE + 0.1e-9)
-    q = FLOPS[cell]["q"]
-    return ((deck, corner, f"lib_{tag}_{cell}_{corner.name}_{kind}_{data}_{x_ns:+.4f}"),
-            lambda vec: _high(vec, f"{q}_0", T_SAMPLE, corner.vdd_v) == bool(want))
-
-
-def _mpw_inst(cell, high, w_ns, vdd):
-    f = FLOPS[cell]
-    w = w_ns * 1e-9
-    rises = (1e-9, 3e-9, 5e-9)
-    edges = []
-    for tr in rises:
-        edges += [(tr, 0.02), (tr + w, 0.02)] if high else [(tr - w, 0.02), (tr, 0.02)]
-    drive = {f["clk"]: pwl(0 if high else 1, edges, vdd), f["data"][0]: pwl(0, [(2e-9, 0.05), (4e-9, 0.05)], vdd)}
-    return drive
-
-
-def mpw_probe(cell, sub, corner: Corner, tag: str, high: bool, w_ns: float):
-    """(job, captured(vectors) -> bool) for one CLK high/low width: 3 pulses capture
-    0, 1, 0; Q checked after the last two."""
-    deck = multi_deck(sub, [{"drive": _mpw_inst(cell, high, w_ns, corner.vdd_v), "load": 0.005}],
-                      corner.vdd_v, 7e-9)
-    q, v = f"{FLOPS[cell]['q']}_0", corner.vdd_v
-    return ((deck, corner, f"lib_{tag}_{cell}_{corner.name}_mpw_{'hl'[not high]}_{w_ns:.4f}"),
-            lambda vec: _high(vec, q, 4.9e-9, v) and not _high(vec, q, 6.9e-9, v))
-
-
-@dataclass
-class Search:
-    """Bisection of one pass/fail boundary on the grid lo + i*res, i = 0..n."""
-    what: str
-    lo: float
-    res: float
-    n: int
-    probe: object            # x_ns -> (job, ok(vectors))
-    i_fail: int = 0          # assumed failing until probed (grid bottom)
-    i_pass: int | None = None
-    bottom_probed: bool = False
-    result: float | None = None
-
-    def x(self, i):
-        return round(self.lo + i * self.res, 4)
-
-    def next_points(self):
-        if self.result is not None:
-            return []
-        if self.i_pass is None:                     # first round: the top and the middle
-            return [self.n, self.n // 2]
-        if self.i_pass - self.i_fail > 1:
-            return [(self.i_fail + self.i_pass) // 2]
-        if self.i_fail == 0 and not self.bottom_probed:
-            return [0]
-        return []
-
-    def record(self, i, ok):
-        if i == self.n and not ok:
-            raise IrisError(f"{self.what}: fails at the top of its search range ({self.x(self.n)} ns)")
-        if i == 0:
-            self.bottom_probed = True
-        if ok:
-            self.i_pass = i if self.i_pass is None else min(self.i_pass, i)
-        elif i > self.i_fail:
-            self.i_fail = i
-
-    def settle(self):
-        if self.result is None and not self.next_points():
-            self.result = self.x(self.i_pass)
-
-
-def make_search(what, lo, hi, res, probe) -> Search:
-    n = int(round((hi - lo) / res))
-    if abs(lo + n * res - hi) > 1e-9 or n & (n - 1):
-        raise IrisError(f"{what}: search bracket {lo}..{hi} ns is not 2**k steps of {res} ns")
-    return Search(what, lo, res, n, probe)
-
-
-def bisect(searches, first_jobs=(), first_handlers=()):
-    """Step every search to its result, all probes of a round in one run_many batch
-    (the first batch also runs ``first_jobs``, dispatched to ``first_handlers``)."""
-    jobs, handlers = list(first_jobs), list(first_handlers)
-    while True:
-        probes = []
-        for s in searches:
-            for i in s.next_points():
-                job, ok = s.probe(s.x(i))
-                jobs.append(job)
-                probes.append((s, i, ok))
-        if not jobs:
-            return
-        results = _run(jobs)
-        _dispatch(handlers, results[:len(handlers)])
-        for (s, i, ok), r in zip(probes, results[len(handlers):]):
-            s.record(i, ok(r.vectors()))
-        for s in searches:
-            s.settle()
-        jobs, handlers = [], []
-
-
-def flop_searches(cell, sub, corner: Corner, tag: str) -> dict:
-    """{(kind, data): Search, ('mpw', 'high'/'low'): Search} of one clocked cell."""
-    out = {}
-    for kind, d in constraint_keys(cell):
-        out[(kind, d)] = make_search(
-            f"{cell} {corner.name}: {kind} of {d}", CONS_LO, CONS_HI, CONS_RES,
-            lambda x, kind=kind, d=d: constraint_probe(cell, sub, corner, tag, kind, d, x))
-    if FLOPS[cell]["rst"] is None:
-        for label in ("high", "low"):
-            out[("mpw", label)] = make_search(
-                f"{cell} {corner.name}: CLK {label} pulse", MPW_LO, MPW_HI, MPW_RES,
-                lambda w, high=(label == "high"): mpw_probe(cell, sub, corner, tag, high, w))
-    return out
 
 
 # ------------------------------------------------------------------ pin cap, leakage
@@ -543,11 +283,6 @@ def characterise(corner: Corner, cells=CELLS, tag="lib") -> dict:
         if ("mpw", "high") in ss:
             data[c]["mpw"] = {label: ss[("mpw", label)].result for label in ("high", "low")}
     return data
-
-
-def _dispatch(handlers, results):
-    for h, r in zip(handlers, results, strict=True):
-        h(r.vectors())
 
 
 # ------------------------------------------------------------------ Liberty text

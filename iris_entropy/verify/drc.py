@@ -60,6 +60,7 @@ def check_gds_top(gds: Path, top: str) -> Path:
     return gds
 
 
+DRC_THREADS = 1          # KLayout threads per kit DRC run (see drc())
 RUN_MARK = ".iris_run"   # written into every run folder this package makes
 
 
@@ -176,8 +177,14 @@ def drc(gds: Path, top: str, run_dir: Path | None = None,
     script = tech.kit_file("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     run_dir = fresh_dir(run_dir or build_dir("drc") / f"{gds.stem}_{top}", inputs=(gds,))
     # --mp is left at 1: on a lone cell the per-table split costs 5x more than it saves.
+    # One KLayout thread (run_drc.py passes --density_thr to the deck's `threads` switch,
+    # default: every core): the multi-threaded deep-mode run on this deck segfaults now and
+    # then (KLayout exits 11, "Signal number: 11"; it failed a CI run on 8 cores with 8
+    # test workers; KLayout issue 1907 reports the same on the IHP deck), and one thread
+    # costs nothing here (irb_cml_arb: 15.5 s on 1 thread, 13.6 s on 8).
     argv = [kit_python(), str(script), f"--path={gds}", f"--topcell={top}",
-            f"--run_dir={run_dir}", "--no_density", *(extra_args or [])]
+            f"--run_dir={run_dir}", "--no_density", f"--density_thr={DRC_THREADS}",
+            *(extra_args or [])]
     t0 = time.monotonic()
     rc = run_tool(argv, run_dir, "iris_drc.log")
     seconds = time.monotonic() - t0
