@@ -29,8 +29,8 @@ irb_cml2cmos -- CML (VCC = 2.6 V domain) to full-swing 1.2 V CMOS (VDD). OUT is 
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| IN_P | input | 3.93 |
-| IN_N | input | 3.85 |
+| IN_P | input | 3.92 |
+| IN_N | input | 3.88 |
 | OUT | output | - |
 | VCC | supply | - |
 | VDD | supply | - |
@@ -40,10 +40,10 @@ irb_cml2cmos -- CML (VCC = 2.6 V domain) to full-swing 1.2 V CMOS (VDD). OUT is 
 
 | corner | ICC (mA) | IN_P->OUT rise/fall (ps) | OUT 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 0.398 | 262.09 / 234.04 | 31.75 / 28.87 |
-| typ_27C | 0.409 | 258.03 / 230.51 | 34.99 / 31.70 |
-| typ_125C | 0.425 | 261.40 / 235.15 | 40.89 / 37.52 |
-| wcs_125C | 0.385 | 311.09 / 274.75 | 46.01 / 42.43 |
+| typ_m40C | 0.398 | 262.06 / 233.86 | 31.80 / 28.87 |
+| typ_27C | 0.409 | 257.38 / 230.07 | 34.93 / 31.68 |
+| typ_125C | 0.425 | 260.31 / 234.54 | 40.76 / 37.46 |
+| wcs_125C | 0.385 | 321.49 / 278.25 | 47.52 / 43.07 |
 
 ## Waveform
 

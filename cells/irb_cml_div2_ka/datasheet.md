@@ -16,8 +16,8 @@ irb_cml_div2_ka -- master-slave divide-by-2 from two keep-alive latches (irb_cml
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| CLK_P | input | 11.67 |
-| CLK_N | input | 11.22 |
+| CLK_P | input | 14.76 |
+| CLK_N | input | 14.41 |
 | OUT_P | output | - |
 | OUT_N | output | - |
 | VBIAS | input | - |
@@ -28,10 +28,10 @@ irb_cml_div2_ka -- master-slave divide-by-2 from two keep-alive latches (irb_cml
 
 | corner | ICC (mA) | CLK_P->OUT_P rise/fall (ps) | OUT_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 2.815 | 13.27 / 13.23 | 18.41 / 20.25 |
-| typ_27C | 2.734 | 14.35 / 14.41 | 18.95 / 29.19 |
-| typ_125C | 2.610 | 16.44 / 16.13 | 19.51 / 29.74 |
-| wcs_125C | 2.386 | 19.02 / 18.89 | 30.01 / 19.28 |
+| typ_m40C | 2.815 | 13.44 / 13.38 | 22.44 / 17.50 |
+| typ_27C | 2.734 | 14.58 / 14.53 | 23.23 / 17.58 |
+| typ_125C | 2.610 | 16.54 / 16.51 | 24.70 / 17.61 |
+| wcs_125C | 2.386 | 19.34 / 19.31 | 28.82 / 20.57 |
 
 ## Waveform
 

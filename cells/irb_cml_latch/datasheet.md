@@ -28,10 +28,10 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| D_P | input | 2.97 |
-| D_N | input | 5.60 |
-| CLK_P | input | 3.45 |
-| CLK_N | input | 3.41 |
+| D_P | input | 8.47 |
+| D_N | input | 8.35 |
+| CLK_P | input | 3.43 |
+| CLK_N | input | 3.45 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -42,10 +42,10 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 | corner | ICC (mA) | CLK_P->Q_P rise/fall (ps) | Q_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 1.407 | 10.05 / 10.06 | 16.64 / 15.30 |
-| typ_27C | 1.366 | 10.92 / 10.93 | 17.57 / 15.70 |
-| typ_125C | 1.304 | 12.52 / 12.50 | 19.26 / 16.55 |
-| wcs_125C | 1.191 | 14.71 / 14.69 | 47.08 / 20.60 |
+| typ_m40C | 1.407 | 9.89 / 9.92 | 16.74 / 13.92 |
+| typ_27C | 1.366 | 10.83 / 10.86 | 17.47 / 13.76 |
+| typ_125C | 1.304 | 12.48 / 12.50 | 18.82 / 13.54 |
+| wcs_125C | 1.191 | 14.71 / 14.74 | 22.05 / 15.82 |
 
 ## Waveform
 

@@ -30,10 +30,10 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| D_P | input | 2.94 |
-| D_N | input | 5.54 |
-| CLK_P | input | 3.52 |
-| CLK_N | input | 3.47 |
+| D_P | input | 8.31 |
+| D_N | input | 8.23 |
+| CLK_P | input | 3.49 |
+| CLK_N | input | 3.50 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -44,10 +44,10 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 | corner | ICC (mA) | CLK_P->Q_P rise/fall (ps) | Q_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 1.407 | 9.76 / 9.79 | 17.95 / 13.40 |
-| typ_27C | 1.367 | 10.65 / 10.65 | 18.90 / 14.27 |
-| typ_125C | 1.304 | 12.19 / 12.20 | 21.17 / 15.36 |
-| wcs_125C | 1.192 | 14.39 / 14.41 | 48.29 / 19.34 |
+| typ_m40C | 1.407 | 8.94 / 8.98 | 17.09 / 13.38 |
+| typ_27C | 1.367 | 9.81 / 9.86 | 17.74 / 13.56 |
+| typ_125C | 1.304 | 11.33 / 11.37 | 19.07 / 13.83 |
+| wcs_125C | 1.192 | 13.45 / 13.49 | 22.35 / 16.18 |
 
 ## Waveform
 

@@ -19,7 +19,7 @@ irb_cml_ro5 -- five-stage differential CML ring oscillator (jitter source) with 
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| EN_P | input | 5.86 |
+| EN_P | input | 5.82 |
 | EN_N | input | 5.79 |
 | OUT_P | output | - |
 | OUT_N | output | - |
