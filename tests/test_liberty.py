@@ -3,10 +3,14 @@ OpenSTA reads every corner; one re-simulated arc per cell (single cell copy, mid
 slew and load, typ 27 C, extracted netlist) lands within 10 % of its table entry; a
 copy with one delay halved is caught by the same comparison."""
 import subprocess
+from dataclasses import replace
 
+import numpy as np
 import pytest
 
+from iris_entropy.rowcells import libcons as LC
 from iris_entropy.rowcells import liberty as L
+from iris_entropy.rowcells.netlist import cell_cdl
 from iris_entropy.verify import limits
 
 # the re-simulations are cached per worker and share run folders: keep them on one worker
@@ -77,30 +81,83 @@ def test_halved_delay_is_caught(ci_damage):
 
 
 def _bisect_offline(search, captured):
-    """Step a Search with a predicate instead of ngspice; returns the probed offsets."""
+    """Step a Search with a predicate captured(state index, x) instead of ngspice; returns
+    the probes made [(state index, x)]."""
     probed = []
     while search.result is None:
-        for i in search.next_points():
-            probed.append(search.x(i))
-            search.record(i, captured(search.x(i)))
+        for j, i in search.next_points():
+            probed.append((j, search.x(i)))
+            search.record(j, i, captured(j, search.x(i)))
         search.settle()
     return probed
 
 
-@pytest.mark.parametrize("boundary", [-0.2925, -0.03, 0.0375, 0.285, 0.66])
+def _search(states=1, lo=LC.CONS_LO, hi=LC.CONS_HI, res=LC.CONS_RES):
+    return LC.make_search("irb_x", "setup_rise", "D", "typ_x", lo, hi, res,
+                          [((("P", v),), None) for v in range(states)])
+
+
+@pytest.mark.parametrize("boundary", [round(LC.CONS_LO + LC.CONS_RES, 4), -0.2925, -0.03, 0.0375, 0.285,
+                                      round(LC.CONS_HI - LC.CONS_RES, 4), LC.CONS_HI])
 def test_bisection_finds_the_grid_boundary(boundary):
-    s = L.make_search("test", L.CONS_LO, L.CONS_HI, L.CONS_RES, probe=None)
-    probed = _bisect_offline(s, lambda x: x >= boundary - 1e-9)
+    s = _search()
+    probed = _bisect_offline(s, lambda j, x: x >= boundary - 1e-9)
     assert s.result == boundary
-    assert len(probed) == len(set(probed)) <= 9
+    # 2**9 steps: 9 probes, one more when the boundary sits next to an end of the range
+    assert len(probed) == len(set(probed)) <= 10
 
 
-def test_bisection_bottom_and_top():
-    s = L.make_search("test", L.CONS_LO, L.CONS_HI, L.CONS_RES, probe=None)
-    _bisect_offline(s, lambda x: True)
-    assert s.result == L.CONS_LO          # captures everywhere: the bracket's bottom, stated as such
-    s = L.make_search("irb_x setup_rise", L.CONS_LO, L.CONS_HI, L.CONS_RES, probe=None)
-    with pytest.raises(L.IrisError, match="irb_x setup_rise: fails at the top"):
-        _bisect_offline(s, lambda x: False)
-    with pytest.raises(L.IrisError, match="not 2\\*\\*k steps"):
-        L.make_search("test", 0.0, 0.1, 0.0075, probe=None)
+@pytest.mark.parametrize("bounds", [(-0.1, 0.2), (0.2, -0.1), (0.05, 0.0525), (-0.3, -0.3)])
+def test_bisection_keeps_the_worst_state(bounds):
+    s = _search(states=2)
+    probed = _bisect_offline(s, lambda j, x: x >= bounds[j] - 1e-9)
+    assert s.result == max(bounds)
+    # a state seen to capture at or below a midpoint is not probed there again
+    assert len(probed) <= 2 * 9 and len(probed) == len(set(probed))
+    if abs(bounds[0] - bounds[1]) > 0.1:
+        assert len(probed) < 2 * 9
+
+
+def test_bisection_fails_at_the_range_ends():
+    # capturing at the bottom in every state: the value is below the range, never a clamp
+    with pytest.raises(LC.IrisError, match="irb_x typ_x: setup_rise of D: captures at the bottom"):
+        _bisect_offline(_search(states=2), lambda j, x: True)
+    # one state capturing at the bottom is fine when another is measured inside the range
+    s = _search(states=2)
+    _bisect_offline(s, lambda j, x: j == 0 or x >= 0.1 - 1e-9)
+    assert s.result == 0.1
+    # failing at the top in any state: the value is above the range
+    with pytest.raises(LC.IrisError, match="irb_x typ_x: setup_rise of D: fails at the top .*P=1"):
+        _bisect_offline(_search(states=2), lambda j, x: j == 0)
+    with pytest.raises(LC.IrisError, match="not 2\\*\\*k steps"):
+        LC.make_search("irb_x", "hold_rise", "D", "typ_x", 0.0, 0.1, 0.0075)
+
+
+def test_capture_criterion():
+    """Captured: past 50 % towards the new value by t_cap + 1.1 d_nom, staying there, within
+    10 % of the rail at the window's end (rising output, d_nom 0.2 ns, VDD 1.2 V)."""
+    vdd, d_nom = 1.2, 0.2
+    pr = LC.Probe({}, 0, 1, t_cap=1.0, t_last=1.0)
+    t = np.linspace(0, 2.0e-9, 2001)
+
+    def ramp(t50_ns, fall_back_ns=None, top=vdd):
+        y = np.clip((t - (t50_ns - 0.02) * 1e-9) / 0.04e-9, 0, 1) * top
+        if fall_back_ns is not None:
+            y = np.where(t > fall_back_ns * 1e-9, 0.0, y)
+        return y
+
+    assert LC.captured(t, ramp(1.0 + 1.05 * d_nom), pr, d_nom, vdd)
+    assert not LC.captured(t, ramp(1.0 + 1.15 * d_nom), pr, d_nom, vdd)        # pushed out > 10 %
+    assert not LC.captured(t, ramp(1.2, fall_back_ns=1.4), pr, d_nom, vdd)      # does not stay
+    assert not LC.captured(t, ramp(1.2, top=0.8 * vdd), pr, d_nom, vdd)         # not settled
+    assert LC.captured(t, vdd - ramp(1.2), LC.Probe({}, 1, 0, 1.0, 1.0), d_nom, vdd)
+
+
+def test_shield_watches_its_slave_node():
+    """s2 (and s1 for the initial condition) found by topology; the hand-written CDL names them."""
+    sub = cell_cdl("irb_shield_1")
+    assert LC.watched_node("irb_shield_1", sub) == "s2" and LC.slave_node("irb_shield_1", sub) == "s1"
+    assert LC.watched_node("irb_samp_dff_1", cell_cdl("irb_samp_dff_1")) == "Q"
+    broken = replace(sub, devices=[m for m in sub.devices if m.name != "MNL1"])   # ERR's pull-down from EB
+    with pytest.raises(LC.IrisError, match="irb_shield_1: expected one NMOS pull-down of ERR besides RST"):
+        LC.watched_node("irb_shield_1", broken)

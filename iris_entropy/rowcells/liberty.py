@@ -275,13 +275,12 @@ def characterise(corner: Corner, cells=CELLS, tag="lib") -> dict:
         job, n = leak_job(c, sub, corner, tag)
         jobs.append(job)
         handlers.append(lambda v, c=c, n=n: data[c].__setitem__("leak", leakage_pw(v, n, corner.vdd_v)))
-    # the tables, caps and leakage run in the batch of the first bisection round
+    # the tables, caps and leakage run in the first bisection round's batch (after the reference probes)
+    from .libcons import flop_results
     searches = {c: flop_searches(c, subs[c], corner, tag) for c in cells if c in FLOPS}
-    bisect([s for ss in searches.values() for s in ss.values()], jobs, handlers)
+    bisect([s for ss in searches.values() for s in ss], jobs, handlers)
     for c, ss in searches.items():
-        data[c]["cons"] = {k: s.result for k, s in ss.items() if k[0] != "mpw"}
-        if ("mpw", "high") in ss:
-            data[c]["mpw"] = {label: ss[("mpw", label)].result for label in ("high", "low")}
+        data[c]["cons"], data[c]["mpw"] = flop_results(ss)   # worst side state of each entry
     return data
 
 
