@@ -18,7 +18,6 @@ from iris_entropy.cml import design
 from iris_entropy.hbt import study
 from iris_entropy.rowcells import analog, puf_skew
 from iris_entropy.rowcells.flow_block import StaReport
-from iris_entropy.rowcells import liberty as RL
 from iris_entropy.rowcells.pin_access import PinAccessResult
 from iris_entropy.verify import limits
 from iris_entropy.verify.drc import DrcResult
@@ -100,9 +99,9 @@ def test_cml2cmos_rails_and_duty():
 
 
 # ------------------------------------------------------------------ relative tolerances
-@pytest.mark.parametrize("tol,stated", [(RL.RESIM_TOL, 0.10), (HL.RECHAR_TOL, 0.02), (study.MODEL_TOL, 0.15),
+@pytest.mark.parametrize("tol,stated", [(HL.RECHAR_TOL, 0.02), (study.MODEL_TOL, 0.15),
                                        (DEVICE_TOL_REL, 0.05)],
-                         ids=["row arc re-simulation 10 %", "HBT Liberty re-characterisation 2 %",
+                         ids=["HBT Liberty re-characterisation 2 %",
                               "delay model 15 %", "extraction against schematic device 5 %"])
 def test_relative_tolerance(tol, stated):
     """An entry 1.1x the tolerance off fails, slower and faster; 0.9x passes."""

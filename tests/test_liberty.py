@@ -1,41 +1,22 @@
 """Committed Liberty (lib/iris_entropy_<corner>.lib, `python -m iris_entropy.rowcells.liberty`):
-OpenSTA reads every corner; one re-simulated arc per cell (single cell copy, middle
-slew and load, typ 27 C, extracted netlist) lands within 10 % of its table entry; a
-copy with one delay halved is caught by the same comparison."""
+OpenSTA reads every corner; every cell's Verilog specify block names the arcs, setup/hold
+checks and pulse widths its Liberty has (a damaged copy of each side is caught); the
+constraint searches.  Every entry's value is held against an independent re-simulation in
+tests/test_liberty_check.py."""
+import re
 import subprocess
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
+from iris_entropy.libcheck.libfile import parse
 from iris_entropy.rowcells import libcons as LC
 from iris_entropy.rowcells import liberty as L
-from iris_entropy.rowcells.netlist import cell_cdl
-from iris_entropy.verify import limits
+from iris_entropy.rowcells.netlist import cell_cdl, cell_dir
 
-# the re-simulations are cached per worker and share run folders: keep them on one worker
-pytestmark = pytest.mark.xdist_group("row_liberty")
-TOL = L.RESIM_TOL
-ARC_CELLS = ("irb_puf_sw_1", "irb_vn_1", "irb_samp_dff_1", "irb_samp_dff_2", "irb_shield_1")
 CHECK_CORNER = L.corner_by_name("typ_1p20V_27C")
-_RESIM = {}
-
-
-def _resim(cell):
-    if cell not in _RESIM:
-        _RESIM[cell] = L.resim_point(cell, CHECK_CORNER, 1, 1, tag="chk")
-    return _RESIM[cell]
-
-
-def _disagreement(lib_text, cell):
-    """(worst relative difference, every table within TOL, the re-simulation)."""
-    r = _resim(cell)
-    worst, ok = 0.0, True
-    for table in ("cell_rise", "cell_fall"):
-        committed = float(L.read_table(lib_text, cell, r["out"], r["related"], table)[1, 1])
-        worst = max(worst, limits.rel_off(committed, r[table]))
-        ok &= limits.within_rel(committed, r[table], TOL)
-    return worst, ok, r
+CONSTRAINTS = {"setup_rising", "hold_rising"}
 
 
 def test_opensta_reads_every_corner(test_build_dir, ci_row):
@@ -56,28 +37,49 @@ def test_opensta_reads_every_corner(test_build_dir, ci_row):
     assert ok, out[-2000:]
 
 
-@pytest.mark.parametrize("cell", ARC_CELLS)
-def test_resimulated_arc_within_10_percent(cell, ci_row):
-    text = L.lib_path(CHECK_CORNER).read_text()
-    worst, ok, r = _disagreement(text, cell)
-    ci_row(cell, f"Liberty {r['related']}->{r['out']} re-simulated", ok, f"worst {100 * worst:.1f} %")
-    assert ok, f"{cell}: re-simulated arc differs by {100 * worst:.1f} % from the Liberty"
+# ------------------------------------------------------------------ Verilog specify vs Liberty
+def specify_view(verilog: str) -> dict:
+    """{'paths': {(input, output)}, 'checks': {(clock, data)}, 'widths': {(pin, 'high'|'low')}}
+    of a cell's specify block."""
+    m = re.search(r"\bspecify\b(.*?)\bendspecify\b", verilog, re.S)
+    body = m.group(1) if m else ""
+    paths = {(a, b) for a, b in re.findall(r"\(\s*(?:posedge\s+|negedge\s+)?(\w+)\s*=>\s*\(?\s*(\w+)", body)}
+    checks = {(c, d) for c, d in re.findall(r"\$setuphold\s*\(\s*posedge\s+(\w+)\s*,\s*(?:posedge|negedge)\s+(\w+)", body)}
+    widths = {(p, "high" if e == "posedge" else "low") for e, p in re.findall(r"\$width\s*\(\s*(posedge|negedge)\s+(\w+)", body)}
+    return {"paths": paths, "checks": checks, "widths": widths}
 
 
-def test_halved_delay_is_caught(ci_damage):
-    cell = "irb_vn_1"
-    text = L.lib_path(CHECK_CORNER).read_text()
-    r = _resim(cell)
-    table = L.read_table(text, cell, r["out"], r["related"], "cell_rise")
-    old = f"{table[1, 0]:.5f}, {table[1, 1]:.5f}, {table[1, 2]:.5f}"
-    new = f"{table[1, 0]:.5f}, {table[1, 1] / 2:.5f}, {table[1, 2]:.5f}"
-    assert text.count(old) >= 1
-    damaged = text.replace(old, new, 1)
-    assert L.read_table(damaged, cell, r["out"], r["related"], "cell_rise")[1, 1] != table[1, 1], \
-        "the damage did not land in the checked table"
-    worst, ok, _ = _disagreement(damaged, cell)
-    ci_damage(f"{cell} Liberty cell_rise halved", "re-simulated arc", not ok, f"{100 * worst:.0f} % off")
-    assert not ok
+def liberty_view(lib_text: str, cell: str) -> dict:
+    c = parse(lib_text).cells[cell]
+    paths, checks, widths = set(), set(), set()
+    for pin in c.pins.values():
+        for t in pin.timings:
+            (checks if t.timing_type in CONSTRAINTS else paths).add((t.related_pin, pin.name))
+        widths |= {(pin.name, "high")} if pin.min_pulse_width_high is not None else set()
+        widths |= {(pin.name, "low")} if pin.min_pulse_width_low is not None else set()
+    return {"paths": paths, "checks": checks, "widths": widths}
+
+
+@pytest.mark.parametrize("cell", L.CELLS)
+def test_verilog_specify_agrees_with_liberty(cell, ci_row):
+    v = specify_view((cell_dir(cell) / f"{cell}.v").read_text())
+    lib = liberty_view(L.lib_path(CHECK_CORNER).read_text(), cell)
+    ok = v == lib
+    ci_row(cell, "Verilog specify = Liberty arcs, setup/hold, pulse widths", ok,
+           f"{len(v['paths'])} arcs, {len(v['checks'])} checks, {len(v['widths'])} widths")
+    assert ok, f"{cell}: specify {v} vs Liberty {lib}"
+
+
+def test_specify_check_catches_a_missing_arc_and_an_extra_width(ci_damage):
+    cell = "irb_shield_1"
+    text = (cell_dir(cell) / f"{cell}.v").read_text()
+    lib = liberty_view(L.lib_path(CHECK_CORNER).read_text(), cell)
+    no_arc = re.sub(r"\n\s*\(negedge RST => \(ERR : 1'b1\)\) = \(0\.0, 0\.0\);", "", text)
+    extra = text.replace("endspecify", "$width (posedge RST, 0.0, 0, notifier);\n\tendspecify")
+    assert no_arc != text and extra != text
+    caught = specify_view(no_arc) != lib and specify_view(extra) != lib
+    ci_damage(f"{cell}.v: RST fall -> ERR path removed; RST pulse width added", "specify vs Liberty", caught)
+    assert caught
 
 
 def _bisect_offline(search, captured):

@@ -22,7 +22,6 @@ module irb_glitch_1 (FLAG, RST);
 	// Timing
 	specify
 		(posedge RST => (FLAG : 1'b0)) = (0.0, 0.0);
-		$width (posedge RST, 0.0, 0, notifier);
 	endspecify
 	reg notifier;
 endmodule

@@ -47,13 +47,13 @@ module irb_shield_1 (ERR, SOUT, CLK, P, RST, SIN);
 		(P => SOUT) = (0.0, 0.0);
 		(posedge CLK => (ERR : 1'b1)) = (0.0, 0.0);
 		(posedge RST => (ERR : 1'b0)) = (0.0, 0.0);
+		(negedge RST => (ERR : 1'b1)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge SIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_SIN);
 		$setuphold (posedge CLK, negedge SIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_SIN);
 		$setuphold (posedge CLK, posedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
 		$setuphold (posedge CLK, negedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
 		$width (posedge CLK, 0.0, 0, notifier);
 		$width (negedge CLK, 0.0, 0, notifier);
-		$width (posedge RST, 0.0, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// irb_tmon_1: over-temperature ring monitor (no logic arcs; DC/frequency cell).
+// irb_tmon_1: over-temperature ring monitor (a frequency cell; one arc: EN rise -> first FOUT edge).
 // EN=1: FOUT toggles at f_ring/2 (f_ring of a 7-stage ring; frequency falls as the
 // temperature rises, see the datasheet table: a user counts FOUT against a reference
 // clock and compares with the stated frequency at the trip temperature).
@@ -20,7 +20,9 @@ module irb_tmon_1 (FOUT, EN);
 	end
 	buf (FOUT, fout_r);
 
+	// Timing: EN rising starts the ring; the Liberty's EN->FOUT arc is the first FOUT edge
 	specify
+		(EN => FOUT) = (0.0, 0.0);
 	endspecify
 endmodule
 `endcelldefine

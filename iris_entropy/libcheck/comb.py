@@ -109,12 +109,17 @@ class Timing:
 # checked 0.2 ns before its end, only the arc outputs there: the charge decks check every
 # output) and a step cap per table point: against a 0.5 ps cap, 2 ps keeps the fastest
 # transitions (~19 ps, point 1) within 0.4 % (10 ps: 9 % off), 4 ps those of point 2
-# (>= 45 ps) within 0.3 %.  Charge decks (energy, pin capacitance): a 10 ps cap (charges
-# within 0.6 % of 0.5 ps) and windows long enough for every node to settle (what still
-# drifts after 2.3 ns is < 1 % of an event: module docstring).
+# (>= 45 ps) within 0.3 %.  Charge decks (energy): a 2 ps cap and windows long enough for
+# every node to settle (what still drifts after 2.3 ns is < 1 % of an event: module
+# docstring).  An internal energy is a small difference of large charges (irb_puf_sw_1 A1
+# fall, S=0: VDD 0.0282 pJ, load 0.0144 pJ, input 0.0139 pJ, internal -0.00010 pJ at
+# 0.15 ns / 0.01 pF), so the cap must hold the charges to ~0.05 %: with 10 ps that entry
+# read -0.000132 pJ, with 5 ps -0.000106, 2 ps -0.000101, 1 ps -0.000101 (at 0.02 ns /
+# 0.001 pF: -0.000346, -0.000371, -0.000381, -0.000381): 10 ps was 30 % off, 2 ps is
+# converged.  Pin capacitance decks keep 10 ps (charges within 0.6 % of 0.5 ps).
 TIMING = {POINTS[0]: Timing(setup_s=0.6e-9, window_s=0.6e-9, tmax_s=2e-12),
           POINTS[1]: Timing(setup_s=0.8e-9, window_s=1e-9, tmax_s=4e-12)}
-CHARGE = Timing(setup_s=1.5e-9, window_s=2.5e-9, tmax_s=10e-12)
+CHARGE = Timing(setup_s=1.5e-9, window_s=2.5e-9, tmax_s=2e-12)
 # Pin-capacitance decks of the pins the combinational benches do not toggle: an input's
 # charge is in within 0.3 ns (its gates, or a transmission gate and the node behind it)
 CAP = Timing(setup_s=1e-9, window_s=1e-9, tmax_s=10e-12)

@@ -35,14 +35,16 @@ def pwl(v0: int, edges, vdd: float) -> str:
     return f"PWL({' '.join(pts)})"
 
 
-def multi_deck(sub: Subckt, instances: list, vdd: float, t_end_s: float, tstep: str = TSTEP) -> str:
+def multi_deck(sub: Subckt, instances: list, vdd: float, t_end_s: float, tstep: str = TSTEP,
+               extra: tuple[str, ...] = ()) -> str:
     """One deck, one copy of the cell per instance.  An instance is a dict with
-    ``drive`` {input pin: 0/1 or PWL text} and ``load`` (pF on every output).
-    Copy k's nodes are <pin>_k; its supply is VDD_k (source VDD_k)."""
+    ``drive`` {input pin: 0/1 or PWL text}, ``load`` (pF on every output) and, optionally,
+    ``supply`` (PWL text of its VDD: a supply event).  Copy k's nodes are <pin>_k; its
+    supply is VDD_k (source VDD_k).  ``extra``: deck lines before the .tran (options)."""
     dirs = pin_directions(cell_cdl(sub.name))
-    lines = [to_ngspice(sub), "VSS VSS 0 0"]
+    lines = [to_ngspice(sub), "VSS VSS 0 0", *extra]
     for k, inst in enumerate(instances):
-        lines.append(f"VDD_{k} VDD_{k} 0 {vdd}")
+        lines.append(f"VDD_{k} VDD_{k} 0 {inst.get('supply', vdd)}")
         conn = []
         for p in sub.pins:
             if p == "VSS":

@@ -18,26 +18,24 @@ fast_1p32V_m40C            ff       1.32   -40 C
 Thresholds as the kit's Liberty: delay at 50 % VDD, transition 20..80 %.
 Units: ns, pF, V, uA; internal energy pJ; leakage pW.
 
-Each table measurement is ONE ngspice run holding many copies of the cell (one per
-table point), each copy with its own VDD source and input sources:
+Every measurement runs in ngspice decks that hold many copies of the cell (one per
+side-input state and table point), each copy with its own VDD and input sources; all decks
+of a corner run in one batch:
 
-* combinational arcs: 3x3 input transition x output load NLDM delay/transition
-  and rise/fall internal energy (VDD charge minus the energy left in the load);
-* flops: CLK->Q 3x3 tables and energy; setup/hold (rise and fall of D): the
-  smallest D-edge offset that is captured, found by bisection (one single-copy run
-  per probe) in -0.30..0.66 ns at 7.5 ps resolution; min pulse width high/low
-  likewise in 0.02..0.66 ns at 2.5 ps (see ``Search``);
-* irb_shield_1: P->SOUT tables, CLK->ERR (rising_edge), RST->ERR (clear), setup/hold
-  of SIN and of P;
-* every cell: input pin capacitance (charge of a 0->VDD ramp / VDD) and leakage
-  (VDD current averaged over every static input state; irb_tmon_1 with EN=0 only).
-* irb_glitch_1 and irb_tmon_1 carry no timing arcs: the glitch flag is set by a
-  supply event, and the ring monitor is stated by its frequency test
-  (``tests/test_row_analog.py``, ``rowcells.analog``).
+* combinational arcs (``libcomb``): every side-input state; a delay or transition entry is
+  the largest over the states that toggle the output; internal energy per input event by
+  the kit's convention (``libenergy``), split over the outputs the event switches;
+* clock, reset and enable arcs (``libclocked``): CLK->Q of the flops; CLK->ERR, RST->ERR
+  clear and RST->ERR preset (a mismatch still sampled) of irb_shield_1; RST->FLAG clear of
+  irb_glitch_1 after a supply dip set FLAG; EN->FOUT of irb_tmon_1 (the first FOUT edge);
+  clock-pin energy of clock edges that switch no output (``when`` groups);
+* setup, hold and minimum pulse width (``libcons``): bisection, worst side state;
+* every input: pin capacitance, the largest charge over every state and both edges, over
+  VDD; leakage, the mean over every static state, stored bits set by edges first
+  (``libstatic``).
 """
 from __future__ import annotations
 
-import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -50,8 +48,9 @@ from ..build import REPO
 from ..errors import IrisError
 from .netlist import cell_cdl, cell_dir, extracted_cached
 from .row_layout import pin_directions
-from .libdeck import (LOADS_PF, SLEWS_NS, _cur, _edge, _energy_pj, _grid, _ramp_full_s,
-                      _run, _vec, _zeros, multi_deck, pwl)
+from .libdeck import LOADS_PF, SLEWS_NS
+from . import libclocked, libcomb, libstatic
+from .libcomb import Arc
 from .libcons import (CONS_HI, CONS_LO, CONS_RES, FLOPS, MPW_HI, MPW_LO, MPW_RES, bisect,
                       flop_searches)
 from .libcons import Search, make_search  # noqa: F401  (the constraint searches, for tests)
@@ -60,7 +59,6 @@ _LIB = spec.load().row_liberty          # spec/library.toml [row_liberty]
 MAX_TRANSITION_NS = float(_LIB["default_max_transition_ns"])
 MAX_CAPACITANCE_PF = float(_LIB["max_capacitance_pf"])
 MAX_FANOUT = int(_LIB["default_max_fanout"])
-RESIM_TOL = 0.10   # a re-simulated arc agrees with its table entry within 10 % (tests/test_liberty.py)
 LIB_DIR = REPO / "lib"
 CELLS = ("irb_puf_sw_1", "irb_vn_1", "irb_samp_dff_1", "irb_samp_dff_2",
          "irb_glitch_1", "irb_tmon_1", "irb_shield_1")
@@ -90,26 +88,13 @@ def lib_path(corner: Corner | str) -> Path:
     return LIB_DIR / f"iris_entropy_{name}.lib"
 
 
-@dataclass(frozen=True)
-class Arc:
-    out: str
-    inp: str
-    sense: str          # positive_unate / negative_unate / non_unate
-    side: tuple = ()    # ((pin, 0/1), ...) other inputs held static
-
-
 COMB_ARCS = {
-    "irb_puf_sw_1": [Arc("Y0", "A0", "negative_unate", (("A1", 0), ("S", 0))),
-                     Arc("Y0", "A1", "negative_unate", (("A0", 0), ("S", 1))),
-                     Arc("Y0", "S", "non_unate", (("A0", 1), ("A1", 0))),
-                     Arc("Y1", "A1", "negative_unate", (("A0", 0), ("S", 0))),
-                     Arc("Y1", "A0", "negative_unate", (("A1", 0), ("S", 1))),
-                     Arc("Y1", "S", "non_unate", (("A0", 0), ("A1", 1)))],
-    "irb_vn_1": [Arc("V", "A", "non_unate", (("B", 0),)),
-                 Arc("V", "B", "non_unate", (("A", 0),)),
-                 Arc("Q", "A", "positive_unate", (("B", 0),)),
-                 Arc("Q", "B", "negative_unate", (("A", 1),))],
-    "irb_shield_1": [Arc("SOUT", "P", "positive_unate", (("CLK", 0), ("RST", 1), ("SIN", 0)))],
+    "irb_puf_sw_1": [Arc("Y0", "A0", "negative_unate"), Arc("Y0", "A1", "negative_unate"),
+                     Arc("Y0", "S", "non_unate"), Arc("Y1", "A1", "negative_unate"),
+                     Arc("Y1", "A0", "negative_unate"), Arc("Y1", "S", "non_unate")],
+    "irb_vn_1": [Arc("V", "A", "non_unate"), Arc("V", "B", "non_unate"),
+                 Arc("Q", "A", "positive_unate"), Arc("Q", "B", "negative_unate")],
+    "irb_shield_1": [Arc("SOUT", "P", "positive_unate")],
 }
 FUNCTIONS = {
     "irb_puf_sw_1": {"Y0": "(!A0&!S)|(!A1&S)", "Y1": "(!A1&!S)|(!A0&S)"},
@@ -118,130 +103,17 @@ FUNCTIONS = {
     "irb_samp_dff_2": {"Q": "IQ"},
     "irb_shield_1": {"SOUT": "P"},
 }
-# ------------------------------------------------------------------ combinational
-T1, T2, T_COMB_END = 0.5e-9, 3.5e-9, 6.5e-9
+# the clocked, reset and enable arcs (libclocked): cell -> (deck writer, reader)
+CLOCKED = {"irb_samp_dff_1": (libclocked.dff_job, libclocked.dff_tables),
+           "irb_samp_dff_2": (libclocked.dff_job, libclocked.dff_tables),
+           "irb_shield_1": (libclocked.shield_job, libclocked.shield_tables),
+           "irb_glitch_1": (libclocked.glitch_job, libclocked.glitch_tables),
+           "irb_tmon_1": (libclocked.tmon_job, libclocked.tmon_tables)}
 
 
-def comb_job(sub, arc: Arc, corner: Corner, tag: str, points=None):
-    points = points or _grid()
-    insts = []
-    for s_i, l_i in points:
-        drive = dict(arc.side)
-        drive[arc.inp] = pwl(0, [(T1, SLEWS_NS[s_i]), (T2, SLEWS_NS[s_i])], corner.vdd_v)
-        insts.append({"drive": drive, "load": LOADS_PF[l_i]})
-    deck = multi_deck(sub, insts, corner.vdd_v, T_COMB_END)
-    return (deck, corner, f"lib_{tag}_{sub.name}_{corner.name}_{arc.out}_{arc.inp}"), points
-
-
-def comb_tables(vec, arc: Arc, points, vdd, cell=""):
-    t = vec["time"]
-    tb = {k: _zeros() for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                "rise_power", "fall_power")}
-    for k, (s_i, l_i) in enumerate(points):
-        y = _vec(vec, f"{arc.out}_{k}")
-        for t_in in (T1, T2):
-            t50, tr, rises = _edge(t, y, vdd, t_in - _ramp_full_s(SLEWS_NS[s_i]) / 2,
-                                   f"{cell} {arc.inp}->{arc.out}")
-            kind = "rise" if rises else "fall"
-            e = _energy_pj(vec, k, t_in - 0.6e-9, t_in + 2.4e-9, vdd)
-            if rises:
-                e -= LOADS_PF[l_i] * vdd * vdd
-            tb[f"cell_{kind}"][s_i, l_i] = (t50 - t_in) * 1e9
-            tb[f"{kind}_transition"][s_i, l_i] = tr * 1e9
-            tb[f"{kind}_power"][s_i, l_i] = e
-    return tb
-
-
-# ------------------------------------------------------------------ clocked outputs
-TE1, TE2, T_CKQ_END = 1.4e-9, 3.9e-9, 6.4e-9
-T_INIT = (0.25e-9, 0.55e-9)   # a first fast CLK pulse captures a defined 0 (the DC start state is arbitrary)
-
-
-def ckq_job(cell, sub, corner: Corner, tag: str, points=None):
-    """CLK->Q (and for the shield CLK->ERR rise, RST->ERR fall), per (slew, load)."""
-    points = points or _grid()
-    f = FLOPS[cell]
-    v = corner.vdd_v
-    insts = []
-    for s_i, l_i in points:
-        s = SLEWS_NS[s_i]
-        if f["rst"] is None:
-            drive = {f["clk"]: pwl(0, [(T_INIT[0], 0.05), (T_INIT[1], 0.05), (TE1, s), (TE1 + 1.0e-9, s),
-                                       (TE2, s), (TE2 + 1.0e-9, s)], v),
-                     f["data"][0]: pwl(0, [(0.65e-9, 0.05), (3.1e-9, 0.05)], v)}
-        else:
-            # mis=1 captured at TE1 sets ERR; RST rising at TE2 clears it
-            drive = dict(f["static"])
-            drive[f["data"][0]] = pwl(0, [(0.62e-9, 0.05)], v)
-            drive[f["clk"]] = pwl(0, [(T_INIT[0], 0.05), (T_INIT[1], 0.05), (TE1, s), (TE1 + 1.0e-9, s)], v)
-            drive[f["rst"]] = pwl(1, [(0.7e-9, 0.05), (TE2, s)], v)
-        insts.append({"drive": drive, "load": LOADS_PF[l_i]})
-    deck = multi_deck(sub, insts, v, T_CKQ_END)
-    return (deck, corner, f"lib_{tag}_{cell}_{corner.name}_ckq"), points
-
-
-def ckq_tables(vec, cell, points, vdd):
-    f = FLOPS[cell]
-    t = vec["time"]
-    tb = {k: _zeros() for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                "rise_power", "fall_power")}
-    for k, (s_i, l_i) in enumerate(points):
-        y = _vec(vec, f"{f['q']}_{k}")
-        for te, want in ((TE1, "rise"), (TE2, "fall")):
-            t50, tr, rises = _edge(t, y, vdd, te - _ramp_full_s(SLEWS_NS[s_i]) / 2, f"{cell} clocked output")
-            if ("rise" if rises else "fall") != want:
-                raise IrisError(f"{cell}: output {want} expected after {te * 1e9:.1f} ns")
-            e = _energy_pj(vec, k, te - 0.6e-9, te + 0.9e-9, vdd)
-            if rises:
-                e -= LOADS_PF[l_i] * vdd * vdd
-            tb[f"cell_{want}"][s_i, l_i] = (t50 - te) * 1e9
-            tb[f"{want}_transition"][s_i, l_i] = tr * 1e9
-            tb[f"{want}_power"][s_i, l_i] = e
-    return tb
-
-
-# ------------------------------------------------------------------ pin cap, leakage
-def _inputs(cell):
+def _pins(cell, direction):
     dirs = pin_directions(cell_cdl(cell))
-    return [p for p in cell_cdl(cell).pins if dirs[p] == "INPUT"]
-
-
-def pincap_job(cell, sub, corner: Corner, tag: str):
-    ins = _inputs(cell)
-    insts = []
-    for p in ins:
-        drive = {q: 0 for q in ins}
-        if cell == "irb_shield_1":
-            drive["RST"] = 1 if p != "RST" else drive["RST"]
-        drive[p] = pwl(0, [(0.5e-9, 0.1)], corner.vdd_v)
-        insts.append({"drive": drive, "load": 0.001})
-    return (multi_deck(sub, insts, corner.vdd_v, 2.0e-9), corner, f"lib_{tag}_{cell}_{corner.name}_pincap"), ins
-
-
-def pincaps(vec, ins, vdd):
-    t = vec["time"]
-    out = {}
-    for k, p in enumerate(ins):
-        i = _cur(vec, f"V{p}_{k}")
-        w = (t > 0.3e-9) & (t < 1.5e-9)
-        out[p] = float(-np.trapezoid(i[w], t[w]) / vdd * 1e12)
-    return out
-
-
-def leak_job(cell, sub, corner: Corner, tag: str):
-    ins = _inputs(cell)
-    states = list(itertools.product((0, 1), repeat=len(ins)))
-    if cell == "irb_tmon_1":
-        states = [s for s in states if s[ins.index("EN")] == 0]   # EN=1 is the running ring
-    insts = [{"drive": dict(zip(ins, st)), "load": 0.001} for st in states]
-    return (multi_deck(sub, insts, corner.vdd_v, 3e-9, tstep="20p"), corner,
-            f"lib_{tag}_{cell}_{corner.name}_leak"), len(states)
-
-
-def leakage_pw(vec, n, vdd):
-    t = vec["time"]
-    vals = [abs(float(np.interp(0.98 * t[-1], t, _cur(vec, f"VDD_{k}")))) for k in range(n)]
-    return float(np.mean(vals)) * vdd * 1e12
+    return tuple(p for p in cell_cdl(cell).pins if dirs.get(p) == direction)
 
 
 # ------------------------------------------------------------------ one corner
@@ -254,33 +126,49 @@ def area_um2(cell) -> float:
 
 
 def characterise(corner: Corner, cells=CELLS, tag="lib") -> dict:
-    """All measurements of one corner: {cell: {...}}."""
+    """All measurements of one corner: {cell: {...}}.  Every deck of the corner runs in one
+    batch with the constraints' first probes; the bisection rounds follow."""
     subs = {c: extracted_cached(c) for c in cells}
     jobs, handlers = [], []
-    data = {c: {"area": area_um2(c), "comb": {}, "ckq": None, "cons": None, "mpw": None} for c in cells}
+    data = {c: {"area": area_um2(c), "comb": {}, "cap": {}, "clocked": None, "cons": None, "mpw": None}
+            for c in cells}
+    per_input: dict = {c: {} for c in cells}
+    vdd = corner.vdd_v
+
+    def add(job, handler):
+        jobs.append(job)
+        handlers.append(handler)
+
     for c in cells:
-        sub = subs[c]
-        for arc in COMB_ARCS.get(c, []):
-            job, pts = comb_job(sub, arc, corner, tag)
-            jobs.append(job)
-            handlers.append(lambda v, c=c, arc=arc, pts=pts: data[c]["comb"].__setitem__(
-                arc, comb_tables(v, arc, pts, corner.vdd_v, c)))
-        if c in FLOPS:
-            job, pts = ckq_job(c, sub, corner, tag)
-            jobs.append(job)
-            handlers.append(lambda v, c=c, pts=pts: data[c].__setitem__("ckq", ckq_tables(v, c, pts, corner.vdd_v)))
-        job, ins = pincap_job(c, sub, corner, tag)
-        jobs.append(job)
-        handlers.append(lambda v, c=c, ins=ins: data[c].__setitem__("cap", pincaps(v, ins, corner.vdd_v)))
-        job, n = leak_job(c, sub, corner, tag)
-        jobs.append(job)
-        handlers.append(lambda v, c=c, n=n: data[c].__setitem__("leak", leakage_pw(v, n, corner.vdd_v)))
+        sub, ins = subs[c], _pins(c, "INPUT")
+        arc_pins = sorted({a.inp for a in COMB_ARCS.get(c, [])})
+        outs = tuple(sorted({a.out for a in COMB_ARCS.get(c, [])}))
+        for pin in arc_pins:
+            job, copies = libcomb.input_job(sub, c, pin, ins, corner, tag)
+            add(job, lambda v, c=c, pin=pin, copies=copies, outs=outs: per_input[c].__setitem__(
+                pin, libcomb.read_input(v, c, pin, copies, outs, FUNCTIONS[c], vdd)))
+        for pin in ins:
+            if pin not in arc_pins:
+                job, labels = libstatic.cap_job(c, sub, pin, corner, tag)
+                add(job, lambda v, c=c, pin=pin, labels=labels: data[c]["cap"].__setitem__(
+                    pin, libstatic.cap_pf(v, c, pin, labels, vdd)))
+        if c in CLOCKED:
+            make, read = CLOCKED[c]
+            add(make(c, sub, corner, tag), lambda v, c=c, read=read: data[c].__setitem__("clocked", read(v, c, vdd)))
+        job, states = libstatic.leak_job(c, sub, ins, corner, tag)
+        add(job, lambda v, c=c, states=states: data[c].__setitem__(
+            "leak_static", libstatic.leakage(v, c, _pins(c, "OUTPUT"), states, vdd)))
     # the tables, caps and leakage run in the first bisection round's batch (after the reference probes)
     from .libcons import flop_results
     searches = {c: flop_searches(c, subs[c], corner, tag) for c in cells if c in FLOPS}
     bisect([s for ss in searches.values() for s in ss], jobs, handlers)
     for c, ss in searches.items():
         data[c]["cons"], data[c]["mpw"] = flop_results(ss)   # worst side state of each entry
+    for c in cells:
+        data[c]["leak"], static_a = data[c].pop("leak_static")
+        if per_input[c]:
+            data[c]["comb"] = libcomb.arc_tables(c, COMB_ARCS[c], per_input[c], static_a, vdd)
+            data[c]["cap"].update({pin: r["cap_pf"] for pin, r in per_input[c].items()})
     return data
 
 
@@ -316,6 +204,34 @@ def _power(related, tb):
     return s + "      }\n"
 
 
+def _pin_power(when: str, tables: dict) -> str:
+    """internal_power of an input pin (clock-pin energy of edges that switch no output),
+    one value per input slew, counted when ``when`` holds."""
+    ind = "        "
+    s = f'      internal_power () {{\n        when : "{when}";\n'
+    for k in ("rise_power", "fall_power"):
+        vals = ", ".join(f"{x:.5f}" for x in tables[k])
+        s += (f"{ind}{k} (power_slew_3) {{\n{ind}  index_1 ({_idx(SLEWS_NS)});\n"
+              f'{ind}  values ("{vals}");\n{ind}}}\n')
+    return s + "      }\n"
+
+
+def _clocked_text(cell: str, pin: str, k: dict) -> str:
+    """The arcs of output ``pin`` from clock, reset and enable pins (libclocked's tables)."""
+    if cell in ("irb_samp_dff_1", "irb_samp_dff_2") and pin == "Q":
+        return _timing("CLK", "non_unate", "rising_edge", k["ckq"]) + _power("CLK", k["ckq"])
+    if cell == "irb_shield_1" and pin == "ERR":
+        rst_power = {"fall_power": k["clear"]["fall_power"], "rise_power": k["preset"]["rise_power"]}
+        return (_timing("CLK", "positive_unate", "rising_edge", k["clk"]) + _power("CLK", k["clk"])
+                + _timing("RST", "negative_unate", "clear", k["clear"])
+                + _timing("RST", "negative_unate", "preset", k["preset"]) + _power("RST", rst_power))
+    if cell == "irb_glitch_1" and pin == "FLAG":
+        return _timing("RST", "negative_unate", "clear", k) + _power("RST", k)
+    if cell == "irb_tmon_1" and pin == "FOUT":
+        return _timing("EN", "non_unate", None, k)
+    return ""
+
+
 def _constraint_group(related, ttype, rise, fall):
     return (f'      timing () {{\n        related_pin : "{related}";\n        timing_type : {ttype};\n'
             f"        rise_constraint (scalar) {{ values (\"{rise:.4f}\"); }}\n"
@@ -338,6 +254,8 @@ def cell_text(cell: str, d: dict) -> str:
             s += f"      capacitance : {d['cap'][p]:.5f};\n"
             if f and p == f["clk"]:
                 s += "      clock : true;\n"
+                for when, tables in d["clocked"]["clock_power"].items():
+                    s += _pin_power(when, tables)
                 if d.get("mpw"):
                     s += f"      min_pulse_width_high : {d['mpw']['high']:.4f};\n"
                     s += f"      min_pulse_width_low : {d['mpw']['low']:.4f};\n"
@@ -353,15 +271,8 @@ def cell_text(cell: str, d: dict) -> str:
             for arc, tb in d["comb"].items():
                 if arc.out == p:
                     s += _timing(arc.inp, arc.sense, None, tb) + _power(arc.inp, tb)
-            if f and p == f["q"]:
-                tb = d["ckq"]
-                if f["rst"] is None:
-                    s += _timing(f["clk"], "non_unate", "rising_edge", tb) + _power(f["clk"], tb)
-                else:
-                    rise = {k: v for k, v in tb.items() if k.startswith(("cell_rise", "rise_"))}
-                    fall = {k: v for k, v in tb.items() if k.startswith(("cell_fall", "fall_"))}
-                    s += _timing(f["clk"], "positive_unate", "rising_edge", rise) + _power(f["clk"], rise)
-                    s += _timing(f["rst"], "negative_unate", "clear", fall) + _power(f["rst"], fall)
+            if d["clocked"] is not None:
+                s += _clocked_text(cell, p, d["clocked"])
         s += "    }\n"
     return s + "  }\n"
 
@@ -369,7 +280,11 @@ def cell_text(cell: str, d: dict) -> str:
 def library_text(corner: Corner, data: dict) -> str:
     head = f"""/* iris_entropy row cells, corner {corner.name}: MOS {corner.process}, VDD {corner.vdd_v:.2f} V, {corner.temp_c:g} degC.
    Generated by `python -m iris_entropy.rowcells.liberty` from ngspice runs on the
-   Magic-extracted netlists (all parasitic C).  Setup/hold: bisection in
+   Magic-extracted netlists (all parasitic C).  Delay and transition: the largest over
+   every side-input state that toggles the output.  Internal energy (the kit's convention):
+   VDD energy less static energy, less C*VDD^2 per rising output, plus half the input pin's
+   charge times VDD, split over the outputs an event switches (a power tool adds them up).
+   Clock-pin energy: clock edges that switch no output.  Setup/hold: bisection in
    {CONS_LO:g}..{CONS_HI:g} ns at {CONS_RES * 1e3:g} ps resolution; min pulse width: {MPW_LO:g}..{MPW_HI:g} ns at {MPW_RES * 1e3:g} ps.
    Do not edit. */
 library (iris_entropy_{corner.name}) {{
@@ -415,6 +330,10 @@ library (iris_entropy_{corner.name}) {{
     index_1 ({_idx(SLEWS_NS)});
     index_2 ({_idx(LOADS_PF)});
   }}
+  power_lut_template (power_slew_3) {{
+    variable_1 : input_transition_time;
+    index_1 ({_idx(SLEWS_NS)});
+  }}
 """
     return head + "".join(cell_text(c, data[c]) for c in data) + "}\n"
 
@@ -448,25 +367,6 @@ def read_table(lib_text: str, cell: str, out: str, related: str, table: str) -> 
                 nums = [float(x) for x in re.findall(r"[-+0-9.eE]+", mm.group(1).replace("\\", ""))]
                 return np.array(nums).reshape(len(SLEWS_NS), len(LOADS_PF))
     raise IrisError(f"{cell}: no {table} table for {related}->{out}")
-
-
-def resim_point(cell: str, corner: Corner, s_i=1, l_i=1, tag="chk") -> dict:
-    """Re-simulate one table point (single copy) of the cell's first arc:
-    returns {'related','out', table name: value}."""
-    sub = extracted_cached(cell)
-    if cell in COMB_ARCS:
-        arc = COMB_ARCS[cell][0]
-        job, pts = comb_job(sub, arc, corner, tag, points=[(s_i, l_i)])
-        tb = comb_tables(_run([job])[0].vectors(), arc, pts, corner.vdd_v, cell)
-        related, out = arc.inp, arc.out
-    elif cell in FLOPS:
-        job, pts = ckq_job(cell, sub, corner, tag, points=[(s_i, l_i)])
-        tb = ckq_tables(_run([job])[0].vectors(), cell, pts, corner.vdd_v)
-        related, out = FLOPS[cell]["clk"], FLOPS[cell]["q"]
-    else:
-        raise IrisError(f"{cell} has no timing arc to re-simulate")
-    return {"related": related, "out": out,
-            **{k: float(v[s_i, l_i]) for k, v in tb.items() if k.startswith("cell_")}}
 
 
 def replace_cells(lib_text: str, corner: Corner, data: dict) -> str:
