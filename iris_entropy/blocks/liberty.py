@@ -333,8 +333,8 @@ def render(data: dict, corner: str, temp_c: float) -> str:
          f"   Inputs: ideal differential sources at the pins, {EDGE_S * 1e12:g} ps (0-100 %) linear edges, "
          f"VCC / VCC - {SW_V:g} V.",
          f"   Load: one extracted irb_cml_buf per CML output pair; irb_cml2cmos OUT {CMOS_LOAD_F * 1e15:g} fF.",
-         f"   Timing: one scalar per arc.  Pin capacitance: switching charge over {SW_V:g} V, largest",
-         "   side-input state.  Do not edit. */",
+         f"   Timing: one scalar per arc, each from a settled state (latches: after {HOLD_S * 1e12:g} ps of hold).",
+         f"   Pin capacitance: switching charge over {SW_V:g} V, largest side-input state.  Do not edit. */",
          f"library ({name}) {{",
          "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);", "  current_unit : \"1mA\";",
          "  leakage_power_unit : \"1uW\";", "  time_unit : \"1ps\";", "  voltage_unit : \"1V\";",
