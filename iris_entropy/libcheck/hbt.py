@@ -137,9 +137,14 @@ PLANS = {
                             nodeset={"OUT_P": 1, "OUT_N": 0}, arc=("CLK_P", "OUT_P")),
     # ring: enabled at 100 ps (it starts to oscillate), disabled at 400 ps; no arcs
     "irb_cml_ro5": Plan({"EN": (0, [100 * PS, 400 * PS])}, (), 500 * PS),
-    # arbiter: A rises (latch transparent, Q follows), B rises (closes it), A falls (held),
-    # B falls (re-armed); no arcs
-    "irb_cml_arb": Plan({"A": (0, [100 * PS, 300 * PS]), "B": (0, [200 * PS, 400 * PS])}, (), 550 * PS),
+    # arbiter, no arcs: each input toggles up and down at each level of the other, so every
+    # pair of consecutive edges of a pin that the capacitance reads as a state is one state
+    # (A at B low 100/200, at B high 400/500; B at A low 300/600, at A high 800/900).  The
+    # former plan (A 100/300, B 200/400) paired an A rise at B low with an A fall at B high:
+    # A_P read 12.50 fF, the mean of 13.81 (B low) and 11.05 fF (B high) of a hand deck that
+    # toggles A at a fixed B (helper run on 91eee31, build/sim/hbev/arb_B0, arb_B1).
+    "irb_cml_arb": Plan({"A": (0, [100 * PS, 200 * PS, 400 * PS, 500 * PS, 700 * PS, 1000 * PS]),
+                         "B": (0, [300 * PS, 600 * PS, 800 * PS, 900 * PS])}, (), 1150 * PS),
     "irb_cml2cmos": Plan({"IN": (0, [100 * PS, 700 * PS])},
                          (OutEvent("IN", 100 * PS, "OUT", 95 * PS, 695 * PS),
                           OutEvent("IN", 700 * PS, "OUT", 695 * PS, 1295 * PS)), 1300 * PS,

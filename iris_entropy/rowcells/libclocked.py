@@ -32,6 +32,9 @@ POST_S = 1.8e-9       # ... and closes this long after the input's 50 % point (s
                       # ERR of irb_shield_1 is at 84 % of VDD 1.4 ns after CLK)
 GLITCH_DIP_V = 0.8    # irb_glitch_1: the datasheet's trip dip (3 ns, 100 ps edges)
 TMON_EN_HIGH_NS = (1.0, 1.25, 1.5, 1.75)   # EN pulses that leave FOUT at 0 or at 1
+# step cap of these decks: their energies are 0.01-0.07 pJ (no small differences of large
+# charges, as some combinational events are) and their output edges 20 ps and slower
+TSTEP = "10p"
 
 
 def _grid():
@@ -103,7 +106,7 @@ def dff_job(cell, sub, corner, tag):
                                               "clk_fall_0", "clk_rise_0")], v)
         insts.append({"drive": {"CLK": clk, "D": pwl(0, [(t * NS, FAST_NS) for t in DFF_D], v)},
                       "load": LOADS_PF[l_i]})
-    return (multi_deck(sub, insts, v, DFF_END_NS * NS), corner, f"lib_{tag}_{cell}_{corner.name}_clocked")
+    return (multi_deck(sub, insts, v, DFF_END_NS * NS, tstep=TSTEP), corner, f"lib_{tag}_{cell}_{corner.name}_clocked")
 
 
 def dff_tables(vec, cell, vdd):
@@ -143,10 +146,13 @@ def dff_tables(vec, cell, vdd):
 # stays), RST rise clears ERR with s2=0, RST falls (ERR stays 0), CLK fall/rise keep
 # mis=s2=ERR=0 (clock energy).
 # P falls between the ERR-rise window (1.8 ns) and the next window (0.6 ns before its edge).
-SH_T = {"init": (0.1, 0.6), "rst_low": 0.75, "data_rise": 0.85, "err_rise": 1.5, "p_fall": 3.35,
-        "clk_fall_a": 4.0, "clk_rise_a": 6.5, "rst_rise": 9.0, "rst_fall": 11.5, "clk_fall_b": 14.0,
-        "clk_rise_b": 16.5}
-SH_END_NS = {"A": 13.4, "B": 18.4}
+# The first measured edge comes 2.65 ns after the mismatch is set up: at the slow corner the
+# master latch is still being written (about 35 uA through its keeper) 0.65 ns after SIN rises,
+# and that energy is not the clock edge's.
+SH_T = {"init": (0.1, 0.6), "rst_low": 0.75, "data_rise": 0.85, "err_rise": 3.5, "p_fall": 5.35,
+        "clk_fall_a": 6.0, "clk_rise_a": 8.5, "rst_rise": 11.0, "rst_fall": 13.5, "clk_fall_b": 16.0,
+        "clk_rise_b": 18.5}
+SH_END_NS = {"A": 15.4, "B": 20.4}
 
 
 def shield_job(cell, sub, corner, tag):
@@ -172,7 +178,7 @@ def shield_job(cell, sub, corner, tag):
                      "P": data if via == "B" else 0}
             insts.append({"drive": drive, "load": LOADS_PF[l_i]})
     end = max(SH_END_NS.values())
-    return (multi_deck(sub, insts, v, end * NS), corner, f"lib_{tag}_{cell}_{corner.name}_clocked")
+    return (multi_deck(sub, insts, v, end * NS, tstep=TSTEP), corner, f"lib_{tag}_{cell}_{corner.name}_clocked")
 
 
 def shield_tables(vec, cell, vdd):
@@ -231,7 +237,7 @@ def glitch_job(cell, sub, corner, tag):
     supply = f"PWL(0 {v:g} {a}n {v:g} {a + ramp:g}n {lo:g} {b:g}n {lo:g} {b + ramp:g}n {v:g})"
     insts = [{"drive": {"RST": pwl(0, [(GL_T["rst_rise"] * NS, SLEWS_NS[s_i])], v)},
               "load": LOADS_PF[l_i], "supply": supply} for s_i, l_i in _grid()]
-    return (multi_deck(sub, insts, v, GL_END_NS * NS), corner, f"lib_{tag}_{cell}_{corner.name}_clear")
+    return (multi_deck(sub, insts, v, GL_END_NS * NS, tstep=TSTEP), corner, f"lib_{tag}_{cell}_{corner.name}_clear")
 
 
 def glitch_tables(vec, cell, vdd):
@@ -259,7 +265,7 @@ def tmon_job(cell, sub, corner, tag):
         for w in TMON_EN_HIGH_NS:
             en = pwl(0, [(0.3 * NS, FAST_NS), ((0.3 + w) * NS, FAST_NS), (TM_EN_RISE_NS * NS, SLEWS_NS[s_i])], v)
             insts.append({"drive": {"EN": en}, "load": LOADS_PF[l_i]})
-    return (multi_deck(sub, insts, v, TM_END_NS * NS), corner, f"lib_{tag}_{cell}_{corner.name}_enable")
+    return (multi_deck(sub, insts, v, TM_END_NS * NS, tstep=TSTEP), corner, f"lib_{tag}_{cell}_{corner.name}_enable")
 
 
 def tmon_tables(vec, cell, vdd):

@@ -31,8 +31,8 @@ from .libenergy import Window, input_charge_pc
 
 NS = 1e-9
 FAST_NS = 0.02
-T_ON, T_OFF, T_END = 2.0, 5.0, 7.4      # ns
-POST_S = 2.3e-9
+T_ON, T_OFF, T_END = 1.8, 3.2, 4.1      # ns
+POST_S = 0.8e-9      # an input's charge is in within 0.3 ns (its gates, or a transmission gate and the node behind it)
 TMON_POST_S = 0.15e-9
 TMON_EN_HIGH_NS = tuple(1.0 + 0.125 * k for k in range(8))
 
@@ -100,7 +100,7 @@ def cap_job(cell, sub, pin, corner, tag):
             drive = dict(drive, **{pin: pwl(start, edges, v)})
             insts.append({"drive": drive, "load": load})
             labels.append(label)
-    deck = multi_deck(sub, insts, v, T_END * NS)
+    deck = multi_deck(sub, insts, v, T_END * NS, tstep="10p")   # charges within 0.6 % of a 0.5 ps step
     return (deck, corner, f"lib_{tag}_{cell}_{corner.name}_cap_{pin}"), labels
 
 
