@@ -125,7 +125,7 @@ def test_row_typ_known_values():
     lib = L.read(ROW_TYP)
     assert lib.nom_voltage == 1.2 and lib.nom_temperature == 27
     vn = lib.cells["irb_vn_1"]
-    assert vn.pins["A"].capacitance == 0.00809 and vn.pins["B"].capacitance == 0.01433
+    assert vn.pins["A"].capacitance == 0.01102 and vn.pins["B"].capacitance == 0.01697
     assert vn.cell_leakage_power == 299.4762 and vn.area == 43.5456
     q = vn.pins["Q"]
     assert q.max_capacitance == 0.04 and q.function == "(A&!B)"
@@ -138,24 +138,26 @@ def test_row_typ_known_values():
     assert a_q.tables["cell_fall"].at(0.02, 0.04) == 0.18672
     assert a_q.tables["fall_transition"].at(0.6, 0.04) == 0.14844
     pw = [ip for ip in q.internal_power if ip.related_pin == "A"][0]
-    assert pw.tables["rise_power"].at(0.02, 0.001) == 0.01711          # pJ
+    assert pw.tables["rise_power"].at(0.02, 0.001) == 0.00501          # pJ
     assert _timing(lib, "irb_vn_1", "Q", "B").timing_sense == "negative_unate"
     assert _timing(lib, "irb_vn_1", "V", "A").timing_sense == "non_unate"
 
     dff = lib.cells["irb_samp_dff_1"]
     clk = dff.pins["CLK"]
-    assert clk.clock and clk.min_pulse_width_high == 0.1575 and clk.min_pulse_width_low == 0.15
+    assert clk.clock and clk.min_pulse_width_high == 0.1625 and clk.min_pulse_width_low == 0.1625
     assert dff.attrs["ff"] == {"args": ["IQ", "IQN"], "next_state": "D", "clocked_on": "CLK"}
     hold = _timing(lib, "irb_samp_dff_1", "D", "CLK", "hold_rising")
     setup = _timing(lib, "irb_samp_dff_1", "D", "CLK", "setup_rising")
-    assert hold.tables["rise_constraint"].at(None, None) == 0.0375
-    assert hold.tables["fall_constraint"].at(0.15, 0.01) == -0.0225     # scalar: point ignored
+    assert hold.tables["rise_constraint"].at(None, None) == 0.065
+    assert hold.tables["fall_constraint"].at(0.15, 0.01) == -0.0075     # scalar: point ignored
     assert setup.tables["rise_constraint"].values.shape == (1, 1)
-    assert setup.tables["rise_constraint"].at(None, None) == -0.03
+    assert setup.tables["rise_constraint"].at(None, None) == -0.005
     assert _timing(lib, "irb_samp_dff_1", "Q", "CLK").timing_type == "rising_edge"
     assert not lib.cells["irb_vn_1"].pins["A"].clock
-    clear = _timing(lib, "irb_shield_1", "ERR", "RST")
-    assert clear.timing_type == "clear" and set(clear.tables) == {"cell_fall", "fall_transition"}
+    clear = _timing(lib, "irb_shield_1", "ERR", "RST", "clear")
+    assert clear.timing_sense == "negative_unate" and set(clear.tables) == {"cell_fall", "fall_transition"}
+    preset = _timing(lib, "irb_shield_1", "ERR", "RST", "preset")
+    assert preset.timing_sense == "negative_unate" and set(preset.tables) == {"cell_rise", "rise_transition"}
 
 
 def test_hbt_typ_known_values_in_ns_pf_pw():
@@ -235,10 +237,10 @@ def test_cap_unit_off_divides_every_capacitance_by_1000():
 
 
 @pytest.mark.parametrize("old,new,match", [
-    ('time_unit : "1ns";', 'time_unit : "1xs";', r"line 12: unknown time_unit '1xs'"),
-    ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1kJ";', r"line 10: unknown leakage_power_unit '1kJ'"),
-    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,zf);", r"line 8: unknown capacitive_load_unit \(1, zf\)"),
-    ('voltage_unit : "1V";', 'voltage_unit : "1A";', r"line 13: unknown voltage_unit '1A'"),
+    ('time_unit : "1ns";', 'time_unit : "1xs";', r"line 16: unknown time_unit '1xs'"),
+    ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1kJ";', r"line 14: unknown leakage_power_unit '1kJ'"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,zf);", r"line 12: unknown capacitive_load_unit \(1, zf\)"),
+    ('voltage_unit : "1V";', 'voltage_unit : "1A";', r"line 17: unknown voltage_unit '1A'"),
 ])
 def test_unknown_unit_is_named(old, new, match):
     with pytest.raises(LibFileError, match=match):
@@ -469,10 +471,10 @@ def test_attribute_damage_for_cap_leakage_and_pulse_width():
     text = _text(ROW_TYP)
     new, _ = D.scale_attr(text, "irb_vn_1", "A", "capacitance", 1.11)
     a, b, changed = _check_only(text, new, {("irb_vn_1", "A", "capacitance")})
-    assert _close(b[("irb_vn_1", "A", "capacitance")], 0.00809 * 1.11)
+    assert _close(b[("irb_vn_1", "A", "capacitance")], 0.01102 * 1.11)
     new, _ = D.shift_attr(text, "irb_samp_dff_1", "CLK", "min_pulse_width_high", 0.011)
     _, b, _ = _check_only(text, new, {("irb_samp_dff_1", "CLK", "min_pulse_width_high")})
-    assert _close(b[("irb_samp_dff_1", "CLK", "min_pulse_width_high")], 0.1575 + 0.011)
+    assert _close(b[("irb_samp_dff_1", "CLK", "min_pulse_width_high")], 0.1625 + 0.011)
     hbt = _text(HBT_TYP)
     new, _ = D.scale_attr(hbt, "irb_cml_buf", None, "cell_leakage_power", 0.89)
     _, b, _ = _check_only(hbt, new, {("irb_cml_buf", "cell_leakage_power")})

@@ -39,14 +39,20 @@ def test_opensta_reads_every_corner(test_build_dir, ci_row):
 
 # ------------------------------------------------------------------ Verilog specify vs Liberty
 def specify_view(verilog: str) -> dict:
-    """{'paths': {(input, output)}, 'checks': {(clock, data)}, 'widths': {(pin, 'high'|'low')}}
-    of a cell's specify block."""
+    """{'paths': {(edge or None, input, output)}, 'checks': {(clock, data)}, 'widths': {(pin,
+    'high'|'low')}} of a cell's specify block."""
     m = re.search(r"\bspecify\b(.*?)\bendspecify\b", verilog, re.S)
     body = m.group(1) if m else ""
-    paths = {(a, b) for a, b in re.findall(r"\(\s*(?:posedge\s+|negedge\s+)?(\w+)\s*=>\s*\(?\s*(\w+)", body)}
+    paths = {(e or None, a, b) for e, a, b in re.findall(r"\(\s*(?:(posedge|negedge)\s+)?(\w+)\s*=>\s*\(?\s*(\w+)", body)}
     checks = {(c, d) for c, d in re.findall(r"\$setuphold\s*\(\s*posedge\s+(\w+)\s*,\s*(?:posedge|negedge)\s+(\w+)", body)}
     widths = {(p, "high" if e == "posedge" else "low") for e, p in re.findall(r"\$width\s*\(\s*(posedge|negedge)\s+(\w+)", body)}
     return {"paths": paths, "checks": checks, "widths": widths}
+
+
+# the input edge of an edge-sensitive arc: (timing_type, timing_sense) -> specify edge
+EDGE = {("rising_edge", None): "posedge", ("falling_edge", None): "negedge",
+        ("clear", "positive_unate"): "negedge", ("clear", "negative_unate"): "posedge",
+        ("preset", "positive_unate"): "posedge", ("preset", "negative_unate"): "negedge"}
 
 
 def liberty_view(lib_text: str, cell: str) -> dict:
@@ -54,7 +60,11 @@ def liberty_view(lib_text: str, cell: str) -> dict:
     paths, checks, widths = set(), set(), set()
     for pin in c.pins.values():
         for t in pin.timings:
-            (checks if t.timing_type in CONSTRAINTS else paths).add((t.related_pin, pin.name))
+            if t.timing_type in CONSTRAINTS:
+                checks.add((t.related_pin, pin.name))
+            else:
+                edge = EDGE.get((t.timing_type, t.timing_sense)) or EDGE.get((t.timing_type, None))
+                paths.add((edge, t.related_pin, pin.name))
         widths |= {(pin.name, "high")} if pin.min_pulse_width_high is not None else set()
         widths |= {(pin.name, "low")} if pin.min_pulse_width_low is not None else set()
     return {"paths": paths, "checks": checks, "widths": widths}

@@ -62,8 +62,8 @@ CELL_FAMILIES = {
     "irb_vn_1": _COMB,
     "irb_samp_dff_1": _FLOP,
     "irb_samp_dff_2": _FLOP,
-    "irb_glitch_1": ("arcs", "capacitance", "leakage"),
-    "irb_tmon_1": ("arcs", "capacitance", "leakage"),
+    "irb_glitch_1": ("arcs", "delay", "power", "capacitance", "leakage"),
+    "irb_tmon_1": ("arcs", "delay", "capacitance", "leakage"),
     "irb_shield_1": _FLOP + ("arcs",),
 }
 # HBT block Liberty entry families (libcheck.hbt rows' "entry", grouped)

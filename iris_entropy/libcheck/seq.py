@@ -1,6 +1,7 @@
 """Independent benches of the sequential row cells (irb_samp_dff_1, irb_samp_dff_2 and the
 clocked parts of irb_shield_1) and of the arcs the Liberty lacks (irb_glitch_1 RST->FLAG,
-irb_tmon_1 EN->FOUT, irb_shield_1 RST falling -> ERR rising).
+irb_tmon_1 EN->FOUT, irb_shield_1 RST falling -> ERR rising), with the delays (and the
+glitch clear's transition and energy) of those arcs.
 
 What each cell does is read from its CDL and Verilog (cells/<cell>/), nothing from the
 characteriser iris_entropy.rowcells.liberty:
@@ -746,9 +747,13 @@ def _glitch_clear(corner: spec.RowCorner) -> list[Entry]:
     NMOS pull-down), as a supply glitch leaves it; then RST rises at 1 ns."""
     cell, vdd = "irb_glitch_1", corner.vdd_v
     xb = _nmos_pulldown_gate(cell, "FLAG", "")
+    # the event's energy: VDD charge over 0.9-2.3 ns less an equally long quiet window after
+    # it (the sensor's bias current), the RST source's charge over the same window
     meas = [f".ic v(xdut.{xb})=0", deck.meas_at("f_pre", "FLAG", 0.95 * NS), deck.meas_at("f_end", "FLAG", 2.9 * NS),
-            f".meas tran f_min MIN v(FLAG) FROM={1.0 * NS:.4e} TO={2.95 * NS:.4e}"]
-    d0 = deck.Deck(cell, vdd, {"RST": pwl_ns(0, [1.0], vdd)}, LOAD_PF, ("FLAG",), 3.0 * NS, 2e-12, meas)
+            f".meas tran f_min MIN v(FLAG) FROM={1.0 * NS:.4e} TO={2.95 * NS:.4e}",
+            deck.meas_charge("q_ev", 0.9 * NS, 2.3 * NS), deck.meas_charge("q_quiet", 2.35 * NS, 3.75 * NS),
+            f".meas tran qi_ev INTEG par('-i(VRST)') FROM={0.9 * NS:.4e} TO={2.3 * NS:.4e}"]
+    d0 = deck.Deck(cell, vdd, {"RST": pwl_ns(0, [1.0], vdd)}, LOAD_PF, ("FLAG",), 3.8 * NS, 2e-12, meas)
     timed = [deck.meas_delay("d", "RST", True, "FLAG", False, vdd, 0.9 * NS),
              deck.meas_transition("t", "FLAG", False, vdd, 0.9 * NS)]
     m, ok = _robust_then_timed(d0, timed, corner, f"seq/{cell}/rst_flag")
@@ -760,7 +765,17 @@ def _glitch_clear(corner: spec.RowCorner) -> list[Entry]:
                       f"FLAG=1 and RST rise: FLAG did not fall through 50 % (min {m['f_min']:.3f} V)", "FLAG=1")]
     seen = (f"FLAG=1 (latch node {xb} started at 0 V), RST rise: FLAG falls {m['d'] / NS:.4f} ns after RST "
             f"(50-50 %), transition {m['t'] / NS:.4f} ns, {m['f_end']:.3f} V at 2.9 ns")
-    return [Entry(cell, corner.name, "arc_exists", "FLAG", "RST", SLEW_NS, LOAD_PF, 1.0, seen, "FLAG=1")]
+    from .calibrate import internal_energy_pj
+
+    down = (("FLAG", "fall"),)
+    e = internal_energy_pj((m["q_ev"] - m["q_quiet"]) * vdd * 1e12, down, LOAD_PF, vdd, q_in_pc=m["qi_ev"] * 1e12)
+    pt = dict(slew_ns=SLEW_NS, load_pf=LOAD_PF, state="FLAG=1")
+    return [Entry(cell, corner.name, "arc_exists", "FLAG", "RST", SLEW_NS, LOAD_PF, 1.0, seen, "FLAG=1"),
+            Entry(cell, corner.name, "cell_fall", "FLAG", "RST", value=m["d"] / NS, text=seen, **pt),
+            Entry(cell, corner.name, "fall_transition", "FLAG", "RST", value=m["t"] / NS, text=seen, **pt),
+            Entry(cell, corner.name, "event_energy", "RST", None, value=e, outputs=down,
+                  text="RST rise, FLAG falls; internal energy (E from VDD over 0.9-2.3 ns less an equal quiet "
+                       "window, plus Q_in V / 2)", **pt)]
 
 
 def _tmon_enable(corner: spec.RowCorner) -> list[Entry]:
@@ -783,4 +798,8 @@ def _tmon_enable(corner: spec.RowCorner) -> list[Entry]:
                       f"EN rise: FOUT stayed within {m['r_min']:.3f}..{m['r_max']:.3f} V for 2.5 ns", "EN 0->1")]
     seen = (f"EN rise: first FOUT edge {m['d'] / NS:.4f} ns after EN (50-50 %), FOUT toggles rail to rail; "
             f"with EN=0 FOUT {'held' if held else 'did NOT hold'} ({m['h_min']:.3f}..{m['h_max']:.3f} V)")
-    return [Entry(cell, corner.name, "arc_exists", "FOUT", "EN", SLEW_NS, LOAD_PF, 1.0, seen, "EN 0->1")]
+    # the first edge leaves the held level: a held 1 falls, a held 0 rises
+    kind = "cell_fall" if m["h_max"] > 0.5 * vdd else "cell_rise"
+    return [Entry(cell, corner.name, "arc_exists", "FOUT", "EN", SLEW_NS, LOAD_PF, 1.0, seen, "EN 0->1"),
+            Entry(cell, corner.name, kind, "FOUT", "EN", SLEW_NS, LOAD_PF, m["d"] / NS, seen,
+                  f"EN 0->1, FOUT held {int(m['h_max'] > 0.5 * vdd)}")]

@@ -83,10 +83,18 @@ class Copy:
     l_i: int
 
 
+# Side inputs off an input's path, held at one level: irb_shield_1's RST enters only the ERR
+# latch (ERR = !(RST + EB)), which a P edge never moves (the sampled bit changes only at a
+# CLK rise), so P's events are the same at either RST level (the independent check, which
+# visits both, found its worst states at RST=0 and RST=1 within 0.3 % of each other).
+OFF_PATH = {("irb_shield_1", "P"): {"RST": 1}}
+
+
 def input_job(sub, cell: str, pin: str, inputs: tuple[str, ...], corner, tag: str):
-    """(job, copies): every side state of ``pin`` x every table point."""
-    side = tuple(p for p in inputs if p != pin)
-    copies = [Copy(st, s_i, l_i) for st in side_states(side)
+    """(job, copies): every side state of ``pin`` (but inputs off its path) x every table point."""
+    held = OFF_PATH.get((cell, pin), {})
+    side = tuple(p for p in inputs if p != pin and p not in held)
+    copies = [Copy({**st, **held}, s_i, l_i) for st in side_states(side)
               for s_i in range(len(SLEWS_NS)) for l_i in range(len(LOADS_PF))]
     insts = []
     for c in copies:

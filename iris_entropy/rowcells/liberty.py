@@ -125,6 +125,14 @@ def area_um2(cell) -> float:
     return round(float(m.group(1)) * float(m.group(2)), 4)
 
 
+def _deck_cost(deck: str) -> float:
+    """Copies of the cell times the stop time in steps of the step cap: a deck's rough cost."""
+    m = re.search(r"^\.tran\s+(\S+)\s+(\S+)", deck, re.M)
+    step = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    tstep = float(m.group(1)[:-1]) * step[m.group(1)[-1]]
+    return deck.count("\nX") * min(float(m.group(2)) / tstep, 1e5)
+
+
 def characterise(corner: Corner, cells=CELLS, tag="lib") -> dict:
     """All measurements of one corner: {cell: {...}}.  Every deck of the corner runs in one
     batch with the constraints' first probes; the bisection rounds follow."""
@@ -158,6 +166,9 @@ def characterise(corner: Corner, cells=CELLS, tag="lib") -> dict:
         job, states = libstatic.leak_job(c, sub, ins, corner, tag)
         add(job, lambda v, c=c, states=states: data[c].__setitem__(
             "leak_static", libstatic.leakage(v, c, _pins(c, "OUTPUT"), states, vdd)))
+    # the longest decks first (copies x stop time), so none is left alone at the batch's end
+    order = sorted(range(len(jobs)), key=lambda k: -_deck_cost(jobs[k][0]))
+    jobs, handlers = [jobs[k] for k in order], [handlers[k] for k in order]
     # the tables, caps and leakage run in the first bisection round's batch (after the reference probes)
     from .libcons import flop_results
     searches = {c: flop_searches(c, subs[c], corner, tag) for c in cells if c in FLOPS}

@@ -25,7 +25,7 @@ from ..verify import limits
 from .. import sim
 from .func_check import MOS_SECTION, SUPPLY_V
 from ..cml.benches import crossings
-from .liberty import _vec
+from .libdeck import _vec
 from .netlist import Subckt, cell_cdl, extracted_cached, to_ngspice
 
 CELL = "irb_puf_sw_1"

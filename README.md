@@ -65,7 +65,7 @@ the system KLayout's version).
 | `make` | venvs + build every cell and view into `build/` |
 | `make test` | the whole check |
 | `make primitives-report` | regenerate `reports/primitives.md` |
-| `make liberty` | regenerate the row-cell Liberty `lib/iris_entropy_<corner>.lib` (5 corners, ngspice on the extracted netlists; setup/hold by bisection at 7.5 ps resolution, minimum pulse width at 2.5 ps; `make test` checks every corner bit for bit) |
+| `make liberty` | regenerate the row-cell Liberty `lib/iris_entropy_<corner>.lib` (6 corners, ngspice on the extracted netlists: every side-input state, the worst kept; internal energy by the kit's convention, split over the outputs an event switches; clock-pin energy; setup/hold and minimum pulse width by bisection at 2.5 ps with the 10 % CLK->Q push-out criterion; `make test` checks every corner bit for bit and `python -m iris_entropy.libcheck` holds every entry against an independent re-simulation) |
 | `make delay-model` | regenerate `reports/delay_model.md` (npn13G2 fT sweep, delay model vs simulated latch) |
 | `make unmet` | regenerate `UNMET.md` (the figures not yet met) from what the reports and datasheets commit |
 | `make release VERSION=vX.Y.Z` | tag a version; refuses with one line while `UNMET.md` holds a row |
@@ -77,7 +77,7 @@ the system KLayout's version).
 | `python -m iris_entropy.blocks.liberty` | regenerate `lib/hbt/` (HBT block Liberty from the extracted netlists) |
 | `python -m iris_entropy.puf.report` / `python -m iris_entropy.trng.report` | regenerate `reports/puf.md` / `reports/trng.md` |
 | `python -m iris_entropy.libcheck` | regenerate `reports/liberty_check.md` (+ CSV): every row Liberty corner and the HBT typ 27 C Liberty against an independent re-simulation (`iris_entropy.libcheck`: its own Liberty reader, Magic extraction and `.meas` benches), and the benches' calibration on two kit cells; CI runs typ and slow (`tests/test_liberty_check.py`) |
-| `python -m iris_entropy.verify drc FILE.gds TOP` | run the kit DRC on one file |
+| `python -m iris_entropy.verify drc FILE.gds [--top TOP]` | run the kit DRC on one file (one KLayout thread: the threaded deep-mode run segfaults now and then) |
 
 ## CI and its time budget
 
