@@ -8,8 +8,8 @@ ngspice deck per cell holding a copy per table point and event sequence:
   RST rise -> ERR fall (clear; with s2=1 and with s2=0 sampled, the worst kept); RST fall ->
   ERR rise with a mismatch still sampled (preset); their energies; the clock-pin energy of
   clock edges that change nothing (mis=s2=ERR=1 and mis=s2=ERR=0).
-* irb_glitch_1: RST rise -> FLAG fall (clear) after a supply dip has set FLAG (a 0.8 V dip
-  for 3 ns, the datasheet's trip condition), and its energy.
+* irb_glitch_1: RST rise -> FLAG fall (clear) with FLAG set (its latch node started at the
+  glitch's end state, the sense node at rest), and its energy.
 * irb_tmon_1: EN rise -> the first FOUT edge (the ring starts; FOUT held 0 or 1 by an earlier
   EN pulse of one of four lengths, so both directions are seen).  No energy: once enabled
   the ring runs, the datasheet gives its supply current.
@@ -23,6 +23,7 @@ import numpy as np
 
 from ..errors import IrisError
 from .libdeck import LOADS_PF, SLEWS_NS, _edge, _ramp_full_s, _vec, multi_deck, pwl
+from .libcons import _node, _one, _pulldown_gates
 from .libenergy import Window, event_energy_pj
 
 NS = 1e-9
@@ -30,11 +31,12 @@ FAST_NS = 0.02        # edges that only set a state
 PAD_S = 0.1e-9        # a window opens this long before its input ramp starts
 POST_S = 1.8e-9       # ... and closes this long after the input's 50 % point (slow corner, 0.04 pF:
                       # ERR of irb_shield_1 is at 84 % of VDD 1.4 ns after CLK)
-GLITCH_DIP_V = 0.8    # irb_glitch_1: the datasheet's trip dip (3 ns, 100 ps edges)
 TMON_EN_HIGH_NS = (1.0, 1.25, 1.5, 1.75)   # EN pulses that leave FOUT at 0 or at 1
-# step cap of these decks: their energies are 0.01-0.07 pJ (no small differences of large
-# charges, as some combinational events are) and their output edges 20 ps and slower
-TSTEP = "10p"
+# step caps: 5 ps where output transitions are read (they are 20 ps and up at the fast corner:
+# a 10 ps cap read irb_samp_dff_1's CLK->Q rise_transition 5.7 % long); 10 ps for the ring
+# monitor (its edges 40 ps and up, its ring runs through the whole deck)
+TSTEP = "5p"
+TSTEP_RING = "10p"
 
 
 def _grid():
@@ -226,29 +228,33 @@ def shield_tables(vec, cell, vdd):
 
 
 # ------------------------------------------------------------------ glitch and ring monitor
-GL_T = {"dip": (0.3, 3.4), "rst_rise": 4.5}
-GL_END_NS = 6.4
+GL_RST_RISE_NS = 1.0
+GL_END_NS = 3.0
 
 
 def glitch_job(cell, sub, corner, tag):
+    """FLAG set as a supply glitch leaves it: the flag latch's node XB (FLAG = !XB: the gate of
+    FLAG's NMOS pull-down, found in the extracted netlist) starts at 0 by an initial
+    condition, the sense node at rest (a real dip also charges the sense node, by an amount
+    that depends on the dip; that charge is the dip's, not the reset's)."""
     v = corner.vdd_v
-    lo = v - GLITCH_DIP_V
-    (a, b), ramp = GL_T["dip"], 0.1
-    supply = f"PWL(0 {v:g} {a}n {v:g} {a + ramp:g}n {lo:g} {b:g}n {lo:g} {b + ramp:g}n {v:g})"
-    insts = [{"drive": {"RST": pwl(0, [(GL_T["rst_rise"] * NS, SLEWS_NS[s_i])], v)},
-              "load": LOADS_PF[l_i], "supply": supply} for s_i, l_i in _grid()]
-    return (multi_deck(sub, insts, v, GL_END_NS * NS, tstep=TSTEP), corner, f"lib_{tag}_{cell}_{corner.name}_clear")
+    xb = _one(_pulldown_gates(sub, "FLAG"), sub, "NMOS pull-down of FLAG")
+    insts = [{"drive": {"RST": pwl(0, [(GL_RST_RISE_NS * NS, SLEWS_NS[s_i])], v)}, "load": LOADS_PF[l_i]}
+             for s_i, l_i in _grid()]
+    deck = multi_deck(sub, insts, v, GL_END_NS * NS, tstep=TSTEP)
+    deck += " ".join([".ic"] + [f"v({_node(sub, k, xb)})=0" for k in range(len(insts))]) + "\n"
+    return (deck, corner, f"lib_{tag}_{cell}_{corner.name}_clear")
 
 
 def glitch_tables(vec, cell, vdd):
     tb = {k: _zeros() for k in ("cell_fall", "fall_transition", "fall_power")}
     for k, (s_i, l_i) in enumerate(_grid()):
         s = SLEWS_NS[s_i]
-        w = _win(GL_T["rst_rise"], s)
+        w = _win(GL_RST_RISE_NS, s)
         what = f"{cell} copy {k}"
-        _expect(vec, f"FLAG_{k}", w.t0_s, 1, vdd, f"{what}: a {GLITCH_DIP_V} V supply dip did not set FLAG")
+        _expect(vec, f"FLAG_{k}", w.t0_s, 1, vdd, f"{what}: FLAG not held by its latch (XB=0 at the start)")
         _expect(vec, f"FLAG_{k}", w.t1_s, 0, vdd, f"{what}: RST rise did not clear FLAG")
-        d, tr = _out_edge(vec, f"FLAG_{k}", GL_T["rst_rise"], s, vdd, f"{what} RST->FLAG")
+        d, tr = _out_edge(vec, f"FLAG_{k}", GL_RST_RISE_NS, s, vdd, f"{what} RST->FLAG")
         tb["cell_fall"][s_i, l_i], tb["fall_transition"][s_i, l_i] = d, tr
         tb["fall_power"][s_i, l_i] = event_energy_pj(vec, k, "RST", w, vdd, LOADS_PF[l_i], 0)
     return tb
@@ -265,7 +271,7 @@ def tmon_job(cell, sub, corner, tag):
         for w in TMON_EN_HIGH_NS:
             en = pwl(0, [(0.3 * NS, FAST_NS), ((0.3 + w) * NS, FAST_NS), (TM_EN_RISE_NS * NS, SLEWS_NS[s_i])], v)
             insts.append({"drive": {"EN": en}, "load": LOADS_PF[l_i]})
-    return (multi_deck(sub, insts, v, TM_END_NS * NS, tstep=TSTEP), corner, f"lib_{tag}_{cell}_{corner.name}_enable")
+    return (multi_deck(sub, insts, v, TM_END_NS * NS, tstep=TSTEP_RING), corner, f"lib_{tag}_{cell}_{corner.name}_enable")
 
 
 def tmon_tables(vec, cell, vdd):

@@ -27,7 +27,7 @@ of a corner run in one batch:
   the kit's convention (``libenergy``), split over the outputs the event switches;
 * clock, reset and enable arcs (``libclocked``): CLK->Q of the flops; CLK->ERR, RST->ERR
   clear and RST->ERR preset (a mismatch still sampled) of irb_shield_1; RST->FLAG clear of
-  irb_glitch_1 after a supply dip set FLAG; EN->FOUT of irb_tmon_1 (the first FOUT edge);
+  irb_glitch_1 with FLAG set by its latch node; EN->FOUT of irb_tmon_1 (the first FOUT edge);
   clock-pin energy of clock edges that switch no output (``when`` groups);
 * setup, hold and minimum pulse width (``libcons``): bisection, worst side state;
 * every input: pin capacitance, the largest charge over every state and both edges, over
