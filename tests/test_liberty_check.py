@@ -161,8 +161,9 @@ def test_hold_replaced_by_setup_and_constraints_just_past_are_caught(ci_damage):
     text = _typ_text()
     sel = lambda e: e.cell == cell and e.kind == "hold_rise" and e.pin == pin
     v = _verdict(text, sel)[0]
-    base, _ = damage.shift_constraint(text, cell, pin, rel, "hold_rising", "rise_constraint",
-                                      v.indep_value - v.lib_value)
+    delta_ns = v.indep_value - v.lib_value        # 0 when the committed value is the independent one
+    base = text if abs(delta_ns) < 1e-9 else damage.shift_constraint(text, cell, pin, rel, "hold_rising",
+                                                                    "rise_constraint", delta_ns)[0]
     assert _verdict(base, sel)[0].ok
     swapped, desc = damage.hold_to_setup(base, cell, pin, rel)
     caught = not _verdict(swapped, sel)[0].ok
