@@ -85,8 +85,9 @@ class Copy:
 
 # Side inputs off an input's path, held at one level: irb_shield_1's RST enters only the ERR
 # latch (ERR = !(RST + EB)), which a P edge never moves (the sampled bit changes only at a
-# CLK rise), so P's events are the same at either RST level (the independent check, which
-# visits both, found its worst states at RST=0 and RST=1 within 0.3 % of each other).
+# CLK rise); held at 1, its costlier level for P's events (the independent check, which visits
+# both, finds P->SOUT delays within 0.1 % at either level, and P's costliest events, at typ
+# 27 C, with RST=1).
 OFF_PATH = {("irb_shield_1", "P"): {"RST": 1}}
 
 
