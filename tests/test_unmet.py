@@ -99,11 +99,16 @@ def test_unmet_marker_on_a_miniature_suite(tmp_path, case):
 
 
 # ------------------------------------------------------------------ nothing else is an expected failure
-def test_no_test_outside_the_unmet_list_is_left_out_or_expected_to_fail():
+def test_no_test_outside_the_unmet_list_is_left_out_or_expected_to_fail(tmp_path):
     hits = [h for p in sorted((REPO / "tests").glob("*.py")) for h in unmet.pytest_exemptions(p)]
     assert hits == [], "tests exempted outside the unmet list:\n" + "\n".join(hits)
-    damaged = REPO / "tests" / "cases" / "unmet" / "exempting_calls.txt"
-    assert len(unmet.pytest_exemptions(damaged)) == 2
+    # a damaged test module, written here so that no committed file holds such a call: one
+    # decorator per exempting name, each must be found
+    names = sorted(unmet.EXEMPTING_NAMES)
+    damaged = tmp_path / "test_damaged.py"
+    damaged.write_text("import pytest\n" + "".join(f"\n@pytest.mark.{n}(True, reason='x')\ndef test_{k}():\n    pass\n"
+                                                   for k, n in enumerate(names)))
+    assert len(unmet.pytest_exemptions(damaged)) == len(names)
 
 
 # ------------------------------------------------------------------ release

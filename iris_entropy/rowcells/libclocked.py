@@ -22,13 +22,11 @@ from __future__ import annotations
 import numpy as np
 
 from ..errors import IrisError
-from .libdeck import LOADS_PF, SLEWS_NS, _edge, _ramp_full_s, _vec, multi_deck, pwl
+from .libdeck import FAST_NS, LOADS_PF, SLEWS_NS, _edge, _grid, _ramp_full_s, _vec, _zeros, multi_deck, pwl
 from .libcons import _node, _one, _pulldown_gates
-from .libenergy import Window, event_energy_pj
+from .libenergy import Window, event_energy_pj, window
 
 NS = 1e-9
-FAST_NS = 0.02        # edges that only set a state
-PAD_S = 0.1e-9        # a window opens this long before its input ramp starts
 POST_S = 1.8e-9       # ... and closes this long after the input's 50 % point (slow corner, 0.04 pF:
                       # ERR of irb_shield_1 is at 84 % of VDD 1.4 ns after CLK)
 TMON_EN_HIGH_NS = (1.0, 1.25, 1.5, 1.75)   # EN pulses that leave FOUT at 0 or at 1
@@ -39,17 +37,8 @@ TSTEP = "5p"
 TSTEP_RING = "10p"
 
 
-def _grid():
-    return [(s_i, l_i) for s_i in range(len(SLEWS_NS)) for l_i in range(len(LOADS_PF))]
-
-
-def _zeros():
-    return np.zeros((len(SLEWS_NS), len(LOADS_PF)))
-
-
-def _win(t_ns: float, slew_ns: float, post_s: float = POST_S) -> Window:
-    t = t_ns * NS
-    return Window(t - _ramp_full_s(slew_ns) / 2 - PAD_S, t, t + post_s)
+def _win(t_ns: float, slew_ns: float) -> Window:
+    return window(t_ns * NS, slew_ns, POST_S)
 
 
 def check_windows(edges: list[tuple[str, float, float]], measured: list[tuple[str, float]], what: str) -> None:

@@ -25,13 +25,12 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..errors import IrisError
-from .libdeck import LOADS_PF, SLEWS_NS, _edge, _ramp_full_s, _vec, multi_deck, pwl
+from . import libenergy
+from .libdeck import FAST_NS, LOADS_PF, SLEWS_NS, _edge, _vec, multi_deck, pwl
 from .libenergy import Event, Window, input_charge_pc, internal_energy_pj, split, supply_energy_pj
 
 T_ON, T_OFF, T_END = 2.0e-9, 5.0e-9, 7.4e-9
-PRE_PAD_S = 0.1e-9   # an event's window opens this long before its input ramp starts
 POST_S = 2.3e-9      # ... and closes this long after its 50 % point (every node settled)
-SETUP_SLEW_NS = 0.02  # edges that only set a side state
 
 
 @dataclass(frozen=True)
@@ -65,15 +64,15 @@ def side_drive(cell: str, state: dict, vdd: float) -> dict:
     for p, lv in state.items():
         start = 1 if p == "RST" else 0
         # a 0.5 ns CLK pulse: wider than any minimum pulse width at the slow corner
-        edges = [(0.1e-9, SETUP_SLEW_NS), (0.6e-9, SETUP_SLEW_NS)] if p == "CLK" else []
+        edges = [(0.1e-9, FAST_NS), (0.6e-9, FAST_NS)] if p == "CLK" else []
         if lv != start:
-            edges.append((times[p], SETUP_SLEW_NS))
+            edges.append((times[p], FAST_NS))
         drive[p] = pwl(start, edges, vdd) if edges else start
     return drive
 
 
 def window(t50_s: float, slew_ns: float) -> Window:
-    return Window(t50_s - _ramp_full_s(slew_ns) / 2 - PRE_PAD_S, t50_s, t50_s + POST_S)
+    return libenergy.window(t50_s, slew_ns, POST_S)
 
 
 @dataclass(frozen=True)

@@ -16,6 +16,7 @@ _LIB = spec.load().row_liberty          # spec/library.toml [row_liberty]
 SLEWS_NS = tuple(_LIB["slew_index_ns"])  # input transition 20..80 %
 LOADS_PF = tuple(_LIB["load_index_pf"])
 TSTEP = "5p"
+FAST_NS = 0.02       # 20-80 % of input edges that only set a state (not a table point)
 
 
 # ------------------------------------------------------------------ deck helpers
@@ -92,13 +93,6 @@ def _edge(t, y, vdd, t0, what):
     lo = _first_after(t, y, 0.2 * vdd, t0, what)
     hi = _first_after(t, y, 0.8 * vdd, t0, what)
     return t50, abs(hi - lo), rises
-
-
-def _energy_pj(vec, k, t0, t1, vdd):
-    t = vec["time"]
-    i = _cur(vec, f"VDD_{k}")
-    w = (t >= t0) & (t <= t1)
-    return -np.trapezoid(i[w], t[w]) * vdd * 1e12
 
 
 def _run(jobs):

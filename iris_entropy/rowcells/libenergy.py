@@ -21,7 +21,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..errors import IrisError
-from .libdeck import _cur
+from .libdeck import _cur, _ramp_full_s
 
 
 @dataclass(frozen=True)
@@ -32,6 +32,15 @@ class Window:
     t0_s: float
     t50_s: float
     t1_s: float
+
+
+PAD_S = 0.1e-9   # an event's window opens this long before its input ramp starts
+
+
+def window(t50_s: float, slew_ns: float, post_s: float) -> Window:
+    """The window of an input edge (50 % at ``t50_s``, 20-80 % transition ``slew_ns``): from
+    just before its ramp starts to ``post_s`` after its 50 % point."""
+    return Window(t50_s - _ramp_full_s(slew_ns) / 2 - PAD_S, t50_s, t50_s + post_s)
 
 
 def _integral(t, y, t0, t1):

@@ -53,7 +53,6 @@ from . import libclocked, libcomb, libstatic
 from .libcomb import Arc
 from .libcons import (CONS_HI, CONS_LO, CONS_RES, FLOPS, MPW_HI, MPW_LO, MPW_RES, bisect,
                       flop_searches)
-from .libcons import Search, make_search  # noqa: F401  (the constraint searches, for tests)
 
 _LIB = spec.load().row_liberty          # spec/library.toml [row_liberty]
 MAX_TRANSITION_NS = float(_LIB["default_max_transition_ns"])
@@ -358,26 +357,6 @@ def _block(text: str, start: int) -> str:
         if depth == 0:
             return text[i:j + 1]
     raise IrisError("unbalanced braces in Liberty text")
-
-
-def read_table(lib_text: str, cell: str, out: str, related: str, table: str) -> np.ndarray:
-    """A 3x3 table (cell_rise etc.) of arc related->out of ``cell`` from Liberty text."""
-    m = re.search(rf"cell \({re.escape(cell)}\)", lib_text)
-    if not m:
-        raise IrisError(f"cell {cell} not in the Liberty")
-    cblock = _block(lib_text, m.start())
-    m = re.search(rf"pin \({re.escape(out)}\)", cblock)
-    if not m:
-        raise IrisError(f"{cell}: pin {out} not in the Liberty")
-    pblock = _block(cblock, m.start())
-    for tm in re.finditer(r"timing \(\)", pblock):
-        tblock = _block(pblock, tm.start())
-        if f'related_pin : "{related}"' in tblock:
-            mm = re.search(rf"{table} \(\w+\) \{{.*?values \((.*?)\);", tblock, re.S)
-            if mm:
-                nums = [float(x) for x in re.findall(r"[-+0-9.eE]+", mm.group(1).replace("\\", ""))]
-                return np.array(nums).reshape(len(SLEWS_NS), len(LOADS_PF))
-    raise IrisError(f"{cell}: no {table} table for {related}->{out}")
 
 
 def replace_cells(lib_text: str, corner: Corner, data: dict) -> str:

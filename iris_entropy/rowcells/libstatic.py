@@ -26,15 +26,14 @@ import itertools
 import numpy as np
 
 from ..errors import IrisError
-from .libdeck import LOADS_PF, SLEWS_NS, _cur, _ramp_full_s, _vec, multi_deck, pwl
-from .libenergy import Window, input_charge_pc
+from .libdeck import FAST_NS, LOADS_PF, SLEWS_NS, _cur, _vec, multi_deck, pwl
+from .libenergy import input_charge_pc, window
 
 NS = 1e-9
-FAST_NS = 0.02
 T_ON, T_OFF, T_END = 1.8, 3.2, 4.1      # ns
 POST_S = 0.8e-9      # an input's charge is in within 0.3 ns (its gates, or a transmission gate and the node behind it)
 TMON_POST_S = 0.15e-9
-TMON_EN_HIGH_NS = tuple(1.0 + 0.125 * k for k in range(8))
+TMON_CAP_EN_HIGH_NS = tuple(1.0 + 0.125 * k for k in range(8))
 
 
 def _levels(names, values):
@@ -91,7 +90,7 @@ def cap_job(cell, sub, pin, corner, tag):
     s, load = SLEWS_NS[0], LOADS_PF[0]
     insts, labels = [], []
     if cell == "irb_tmon_1":
-        for w in TMON_EN_HIGH_NS:
+        for w in TMON_CAP_EN_HIGH_NS:
             insts.append({"drive": {"EN": pwl(0, [(T_ON * NS, s), ((T_ON + w) * NS, s)], v)}, "load": load})
             labels.append(f"EN high {w:g} ns")
     else:
@@ -109,13 +108,13 @@ def cap_pf(vec, cell, pin, labels, vdd) -> float:
     best = -np.inf
     for k, _ in enumerate(labels):
         if cell == "irb_tmon_1":
-            w = TMON_EN_HIGH_NS[k]
+            w = TMON_CAP_EN_HIGH_NS[k]
             edges = ((T_ON, 1, TMON_POST_S), (T_ON + w, 0, TMON_POST_S))
         else:
             edges = ((T_ON, 1, POST_S), (T_OFF, 0, POST_S))
         for t_ns, rising, post in edges:
             t = t_ns * NS
-            win = Window(t - _ramp_full_s(s) / 2 - 0.1 * NS, t, t + post)
+            win = window(t, s, post)
             q = input_charge_pc(vec, k, pin, win)
             best = max(best, (q if rising else -q) / vdd)
     return best
