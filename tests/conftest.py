@@ -3,6 +3,7 @@ writes into its own folder under build/."""
 from __future__ import annotations
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -14,6 +15,22 @@ def test_build_dir(request):
     """A fresh folder build/tests/<test node id> for this test's outputs."""
     safe = re.sub(r"[^A-Za-z0-9_.-]+", "_", request.node.nodeid)[-150:]
     return build_dir("tests", safe)
+
+
+# Cases handed over in ../shared/cases/ (beside the clone, in CI too) are run as they are.
+SHARED_CASES = Path(__file__).resolve().parents[2] / "shared" / "cases"
+
+
+@pytest.fixture
+def shared_case():
+    """shared_case(name): the folder ../shared/cases/<name>; a missing one fails the test."""
+
+    def get(name: str) -> Path:
+        folder = SHARED_CASES / name
+        assert folder.is_dir(), f"shared case {name} not found at {folder} (shared/ belongs beside the clone)"
+        return folder
+
+    return get
 
 
 # --------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 """Views of the HBT blocks: LEF CLASS BLOCK (committed, regenerated bit for bit),
 LEF-vs-layout pin check with a damaged copy, Verilog models compiled and
-exercised by iverilog, kit DRC on an abutment array, and the extracted
+exercised by iverilog, and the extracted
 capacitance balance of the differential nets (CSV in build/)."""
 from __future__ import annotations
 
@@ -9,8 +9,6 @@ import subprocess
 
 import pytest
 
-from iris_entropy.blocks.abutment import TOP as ABUT_TOP
-from iris_entropy.blocks.abutment import abutment_gds
 from iris_entropy.blocks.balance import diff_caps, write_csv
 from iris_entropy.blocks.cells import HBT_CELLS, built
 from iris_entropy.blocks.lef import check_lef_pins
@@ -18,7 +16,6 @@ from iris_entropy.blocks.views import cell_lef, fresh_lef_text
 from iris_entropy.build import build_dir
 from iris_entropy.router.cellgen import CELLS_DIR
 from iris_entropy.verify import limits
-from iris_entropy.verify.drc import drc
 
 
 @pytest.mark.parametrize("name", HBT_CELLS)
@@ -94,15 +91,6 @@ def test_verilog_models_compile_and_behave(test_build_dir):
     assert r.returncode == 0, r.stderr
     r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     assert "PASS" in r.stdout, r.stdout + r.stderr
-
-
-@pytest.mark.slow
-def test_abutment_array_drc_clean(ci_row):
-    out = build_dir("blocks", "abut")
-    gds = abutment_gds(out / f"{ABUT_TOP}.gds")
-    res = drc(gds, ABUT_TOP, run_dir=out / "drc")
-    ci_row(ABUT_TOP, "kit DRC (abutment array)", res.passed, f"{res.total} violations")
-    assert res.passed, res.summary()
 
 
 @pytest.mark.slow

@@ -168,11 +168,11 @@ def test_hbt_typ_known_values_in_ns_pf_pw():
     assert arc.timing_type == "combinational" and arc.timing_sense == "positive_unate"
     rise = arc.tables["cell_rise"]
     assert rise.index_1 == () and rise.index_2 == () and rise.values.shape == (1, 1)
-    assert _close(rise.at(None, None), 3.239e-3)                        # 3.239 ps
-    assert _close(arc.tables["fall_transition"].at(None, None), 4.298e-3)
+    assert _close(rise.at(None, None), 3.236e-3)                        # 3.236 ps
+    assert _close(arc.tables["fall_transition"].at(None, None), 4.276e-3)
     assert _close(_timing(lib, "irb_cml2cmos", "OUT", "IN_P").tables["cell_rise"].at(None, None),
-                  0.257385)
-    assert buf.pins["IN_P"].capacitance == 0.008417
+                  0.257375)
+    assert buf.pins["IN_P"].capacitance == 0.008407
     assert _close(buf.cell_leakage_power, 2225.7552e6)                   # 2225.7552 uW in pW
     assert buf.attrs["static_supply_current_ma"] == 0.85606
     assert buf.attrs["dont_use"] == "true"
@@ -392,9 +392,10 @@ def test_scale_table_just_past_limits(factor):
 
 def test_scale_table_on_a_ps_file_and_a_power_table():
     text = _text(HBT_TYP)
+    was = _timing(L.parse(text), "irb_cml_buf", "OUT_P", "IN_P").tables["rise_transition"].at(None, None)
     new, _ = D.scale_table(text, "irb_cml_buf", "OUT_P", "IN_P", "rise_transition", 1.06)
     arc = _timing(L.parse(new), "irb_cml_buf", "OUT_P", "IN_P")
-    assert _close(arc.tables["rise_transition"].at(None, None), 8.979e-3 * 1.06)
+    assert _close(arc.tables["rise_transition"].at(None, None), was * 1.06)
     row = _text(ROW_TYP)
     new, desc = D.double_power(row, "irb_samp_dff_1", "Q", "CLK", "fall_power")
     keys = _table_keys(_flat(L.parse(row)), "irb_samp_dff_1", "Q", "CLK", "fall_power")
@@ -537,7 +538,9 @@ def test_damage_missing_target_raises(call, match):
 def test_swap_of_equal_tables_raises():
     text = _text(HBT_TYP)
     D.swap_rise_fall(text, "irb_cml_buf", "OUT_P", "IN_P")       # the real file swaps
-    equal = _unit_swap(text, 'values ("3.171");', 'values ("3.239");')            # cell_fall = cell_rise
-    equal = _unit_swap(equal, 'values ("4.298");', 'values ("8.979");')           # fall = rise transition
+    tabs = _timing(L.parse(text), "irb_cml_buf", "OUT_P", "IN_P").tables
+    ps = {k: f'values ("{tabs[k].at(None, None) * 1e3:.3f}");' for k in tabs}   # the file's ps text
+    equal = _unit_swap(text, ps["cell_fall"], ps["cell_rise"])                     # cell_fall = cell_rise
+    equal = _unit_swap(equal, ps["fall_transition"], ps["rise_transition"])       # fall = rise transition
     with pytest.raises(LibFileError, match="changes nothing"):
         D.swap_rise_fall(equal, "irb_cml_buf", "OUT_P", "IN_P")

@@ -13,7 +13,7 @@ MACRO irb_cml2cmos
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 19.775 3.74 34.56 3.94 ;
+        RECT 19.775 3.74 34.455 3.94 ;
     END
   END IN_N
   PIN IN_P
@@ -21,7 +21,7 @@ MACRO irb_cml2cmos
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 3.74 14.785 3.94 ;
+        RECT 0.105 3.74 14.785 3.94 ;
     END
   END IN_P
   PIN OUT
@@ -29,7 +29,7 @@ MACRO irb_cml2cmos
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 13.535 33.98 34.56 34.18 ;
+        RECT 13.535 33.98 34.455 34.18 ;
     END
   END OUT
   PIN VCC
@@ -37,7 +37,7 @@ MACRO irb_cml2cmos
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 44.64 34.56 45.6 ;
+        RECT 0.24 44.64 34.32 45.6 ;
     END
   END VCC
   PIN VDD
@@ -45,7 +45,7 @@ MACRO irb_cml2cmos
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 47.04 34.56 48 ;
+        RECT 0.24 47.04 34.32 48 ;
     END
   END VDD
   PIN VSS
@@ -53,7 +53,7 @@ MACRO irb_cml2cmos
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.44 34.56 2.4 ;
+        RECT 0.24 1.44 34.32 2.4 ;
     END
   END VSS
   OBS

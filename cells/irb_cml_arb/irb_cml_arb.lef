@@ -13,7 +13,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 42.14 29.665 42.34 ;
+        RECT 0.105 42.14 29.665 42.34 ;
     END
   END A_N
   PIN A_P
@@ -21,7 +21,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 41.66 26.305 41.86 ;
+        RECT 0.105 41.66 26.305 41.86 ;
     END
   END A_P
   PIN B_N
@@ -29,7 +29,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 62.975 6.14 71.52 6.34 ;
+        RECT 62.975 6.14 71.415 6.34 ;
     END
   END B_N
   PIN B_P
@@ -37,7 +37,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 6.14 8.545 6.34 ;
+        RECT 0.105 6.14 8.545 6.34 ;
     END
   END B_P
   PIN Q_N
@@ -45,7 +45,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 50.3 45.505 50.5 ;
+        RECT 0.105 50.3 45.505 50.5 ;
     END
   END Q_N
   PIN Q_P
@@ -53,7 +53,7 @@ MACRO irb_cml_arb
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 31.775 50.78 71.52 50.98 ;
+        RECT 31.775 50.78 71.415 50.98 ;
     END
   END Q_P
   PIN VBIAS

@@ -13,7 +13,7 @@ MACRO irb_cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.655 6.14 28.8 6.34 ;
+        RECT 22.655 6.14 28.695 6.34 ;
     END
   END IN_N
   PIN IN_P
@@ -21,7 +21,7 @@ MACRO irb_cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 6.14 6.145 6.34 ;
+        RECT 0.105 6.14 6.145 6.34 ;
     END
   END IN_P
   PIN OUT_N
@@ -29,7 +29,7 @@ MACRO irb_cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 14.3 9.505 14.5 ;
+        RECT 0.105 14.3 9.505 14.5 ;
     END
   END OUT_N
   PIN OUT_P
@@ -37,7 +37,7 @@ MACRO irb_cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 18.335 14.3 28.8 14.5 ;
+        RECT 18.335 14.3 28.695 14.5 ;
     END
   END OUT_P
   PIN VBIAS

@@ -13,7 +13,7 @@ MACRO irb_cml_div2_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 17.855 6.62 72.96 6.82 ;
+        RECT 17.855 6.62 72.855 6.82 ;
     END
   END CLK_N
   PIN CLK_P
@@ -21,7 +21,7 @@ MACRO irb_cml_div2_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 6.14 55.105 6.34 ;
+        RECT 0.105 6.14 55.105 6.34 ;
     END
   END CLK_P
   PIN OUT_N
@@ -29,7 +29,7 @@ MACRO irb_cml_div2_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 46.94 42.625 47.14 ;
+        RECT 0.105 46.94 42.625 47.14 ;
     END
   END OUT_N
   PIN OUT_P
@@ -37,7 +37,7 @@ MACRO irb_cml_div2_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 30.335 47.42 72.96 47.62 ;
+        RECT 30.335 47.42 72.855 47.62 ;
     END
   END OUT_P
   PIN VBIAS

@@ -13,7 +13,7 @@ MACRO irb_cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 25.055 6.14 36.48 6.34 ;
+        RECT 25.055 6.14 36.375 6.34 ;
     END
   END CLK_N
   PIN CLK_P
@@ -21,7 +21,7 @@ MACRO irb_cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 6.14 11.425 6.34 ;
+        RECT 0.105 6.14 11.425 6.34 ;
     END
   END CLK_P
   PIN D_N
@@ -29,7 +29,7 @@ MACRO irb_cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.895 33.02 36.48 33.22 ;
+        RECT 28.895 33.02 36.375 33.22 ;
     END
   END D_N
   PIN D_P
@@ -37,7 +37,7 @@ MACRO irb_cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 33.02 7.585 33.22 ;
+        RECT 0.105 33.02 7.585 33.22 ;
     END
   END D_P
   PIN Q_N
@@ -45,7 +45,7 @@ MACRO irb_cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 41.18 20.065 41.38 ;
+        RECT 0.105 41.18 20.065 41.38 ;
     END
   END Q_N
   PIN Q_P
@@ -53,7 +53,7 @@ MACRO irb_cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 16.415 41.66 36.48 41.86 ;
+        RECT 16.415 41.66 36.375 41.86 ;
     END
   END Q_P
   PIN VBIAS

@@ -13,7 +13,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 24.575 6.14 36.48 6.34 ;
+        RECT 24.575 6.14 36.375 6.34 ;
     END
   END CLK_N
   PIN CLK_P
@@ -21,7 +21,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 6.14 11.905 6.34 ;
+        RECT 0.105 6.14 11.905 6.34 ;
     END
   END CLK_P
   PIN D_N
@@ -29,7 +29,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 32.255 39.74 36.48 39.94 ;
+        RECT 32.255 39.74 36.375 39.94 ;
     END
   END D_N
   PIN D_P
@@ -37,7 +37,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 39.74 4.225 39.94 ;
+        RECT 0.105 39.74 4.225 39.94 ;
     END
   END D_P
   PIN Q_N
@@ -45,7 +45,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 47.9 24.385 48.1 ;
+        RECT 0.105 47.9 24.385 48.1 ;
     END
   END Q_N
   PIN Q_P
@@ -53,7 +53,7 @@ MACRO irb_cml_latch_ka
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 12.095 48.38 36.48 48.58 ;
+        RECT 12.095 48.38 36.375 48.58 ;
     END
   END Q_P
   PIN VBIAS

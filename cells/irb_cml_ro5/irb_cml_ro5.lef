@@ -13,7 +13,7 @@ MACRO irb_cml_ro5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 88.415 6.14 129.6 6.34 ;
+        RECT 88.415 6.14 129.495 6.34 ;
     END
   END EN_N
   PIN EN_P
@@ -21,7 +21,7 @@ MACRO irb_cml_ro5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 6.14 41.185 6.34 ;
+        RECT 0.105 6.14 41.185 6.34 ;
     END
   END EN_P
   PIN OUT_N
@@ -29,7 +29,7 @@ MACRO irb_cml_ro5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 34.46 52.705 34.66 ;
+        RECT 0.105 34.46 52.705 34.66 ;
     END
   END OUT_N
   PIN OUT_P
@@ -37,7 +37,7 @@ MACRO irb_cml_ro5
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 76.895 34.46 129.6 34.66 ;
+        RECT 76.895 34.46 129.495 34.66 ;
     END
   END OUT_P
   PIN VBIAS

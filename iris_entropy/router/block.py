@@ -20,12 +20,13 @@ from ..netlist.cdl import Instance, Subckt, flatten
 from ..netlist.library import resolve
 from .access import TIE_KIND, device_for, flip_use, mirror_use
 from .channel import Channel, Trunk, check_nets, lane_offsets, pack_tracks, pick_channel
+from .edges import edge_straps, keepout_um, outline_intruders
 from .place import NoColumnError, Placed, PinSite, assign_columns, place_rows
 from .rules import PITCH_UM, ROW_UNIT_UM, dims, snap
 from .stack import build_stack
 
 STRAP_PIN_UM = 2 * PITCH_UM   # length of a strap's pin shape at the left edge
-IO_PIN_UM = PITCH_UM          # length of a signal pin shape at its edge
+IO_PIN_UM = PITCH_UM          # length of a signal pin shape at its edge (just inside the outline)
 COLUMN_SLACKS = (1.4, 1.7, 2.0, 2.5, 3.0)   # block columns per pin, tried in turn
 MAX_CUTS = 8     # longest line of cuts a pin or trunk may ask for (V1.b/V2.b spacing holds in a line)
 
@@ -212,15 +213,16 @@ def build_block(spec: BlockSpec) -> BlockResult:
     # followers) gets a wide trunk with two Via2 cuts per column, and so does its differential partner
     wide = {s.net for s in sites if s.dev.use.inst.kind == "Q" and s.acc.pin == "E"}
     wide |= {diff_of[n] for n in wide if n in diff_of}
+    pin_in = keepout_um("Metal2")
     for net, ss in net_sites.items():
         if net in spec.straps:
             continue
         cols = sorted(s.col_um for s in ss)
         x0, x1 = cols[0] - d.half_end_um, cols[-1] + d.half_end_um
         edge = ""
-        if net in block_pins:
+        if net in block_pins:   # brought to the nearer side, stopping short of the outline (router.edges)
             edge = "L" if (cols[0] + cols[-1]) / 2 <= width / 2 else "R"
-            x0, x1 = (0.0, x1) if edge == "L" else (x0, width)
+            x0, x1 = (pin_in, x1) if edge == "L" else (x0, width - pin_in)
         if x1 - x0 < d.min_len_um:
             x1 = x0 + d.min_len_um
         cuts = spec.trunk_cuts.get(net, 2 if net in wide else 1)
@@ -298,16 +300,22 @@ def build_block(spec: BlockSpec) -> BlockResult:
                 for cy in trunk_cuts[t.net]:
                     dr.rect("Via2", x - d.via_um / 2, cy - d.via_um / 2, x + d.via_um / 2, cy + d.via_um / 2)
             if t.edge:
-                px0 = 0.0 if t.edge == "L" else width - IO_PIN_UM
+                px0 = t.x0_um if t.edge == "L" else t.x1_um - IO_PIN_UM
                 dr.rect("Metal2.pin", px0, ty - d.wire_um / 2, px0 + IO_PIN_UM, ty + d.wire_um / 2)
                 dr.label("Metal2.text", t.net, px0 + IO_PIN_UM / 2, ty)
-                if t.edge == "R" and t.x1_um < width:
+                if t.edge == "R" and abs(t.x1_um - (width - pin_in)) > 1e-6:
                     raise IrisError(f"{t.net}: trunk does not reach the right edge")
-    # straps
+    # straps: the edge lanes' nets run to the outline, every other strap stops short of it
+    on_lane = edge_straps(spec.straps, n_ch - 1)
+    lane_boxes = []
     for net, (a, b) in strap_abs.items():
-        dr.rect("Metal3", 0.0, a, width, b)
-        dr.rect("Metal3.pin", 0.0, a, STRAP_PIN_UM, b)
-        dr.label("Metal3.text", net, STRAP_PIN_UM / 2, (a + b) / 2)
+        sx0 = 0.0 if net in on_lane else keepout_um("Metal3")
+        sx1 = width - sx0
+        dr.rect("Metal3", sx0, a, sx1, b)
+        dr.rect("Metal3.pin", sx0, a, sx0 + STRAP_PIN_UM, b)
+        dr.label("Metal3.text", net, sx0 + STRAP_PIN_UM / 2, (a + b) / 2)
+        if net in on_lane:
+            lane_boxes.append(("Metal3", tuple(round(snap(v, 0.001), 3) for v in (sx0, a, sx1, b))))
     # verticals, with Metal2 bridges under straps of other nets (two Via2 cuts at each end)
     hv = d.via_um / 2
     for s in sites:
@@ -342,6 +350,9 @@ def build_block(spec: BlockSpec) -> BlockResult:
             seg_hi = seg_lo + d.min_len_um
         dr.rect("Metal3", x - d.wire_um / 2, seg_lo, x + d.wire_um / 2, seg_hi)
         add_len(s.net, "Metal3", seg_hi - seg_lo - 2 * d.half_end_um)
-    # outline
+    # outline, and nothing but the edge lanes at its left and right sides
     dr.rect("prBoundary.boundary", 0.0, 0.0, width, height)
+    intruders = outline_intruders(top, width, lane_boxes)
+    if intruders:
+        raise IrisError(f"{spec.name}: shapes at the outline a neighbour would touch: " + "; ".join(intruders[:4]))
     return BlockResult(top, lib, round(width, 4), round(height, 4), lengths, trunk_pt)

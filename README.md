@@ -15,6 +15,24 @@ fails CI until its row is removed.  Nothing else is skipped or xfailed.  `.ci/ru
 the table at the end of every run, and `make release` tags a version only when it is
 empty (today it refuses).
 
+## Placing HBT blocks side by side
+
+HBT blocks stand in rows on the 0.48 x 3.78 um grid, outlines touching: upright (R0 or
+MY) with bottoms aligned, or flipped (MX or R180) with tops aligned; an upright block
+beside a flipped one is not a supported placement.  Across a shared outline only three
+nets join, each net to net: the VBIAS and VSS straps on the two bottom lanes (the same
+height in every block) and the VCC strap on the topmost lane.  **VCC joins only between
+blocks of one height** (their top lanes meet); between blocks of different heights, and
+for irb_cml2cmos's VCC and VDD (and its VSS, which sits on the bias lane), connect the
+supply over the top (a Metal4 strap or the router).  Every other shape, signal pins
+included, stops short of the outline (`iris_entropy/router/edges.py`: half the layer's
+space, the wide-line space on Metal3), so the router reaches a signal pin just inside it.
+`tests/test_hbt_abutment.py` holds all 512 ordered pairs in the four orientations by the
+connectivity of their own shapes and labels (`iris_entropy.verify.joins`; the kit DRC
+cannot see a short, two touching shapes being one polygon), the array `irb_hbt_abut` by
+the kit DRC and that check, and the groups of `../shared/cases/c-hbt-abut` by the kit LVS
+(`python -m iris_entropy.blocks.abutment CASE_DIR`).
+
 ## Set-up on a fresh machine
 
 ```sh
