@@ -1,6 +1,6 @@
 """Views of the HBT blocks: LEF CLASS BLOCK (committed, regenerated bit for bit),
-LEF-vs-layout pin check with a damaged copy, Verilog models compiled and
-exercised by iverilog, and the extracted
+LEF-vs-layout pin check with a damaged copy, Verilog models compiled by iverilog
+(tests/test_hbt_models.py runs them against ngspice), and the extracted
 capacitance balance of the differential nets (CSV in build/)."""
 from __future__ import annotations
 
@@ -53,44 +53,15 @@ def test_lef_pin_moved_off_its_shape_is_caught(test_build_dir, ci_damage):
     assert any("OUT_P" in p for p in problems), problems
 
 
-TB = """`timescale 1ns/10ps
-module tb;
-	reg ap = 0, bp = 0, ck = 0;
-	wire aq_p, aq_n, dq_p, dq_n, o;
-	irb_cml_arb arb (.A_P(ap), .A_N(~ap), .B_P(bp), .B_N(~bp), .Q_P(aq_p), .Q_N(aq_n), .VBIAS(1'b1));
-	irb_cml_div2_ka div (.CLK_P(ck), .CLK_N(~ck), .OUT_P(dq_p), .OUT_N(dq_n), .VBIAS(1'b1));
-	irb_cml2cmos c2c (.IN_P(dq_p), .IN_N(dq_n), .OUT(o));
-	integer errors = 0;
-	initial begin
-		#1 ap = 1; #1 bp = 1; #1 ap = 0; #1;
-		if (aq_p !== 1'b1 || aq_n !== 1'b0) begin errors = errors + 1; $display("arb: A first -> %b", aq_p); end
-		ap = 0; bp = 0; #1 bp = 1; #1 ap = 1; #1;
-		if (aq_p !== 1'b0) begin errors = errors + 1; $display("arb: B first -> %b", aq_p); end
-		ck = 1; #1 ck = 0; #1;
-		if (dq_p !== 1'b1 || o !== 1'b1) begin errors = errors + 1; $display("div2: %b cmos %b", dq_p, o); end
-		ck = 1; #1 ck = 0; #1;
-		if (dq_p !== 1'b0 || o !== 1'b0) begin errors = errors + 1; $display("div2 2nd: %b", dq_p); end
-		if (errors == 0) $display("PASS");
-		$finish;
-	end
-endmodule
-"""
-
-
-def test_verilog_models_compile_and_behave(test_build_dir):
-    srcs = [str(CELLS_DIR / n / f"{n}.v") for n in HBT_CELLS]
-    for src in srcs:
-        r = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(test_build_dir / "one.vvp"), src],
+def test_verilog_models_compile(test_build_dir):
+    """Each model alone under -Wall; what they do, edge by edge against ngspice on the
+    extracted netlists, is tests/test_hbt_models.py."""
+    for n in HBT_CELLS:
+        src = CELLS_DIR / n / f"{n}.v"
+        r = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(test_build_dir / "one.vvp"), str(src)],
                            capture_output=True, text=True)
         assert r.returncode == 0, f"{src}:\n{r.stderr}"
-        assert "specify" in open(src).read()
-    tb = test_build_dir / "tb.v"
-    tb.write_text(TB)
-    vvp = test_build_dir / "tb.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), *srcs], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
-    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
-    assert "PASS" in r.stdout, r.stdout + r.stderr
+        assert "specify" in src.read_text()
 
 
 @pytest.mark.slow

@@ -10,13 +10,12 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from iris_entropy.libcheck.libfile import parse
+from iris_entropy.verify.specify import liberty_view, specify_view
 from iris_entropy.rowcells import libcons as LC
 from iris_entropy.rowcells import liberty as L
 from iris_entropy.rowcells.netlist import cell_cdl, cell_dir
 
 CHECK_CORNER = L.corner_by_name("typ_1p20V_27C")
-CONSTRAINTS = {"setup_rising", "hold_rising"}
 
 
 def test_opensta_reads_every_corner(test_build_dir, ci_row):
@@ -38,38 +37,6 @@ def test_opensta_reads_every_corner(test_build_dir, ci_row):
 
 
 # ------------------------------------------------------------------ Verilog specify vs Liberty
-def specify_view(verilog: str) -> dict:
-    """{'paths': {(edge or None, input, output)}, 'checks': {(clock, data)}, 'widths': {(pin,
-    'high'|'low')}} of a cell's specify block."""
-    m = re.search(r"\bspecify\b(.*?)\bendspecify\b", verilog, re.S)
-    body = m.group(1) if m else ""
-    paths = {(e or None, a, b) for e, a, b in re.findall(r"\(\s*(?:(posedge|negedge)\s+)?(\w+)\s*=>\s*\(?\s*(\w+)", body)}
-    checks = {(c, d) for c, d in re.findall(r"\$setuphold\s*\(\s*posedge\s+(\w+)\s*,\s*(?:posedge|negedge)\s+(\w+)", body)}
-    widths = {(p, "high" if e == "posedge" else "low") for e, p in re.findall(r"\$width\s*\(\s*(posedge|negedge)\s+(\w+)", body)}
-    return {"paths": paths, "checks": checks, "widths": widths}
-
-
-# the input edge of an edge-sensitive arc: (timing_type, timing_sense) -> specify edge
-EDGE = {("rising_edge", None): "posedge", ("falling_edge", None): "negedge",
-        ("clear", "positive_unate"): "negedge", ("clear", "negative_unate"): "posedge",
-        ("preset", "positive_unate"): "posedge", ("preset", "negative_unate"): "negedge"}
-
-
-def liberty_view(lib_text: str, cell: str) -> dict:
-    c = parse(lib_text).cells[cell]
-    paths, checks, widths = set(), set(), set()
-    for pin in c.pins.values():
-        for t in pin.timings:
-            if t.timing_type in CONSTRAINTS:
-                checks.add((t.related_pin, pin.name))
-            else:
-                edge = EDGE.get((t.timing_type, t.timing_sense)) or EDGE.get((t.timing_type, None))
-                paths.add((edge, t.related_pin, pin.name))
-        widths |= {(pin.name, "high")} if pin.min_pulse_width_high is not None else set()
-        widths |= {(pin.name, "low")} if pin.min_pulse_width_low is not None else set()
-    return {"paths": paths, "checks": checks, "widths": widths}
-
-
 @pytest.mark.parametrize("cell", L.CELLS)
 def test_verilog_specify_agrees_with_liberty(cell, ci_row):
     v = specify_view((cell_dir(cell) / f"{cell}.v").read_text())

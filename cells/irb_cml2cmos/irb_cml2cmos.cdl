@@ -1,5 +1,6 @@
 * irb_cml2cmos -- CML (VCC = 2.6 V domain) to full-swing 1.2 V CMOS (VDD).
-* OUT is high while IN_P > IN_N.
+* OUT is low while IN_P > IN_N (inverting: X falls while A_P > A_N, and the two
+* output inverters keep X's sense).
 * 1) Emitter followers and 1:1 rppd dividers (4k/4k) bring the CML pair down
 *    to a ~0.8 V common mode with 0.15 V swing: inside the 1.2 V devices' range.
 * 2) A five-transistor NMOS-input amplifier (PMOS mirror load; tail NMOS gated

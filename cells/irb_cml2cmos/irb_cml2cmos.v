@@ -1,4 +1,5 @@
-// irb_cml2cmos: CML (VCC domain) to 1.2 V CMOS: OUT = 1 while IN_P > IN_N.
+// irb_cml2cmos: CML (VCC domain) to 1.2 V CMOS, inverting: OUT = 0 while IN_P > IN_N
+// (the amplifier's X falls while IN_P > IN_N; two inverters keep that sense).
 // Supplies are not ports of the model.
 `timescale 1ns/10ps
 `celldefine
@@ -12,9 +13,9 @@ module irb_cml2cmos (IN_P, IN_N, OUT);
 		input p, n;
 		diff = (p === 1'b1 && n === 1'b0) ? 1'b1 : (p === 1'b0 && n === 1'b1) ? 1'b0 : 1'bx;
 	endfunction
-	buf (OUT, diff(IN_P, IN_N));
+	not (OUT, diff(IN_P, IN_N));
 
-	// Timing: paths only; delays are 0 until characterised (SDF back-annotation expected)
+	// Timing: the arcs of lib/hbt (on the _P pins; the _N pins' are the same arcs, edges inverted) (inverting)
 	specify
 		(IN_P => OUT) = (0.0, 0.0);
 		(IN_N => OUT) = (0.0, 0.0);

@@ -21,16 +21,8 @@ module irb_cml_arb (A_P, A_N, B_P, B_N, Q_P, Q_N, VBIAS);
 	buf (Q_P, q);
 	not (Q_N, q);
 
-	// Timing: paths only; delays are 0 until characterised (SDF back-annotation expected)
+	// Timing: none: an arbiter's output is a decision, not a delay (lib/hbt has no arc)
 	specify
-		(A_P => Q_P) = (0.0, 0.0);
-		(A_N => Q_P) = (0.0, 0.0);
-		(A_P => Q_N) = (0.0, 0.0);
-		(A_N => Q_N) = (0.0, 0.0);
-		(B_P => Q_P) = (0.0, 0.0);
-		(B_N => Q_P) = (0.0, 0.0);
-		(B_P => Q_N) = (0.0, 0.0);
-		(B_N => Q_N) = (0.0, 0.0);
 	endspecify
 endmodule
 `endcelldefine

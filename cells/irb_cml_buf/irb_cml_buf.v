@@ -16,11 +16,11 @@ module irb_cml_buf (IN_P, IN_N, OUT_P, OUT_N, VBIAS);
 	buf (OUT_P, d);
 	not (OUT_N, d);
 
-	// Timing: paths only; delays are 0 until characterised (SDF back-annotation expected)
+	// Timing: the arcs of lib/hbt (on the _P pins; the _N pins' are the same arcs, edges inverted)
 	specify
 		(IN_P => OUT_P) = (0.0, 0.0);
-		(IN_N => OUT_P) = (0.0, 0.0);
 		(IN_P => OUT_N) = (0.0, 0.0);
+		(IN_N => OUT_P) = (0.0, 0.0);
 		(IN_N => OUT_N) = (0.0, 0.0);
 	endspecify
 endmodule

@@ -1,6 +1,6 @@
-// irb_cml_div2_ka: master-slave CML divide-by-2: OUT toggles once per rising CLK
-// (CLK_P - CLK_N going positive).  The silicon powers up in either state; the model
-// starts at 0.  VBIAS: tail bias input.  Supplies are not ports of the model.
+// irb_cml_div2_ka: master-slave CML divide-by-2: OUT toggles once per falling CLK
+// (CLK_P - CLK_N going negative: the slave, which drives OUT, is transparent while
+// CLK_P < CLK_N).  The silicon powers up in either state; the model starts at 0.  VBIAS: tail bias input.  Supplies are not ports of the model.
 `timescale 1ns/10ps
 `celldefine
 module irb_cml_div2_ka (CLK_P, CLK_N, OUT_P, OUT_N, VBIAS);
@@ -16,18 +16,18 @@ module irb_cml_div2_ka (CLK_P, CLK_N, OUT_P, OUT_N, VBIAS);
 	reg q, clk_r;
 	initial begin q = 1'b0; clk_r = 1'bx; end
 	always @(CLK_P or CLK_N) begin
-		if (clk_r !== 1'b1 && diff(CLK_P, CLK_N) === 1'b1) q = ~q;   // from low or unknown
+		if (clk_r === 1'b1 && diff(CLK_P, CLK_N) === 1'b0) q = ~q;   // high to low only
 		clk_r = diff(CLK_P, CLK_N);
 	end
 	buf (OUT_P, q);
 	not (OUT_N, q);
 
-	// Timing: paths only; delays are 0 until characterised (SDF back-annotation expected)
+	// Timing: the arcs of lib/hbt (on the _P pins; the _N pins' are the same arcs, edges inverted): OUT moves at CLK_P's falling edge
 	specify
-		(CLK_P => OUT_P) = (0.0, 0.0);
-		(CLK_N => OUT_P) = (0.0, 0.0);
-		(CLK_P => OUT_N) = (0.0, 0.0);
-		(CLK_N => OUT_N) = (0.0, 0.0);
+		(negedge CLK_P => (OUT_P : OUT_N)) = (0.0, 0.0);
+		(negedge CLK_P => (OUT_N : OUT_P)) = (0.0, 0.0);
+		(posedge CLK_N => (OUT_P : OUT_N)) = (0.0, 0.0);
+		(posedge CLK_N => (OUT_N : OUT_P)) = (0.0, 0.0);
 	endspecify
 endmodule
 `endcelldefine

@@ -20,16 +20,12 @@ module irb_cml_latch (D_P, D_N, CLK_P, CLK_N, Q_P, Q_N, VBIAS);
 	buf (Q_P, q);
 	not (Q_N, q);
 
-	// Timing: paths only; delays are 0 until characterised (SDF back-annotation expected)
+	// Timing: the arcs of lib/hbt (on the _P pins; the _N pins' are the same arcs, edges inverted); no D -> Q arc is characterised
 	specify
-		(D_P => Q_P) = (0.0, 0.0);
-		(D_N => Q_P) = (0.0, 0.0);
-		(D_P => Q_N) = (0.0, 0.0);
-		(D_N => Q_N) = (0.0, 0.0);
-		(CLK_P => Q_P) = (0.0, 0.0);
-		(CLK_N => Q_P) = (0.0, 0.0);
-		(CLK_P => Q_N) = (0.0, 0.0);
-		(CLK_N => Q_N) = (0.0, 0.0);
+		(posedge CLK_P => (Q_P : D_P)) = (0.0, 0.0);
+		(posedge CLK_P => (Q_N : D_N)) = (0.0, 0.0);
+		(negedge CLK_N => (Q_P : D_P)) = (0.0, 0.0);
+		(negedge CLK_N => (Q_N : D_N)) = (0.0, 0.0);
 	endspecify
 endmodule
 `endcelldefine

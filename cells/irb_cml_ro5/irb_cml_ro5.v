@@ -1,13 +1,13 @@
 // irb_cml_ro5: five-stage CML ring oscillator with enable (jitter source).
-// EN_P > EN_N: OUT oscillates with half period HALF_PERIOD_NS (a parameter: the
-// oscillation period is not characterised here; set it from simulation).
+// EN_P > EN_N: OUT oscillates with half period HALF_PERIOD_NS: the extracted ring's at
+// hbt_typ 27 C (tests/test_hbt_models.py holds it to ngspice within 10 %).
 // EN_P < EN_N: the ring stops and OUT holds.  Supplies are not ports of the model.
 `timescale 1ns/10ps
 `celldefine
 module irb_cml_ro5 (EN_P, EN_N, OUT_P, OUT_N, VBIAS);
 	input EN_P, EN_N, VBIAS;
 	output OUT_P, OUT_N;
-	parameter real HALF_PERIOD_NS = 0.1;
+	parameter real HALF_PERIOD_NS = 0.047;
 
 	// Function
 	// differential CML input -> logic value (x when the two sides are equal or unknown)
@@ -24,12 +24,8 @@ module irb_cml_ro5 (EN_P, EN_N, OUT_P, OUT_N, VBIAS);
 	buf (OUT_P, q);
 	not (OUT_N, q);
 
-	// Timing: paths only; delays are 0 until characterised (SDF back-annotation expected)
+	// Timing: none: an oscillator (lib/hbt has no arc)
 	specify
-		(EN_P => OUT_P) = (0.0, 0.0);
-		(EN_N => OUT_P) = (0.0, 0.0);
-		(EN_P => OUT_N) = (0.0, 0.0);
-		(EN_N => OUT_N) = (0.0, 0.0);
 	endspecify
 endmodule
 `endcelldefine

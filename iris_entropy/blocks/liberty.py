@@ -110,7 +110,8 @@ class Stimulus:
     """One block's Liberty transient.  ``inputs``: pair -> (level at t = 0, 1 = _P high;
     edge centres in s, each toggles the pair).  ``arc``: (related pair, output pin,
     timing_type, timing_sense) and ``arc_edges`` the related pair's edges whose output
-    edges are measured (one rising, one falling output).  ``states``: pair -> tuples of
+    edges are measured (one rising, one falling output); a combinational arc's sense is
+    left None here and taken from what those edges show.  ``states``: pair -> tuples of
     (one rising and one falling edge of that pair at one side-input state)."""
 
     inputs: dict
@@ -137,7 +138,7 @@ _LATCH = Stimulus(
 
 STIMULI = {
     "irb_cml_buf": Stimulus({"IN": (0, (100 * PS, 300 * PS))}, 500 * PS, {"IN": ((100 * PS, 300 * PS),)},
-                            ("IN", "OUT_P", "combinational", "positive_unate"), (100 * PS, 300 * PS)),
+                            ("IN", "OUT_P", "combinational", None), (100 * PS, 300 * PS)),
     "irb_cml_latch": _LATCH,
     "irb_cml_latch_ka": _LATCH,
     # CLK_P falls every 300 ps, OUT toggles after each fall; the first fall (from the
@@ -153,7 +154,7 @@ STIMULI = {
                             {"A": ((100 * PS, 250 * PS), (550 * PS, 700 * PS)),
                              "B": ((400 * PS, 850 * PS), (1150 * PS, 1300 * PS))}),
     "irb_cml2cmos": Stimulus({"IN": (0, (100 * PS, 1100 * PS))}, 2100 * PS, {"IN": ((100 * PS, 1100 * PS),)},
-                             ("IN", "OUT", "combinational", "positive_unate"), (100 * PS, 1100 * PS),
+                             ("IN", "OUT", "combinational", None), (100 * PS, 1100 * PS),
                              cmos_out=True, tmax_s=0.25 * PS),
 }
 
@@ -259,11 +260,12 @@ def measure_tran(cell: str, stim: Stimulus, vec: dict) -> tuple[dict, dict]:
             d_out, level = y, design.VDD_V / 2
         else:
             d_out, level = y - _vector(vec, f"v({_complement(out)})"), 0.0
-        got = {}
+        got, senses = {}, set()
         for e in stim.arc_edges:
             a, b = window(e)
             before, after = _at(t, y, a), _at(t, y, b)
             rising = after > before
+            senses.add("positive_unate" if rising == (_at(t, d_in, b) > _at(t, d_in, a)) else "negative_unate")
             t_in = _first(B.crossings(t, d_in), a, b)
             t_out = _first(B.crossings(t, d_out, level, rising=rising), a, b)
             t20 = _first(B.crossings(t, y, before + 0.2 * (after - before), rising=rising), a, b)
@@ -274,6 +276,10 @@ def measure_tran(cell: str, stim: Stimulus, vec: dict) -> tuple[dict, dict]:
             got[key] = (t_out - t_in, t80 - t20)
         if set(got) != {"rise", "fall"}:
             raise ValueError(f"{cell}: arc {rel}_P->{out} gave {sorted(got)} edges, want one rise and one fall")
+        if ttype == "combinational":   # the sense the two edges show, never a stated one
+            if len(senses) != 1:
+                raise ValueError(f"{cell}: arc {rel}_P->{out} is not unate over {stim.arc_edges}")
+            sense = senses.pop()
         arcs[(f"{rel}_P", out, ttype, sense)] = (got["rise"][0], got["fall"][0], got["rise"][1], got["fall"][1])
     return caps, arcs
 

@@ -1,7 +1,7 @@
 # irb_cml2cmos
 
-CML (VCC = 2.6 V domain) to full-swing 1.2 V CMOS for the row cells. OUT is high while
-IN_P > IN_N.
+CML (VCC = 2.6 V domain) to full-swing 1.2 V CMOS for the row cells. OUT is low while
+IN_P > IN_N (inverting; the Liberty arc IN_P -> OUT is negative_unate).
 
 | pin | dir | meaning |
 |---|---|---|

@@ -16,10 +16,10 @@ irb_cml_arb -- PUF arbiter: which of two rising edges came first. Before a race 
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| A_P | input | 13.86 |
-| A_N | input | 13.92 |
-| B_P | input | 9.17 |
-| B_N | input | 9.07 |
+| A_P | input | 13.84 |
+| A_N | input | 13.90 |
+| B_P | input | 9.16 |
+| B_N | input | 9.06 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |

@@ -21,8 +21,8 @@ irb_cml_buf -- one-level CML buffer, OUT = IN.  Inputs and outputs at the CML le
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| IN_P | input | 8.42 |
-| IN_N | input | 8.35 |
+| IN_P | input | 8.41 |
+| IN_N | input | 8.34 |
 | OUT_P | output | - |
 | OUT_N | output | - |
 | VBIAS | input | - |
@@ -33,10 +33,10 @@ irb_cml_buf -- one-level CML buffer, OUT = IN.  Inputs and outputs at the CML le
 
 | corner | ICC (mA) | IN_P->OUT_P rise/fall (ps) | OUT_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 0.910 | 3.07 / 3.00 | 8.75 / 4.37 |
-| typ_27C | 0.856 | 3.24 / 3.17 | 8.98 / 4.30 |
-| typ_125C | 0.775 | 3.56 / 3.50 | 9.30 / 4.63 |
-| wcs_125C | 0.713 | 4.20 / 4.13 | 10.73 / 5.81 |
+| typ_m40C | 0.910 | 3.06 / 2.99 | 8.75 / 4.34 |
+| typ_27C | 0.856 | 3.24 / 3.17 | 8.97 / 4.28 |
+| typ_125C | 0.775 | 3.56 / 3.49 | 9.30 / 4.62 |
+| wcs_125C | 0.713 | 4.20 / 4.12 | 10.72 / 5.79 |
 
 ## Waveform
 

@@ -1,7 +1,7 @@
 # irb_cml_div2_ka
 
 Master-slave divide-by-2 of two irb_cml_latch_ka (children in cells/irb_cml_latch_ka).
-OUT toggles once per rising CLK edge: f_OUT = f_CLK / 2.
+OUT toggles once per falling CLK edge (CLK_P - CLK_N going negative, when the slave that drives OUT opens): f_OUT = f_CLK / 2.
 
 | pin | dir | meaning |
 |---|---|---|

@@ -28,10 +28,10 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| D_P | input | 8.47 |
+| D_P | input | 8.46 |
 | D_N | input | 8.35 |
-| CLK_P | input | 3.43 |
-| CLK_N | input | 3.45 |
+| CLK_P | input | 3.42 |
+| CLK_N | input | 3.44 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -42,10 +42,10 @@ irb_cml_latch -- conventional series-gated CML D-latch (the reference). Transpar
 
 | corner | ICC (mA) | CLK_P->Q_P rise/fall (ps) | Q_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 1.407 | 9.89 / 9.92 | 16.74 / 13.92 |
-| typ_27C | 1.366 | 10.83 / 10.86 | 17.47 / 13.76 |
-| typ_125C | 1.304 | 12.48 / 12.50 | 18.82 / 13.54 |
-| wcs_125C | 1.191 | 14.71 / 14.74 | 22.05 / 15.82 |
+| typ_m40C | 1.407 | 9.89 / 9.91 | 16.73 / 13.91 |
+| typ_27C | 1.366 | 10.82 / 10.85 | 17.47 / 13.76 |
+| typ_125C | 1.304 | 12.47 / 12.50 | 18.82 / 13.53 |
+| wcs_125C | 1.191 | 14.71 / 14.73 | 22.04 / 15.81 |
 
 ## Waveform
 

@@ -30,10 +30,10 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 | pin | direction | C typ 27 C (fF) |
 |---|---|---|
-| D_P | input | 8.31 |
-| D_N | input | 8.23 |
-| CLK_P | input | 3.49 |
-| CLK_N | input | 3.50 |
+| D_P | input | 8.30 |
+| D_N | input | 8.22 |
+| CLK_P | input | 3.48 |
+| CLK_N | input | 3.49 |
 | Q_P | output | - |
 | Q_N | output | - |
 | VBIAS | input | - |
@@ -44,10 +44,10 @@ irb_cml_latch_ka -- keep-alive series-gated CML D-latch, cut = 20 %. Same as irb
 
 | corner | ICC (mA) | CLK_P->Q_P rise/fall (ps) | Q_P 20-80 % rise/fall (ps) |
 |---|---|---|---|
-| typ_m40C | 1.407 | 8.94 / 8.98 | 17.09 / 13.38 |
-| typ_27C | 1.367 | 9.81 / 9.86 | 17.74 / 13.56 |
-| typ_125C | 1.304 | 11.33 / 11.37 | 19.07 / 13.83 |
-| wcs_125C | 1.192 | 13.45 / 13.49 | 22.35 / 16.18 |
+| typ_m40C | 1.407 | 8.93 / 8.98 | 17.09 / 13.37 |
+| typ_27C | 1.367 | 9.81 / 9.85 | 17.74 / 13.55 |
+| typ_125C | 1.304 | 11.33 / 11.36 | 19.07 / 13.82 |
+| wcs_125C | 1.192 | 13.45 / 13.49 | 22.34 / 16.17 |
 
 ## Waveform
 
