@@ -290,8 +290,23 @@ def glitch_quiet_dc() -> Measured:
                     f"FLAG {flag:.2f} V at the DC operating point (tt 27 C, RST=0): it sets itself on a quiet supply")
 
 
+def arb_skew_pins() -> Measured:
+    """irb_cml_arb's races set and measured at its pins (R+C), at the stated skew."""
+    from .blocks import arb_pins
+
+    rs = arb_pins.at_stated(arb_pins.read_csv())
+    return Measured(bool(rs) and all(r.resolved for r in rs), arb_pins.summary(arb_pins.read_csv()))
+
+
 # ------------------------------------------------------------------ the goals
 FIGURES: tuple[Figure, ...] = (
+    Figure("arb-skew-pins",
+           "irb_cml_arb answer to races set and measured at its own pins (R+C, 9 corner/temperatures, "
+           "read 60 ps after the later pin crossing)",
+           "both orders at +-2 ps reach the stated 0.22 V",
+           "reports/hbt_extracted.md, 'Stated: 2 ps'; the mission: 'irb_cml_arb resolves both orders of edges "
+           "separated by the smallest stated skew'",
+           "python -m iris_entropy.blocks.arb_pins", "reports/hbt_arb_pins/races.csv", arb_skew_pins),
     Figure("div2-toggle-ext",
            "irb_cml_div2_ka maximum input clock after extraction (C-only, hbt_typ 27 C, biased by irb_bias)",
            f">= {DIV2_TOGGLE_GOAL_GHZ:g} GHz",

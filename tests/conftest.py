@@ -21,7 +21,7 @@ def test_build_dir(request):
 SHARED_CASES = Path(__file__).resolve().parents[2] / "shared" / "cases"
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def shared_case():
     """shared_case(name): the folder ../shared/cases/<name>; a missing one fails the test."""
 

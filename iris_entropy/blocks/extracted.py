@@ -877,13 +877,19 @@ def _write_md(rows, worst, vmax, arb_rows, tog, ka_rows, elapsed_s, std_typ_ka, 
          "## Arbiter: smallest skew resolved both ways", "",
          f"Command: `{COMMAND}`. Sweep -6..+6 ps in 0.5 ps steps; 'smallest skew': every race at or beyond it "
          f"resolved to at least the stated swing. Stated: {design.ARB_SKEW_MIN_PS:g} ps.", "",
+         "**The skews of this table are set at the inputs of the standard bench's two tb_drv drivers "
+         "(spice/hbt/arb.spice), not at the block's pins**: the driver of A loads only the sample pair, the one "
+         "of B the block's input buffer, so the pins see another skew (a few tenths to over a picosecond "
+         "apart).  The arbiter's races set and measured at its own pins, on the R+C sign-off extraction, are "
+         "reports/hbt_arb_pins.md (`python -m iris_entropy.blocks.arb_pins`); there the stated skew is not met "
+         "at every corner (UNMET.md, arb-skew-pins).", "",
          _table(["corner", "temp (C)", "smallest sch (ps)", "smallest ext (ps)",
                  f"Q B-first {design.ARB_SKEW_MIN_PS:g} ps sch (V)", "ext (V)",
                  f"Q A-first {design.ARB_SKEW_MIN_PS:g} ps sch (V)", "ext (V)", "threshold sch (ps)",
                  "threshold ext (ps)"],
                 [[a, f"{b:g}", _f(c, 1), _f(d, 1), _f(e, 3), _f(f, 3), _f(g, 3), _f(h, 3), _f(i, 2), _f(j, 2)]
                  for a, b, c, d, e, f, g, h, i, j in arb_rows]), "",
-         f"Extracted, both orders resolve at the stated {design.ARB_SKEW_MIN_PS:g} ps at "
+         f"Extracted, with the skew set at the drivers' inputs, both orders resolve at the stated {design.ARB_SKEW_MIN_PS:g} ps at "
          f"{sum(1 for r in arb_rows if r[3] <= design.ARB_SKEW_MIN_PS)} of {len(arb_rows)} corner/temperatures "
          f"(schematic: {sum(1 for r in arb_rows if r[2] <= design.ARB_SKEW_MIN_PS)}).", "",
          "'threshold': the skew (A after B negative) at which the decision changes from B-first to A-first, "

@@ -121,6 +121,7 @@ class Stimulus:
     arc_edges: tuple = ()
     cmos_out: bool = False
     tmax_s: float = 0.1 * PS
+    edge_s: float = EDGE_S   # the input ramps, 0-100 %
 
 
 HOLD_S = 250 * PS        # a latch holds this long before the clock edge of an arc (see below)
@@ -159,20 +160,21 @@ STIMULI = {
 }
 
 
-def _pwl(start: int, edges, high: bool) -> str:
+def _pwl(start: int, edges, high: bool, edge_s: float = EDGE_S) -> str:
     """PWL of one pin of a pair: ``high`` True for _P (starts at VCC when start = 1)."""
     hi, lo = design.VCC_V, design.VCC_V - SW_V
     up = bool(start) == high
     pts = [(0.0, hi if up else lo)]
     for t in edges:
-        pts += [(t - EDGE_S / 2, hi if up else lo), (t + EDGE_S / 2, lo if up else hi)]
+        pts += [(t - edge_s / 2, hi if up else lo), (t + edge_s / 2, lo if up else hi)]
         up = not up
     return "PWL(" + " ".join(f"{t * 1e12:.4f}p {v:.6g}" for t, v in pts) + ")"
 
 
-def tran_deck(cell: str, stim: Stimulus) -> str:
-    """The block, its input sources, one irb_bias and its load; saves pins and source currents."""
-    x, bias, buf = E.extracted(cell), E.extracted("irb_bias"), E.extracted("irb_cml_buf")
+def tran_deck(cell: str, stim: Stimulus, rc: bool = False) -> str:
+    """The block, its input sources, one irb_bias and its load; saves pins and source currents.
+    ``rc``: the R+C extraction of all three (default: C-only, what lib/hbt is made from)."""
+    x, bias, buf = (E.extracted(n, rc=rc) for n in (cell, "irb_bias", "irb_cml_buf"))
     info = pininfo(cell)
     incs = list(dict.fromkeys([bias.path, buf.path, x.path]))
     lines = [f".include {p}" for p in incs]
@@ -181,7 +183,7 @@ def tran_deck(cell: str, stim: Stimulus) -> str:
     save = []
     for pair, (start, edges) in stim.inputs.items():
         for side, high in (("P", True), ("N", False)):
-            lines.append(f"VI_{pair}_{side} {pair}_{side} 0 {_pwl(start, edges, high)}")
+            lines.append(f"VI_{pair}_{side} {pair}_{side} 0 {_pwl(start, edges, high, stim.edge_s)}")
             save += [f"v({pair}_{side})", f"i(VI_{pair}_{side})"]
     lines.append(f"XDUT {' '.join(_nodes(cell, x.pins))} {cell}")
     outs = [p for p, d in info.items() if d == "O"]

@@ -1,0 +1,198 @@
+"""irb_cml_arb: races set and measured at the block's own pins, on the R+C extraction.
+
+``python -m iris_entropy.blocks.arb_pins`` writes ``reports/hbt_arb_pins.md`` and
+``reports/hbt_arb_pins/races.csv``.
+
+The standard bench (spice/hbt/arb.spice, reports/hbt_extracted.md) applies a race's skew
+to the inputs of two tb_drv drivers that are not equally loaded (A drives the sample pair
+only, B the block's input buffer), so the skew its pins see is another one.  Here the
+races are driven straight at the pins, as a user's two paths meet them and as the Liberty
+does (:func:`iris_entropy.blocks.liberty.tran_deck`: ideal differential CML edges, 0.3 V,
+:data:`EDGE_S` linear ramps, one extracted irb_bias, one extracted irb_cml_buf on Q), on
+the R+C extraction (the library's sign-off) of block, bias and load.  Each race starts
+with A and B low; the skew is measured, not assumed: the zero crossing of B_P - B_N less
+that of A_P - A_N.  Q_P - Q_N is read :data:`benches.ARB_DECIDE_S` after the later pin
+crossing (the read time of reports/hbt_extracted.md); A first must give at least the
+stated swing, B first at most its negative (``benches.arb_resolved``).
+"""
+from __future__ import annotations
+
+import csv
+import io
+import sys
+import time
+from dataclasses import dataclass
+
+import numpy as np
+
+from .. import sim
+from ..build import REPO
+from ..cml import benches as B
+from ..cml import design
+from ..command import parser
+from ..errors import IrisError
+from . import liberty as L
+
+REPORT = REPO / "reports" / "hbt_arb_pins.md"
+CSV = REPO / "reports" / "hbt_arb_pins" / "races.csv"
+COMMAND = "python -m iris_entropy.blocks.arb_pins"
+SKEWS_PS = (1.0, -1.0, 1.5, -1.5, 2.0, -2.0, 2.5, -2.5, 3.0, -3.0, 4.0, -4.0)
+EDGE_S = 8 * L.PS          # 0-100 % ramps of the race edges (the case's)
+FIRST_S = 100 * L.PS
+RACE_S = 400 * L.PS        # one race: edges, decision, both low again, settle
+FALL_S = 200 * L.PS        # after a race's first edge both inputs fall (the arbiter re-arms)
+TMAX_S = 0.25 * L.PS
+
+
+@dataclass(frozen=True)
+class Race:
+    corner: str
+    temp_c: float
+    skew_set_ps: float
+    skew_pins_ps: float
+    q_v: float
+
+    @property
+    def resolved(self) -> bool:
+        return B.arb_resolved(self.q_v, self.skew_pins_ps * 1e-12)
+
+
+def stimulus(skews_ps=SKEWS_PS) -> L.Stimulus:
+    a, b = [], []
+    for k, s in enumerate(skews_ps):
+        t0 = FIRST_S + k * RACE_S
+        ta, tb = (t0, t0 + s * L.PS) if s >= 0 else (t0 - s * L.PS, t0)
+        a += [ta, t0 + FALL_S]
+        b += [tb, t0 + FALL_S]
+    return L.Stimulus({"A": (0, tuple(a)), "B": (0, tuple(b))}, FIRST_S + len(skews_ps) * RACE_S, {},
+                      tmax_s=TMAX_S, edge_s=EDGE_S)
+
+
+def deck(skews_ps=SKEWS_PS) -> str:
+    return L.tran_deck("irb_cml_arb", stimulus(skews_ps), rc=True)
+
+
+def _crossings(t, d) -> np.ndarray:
+    return np.asarray(B.crossings(t, d))
+
+
+def races(result: sim.Result, corner: str, temp_c: float, skews_ps=SKEWS_PS) -> list[Race]:
+    vec = result.vectors()
+    t = vec["time"]
+    da = L._vector(vec, "v(A_P)") - L._vector(vec, "v(A_N)")
+    db = L._vector(vec, "v(B_P)") - L._vector(vec, "v(B_N)")
+    q = L._vector(vec, "v(Q_P)") - L._vector(vec, "v(Q_N)")
+    ca, cb = _crossings(t, da), _crossings(t, db)
+    out = []
+    for k, s in enumerate(skews_ps):
+        t0 = FIRST_S + k * RACE_S
+        win = lambda c: c[(c > t0 - 20 * L.PS) & (c < t0 + FALL_S / 2)]   # noqa: E731
+        wa, wb = win(ca), win(cb)
+        if len(wa) != 1 or len(wb) != 1:
+            raise IrisError(f"irb_cml_arb race {s:+g} ps at {corner} {temp_c:g} C: "
+                            f"{len(wa)} A and {len(wb)} B pin crossings, want one each")
+        late = max(wa[0], wb[0])
+        qv = float(np.interp(late + B.ARB_DECIDE_S, t, q))
+        out.append(Race(corner, temp_c, s, round(float(wb[0] - wa[0]) * 1e12, 3), qv))
+    return out
+
+
+def measure(corners=None, label: str = "report", skews_ps=SKEWS_PS) -> list[Race]:
+    """Every race at every (corner, temp) (default: the 9 of the HBT reports)."""
+    corners = corners or [(c, t) for c in design.CORNERS for t in design.TEMPS_C]
+    text = deck(skews_ps)
+    jobs = [sim.Job(deck=text, corner=c, temp_c=t, name=f"arb_pins_{label}/{c}_{t:g}") for c, t in corners]
+    out = []
+    for (c, t), r in zip(corners, sim.run_many(jobs)):
+        out += races(r, c, t, skews_ps)
+        (r.run_dir / "out.raw").unlink()
+    return out
+
+
+# ------------------------------------------------------------------ report
+FIELDS = ["corner", "temp_c", "skew_set_ps", "skew_pins_ps", "q_v", "resolved"]
+
+
+def csv_text(rs: list[Race]) -> str:
+    buf = io.StringIO()
+    w = csv.writer(buf, lineterminator="\n")
+    w.writerow(FIELDS)
+    for r in rs:
+        w.writerow([r.corner, f"{r.temp_c:g}", f"{r.skew_set_ps:g}", f"{r.skew_pins_ps:.3f}", f"{r.q_v:.4f}", r.resolved])
+    return buf.getvalue()
+
+
+def read_csv() -> list[Race]:
+    if not CSV.is_file():
+        raise IrisError(f"{CSV} missing: run {COMMAND}")
+    with CSV.open() as f:
+        return [Race(r["corner"], float(r["temp_c"]), float(r["skew_set_ps"]), float(r["skew_pins_ps"]),
+                     float(r["q_v"])) for r in csv.DictReader(f)]
+
+
+def smallest_both_ways_ps(rs: list[Race]) -> float | None:
+    """Smallest |skew| from which every race of one corner, both orders, resolves."""
+    mags = sorted({abs(r.skew_set_ps) for r in rs})
+    ok = [m for m in mags if all(r.resolved for r in rs if abs(r.skew_set_ps) >= m)]
+    return ok[0] if ok else None
+
+
+def at_stated(rs: list[Race]) -> list[Race]:
+    return [r for r in rs if abs(r.skew_set_ps) == design.ARB_SKEW_MIN_PS]
+
+
+def summary(rs: list[Race]) -> str:
+    """The unmet list's figure: the races at the stated skew that miss, the worst one."""
+    st = at_stated(rs)
+    bad = [r for r in st if not r.resolved]
+    if not st:
+        raise IrisError(f"{CSV}: no race at the stated {design.ARB_SKEW_MIN_PS:g} ps")
+    w = min(st, key=lambda r: r.q_v * (1 if r.skew_pins_ps > 0 else -1))
+    return (f"{len(bad)} of {len(st)} races at +-{design.ARB_SKEW_MIN_PS:g} ps miss; worst Q {w.q_v:+.3f} V at "
+            f"{w.skew_pins_ps:+.2f} ps, {w.corner} {w.temp_c:g} C")
+
+
+def render(rs: list[Race], seconds: float) -> str:
+    swing = design.swing_min_v("irb_cml_arb")
+    corners = list(dict.fromkeys((r.corner, r.temp_c) for r in rs))
+    lines = ["# irb_cml_arb: races at its own pins (R+C)", "",
+             f"Regenerated by `{COMMAND}` ({seconds / 60:.1f} min; every race in "
+             "`reports/hbt_arb_pins/races.csv`).", "",
+             __doc__.split("\n\n", 1)[1].strip().replace("\n", " "), "",
+             f"Stated: both orders resolve at {design.ARB_SKEW_MIN_PS:g} ps (at least {swing:.2f} V at the read "
+             "time).", "",
+             "| corner | temp (C) | smallest skew resolved both ways (ps) | Q at -2 ps (V) | Q at +2 ps (V) | "
+             "wrong or unresolved races |", "|---|---|---|---|---|---|"]
+    for c, t in corners:
+        cr = [r for r in rs if (r.corner, r.temp_c) == (c, t)]
+        q = {r.skew_set_ps: r.q_v for r in cr}
+        small = smallest_both_ways_ps(cr)
+        bad = ", ".join(f"{r.skew_pins_ps:+g} ps: {r.q_v:+.3f} V" for r in cr if not r.resolved) or "-"
+        lines.append(f"| {c} | {t:g} | {small if small is not None else '> ' + str(max(SKEWS_PS))} | "
+                     f"{q.get(-design.ARB_SKEW_MIN_PS, float('nan')):+.3f} | "
+                     f"{q.get(design.ARB_SKEW_MIN_PS, float('nan')):+.3f} | {bad} |")
+    worst = max((smallest_both_ways_ps([r for r in rs if (r.corner, r.temp_c) == ct]) or 99) for ct in corners)
+    lines += ["", f"At the pins: {summary(rs)}.  Smallest skew resolved both ways at every corner/temperature: "
+              f"{worst:g} ps.  The stated {design.ARB_SKEW_MIN_PS:g} ps is a row of UNMET.md (arb-skew-pins) "
+              "while any race at it misses.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = parser(__name__, __doc__, f"write {REPORT.relative_to(REPO)} (irb_cml_arb races at its pins, R+C)")
+    ap.parse_args(argv)
+    t0 = time.time()
+    try:
+        rs = measure()
+    except IrisError as exc:
+        print(f"arb_pins: {exc}", file=sys.stderr)
+        return 2
+    CSV.parent.mkdir(parents=True, exist_ok=True)
+    CSV.write_text(csv_text(rs))
+    REPORT.write_text(render(rs, time.time() - t0))
+    print(f"wrote {REPORT} and {CSV}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,6 +15,18 @@ fails CI until its row is removed.  Nothing else is skipped or xfailed.  `.ci/ru
 the table at the end of every run, and `make release` tags a version only when it is
 empty (today it refuses).
 
+## Stated figures that do not hold today
+
+Each is a row of UNMET.md with its measured value; its tests are strict xfails until it holds.
+
+- **irb_cml_arb at 2 ps (arb-skew-pins).** With the race set and measured at its own pins on
+  the R+C extraction, a B-first race 2 ps apart answers -0.195 V at hbt_wcs 125 C, 60 ps after
+  the later pin crossing; the stated answer is at least 0.22 V.  The smallest skew resolved
+  both ways at every corner/temperature is **2.5 ps**.  At every other corner/temperature 2 ps
+  holds both ways.  See reports/hbt_arb_pins.md (`python -m iris_entropy.blocks.arb_pins`).
+  The 2 ps of reports/hbt_extracted.md's arbiter table is set at the inputs of the standard
+  bench's drivers, not at the pins.
+
 ## Placing HBT blocks side by side
 
 HBT blocks stand in rows on the 0.48 x 3.78 um grid, outlines touching: upright (R0 or
@@ -91,6 +103,7 @@ the system KLayout's version).
 | `python -m iris_entropy.cml.report` | regenerate `reports/hbt_core.md` (HBT cells at circuit level, every corner) |
 | `python -m iris_entropy.blocks.extracted` | regenerate `reports/hbt_extracted.md` (HBT blocks after kpex extraction) |
 | `python -m iris_entropy.blocks.extracted_rc` | regenerate `reports/hbt_extracted_rc.md` (HBT blocks extracted with wire R and C against C-only) |
+| `python -m iris_entropy.blocks.arb_pins` | regenerate `reports/hbt_arb_pins.md` (irb_cml_arb races set and measured at its pins, R+C, 9 corner/temperatures) |
 | `python -m iris_entropy.blocks.rc_margin` | regenerate `reports/hbt_rc_margin.md` (R+C blocks at hbt_wcs 125 C: wire-R, tail-path-R and tail-current sweeps, the margin left) |
 | `python -m iris_entropy.blocks.liberty` | regenerate `lib/hbt/` (HBT block Liberty from the extracted netlists) |
 | `python -m iris_entropy.puf.report` / `python -m iris_entropy.trng.report` | regenerate `reports/puf.md` / `reports/trng.md` |
