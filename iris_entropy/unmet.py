@@ -298,8 +298,23 @@ def arb_skew_pins() -> Measured:
     return Measured(bool(rs) and all(r.resolved for r in rs), arb_pins.summary(arb_pins.read_csv()))
 
 
+def div2_supply_rc() -> Measured:
+    """irb_cml_div2_ka on R+C at 2.47/2.6/2.73 V, 9 corner/temperatures."""
+    from .blocks import div2_supply
+
+    ps = div2_supply.read_csv()
+    return Measured(bool(ps) and all(p.ok for p in ps), div2_supply.summary(ps))
+
+
 # ------------------------------------------------------------------ the goals
 FIGURES: tuple[Figure, ...] = (
+    Figure("div2-supply-rc",
+           "irb_cml_div2_ka after R+C (sign-off) extraction at VCC 2.47 / 2.6 / 2.73 V, 9 corner/temperatures, "
+           "25 GHz clock: divides by 2 and keeps its swing",
+           ">= 0.176 V single-ended, dividing, at every supply",
+           "reports/hbt_core.md, 'VCC = 2.6 V +- 5% (2.47-2.73 V) for every HBT CML cell'; "
+           "reports/hbt_extracted.md (stated min swing 0.176 V)",
+           "python -m iris_entropy.blocks.div2_supply", "reports/hbt_div2_supply/runs.csv", div2_supply_rc),
     Figure("arb-skew-pins",
            "irb_cml_arb answer to races set and measured at its own pins (R+C, 9 corner/temperatures, "
            "read 60 ps after the later pin crossing)",

@@ -27,6 +27,13 @@ Each is a row of UNMET.md with its measured value; its tests are strict xfails u
   The 2 ps of reports/hbt_extracted.md's arbiter table is set at the inputs of the standard
   bench's drivers, not at the pins.
 
+- **irb_cml_div2_ka at the low supply end (div2-supply-rc).** After R+C extraction, at
+  VCC 2.47 V (2.6 V - 5 %) and hbt_wcs 125 C, clocked at 25 GHz, its swing is 0.164 V
+  against the stated 0.176 V, so the bench counts it as not dividing cleanly; the other 26
+  of 27 supply x corner/temperature runs hold.  The stated 2.47-2.73 V range does not hold
+  for this cell at the slow hot corner at 25 GHz: there it needs 2.6 V or more.  See
+  reports/hbt_div2_supply.md (`python -m iris_entropy.blocks.div2_supply`).
+
 ## Placing HBT blocks side by side
 
 HBT blocks stand in rows on the 0.48 x 3.78 um grid, outlines touching: upright (R0 or
@@ -104,6 +111,7 @@ the system KLayout's version).
 | `python -m iris_entropy.blocks.extracted` | regenerate `reports/hbt_extracted.md` (HBT blocks after kpex extraction) |
 | `python -m iris_entropy.blocks.extracted_rc` | regenerate `reports/hbt_extracted_rc.md` (HBT blocks extracted with wire R and C against C-only) |
 | `python -m iris_entropy.blocks.arb_pins` | regenerate `reports/hbt_arb_pins.md` (irb_cml_arb races set and measured at its pins, R+C, 9 corner/temperatures) |
+| `python -m iris_entropy.blocks.div2_supply` | regenerate `reports/hbt_div2_supply.md` (irb_cml_div2_ka at 2.47/2.6/2.73 V, R+C, 9 corner/temperatures) |
 | `python -m iris_entropy.blocks.rc_margin` | regenerate `reports/hbt_rc_margin.md` (R+C blocks at hbt_wcs 125 C: wire-R, tail-path-R and tail-current sweeps, the margin left) |
 | `python -m iris_entropy.blocks.liberty` | regenerate `lib/hbt/` (HBT block Liberty from the extracted netlists) |
 | `python -m iris_entropy.puf.report` / `python -m iris_entropy.trng.report` | regenerate `reports/puf.md` / `reports/trng.md` |

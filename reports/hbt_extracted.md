@@ -1,6 +1,6 @@
 # HBT blocks after extraction (klayout-pex, C-only)
 
-Regenerate: `python -m iris_entropy.blocks.extracted` (about 7 min on 3 cores; every table below comes from it).
+Regenerate: `python -m iris_entropy.blocks.extracted` (about 5 min on 8 cores; every table below comes from it).
 
 **C-only extraction: klayout-pex 0.6.12 (CC mode) has no resistance model for the HBT emitter window (EmWind), so wire resistance is not in these netlists.** Every number marked *extracted* is therefore the layout's capacitance (device-to-wire, wire-to-wire, wire-to-substrate) on top of the schematic devices; wire and contact resistance would slow the blocks further.
 
@@ -15,9 +15,9 @@ Method: each block GDS from our router (build/cells/<name>/) is extracted by kpe
 | irb_cml_latch | 9 | 5 | 58 | 49.7 |
 | irb_cml_latch_ka | 9 | 7 | 58 | 54.2 |
 | irb_cml_div2_ka | 18 | 14 | 153 | 169.0 |
-| irb_cml_ro5 | 21 | 23 | 434 | 320.0 |
+| irb_cml_ro5 | 21 | 23 | 434 | 319.9 |
 | irb_cml_arb | 12 | 9 | 78 | 90.6 |
-| irb_cml2cmos | 2 | 4 | 61 | 60.6 |
+| irb_cml2cmos | 2 | 4 | 61 | 60.5 |
 
 ## Schematic vs extracted, hbt_typ 27 degC, VCC 2.6 V
 
@@ -30,7 +30,7 @@ Command: `python -m iris_entropy.blocks.extracted`; all 9 corner/temperatures in
 | irb_cml_latch_ka | 0.315 | 0.325 | 0.859 | 0.859 | CLK->Q (ps) | 7.66 | 10.65 | - | - |
 | irb_cml_div2_ka | 0.284 | 0.278 | 0.858 | 0.858 | delay (ps) | - | - | 66.8 | 40.3 |
 | irb_cml_ro5 | 0.278 | 0.314 | 0.853 | 0.853 | f_osc (GHz) | 25.12 | 10.65 | - | - |
-| irb_cml2cmos | - | - | - | - | delay (ps) | 176.33 | 239.68 | - | - |
+| irb_cml2cmos | - | - | - | - | delay (ps) | 176.33 | 239.67 | - | - |
 
 ## Worst case over hbt_typ/bcs/wcs x -40/27/125 degC (extracted vs schematic)
 
@@ -43,7 +43,7 @@ Command: `python -m iris_entropy.blocks.extracted`. 'ext failures': cml.benches.
 | irb_cml_latch_ka | 0.285 | 0.293 | 0.176 | max delay (ps) | 10.81 | 14.39 | 0 |
 | irb_cml_div2_ka | 0.247 | 0.196 | 0.176 | max delay (ps) | - | - | 0 |
 | irb_cml_ro5 | 0.242 | 0.270 | 0.220 | min f (GHz) | 17.87 | 8.26 | 0 |
-| irb_cml2cmos | - | - | rails | max delay (ps) | 209.21 | 286.87 | 0 |
+| irb_cml2cmos | - | - | rails | max delay (ps) | 209.21 | 286.85 | 0 |
 
 Max VCE over both supplies (2.6 V and +5 %), all corners, every npn13G2 of the block (extracted: from the extracted device list):
 
@@ -60,11 +60,13 @@ Max VCE over both supplies (2.6 V and +5 %), all corners, every npn13G2 of the b
 
 Command: `python -m iris_entropy.blocks.extracted`. Sweep -6..+6 ps in 0.5 ps steps; 'smallest skew': every race at or beyond it resolved to at least the stated swing. Stated: 2 ps.
 
+**The skews of this table are set at the inputs of the standard bench's two tb_drv drivers (spice/hbt/arb.spice), not at the block's pins**: the driver of A loads only the sample pair, the one of B the block's input buffer, so the pins see another skew (a few tenths to over a picosecond apart).  The arbiter's races set and measured at its own pins, on the R+C sign-off extraction, are reports/hbt_arb_pins.md (`python -m iris_entropy.blocks.arb_pins`); there the stated skew is not met at every corner (UNMET.md, arb-skew-pins).
+
 | corner | temp (C) | smallest sch (ps) | smallest ext (ps) | Q B-first 2 ps sch (V) | ext (V) | Q A-first 2 ps sch (V) | ext (V) | threshold sch (ps) | threshold ext (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | 0.5 | 2.0 | -0.321 | -0.319 | 0.324 | 0.322 | 0.25 | 1.74 |
+| hbt_typ | -40 | 0.5 | 2.0 | -0.321 | -0.319 | 0.324 | 0.322 | 0.25 | 1.71 |
 | hbt_typ | 27 | 0.5 | 1.0 | -0.299 | -0.297 | 0.303 | 0.302 | 0.25 | 0.75 |
-| hbt_typ | 125 | 1.0 | 0.5 | -0.267 | -0.262 | 0.272 | 0.271 | -0.75 | -0.24 |
+| hbt_typ | 125 | 1.0 | 0.5 | -0.267 | -0.262 | 0.272 | 0.271 | -0.75 | -0.25 |
 | hbt_bcs | -40 | 0.5 | 2.0 | -0.328 | -0.327 | 0.330 | 0.330 | 0.25 | 1.75 |
 | hbt_bcs | 27 | 0.5 | 1.5 | -0.305 | -0.303 | 0.308 | 0.308 | 0.25 | 1.24 |
 | hbt_bcs | 125 | 0.5 | 0.5 | -0.272 | -0.270 | 0.276 | 0.276 | -0.25 | 0.24 |
@@ -72,7 +74,7 @@ Command: `python -m iris_entropy.blocks.extracted`. Sweep -6..+6 ps in 0.5 ps st
 | hbt_wcs | 27 | 0.5 | 1.0 | -0.293 | -0.290 | 0.298 | 0.294 | -0.25 | 0.73 |
 | hbt_wcs | 125 | 1.0 | 1.5 | -0.260 | -0.244 | 0.268 | 0.260 | -0.76 | -0.56 |
 
-Extracted, both orders resolve at the stated 2 ps at 9 of 9 corner/temperatures (schematic: 9).
+Extracted, with the skew set at the drivers' inputs, both orders resolve at the stated 2 ps at 9 of 9 corner/temperatures (schematic: 9).
 
 'threshold': the skew (A after B negative) at which the decision changes from B-first to A-first, linear between the two sweep points around it. A negative threshold means the B path (buffer XB, clock followers XL/QF1-2, clock pair XL/QC1-2) is slower than the A path (straight into the sample pair XL/QS1-2); B-first races closer than it decide as A-first.
 
@@ -86,20 +88,20 @@ Command: `python -m iris_entropy.blocks.extracted` (reports/hbt_extracted/arbite
 |---|---|---|---|---|---|
 | hbt_wcs | 125 | none removed | -0.56 | -0.244 | 0.260 |
 | hbt_wcs | 125 | A_P, A_N | -1.91 | -0.044 | 0.264 |
-| hbt_wcs | 125 | B_P, B_N | -0.05 | -0.249 | 0.257 |
-| hbt_wcs | 125 | BD_P, BD_N | 0.30 | -0.252 | 0.254 |
+| hbt_wcs | 125 | B_P, B_N | -0.06 | -0.249 | 0.257 |
+| hbt_wcs | 125 | BD_P, BD_N | 0.29 | -0.252 | 0.254 |
 | hbt_wcs | 125 | XB/E | -0.30 | -0.246 | 0.259 |
 | hbt_wcs | 125 | XL/CKL_P, XL/CKL_N | 0.32 | -0.253 | 0.253 |
 | hbt_wcs | 125 | XL/ES | 0.30 | -0.252 | 0.248 |
 | hbt_wcs | 125 | XL/EH | -0.34 | -0.246 | 0.259 |
 | hbt_wcs | 125 | XL/T | -0.62 | -0.244 | 0.260 |
-| hbt_wcs | 125 | Q_P, Q_N | -2.46 | 0.261 | 0.272 |
+| hbt_wcs | 125 | Q_P, Q_N | -2.48 | 0.261 | 0.272 |
 | hbt_wcs | 125 | all | -0.77 | -0.260 | 0.269 |
 | hbt_typ | 27 | none removed | 0.75 | -0.297 | 0.302 |
 | hbt_typ | 27 | A_P, A_N | -0.75 | -0.297 | 0.302 |
 | hbt_typ | 27 | B_P, B_N | 1.25 | -0.297 | 0.301 |
 | hbt_typ | 27 | BD_P, BD_N | 1.74 | -0.297 | 0.300 |
-| hbt_typ | 27 | XB/E | 1.18 | -0.297 | 0.302 |
+| hbt_typ | 27 | XB/E | 1.03 | -0.297 | 0.302 |
 | hbt_typ | 27 | XL/CKL_P, XL/CKL_N | 1.74 | -0.297 | 0.300 |
 | hbt_typ | 27 | XL/ES | 1.74 | -0.298 | 0.298 |
 | hbt_typ | 27 | XL/EH | 0.75 | -0.296 | 0.301 |
@@ -113,40 +115,40 @@ Command: `python -m iris_entropy.blocks.extracted` (reports/hbt_extracted/diff_n
 
 | cell | nets | C_a (fF) | C_b (fF) | C_a - C_b (fF) | imbalance (%) |
 |---|---|---|---|---|---|
-| irb_cml_buf | OUT_N / OUT_P | 2.64 | 2.76 | -0.12 | 4.6 |
-| irb_cml_buf | IN_P / IN_N | 1.11 | 1.11 | -0.00 | 0.3 |
-| irb_cml_latch | CLK_P / CLK_N | 1.61 | 1.62 | -0.01 | 0.7 |
+| irb_cml_buf | OUT_N / OUT_P | 2.63 | 2.75 | -0.12 | 4.6 |
+| irb_cml_buf | IN_P / IN_N | 1.10 | 1.10 | -0.00 | 0.4 |
+| irb_cml_latch | CLK_P / CLK_N | 1.60 | 1.62 | -0.01 | 0.7 |
 | irb_cml_latch | ES / EH | 5.56 | 4.19 | 1.38 | 28.3 |
 | irb_cml_latch | CKL_P / CKL_N | 3.50 | 3.50 | 0.00 | 0.0 |
-| irb_cml_latch | Q_N / Q_P | 4.92 | 5.04 | -0.12 | 2.3 |
-| irb_cml_latch | D_P / D_N | 1.16 | 1.14 | 0.01 | 1.2 |
-| irb_cml_latch_ka | CLK_P / CLK_N | 1.66 | 1.66 | -0.00 | 0.1 |
+| irb_cml_latch | Q_N / Q_P | 4.91 | 5.03 | -0.12 | 2.3 |
+| irb_cml_latch | D_P / D_N | 1.15 | 1.14 | 0.01 | 1.1 |
+| irb_cml_latch_ka | CLK_P / CLK_N | 1.65 | 1.65 | -0.00 | 0.1 |
 | irb_cml_latch_ka | ES / EH | 6.34 | 5.13 | 1.21 | 21.0 |
 | irb_cml_latch_ka | CKL_P / CKL_N | 4.51 | 4.51 | -0.01 | 0.2 |
-| irb_cml_latch_ka | Q_N / Q_P | 5.37 | 5.45 | -0.08 | 1.4 |
-| irb_cml_latch_ka | D_P / D_N | 1.10 | 1.09 | 0.01 | 1.0 |
-| irb_cml_div2_ka | CLK_P / CLK_N | 7.96 | 7.62 | 0.34 | 4.4 |
+| irb_cml_latch_ka | Q_N / Q_P | 5.36 | 5.44 | -0.08 | 1.4 |
+| irb_cml_latch_ka | D_P / D_N | 1.09 | 1.08 | 0.01 | 1.0 |
+| irb_cml_div2_ka | CLK_P / CLK_N | 7.95 | 7.61 | 0.34 | 4.4 |
 | irb_cml_div2_ka | XM/ES / XM/EH | 14.26 | 12.81 | 1.45 | 10.7 |
 | irb_cml_div2_ka | XM/CKL_P / XM/CKL_N | 7.98 | 8.24 | -0.26 | 3.2 |
 | irb_cml_div2_ka | XS/ES / XS/EH | 10.59 | 9.08 | 1.51 | 15.4 |
 | irb_cml_div2_ka | XS/CKL_P / XS/CKL_N | 10.28 | 9.93 | 0.35 | 3.5 |
 | irb_cml_div2_ka | M_N / M_P | 11.66 | 13.16 | -1.50 | 12.1 |
-| irb_cml_div2_ka | OUT_N / OUT_P | 10.63 | 9.35 | 1.28 | 12.8 |
+| irb_cml_div2_ka | OUT_N / OUT_P | 10.62 | 9.34 | 1.28 | 12.8 |
 | irb_cml_ro5 | S2_N / S2_P | 19.39 | 24.32 | -4.93 | 22.6 |
 | irb_cml_ro5 | S1_P / S1_N | 17.10 | 17.17 | -0.07 | 0.4 |
 | irb_cml_ro5 | S3_N / S3_P | 21.88 | 21.03 | 0.85 | 4.0 |
 | irb_cml_ro5 | S4_N / S4_P | 18.77 | 17.48 | 1.29 | 7.1 |
-| irb_cml_ro5 | OUT_N / OUT_P | 9.68 | 9.92 | -0.24 | 2.4 |
-| irb_cml_ro5 | EN_P / EN_N | 4.01 | 4.00 | 0.01 | 0.3 |
+| irb_cml_ro5 | OUT_N / OUT_P | 9.67 | 9.91 | -0.24 | 2.4 |
+| irb_cml_ro5 | EN_P / EN_N | 4.00 | 3.99 | 0.01 | 0.3 |
 | irb_cml_ro5 | X1/ES / X1/EH | 9.46 | 10.60 | -1.14 | 11.4 |
 | irb_cml_ro5 | X1/CKL_P / X1/CKL_N | 11.86 | 11.78 | 0.09 | 0.7 |
 | irb_cml_arb | BD_N / BD_P | 3.63 | 3.62 | 0.01 | 0.3 |
-| irb_cml_arb | B_P / B_N | 1.86 | 1.86 | 0.01 | 0.4 |
+| irb_cml_arb | B_P / B_N | 1.85 | 1.85 | 0.01 | 0.4 |
 | irb_cml_arb | XL/ES / XL/EH | 3.86 | 3.87 | -0.01 | 0.3 |
 | irb_cml_arb | XL/CKL_P / XL/CKL_N | 4.96 | 5.01 | -0.04 | 0.9 |
-| irb_cml_arb | Q_N / Q_P | 7.04 | 6.63 | 0.40 | 5.9 |
-| irb_cml_arb | A_P / A_N | 4.33 | 4.55 | -0.22 | 4.9 |
-| irb_cml2cmos | IN_P / IN_N | 2.08 | 2.07 | 0.01 | 0.7 |
+| irb_cml_arb | Q_N / Q_P | 7.03 | 6.62 | 0.40 | 5.9 |
+| irb_cml_arb | A_P / A_N | 4.32 | 4.53 | -0.22 | 4.9 |
+| irb_cml2cmos | IN_P / IN_N | 2.07 | 2.06 | 0.01 | 0.7 |
 
 ## irb_cml_div2_ka maximum toggle rate
 
@@ -169,7 +171,7 @@ What limits it: the divider toggles at about 1 / (2 x CLK->Q) of its latches (ex
 | M_P | 13.16 | 4.64 |
 | XM_EH | 12.81 | 4.52 |
 | M_N | 11.66 | 4.11 |
-| OUT_N | 10.63 | 3.75 |
+| OUT_N | 10.62 | 3.75 |
 | XS_ES | 10.59 | 3.74 |
 | XS_CKL_P | 10.28 | 3.63 |
 | XS_CKL_N | 9.93 | 3.51 |
@@ -182,25 +184,25 @@ Command: `python -m iris_entropy.blocks.extracted`. CLK->Q of irb_cml_latch_ka o
 
 | cut (%) | tail / peak-fT | CLK->Q sch (ps) | CLK->Q ext (ps) | speed-up sch (%) | speed-up ext (%) | cut measured ext (%) | swing ext (V) | note |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.1 | 10.982 | 14.400 | 0.00 | 0.00 | 0 | 0.105 |  |
-| 0 | 0.2 | 8.864 | 11.874 | 0.00 | 0.00 | 0 | 0.211 |  |
-| 0 | 0.4 | 8.011 | 10.789 | 0.00 | 0.00 | 0 | 0.395 |  |
-| 0 | 0.6 | 8.083 | 10.815 | 0.00 | 0.00 | 0 | 0.574 |  |
+| 0 | 0.1 | 10.982 | 14.399 | 0.00 | 0.00 | 0 | 0.105 |  |
+| 0 | 0.2 | 8.864 | 11.873 | 0.00 | 0.00 | 0 | 0.211 |  |
+| 0 | 0.4 | 8.011 | 10.787 | 0.00 | 0.00 | 0 | 0.395 |  |
+| 0 | 0.6 | 8.083 | 10.812 | 0.00 | 0.00 | 0 | 0.574 |  |
 | 0 | 1 | - | - | 0.00 | 0.00 | 0 | - | sch failed: ngspice: timestep too small at the initial timepoint; ext failed: ngspice: timestep too small at the initial timepoint |
-| 10 | 0.1 | 10.296 | 14.587 | 6.24 | -1.30 | 32.7 | 0.102 |  |
-| 10 | 0.2 | 8.859 | 12.656 | 0.05 | -6.58 | 16.2 | 0.210 |  |
-| 10 | 0.4 | 7.835 | 11.384 | 2.20 | -5.51 | 8.0 | 0.395 |  |
-| 10 | 0.6 | 7.929 | 11.470 | 1.91 | -6.06 | 6.0 | 0.576 |  |
+| 10 | 0.1 | 10.296 | 14.585 | 6.24 | -1.29 | 32.7 | 0.102 |  |
+| 10 | 0.2 | 8.859 | 12.654 | 0.05 | -6.58 | 16.2 | 0.210 |  |
+| 10 | 0.4 | 7.835 | 11.382 | 2.20 | -5.51 | 8.0 | 0.395 |  |
+| 10 | 0.6 | 7.929 | 11.468 | 1.91 | -6.06 | 6.0 | 0.576 |  |
 | 10 | 1 | - | - | - | - | - | - | sch failed: ngspice: timestep too small at the initial timepoint; ext failed: ngspice: timestep too small at the initial timepoint |
-| 20 | 0.1 | 4.648 | 9.236 | 57.68 | 35.86 | 63.4 | 0.096 |  |
-| 20 | 0.2 | 8.565 | 11.761 | 3.37 | 0.95 | 32.9 | 0.201 |  |
-| 20 | 0.4 | 7.556 | 10.521 | 5.69 | 2.48 | 15.6 | 0.385 |  |
-| 20 | 0.6 | 7.638 | 10.600 | 5.51 | 1.99 | 10.2 | 0.564 |  |
+| 20 | 0.1 | 4.648 | 9.231 | 57.68 | 35.89 | 63.4 | 0.096 |  |
+| 20 | 0.2 | 8.565 | 11.760 | 3.37 | 0.95 | 32.9 | 0.201 |  |
+| 20 | 0.4 | 7.556 | 10.519 | 5.69 | 2.48 | 15.6 | 0.385 |  |
+| 20 | 0.6 | 7.638 | 10.598 | 5.51 | 1.99 | 10.2 | 0.564 |  |
 | 20 | 1 | - | - | - | - | - | - | sch failed: ngspice: timestep too small at the initial timepoint; ext failed: ngspice: timestep too small at the initial timepoint |
 | 30 | 0.1 | - | - | - | - | 90.4 | 0.092 |  |
-| 30 | 0.2 | 8.253 | 11.193 | 6.89 | 5.74 | 48.5 | 0.196 |  |
-| 30 | 0.4 | 7.395 | 10.143 | 7.69 | 5.99 | 23.1 | 0.382 |  |
-| 30 | 0.6 | 7.484 | 10.241 | 7.41 | 5.30 | 16.7 | 0.561 |  |
+| 30 | 0.2 | 8.253 | 11.191 | 6.89 | 5.74 | 48.5 | 0.196 |  |
+| 30 | 0.4 | 7.395 | 10.141 | 7.69 | 5.99 | 23.1 | 0.382 |  |
+| 30 | 0.6 | 7.484 | 10.239 | 7.41 | 5.30 | 16.7 | 0.561 |  |
 | 30 | 1 | - | - | - | - | - | - | sch failed: ngspice: timestep too small at the initial timepoint; ext failed: ngspice: timestep too small at the initial timepoint |
 
 Rows whose swing is below the stated 0.22 V are outside the cell's operating range (the cut measured there is far above the nominal one, because the trickle resistors carry a fixed current): their speed-ups are listed, not meaningful.
@@ -218,7 +220,7 @@ Command: `python -m iris_entropy.blocks.extracted` (standard latch benches, repo
 | hbt_bcs | 27 | 6.62 | 6.19 | 6.5 | 9.13 | 8.81 | 3.5 | yes |
 | hbt_bcs | 125 | 7.63 | 7.18 | 5.9 | 10.44 | 10.13 | 2.9 | yes |
 | hbt_wcs | -40 | 8.98 | 8.51 | 5.2 | 11.90 | 11.61 | 2.4 | yes |
-| hbt_wcs | 27 | 9.82 | 9.35 | 4.8 | 12.90 | 12.62 | 2.1 | yes |
+| hbt_wcs | 27 | 9.82 | 9.35 | 4.8 | 12.89 | 12.62 | 2.1 | yes |
 | hbt_wcs | 125 | 11.35 | 10.81 | 4.8 | 14.70 | 14.39 | 2.1 | yes |
 
 Extracted, the stated figure holds at 9 of 9 corner/temperatures.
@@ -227,8 +229,8 @@ Where the extracted speed-up goes. Both latches now share one placement (the clo
 
 | net | irb_cml_latch (fF) | irb_cml_latch_ka (fF) |
 |---|---|---|
-| Q_P | 5.04 | 5.45 |
-| Q_N | 4.92 | 5.37 |
+| Q_P | 5.03 | 5.44 |
+| Q_N | 4.91 | 5.36 |
 | ES | 5.56 | 6.34 |
 | EH | 4.19 | 5.13 |
 | T | 4.91 | 7.64 |
@@ -241,14 +243,14 @@ Command: `python -m iris_entropy.blocks.extracted` (iris_entropy.blocks.extracte
 
 | corner | temp (C) | latch lib | ka lib | speed-up lib (%) | latch alt | ka alt | speed-up alt (%) |
 |---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | 10.05 | 9.77 | 2.8 | 9.85 | 9.92 | -0.7 |
-| hbt_typ | 27 | 10.93 | 10.65 | 2.5 | 10.65 | 10.75 | -0.9 |
+| hbt_typ | -40 | 10.05 | 9.77 | 2.8 | 9.84 | 9.92 | -0.7 |
+| hbt_typ | 27 | 10.93 | 10.65 | 2.5 | 10.65 | 10.74 | -0.9 |
 | hbt_typ | 125 | 12.51 | 12.19 | 2.5 | 12.13 | 12.21 | -0.7 |
 | hbt_bcs | -40 | 8.37 | 8.07 | 3.6 | 8.19 | 8.23 | -0.5 |
 | hbt_bcs | 27 | 9.13 | 8.81 | 3.5 | 8.87 | 8.91 | -0.4 |
-| hbt_bcs | 125 | 10.44 | 10.13 | 2.9 | 10.09 | 10.16 | -0.7 |
+| hbt_bcs | 125 | 10.44 | 10.13 | 2.9 | 10.08 | 10.16 | -0.7 |
 | hbt_wcs | -40 | 11.90 | 11.61 | 2.4 | 11.66 | 11.76 | -0.9 |
-| hbt_wcs | 27 | 12.90 | 12.62 | 2.1 | 12.59 | 12.72 | -1.0 |
+| hbt_wcs | 27 | 12.89 | 12.62 | 2.1 | 12.59 | 12.72 | -1.0 |
 | hbt_wcs | 125 | 14.70 | 14.39 | 2.1 | 14.30 | 14.41 | -0.8 |
 
 The same two circuits, drawn with another legal, mirrored placement, give -1.0 to -0.4 % instead of 2.1 to 3.6 %: after extraction the keep-alive speed-up is of the size that placement alone moves.
