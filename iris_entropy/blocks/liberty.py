@@ -82,10 +82,10 @@ def _nodes(cell: str, pins) -> list[str]:
     return out
 
 
-def static_deck(cell: str) -> str:
+def static_deck(cell: str, rc: bool = False) -> str:
     """Operating point (ICC, IDD) with every _P input high; the block's VCC source carries
-    its own current only (irb_bias has a supply of its own)."""
-    x, bias = E.extracted(cell), E.extracted("irb_bias")
+    its own current only (irb_bias has a supply of its own).  ``rc``: R+C netlists."""
+    x, bias = E.extracted(cell, rc=rc), E.extracted("irb_bias", rc=rc)
     info = pininfo(cell)
     ins = [p for p, d in info.items() if d == "I" and p != "VBIAS"]
     lines = [f".include {bias.path}", f".include {x.path}",
@@ -286,14 +286,15 @@ def measure_tran(cell: str, stim: Stimulus, vec: dict) -> tuple[dict, dict]:
     return caps, arcs
 
 
-def characterise(corner: str, temp_c: float, label: str = "write") -> dict:
-    """Every block at one corner; ``label`` keeps the run folders apart from other callers."""
+def characterise(corner: str, temp_c: float, label: str = "write", rc: bool = False) -> dict:
+    """Every block at one corner; ``label`` keeps the run folders apart from other callers.
+    ``rc``: on the R+C extraction instead (lib/hbt is C-only; reports/hbt_liberty_rc.md)."""
     cells = list(E.EXT_CELLS)
     tag = f"hbt_lib_{label}"
-    jobs = [sim.Job(deck=static_deck(c), corner=corner, temp_c=temp_c, raw=False,
+    jobs = [sim.Job(deck=static_deck(c, rc), corner=corner, temp_c=temp_c, raw=False,
                     name=f"{tag}/{c}_{corner_name(corner, temp_c)}") for c in cells]
     tr_cells = [c for c in cells if c in STIMULI]
-    jobs += [sim.Job(deck=tran_deck(c, STIMULI[c]), corner=corner, temp_c=temp_c,
+    jobs += [sim.Job(deck=tran_deck(c, STIMULI[c], rc), corner=corner, temp_c=temp_c,
                      name=f"{tag}/{c}_{corner_name(corner, temp_c)}_tran") for c in tr_cells]
     res = sim.run_many(jobs)
     tran = dict(zip(tr_cells, res[len(cells):]))

@@ -136,3 +136,23 @@ def tmon_frequency_hz(sub: Subckt, corner="tt", temp_c=27.0, name="tmon", en=1) 
         return 0.0
     tc = t[up] - y[up] * (t[up + 1] - t[up]) / (y[up + 1] - y[up])
     return float(1.0 / np.mean(np.diff(tc)))
+
+
+def glitch_quiet_flag_v(corner: str, temp_c: float, reads_s: list[float], rst_s: float = 5e-9,
+                        flag_load_f: float = 10e-15, name: str | None = None) -> list[float]:
+    """FLAG (V) of the drawn, extracted sensor on a constant supply at each of ``reads_s``:
+    RST at VDD until ``rst_s`` (100 ps edge), then 0; nothing else happens.  The datasheet
+    states that a quiet supply never sets FLAG; this is how long it stays clear."""
+    from .netlist import extracted_cached
+
+    sub = extracted_cached("irb_glitch_1")
+    v0 = SUPPLY_V[corner]
+    end = max(reads_s)
+    deck = [to_ngspice(sub), f"VDD VDD 0 {v0}", "VSS VSS 0 0",
+            f"VRST RST 0 PWL(0 {v0} {rst_s:.4e} {v0} {rst_s + 100e-12:.4e} 0)",
+            f"CFLAG FLAG 0 {flag_load_f * 1e15:g}f", f"XDUT {' '.join(sub.pins)} {sub.name}",
+            f".tran {end / 1000:.4e} {end:.4e}"]   # steps up to end/1000: leakage moves slowly; RST's PWL corners are breakpoints
+    deck += [f".meas tran f{k} FIND v(FLAG) AT={t:.4e}" for k, t in enumerate(reads_s)]
+    res = sim.run("\n".join(deck) + "\n", corner={"mos": MOS_SECTION[corner]}, temp_c=temp_c, raw=False,
+                  name=name or f"row_glitch_quiet_tran_{corner}_{temp_c:g}")
+    return [float(res.measures[f"f{k}"]) for k in range(len(reads_s))]

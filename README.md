@@ -34,6 +34,13 @@ Each is a row of UNMET.md with its measured value; its tests are strict xfails u
   for this cell at the slow hot corner at 25 GHz: there it needs 2.6 V or more.  See
   reports/hbt_div2_supply.md (`python -m iris_entropy.blocks.div2_supply`).
 
+- **lib/hbt and the HBT datasheets are C-only.**  They are characterised on kpex's C-only
+  netlists; the extraction the library calls sign-off is R+C, on which the same arcs are
+  up to 17.5 % slower on the R+C netlists (irb_cml_div2_ka CLK_P->OUT_P cell_rise; irb_cml_buf
+  IN_P->OUT_P +14.4 %, irb_cml2cmos +7.7 to +9.4 %): reports/hbt_liberty_rc.md
+  (`python -m iris_entropy.blocks.liberty_rc`, every arc entry at hbt_typ 27 C).  Add that
+  margin when timing against lib/hbt.
+
 ## Placing HBT blocks side by side
 
 HBT blocks stand in rows on the 0.48 x 3.78 um grid, outlines touching: upright (R0 or
@@ -112,6 +119,7 @@ the system KLayout's version).
 | `python -m iris_entropy.blocks.extracted_rc` | regenerate `reports/hbt_extracted_rc.md` (HBT blocks extracted with wire R and C against C-only) |
 | `python -m iris_entropy.blocks.arb_pins` | regenerate `reports/hbt_arb_pins.md` (irb_cml_arb races set and measured at its pins, R+C, 9 corner/temperatures) |
 | `python -m iris_entropy.blocks.div2_supply` | regenerate `reports/hbt_div2_supply.md` (irb_cml_div2_ka at 2.47/2.6/2.73 V, R+C, 9 corner/temperatures) |
+| `python -m iris_entropy.blocks.liberty_rc` | regenerate `reports/hbt_liberty_rc.md` (every HBT Liberty arc at hbt_typ 27 C on the R+C extraction against the C-only lib/hbt) |
 | `python -m iris_entropy.blocks.rc_margin` | regenerate `reports/hbt_rc_margin.md` (R+C blocks at hbt_wcs 125 C: wire-R, tail-path-R and tail-current sweeps, the margin left) |
 | `python -m iris_entropy.blocks.liberty` | regenerate `lib/hbt/` (HBT block Liberty from the extracted netlists) |
 | `python -m iris_entropy.puf.report` / `python -m iris_entropy.trng.report` | regenerate `reports/puf.md` / `reports/trng.md` |
