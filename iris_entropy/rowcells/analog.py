@@ -156,3 +156,26 @@ def glitch_quiet_flag_v(corner: str, temp_c: float, reads_s: list[float], rst_s:
     res = sim.run("\n".join(deck) + "\n", corner={"mos": MOS_SECTION[corner]}, temp_c=temp_c, raw=False,
                   name=name or f"row_glitch_quiet_tran_{corner}_{temp_c:g}")
     return [float(res.measures[f"f{k}"]) for k in range(len(reads_s))]
+
+
+SELF_TRIP_HORIZON_S = 3e-3   # how long a quiet supply is watched after RST
+
+
+def glitch_self_trip_s(corner: str, temp_c: float, name: str | None = None) -> float | None:
+    """Time (s) after RST falls at which the armed, drawn sensor sets FLAG (VDD/2) by itself on a
+    constant supply, or None if it stays clear for SELF_TRIP_HORIZON_S (the set-up of
+    :func:`glitch_quiet_flag_v`)."""
+    from .netlist import extracted_cached
+
+    sub = extracted_cached("irb_glitch_1")
+    v0 = SUPPLY_V[corner]
+    rst_s, end = 5e-9, SELF_TRIP_HORIZON_S
+    deck = [to_ngspice(sub), f"VDD VDD 0 {v0}", "VSS VSS 0 0",
+            f"VRST RST 0 PWL(0 {v0} {rst_s:.4e} {v0} {rst_s + 100e-12:.4e} 0)",
+            "CFLAG FLAG 0 10f", f"XDUT {' '.join(sub.pins)} {sub.name}",
+            f".tran {end / 10000:.4e} {end:.4e}",   # steps up to 0.3 us (1e5 steps moves t_set by 0.05 %)
+            f".meas tran tset WHEN v(FLAG)={v0 / 2:g} RISE=1"]
+    res = sim.run("\n".join(deck) + "\n", corner={"mos": MOS_SECTION[corner]}, temp_c=temp_c, raw=False,
+                  name=name or f"row_glitch_self_trip_{corner}_{temp_c:g}")
+    t = res.measures.get("tset")
+    return None if t is None else t - rst_s

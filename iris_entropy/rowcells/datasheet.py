@@ -43,7 +43,7 @@ FUNCTION = {
                     "mismatch sets the sticky ERR; RST=1 clears it (dominates).",
     "irb_glitch_1": "supply-glitch sensor: RST=1 clears FLAG and sets the sense node A to VSS. Afterwards "
                     "a VDD dip of 0.8 V or more or a spike of 0.7 V or more lasting 3 ns sets FLAG until "
-                    "the next RST; 0.3 V either way and a quiet supply never do (drawn cell, extracted, "
+                    "the next RST; 0.3 V either way does not (drawn cell, extracted, "
                     "tt/ss/ff at -40/27/125 C; at tt 27 C 0.6 V either way suffices; tables below; the "
                     "hand CDL, with less C on A, is more sensitive and at ff 125 C flags even a 0.3 V dip). "
                     "How: A is coupled to VDD by 40 PMOS capacitors, so it carries a copy of the supply's "
@@ -51,9 +51,11 @@ FUNCTION = {
                     "with gate A see a spike, 4 NMOS with gate VSS and source A see a dip; either pulls "
                     "the latch node XB down against a keeper mirrored from a 3-diode bias chain. The "
                     "thresholds are an NMOS threshold voltage over the coupling ratio, so they follow "
-                    "the process corner and temperature (worst at ss -40 C). A returns to VSS through "
-                    "its reset switch's leakage, never towards an alarm; a slow supply change is not "
-                    "seen. Chosen over a held reference (the second design) because nothing draws "
+                    "the process corner and temperature (worst at ss -40 C). **The sensor is valid only for "
+                    "a while after RST**: on a quiet supply leakage lifts A until the latch sets FLAG by "
+                    "itself, microseconds to a millisecond after RST depending on corner and temperature "
+                    "(self-trip table below); re-arm it with RST more often than that. A slow supply "
+                    "change is not seen. Chosen over a held reference (the second design) because nothing draws "
                     "charge from a held node and the cell needs no static bias beyond nA.",
     "irb_tmon_1": "ring temperature monitor: EN=1 runs a 7-stage ring; FOUT = f_ring/2, "
                   "falling with temperature. EN=0 stops it.",
@@ -252,6 +254,8 @@ def _glitch_tables(sub) -> list[str]:
                                   name=f"datasheet_glitch_{tag}_{c}_{t:g}_{dv:+g}_{w:g}")
     idd_corners = (("tt", 27.0), ("tt", 125.0), ("ss", -40.0), ("ff", 125.0))
     with ThreadPoolExecutor(max(1, min(4, len(os.sched_getaffinity(0))))) as ex:
+        trips = dict(zip(GLITCH_CORNERS, ex.map(lambda ct: analog.glitch_self_trip_s(
+            ct[0], ct[1], name=f"datasheet_glitch_trip_{ct[0]}_{ct[1]:g}"), GLITCH_CORNERS)))
         res = dict(zip(jobs, ex.map(one, jobs)))
         idd = dict(zip(idd_corners, ex.map(lambda ct: analog.glitch_supply_current(
             ext, ct[0], ct[1], name=f"datasheet_glitch_idd_{ct[0]}_{ct[1]:g}"), idd_corners)))
@@ -259,7 +263,8 @@ def _glitch_tables(sub) -> list[str]:
     head = "| corner | " + " | ".join(f"{dv:+.1f} V" for dv in GLITCH_DV)
     out = ["FLAG after one VDD excursion of 3 ns (100 ps edges) on the **Magic-extracted netlist of the drawn "
            "cell** (every parasitic C), supply 1.2 / 1.08 / 1.32 V (tt / ss / ff); 1 = set, 0 = clear. "
-           "'quiet' = no excursion, FLAG read 305 ns after the RST sample.", "",
+           "'quiet' = no excursion, FLAG read 305 ns after the RST sample (the self-trip table below: a "
+           "quiet supply sets FLAG later).", "",
            head + " | quiet |", "|---|" + "---|" * (len(GLITCH_DV) + 1)]
     for c, t in GLITCH_CORNERS:
         out.append(f"| {c} {t:g} C | " + " | ".join(mark(c, res[("ext", c, t, dv, 3.0)]) for dv in GLITCH_DV)
@@ -276,6 +281,13 @@ def _glitch_tables(sub) -> list[str]:
             "| corner | " + " | ".join(f"{dv:+.1f} V" for dv in margin_dv) + " |", "|---|" + "---|" * len(margin_dv)]
     for c, t in margin_corners:
         out.append(f"| {c} {t:g} C | " + " | ".join(mark(c, res[("heavy", c, t, dv, 3.0)]) for dv in margin_dv) + " |")
+    fmt_t = lambda t: f"after {t * 1e6:.3g} us" if t is not None else \
+        f"clear for {analog.SELF_TRIP_HORIZON_S * 1e3:g} ms"   # noqa: E731
+    out += ["", "**Self-trip: how long the armed sensor is valid on a quiet supply** (extracted; constant VDD, "
+            "RST 5 ns then 0, FLAG 10 fF; the time after RST falls at which FLAG crosses VDD/2 by itself, "
+            f"watched for {analog.SELF_TRIP_HORIZON_S * 1e3:g} ms; `rowcells.analog.glitch_self_trip_s`):", "",
+            "| corner | FLAG sets by itself |", "|---|---|"]
+    out += [f"| {c} {t:g} C | {fmt_t(trips[(c, t)])} |" for c, t in GLITCH_CORNERS]
     k = analog.coupling_ratio(ext, node_a, name="datasheet_glitch_k")
     out += ["", f"Coupling ratio of A (extracted, tt 27 C, +0.3 V step, read after 1 ns): {k:.3f}."]
     fmt = lambda i: f"{i * 1e9:.1f} nA" if i > IDD_RESOLUTION_A else f"below {IDD_RESOLUTION_A * 1e9:g} nA ({i * 1e9:+.1f} nA read)"

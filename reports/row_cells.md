@@ -33,7 +33,7 @@ From the hand CDL and the committed LEF (`python -m iris_entropy.rowcells.report
 | irb_vn_1 | 16 | 11.52 | 43.55 | sg13g2_xor2_1 (3.84) | von Neumann pair: V = A xor B (the pair is valid), Q = A and not B (the output bit). |
 | irb_samp_dff_1 | 22 | 20.16 | 76.20 | sg13g2_dfrbpq_1 (12.96) | rising-edge D flip-flop (TG master/slave), no reset: Q takes D at CLK rise. |
 | irb_samp_dff_2 | 24 | 21.12 | 79.83 | sg13g2_dfrbpq_2 (13.44) | as irb_samp_dff_1 with a double output inverter (2x drive). |
-| irb_glitch_1 | 68 | 58.56 | 221.36 | none | supply-glitch sensor: RST=1 clears FLAG and sets the sense node A to VSS. Afterwards a VDD dip of 0.8 V or more or a spike of 0.7 V or more lasting 3 ns sets FLAG until the next RST; 0.3 V either way and a quiet supply never do (drawn cell, extracted, tt/ss/ff at -40/27/125 C; at tt 27 C 0.6 V either way suffices; tables below; the hand CDL, with less C on A, is more sensitive and at ff 125 C flags even a 0.3 V dip). How: A is coupled to VDD by 40 PMOS capacitors, so it carries a copy of the supply's excursion (coupling ratio below); 4 NMOS with gate A see a spike, 4 NMOS with gate VSS and source A see a dip; either pulls the latch node XB down against a keeper mirrored from a 3-diode bias chain. The thresholds are an NMOS threshold voltage over the coupling ratio, so they follow the process corner and temperature (worst at ss -40 C). A returns to VSS through its reset switch's leakage, never towards an alarm; a slow supply change is not seen. Chosen over a held reference (the second design) because nothing draws charge from a held node and the cell needs no static bias beyond nA. |
+| irb_glitch_1 | 68 | 58.56 | 221.36 | none | supply-glitch sensor: RST=1 clears FLAG and sets the sense node A to VSS. Afterwards a VDD dip of 0.8 V or more or a spike of 0.7 V or more lasting 3 ns sets FLAG until the next RST; 0.3 V either way does not (drawn cell, extracted, tt/ss/ff at -40/27/125 C; at tt 27 C 0.6 V either way suffices; tables below; the hand CDL, with less C on A, is more sensitive and at ff 125 C flags even a 0.3 V dip). How: A is coupled to VDD by 40 PMOS capacitors, so it carries a copy of the supply's excursion (coupling ratio below); 4 NMOS with gate A see a spike, 4 NMOS with gate VSS and source A see a dip; either pulls the latch node XB down against a keeper mirrored from a 3-diode bias chain. The thresholds are an NMOS threshold voltage over the coupling ratio, so they follow the process corner and temperature (worst at ss -40 C). **The sensor is valid only for a while after RST**: on a quiet supply leakage lifts A until the latch sets FLAG by itself, microseconds to a millisecond after RST depending on corner and temperature (self-trip table below); re-arm it with RST more often than that. A slow supply change is not seen. Chosen over a held reference (the second design) because nothing draws charge from a held node and the cell needs no static bias beyond nA. |
 | irb_tmon_1 | 38 | 34.56 | 130.64 | none | ring temperature monitor: EN=1 runs a 7-stage ring; FOUT = f_ring/2, falling with temperature. EN=0 stops it. |
 | irb_shield_1 | 42 | 34.56 | 130.64 | sg13g2_dfrbpq_1 (12.96) | shield continuity checker: SOUT = P; at CLK rise mis <= SIN xor P; a sampled mismatch sets the sticky ERR; RST=1 clears it (dominates). |
 
