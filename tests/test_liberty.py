@@ -51,7 +51,7 @@ def test_specify_check_catches_a_missing_arc_and_an_extra_width(ci_damage):
     cell = "irb_shield_1"
     text = (cell_dir(cell) / f"{cell}.v").read_text()
     lib = liberty_view(L.lib_path(CHECK_CORNER).read_text(), cell)
-    no_arc = re.sub(r"\n\s*\(negedge RST => \(ERR : 1'b1\)\) = \(0\.0, 0\.0\);", "", text)
+    no_arc = re.sub(r"\n\s*\(negedge RST => \(ERR : 1'b1\)\) = \([^;]*\);", "", text)
     extra = text.replace("endspecify", "$width (posedge RST, 0.0, 0, notifier);\n\tendspecify")
     assert no_arc != text and extra != text
     caught = specify_view(no_arc) != lib and specify_view(extra) != lib

@@ -1,7 +1,7 @@
 // irb_cml2cmos: CML (VCC domain) to 1.2 V CMOS, inverting: OUT = 0 while IN_P > IN_N
 // (the amplifier's X falls while IN_P > IN_N; two inverters keep that sense).
 // Supplies are not ports of the model.
-`timescale 1ns/10ps
+`timescale 1ns/1fs
 `celldefine
 module irb_cml2cmos (IN_P, IN_N, OUT);
 	input IN_P, IN_N;
@@ -17,8 +17,8 @@ module irb_cml2cmos (IN_P, IN_N, OUT);
 
 	// Timing: the arcs of lib/hbt (on the _P pins; the _N pins' are the same arcs, edges inverted) (inverting)
 	specify
-		(IN_P => OUT) = (0.0, 0.0);
-		(IN_N => OUT) = (0.0, 0.0);
+		(IN_P => OUT) = (0.25738:0.25738:0.32148, 0.23006:0.23006:0.27824);
+		(IN_N => OUT) = (0.25738:0.25738:0.32148, 0.23006:0.23006:0.27824);
 	endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 // irb_cml_arb: PUF arbiter.  While B is low Q follows A; the rising edge of B
 // freezes Q: Q = 1 if A rose before B, 0 if B rose first.  Taking A and B low
 // re-arms it.  Supplies are not ports of the model.
-`timescale 1ns/10ps
+`timescale 1ns/1fs
 `celldefine
 module irb_cml_arb (A_P, A_N, B_P, B_N, Q_P, Q_N, VBIAS);
 	input A_P, A_N, B_P, B_N, VBIAS;

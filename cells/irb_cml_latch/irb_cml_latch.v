@@ -1,6 +1,6 @@
 // irb_cml_latch: series-gated CML D-latch (differential D, CLK, Q).  VBIAS: tail
 // bias input (no logic function).  Supplies are not ports of the model.
-`timescale 1ns/10ps
+`timescale 1ns/1fs
 `celldefine
 module irb_cml_latch (D_P, D_N, CLK_P, CLK_N, Q_P, Q_N, VBIAS);
 	input D_P, D_N, CLK_P, CLK_N, VBIAS;
@@ -22,10 +22,10 @@ module irb_cml_latch (D_P, D_N, CLK_P, CLK_N, Q_P, Q_N, VBIAS);
 
 	// Timing: the arcs of lib/hbt (on the _P pins; the _N pins' are the same arcs, edges inverted); no D -> Q arc is characterised
 	specify
-		(posedge CLK_P => (Q_P : D_P)) = (0.0, 0.0);
-		(posedge CLK_P => (Q_N : D_N)) = (0.0, 0.0);
-		(negedge CLK_N => (Q_P : D_P)) = (0.0, 0.0);
-		(negedge CLK_N => (Q_N : D_N)) = (0.0, 0.0);
+		(posedge CLK_P => (Q_P : D_P)) = (0.009886:0.010825:0.014705, 0.009913:0.010851:0.014733);
+		(posedge CLK_P => (Q_N : D_N)) = (0.009913:0.010851:0.014733, 0.009886:0.010825:0.014705);
+		(negedge CLK_N => (Q_P : D_P)) = (0.009886:0.010825:0.014705, 0.009913:0.010851:0.014733);
+		(negedge CLK_N => (Q_N : D_N)) = (0.009913:0.010851:0.014733, 0.009886:0.010825:0.014705);
 	endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 // irb_cml_latch_ka: keep-alive CML D-latch, same function as irb_cml_latch.  VBIAS:
 // tail bias input (no logic function).  Supplies are not ports of the model.
-`timescale 1ns/10ps
+`timescale 1ns/1fs
 `celldefine
 module irb_cml_latch_ka (D_P, D_N, CLK_P, CLK_N, Q_P, Q_N, VBIAS);
 	input D_P, D_N, CLK_P, CLK_N, VBIAS;
@@ -22,10 +22,10 @@ module irb_cml_latch_ka (D_P, D_N, CLK_P, CLK_N, Q_P, Q_N, VBIAS);
 
 	// Timing: the arcs of lib/hbt (on the _P pins; the _N pins' are the same arcs, edges inverted); no D -> Q arc is characterised
 	specify
-		(posedge CLK_P => (Q_P : D_P)) = (0.0, 0.0);
-		(posedge CLK_P => (Q_N : D_N)) = (0.0, 0.0);
-		(negedge CLK_N => (Q_P : D_P)) = (0.0, 0.0);
-		(negedge CLK_N => (Q_N : D_N)) = (0.0, 0.0);
+		(posedge CLK_P => (Q_P : D_P)) = (0.008931:0.009807:0.01345, 0.008978:0.009853:0.01349);
+		(posedge CLK_P => (Q_N : D_N)) = (0.008978:0.009853:0.01349, 0.008931:0.009807:0.01345);
+		(negedge CLK_N => (Q_P : D_P)) = (0.008931:0.009807:0.01345, 0.008978:0.009853:0.01349);
+		(negedge CLK_N => (Q_N : D_N)) = (0.008978:0.009853:0.01349, 0.008931:0.009807:0.01345);
 	endspecify
 endmodule
 `endcelldefine

@@ -2,7 +2,7 @@
 // EN_P > EN_N: OUT oscillates with half period HALF_PERIOD_NS: the extracted ring's at
 // hbt_typ 27 C (tests/test_hbt_models.py holds it to ngspice within 10 %).
 // EN_P < EN_N: the ring stops and OUT holds.  Supplies are not ports of the model.
-`timescale 1ns/10ps
+`timescale 1ns/1fs
 `celldefine
 module irb_cml_ro5 (EN_P, EN_N, OUT_P, OUT_N, VBIAS);
 	input EN_P, EN_N, VBIAS;

@@ -1,7 +1,7 @@
 // irb_samp_dff_1: rising-edge sampling flip-flop for the jitter entropy source.
 // Q takes D at each rising CLK edge.  Regenerative master latch; resolution time
 // constant tau is stated in the datasheet (measured by ngspice on the extracted netlist).
-`timescale 1ns/10ps
+`timescale 1ns/1fs
 `celldefine
 `ifndef IRB_UDP_DFF
 `define IRB_UDP_DFF
@@ -36,11 +36,11 @@ module irb_samp_dff_1 (Q, CLK, D);
 
 	// Timing
 	specify
-		(posedge CLK => (Q : D)) = (0.0, 0.0);
-		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
-		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
-		$width (posedge CLK, 0.0, 0, notifier);
-		$width (negedge CLK, 0.0, 0, notifier);
+		(posedge CLK => (Q : D)) = (0.23162:0.32723:0.49316, 0.21722:0.30866:0.4605);
+		$setuphold (posedge CLK, posedge D, -0.0075:-0.005:-0.0025, 0.045:0.065:0.11, notifier,,, delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0275:0.0475:0.0775, -0.015:-0.0075:-0.0025, notifier,,, delayed_CLK, delayed_D);
+		$width (posedge CLK, 0.1075:0.1625:0.2625, 0, notifier);
+		$width (negedge CLK, 0.1025:0.1625:0.2625, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 // irb_samp_dff_2: rising-edge sampling flip-flop for the jitter entropy source.
 // Q takes D at each rising CLK edge.  Regenerative master latch; resolution time
 // constant tau is stated in the datasheet (measured by ngspice on the extracted netlist).
-`timescale 1ns/10ps
+`timescale 1ns/1fs
 `celldefine
 `ifndef IRB_UDP_DFF
 `define IRB_UDP_DFF
@@ -36,11 +36,11 @@ module irb_samp_dff_2 (Q, CLK, D);
 
 	// Timing
 	specify
-		(posedge CLK => (Q : D)) = (0.0, 0.0);
-		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
-		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
-		$width (posedge CLK, 0.0, 0, notifier);
-		$width (negedge CLK, 0.0, 0, notifier);
+		(posedge CLK => (Q : D)) = (0.22757:0.32079:0.4835, 0.22082:0.31453:0.46789);
+		$setuphold (posedge CLK, posedge D, -0.005:-0.005:-0.0025, 0.045:0.065:0.11, notifier,,, delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0275:0.0475:0.0775, -0.0125:-0.0075:-0.0025, notifier,,, delayed_CLK, delayed_D);
+		$width (posedge CLK, 0.12:0.1825:0.2925, 0, notifier);
+		$width (negedge CLK, 0.105:0.165:0.265, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine

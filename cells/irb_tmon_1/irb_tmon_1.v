@@ -4,7 +4,7 @@
 // clock and compares with the stated frequency at the trip temperature).
 // EN=0: the ring stops and FOUT holds its last value.
 // The model's half-period is the parameter HALF_PERIOD_NS (typical, 27 degC).
-`timescale 1ns/10ps
+`timescale 1ns/1fs
 `celldefine
 module irb_tmon_1 (FOUT, EN);
 	output FOUT;
@@ -22,7 +22,7 @@ module irb_tmon_1 (FOUT, EN);
 
 	// Timing: EN rising starts the ring; the Liberty's EN->FOUT arc is the first FOUT edge
 	specify
-		(EN => FOUT) = (0.0, 0.0);
+		(EN => FOUT) = (0.62327:0.95273:1.5338, 0.61856:0.93203:1.4688);
 	endspecify
 endmodule
 `endcelldefine

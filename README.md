@@ -41,6 +41,25 @@ Each is a row of UNMET.md with its measured value; its tests are strict xfails u
   (`python -m iris_entropy.blocks.liberty_rc`, every arc entry at hbt_typ 27 C).  Add that
   margin when timing against lib/hbt.
 
+- **irb_glitch_1 sets FLAG by itself on a quiet supply (glitch-self-trip).**  Leakage lifts
+  its sense node after RST until the latch sets FLAG with no supply event: about 4.6 us
+  after RST at ff 125 C, 45 us at tt 27 C, 0.43 ms at ss -40 C (drawn cell, Magic
+  extraction).  The sensor is valid only within that window: re-arm it with RST more often.
+  The datasheet's self-trip table gives every corner (`python -m iris_entropy.rowcells.datasheet
+  --cell irb_glitch_1`).
+
+## Verilog models and their timing
+
+Every cell's model (`cells/<cell>/<cell>.v`) carries a specify block whose paths, edges,
+setup/hold pairs and pulse widths are the Liberty's (`iris_entropy.verify.specify`) and
+whose numbers are written from it (`python -m iris_entropy.specify_delays`): min:typ:max in
+ns, typ the typical corner (row cells typ_1p20V_27C, HBT blocks hbt_typ 27 C), min and max
+the smallest and largest over every corner of that Liberty; row-cell delays at 0.15 ns
+input transition and 0.01 pF load.  Icarus applies them with `-gspecify` (typ unless told
+otherwise); for a design's own slews and loads, back-annotate SDF from STA instead.  The
+HBT models are held edge by edge against ngspice on the extracted netlists
+(`iris_entropy.blocks.models`, tests/test_hbt_models.py).
+
 ## Placing HBT blocks side by side
 
 HBT blocks stand in rows on the 0.48 x 3.78 um grid, outlines touching: upright (R0 or
@@ -120,6 +139,7 @@ the system KLayout's version).
 | `python -m iris_entropy.blocks.arb_pins` | regenerate `reports/hbt_arb_pins.md` (irb_cml_arb races set and measured at its pins, R+C, 9 corner/temperatures) |
 | `python -m iris_entropy.blocks.div2_supply` | regenerate `reports/hbt_div2_supply.md` (irb_cml_div2_ka at 2.47/2.6/2.73 V, R+C, 9 corner/temperatures) |
 | `python -m iris_entropy.blocks.liberty_rc` | regenerate `reports/hbt_liberty_rc.md` (every HBT Liberty arc at hbt_typ 27 C on the R+C extraction against the C-only lib/hbt) |
+| `python -m iris_entropy.specify_delays` | rewrite the specify numbers of every cell model from lib/ and lib/hbt/ (min:typ:max over the corners) |
 | `python -m iris_entropy.blocks.rc_margin` | regenerate `reports/hbt_rc_margin.md` (R+C blocks at hbt_wcs 125 C: wire-R, tail-path-R and tail-current sweeps, the margin left) |
 | `python -m iris_entropy.blocks.liberty` | regenerate `lib/hbt/` (HBT block Liberty from the extracted netlists) |
 | `python -m iris_entropy.puf.report` / `python -m iris_entropy.trng.report` | regenerate `reports/puf.md` / `reports/trng.md` |
