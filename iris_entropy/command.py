@@ -46,3 +46,25 @@ def parser(module: str, doc: str | None, description: str | None = None) -> argp
     first = description or (doc or "").strip().split("\n\n")[0]
     return _OneLineParser(prog=f"python -m {module}", description=first,
                           formatter_class=argparse.RawDescriptionHelpFormatter)
+
+
+def report_command(module: str, doc: str | None, description: str, argv, measure, csv_path, csv_text,
+                   report_path, render) -> int:
+    """The whole of a report command: ``measure()`` (an IrisError is one line, exit 2), then
+    ``csv_path`` <- ``csv_text(data)`` and ``report_path`` <- ``render(data, seconds)``."""
+    import time
+
+    from .errors import IrisError
+
+    parser(module, doc, description).parse_args(argv)
+    t0 = time.time()
+    try:
+        data = measure()
+    except IrisError as exc:
+        print(f"{module.rpartition('.')[2]}: {exc}", file=sys.stderr)
+        return 2
+    csv_path.parent.mkdir(parents=True, exist_ok=True)
+    csv_path.write_text(csv_text(data))
+    report_path.write_text(render(data, time.time() - t0))
+    print(f"wrote {report_path} and {csv_path}")
+    return 0

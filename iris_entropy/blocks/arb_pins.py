@@ -20,7 +20,6 @@ from __future__ import annotations
 import csv
 import io
 import sys
-import time
 from dataclasses import dataclass
 
 import numpy as np
@@ -29,7 +28,7 @@ from .. import sim
 from ..build import REPO
 from ..cml import benches as B
 from ..cml import design
-from ..command import parser
+from ..command import report_command
 from ..errors import IrisError
 from . import liberty as L
 
@@ -179,19 +178,7 @@ def render(rs: list[Race], seconds: float) -> str:
 
 
 def main(argv=None) -> int:
-    ap = parser(__name__, __doc__, f"write {REPORT.relative_to(REPO)} (irb_cml_arb races at its pins, R+C)")
-    ap.parse_args(argv)
-    t0 = time.time()
-    try:
-        rs = measure()
-    except IrisError as exc:
-        print(f"arb_pins: {exc}", file=sys.stderr)
-        return 2
-    CSV.parent.mkdir(parents=True, exist_ok=True)
-    CSV.write_text(csv_text(rs))
-    REPORT.write_text(render(rs, time.time() - t0))
-    print(f"wrote {REPORT} and {CSV}")
-    return 0
+    return report_command(__name__, __doc__, f"write {REPORT.relative_to(REPO)} (irb_cml_arb races at its pins, R+C)", argv, measure, CSV, csv_text, REPORT, render)
 
 
 if __name__ == "__main__":

@@ -12,13 +12,12 @@ from __future__ import annotations
 import csv
 import io
 import sys
-import time
 from dataclasses import dataclass
 
 from ..build import REPO
 from ..cml import benches as B
 from ..cml import design
-from ..command import parser
+from ..command import report_command
 from ..errors import IrisError
 from . import extracted as E
 
@@ -90,19 +89,7 @@ def render(ps: list[Point], seconds: float) -> str:
 
 
 def main(argv=None) -> int:
-    ap = parser(__name__, __doc__, f"write {REPORT.relative_to(REPO)} (irb_cml_div2_ka at 2.47/2.6/2.73 V, R+C)")
-    ap.parse_args(argv)
-    t0 = time.time()
-    try:
-        ps = measure()
-    except IrisError as exc:
-        print(f"div2_supply: {exc}", file=sys.stderr)
-        return 2
-    CSV.parent.mkdir(parents=True, exist_ok=True)
-    CSV.write_text(csv_text(ps))
-    REPORT.write_text(render(ps, time.time() - t0))
-    print(f"wrote {REPORT} and {CSV}")
-    return 0
+    return report_command(__name__, __doc__, f"write {REPORT.relative_to(REPO)} (irb_cml_div2_ka at 2.47/2.6/2.73 V, R+C)", argv, measure, CSV, csv_text, REPORT, render)
 
 
 if __name__ == "__main__":

@@ -12,11 +12,10 @@ from __future__ import annotations
 import csv
 import io
 import sys
-import time
 from dataclasses import dataclass
 
 from ..build import REPO
-from ..command import parser
+from ..command import report_command
 from ..errors import IrisError
 from ..libcheck.libfile import parse
 from . import liberty as L
@@ -95,19 +94,7 @@ def render(rows: list[Row], seconds: float) -> str:
 
 
 def main(argv=None) -> int:
-    ap = parser(__name__, __doc__, f"write {REPORT.relative_to(REPO)} (HBT Liberty arcs, R+C against C-only)")
-    ap.parse_args(argv)
-    t0 = time.time()
-    try:
-        rows = measure()
-    except IrisError as exc:
-        print(f"liberty_rc: {exc}", file=sys.stderr)
-        return 2
-    CSV.parent.mkdir(parents=True, exist_ok=True)
-    CSV.write_text(csv_text(rows))
-    REPORT.write_text(render(rows, time.time() - t0))
-    print(f"wrote {REPORT} and {CSV}")
-    return 0
+    return report_command(__name__, __doc__, f"write {REPORT.relative_to(REPO)} (HBT Liberty arcs, R+C against C-only)", argv, measure, CSV, csv_text, REPORT, render)
 
 
 if __name__ == "__main__":
