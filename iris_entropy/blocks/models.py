@@ -20,6 +20,7 @@ second half of the interval before it, and compared as running or stopped.
 """
 from __future__ import annotations
 
+import dataclasses
 import re
 import subprocess
 from dataclasses import dataclass
@@ -88,7 +89,11 @@ def compare_view(cell: str, reads: dict[str, list[str]]) -> dict[str, list[str]]
 
 
 # ------------------------------------------------------------------ ngspice
+LOGIC_TMAX_S = 0.5 * L.PS   # logic levels and a ring's half period need no finer step than this
+
+
 def spice_job(cell: str, stim: L.Stimulus, corner: str, temp_c: float, label: str) -> sim.Job:
+    stim = dataclasses.replace(stim, tmax_s=max(stim.tmax_s, LOGIC_TMAX_S))
     return sim.Job(deck=L.tran_deck(cell, stim), corner=corner, temp_c=temp_c,
                    name=f"hbt_models_{label}/{cell}_{L.corner_name(corner, temp_c)}")
 
