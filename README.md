@@ -42,8 +42,8 @@ Each is a row of UNMET.md with its measured value; its tests are strict xfails u
   margin when timing against lib/hbt.
 
 - **irb_glitch_1 sets FLAG by itself on a quiet supply (glitch-self-trip).**  Leakage lifts
-  its sense node after RST until the latch sets FLAG with no supply event: about 4.6 us
-  after RST at ff 125 C, 45 us at tt 27 C, 0.43 ms at ss -40 C (drawn cell, Magic
+  its sense node after RST until the latch sets FLAG with no supply event: 4.65 us
+  after RST at ff 125 C, 45.1 us at tt 27 C, 431 us at ss -40 C (drawn cell, Magic
   extraction).  The sensor is valid only within that window: re-arm it with RST more often.
   The datasheet's self-trip table gives every corner (`python -m iris_entropy.rowcells.datasheet
   --cell irb_glitch_1`).
