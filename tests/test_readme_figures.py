@@ -17,12 +17,17 @@ def _fold(text: str) -> str:
 
 def test_arbiter_figures():
     rs = arb_pins.read_csv()
-    worst = min(arb_pins.at_stated(rs), key=lambda r: r.q_v * (1 if r.skew_pins_ps > 0 else -1))
+    st = arb_pins.at_stated(rs)
+    worst = min(st, key=lambda r: r.q_v * (1 if r.skew_pins_ps > 0 else -1))
+    after = [r for r in st if (r.corner, r.temp_c, r.skew_set_ps) == (worst.corner, worst.temp_c, worst.skew_set_ps)
+             and r.start == "after"]
     corners = {(r.corner, r.temp_c) for r in rs}
     smallest = max(arb_pins.smallest_both_ways_ps([r for r in rs if (r.corner, r.temp_c) == c]) for c in corners)
     text = _fold(README)
-    assert f"answers {worst.q_v:.3f} V at {worst.corner} {worst.temp_c:g} C" in text
-    assert f"every corner/temperature is **{smallest:g} ps**" in text
+    assert worst.start == "rest"
+    assert f"answers {worst.q_v:.3f} V at {worst.corner} {worst.temp_c:g} C from rest" in text
+    assert len(after) == 1 and f"(there {after[0].q_v:.3f} V)" in text
+    assert f"at every corner/temperature is **{smallest:g} ps**" in text
 
 
 def test_divider_figures():

@@ -165,6 +165,11 @@ def write(cell: str, run: B.Run, sizes) -> None:
     elif not arcs:
         Lm += ["", "No timing arcs in the Liberty (see iris_entropy.blocks.liberty for why); "
                "reports/hbt_extracted.md has this block's swing, frequency or skew figures."]
+        if cell == "irb_cml_arb":
+            Lm[-1] += ("  The skew it resolves, set and measured at its own pins on the R+C extraction, for a race "
+                       "from rest (a first challenge, or one after a pause) and one right after another race, "
+                       "is reports/hbt_arb_pins.md's (`python -m iris_entropy.blocks.arb_pins`): a race from rest "
+                       "answers more slowly.")
     Lm += ["", "## Waveform", "", "![standard bench, extracted netlist](datasheet.png)", "",
            "## Area", "", area_line, ""]
     (out_dir / "datasheet.md").write_text("\n".join(Lm))

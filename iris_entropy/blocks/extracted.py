@@ -880,9 +880,12 @@ def _write_md(rows, worst, vmax, arb_rows, tog, ka_rows, elapsed_s, std_typ_ka, 
          "**The skews of this table are set at the inputs of the standard bench's two tb_drv drivers "
          "(spice/hbt/arb.spice), not at the block's pins**: the driver of A loads only the sample pair, the one "
          "of B the block's input buffer, so the pins see another skew (a few tenths to over a picosecond "
-         "apart).  The arbiter's races set and measured at its own pins, on the R+C sign-off extraction, are "
-         "reports/hbt_arb_pins.md (`python -m iris_entropy.blocks.arb_pins`); there the stated skew is not met "
-         "at every corner (UNMET.md, arb-skew-pins).", "",
+         "apart).  **Its races run back to back in one transient, each 200 ps after the one before**, so none "
+         "starts from rest; a race after a pause, or the first after power-up, answers more slowly.  The "
+         "arbiter's races set and measured at its own pins, on the R+C sign-off extraction, from rest and right "
+         "after a race, are reports/hbt_arb_pins.md (`python -m iris_entropy.blocks.arb_pins`): the library's "
+         "smallest resolved skew is that report's, and there the stated skew is not met at every corner "
+         "(UNMET.md, arb-skew-pins).", "",
          _table(["corner", "temp (C)", "smallest sch (ps)", "smallest ext (ps)",
                  f"Q B-first {design.ARB_SKEW_MIN_PS:g} ps sch (V)", "ext (V)",
                  f"Q A-first {design.ARB_SKEW_MIN_PS:g} ps sch (V)", "ext (V)", "threshold sch (ps)",

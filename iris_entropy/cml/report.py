@@ -364,12 +364,15 @@ def write_all(std, vce_rows, toggle, cut_meas, ka_meas, fail, peak_ft_current_ma
               "is the highest square-wave frequency at which its output still reaches the stated swing.  \n"
               f"² Smallest |skew| such that every race at that skew or more, on the {ARB_SWEEP_PS[1] - ARB_SWEEP_PS[0]:g} ps "
               f"grid {ARB_SWEEP_PS[0]:g}…{ARB_SWEEP_PS[-1]:g} ps, gives the right answer with full swing "
-              f"{B.ARB_DECIDE_S * 1e12:.0f} ps after the later edge.  \n"
+              f"{B.ARB_DECIDE_S * 1e12:.0f} ps after the later edge; the races run back to back in one transient, "
+              f"each {B.ARB_RACE_S * 1e12:.0f} ps after the one before, so none starts from rest (a race after a "
+              "pause answers more slowly: reports/hbt_arb_pins.md measures both starts at the block's pins).  \n"
               f"cml2cmos at {1e-9 / B.C2C_PERIOD_S:g} GHz into 5 fF; delay from the input differential crossing to "
               "OUT crossing VDD/2.\n")
     arb_all = [m["smallest_skew_ps"] for (cell, c, t, v), m in std.items() if cell == "irb_cml_arb"]
     md.append(f"**Arbiter: stated smallest resolved skew {max(arb_all):.1f} ps** (worst over all corners, "
-              "temperatures and supplies).\n")
+              "temperatures and supplies; schematic, races back to back at the drivers' inputs: the library's figure for "
+              "any race, from rest too, at the block's pins after R+C extraction is reports/hbt_arb_pins.md's).\n")
 
     # --- keep-alive
     md.append("## Keep-alive versus the reference latch\n")

@@ -20,12 +20,16 @@ empty (today it refuses).
 Each is a row of UNMET.md with its measured value; its tests are strict xfails until it holds.
 
 - **irb_cml_arb at 2 ps (arb-skew-pins).** With the race set and measured at its own pins on
-  the R+C extraction, a B-first race 2 ps apart answers -0.195 V at hbt_wcs 125 C, 60 ps after
-  the later pin crossing; the stated answer is at least 0.22 V.  The smallest skew resolved
-  both ways at every corner/temperature is **2.5 ps**.  At every other corner/temperature 2 ps
-  holds both ways.  See reports/hbt_arb_pins.md (`python -m iris_entropy.blocks.arb_pins`).
-  The 2 ps of reports/hbt_extracted.md's arbiter table is set at the inputs of the standard
-  bench's drivers, not at the pins.
+  the R+C extraction, each race from rest (alone from the DC operating point: a first
+  challenge, or one after a pause) and right after an earlier race, a B-first race 2 ps apart
+  answers -0.127 V at hbt_wcs 125 C from rest, 60 ps after the later pin crossing; the stated
+  answer is at least 0.22 V.  A race from rest answers more slowly than one right after another
+  race (there -0.196 V).  The smallest skew resolved both ways, from both starts, at every
+  corner/temperature is **3 ps**.  At every other corner/temperature 2 ps holds both ways.
+  See reports/hbt_arb_pins.md (`python -m iris_entropy.blocks.arb_pins`).  The arbiter tables
+  of reports/hbt_core.md (1.5 ps) and reports/hbt_extracted.md are set at the inputs of the
+  standard bench's drivers, with the races back to back 200 ps apart: they are not the
+  figure for a race at the pins or from rest.
 
 - **irb_cml_div2_ka at the low supply end (div2-supply-rc).** After R+C extraction, at
   VCC 2.47 V (2.6 V - 5 %) and hbt_wcs 125 C, clocked at 25 GHz, its swing is 0.164 V

@@ -91,10 +91,10 @@ Stated swing: single-ended ≥ 0.22 V (nominal 0.3 V) and ≤ 0.4 V at every cor
 | cml2cmos OUT low/high (V) | -0.04/1.26 | -0.03/1.25 | -0.02/1.23 | -0.03/1.25 | -0.02/1.24 | -0.02/1.23 | -0.06/1.29 | -0.04/1.27 | -0.03/1.25 |
 
 ¹ Highest input clock of a master-slave divide-by-2 that still divides with the stated swing (bisection 20–200 GHz to ~4 %); for irb_cml_latch the divider is two reference latches wired as in irb_cml_div2_ka (`spice/hbt/tb_div2_latch.spice`); the buffer's figure is the highest square-wave frequency at which its output still reaches the stated swing.  
-² Smallest |skew| such that every race at that skew or more, on the 0.5 ps grid -6…6 ps, gives the right answer with full swing 60 ps after the later edge.  
+² Smallest |skew| such that every race at that skew or more, on the 0.5 ps grid -6…6 ps, gives the right answer with full swing 60 ps after the later edge; the races run back to back in one transient, each 200 ps after the one before, so none starts from rest (a race after a pause answers more slowly: reports/hbt_arb_pins.md measures both starts at the block's pins).  
 cml2cmos at 1 GHz into 5 fF; delay from the input differential crossing to OUT crossing VDD/2.
 
-**Arbiter: stated smallest resolved skew 1.5 ps** (worst over all corners, temperatures and supplies).
+**Arbiter: stated smallest resolved skew 1.5 ps** (worst over all corners, temperatures and supplies; schematic, races back to back at the drivers' inputs: the library's figure for any race, from rest too, at the block's pins after R+C extraction is reports/hbt_arb_pins.md's).
 
 ## Keep-alive versus the reference latch
 

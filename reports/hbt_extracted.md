@@ -60,7 +60,7 @@ Max VCE over both supplies (2.6 V and +5 %), all corners, every npn13G2 of the b
 
 Command: `python -m iris_entropy.blocks.extracted`. Sweep -6..+6 ps in 0.5 ps steps; 'smallest skew': every race at or beyond it resolved to at least the stated swing. Stated: 2 ps.
 
-**The skews of this table are set at the inputs of the standard bench's two tb_drv drivers (spice/hbt/arb.spice), not at the block's pins**: the driver of A loads only the sample pair, the one of B the block's input buffer, so the pins see another skew (a few tenths to over a picosecond apart).  The arbiter's races set and measured at its own pins, on the R+C sign-off extraction, are reports/hbt_arb_pins.md (`python -m iris_entropy.blocks.arb_pins`); there the stated skew is not met at every corner (UNMET.md, arb-skew-pins).
+**The skews of this table are set at the inputs of the standard bench's two tb_drv drivers (spice/hbt/arb.spice), not at the block's pins**: the driver of A loads only the sample pair, the one of B the block's input buffer, so the pins see another skew (a few tenths to over a picosecond apart).  **Its races run back to back in one transient, each 200 ps after the one before**, so none starts from rest; a race after a pause, or the first after power-up, answers more slowly.  The arbiter's races set and measured at its own pins, on the R+C sign-off extraction, from rest and right after a race, are reports/hbt_arb_pins.md (`python -m iris_entropy.blocks.arb_pins`): the library's smallest resolved skew is that report's, and there the stated skew is not met at every corner (UNMET.md, arb-skew-pins).
 
 | corner | temp (C) | smallest sch (ps) | smallest ext (ps) | Q B-first 2 ps sch (V) | ext (V) | Q A-first 2 ps sch (V) | ext (V) | threshold sch (ps) | threshold ext (ps) |
 |---|---|---|---|---|---|---|---|---|---|

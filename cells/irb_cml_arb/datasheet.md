@@ -35,7 +35,7 @@ irb_cml_arb -- PUF arbiter: which of two rising edges came first. Before a race 
 | typ_125C | 2.084 |
 | wcs_125C | 1.910 |
 
-No timing arcs in the Liberty (see iris_entropy.blocks.liberty for why); reports/hbt_extracted.md has this block's swing, frequency or skew figures.
+No timing arcs in the Liberty (see iris_entropy.blocks.liberty for why); reports/hbt_extracted.md has this block's swing, frequency or skew figures.  The skew it resolves, set and measured at its own pins on the R+C extraction, for a race from rest (a first challenge, or one after a pause) and one right after another race, is reports/hbt_arb_pins.md's (`python -m iris_entropy.blocks.arb_pins`): a race from rest answers more slowly.
 
 ## Waveform
 
