@@ -43,11 +43,38 @@ class Measured:
 
 
 @dataclass(frozen=True)
+class Cite:
+    """Where a goal is stated: a file of this repository and words it holds (compared with
+    runs of white space folded; tests/test_unmet.py holds every citation to its file)."""
+    path: str
+    quote: str
+
+    def text(self) -> str:
+        return f"{self.path}, '{self.quote}'"
+
+
+def _fold(text: str) -> str:
+    return re.sub(r"\s+", " ", text)
+
+
+def cite_problem(c: Cite) -> str | None:
+    """Why ``c`` does not hold (its file is missing, or holds no such words), else None."""
+    path = REPO / c.path
+    if not c.quote.strip():
+        return f"{c.path}: an empty quotation"
+    if not path.is_file():
+        return f"{c.path}: no such file"
+    if _fold(c.quote) not in _fold(path.read_text()):
+        return f"{c.path} does not say '{c.quote}'"
+    return None
+
+
+@dataclass(frozen=True)
 class Figure:
     row: str          # short id, used by the tests' unmet marker
     figure: str
     goal: str
-    source: str       # where the goal is stated
+    source: tuple     # where the goal is stated: Cite, ...
     command: str      # the command that measures it (and commits what ``read`` reads)
     data: str         # what it commits that ``read`` reads
     read: Callable[[], Measured]
@@ -222,7 +249,11 @@ LIBCHECK_CSV = "reports/liberty_check/verdicts.csv"
 LIBCHECK_HBT_CSV = "reports/liberty_check/hbt.csv"
 LIBCHECK_GOAL = ("within tolerance of the independent re-simulation at its worst side state (delay and "
                  "transition 5 %, energy, capacitance, leakage 10 %, constraints 10 ps; sense and arcs exact)")
-LIBCHECK_SOURCE = "issue 17 (the Liberty tells the truth); reports/liberty_check.md"
+LIBCHECK_COMMAND_REPORT = "reports/liberty_check.md"
+LIBCHECK_SOURCE = (Cite("README.md", "every row Liberty corner and the HBT typ 27 C Liberty against an independent "
+                                     "re-simulation"),
+                   Cite(LIBCHECK_COMMAND_REPORT, "Tolerances: delay and transition 5 %, internal energy, capacitance "
+                                                 "and leakage 10 %, setup/hold/min pulse width 10 ps"))
 
 
 def lib_row(cell: str, family: str) -> str:
@@ -312,67 +343,71 @@ FIGURES: tuple[Figure, ...] = (
            "irb_cml_div2_ka after R+C (sign-off) extraction at VCC 2.47 / 2.6 / 2.73 V, 9 corner/temperatures, "
            "25 GHz clock: divides by 2 and keeps its swing",
            ">= 0.176 V single-ended, dividing, at every supply",
-           "reports/hbt_core.md, 'VCC = 2.6 V +- 5% (2.47-2.73 V) for every HBT CML cell'; "
-           "reports/hbt_extracted.md (stated min swing 0.176 V)",
+           (Cite("reports/hbt_core.md", "**VCC = 2.6 V ± 5%** (2.47–2.73 V) for every HBT CML cell"),
+            Cite("reports/hbt_core.md", "≥ 0.22 V reference / ≥ 0.176 V keep-alive")),
            "python -m iris_entropy.blocks.div2_supply", "reports/hbt_div2_supply/runs.csv", div2_supply_rc),
     Figure("arb-skew-pins",
            "irb_cml_arb answer to races set and measured at its own pins (R+C, 9 corner/temperatures, "
            "read 60 ps after the later pin crossing)",
            "both orders at +-2 ps reach the stated 0.22 V",
-           "reports/hbt_extracted.md, 'Stated: 2 ps'; the mission: 'irb_cml_arb resolves both orders of edges "
-           "separated by the smallest stated skew'",
+           (Cite("reports/hbt_extracted.md", "Stated: 2 ps."),
+            Cite("reports/hbt_arb_pins.md", "Stated: both orders resolve at 2 ps (at least 0.22 V at the read time).")),
            "python -m iris_entropy.blocks.arb_pins", "reports/hbt_arb_pins/races.csv", arb_skew_pins),
     Figure("div2-toggle-ext",
            "irb_cml_div2_ka maximum input clock after extraction (C-only, hbt_typ 27 C, biased by irb_bias)",
            f">= {DIV2_TOGGLE_GOAL_GHZ:g} GHz",
-           "reports/hbt_extracted.md, 'Goal: >= 100 GHz at typ 27 degC after extraction'",
+           (Cite("reports/hbt_extracted.md", "Goal: >= 100 GHz at typ 27 degC after extraction"),),
            "python -m iris_entropy.blocks.extracted", "reports/hbt_extracted/toggle.csv", div2_toggle_ext),
     Figure("delay-model-error",
            "latch delay model against simulation, 10-100 % of the peak-fT current, -40/27/125 C",
            "within +-15 %",
-           "reports/delay_model.md, 'goal +-15 %' (iris_entropy.hbt.study.MODEL_TOL)",
+           (Cite("reports/delay_model.md", "goal ±15 %"),
+            Cite("iris_entropy/hbt/study.py", "MODEL_TOL = 0.15      # the issue's goal, 10-100 % of peak-fT current")),
            "make delay-model", "reports/delay_model/latch_delay.csv", delay_model_error),
     Figure("puf-flips",
            "arbiter PUF bits that flip between -40 and 125 C (raw: every bit)",
            "<= 2 %",
-           "issue 8 and reports/puf.md, 'Goal: at most 2 % of bits flip between -40 and 125 degC'",
+           (Cite("reports/puf.md", "Goal: at most 2 % of bits flip between -40 and 125 degC"),),
            "python -m iris_entropy.puf.report", "reports/puf.md, table 'Temperature and supply'", puf_flips),
     Figure("puf-uniqueness",
            "arbiter PUF uniqueness (mean inter-die Hamming distance, ideal 50 %)",
            f">= {PUF_UNIQUENESS_ANCHOR_PCT:g} % (anchor to beat)",
-           "issue 8, 'Anchors to beat: FPGA ring-oscillator PUFs reach 47.3 % uniqueness'",
+           (Cite("reports/puf.md", "Anchor: FPGA ring-oscillator PUFs reach 47.3 % uniqueness."),),
            "python -m iris_entropy.puf.report", "reports/puf.md, table 'Inter-die response spread'", puf_uniqueness),
     Figure("puf-reliability",
            "arbiter PUF worst-case reliability against 27 C nominal over -40/125 C and both supply ends",
            f">= {PUF_RELIABILITY_ANCHOR_PCT:g} % (anchor to beat)",
-           "issue 8, 'a 65 nm ring-oscillator PUF reports 97.28 % worst-case reliability from -40 to 120 C'",
+           (Cite("reports/puf.md", "Anchor: a 65 nm ring-oscillator PUF reports 97.28 % worst-case reliability "
+                                   "from -40 to 120 degC."),),
            "python -m iris_entropy.puf.report", "reports/puf.md, table 'Temperature and supply'", puf_reliability),
     Figure("samp-dff-tau",
            "irb_samp_dff_1 / irb_samp_dff_2 metastability resolution time constant tau",
            "stated in the datasheet",
-           "cells/irb_samp_dff_1/irb_samp_dff_1.v (and _2): 'resolution time constant tau is stated in the datasheet'",
+           (Cite("cells/irb_samp_dff_1/irb_samp_dff_1.v", "constant tau is stated in the datasheet"),
+            Cite("cells/irb_samp_dff_2/irb_samp_dff_2.v", "constant tau is stated in the datasheet")),
            "python -m iris_entropy.rowcells.datasheet", "cells/irb_samp_dff_*/datasheet.md", samp_dff_tau),
     Figure("tmon-trip",
            "irb_tmon_1 trip temperature and its FOUT frequency",
            "stated in the datasheet",
-           "cells/irb_tmon_1/irb_tmon_1.v: 'compares with the stated frequency at the trip temperature'",
+           (Cite("cells/irb_tmon_1/irb_tmon_1.v", "compares with the stated frequency at the trip temperature"),),
            "python -m iris_entropy.rowcells.datasheet --cell irb_tmon_1", "cells/irb_tmon_1/datasheet.md", tmon_trip),
     Figure("ka-speedup-rc",
            "irb_cml_latch_ka CLK->Q speed-up over irb_cml_latch after R+C (sign-off) extraction, 9 corner/temperatures",
            ">= 2 % at every corner/temperature",
-           "iris_entropy.cml.design.KA_SPEEDUP_EXT_MIN ('at least 2 % after extraction'); "
-           "reports/hbt_extracted_rc.md calls R+C the sign-off extraction",
+           (Cite("iris_entropy/cml/design.py", "KA_SPEEDUP_EXT_MIN = 0.02  # stated after extraction"),
+            Cite("reports/hbt_extracted_rc.md", "**R+C**: the library's sign-off extraction")),
            "python -m iris_entropy.blocks.extracted_rc", RC_CSV, ka_speedup_rc),
     Figure("tail-fraction-rc",
            "every HBT tail current after R+C extraction as a fraction of the npn13G2 peak-fT current",
            ">= 25 % (and <= 60 %)",
-           "reports/hbt_core.md, 'every tail below 60% and above the stated minimum 25% of it, all cells, "
-           "all supplies' (design.TAIL_PEAK_FT_MIN)",
+           (Cite("reports/hbt_core.md", "every tail below 60% and above the stated minimum 25% of it, all cells, "
+                                        "all supplies"),
+            Cite("iris_entropy/cml/design.py", "TAIL_PEAK_FT_MIN = 0.25   # stated minimum")),
            "python -m iris_entropy.blocks.extracted_rc", RC_CSV, tail_fraction_rc),
     Figure("glitch-static-current",
            "irb_glitch_1 static supply current of the armed sensor, every corner and temperature (extracted)",
            "< 1 uA ('no static bias beyond nA')",
-           "cells/irb_glitch_1/datasheet.md, 'the cell needs no static bias beyond nA'",
+           (Cite("cells/irb_glitch_1/datasheet.md", "the cell needs no static bias beyond nA"),),
            "python -m iris_entropy.rowcells.datasheet --cell irb_glitch_1", "cells/irb_glitch_1/datasheet.md",
            glitch_idd),
 )
@@ -393,8 +428,8 @@ def _libcheck_figures() -> tuple[Figure, ...]:
 FIGURES = FIGURES + (
     Figure("glitch-self-trip",
            "irb_glitch_1 armed on a quiet supply (RST=0): FLAG at the DC operating point",
-           "FLAG stays clear ('a quiet supply never does' set FLAG)",
-           "cells/irb_glitch_1/datasheet.md, 'a quiet supply never do[es]'",
+           "FLAG stays clear: a supply with no excursion is under the 0.3 V either way that does not set it",
+           (Cite("cells/irb_glitch_1/datasheet.md", "sets FLAG until the next RST; 0.3 V either way does not"),),
            "tests/test_row_analog.py (iris_entropy.rowcells.analog.glitch_quiet_dc_flag_v)",
            "a DC operating point, simulated", glitch_quiet_dc),
 ) + _libcheck_figures()
@@ -402,6 +437,11 @@ BY_ROW = {f.row: f for f in FIGURES}
 
 
 # ------------------------------------------------------------------ the table
+def source_text(f: Figure) -> str:
+    """The 'goal stated in' cell: every citation, file and words."""
+    return "; ".join(c.text() for c in f.source)
+
+
 def _cell(s: str) -> str:
     return s.replace("|", "/").replace("\n", " ")
 
@@ -414,7 +454,7 @@ def render(figures: tuple[Figure, ...] = FIGURES) -> str:
            "tests/test_unmet.py (every row's tests are strict xfails that name the row), printed by "
            "`.ci/run` at the end of every run, and `make release` tags a version only when this table is "
            "empty.", "", *HEADER]
-    out += [f"| {f.row} | {_cell(f.figure)} | {_cell(f.goal)} | {_cell(f.source)} | {_cell(m.text)} | "
+    out += [f"| {f.row} | {_cell(f.figure)} | {_cell(f.goal)} | {_cell(source_text(f))} | {_cell(m.text)} | "
             f"`{_cell(f.command)}` ({_cell(f.data)}) |" for f, m in missed]
     if not missed:
         out.append(EMPTY_LINE)

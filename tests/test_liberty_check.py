@@ -53,7 +53,7 @@ def test_committed_report_is_current_at_ci_corners(verdicts):
     """reports/liberty_check/verdicts.csv (the unmet rows read it) holds what the check finds now."""
     committed = [r for r in report.read_csv() if r["corner"] in CORNERS]
     fresh = report.rows([v for c in CORNERS for v in verdicts[c]])
-    assert committed == fresh, f"reports/liberty_check/ is stale: run {unmet.LIBCHECK_SOURCE.split(';')[-1].strip()}"
+    assert committed == fresh, f"reports/liberty_check/ is stale: run python -m iris_entropy.libcheck"
 
 
 # ------------------------------------------------------------------ HBT block Liberty

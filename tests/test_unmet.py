@@ -44,6 +44,40 @@ def test_figure_meets_its_goal(row):
     assert m.met, f"{fig.figure}: goal {fig.goal}, measured {m.text}"
 
 
+@pytest.mark.parametrize("row", [f.row for f in unmet.FIGURES])
+def test_goal_citations_are_in_the_files_they_name(row):
+    """Every row's 'goal stated in' names files of this repository, each holding the words
+    quoted from it (white space folded)."""
+    fig = unmet.BY_ROW[row]
+    assert "|" not in unmet.source_text(fig)      # a table cell would print it as '/', not the file's words
+    assert fig.source and all(isinstance(c, unmet.Cite) for c in fig.source)
+    problems = [p for c in fig.source for p in [unmet.cite_problem(c)] if p]
+    assert not problems, problems
+
+
+@pytest.mark.parametrize("damage", ["word changed", "file missing", "empty quote", "sentence withdrawn"])
+def test_a_citation_that_is_not_in_its_file_fails(damage, tmp_path, monkeypatch):
+    """Just past the check: one word of a quotation changed, a file that is not there, an empty
+    quotation, and a file that once held the sentence and no longer does."""
+    good = unmet.Cite("cells/irb_glitch_1/datasheet.md", "sets FLAG until the next RST; 0.3 V either way does not")
+    assert unmet.cite_problem(good) is None
+    assert unmet.cite_problem(unmet.Cite(good.path, good.quote.replace("  ", " ").replace(" ", "\n  ", 2))) is None
+    if damage == "word changed":
+        bad = unmet.Cite(good.path, good.quote.replace("0.3 V", "0.2 V"))
+    elif damage == "file missing":
+        bad = unmet.Cite("cells/irb_glitch_1/nothing.md", good.quote)
+    elif damage == "empty quote":
+        bad = unmet.Cite(good.path, " ")
+    else:
+        (tmp_path / "cells").mkdir()
+        (tmp_path / "cells" / "ds.md").write_text("a quiet supply never does set FLAG\n")
+        monkeypatch.setattr(unmet, "REPO", tmp_path)
+        assert unmet.cite_problem(unmet.Cite("cells/ds.md", "a quiet supply never does")) is None
+        (tmp_path / "cells" / "ds.md").write_text("The sensor is valid only for a while after RST\n")
+        bad = unmet.Cite("cells/ds.md", "a quiet supply never does")
+    assert unmet.cite_problem(bad)
+
+
 def test_listed_reads_rows_and_the_empty_table(tmp_path):
     rows = unmet.listed()
     assert len(rows) == unmet.UNMET_PATH.read_text().count("\n| ") - 1
@@ -69,7 +103,8 @@ def pytest_collection_modifyitems(config, items):
 
 
 def _missed(row: str) -> unmet.Figure:
-    return unmet.Figure(row, row, "g", "s", "c", "d", lambda: unmet.Measured(False, "m"))
+    return unmet.Figure(row, row, "g", (unmet.Cite("README.md", "iris-entropy"),), "c", "d",
+                        lambda: unmet.Measured(False, "m"))
 
 
 MINI_RUNS = json.loads((REPO / "tests" / "cases" / "unmet" / "mini_runs.json").read_text())
