@@ -4,31 +4,26 @@ corner (rowcells.analog.glitch_self_trip_s); the shared case, which expects FLAG
 clear up to 1 ms, is a strict xfail naming UNMET.md's row glitch-self-trip while it is listed."""
 from __future__ import annotations
 
-import json
 import re
 
 import pytest
 
+from iris_entropy import cases
 from iris_entropy.rowcells import analog
 from iris_entropy.rowcells.func_check import SUPPLY_V
 from iris_entropy.rowcells.netlist import cell_dir
 from iris_entropy.verify import limits
 
-pytestmark = [pytest.mark.slow]
+pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("glitch_quiet")]   # one measurement of the case, shared
 
 
 @pytest.fixture(scope="module")
 def case_reads(shared_case):
-    case = json.loads((shared_case("c-glitch-quiet") / "case.json").read_text())
-    assert case["cell"] == "irb_glitch_1"
-    stated = {c: float(v) for v, c in re.findall(r"([0-9.]+) V (tt|ff|ss)", case["stimulus"])}
-    assert stated == {c: SUPPLY_V[c] for c in stated} and stated, case["stimulus"]
-    assert "RST = VDD from 0 to 5 ns" in case["stimulus"] and "10 fF" in case["stimulus"]
+    case = cases.glitch_quiet(shared_case("c-glitch-quiet"), SUPPLY_V)
     out = {}
-    for p in case["points"]:
-        reads = [t * 1e-6 for t in p["read_us"]]
-        out[(p["corner"], float(p["temp_c"]))] = (reads, analog.glitch_quiet_flag_v(
-            p["corner"], float(p["temp_c"]), reads, name=f"case_glitch_quiet_{p['corner']}_{p['temp_c']:g}"))
+    for corner, temp_c, reads in case.points:
+        out[(corner, temp_c)] = (list(reads), analog.glitch_quiet_flag_v(
+            corner, temp_c, list(reads), name=f"case_glitch_quiet_{corner}_{temp_c:g}"))
     return out
 
 

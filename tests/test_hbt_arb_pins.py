@@ -6,10 +6,9 @@ shared cases, and their races below it are strict xfails naming UNMET.md's row
 arb-skew-pins while that row is listed."""
 from __future__ import annotations
 
-import json
-
 import pytest
 
+from iris_entropy import cases
 from iris_entropy.blocks import arb_pins as A
 from iris_entropy.cml import design
 from iris_entropy.errors import IrisError
@@ -26,10 +25,9 @@ CASES = {"c-arb-pins": A.STARTS, "c-arb-idle": ("rest",)}
 def case_races(shared_case):
     out = {}
     for name, starts in CASES.items():
-        case = json.loads((shared_case(name) / "case.json").read_text())
-        assert case["cell"] == "irb_cml_arb" and case["vcc_v"] == design.VCC_V
-        out[name] = A.measure(corners=[(case["corner"], float(case["temp_c"]))], label=f"case_{name}",
-                              skews_ps=tuple(float(s) for s in case["races_ps"]), starts=starts)
+        case = cases.arb_races(shared_case(name))
+        out[name] = A.measure(corners=[(case.corner, case.temp_c)], label=f"case_{name}",
+                              skews_ps=case.races_ps, starts=starts)
     return out
 
 

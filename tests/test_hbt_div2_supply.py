@@ -4,23 +4,19 @@ swing at the slow hot corner: the shared case's low-supply points are a strict x
 UNMET.md's row div2-supply-rc while that row is listed; its 2.6 V control must pass."""
 from __future__ import annotations
 
-import json
-
 import pytest
 
+from iris_entropy import cases
 from iris_entropy.blocks import div2_supply as D
 from iris_entropy.cml import design
 
-pytestmark = [pytest.mark.slow]
+pytestmark = [pytest.mark.slow, pytest.mark.xdist_group("hbt_div2_supply")]   # one measurement of the case, shared
 
 
 @pytest.fixture(scope="module")
 def case_points(shared_case):
-    case = json.loads((shared_case("c-div2-vcc") / "case.json").read_text())
-    assert case["cell"] == D.CELL
-    supplies = sorted({float(p["vcc_v"]) for p in case["points"]})
-    assert all(abs(p["clock_ghz"] * 1e9 * D.B.DIV_PERIOD_S - 1) < 1e-9 for p in case["points"])
-    pts = D.measure(supplies=supplies, corners=[case["corner"]], temps=[float(case["temp_c"])], label="case_c_div2_vcc")
+    case = cases.div2_supplies(shared_case("c-div2-vcc"), D.B.DIV_PERIOD_S)
+    pts = D.measure(supplies=case.supplies_v, corners=[case.corner], temps=[case.temp_c], label="case_c_div2_vcc")
     return {p.vcc_v: p for p in pts}
 
 
@@ -43,4 +39,11 @@ def test_committed_runs_cover_the_stated_supply():
     ps = D.read_csv()
     assert {p.vcc_v for p in ps} == set(D.SUPPLIES_V) == {2.47, 2.6, 2.73}
     assert len(ps) == 3 * len(design.CORNERS) * len(design.TEMPS_C)
-    assert "runs miss" in D.summary(ps)
+    # the unmet row's text, recounted here: a run misses when its swing is under the stated
+    # minimum or it does not divide (each committed run's failures say which)
+    sw = design.swing_min_v(D.CELL)
+    bad = [p for p in ps if p.swing_v < sw or not p.divides]
+    assert {(p.vcc_v, p.corner, p.temp_c) for p in bad} == {(p.vcc_v, p.corner, p.temp_c) for p in ps if not p.ok}
+    w = min(ps, key=lambda p: p.swing_v)
+    assert D.summary(ps).startswith(f"{len(bad)} of {len(ps)} runs miss; lowest swing {w.swing_v:.3f} V at "
+                                    f"{w.vcc_v:g} V {w.corner} {w.temp_c:g} C")

@@ -5,11 +5,9 @@ copies (a latch transparent on the wrong clock level, the divider toggling on th
 edge, irb_cml2cmos not inverting, a specify edge turned) are caught."""
 from __future__ import annotations
 
-import json
-import re
-
 import pytest
 
+from iris_entropy import cases
 from iris_entropy.blocks import liberty as HL
 from iris_entropy.blocks import models as M
 from iris_entropy.blocks.cells import HBT_CELLS
@@ -89,22 +87,16 @@ def test_specify_check_catches_a_turned_edge(ci_damage):
 
 
 # ------------------------------------------------------------------ shared case
-def _case_stimulus(case: dict) -> HL.Stimulus:
-    """The case's prose stimulus: '<PAIR>_P low|high until ..., rises at T ps, falls at T ps, ...'."""
-    text = case["stimulus"]
-    m = re.search(r"(\w+)_P (low|high) until", text)
-    edges = [float(t) * HL.PS for _, t in re.findall(r"(rises|falls) at (\d+(?:\.\d+)?) ps", text)]
-    assert m and edges, f"cannot read the case's stimulus: {text}"
-    return HL.Stimulus({m.group(1): (0 if m.group(2) == "low" else 1, tuple(edges))},
-                       edges[-1] + 300 * HL.PS, {})
+def _case_stimulus(case: cases.EdgeCase) -> HL.Stimulus:
+    """The case's edges on its one pair, the transient running 300 ps past the last."""
+    return HL.Stimulus({case.pair: (1 if case.start_high else 0, case.edges_s)}, case.edges_s[-1] + 300 * HL.PS, {})
 
 
 def test_shared_case_c_div2_edge(shared_case, ci_row):
     """shared/cases/c-div2-edge as handed over: the model moves OUT at the clock edges
     ngspice does, and the Liberty (and the specify block) name that edge."""
-    case = json.loads((shared_case("c-div2-edge") / "case.json").read_text())
-    cell, corner, temp_c = case["cell"], case["corner"], float(case["temp_c"])
-    assert case["vcc_v"] == M.design.VCC_V
+    case = cases.hbt_edges(shared_case("c-div2-edge"), M.LOGIC_CELLS)
+    cell, corner, temp_c = case.cell, case.corner, case.temp_c
     stim = _case_stimulus(case)
     v, = M.check(cells=[cell], corners=[(corner, temp_c)], stimuli={cell: stim}, label="case_c_div2_edge")
     arc = liberty_view(HL.lib_path(corner, temp_c).read_text(), cell)["paths"]

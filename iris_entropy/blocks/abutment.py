@@ -26,11 +26,11 @@ can hold it against a schematic: instance k's signal pin P is ``<letter k>_P``
 
 ``python -m iris_entropy.blocks.abutment CASE_DIR`` runs a case folder
 (``placements.json`` with groups of placed blocks, a schematic per group): joins and
-kit LVS of each group, one line each.
+kit LVS of each group, one line each; exit 0 when every group passes, 1 when one does not,
+2 with one error line for a case that places nothing (``iris_entropy.cases.placements``).
 """
 from __future__ import annotations
 
-import json
 import math
 import sys
 from dataclasses import dataclass
@@ -215,26 +215,19 @@ def run_case(case_dir: Path, out_dir: Path | None = None) -> list[GroupVerdict]:
     """Every group of ``case_dir/placements.json``: joins, and kit LVS against its schematic."""
     from ..verify.lvs import lvs
 
+    from ..cases import placements
+    from .cells import HBT_CELLS
+
     case_dir = Path(case_dir)
-    spec_path = case_dir / "placements.json"
-    if not spec_path.is_file():
-        raise IrisError(f"{case_dir}: no placements.json")
-    try:
-        groups = json.loads(spec_path.read_text())["groups"]
-    except (ValueError, KeyError) as exc:
-        raise IrisError(f"{spec_path}: not a placements file ({exc})") from None
+    groups = placements(case_dir, HBT_CELLS, ORIENTATIONS)   # one error line for a case that places nothing
     out_dir = Path(out_dir) if out_dir else build_dir("blocks", "abut_cases", case_dir.name)
     verdicts = []
-    for group, g in sorted(groups.items()):
-        schematic = case_dir / g["schematic"]
-        if not schematic.is_file():
-            raise IrisError(f"{spec_path}: group {group}: schematic {schematic} not found")
-        top = _schematic_top(schematic)
-        insts = [(n, float(x), float(y), str(o)) for n, x, y, o in g["instances"]]
-        gds = group_gds(out_dir / group / f"{top}.gds", top, insts)
-        cdl = write_combined(schematic, top, [CELLS_DIR], out_dir / group / f"{top}.cdl")
-        res = lvs(gds, cdl, top, run_dir=out_dir / group / "lvs")
-        verdicts.append(GroupVerdict(group, joins(gds, top, EDGE_NETS), res.matched, res.summary()))
+    for g in groups:
+        top = _schematic_top(g.schematic)
+        gds = group_gds(out_dir / g.name / f"{top}.gds", top, list(g.instances))
+        cdl = write_combined(g.schematic, top, [CELLS_DIR], out_dir / g.name / f"{top}.cdl")
+        res = lvs(gds, cdl, top, run_dir=out_dir / g.name / "lvs")
+        verdicts.append(GroupVerdict(g.name, joins(gds, top, EDGE_NETS), res.matched, res.summary()))
     return verdicts
 
 

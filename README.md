@@ -81,7 +81,11 @@ space, the wide-line space on Metal3), so the router reaches a signal pin just i
 connectivity of their own shapes and labels (`iris_entropy.verify.joins`; the kit DRC
 cannot see a short, two touching shapes being one polygon), the array `irb_hbt_abut` by
 the kit DRC and that check, and the groups of `../shared/cases/c-hbt-abut` by the kit LVS
-(`python -m iris_entropy.blocks.abutment CASE_DIR`).
+(`python -m iris_entropy.blocks.abutment CASE_DIR`: exit 0 only when every group passes, 1
+when one does not; a case that places nothing -- no group, a group of fewer than two
+blocks, no schematic, an unknown block or orientation -- is one error line and exit 2).
+Every shared case is read by `iris_entropy.cases`, which refuses a removed or garbled
+field with one line naming it (`tests/test_case_readers.py`).
 
 ## Set-up on a fresh machine
 
