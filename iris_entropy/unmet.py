@@ -289,23 +289,16 @@ def lib_measured(cell: str, family: str) -> Measured:
 
 
 def hbt_lib_measured(family: str) -> Measured:
-    def fam(entry: str) -> str:
-        if entry.startswith("cell_"):
-            return "delay"
-        if entry.endswith("_transition"):
-            return "transition"
-        if "capacitance" == entry:
-            return "capacitance"
-        return "supply"
-    rows = [r for r in _csv_rows(LIBCHECK_HBT_CSV) if fam(r["entry"]) == family]
+    from .libcheck import hbt
+
+    rows = [r for r in _csv_rows(LIBCHECK_HBT_CSV) if hbt.family(r["entry"]) == family]
     if not rows:
         raise IrisError(f"{LIBCHECK_HBT_CSV}: no HBT {family} rows: run python -m iris_entropy.libcheck")
     bad = [r for r in rows if r["ok"] != "True"]
     if not bad:
         return Measured(True, f"{len(rows)} entries within")
     w = max(bad, key=lambda r: abs(float(r["ratio"]) - 1) if r["ratio"] not in ("", "nan") else float("inf"))
-    return Measured(False, f"{len(bad)} of {len(rows)} outside; worst {w['cell']} {w['entry']} {w['pins']}: "
-                           f"Liberty/bench {float(w['ratio']):.3f}")
+    return Measured(False, f"{len(bad)} of {len(rows)} outside; worst {hbt.bad_text(w)}")
 
 
 def glitch_quiet_dc() -> Measured:

@@ -57,20 +57,78 @@ def test_committed_report_is_current_at_ci_corners(verdicts):
 
 
 # ------------------------------------------------------------------ HBT block Liberty
+HBT_TYP = hbt.liberty_path("hbt_typ", 27.0)
+
+
 @pytest.fixture(scope="module")
-def hbt_rows():
-    return hbt.measure("hbt_typ", 27.0)
+def hbt_results():
+    return hbt.bench_results("hbt_typ", 27.0, list(parse(HBT_TYP.read_text()).cells))
+
+
+@pytest.fixture(scope="module")
+def hbt_rows(hbt_results):
+    return hbt.rows_for(parse(HBT_TYP.read_text()), hbt_results, "hbt_typ", 27.0)
 
 
 @pytest.mark.parametrize("family", [pytest.param(f, marks=pytest.mark.unmet(f"lib-hbt-{f}")) for f in HBT_FAMILIES])
 def test_hbt_liberty_entries_agree(hbt_rows, family):
-    fam = {"delay": lambda e: e.startswith("cell_"), "transition": lambda e: e.endswith("_transition"),
-           "capacitance": lambda e: e == "capacitance",
-           "supply": lambda e: e in ("static_supply_current_ma", "cell_leakage_power")}[family]
-    rows = [r for r in hbt_rows if fam(r["entry"])]
+    rows = [r for r in hbt_rows if hbt.family(r["entry"]) == family]
     assert rows
-    bad = [f"{r['cell']} {r['entry']} {r['pins']}: Liberty/bench {r['ratio']:.3f}" for r in rows if not r["ok"]]
+    bad = [hbt.bad_text(r) for r in rows if not r["ok"]]
     assert bad == []
+
+
+def test_hbt_arc_words_are_every_arcs(hbt_rows):
+    """Every timing arc of lib/hbt (typ 27 C) has its timing_type and timing_sense held by the
+    bench: one row each per arc the file holds."""
+    lib = parse(HBT_TYP.read_text())
+    arcs = {(c, f"{t.related_pin}->{p}") for c, cell in lib.cells.items() for p, pin in cell.pins.items()
+            for t in pin.timings}
+    assert len(arcs) >= 5
+    for word in ("timing_type", "timing_sense"):
+        assert arcs == {(r["cell"], r["pins"]) for r in hbt_rows if r["entry"] == word}, word
+
+
+# one word of lib/hbt changed, as a writer that states it wrongly would (issue 44: a writer
+# stating positive_unate on every arc passed CI with irb_cml2cmos wrong)
+HBT_WORD_DAMAGES = {
+    "irb_cml2cmos sense turned positive": ("irb_cml2cmos", "timing_sense : negative_unate;", "timing_sense : positive_unate;"),
+    "irb_cml_buf sense turned negative": ("irb_cml_buf", "timing_sense : positive_unate;", "timing_sense : negative_unate;"),
+    "irb_cml2cmos sense dropped": ("irb_cml2cmos", "timing_sense : negative_unate;", ""),
+    "irb_cml_div2_ka on the rising edge": ("irb_cml_div2_ka", "timing_type : falling_edge;", "timing_type : rising_edge;"),
+    "irb_cml_latch on the falling edge": ("irb_cml_latch", "timing_type : rising_edge;", "timing_type : falling_edge;"),
+    "irb_cml_latch_ka arc made combinational": ("irb_cml_latch_ka", "timing_type : rising_edge;", "timing_type : combinational;"),
+    "irb_cml_buf arc made an edge arc": ("irb_cml_buf", "timing_type : combinational;", "timing_type : rising_edge;"),
+}
+
+
+def _damage_cell(text: str, cell: str, old: str, new: str) -> str:
+    start = text.index(f"cell ({cell})")
+    end = text.find("  cell (", start + 1)
+    end = len(text) if end < 0 else end
+    block = text[start:end]
+    assert block.count(old) == 1, (cell, old)
+    return text[:start] + block.replace(old, new) + text[end:]
+
+
+@pytest.mark.parametrize("damage", sorted(HBT_WORD_DAMAGES))
+def test_hbt_arc_word_damage_is_caught(hbt_results, damage, ci_damage):
+    cell, old, new = HBT_WORD_DAMAGES[damage]
+    bad_lib = parse(_damage_cell(HBT_TYP.read_text(), cell, old, new))
+    rows = hbt.rows_for(bad_lib, hbt_results, "hbt_typ", 27.0)
+    wrong = [r for r in rows if not r["ok"]]
+    caught = bool(wrong) and {(r["cell"], hbt.family(r["entry"])) for r in wrong} == {(cell, "sense")}
+    ci_damage(f"lib/hbt typ 27 C: {damage}", "libcheck.hbt timing_type / timing_sense", caught)
+    assert caught, [hbt.bad_text(r) for r in wrong]
+
+
+def test_arc_words_from_directions():
+    """(input after, output after) per event, 1 = rising."""
+    assert hbt.arc_words([(1, 1), (0, 0)]) == ("combinational", "positive_unate")
+    assert hbt.arc_words([(1, 0), (0, 1)]) == ("combinational", "negative_unate")
+    assert hbt.arc_words([(1, 1), (1, 0)]) == ("rising_edge", "non_unate")
+    assert hbt.arc_words([(0, 1), (0, 0)]) == ("falling_edge", "non_unate")
+    assert hbt.arc_words([(1, 1), (0, 1)]) == ("combinational", "non_unate")
 
 
 # ------------------------------------------------------------------ calibration on the kit

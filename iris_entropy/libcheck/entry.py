@@ -67,4 +67,4 @@ CELL_FAMILIES = {
     "irb_shield_1": _FLOP + ("arcs",),
 }
 # HBT block Liberty entry families (libcheck.hbt rows' "entry", grouped)
-HBT_FAMILIES = ("delay", "transition", "capacitance", "supply")
+HBT_FAMILIES = ("delay", "transition", "capacitance", "supply", "sense")

@@ -26,7 +26,15 @@ Measured with ngspice .meas in a control block:
   holding).  Also reported (``ac_pf``): Im(Y)/(2 pi f) at 1 GHz with every _P input high,
   the small-signal value at one DC state (the characteriser's stated definition);
 * supply: VCC current at the DC operating point with every _P input high
-  (static_supply_current_ma); cell_leakage_power = VCC x ICC (+ VDD x IDD for irb_cml2cmos).
+  (static_supply_current_ma); cell_leakage_power = VCC x ICC (+ VDD x IDD for irb_cml2cmos);
+* timing_type and timing_sense of each arc, from the directions the bench sees: each arc
+  event's input edge (rising or falling _P, from the bench's own stimulus) and its output
+  edge (the output's settled level after against before; an output that moves less than
+  half its swing is no edge and fails).  Input edges of both directions make a
+  combinational arc, of one direction a rising_edge or falling_edge arc; the output
+  following the input every time is positive_unate, against it every time negative_unate,
+  both non_unate (an edge arc with no timing_sense in the file is non_unate, Liberty's
+  default).  The file's words must equal the bench's.
 
 ``measure(corner, temp_c)`` -> rows (cell, entry, pins, liberty, bench, ratio, ...), values in
 ns, pF, mA, mW.  Tolerances: delay and transition 5 %, capacitance 10 %, supply current and
@@ -313,41 +321,55 @@ def _row(cell, entry, pins, lib_value, bench, unit, **extra) -> dict:
             "unit": unit, "tol": tol, "ok": ok, **extra}
 
 
+def bench_results(corner: str, temp_c: float, cells, driver: bool = False) -> dict:
+    """Every bench of ``cells`` (the Liberty's, irb_bias last) run at ``corner``/``temp_c``:
+    {"dc": {cell: measures}, "tran": {cell: measures}, "bias": measures}."""
+    s = spec.load()
+    vcc, vdd = s.vcc_v, s.vdd_v
+    bias, load = netlist("irb_bias"), netlist("irb_cml_buf")
+    benches = {c: Bench(c, corner, temp_c, vcc, vdd, netlist(c), bias, load) for c in cells if c != "irb_bias"}
+    missing = [c for c in benches if c not in PLANS]
+    if missing:
+        raise HbtBenchError(f"no bench plan for cell(s) {', '.join(missing)}")
+    decks = [(b.dc_deck(), f"{c}/dc") for c, b in benches.items()]
+    decks += [(b.tran_deck(PLANS[c], driver), f"{c}/tran{'_drv' if driver else ''}") for c, b in benches.items()]
+    decks.append((Bench("irb_bias", corner, temp_c, vcc, vdd, bias, bias, load).bias_deck(), "irb_bias/dc"))
+    res = _run(decks, corner, temp_c)
+    n = len(benches)
+    return {"dc": dict(zip(benches, res[:n])), "tran": dict(zip(benches, res[n:2 * n])), "bias": res[-1]}
+
+
+def rows_for(lib, results: dict, corner: str, temp_c: float, driver: bool = False) -> list[dict]:
+    """The rows of Liberty ``lib`` (libfile.Library) against ``results`` (bench_results)."""
+    s = spec.load()
+    vcc, vdd = s.vcc_v, s.vdd_v
+    dc, tr = results["dc"], results["tran"]
+    rows: list[dict] = []
+    for c, cell in lib.cells.items():
+        if c == "irb_bias":
+            rows += _supply_rows(c, cell, results["bias"]["icc"] * 1e3, 0.0, vcc, vdd)
+            continue
+        if c not in dc:
+            raise HbtBenchError(f"cell {c}: not run by the bench")
+        rows += _supply_rows(c, cell, dc[c]["icc"] * 1e3, dc[c]["idd"] * 1e3, vcc, vdd)
+        if not driver:
+            rows += _cap_rows(c, cell, PLANS[c], dc[c], tr[c])
+        rows += _arc_rows(c, cell, PLANS[c], tr[c], vdd)
+    for r in rows:
+        r.update(corner=corner, temp_c=temp_c)
+    return rows
+
+
 def measure(corner: str = "hbt_typ", temp_c: float = 27.0, driver: bool = False) -> list[dict]:
     """Every entry of the HBT Liberty of ``corner``/``temp_c`` re-measured: one row each.
     ``driver`` (a diagnostic, not the check): inputs through a CML driver; no charge-based
     pin capacitances then (the AC ones stay)."""
     path = liberty_path(corner, temp_c)
     lib = libfile.read(path)
-    s = spec.load()
-    vcc, vdd = s.vcc_v, s.vdd_v
+    vcc = spec.load().vcc_v
     if lib.nom_voltage is not None and abs(lib.nom_voltage - vcc) > 1e-6:
         raise HbtBenchError(f"{path}: nom_voltage {lib.nom_voltage:g} V, the spec's VCC is {vcc:g} V")
-    bias, load = netlist("irb_bias"), netlist("irb_cml_buf")
-    benches = {c: Bench(c, corner, temp_c, vcc, vdd, netlist(c), bias, load) for c in lib.cells if c != "irb_bias"}
-    missing = [c for c in benches if c not in PLANS]
-    if missing:
-        raise HbtBenchError(f"{path}: no bench plan for cell(s) {', '.join(missing)}")
-    decks = [(b.dc_deck(), f"{c}/dc") for c, b in benches.items()]
-    decks += [(b.tran_deck(PLANS[c], driver), f"{c}/tran{'_drv' if driver else ''}") for c, b in benches.items()]
-    decks.append((Bench("irb_bias", corner, temp_c, vcc, vdd, bias, bias, load).bias_deck(), "irb_bias/dc"))
-    res = _run(decks, corner, temp_c)
-    n = len(benches)
-    dc = dict(zip(benches, res[:n]))
-    tr = dict(zip(benches, res[n:2 * n]))
-    rows: list[dict] = []
-    for c, cell in lib.cells.items():
-        if c == "irb_bias":
-            m = res[-1]
-            rows += _supply_rows(c, cell, m["icc"] * 1e3, 0.0, vcc, vdd)
-            continue
-        rows += _supply_rows(c, cell, dc[c]["icc"] * 1e3, dc[c]["idd"] * 1e3, vcc, vdd)
-        if not driver:
-            rows += _cap_rows(c, cell, PLANS[c], dc[c], tr[c])
-        rows += _arc_rows(c, cell, PLANS[c], tr[c])
-    for r in rows:
-        r.update(corner=corner, temp_c=temp_c)
-    return rows
+    return rows_for(lib, bench_results(corner, temp_c, list(lib.cells), driver), corner, temp_c, driver)
 
 
 def _supply_rows(c, cell, icc_ma, idd_ma, vcc, vdd) -> list[dict]:
@@ -391,7 +413,36 @@ def _cap_rows(c, cell, plan: Plan, dc: dict, tr: dict) -> list[dict]:
     return rows
 
 
-def _arc_rows(c, cell, plan: Plan, tr: dict) -> list[dict]:
+def input_level_after(plan: Plan, pair: str, t_s: float) -> int:
+    """The bench's own stimulus: pair ``pair``'s level (1: _P high) just after its edge at ``t_s``."""
+    start, edges = plan.inputs[pair]
+    ts = sorted(edges)
+    if not any(abs(t - t_s) < 1e-15 for t in ts):
+        raise HbtBenchError(f"no {pair} edge at {t_s * 1e12:g} ps in the bench's stimulus")
+    k = [abs(t - t_s) < 1e-15 for t in ts].index(True)
+    return start ^ ((k + 1) % 2)
+
+
+def arc_words(edges: list[tuple[int, int]]) -> tuple[str, str]:
+    """(timing_type, timing_sense) from the arc events' (input level after, output level
+    after) pairs, 1 = rising: input edges of both directions are a combinational arc, of one
+    an edge arc; the output following the input every time positive_unate, against it
+    negative_unate, both non_unate."""
+    if not edges:
+        raise HbtBenchError("an arc with no events")
+    dirs = {i for i, _ in edges}
+    ttype = "combinational" if len(dirs) == 2 else ("rising_edge" if dirs == {1} else "falling_edge")
+    same = {i == o for i, o in edges}
+    sense = "non_unate" if len(same) == 2 else ("positive_unate" if same == {True} else "negative_unate")
+    return ttype, sense
+
+
+def _word_row(c, entry, pins, lib_word, bench_word) -> dict:
+    return {"cell": c, "entry": entry, "pins": pins, "liberty": lib_word, "bench": bench_word, "ratio": math.nan,
+            "unit": "", "tol": 0.0, "ok": lib_word == bench_word}
+
+
+def _arc_rows(c, cell, plan: Plan, tr: dict, vdd: float) -> list[dict]:
     if plan.arc is None:
         return []
     rel, out = plan.arc
@@ -400,26 +451,62 @@ def _arc_rows(c, cell, plan: Plan, tr: dict) -> list[dict]:
     if len(arcs) != 1:
         raise HbtBenchError(f"cell {c}: expected one timing arc {rel}->{out} in the Liberty, found {len(arcs)}")
     tabs = arcs[0].tables
-    rows = []
+    rows, edges = [], []
     for k, ev in enumerate(plan.events):
         rising = tr[f"la_{k}"] > tr[f"lb_{k}"]
         edge = "rise" if rising else "fall"
         delay_ns = (tr[f"tout_{k}"] - tr[f"tin_{k}"]) * 1e9
         trans_ns = abs(tr[f"t80_{k}"] - tr[f"t20_{k}"]) * 1e9
         swing = abs(tr[f"la_{k}"] - tr[f"lb_{k}"])
+        full = vdd if plan.cmos_out == ev.out else SWING_V
+        if swing < full / 2:
+            raise HbtBenchError(f"cell {c}: {rel}->{out} event at {ev.t_in_s * 1e12:g} ps: the output moves "
+                                f"{swing:.3f} V, under half its {full:g} V swing (no output edge there)")
+        edges.append((input_level_after(plan, ev.related, ev.t_in_s), int(rising)))
         for entry, val in ((f"cell_{edge}", delay_ns), (f"{edge}_transition", trans_ns)):
             if entry not in tabs:
                 raise HbtBenchError(f"cell {c}: arc {rel}->{out} has no {entry}")
             rows.append(_row(c, entry, f"{rel}->{out}", tabs[entry].at(None, None), val, "ns", swing_v=swing))
+    ttype, sense = arc_words(edges)
+    lib_type = arcs[0].timing_type or "combinational"
+    lib_sense = arcs[0].timing_sense or ("non_unate" if lib_type != "combinational" else "(none)")
+    rows += [_word_row(c, "timing_type", f"{rel}->{out}", lib_type, ttype),
+             _word_row(c, "timing_sense", f"{rel}->{out}", lib_sense, sense)]
     return rows
 
 
 # ------------------------------------------------------------------ summary
+def family(entry: str) -> str:
+    """The entry family of an HBT row (entry.HBT_FAMILIES: the unmet list's lib-hbt-* rows)."""
+    if entry.startswith("cell_"):
+        return "delay"
+    if entry.endswith("_transition"):
+        return "transition"
+    if entry == "capacitance":
+        return "capacitance"
+    if entry in ("timing_type", "timing_sense"):
+        return "sense"
+    if entry in ("static_supply_current_ma", "cell_leakage_power"):
+        return "supply"
+    raise HbtBenchError(f"HBT entry {entry!r} is in no family")
+
+
+def bad_text(r: dict) -> str:
+    """One row outside its tolerance, as the unmet list and the tests print it."""
+    if isinstance(r["liberty"], str) or r["unit"] == "":
+        return f"{r['cell']} {r['entry']} {r['pins']}: Liberty {r['liberty']}, bench {r['bench']}"
+    return f"{r['cell']} {r['entry']} {r['pins']}: Liberty/bench {float(r['ratio']):.3f}"
+
+def _num(v) -> str:
+    return v if isinstance(v, str) else f"{v:.5g}"
+
+
 def table_text(rows: list[dict]) -> str:
     lines = ["| cell | entry | pins | Liberty | bench | Liberty/bench | unit | within |",
              "|---|---|---|---|---|---|---|---|"]
     for r in rows:
         extra = f" (AC {r['ac_pf']:.5g})" if "ac_pf" in r else ""
-        lines.append(f"| {r['cell']} | {r['entry']} | {r['pins']} | {r['liberty']:.5g} | {r['bench']:.5g}{extra} | "
-                     f"{r['ratio']:.3f} | {r['unit']} | {'yes' if r['ok'] else 'NO'} |")
+        ratio = "-" if isinstance(r["liberty"], str) else f"{r['ratio']:.3f}"
+        lines.append(f"| {r['cell']} | {r['entry']} | {r['pins']} | {_num(r['liberty'])} | {_num(r['bench'])}{extra} | "
+                     f"{ratio} | {r['unit'] or '-'} | {'yes' if r['ok'] else 'NO'} |")
     return "\n".join(lines)

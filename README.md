@@ -60,7 +60,10 @@ setup/hold pairs and pulse widths are the Liberty's (`iris_entropy.verify.specif
 whose numbers are written from it (`python -m iris_entropy.specify_delays`): min:typ:max in
 ns, typ the typical corner (row cells typ_1p20V_27C, HBT blocks hbt_typ 27 C), min and max
 the smallest and largest over every corner of that Liberty; row-cell delays at 0.15 ns
-input transition and 0.01 pF load.  Icarus applies them with `-gspecify` (typ unless told
+input transition and 0.01 pF load.  Every number is held to the corner files apart from its
+writer (`iris_entropy.verify.specify_bounds`, its own Liberty reader; tests/test_specify_bounds.py):
+min <= typ <= max, each equal to the smallest, typical and largest corner value, so a
+writer that swaps min and max fails CI.  Icarus applies them with `-gspecify` (typ unless told
 otherwise); for a design's own slews and loads, back-annotate SDF from STA instead.  The
 HBT models are held edge by edge against ngspice on the extracted netlists
 (`iris_entropy.blocks.models`, tests/test_hbt_models.py).
@@ -152,7 +155,7 @@ the system KLayout's version).
 | `python -m iris_entropy.blocks.rc_margin` | regenerate `reports/hbt_rc_margin.md` (R+C blocks at hbt_wcs 125 C: wire-R, tail-path-R and tail-current sweeps, the margin left) |
 | `python -m iris_entropy.blocks.liberty` | regenerate `lib/hbt/` (HBT block Liberty from the extracted netlists) |
 | `python -m iris_entropy.puf.report` / `python -m iris_entropy.trng.report` | regenerate `reports/puf.md` / `reports/trng.md` |
-| `python -m iris_entropy.libcheck` | regenerate `reports/liberty_check.md` (+ CSV): every row Liberty corner and the HBT typ 27 C Liberty against an independent re-simulation (`iris_entropy.libcheck`: its own Liberty reader, Magic extraction and `.meas` benches), and the benches' calibration on two kit cells; CI runs typ and slow (`tests/test_liberty_check.py`) |
+| `python -m iris_entropy.libcheck` | regenerate `reports/liberty_check.md` (+ CSV): every row Liberty corner and the HBT typ 27 C Liberty against an independent re-simulation (`iris_entropy.libcheck`: its own Liberty reader, Magic extraction and `.meas` benches; every arc's timing_type and timing_sense too, from the edges the bench sees), and the benches' calibration on two kit cells; CI runs typ and slow (`tests/test_liberty_check.py`) |
 | `python -m iris_entropy.verify drc FILE.gds [--top TOP]` | run the kit DRC on one file (one KLayout thread: the threaded deep-mode run segfaults now and then) |
 
 ## CI and its time budget
