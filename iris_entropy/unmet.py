@@ -314,6 +314,20 @@ def glitch_quiet_dc() -> Measured:
                     f"FLAG {flag:.2f} V at the DC operating point (tt 27 C, RST=0): it sets itself on a quiet supply")
 
 
+def row_pins_metal1() -> Measured:
+    """Row-cell signal pins whose LEF port has a shape off Metal1, and cells with Metal2 OBS."""
+    from .rowcells import lef_layers
+    from .rowcells.liberty import CELLS
+
+    pins = lef_layers.metal2_pins(CELLS)
+    obs = lef_layers.metal2_obs_cells(CELLS)
+    n = sum(len(v) for v in pins.values())
+    listed = "; ".join(f"{c} " + ", ".join(v) for c, v in pins.items()) or "none"
+    return Measured(not pins and not obs,
+                    f"{n} signal pins of {len(pins)} of {len(CELLS)} cells have Metal2 port shapes ({listed}); "
+                    f"Metal2 OBS in {len(obs)} of {len(CELLS)} cells")
+
+
 def arb_skew_pins() -> Measured:
     """irb_cml_arb's races set and measured at its pins (R+C), at the stated skew."""
     from .blocks import arb_pins
@@ -419,6 +433,11 @@ def _libcheck_figures() -> tuple[Figure, ...]:
 
 
 FIGURES = FIGURES + (
+    Figure("row-pins-metal1",
+           "row-cell signal pins and obstructions in the committed LEFs (cells/irb_*_1, irb_samp_dff_2)",
+           "every signal pin a Metal1 shape, Metal2 over the cells left to the router",
+           (Cite("README.md", "The row cells are to have their rails and pins on Metal1"),),
+           "make (python -m iris_entropy.cli build)", "cells/*/<cell>.lef", row_pins_metal1),
     Figure("glitch-self-trip",
            "irb_glitch_1 armed on a quiet supply (RST=0): FLAG at the DC operating point",
            "FLAG stays clear: a supply with no excursion is under the 0.3 V either way that does not set it",

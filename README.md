@@ -53,6 +53,20 @@ Each is a row of UNMET.md with its measured value; its tests are strict xfails u
   The datasheet's self-trip table gives every corner (`python -m iris_entropy.rowcells.datasheet
   --cell irb_glitch_1`).
 
+- **Row-cell pins on Metal1 (row-pins-metal1).**  The row cells are to have their rails and
+  pins on Metal1, as the shipped cells do (1 of the 84 `sg13g2_stdcell` macros has Metal2 in
+  its LEF), leaving the Metal2 over a cell to the router.  They do not today: 13 signal pins
+  of 6 of the 7 row cells have Metal2 in their LEF port -- irb_puf_sw_1 A0, A1, S; irb_vn_1
+  A, B, Q, V; irb_samp_dff_1 D; irb_samp_dff_2 D; irb_glitch_1 RST; irb_shield_1 ERR, P, SIN
+  -- and all 7 declare Metal2 OBS.  Why: the cells' routing fabric
+  (`iris_entropy.rowcells.row_layout`) runs Metal1 only vertically and Metal2 only
+  horizontally, so a net that joins devices in two columns is joined on Metal2.  For a pin
+  net that Metal2 is part of the pin: its Metal1 pads (each reachable as on the shipped
+  cells) are one pin only through it, and the LEF says so (drawn as OBS it blocked the
+  router's vias onto the pin, issue 6).  Mending it needs a fabric that runs Metal1 both
+  ways, then every row view, Liberty and report regenerated.  The list is read from the
+  committed LEFs (`iris_entropy.rowcells.lef_layers`; tests/test_row_pin_layers.py).
+
 ## Verilog models and their timing
 
 Every cell's model (`cells/<cell>/<cell>.v`) carries a specify block whose paths, edges,
