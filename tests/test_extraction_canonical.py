@@ -90,7 +90,34 @@ def test_magic_extraction_is_byte_identical_on_every_run(cell, test_build_dir, c
 def test_kpex_extraction_is_byte_identical_on_every_run(test_build_dir, ci_row):
     name = "irb_cml_latch"
     gds = labelled_copy(built(name), internal_nets(name), test_build_dir / f"{name}_labelled.gds")
-    texts = [pex_run(gds, name, run_dir=test_build_dir / f"run{i}").netlist.read_bytes() for i in range(2)]
-    same = texts[0] == texts[1]
-    ci_row(name, "kpex extraction repeatable", same, "2 runs byte-identical" if same else "runs differ")
-    assert same, f"{name}: two kpex runs on the same GDS gave different netlists"
+    texts = [pex_run(gds, name, run_dir=test_build_dir / f"run{i}", cache=False).netlist.read_bytes()
+             for i in range(2)]
+    # and the extraction cache hands out those bytes (build/pex_cache: one extraction per shapes)
+    texts.append(pex_run(gds, name, run_dir=test_build_dir / "cached").netlist.read_bytes())
+    same = texts[0] == texts[1] == texts[2]
+    ci_row(name, "kpex extraction repeatable", same, "2 runs and the cache byte-identical" if same else "runs differ")
+    assert same, f"{name}: two kpex runs on the same GDS (and the cache) gave different netlists"
+
+
+def test_extraction_cache_key_follows_the_shapes(tmp_path):
+    """The same shapes written at another time give the same key; one shape moved by 5 nm, another
+    cell or another mode give another."""
+    import time
+
+    import gdstk
+
+    from iris_entropy.verify.pex import cache_key
+
+    name = "irb_cml_buf"
+    gds = built(name).gds
+    lib = gdstk.read_gds(str(gds))
+    later = tmp_path / "later.gds"
+    time.sleep(1.1)
+    lib.write_gds(str(later))
+    assert cache_key(later, name, "CC") == cache_key(gds, name, "CC")
+    top = next(c for c in lib.cells if c.name == name)
+    top.polygons[0].translate(0.005, 0)
+    moved = tmp_path / "moved.gds"
+    lib.write_gds(str(moved))
+    assert cache_key(moved, name, "CC") != cache_key(gds, name, "CC")
+    assert cache_key(gds, name, "RC") != cache_key(gds, name, "CC")

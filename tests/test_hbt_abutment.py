@@ -26,6 +26,8 @@ from iris_entropy.verify.lvs import lvs
 from iris_entropy.netlist.library import write_combined
 from iris_entropy.router.cellgen import CELLS_DIR
 
+pytestmark = pytest.mark.xdist_group("hbt_abutment")   # one array_gds fixture, shared
+
 
 @pytest.fixture(scope="module")
 def array_gds():

@@ -112,9 +112,90 @@ def count_elements(netlist: Path, top: str) -> tuple[int, int]:
     return n_r, n_c
 
 
+# ------------------------------------------------------------------ the extraction cache
+# An extraction is a pure function of the layout, the cell, the mode, the kit and this
+# code; parallel test workers and report commands extract the same blocks many times over.
+# build/pex_cache/<key>/ keeps one canonical netlist per key (the layout re-written with a
+# fixed GDS timestamp, so the same shapes give the same key), shared between processes
+# under a file lock: the first extracts, the others wait and read.
+CACHE_CODE = ("pex.py", "kpex_emwind.py", "canonical.py", "drc.py")
+
+
+def cache_key(gds: Path, top: str, mode: str) -> str:
+    import datetime
+    import hashlib
+    import tempfile
+
+    import gdstk
+
+    h = hashlib.sha256()
+    with tempfile.TemporaryDirectory() as tmp:
+        norm = Path(tmp) / "norm.gds"
+        gdstk.read_gds(str(gds)).write_gds(str(norm), timestamp=datetime.datetime(2000, 1, 1))
+        h.update(norm.read_bytes())
+    for part in (top, mode, str(kpex_exe()), os.environ.get("PDK_ROOT", "/opt/pdk"), str(KPEX_THREADS)):
+        h.update(b"\0" + part.encode())
+    for name in CACHE_CODE:
+        h.update(Path(__file__).with_name(name).read_bytes())
+    return h.hexdigest()[:32]
+
+
+class _Slot:
+    def __init__(self, folder: Path):
+        self.folder = folder
+
+    def hit(self) -> bool:
+        return (self.folder / "meta.json").is_file()
+
+    def load(self, gds, top, netlist, mode, note, run_dir) -> PexResult:
+        import json
+        import shutil
+
+        meta = json.loads((self.folder / "meta.json").read_text())
+        shutil.copyfile(self.folder / "netlist.spice", netlist)
+        return PexResult(gds=gds, top=top, netlist=netlist, mode=mode, note=note, run_dir=run_dir,
+                         n_resistors=meta["n_resistors"], n_capacitors=meta["n_capacitors"],
+                         seconds=meta["seconds"])
+
+    def store(self, res: PexResult) -> None:
+        import json
+        import shutil
+
+        self.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(res.netlist, self.folder / "netlist.spice")
+        tmp = self.folder / f".meta.{os.getpid()}"
+        tmp.write_text(json.dumps({"n_resistors": res.n_resistors, "n_capacitors": res.n_capacitors,
+                                   "seconds": res.seconds, "gds": str(res.gds), "top": res.top}))
+        os.replace(tmp, self.folder / "meta.json")   # written last: a slot with meta.json is whole
+
+
+class _cache_slot:
+    """``with _cache_slot(gds, top, mode) as slot``: the key's folder, locked while held."""
+
+    def __init__(self, gds: Path, top: str, mode: str):
+        from ..build import build_dir
+
+        self.folder = build_dir("pex_cache") / cache_key(gds, top, mode)
+        self.lock_path = self.folder.with_suffix(".lock")
+
+    def __enter__(self) -> _Slot:
+        import fcntl
+
+        self.fh = open(self.lock_path, "w")
+        fcntl.flock(self.fh, fcntl.LOCK_EX)
+        return _Slot(self.folder)
+
+    def __exit__(self, *exc) -> None:
+        import fcntl
+
+        fcntl.flock(self.fh, fcntl.LOCK_UN)
+        self.fh.close()
+
+
 def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None = None,
-) -> PexResult:
-    """Extract cell ``top`` of ``gds``; ``mode`` None picks RC, or CC for a cell with an HBT."""
+            cache: bool = True) -> PexResult:
+    """Extract cell ``top`` of ``gds``; ``mode`` None picks RC, or CC for a cell with an HBT.
+    ``cache``: reuse an extraction of the same shapes (build/pex_cache); False runs kpex."""
     from ..build import build_dir
 
     gds = check_gds_top(gds, top)
@@ -127,8 +208,22 @@ def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None =
                     "HBT emitter window (EmWind 33/0), so its RC mode refuses HBT cells")
     if mode not in MODES:
         raise IrisError(f"unknown PEX mode {mode!r}; known: {MODES}")
+    if hbt and mode != "CC":
+        note = ("wire R and C: kpex tech info plus EmWind as a device-recognition layer "
+                "(iris_entropy.verify.kpex_emwind); emitter resistance in the npn13G2 model")
     run_dir = fresh_dir(run_dir or build_dir("pex") / f"{gds.stem}_{top}", inputs=(gds,))
     netlist = run_dir / f"{top}_pex.spice"
+    if not cache:
+        return _extract(gds, top, run_dir, netlist, mode, note, hbt)
+    with _cache_slot(gds, top, mode) as slot:
+        if slot.hit():
+            return slot.load(gds, top, netlist, mode, note, run_dir)
+        res = _extract(gds, top, run_dir, netlist, mode, note, hbt)
+        slot.store(res)
+        return res
+
+
+def _extract(gds: Path, top: str, run_dir: Path, netlist: Path, mode: str, note: str, hbt: bool) -> PexResult:
     kpex_args = ["extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", mode,
                  "--gds", str(gds), "--cell", top, "--out-dir", str(run_dir / "kpex"),
                  "--out-netlist", str(netlist), "--threads", str(KPEX_THREADS)]
@@ -137,8 +232,6 @@ def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None =
         from .. import tech
 
         tool += " (EmWind as device recognition, iris_entropy.verify.kpex_emwind)"
-        note = ("wire R and C: kpex tech info plus EmWind as a device-recognition layer "
-                "(iris_entropy.verify.kpex_emwind); emitter resistance in the npn13G2 model")
         ln, dt = tech.layer("EmWind")
         argv = [str(kpex_python()), str(Path(__file__).with_name("kpex_emwind.py")),
                 str(run_dir / "ihp-sg13g2_tech_emwind.pb.json"), str(ln), str(dt), "--"] + kpex_args
