@@ -204,6 +204,10 @@ def test_hbt_bench_on_ideal_followers(test_build_dir):
     for k in range(2):
         assert abs(tr[f"tout_{k}"] - tr[f"tin_{k}"]) < 0.02e-12
         assert abs(tr[f"t80_{k}"] - tr[f"t20_{k}"]) == pytest.approx(0.6 * H.EDGE_S, rel=0.01)
-    arcs = H._arc_rows("irb_cml_buf", cell, plan, tr)
-    assert {r["entry"] for r in arcs} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    arcs = H._arc_rows("irb_cml_buf", cell, plan, tr, 1.2)
+    assert {r["entry"] for r in arcs} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                          "timing_type", "timing_sense"}
+    # ideal followers: the output follows the input both ways (a combinational, positive_unate arc)
+    words = {r["entry"]: r["bench"] for r in arcs if r["unit"] == ""}
+    assert words == {"timing_type": "combinational", "timing_sense": "positive_unate"}
     assert all(r["ok"] for r in arcs if r["entry"].endswith("transition"))

@@ -90,6 +90,7 @@ Row Liberty (`make liberty`, ngspice on the extracted netlists): `lib/iris_entro
 | tests/test_row_function.py | test_cdl_matches_verilog, test_extracted_layout_matches_verilog, test_damaged_puf_switch_is_caught |
 | tests/test_row_layout.py | test_every_cell_drc_clean, test_abutment_array_drc_clean, test_lvs_kit_and_magic, test_lef_regenerates_bit_for_bit, test_lvs_catches_a_cut_inner_node, test_router_isolate_keeps_signals_off_the_sense_node |
 | tests/test_row_pin_access.py | test_every_row_cell_pin_accessible, test_puf_sw_pin_metal2_as_obs_caught, test_bad_input_named |
+| tests/test_row_pin_layers.py | test_reader_just_inside_and_past, test_readme_names_every_pin_that_uses_metal2, test_readme_kit_figure, test_row_pins_on_metal1 |
 | tests/test_row_puf_sw.py | test_extracted_paths_have_equal_delay, test_cdl_skew_and_damaged_copy |
 | tests/test_row_report.py | test_row_cells_report_is_current |
 | tests/test_row_rules.py | test_row_rules_match_kit_lef_and_are_consistent |
