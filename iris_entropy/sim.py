@@ -28,6 +28,7 @@ with ``soa_is_error=True`` -- any safe-operating-area warning (VBIC
 """
 from __future__ import annotations
 
+import contextlib
 import hashlib
 import math
 import os
@@ -331,8 +332,9 @@ def run(deck, corner="typ", temp_c: float = 27.0, name: str | None = None, *,
     env = dict(os.environ)
     env.setdefault("OMP_NUM_THREADS", "1")  # parallel runs: one thread each
     try:
-        proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True,
-                              timeout=HANG_GUARD_S, env=env, errors="replace")
+        with core_token():
+            proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True,
+                                  timeout=HANG_GUARD_S, env=env, errors="replace")
     except subprocess.TimeoutExpired:
         raise SimError(f"deck {deck_path}: ngspice still running after the {HANG_GUARD_S / 3600:g} h hang "
                        "guard (a transient crawling at its minimum step)") from None
@@ -378,6 +380,37 @@ def cores() -> int:
         return len(os.sched_getaffinity(0)) or 1
     except AttributeError:
         return os.cpu_count() or 1
+
+
+TOKEN_WAIT_S = 0.02   # a job waiting for a core looks again this often
+
+
+@contextlib.contextmanager
+def core_token(folder: Path | None = None):
+    """Hold one of :func:`cores` tokens (``build/core_tokens/<k>.lock``, shared by every process
+    of this build) while an ngspice process runs: at most one per core, however many test
+    workers each run their own batch (two workers' batches on two cores put four processes
+    on them, and the same work took 5-9 % longer)."""
+    import fcntl
+    import time
+
+    folder = folder or build_dir("core_tokens")
+    n = cores()
+    while True:
+        for k in range(n):
+            fh = open(folder / f"{k}.lock", "a")
+            try:
+                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                fh.close()
+                continue
+            try:
+                yield k
+            finally:
+                fcntl.flock(fh, fcntl.LOCK_UN)
+                fh.close()
+            return
+        time.sleep(TOKEN_WAIT_S)
 
 
 def run_many(jobs: Iterable[Job | Mapping], workers: int | None = None,

@@ -81,3 +81,31 @@ def test_nonconverged_op_is_an_error():
     # resort (pseudo-transient op) must not pass as a result
     with pytest.raises(sim.SimError, match="source stepping failed"):
         sim.run("I1 0 a 1m\nC1 a 0 1p\n.op\n", name="test_sim/noconv")
+
+
+def test_core_tokens_hold_one_process_per_core(monkeypatch, tmp_path):
+    """However many threads (or test workers) ask, at most cores() hold a token at once, and
+    every one of them gets one in turn."""
+    import threading
+    import time
+
+    monkeypatch.setattr(sim, "cores", lambda: 2)
+    held, peak, got = [0], [0], []
+    lock = threading.Lock()
+
+    def job(i):
+        with sim.core_token(tmp_path) as k:   # a pool of its own: CI's ngspice runs hold build/core_tokens
+            with lock:
+                held[0] += 1
+                peak[0] = max(peak[0], held[0])
+                got.append(k)
+            time.sleep(0.05)
+            with lock:
+                held[0] -= 1
+
+    threads = [threading.Thread(target=job, args=(i,)) for i in range(6)]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    assert peak[0] == 2 and len(got) == 6 and set(got) == {0, 1}

@@ -162,11 +162,16 @@ def _cdl_pins(name: str) -> list[str]:
     return netlist.parse_subckts(netlist.cell_cdl(name))[name]["pins"]
 
 
-@functools.lru_cache(maxsize=None)
 def extracted(name: str, gds: Path | None = None, tag: str = "", rc: bool = False) -> Extracted:
-    """Extract block ``name`` (or a damaged copy ``gds`` of it, under ``tag``); cached per process.
+    """Extract block ``name`` (or a damaged copy ``gds`` of it, under ``tag``); cached per process
+    (one entry however the arguments are spelt) and, the kpex run, on disk (verify.pex).
     ``rc``: R+C (kpex RC mode via iris_entropy.verify.kpex_emwind) instead of C-only, in
     ``build/hbt_extracted/<name>[_tag]_rc/``."""
+    return _extracted(name, None if gds is None else Path(gds), tag, bool(rc))
+
+
+@functools.lru_cache(maxsize=None)
+def _extracted(name: str, gds: Path | None, tag: str, rc: bool) -> Extracted:
     out = build_dir("hbt_extracted", name + (f"_{tag}" if tag else "") + ("_rc" if rc else ""))
     blk = built(name)
     if gds is not None:    # a damaged copy: same labels, on its own shapes

@@ -182,6 +182,18 @@ Every check that compares a measured value with a limit goes through one functio
 (`iris_entropy.verify.limits`); `tests/test_gates.py` feeds each check a value just inside and
 just past each of its limits.
 
+**Machine size.**  The run is CPU-bound: about 4600 core-seconds of work (ngspice is
+three quarters of it: the bit-for-bit regeneration of the six row Liberty corners about a
+third of the whole, the R+C benches of `tests/test_hbt_extracted_rc.py` the next largest), so
+its time is that work over the cores.  The 60 minutes hold for two or more cores given to it
+alone: measured on two cores (`taskset -c 0,1`, clean clone, empty HOME) at 40d40c7, pytest
+took 49.9 min and the build 0.7 min while other jobs ran on the machine's other six cores;
+four cores take about 20 min.  Two cores shared with other busy work (a CI runner's
+neighbours) are slower, as the same work then costs up to half again as many core-seconds
+(memory and cache contention): measured up to 71 min.  `build/pex_cache` keeps one
+kpex extraction per layout (keyed by its shapes, the mode, the kit and the extraction
+code), so the test workers and report commands do not extract the same block again.
+
 ngspice runs on one OpenMP thread per process (`set num_threads=1` in the
 `.spiceinit` that `iris_entropy.sim` writes): with its default two threads a
 small deck on two busy cores ran 20-60x slower.
