@@ -182,17 +182,18 @@ Every check that compares a measured value with a limit goes through one functio
 (`iris_entropy.verify.limits`); `tests/test_gates.py` feeds each check a value just inside and
 just past each of its limits.
 
-**Machine size.**  The run is CPU-bound: about 4600 core-seconds of work (ngspice is
-three quarters of it: the bit-for-bit regeneration of the six row Liberty corners about a
-third of the whole, the R+C benches of `tests/test_hbt_extracted_rc.py` the next largest), so
-its time is that work over the cores.  The 60 minutes hold for two or more cores given to it
-alone: measured on two cores (`taskset -c 0,1`, clean clone, empty HOME) at 40d40c7, pytest
-took 49.9 min and the build 0.7 min while other jobs ran on the machine's other six cores;
-four cores take about 20 min.  Two cores shared with other busy work (a CI runner's
-neighbours) are slower, as the same work then costs up to half again as many core-seconds
-(memory and cache contention): measured up to 71 min.  `build/pex_cache` keeps one
-kpex extraction per layout (keyed by its shapes, the mode, the kit and the extraction
-code), so the test workers and report commands do not extract the same block again.
+**Machine size.**  The run is CPU-bound: about 5000 core-seconds of work, three quarters
+of it ngspice (the bit-for-bit regeneration of the six row Liberty corners about a third of
+the whole, the R+C benches of `tests/test_hbt_extracted_rc.py` the next largest), so its
+time is that work over the cores.  **The 60-minute budget holds for four cores (measured:
+19.5 min) and, by that arithmetic, three (about 30 min, not measured); on two cores it does
+not always hold**: measured on two cores (`taskset -c 0,1`, clean clone, empty HOME),
+pytest took 49.9 min at 40d40c7 and 59.3 min at fc2156f (the whole `.ci/run` 60.6 min),
+the same work taking a fifth longer in one run than in the other.  A two-core run stays far inside the 120 minutes after which a
+submission does not land.  `build/pex_cache` keeps one kpex extraction per layout (keyed
+by its shapes, the mode, the kit and the extraction code), so test workers and report
+commands do not extract the same block again, and `iris_entropy.sim.core_token` runs at
+most one ngspice per core however many test workers there are.
 
 ngspice runs on one OpenMP thread per process (`set num_threads=1` in the
 `.spiceinit` that `iris_entropy.sim` writes): with its default two threads a
