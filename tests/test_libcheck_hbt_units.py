@@ -211,3 +211,14 @@ def test_hbt_bench_on_ideal_followers(test_build_dir):
     words = {r["entry"]: r["bench"] for r in arcs if r["unit"] == ""}
     assert words == {"timing_type": "combinational", "timing_sense": "positive_unate"}
     assert all(r["ok"] for r in arcs if r["entry"].endswith("transition"))
+
+
+def test_bad_row_text_from_the_committed_csv():
+    """The unmet list reads rows back from CSV, where every value is text: a numeric row still
+    prints its ratio, a word row its two words."""
+    num = {"cell": "c", "entry": "cell_rise", "pins": "A->Y", "liberty": "0.003", "bench": "0.0031",
+           "ratio": "0.968", "unit": "ns"}
+    word = {"cell": "c", "entry": "timing_sense", "pins": "A->Y", "liberty": "positive_unate",
+            "bench": "negative_unate", "ratio": "nan", "unit": ""}
+    assert H.bad_text(num) == "c cell_rise A->Y: Liberty/bench 0.968"
+    assert H.bad_text(word) == "c timing_sense A->Y: Liberty positive_unate, bench negative_unate"

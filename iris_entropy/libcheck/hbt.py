@@ -493,9 +493,10 @@ def family(entry: str) -> str:
 
 def bad_text(r: dict) -> str:
     """One row outside its tolerance, as the unmet list and the tests print it."""
-    if isinstance(r["liberty"], str) or r["unit"] == "":
+    if r["unit"] == "":    # a word row (timing_type, timing_sense); a CSV row's numbers are text too
         return f"{r['cell']} {r['entry']} {r['pins']}: Liberty {r['liberty']}, bench {r['bench']}"
     return f"{r['cell']} {r['entry']} {r['pins']}: Liberty/bench {float(r['ratio']):.3f}"
+
 
 def _num(v) -> str:
     return v if isinstance(v, str) else f"{v:.5g}"
