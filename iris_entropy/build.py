@@ -6,6 +6,8 @@ the tests, so a build never hides a stale committed view.
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import time
 from pathlib import Path
 
@@ -17,6 +19,23 @@ def build_dir(*parts: str) -> Path:
     path = BUILD.joinpath(*parts)
     path.mkdir(parents=True, exist_ok=True)
     return path
+
+
+@contextlib.contextmanager
+def file_lock(path: Path, wait: bool = True):
+    """Hold an exclusive lock on ``path`` against every process of this build (test workers,
+    report commands).  Yields True while held; with ``wait`` False it yields False at once,
+    holding nothing, when another process holds it."""
+    with open(path, "a") as fh:
+        try:
+            fcntl.flock(fh, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
+        except BlockingIOError:
+            yield False
+            return
+        try:
+            yield True
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
 
 
 def _primitives() -> None:

@@ -35,6 +35,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -42,7 +43,7 @@ from typing import Iterable, Mapping
 
 import numpy as np
 
-from .build import build_dir
+from .build import build_dir, file_lock
 from .errors import IrisError, ToolError
 from .tech import kit_file
 
@@ -391,25 +392,14 @@ def core_token(folder: Path | None = None):
     of this build) while an ngspice process runs: at most one per core, however many test
     workers each run their own batch (two workers' batches on two cores put four processes
     on them, and the same work took 5-9 % longer)."""
-    import fcntl
-    import time
-
     folder = folder or build_dir("core_tokens")
     n = cores()
     while True:
         for k in range(n):
-            fh = open(folder / f"{k}.lock", "a")
-            try:
-                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                fh.close()
-                continue
-            try:
-                yield k
-            finally:
-                fcntl.flock(fh, fcntl.LOCK_UN)
-                fh.close()
-            return
+            with file_lock(folder / f"{k}.lock", wait=False) as held:
+                if held:
+                    yield k
+                    return
         time.sleep(TOKEN_WAIT_S)
 
 

@@ -11,7 +11,6 @@ PCell parameter strings (``'2u'``); the primitives themselves never call this.
 """
 from __future__ import annotations
 
-import fcntl
 import hashlib
 import json
 import os
@@ -20,7 +19,7 @@ import subprocess
 from pathlib import Path
 
 from .. import tech
-from ..build import build_dir
+from ..build import build_dir, file_lock
 from ..errors import ToolError
 
 # our device name -> kit PCell name in library SG13_dev
@@ -120,8 +119,7 @@ def reference_gds(points: list[dict]) -> Path:
     root = build_dir("pcell_ref")
     out_dir = root / key
     gds = out_dir / "pcell_ref.gds"
-    with open(root / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with file_lock(root / f"{key}.lock"):
         if gds.exists():
             return gds
         _run_klayout(cells, out_dir, gds)

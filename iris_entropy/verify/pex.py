@@ -26,7 +26,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..build import REPO
+from .. import tech
+from ..build import REPO, build_dir, file_lock
 from ..errors import IrisError, ToolError
 from .canonical import canonicalise_file
 from .drc import check_gds_top, fresh_dir, log_tail, run_tool
@@ -80,8 +81,6 @@ def has_hbt(gds: Path, top: str) -> bool:
     """True if cell ``top`` (with its children) draws the HBT emitter window (EmWind)."""
     import klayout.db as kdb
 
-    from .. import tech
-
     layout = kdb.Layout()
     layout.read(str(gds))
     ln, dt = tech.layer("EmWind")
@@ -133,71 +132,41 @@ def cache_key(gds: Path, top: str, mode: str) -> str:
         norm = Path(tmp) / "norm.gds"
         gdstk.read_gds(str(gds)).write_gds(str(norm), timestamp=datetime.datetime(2000, 1, 1))
         h.update(norm.read_bytes())
-    for part in (top, mode, str(kpex_exe()), os.environ.get("PDK_ROOT", "/opt/pdk"), str(KPEX_THREADS)):
+    for part in (top, mode, str(kpex_exe()), str(tech.kit_root()), str(KPEX_THREADS)):
         h.update(b"\0" + part.encode())
     for name in CACHE_CODE:
         h.update(Path(__file__).with_name(name).read_bytes())
     return h.hexdigest()[:32]
 
 
-class _Slot:
-    def __init__(self, folder: Path):
-        self.folder = folder
+def _cached(slot: Path, gds: Path, top: str, netlist: Path, mode: str, note: str, run_dir: Path) -> PexResult:
+    """The extraction kept in ``slot``, its netlist copied to ``netlist``."""
+    import json
+    import shutil
 
-    def hit(self) -> bool:
-        return (self.folder / "meta.json").is_file()
-
-    def load(self, gds, top, netlist, mode, note, run_dir) -> PexResult:
-        import json
-        import shutil
-
-        meta = json.loads((self.folder / "meta.json").read_text())
-        shutil.copyfile(self.folder / "netlist.spice", netlist)
-        return PexResult(gds=gds, top=top, netlist=netlist, mode=mode, note=note, run_dir=run_dir,
-                         n_resistors=meta["n_resistors"], n_capacitors=meta["n_capacitors"],
-                         seconds=meta["seconds"])
-
-    def store(self, res: PexResult) -> None:
-        import json
-        import shutil
-
-        self.folder.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(res.netlist, self.folder / "netlist.spice")
-        tmp = self.folder / f".meta.{os.getpid()}"
-        tmp.write_text(json.dumps({"n_resistors": res.n_resistors, "n_capacitors": res.n_capacitors,
-                                   "seconds": res.seconds, "gds": str(res.gds), "top": res.top}))
-        os.replace(tmp, self.folder / "meta.json")   # written last: a slot with meta.json is whole
+    meta = json.loads((slot / "meta.json").read_text())
+    shutil.copyfile(slot / "netlist.spice", netlist)
+    return PexResult(gds=gds, top=top, netlist=netlist, mode=mode, note=note, run_dir=run_dir,
+                     n_resistors=meta["n_resistors"], n_capacitors=meta["n_capacitors"],
+                     seconds=meta["seconds"])
 
 
-class _cache_slot:
-    """``with _cache_slot(gds, top, mode) as slot``: the key's folder, locked while held."""
+def _store(slot: Path, res: PexResult) -> None:
+    import json
+    import shutil
 
-    def __init__(self, gds: Path, top: str, mode: str):
-        from ..build import build_dir
-
-        self.folder = build_dir("pex_cache") / cache_key(gds, top, mode)
-        self.lock_path = self.folder.with_suffix(".lock")
-
-    def __enter__(self) -> _Slot:
-        import fcntl
-
-        self.fh = open(self.lock_path, "w")
-        fcntl.flock(self.fh, fcntl.LOCK_EX)
-        return _Slot(self.folder)
-
-    def __exit__(self, *exc) -> None:
-        import fcntl
-
-        fcntl.flock(self.fh, fcntl.LOCK_UN)
-        self.fh.close()
+    slot.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(res.netlist, slot / "netlist.spice")
+    tmp = slot / f".meta.{os.getpid()}"
+    tmp.write_text(json.dumps({"n_resistors": res.n_resistors, "n_capacitors": res.n_capacitors,
+                               "seconds": res.seconds, "gds": str(res.gds), "top": res.top}))
+    os.replace(tmp, slot / "meta.json")   # written last: a slot with meta.json is whole
 
 
 def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None = None,
             cache: bool = True) -> PexResult:
     """Extract cell ``top`` of ``gds``; ``mode`` None picks RC, or CC for a cell with an HBT.
     ``cache``: reuse an extraction of the same shapes (build/pex_cache); False runs kpex."""
-    from ..build import build_dir
-
     gds = check_gds_top(gds, top)
     hbt = has_hbt(gds, top)
     note = ""
@@ -215,11 +184,12 @@ def pex_run(gds: Path, top: str, run_dir: Path | None = None, mode: str | None =
     netlist = run_dir / f"{top}_pex.spice"
     if not cache:
         return _extract(gds, top, run_dir, netlist, mode, note, hbt)
-    with _cache_slot(gds, top, mode) as slot:
-        if slot.hit():
-            return slot.load(gds, top, netlist, mode, note, run_dir)
+    slot = build_dir("pex_cache") / cache_key(gds, top, mode)
+    with file_lock(slot.with_suffix(".lock")):
+        if (slot / "meta.json").is_file():
+            return _cached(slot, gds, top, netlist, mode, note, run_dir)
         res = _extract(gds, top, run_dir, netlist, mode, note, hbt)
-        slot.store(res)
+        _store(slot, res)
         return res
 
 
@@ -229,8 +199,6 @@ def _extract(gds: Path, top: str, run_dir: Path, netlist: Path, mode: str, note:
                  "--out-netlist", str(netlist), "--threads", str(KPEX_THREADS)]
     tool = f"klayout-pex {mode}"
     if hbt and mode != "CC":
-        from .. import tech
-
         tool += " (EmWind as device recognition, iris_entropy.verify.kpex_emwind)"
         ln, dt = tech.layer("EmWind")
         argv = [str(kpex_python()), str(Path(__file__).with_name("kpex_emwind.py")),
@@ -239,7 +207,7 @@ def _extract(gds: Path, top: str, run_dir: Path, netlist: Path, mode: str, note:
         argv = [str(kpex_exe())] + kpex_args
     t0 = time.monotonic()
     rc = run_tool(argv, run_dir, "iris_pex.log",
-                  env_extra={"PDK_ROOT": str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")))})
+                  env_extra={"PDK_ROOT": str(tech.kit_root().parent)})
     seconds = time.monotonic() - t0
     if rc != 0 or not netlist.is_file():
         raise ToolError(f"kpex ({mode}) on {gds}:{top} failed (rc={rc}); log tail:\n"
