@@ -182,15 +182,15 @@ Every check that compares a measured value with a limit goes through one functio
 (`iris_entropy.verify.limits`); `tests/test_gates.py` feeds each check a value just inside and
 just past each of its limits.
 
-**Machine size.**  The run is CPU-bound: about 5000 core-seconds of work, three quarters
-of it ngspice (the bit-for-bit regeneration of the six row Liberty corners about a third of
-the whole, the R+C benches of `tests/test_hbt_extracted_rc.py` the next largest), so its
-time is that work over the cores.  **The 60-minute budget holds for four cores (measured:
-19.5 min) and, by that arithmetic, three (about 30 min, not measured); on two cores it does
-not always hold**: measured on two cores (`taskset -c 0,1`, clean clone, empty HOME),
-pytest took 49.9 min at 40d40c7, 59.3 min at fc2156f (the whole `.ci/run` 60.6 min),
-46.6 min at 6a586e7 (47.8 min) and 59.3 min at b5842de (61.2 min), the same work taking
-up to a fifth longer in one run than in another.  A two-core run stays far inside the 120 minutes after which a
+**Machine size.**  The run is CPU-bound, three quarters of it ngspice (the bit-for-bit
+regeneration of the six row Liberty corners about a third of the whole, the R+C benches of
+`tests/test_hbt_extracted_rc.py` the next largest).  **The 60-minute budget holds for four
+cores (measured: 19.5 min, about 5000 core-seconds); three cores are not measured; on two
+cores it does not always hold**: measured on two cores (`taskset -c 0,1`, clean clone, empty
+HOME, nothing else running in the last four), pytest took 49.9 min at 40d40c7, 59.3 min at
+fc2156f (the whole `.ci/run` 60.6 min), 46.6 min at 6a586e7 (47.8 min), 59.3 min at b5842de
+(61.2 min) and 66.6 min at 40b80d3 (68.0 min): 46.6 to 66.6 min for nearly the same work, more
+than 5000 core-seconds over two cores, and why it spreads so is not found.  A two-core run stays far inside the 120 minutes after which a
 submission does not land.  `build/pex_cache` keeps one kpex extraction per layout (keyed
 by its shapes, the mode, the kit and the extraction code), so test workers and report
 commands do not extract the same block again, and `iris_entropy.sim.core_token` runs at
